@@ -1,0 +1,74 @@
+Design review
+=============
+
+This table carries every finding of the review of the plan, and the cases of the second review, with the fix that the design takes and the test or run that covers it. Where the part is not built yet, the row names the step of the order of work that builds it, and the open list (``signoff/pending``) holds the item.
+
+Steps of the order of work: 1 primitives on sky130 with the ring check and CI, 2 primitives on ihp-sg13g2, 3 caparray and cdac8, 4 lpf2 sizing and schematic benches on sky130, 5 lpf2 layout and sign-off on sky130, 6 lpf2 on ihp-sg13g2, 7 views and models, 8 corner crossings, 9 iref5n and sar8.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - A sky130 MIM unit spreads by -12.7% and +13.6% over the passive corners, so MIM alone puts fc out of its window.
+     - The capacitor study compares grounded nfet_01v8_lvt gate capacitance and a mix with MIM, and the sizing counts the edge term dw.
+     - Not built yet (step 4, the capacitor study at all 21 points, then spec:fc).
+   * - 2
+     - ihp-sg13g2 cmim moves by exactly 10%, which leaves fc at tt a narrow window, and thin-oxide gate capacitance leaks.
+     - The study budgets fc at the cap_bcs and cap_wcs corners at 70 C, with cmim and thick-oxide gate capacitance as the options.
+     - Not built yet (step 6, the capacitor study, then spec:fc).
+   * - 3
+     - Dropping a unit of C1 barely moves fc at Q = 0.707, so a fault on C1 is caught by nothing.
+     - The fault drops a unit of C2, where fc moves as 1/C2, and C2 units are large enough to cross the high-side margin.
+     - Not built yet (step 5, the cap_unit_dropped fault of lpf2).
+   * - 4
+     - A ring check that wants one ring round every gate passes a capacitor array with a dummy missing, and passes a transconductor that lost its own ring inside the block ring.
+     - The check finds device groups in the layout, wants a closed and contacted ring of the right tap round each group that holds no other group, and a dummy at both ends of every row.
+     - ``tests/test_rings.py`` (gap, wrong tap, bare side, missing left and right dummy, two groups under one ring, unusable input) and the built mir14 and pair4. The capacitor-array part is not built yet (step 3). The ring_deleted and dummy_dropped faults of prims-sky130 come with the check's own issue.
+   * - 5
+     - The noise budget counted two transconductors where four inject, so a design sized to the limit would read about 400 uVrms.
+     - The sizing counts four transconductors.
+     - Not built yet (step 4, the sizing test against .noise at tt within 25%).
+   * - 6
+     - lpf2's 150 Mohm output cannot drive cdac8 directly, and cdac8 is single-ended where lpf2 is differential.
+     - sar8 is differential with a sampling buffer on each side, and every lpf2 bench loads each output with 0.2 pF.
+     - Not built yet (step 4 for the bench load, step 9 for sar8).
+   * - 7
+     - A thin-oxide sg13_lv_nmos mirror at 1 nA gives several times its current at ff and 70 C.
+     - Every ihp-sg13g2 device at a high-impedance node or in a mirror under 100 nA is thick-oxide, and the sizing rejects a diode under 4 UT or a gate leaking over 1% of its branch.
+     - Not built yet (step 6, the sizing tests of both rejections, spec:fc and spec:supply_current).
+   * - 8
+     - With the kit's full model library, lpf2-sky130 alone would take most of an hour of CI on two cores.
+     - One small-signal deck a point, one settling period in the THD deck, a four-point fit for dynamic range, lpf2-sky130 first, and step times printed.
+     - CI prints the time of each step. The 2-core measurement comes with step 5.
+   * - 9
+     - The locked open list did not exist, so unbuilt rows could not be listed and the lock check failed.
+     - The locked list holds every row, cell, fault and view not built yet.
+     - The lock check of every ``signoff run``.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - failing case
+     - rule for the design
+     - covered by
+   * - 1
+     - The degeneration gate of each transconductor comes from a replica that does not follow the pair's own input common mode. In weak inversion a few millivolts of common-mode error (from CMFB mismatch, or an input off vcm) move Gm1 against Gm4 and push dc_gain out of its window, while the dc_gain row runs without mismatch and with the inputs at vcm.
+     - Each transconductor's degeneration gate is derived from its own input common mode. The linear bench is also run with mismatch samples and with the input common mode offset by a stated tolerance, and dc_gain and fc must hold there.
+     - Not built yet (step 4). The open list carries it on the dc_gain rows of lpf2.
+   * - 2
+     - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
+     - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
+     - Not built yet (step 4). The open list carries it on the thd rows of lpf2.

@@ -1,0 +1,67 @@
+"""Writes every view of a row cell: netlist, Magic Tcl, layout, LEF and parameter record."""
+
+import json
+import os
+import shutil
+import tempfile
+
+import jinja2
+
+from ..draw import magic
+from ..kits import UsageError
+from . import rows
+
+TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("gold_tile", "templates"),
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def check_size(device, width, length):
+    if not length > 0:
+        raise UsageError(f"bad --L {length:g}; accepted: a length in um of at least {device.lmin:g}")
+    if length < device.lmin:
+        raise UsageError(f"bad --L {length:g}: under the least length of {device.name}; accepted: "
+                         f"{device.lmin:g} um or more")
+    if not width >= device.wmin:
+        raise UsageError(f"bad --W {width:g}; accepted: a width in um of at least {device.wmin:g}")
+    for name, value in (("W", width), ("L", length)):
+        if abs(value * 200 - round(value * 200)) > 1e-6:
+            raise UsageError(f"bad --{name} {value:g}: off the 5 nm grid; accepted: multiples of 0.005 um")
+
+
+def netlist(cell, about, kit, device, width, length, rows_, nets, ports, body):
+    units = []
+    count = {}
+    for row in rows_:
+        for label in row:
+            if label == "D":
+                continue
+            count[label] = count.get(label, 0) + 1
+            units.append(dict(name=f"{label}{count[label]}", **nets[label]))
+    return TEMPLATES.get_template("cell.spice.j2").render(
+        cell=cell, about=about, kit=kit.NAME, device=device.name, ports=ports, units=units, body=body,
+        model=device.model, width=f"{width:g}", length=f"{length:g}")
+
+
+def write(out, cell, about, kit, device, width, length, rows_, nets, ports, body, ring, record):
+    """Builds in a scratch folder and moves the views into out only when all of them exist."""
+    with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
+        spice = netlist(cell, about, kit, device, width, length, rows_, nets, ports, body)
+        script, outer = rows.layout(kit, device, width, length, rows_, nets, body, ring, cell, work)
+        with open(os.path.join(work, cell + ".tcl"), "w") as handle:
+            handle.write(script.finish())
+        magic.run(kit, cell + ".tcl", work)
+        with open(os.path.join(work, cell + ".spice"), "w") as handle:
+            handle.write(spice)
+        record["resolved"]["width_um"] = outer.width() / 1000
+        record["resolved"]["height_um"] = outer.height() / 1000
+        with open(os.path.join(work, cell + ".json"), "w") as handle:
+            json.dump(record, handle, indent=2)
+            handle.write("\n")
+        views = [cell + ext for ext in (".spice", ".tcl", ".gds", ".mag", ".lef", ".json")]
+        missing = [v for v in views if not os.path.exists(os.path.join(work, v))]
+        if missing:
+            raise magic.MagicError(f"magic wrote no {', '.join(missing)}")
+        os.makedirs(out, exist_ok=True)
+        for view in views:
+            shutil.copy(os.path.join(work, view), os.path.join(out, view))
+    return [os.path.join(out, v) for v in views]

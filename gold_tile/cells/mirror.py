@@ -1,0 +1,44 @@
+"""Current mirror: one row of reference and output units about a common centroid."""
+
+from .. import kits, place
+from . import build
+
+DEFAULT_W = 2.0
+DEFAULT_L = 2.0
+
+
+def resolve(args):
+    kit = kits.load(args.kit)
+    device = kits.device(kit, args.dev)
+    ref, out = place.parse_ratio(args.ratio)
+    width = DEFAULT_W if args.W is None else args.W
+    length = DEFAULT_L if args.L is None else args.L
+    build.check_size(device, width, length)
+    if args.dummies < 0:
+        raise kits.UsageError(f"bad --dummies {args.dummies}; accepted: 0 or more units at each row end")
+    rail = "vss" if device.polarity == "n" else "vdd"
+    ring = resolve_ring(args.ring, device)
+    row = place.ratio_row(ref, out, args.dummies)
+    nets = {"A": dict(d="ref", g="ref", s=rail), "B": dict(d="out", g="ref", s=rail),
+            "D": dict(d=rail, g=rail, s=rail)}
+    return kit, device, dict(ref=ref, out=out, width=width, length=length, rail=rail, ring=ring,
+                             rows=[row], nets=nets, ports=["ref", "out", rail])
+
+
+def resolve_ring(ring, device):
+    if ring is None:
+        return device.tap
+    if ring != device.tap:
+        raise kits.UsageError(f"bad --ring {ring} for {device.name}; accepted: {device.tap}")
+    return ring
+
+
+def make(args, cell):
+    kit, device, p = resolve(args)
+    about = f"{p['ref']}:{p['out']} current mirror"
+    record = {"given": vars(args), "resolved": {
+        "kit": kit.NAME, "device": device.name, "model": device.model, "ratio": [p["ref"], p["out"]],
+        "W": p["width"], "L": p["length"], "dummies": args.dummies, "ring": p["ring"],
+        "rows": ["".join(r) for r in p["rows"]], "ports": p["ports"]}}
+    return build.write(args.o, cell, about, kit, device, p["width"], p["length"], p["rows"], p["nets"],
+                       p["ports"], p["rail"], p["ring"], record)

@@ -1,0 +1,35 @@
+"""Process kits: every fact that differs between sky130 and ihp-sg13g2."""
+
+import importlib
+from dataclasses import dataclass
+
+
+class UsageError(Exception):
+    """A bad value on the command line: one line naming it and the accepted ones."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    polarity: str
+    wmin: float
+    lmin: float
+    tap: str
+    drawer: str
+    generator: str
+
+
+KITS = {"sky130": "gold_tile.kits.sky130"}
+
+
+def load(name):
+    if name not in KITS:
+        raise UsageError(f"unknown kit '{name}'; accepted: {', '.join(KITS)}")
+    return importlib.import_module(KITS[name])
+
+
+def device(kit, name):
+    if name not in kit.DEVICES:
+        raise UsageError(f"device '{name}' is not in kit {kit.NAME}; accepted: {', '.join(kit.DEVICES)}")
+    return kit.DEVICES[name]

@@ -1,0 +1,88 @@
+"""SkyWater sky130: devices, Magic layers and GDS layer numbers."""
+
+import os
+
+from . import Device
+
+NAME = "sky130"
+SIGNOFF_KIT = "sky130"
+PDK_DIR = "sky130A"
+
+DEVICES = {
+    "nfet_01v8": Device("nfet_01v8", "sky130_fd_pr__nfet_01v8", "n", 0.42, 0.15, "ptap",
+                        "magic", "sky130::sky130_fd_pr__nfet_01v8"),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n", 0.42, 0.15, "ptap",
+                            "magic", "sky130::sky130_fd_pr__nfet_01v8_lvt"),
+    "pfet_01v8": Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", "p", 0.42, 0.15, "ntap",
+                        "magic", "sky130::sky130_fd_pr__pfet_01v8"),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p", 0.42, 0.35, "ntap",
+                            "magic", "sky130::sky130_fd_pr__pfet_01v8_lvt"),
+}
+
+# Magic layer names used by our own wiring
+MAGIC = {
+    "tap": {"ptap": "psubdiff", "ntap": "nsubdiff"},
+    "tapcont": {"ptap": "psubdiffcont", "ntap": "nsubdiffcont"},
+    "li": "locali",
+    "mcon": "viali",
+    "met1": "metal1",
+    "via1": "via1",
+    "met2": "metal2",
+    "via2": "via2",
+    "met3": "metal3",
+    "nwell": "nwell",
+}
+
+# metal grown past a via's own box, so that the one-direction enclosures hold
+VIA_GROW = {
+    "via1": {"met1": (0, 60), "met2": (60, 0)},
+    "via2": {"met2": (60, 0), "met3": (30, 30)},
+}
+
+# GDS layer and datatype of what the ring check reads
+GDS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+
+# ring and wiring rules in nm, with margin over the kit's least values
+RULES = {
+    "ring_width": 500,
+    "ring_cont": 170,
+    "ring_clearance": 700,
+    "nwell_over_tap": 300,
+    "unit_gap": 600,
+    "bus_width": 400,
+    "bus_pitch": 800,
+    "via1": 320,
+    "via2": 400,
+    "met3_width": 400,
+    "row_gap": 500,
+}
+
+
+def magicrc():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), PDK_DIR, "libs.tech", "magic",
+                        f"{PDK_DIR}.magicrc")
+
+
+def sim_header(corner="tt"):
+    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), PDK_DIR, "libs.tech", "combined",
+                       "sky130.lib.spice")
+    return f".lib {lib} {corner}\n"
+
+
+def sim_files(folder):
+    return None

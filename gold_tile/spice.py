@@ -1,0 +1,65 @@
+"""ngspice batch runner for the quick benches."""
+
+import os
+import re
+import subprocess
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def figures(text):
+    """Every 'name = number' line of an ngspice log."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def bench_deck(name, cell, netlist_path, kit, corner="tt", vdd=1.2, temp=27, params=None):
+    """A bench deck of benches/ made runnable alone: models, the cell's netlist and the supply."""
+    path = os.path.join(BENCHES, name + ".sp")
+    if not os.path.exists(path):
+        raise SimError(f"no bench deck {path}")
+    with open(path) as handle:
+        title, body = handle.read().split("\n", 1)
+    body = re.sub(r"\b(mir14|pair4)\b", cell, body)
+    for key, value in (params or {}).items():
+        body, hits = re.subn(rf"^let {key}\s*=.*$", f"let {key} = {value}", body, flags=re.M)
+        if not hits:
+            raise SimError(f"bench {name} sets no {key}")
+    head = [title, kit.sim_header(corner).rstrip(), f".include {os.path.abspath(netlist_path)}",
+            f".param vdd={vdd}", f".temp {temp}"]
+    return "\n".join(head) + "\n" + body
+
+
+def run(deck, folder, name="bench", timeout=600, expect=()):
+    """Runs one deck in its own folder on one thread; returns its figures, failing on a missing one."""
+    os.makedirs(folder, exist_ok=True)
+    deck_path = os.path.join(folder, name + ".sp")
+    with open(deck_path, "w") as handle:
+        handle.write(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=env, stdin=subprocess.DEVNULL)
+    except FileNotFoundError as exc:
+        raise SimError("ngspice is not on PATH") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SimError(f"ngspice ran past {timeout} s on {deck_path}") from exc
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    found = figures(done.stdout)
+    errors = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|fatal|failed", line)]
+    missing = [key for key in expect if key not in found]
+    if done.returncode or errors or missing:
+        why = errors[0] if errors else (f"no {', '.join(missing)}" if missing else f"exit {done.returncode}")
+        raise SimError(f"ngspice failed on {deck_path}: {why}")
+    return found

@@ -1,0 +1,190 @@
+import gzip
+import importlib.util
+import pathlib
+import shutil
+import subprocess
+import sys
+from types import SimpleNamespace
+
+import pytest
+
+from gold_tile.checks import rings
+from gold_tile.kits import sky130
+
+HERE = pathlib.Path(__file__).parent
+ROOT = HERE.parent
+
+
+def load_drawer():
+    spec = importlib.util.spec_from_file_location("draw_rings", HERE / "cases" / "draw_rings.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rings")
+    places = load_drawer().draw(str(folder))
+    return folder, places
+
+
+def place(box):
+    x1, y1, x2, y2 = box
+    return f"({x1:.3f}, {y1:.3f})-({x2:.3f}, {y2:.3f}) um"
+
+
+def run(cases, cell, name="rings.gds", kit=None):
+    folder, places = cases
+    result = rings.check(folder / name, cell, kit)
+    return result, places[name].get(cell)
+
+
+def line_at(result, box):
+    found = [text for text in result.lines if place(box) in text]
+    assert len(found) == 1, result.lines
+    return found[0]
+
+
+# passing cells
+
+@pytest.mark.parametrize("cell", ["GOOD", "SKIP2", "PMOS", "STACK_NEAR"])
+def test_passes(cases, cell):
+    result, boxes = run(cases, cell)
+    assert result.ok and result.status == 0, result.lines
+    assert len(result.groups) == 1
+    text = line_at(result, boxes[0] if cell != "STACK_NEAR" else (*boxes[0][:2], *boxes[1][2:]))
+    assert "ring: ok | dummies: ok | pass" in text
+
+
+# failing cells
+
+@pytest.mark.parametrize("cell, ring, dummies", [
+    ("GAP", "guard ring missing (no closed ptap ring", "ok"),
+    ("WRONG_TAP", "guard ring missing (no closed ptap ring", "ok"),
+    ("BARE_SIDE", "guard ring missing (no licon for over 1 um at (-1.300, -1.065)", "ok"),
+    ("SKIP3", "guard ring missing (no licon for over 1 um", "ok"),
+    ("MET1_BREAK", "guard ring missing (met1 not closed", "ok"),
+    ("PMOS_SPLIT_WELL", "guard ring missing (ntap ring not in the group's nwell", "ok"),
+    ("NO_LEFT_DUMMY", "ok", "dummy missing (row y 0.000..1.000: left)"),
+    ("NO_RIGHT_DUMMY", "ok", "dummy missing (row y 0.000..1.000: right)"),
+])
+def test_fails(cases, cell, ring, dummies):
+    result, boxes = run(cases, cell)
+    assert not result.ok and result.status == 1
+    text = line_at(result, boxes[0])
+    assert f"ring: {ring}" in text and f"dummies: {dummies} |" in text
+    assert text.endswith("FAIL")
+
+
+def test_upper_row_dummy(cases):
+    result, boxes = run(cases, "STACK_UPPER_NO_RIGHT")
+    assert result.status == 1 and len(result.groups) == 1
+    assert result.groups[0].dummies == "dummy missing (row y 2.400..3.400: right)"
+
+
+@pytest.mark.parametrize("cell, verdicts", [
+    ("BLOCK_LEFT_OWN", ["pass", "FAIL"]),
+    ("BLOCK_RIGHT_OWN", ["FAIL", "pass"]),
+    pytest.param("BLOCK_NONE_OWN", ["FAIL", "FAIL"], marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: two groups 4 um apart that both lost their rings merge into one group, "
+        "which the shared ring then holds alone"))),
+    ("BLOCK_NONE_OWN_FAR", ["FAIL", "FAIL"]),
+    ("STACK_FAR", ["FAIL", "FAIL"]),
+    ("NMOS_RING_HOLDS_PMOS", ["FAIL", "pass"]),
+])
+def test_shared_ring(cases, cell, verdicts):
+    result, boxes = run(cases, cell)
+    assert result.status == (0 if "FAIL" not in verdicts else 1)
+    assert len(result.groups) == 2
+    for box, verdict in zip(boxes, verdicts):
+        text = line_at(result, box)
+        assert text.endswith(verdict)
+        assert ("guard ring missing" in text) == (verdict == "FAIL")
+
+
+def test_kinds(cases):
+    result, _ = run(cases, "NMOS_RING_HOLDS_PMOS")
+    assert [g.kind for g in result.groups] == ["nmos", "pmos"]
+
+
+def test_gate_of_no_kind(cases):
+    result, _ = run(cases, "NO_IMPLANT")
+    assert result.status == 1 and not result.groups
+    assert "4 gates of no known kind" in result.lines[0]
+
+
+# kit without li and mcon
+
+@pytest.mark.parametrize("cell, status, text", [
+    ("GOOD", 0, "ring: ok | dummies: ok"),
+    ("NO_LEFT_DUMMY", 1, "dummy missing"),
+    ("BARE_SIDE", 1, "guard ring missing (no licon"),
+])
+def test_kit_without_li(cases, cell, status, text):
+    kit = SimpleNamespace(NAME="direct", GDS=dict(sky130.GDS, li=None, mcon=None))
+    result, boxes = run(cases, cell, "direct.gds", kit)
+    assert result.status == status
+    assert text in line_at(result, boxes[0])
+
+
+# unusable input
+
+@pytest.mark.parametrize("name, cell, kit, reason", [
+    ("missing.gds", "GOOD", None, "no such file"),
+    ("not_gds.gds", "GOOD", None, "not a GDS file"),
+    ("rings.gds", "NOPE", None, "cell 'NOPE' is not in"),
+    ("rings.gds", None, None, "several top cells"),
+    ("rings.gds", "NO_GATES", None, "no gates (and no capacitor array) in cell NO_GATES"),
+    ("rings.gds", "NO_GATES", "sky130", "no gates (and no capacitor array) in cell NO_GATES"),
+    ("rings.gds", "EMPTY", None, "no gates"),
+    ("rings.gds", "GOOD", "nokit", "unknown kit 'nokit'"),
+])
+def test_unusable(cases, name, cell, kit, reason):
+    folder, _ = cases
+    result = rings.check(folder / name, cell, kit)
+    assert not result.ok and result.status == 2
+    assert reason in result.error
+    assert not result.lines
+
+
+def test_gzip(cases, tmp_path):
+    folder, _ = cases
+    packed = tmp_path / "rings.gds.gz"
+    with open(folder / "rings.gds", "rb") as src, gzip.open(packed, "wb") as dst:
+        shutil.copyfileobj(src, dst)
+    assert rings.check(packed, "GOOD").ok
+
+
+# command line
+
+def test_main(cases, capsys):
+    folder, places = cases
+    assert rings.main([str(folder / "rings.gds"), "--cell", "GOOD"]) == 0
+    assert rings.main([str(folder / "rings.gds"), "--cell", "NO_LEFT_DUMMY", "--kit", "sky130"]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 2 and out[0].endswith("pass")
+    assert "dummy missing" in out[1] and place(places["rings.gds"]["NO_LEFT_DUMMY"][0]) in out[1]
+
+
+@pytest.mark.parametrize("argv, reason", [
+    (["missing.gds"], "no such file"),
+    (["rings.gds", "--cell", "GOOD", "--kit", "nokit"], "unknown kit 'nokit'"),
+    ([], "name a GDS file or a --config"),
+    (["--config", "missing.toml"], "cannot read configuration"),
+])
+def test_main_unusable(cases, capsys, argv, reason):
+    folder, _ = cases
+    argv = [str(folder / a) if a.endswith(".gds") else a for a in argv]
+    assert rings.main(argv) == 2
+    captured = capsys.readouterr()
+    assert reason in captured.err and not captured.out
+
+
+def test_module_run(cases):
+    folder, places = cases
+    run_ = subprocess.run([sys.executable, "-m", "gold_tile.checks.rings", str(folder / "rings.gds"),
+                           "--cell", "GAP"], cwd=ROOT, capture_output=True, text=True)
+    assert run_.returncode == 1
+    assert "guard ring missing" in run_.stdout
+    assert place(places["rings.gds"]["GAP"][0]) in run_.stdout

@@ -1,0 +1,45 @@
+# gold-tile
+
+gold-tile is a Python library and a command, `gold-tile`, that generates analog primitives (current mirrors and differential pairs now, capacitor arrays next) on the open PDKs sky130 and ihp-sg13g2, and builds the blocks of a low-frequency front end from them. Every cell comes with a guard ring, dummies at both row ends and a common-centroid unit order. One set of parameters drives the SPICE netlist, the Magic layout, the LEF abstract and the quick bench of a cell.
+
+The first block will be lpf2, a second order Butterworth Gm-C low-pass filter at 100 Hz and 1.2 V, and its neighbour cdac8, the 8-bit capacitor array of the SAR ADC that lpf2 drives.
+
+## Set-up and tests
+
+On a fresh machine two commands do all the set-up and checking:
+
+    make        # installs the package and builds every cell
+    make test   # what CI runs: every build, every signoff run, pytest, and the open list
+
+`make test` needs the machine's sign-off command `signoff`, with Magic, netgen, ngspice and KLayout on the PATH and the kits under `$PDK_ROOT`. The last line of each `signoff run` decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which CI prints.
+
+## Cells
+
+    gold-tile mirror --kit sky130 --dev nfet_01v8_lvt --ratio 1:4 --L 4 --dummies 1 -o build/mir14
+    gold-tile pair --kit sky130 --dev pfet_01v8_lvt --fingers 4 --pattern ABBA --ring ntap -o build/pair4
+
+Each call writes into the output folder, whose name is the cell's:
+
+| file | what it holds |
+|---|---|
+| NAME.spice | the netlist, with the kit's model names and one instance a unit (shorted dummies are left out) |
+| NAME.tcl | the Magic script that draws the cell with the kit's device generators and our own wiring |
+| NAME.mag, NAME.gds | the layout, saved and written by Magic in batch |
+| NAME.lef | the LEF abstract, written by Magic |
+| NAME.json | the parameters as given and as resolved |
+
+`--W` and `--L` set the unit finger in um (a mirror defaults to 2 by 2, a pair to 8 by 1). A mirror row puts the reference units among the output units so that both centroids coincide (1:4 gives B B A B B), with `--dummies` dummy units at each row end tied to the source rail. A pair repeats ABBA over `--fingers` units a device, or draws two rows with `--pattern ABBA/BAAB`, with one dummy at each row end tied to the common source. Every cell sits in one closed guard ring, ptap around NMOS and ntap in its nwell around PMOS, contacted to metal1 along its whole length. Ports are labelled on metal in the top cell.
+
+`--sim` runs the cell's quick bench in ngspice at tt, 1.2 V and 27 C (1 uA into a mirror's reference with its output held at vdd/2; a 2 uA tail under a pair) and prints `ratio_error_pct` for a mirror, or `offset_mv` and `gm_us` for a pair. A bad kit, device, ratio, pattern or size stops the call with one line that names the bad value and the accepted ones, exit status 2, and nothing written.
+
+`gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails.
+
+## Sign-off
+
+| configuration | kit | cells |
+|---|---|---|
+| prims-sky130 | sky130 | mir14, pair4 |
+
+Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml` of the specification, copied unchanged from the shared lock. `make signoff KIT=sky130` runs every configuration of a kit. The benches are plain ngspice decks in `benches/`, and the committed LEF abstracts in `lef/` are compared with rebuilt ones. After a change to a cell, `make lef-update` renews them.
+
+The design notes are in `doc/`, with the project's review table in `doc/design_review.rst`.
