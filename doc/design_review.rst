@@ -31,7 +31,7 @@ Findings of the first review
    * - 4
      - A ring check that wants one ring round every gate passes a capacitor array with a dummy missing, and passes a transconductor that lost its own ring inside the block ring.
      - The check finds device groups in the layout, wants a closed and contacted ring of the right tap round each group that holds no other group, and a dummy at both ends of every row.
-     - ``tests/test_rings.py`` (gap, wrong tap, bare side, missing left and right dummy, two groups under one ring, unusable input) and the built mir14 and pair4. The capacitor-array part is not built yet (step 3). The ring_deleted and dummy_dropped faults of prims-sky130 come with the check's own issue.
+     - ``tests/test_rings.py`` (gap, wrong tap, bare side, missing left and right dummy, two groups under one ring, unusable input) and the built mir14 and pair4. The faults ring_deleted and dummy_dropped of prims-sky130 plant a cell with no ring and a row with no right-end dummy, and the check must name each. Two groups 4 um apart that both lost their rings merge into one group and pass, a listed miss in the tests. The capacitor-array part is not built yet (step 3).
    * - 5
      - The noise budget counted two transconductors where four inject, so a design sized to the limit would read about 400 uVrms.
      - The sizing counts four transconductors.
