@@ -4,16 +4,17 @@ GOLD = $(PYTHON) -m gold_tile
 KIT ?= sky130
 JOBS ?= $(shell nproc)
 CONFIGS_sky130 = prims-sky130
-CONFIGS = $(CONFIGS_sky130)
+CONFIGS_sg13g2 = prims-sg13g2
+CONFIGS = $(CONFIGS_sky130) $(CONFIGS_sg13g2)
 
-.PHONY: all install cells cells-sky130 lef-update signoff check-rings pytest test pending
+.PHONY: all install cells cells-sky130 cells-sg13g2 lef-update signoff check-rings pytest test pending
 
 all: install cells
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
-cells: cells-sky130
+cells: cells-sky130 cells-sg13g2
 
 # the reference calls of the primitives
 cells-sky130:
@@ -22,10 +23,17 @@ cells-sky130:
 	mkdir -p build/sky130/lef
 	cp build/sky130/mir14/mir14.lef build/sky130/pair4/pair4.lef build/sky130/lef/
 
+cells-sg13g2:
+	$(GOLD) pair --kit sg13g2 --dev sg13_lv_pmos --fingers 4 --pattern ABBA --ring ntap -o build/sg13g2/pair4
+	$(GOLD) mirror --kit sg13g2 --dev sg13_lv_nmos --ratio 1:4 --L 4 --dummies 1 -o build/sg13g2/mir14
+	mkdir -p build/sg13g2/lef
+	cp build/sg13g2/mir14/mir14.lef build/sg13g2/pair4/pair4.lef build/sg13g2/lef/
+
 # after a change to a cell: the freshly built LEF abstracts become the committed ones
 lef-update: cells
-	mkdir -p lef/sky130
+	mkdir -p lef/sky130 lef/sg13g2
 	cp build/sky130/lef/*.lef lef/sky130/
+	cp build/sg13g2/lef/*.lef lef/sg13g2/
 
 # one whole signoff run a configuration, side by side; the log of each is printed when it ends
 signoff-%:

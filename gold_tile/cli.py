@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 from . import kits, spice
@@ -22,7 +23,7 @@ def _length(text):
 
 
 def _common(sub):
-    sub.add_argument("--kit", required=True, help="sky130")
+    sub.add_argument("--kit", required=True, help="sky130 or sg13g2")
     sub.add_argument("--dev", required=True, help="a MOS device of the kit, such as nfet_01v8_lvt")
     sub.add_argument("--W", type=_length, help="unit finger width in um")
     sub.add_argument("--L", type=_length, help="unit finger length in um")
@@ -59,15 +60,14 @@ def quick_bench(kind, args, cell, paths):
         ref, out = (int(v) for v in args.ratio.split(":"))
         bench = "mirror" if device.polarity == "n" else "mirror_p"
         deck = spice.bench_deck(bench, cell, netlist, kit, params={"ratio": out / ref})
-        found = spice.run(deck, folder, expect=("ratio_error_pct",))
+        found = spice.run(deck, folder, expect=("ratio_error_pct",), kit=kit)
         print(f"ratio_error_pct = {found['ratio_error_pct']:.4g}")
     else:
         bench = "pair" if device.polarity == "p" else "pair_n"
         deck = spice.bench_deck(bench, cell, netlist, kit)
-        found = spice.run(deck, folder, expect=("offset_mv", "gm_us"))
+        found = spice.run(deck, folder, expect=("offset_mv", "gm_us"), kit=kit)
         print(f"offset_mv = {found['offset_mv']:.4g}")
         print(f"gm_us = {found['gm_us']:.4g}")
-    kit.sim_files(folder)
 
 
 def main(argv=None):
@@ -84,6 +84,9 @@ def main(argv=None):
         module = mirror if args.command == "mirror" else pair
         module.resolve(args)
         cell = os.path.basename(os.path.normpath(args.o))
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell):
+            raise kits.UsageError(f"bad -o {args.o}: the folder's name '{cell}' is the cell's; accepted: "
+                                  "letters, digits and _, not starting with a digit")
         paths = module.make(args, cell)
         for path in paths:
             print(path)

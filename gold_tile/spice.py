@@ -39,13 +39,15 @@ def bench_deck(name, cell, netlist_path, kit, corner="tt", vdd=1.2, temp=27, par
     return "\n".join(head) + "\n" + body
 
 
-def run(deck, folder, name="bench", timeout=600, expect=()):
+def run(deck, folder, name="bench", timeout=600, expect=(), kit=None):
     """Runs one deck in its own folder on one thread; returns its figures, failing on a missing one."""
     os.makedirs(folder, exist_ok=True)
+    if kit is not None:
+        kit.sim_files(folder)
     deck_path = os.path.join(folder, name + ".sp")
     with open(deck_path, "w") as handle:
         handle.write(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, OMP_NUM_THREADS="1", **(kit.SIM_ENV if kit is not None else {}))
     try:
         done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True,
                               timeout=timeout, env=env, stdin=subprocess.DEVNULL)

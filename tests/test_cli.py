@@ -32,6 +32,8 @@ BAD = [
     (swap(MIRROR, "--dummies", "-1"), "-1"),
     (swap(PAIR, "--fingers", "3"), "3"),
     (swap(PAIR, "--ring", "ptap"), "ptap"),
+    (swap(swap(MIRROR, "--kit", "sg13g2"), "--dev", "nfet_01v8_lvt"), "nfet_01v8_lvt"),
+    (swap(swap(swap(MIRROR, "--kit", "sg13g2"), "--dev", "sg13_hv_nmos"), "--L", "0.2"), "0.2"),
 ]
 
 
@@ -45,6 +47,12 @@ def test_bad_input_writes_nothing(tmp_path, capsys, argv, named):
     assert status == 2
     assert len(err) == 1 and named in err[0] and "accepted" in err[0]
     assert sorted(os.listdir(out)) == ["keep.txt"]
+
+
+def test_bad_cell_name(tmp_path, capsys):
+    assert cli.main(MIRROR + ["-o", str(tmp_path / "mir.14")]) == 2
+    assert "mir.14" in capsys.readouterr().err
+    assert not (tmp_path / "mir.14").exists()
 
 
 def test_bad_input_makes_no_folder(tmp_path):
@@ -61,16 +69,19 @@ def test_help_on_every_subcommand():
 
 
 PAIR_2D = swap(swap(swap(PAIR, "--dev", "nfet_01v8_lvt"), "--ring", "ptap"), "--pattern", "ABBA/BAAB")
+MIRROR_IHP = swap(swap(MIRROR, "--kit", "sg13g2"), "--dev", "sg13_lv_nmos")
+PAIR_IHP = swap(swap(PAIR, "--kit", "sg13g2"), "--dev", "sg13_lv_pmos")
 
 
-@pytest.mark.parametrize("argv, name", [(MIRROR, "mir14"), (PAIR, "pair4"), (PAIR_2D, "pair2d")])
+@pytest.mark.parametrize("argv, name", [(MIRROR, "mir14"), (PAIR, "pair4"), (PAIR_2D, "pair2d"),
+                                        (MIRROR_IHP, "mir14"), (PAIR_IHP, "pair4")])
 def test_cell_views_and_rings(tmp_path, argv, name):
     out = tmp_path / name
     assert cli.main(argv + ["-o", str(out)]) == 0
     for ext in (".spice", ".tcl", ".gds", ".mag", ".lef", ".json"):
         assert (out / (name + ext)).stat().st_size > 0
     record = json.loads((out / (name + ".json")).read_text())
-    assert record["given"]["kit"] == "sky130" and record["resolved"]["model"].startswith("sky130_fd_pr__")
+    assert record["resolved"]["model"].startswith({"sky130": "sky130_fd_pr__", "sg13g2": "sg13_"}[argv[2]])
     netlist = (out / (name + ".spice")).read_text()
     assert " m=" not in netlist.lower()
     result = rings.check(out / (name + ".gds"))
@@ -95,3 +106,11 @@ def test_check_rings_on_a_configuration(tmp_path, capsys):
     assert "mir14 group 1 nmos" in capsys.readouterr().out
     config.write_text("[library]\ncells = []\n")
     assert cli.main(["check-rings", "--config", str(config)]) == 2
+
+
+def test_quick_bench_on_sg13g2(tmp_path, capsys):
+    assert cli.main(MIRROR_IHP + ["-o", str(tmp_path / "mir14"), "--sim"]) == 0
+    printed = capsys.readouterr().out
+    error = float(printed.split("ratio_error_pct = ")[1].split()[0])
+    assert 0 <= error < 2
+    assert (tmp_path / "mir14" / "sim" / ".spiceinit").exists()

@@ -22,11 +22,19 @@ def load_drawer():
     return module
 
 
+def drawn(tmp_path_factory, kit):
+    folder = tmp_path_factory.mktemp(f"rings_{kit}")
+    return SimpleNamespace(folder=folder, places=load_drawer().draw(str(folder), kit), kit=kit)
+
+
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def cases(tmp_path_factory, request):
+    return drawn(tmp_path_factory, request.param)
+
+
 @pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rings")
-    places = load_drawer().draw(str(folder))
-    return folder, places
+def sky130_cases(tmp_path_factory):
+    return drawn(tmp_path_factory, "sky130")
 
 
 def place(box):
@@ -35,9 +43,8 @@ def place(box):
 
 
 def run(cases, cell, name="rings.gds", kit=None):
-    folder, places = cases
-    result = rings.check(folder / name, cell, kit)
-    return result, places[name].get(cell)
+    result = rings.check(cases.folder / name, cell, kit)
+    return result, cases.places[name].get(cell)
 
 
 def line_at(result, box):
@@ -108,8 +115,8 @@ def test_kinds(cases):
     assert [g.kind for g in result.groups] == ["nmos", "pmos"]
 
 
-def test_gate_of_no_kind(cases):
-    result, _ = run(cases, "NO_IMPLANT")
+def test_gate_of_no_kind(sky130_cases):
+    result, _ = run(sky130_cases, "NO_IMPLANT")
     assert result.status == 1 and not result.groups
     assert "4 gates of no known kind" in result.lines[0]
 
@@ -121,9 +128,9 @@ def test_gate_of_no_kind(cases):
     ("NO_LEFT_DUMMY", 1, "dummy missing"),
     ("BARE_SIDE", 1, "guard ring missing (no licon"),
 ])
-def test_kit_without_li(cases, cell, status, text):
+def test_kit_without_li(sky130_cases, cell, status, text):
     kit = SimpleNamespace(NAME="direct", GDS=dict(sky130.GDS, li=None, mcon=None))
-    result, boxes = run(cases, cell, "direct.gds", kit)
+    result, boxes = run(sky130_cases, cell, "direct.gds", kit)
     assert result.status == status
     assert text in line_at(result, boxes[0])
 
@@ -136,20 +143,20 @@ def test_kit_without_li(cases, cell, status, text):
     ("rings.gds", "NOPE", None, "cell 'NOPE' is not in"),
     ("rings.gds", None, None, "several top cells"),
     ("rings.gds", "NO_GATES", None, "no gates (and no capacitor array) in cell NO_GATES"),
-    ("rings.gds", "NO_GATES", "sky130", "no gates (and no capacitor array) in cell NO_GATES"),
+    ("rings.gds", "NO_GATES", "own", "no gates (and no capacitor array) in cell NO_GATES"),
     ("rings.gds", "EMPTY", None, "no gates"),
     ("rings.gds", "GOOD", "nokit", "unknown kit 'nokit'"),
 ])
 def test_unusable(cases, name, cell, kit, reason):
-    folder, _ = cases
-    result = rings.check(folder / name, cell, kit)
+    kit = cases.kit if kit == "own" else kit
+    result = rings.check(cases.folder / name, cell, kit)
     assert not result.ok and result.status == 2
     assert reason in result.error
     assert not result.lines
 
 
 def test_gzip(cases, tmp_path):
-    folder, _ = cases
+    folder = cases.folder
     packed = tmp_path / "rings.gds.gz"
     with open(folder / "rings.gds", "rb") as src, gzip.open(packed, "wb") as dst:
         shutil.copyfileobj(src, dst)
@@ -159,9 +166,9 @@ def test_gzip(cases, tmp_path):
 # command line
 
 def test_main(cases, capsys):
-    folder, places = cases
+    folder, places = cases.folder, cases.places
     assert rings.main([str(folder / "rings.gds"), "--cell", "GOOD"]) == 0
-    assert rings.main([str(folder / "rings.gds"), "--cell", "NO_LEFT_DUMMY", "--kit", "sky130"]) == 1
+    assert rings.main([str(folder / "rings.gds"), "--cell", "NO_LEFT_DUMMY", "--kit", cases.kit]) == 1
     out = capsys.readouterr().out.splitlines()
     assert len(out) == 2 and out[0].endswith("pass")
     assert "dummy missing" in out[1] and place(places["rings.gds"]["NO_LEFT_DUMMY"][0]) in out[1]
@@ -174,7 +181,7 @@ def test_main(cases, capsys):
     (["--config", "missing.toml"], "cannot read configuration"),
 ])
 def test_main_unusable(cases, capsys, argv, reason):
-    folder, _ = cases
+    folder = cases.folder
     argv = [str(folder / a) if a.endswith(".gds") else a for a in argv]
     assert rings.main(argv) == 2
     captured = capsys.readouterr()
@@ -182,7 +189,7 @@ def test_main_unusable(cases, capsys, argv, reason):
 
 
 def test_module_run(cases):
-    folder, places = cases
+    folder, places = cases.folder, cases.places
     run_ = subprocess.run([sys.executable, "-m", "gold_tile.checks.rings", str(folder / "rings.gds"),
                            "--cell", "GAP"], cwd=ROOT, capture_output=True, text=True)
     assert run_.returncode == 1

@@ -39,7 +39,7 @@ def netlist(cell, about, kit, device, width, length, rows_, nets, ports, body):
             units.append(dict(name=f"{label}{count[label]}", **nets[label]))
     return TEMPLATES.get_template("cell.spice.j2").render(
         cell=cell, about=about, kit=kit.NAME, device=device.name, ports=ports, units=units, body=body,
-        model=device.model, width=f"{width:g}", length=f"{length:g}")
+        model=device.model, sizes=kit.instance_params(width, length))
 
 
 def write(out, cell, about, kit, device, width, length, rows_, nets, ports, body, ring, record):

@@ -3,16 +3,12 @@
 from .. import kits, place
 from . import build
 
-DEFAULT_W = 2.0
-DEFAULT_L = 2.0
-
-
 def resolve(args):
     kit = kits.load(args.kit)
     device = kits.device(kit, args.dev)
     ref, out = place.parse_ratio(args.ratio)
-    width = DEFAULT_W if args.W is None else args.W
-    length = DEFAULT_L if args.L is None else args.L
+    width = kit.DEFAULT_SIZE["mirror"][0] if args.W is None else args.W
+    length = kit.DEFAULT_SIZE["mirror"][1] if args.L is None else args.L
     build.check_size(device, width, length)
     if args.dummies < 0:
         raise kits.UsageError(f"bad --dummies {args.dummies}; accepted: 0 or more units at each row end")

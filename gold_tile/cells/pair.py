@@ -4,15 +4,11 @@ from .. import kits, place
 from . import build
 from .mirror import resolve_ring
 
-DEFAULT_W = 8.0
-DEFAULT_L = 1.0
-
-
 def resolve(args):
     kit = kits.load(args.kit)
     device = kits.device(kit, args.dev)
-    width = DEFAULT_W if args.W is None else args.W
-    length = DEFAULT_L if args.L is None else args.L
+    width = kit.DEFAULT_SIZE["pair"][0] if args.W is None else args.W
+    length = kit.DEFAULT_SIZE["pair"][1] if args.L is None else args.L
     build.check_size(device, width, length)
     rows = place.pair_rows(args.fingers, args.pattern)
     ring = resolve_ring(args.ring, device)

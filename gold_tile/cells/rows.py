@@ -22,16 +22,18 @@ class Unit:
     drain: kdb.Box
 
 
-def unit_params(device, width, length):
-    return {"w": f"{width:g}", "l": f"{length:g}", "nf": 1, "guard": 0, "topc": 1, "botc": 0,
-            "full_metal": 1}
+def unit_params(kit, width, length):
+    params = {"w": f"{width:g}", "l": f"{length:g}", "nf": 1, "guard": 0, "topc": 1, "botc": 0,
+              "full_metal": 1}
+    params.update(kit.UNIT_PARAMS)
+    return params
 
 
 def probe(kit, device, width, length, folder):
     """Draws one unit alone and reads back where its diffusion and metal strips lie."""
     name = "probe_unit"
     script = magic.Script(kit, name)
-    script.draw_here(device.generator, unit_params(device, width, length))
+    script.draw_here(device.generator, unit_params(kit, width, length))
     script.lines += [f"save {name}", "quit -noprompt"]
     with open(os.path.join(folder, name + ".tcl"), "w") as handle:
         handle.write("\n".join(script.lines) + "\n")
@@ -47,7 +49,10 @@ def probe(kit, device, width, length, folder):
             cell += region
         if "diff" in layer or layer.endswith(("mos", "moslvt", "fet")):
             diff += region
-    strips = sorted((p.bbox() for p in layers["metal1"].each()), key=lambda b: b.top)
+    metal1 = kdb.Region()
+    for layer in kit.METAL1_TYPES:
+        metal1 += layers.get(layer, kdb.Region())
+    strips = sorted((p.bbox() for p in metal1.merged().each()), key=lambda b: b.top)
     if len(strips) != 3:
         raise magic.MagicError(f"unit of {device.name} has {len(strips)} metal1 strips, expected 3")
     gate = strips[-1]
@@ -87,7 +92,7 @@ def layout(kit, device, width, length, rows, nets, body, ring, cell, folder):
         x0 = (row_span - len(row) * pitch) // 2 + pitch // 2
         for i, label in enumerate(row):
             x = x0 + i * pitch
-            script.device(device.generator, unit_params(device, width, length), x, dev_y,
+            script.device(device.generator, unit_params(kit, width, length), x, dev_y,
                           (unit.cell.left, unit.cell.bottom), f"u{len(drops) // 3}")
             for strip, terminal in ((unit.source, "s"), (unit.drain, "d")):
                 yc = bus_y[nets[label][terminal]]

@@ -307,7 +307,9 @@ def dummy_verdict(group, nets, dbu):
 def find_groups(layers):
     groups = []
     grow = layers.dist(GROUP_GAP / 2)
-    taps = layers["tap"]
+    taps = db.Region()
+    for kind_logic in logic(layers.kit).values():
+        taps += layers.rule(kind_logic["ring"])
     for kind, kind_logic in logic(layers.kit).items():
         gates = layers.rule(kind_logic["gate"])
         for cluster in (gates.sized(grow) - taps).merged().each():

@@ -22,13 +22,13 @@ class Script:
         self.lines = [f"load {cell} -silent", "snap internal"]
 
     @staticmethod
-    def _u(value):
+    def _um(value):
         if value % NM:
             raise ValueError(f"{value} nm is off the {NM} nm grid")
-        return value // NM
+        return f"{value / 1000:.3f}um"
 
     def box(self, x0, y0, x1, y1):
-        self.lines.append(f"box values {self._u(x0)} {self._u(y0)} {self._u(x1)} {self._u(y1)}")
+        self.lines.append("box " + " ".join(self._um(v) for v in (x0, y0, x1, y1)))
 
     def paint(self, layer, x0, y0, x1, y1):
         self.box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))

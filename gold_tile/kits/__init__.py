@@ -20,7 +20,7 @@ class Device:
     generator: str
 
 
-KITS = {"sky130": "gold_tile.kits.sky130"}
+KITS = {"sky130": "gold_tile.kits.sky130", "sg13g2": "gold_tile.kits.sg13g2"}
 
 
 def load(name):

@@ -19,6 +19,14 @@ DEVICES = {
                             "magic", "sky130::sky130_fd_pr__pfet_01v8_lvt"),
 }
 
+# unit finger W and L in um when the call gives none
+DEFAULT_SIZE = {"mirror": (2.0, 2.0), "pair": (8.0, 1.0)}
+
+UNIT_PARAMS = {}
+
+# Magic types that carry metal1
+METAL1_TYPES = ("metal1", "viali", "via1")
+
 # Magic layer names used by our own wiring
 MAGIC = {
     "tap": {"ptap": "psubdiff", "ntap": "nsubdiff"},
@@ -73,6 +81,10 @@ RULES = {
 }
 
 
+def instance_params(width, length):
+    return f"W={width:g} L={length:g} nf=1"
+
+
 def magicrc():
     return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), PDK_DIR, "libs.tech", "magic",
                         f"{PDK_DIR}.magicrc")
@@ -84,5 +96,8 @@ def sim_header(corner="tt"):
     return f".lib {lib} {corner}\n"
 
 
+SIM_ENV = {}
+
+
 def sim_files(folder):
-    return None
+    """Nothing: the combined library needs no file beside the deck."""

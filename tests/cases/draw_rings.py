@@ -1,4 +1,4 @@
-"""Draws sky130 layouts for the ring and dummy check into a folder."""
+"""Draws layouts for the ring and dummy check into a folder, on the layers of either kit."""
 
 import os
 import sys
@@ -6,10 +6,16 @@ import sys
 import klayout.db as db
 
 DBU = 0.001
+# layer tables written out here, apart from the kit modules, so that a wrong number there shows
 LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "sky130": {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+               "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nsdm": (93, 44), "psdm": (94, 20)},
+    "sg13g2": {"nwell": (31, 0), "diff": (1, 0), "poly": (5, 0), "licon": (6, 0), "met1": (8, 0),
+               "nsdm": (7, 0), "psdm": (14, 0)},
 }
+
+# ihp-sg13g2 draws taps on Activ and has no local interconnect
+ALIASES = {"sky130": {}, "sg13g2": {"tap": "diff", "li": "met1", "mcon": None}}
 
 # row sizes, um
 SD = 0.45
@@ -35,11 +41,11 @@ def rect(x1, y1, x2, y2):
 class Sheet:
     """A layout; direct puts li on met1 and drops mcon, as a kit without li."""
 
-    def __init__(self, direct=False):
+    def __init__(self, direct=False, kit="sky130"):
         self.layout = db.Layout()
         self.layout.dbu = DBU
-        self.idx = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
-        self.alias = {"li": "met1", "mcon": None} if direct else {}
+        self.idx = {k: self.layout.layer(*v) for k, v in LAYERS[kit].items()}
+        self.alias = dict(ALIASES[kit], **({"li": "met1", "mcon": None} if direct else {}))
         self.rows = {}
 
     def put(self, cell, layer, shape):
@@ -187,17 +193,18 @@ def draw_ring(sheet, top, hole, kind="p", gap=False, bare_side=None, skip=0, met
     if met1_break:
         cut = db.Region(rect(ox1 - 0.1, (y1 + y2) / 2, ox1 + w + 0.1, (y1 + y2) / 2 + 0.3))
         layers["met1"] = layers["met1"] - cut
+        layers["li"] = layers["li"] - cut
     for k, region in layers.items():
         sheet.put(top, k, region)
 
 
-def draw(folder):
+def draw(folder, kit="sky130"):
     """Writes rings.gds and direct.gds (one top cell a case) and not_gds.gds; returns the gate
     places in um by file and cell."""
     os.makedirs(folder, exist_ok=True)
     places = {}
     for name, direct in (("rings.gds", False), ("direct.gds", True)):
-        sheet = Sheet(direct)
+        sheet = Sheet(direct, kit)
         places[name] = draw_cases(sheet)
         sheet.save(os.path.join(folder, name))
     with open(os.path.join(folder, "not_gds.gds"), "w") as f:
@@ -279,6 +286,6 @@ def draw_cases(sheet):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: draw_rings.py FOLDER")
-    draw(sys.argv[1])
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: draw_rings.py FOLDER [sky130|sg13g2]")
+    draw(*sys.argv[1:])

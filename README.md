@@ -17,6 +17,10 @@ On a fresh machine two commands do all the set-up and checking:
 
     gold-tile mirror --kit sky130 --dev nfet_01v8_lvt --ratio 1:4 --L 4 --dummies 1 -o build/mir14
     gold-tile pair --kit sky130 --dev pfet_01v8_lvt --fingers 4 --pattern ABBA --ring ntap -o build/pair4
+    gold-tile pair --kit sg13g2 --dev sg13_lv_pmos --fingers 4 --pattern ABBA --ring ntap -o build/pair4
+    gold-tile mirror --kit sg13g2 --dev sg13_lv_nmos --ratio 1:4 --L 4 --dummies 1 -o build/mir14
+
+The kits are `sky130` (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and `sg13g2` (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos).
 
 Each call writes into the output folder, whose name is the cell's:
 
@@ -28,7 +32,7 @@ Each call writes into the output folder, whose name is the cell's:
 | NAME.lef | the LEF abstract, written by Magic |
 | NAME.json | the parameters as given and as resolved |
 
-`--W` and `--L` set the unit finger in um (a mirror defaults to 2 by 2, a pair to 8 by 1). A mirror row puts the reference units among the output units so that both centroids coincide (1:4 gives B B A B B), with `--dummies` dummy units at each row end tied to the source rail. A pair repeats ABBA over `--fingers` units a device, or draws two rows with `--pattern ABBA/BAAB`, with one dummy at each row end tied to the common source. Every cell sits in one closed guard ring, ptap around NMOS and ntap in its nwell around PMOS, contacted to metal1 along its whole length. Ports are labelled on metal in the top cell.
+`--W` and `--L` set the unit finger in um. A pair defaults to 8 by 1 on both kits. A mirror defaults to 2 by 2 on sky130 and to 0.15 by 2 on sg13g2, where the thin-oxide NMOS has so little output resistance that only a narrow unit, whose diode sits close to the output's vdd/2, keeps a 1:4 ratio within 2% at the ff corner. A mirror row puts the reference units among the output units so that both centroids coincide (1:4 gives B B A B B), with `--dummies` dummy units at each row end tied to the source rail. A pair repeats ABBA over `--fingers` units a device, or draws two rows with `--pattern ABBA/BAAB`, with one dummy at each row end tied to the common source. Every cell sits in one closed guard ring, ptap around NMOS and ntap in its nwell around PMOS, contacted to metal1 along its whole length. Ports are labelled on metal in the top cell.
 
 `--sim` runs the cell's quick bench in ngspice at tt, 1.2 V and 27 C (1 uA into a mirror's reference with its output held at vdd/2; a 2 uA tail under a pair) and prints `ratio_error_pct` for a mirror, or `offset_mv` and `gm_us` for a pair. A bad kit, device, ratio, pattern or size stops the call with one line that names the bad value and the accepted ones, exit status 2, and nothing written.
 
@@ -39,7 +43,8 @@ Each call writes into the output folder, whose name is the cell's:
 | configuration | kit | cells |
 |---|---|---|
 | prims-sky130 | sky130 | mir14, pair4 |
+| prims-sg13g2 | ihp-sg13g2 | mir14, pair4 |
 
-Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml` of the specification, copied unchanged from the shared lock. `make signoff KIT=sky130` runs every configuration of a kit. The benches are plain ngspice decks in `benches/`, and the committed LEF abstracts in `lef/` are compared with rebuilt ones. After a change to a cell, `make lef-update` renews them.
+Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml` of the specification, copied unchanged from the shared lock. `make signoff KIT=sky130` (or `KIT=sg13g2`) runs every configuration of a kit, and `make test` runs them all side by side. The benches are plain ngspice decks in `benches/`, and the committed LEF abstracts in `lef/` are compared with rebuilt ones. After a change to a cell, `make lef-update` renews them.
 
 The design notes are in `doc/`, with the project's review table in `doc/design_review.rst`.
