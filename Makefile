@@ -5,7 +5,8 @@ KIT ?= sky130
 JOBS ?= $(shell nproc)
 CONFIGS_sky130 = prims-sky130
 CONFIGS_sg13g2 = prims-sg13g2
-CONFIGS = $(CONFIGS_sky130) $(CONFIGS_sg13g2)
+# the longest run first
+CONFIGS = $(CONFIGS_sg13g2) $(CONFIGS_sky130)
 
 .PHONY: all install cells cells-sky130 cells-sg13g2 lef-update signoff check-rings pytest test pending
 

@@ -96,10 +96,10 @@ def layout(kit, device, width, length, rows, nets, body, ring, cell, folder):
                           (unit.cell.left, unit.cell.bottom), f"u{len(drops) // 3}")
             for strip, terminal in ((unit.source, "s"), (unit.drain, "d")):
                 yc = bus_y[nets[label][terminal]]
-                script.paint("metal1", x + strip.left, yc - via1 // 2, x + strip.right, dev_y + strip.bottom)
+                script.paint(kit.MAGIC["met1"], x + strip.left, yc - via1 // 2, x + strip.right, dev_y + strip.bottom)
                 drops.append((x + _centre(strip), yc))
             yc = top_y[nets[label]["g"]]
-            script.paint("metal1", x + unit.gate.left, dev_y + unit.gate.bottom, x + unit.gate.right,
+            script.paint(kit.MAGIC["met1"], x + unit.gate.left, dev_y + unit.gate.bottom, x + unit.gate.right,
                          yc + via1 // 2)
             drops.append((x + _centre(unit.gate), yc))
         y = max(top_y.values()) + bus_w // 2 + rules["row_gap"]
@@ -131,7 +131,7 @@ def layout(kit, device, width, length, rows, nets, body, ring, cell, folder):
         if kit.MAGIC.get("li"):
             script.paint(kit.MAGIC["li"], side.left, side.bottom, side.right, side.top)
             script.paint(kit.MAGIC["mcon"], core.left, core.bottom, core.right, core.top)
-        script.paint("metal1", side.left, side.bottom, side.right, side.top)
+        script.paint(kit.MAGIC["met1"], side.left, side.bottom, side.right, side.top)
     ring_x = (outer.left + ring_w // 2, outer.right - ring_w // 2)
 
     # buses, their vias, jogs and ties to the ring
@@ -146,10 +146,10 @@ def layout(kit, device, width, length, rows, nets, body, ring, cell, folder):
                 x_lo, x_hi = ring_x[0] - via1 // 2, ring_x[1] + via1 // 2
                 script.via("via1", ring_x[0], yc)
                 script.via("via1", ring_x[1], yc)
-            script.paint("metal2", x_lo, yc - bus_w // 2, x_hi, yc + bus_w // 2)
+            script.paint(kit.MAGIC["met2"], x_lo, yc - bus_w // 2, x_hi, yc + bus_w // 2)
         if net in jog_x:
             half = rules["met3_width"] // 2
-            script.paint("metal3", jog_x[net] - half, min(ys) - via2 // 2, jog_x[net] + half,
+            script.paint(kit.MAGIC["met3"], jog_x[net] - half, min(ys) - via2 // 2, jog_x[net] + half,
                          max(ys) + via2 // 2)
     for x, yc in drops:
         script.via("via1", x, yc)
@@ -159,9 +159,9 @@ def layout(kit, device, width, length, rows, nets, body, ring, cell, folder):
     for index, net in enumerate(ports, start=1):
         yc = buses[net][0]
         xs = [x for x, yd in drops if yd == yc]
-        script.port(net, "metal2", min(xs) - via1 // 2, yc - bus_w // 2, min(xs) + via1 // 2,
+        script.port(net, kit.MAGIC["met2"], min(xs) - via1 // 2, yc - bus_w // 2, min(xs) + via1 // 2,
                     yc + bus_w // 2, index)
     bottom_side = sides[0]
-    script.port(body, "metal1", bottom_side.left + ring_w, bottom_side.bottom,
+    script.port(body, kit.MAGIC["met1"], bottom_side.left + ring_w, bottom_side.bottom,
                 bottom_side.left + 2 * ring_w, bottom_side.top, len(ports) + 1)
     return script, outer

@@ -32,7 +32,7 @@ Each call writes into the output folder, whose name is the cell's:
 | NAME.lef | the LEF abstract, written by Magic |
 | NAME.json | the parameters as given and as resolved |
 
-`--W` and `--L` set the unit finger in um. A pair defaults to 8 by 1 on both kits. A mirror defaults to 2 by 2 on sky130 and to 0.15 by 2 on sg13g2, where the thin-oxide NMOS has so little output resistance that only a narrow unit, whose diode sits close to the output's vdd/2, keeps a 1:4 ratio within 2% at the ff corner. A mirror row puts the reference units among the output units so that both centroids coincide (1:4 gives B B A B B), with `--dummies` dummy units at each row end tied to the source rail. A pair repeats ABBA over `--fingers` units a device, or draws two rows with `--pattern ABBA/BAAB`, with one dummy at each row end tied to the common source. Every cell sits in one closed guard ring, ptap around NMOS and ntap in its nwell around PMOS, contacted to metal1 along its whole length. Ports are labelled on metal in the top cell.
+`--W` and `--L` set the unit finger in um. A pair defaults to 16 by 1 on sky130 and 8 by 1 on sg13g2, wide enough for the offset spread row. A mirror defaults to 2 by 2 on sky130 and to 0.15 by 2 on sg13g2, where the thin-oxide NMOS has so little output resistance that only a narrow unit, whose diode sits close to the output's vdd/2, keeps a 1:4 ratio within 2% at the ff corner. A mirror row puts the reference units among the output units so that both centroids coincide (1:4 gives B B A B B), with `--dummies` dummy units at each row end tied to the source rail. A pair repeats ABBA over `--fingers` units a device, or draws two rows with `--pattern ABBA/BAAB`, with one dummy at each row end tied to the common source. Every cell sits in one closed guard ring, ptap around NMOS and ntap in its nwell around PMOS, contacted to metal1 along its whole length. Ports are labelled on metal in the top cell.
 
 `--sim` runs the cell's quick bench in ngspice at tt, 1.2 V and 27 C (1 uA into a mirror's reference with its output held at vdd/2; a 2 uA tail under a pair) and prints `ratio_error_pct` for a mirror, or `offset_mv` and `gm_us` for a pair. A bad kit, device, ratio, pattern or size stops the call with one line that names the bad value and the accepted ones, exit status 2, and nothing written.
 
