@@ -114,3 +114,10 @@ def test_quick_bench_on_sg13g2(tmp_path, capsys):
     error = float(printed.split("ratio_error_pct = ")[1].split()[0])
     assert 0 <= error < 2
     assert (tmp_path / "mir14" / "sim" / ".spiceinit").exists()
+
+
+def test_no_pdk_root(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert cli.main(MIRROR + ["-o", str(tmp_path / "mir14")]) == 2
+    assert "PDK_ROOT" in capsys.readouterr().err
+    assert not (tmp_path / "mir14").exists()

@@ -1,6 +1,7 @@
 """Process kits: every fact that differs between sky130 and ihp-sg13g2."""
 
 import importlib
+import os
 from dataclasses import dataclass
 
 
@@ -33,3 +34,11 @@ def device(kit, name):
     if name not in kit.DEVICES:
         raise UsageError(f"device '{name}' is not in kit {kit.NAME}; accepted: {', '.join(kit.DEVICES)}")
     return kit.DEVICES[name]
+
+
+def pdk_path(*parts):
+    """A path under $PDK_ROOT, which must be set: the kits are found nowhere else."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise UsageError("PDK_ROOT is not set; accepted: the folder that holds sky130A and ihp-sg13g2")
+    return os.path.join(root, *parts)

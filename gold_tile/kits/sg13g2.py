@@ -3,7 +3,7 @@
 import os
 import shutil
 
-from . import Device
+from . import Device, pdk_path
 
 NAME = "sg13g2"
 SIGNOFF_KIT = "ihp-sg13g2"
@@ -90,16 +90,12 @@ RULES = {
 }
 
 
-def _root():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), PDK_DIR)
-
-
 def instance_params(width, length):
     return f"w={width:g}u l={length:g}u ng=1"
 
 
 def magicrc():
-    return os.path.join(_root(), "libs.tech", "magic", f"{PDK_DIR}.magicrc")
+    return pdk_path(PDK_DIR, "libs.tech", "magic", f"{PDK_DIR}.magicrc")
 
 
 def sim_header(corner="tt"):
@@ -111,4 +107,21 @@ SIM_ENV = {"PDK": PDK_DIR}
 
 def sim_files(folder):
     """The kit's .spiceinit beside the deck: it loads the PSP models and sets the model path."""
-    shutil.copy(os.path.join(_root(), "libs.tech", "ngspice", ".spiceinit"), os.path.join(folder, ".spiceinit"))
+    shutil.copy(pdk_path(PDK_DIR, "libs.tech", "ngspice", ".spiceinit"), os.path.join(folder, ".spiceinit"))
+
+
+# devices drawn by KLayout's SG13_dev PCells and read into Magic, with what Magic's own generators break
+FALLBACK = {
+    "rppd": {"pcell": "rppd",
+             "why": "Magic draws no EXTBlock (111/0), so the LVS deck extracts no resistor (polyres_mk needs "
+                    "EXTBlock) while the DRC deck stays silent, because Rppd.c and Rppd.d only look inside "
+                    "EXTBlock. Bar contacts fail CntB.h1, and the lone device fails M2.d on its via stubs "
+                    "(M1.d with vias 0)."},
+    "rhigh": {"pcell": "rhigh",
+              "why": "Magic draws neither EXTBlock (111/0) nor nSD (7/0), so the DRC deck takes it for an rppd "
+                     "and the LVS deck extracts no resistor. Bar contacts fail CntB.h1, and the lone device "
+                     "fails M2.d on its via stubs (M1.d with vias 0)."},
+    "npn13G2": {"pcell": "npn13G2",
+                "why": "The DRC deck refuses Magic's npn13g2 with NBL.a, NBL.e, NBL.f, nSDB.c, nSDB.e, CntB.g "
+                       "and CntB.h1."},
+}

@@ -1,8 +1,6 @@
 """SkyWater sky130: devices, Magic layers and GDS layer numbers."""
 
-import os
-
-from . import Device
+from . import Device, pdk_path
 
 NAME = "sky130"
 SIGNOFF_KIT = "sky130"
@@ -87,14 +85,11 @@ def instance_params(width, length):
 
 
 def magicrc():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), PDK_DIR, "libs.tech", "magic",
-                        f"{PDK_DIR}.magicrc")
+    return pdk_path(PDK_DIR, "libs.tech", "magic", f"{PDK_DIR}.magicrc")
 
 
 def sim_header(corner="tt"):
-    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), PDK_DIR, "libs.tech", "combined",
-                       "sky130.lib.spice")
-    return f".lib {lib} {corner}\n"
+    return f".lib {pdk_path(PDK_DIR, 'libs.tech', 'combined', 'sky130.lib.spice')} {corner}\n"
 
 
 SIM_ENV = {}
