@@ -94,3 +94,22 @@ def test_figure_lines():
 def test_unknown_bench():
     with pytest.raises(spice.SimError, match="no bench deck"):
         spice.bench_deck("nobench", "x", "x.spice", kits.load("sky130"))
+
+
+def test_pair_offset_against_a_planted_width_step(pair4, tmp_path):
+    # every A unit 2% wider: the balance point moves by ln(1.02) over gm/Id, towards a higher inp
+    kit = kits.load("sky130")
+    record = json.loads((pair4 / "pair4.json").read_text())["resolved"]
+    netlist = (pair4 / "pair4.spice").read_text()
+    wider = f"W={record['W'] * 1.02:g}"
+    skewed = "\n".join(line.replace(f"W={record['W']:g}", wider) if line.startswith("XA") else line
+                       for line in netlist.splitlines())
+    assert skewed.count(wider) == 4
+    path = tmp_path / "pair4.spice"
+    path.write_text(skewed + "\n")
+    printed = spice.run(spice.bench_deck("pair", "pair4", path, kit), tmp_path / "bench",
+                        expect=("offset_mv", "gm_us"))
+    gm_over_id = printed["gm_us"] * 1e-6 / 1e-6  # 1 uA a side
+    hand_mv = math.log(1.02) / gm_over_id * 1e3
+    assert printed["offset_mv"] > 0
+    assert printed["offset_mv"] == pytest.approx(hand_mv, rel=0.15)
