@@ -36,6 +36,8 @@ Each call writes into the output folder, whose name is the cell's:
 
 `--sim` runs the cell's quick bench in ngspice at tt, 1.2 V and 27 C (1 uA into a mirror's reference with its output held at vdd/2; a 2 uA tail under a pair) and prints `ratio_error_pct` for a mirror, or `offset_mv` and `gm_us` for a pair. A bad kit, device, ratio, pattern or size stops the call with one line that names the bad value and the accepted ones, exit status 2, and nothing written.
 
+On ihp-sg13g2, Magic's generators draw the MOS devices that the kit's KLayout deck accepts, but not rppd, rhigh or the npn13G2. Those come from the kit's SG13_dev PCells through `gold_tile/draw/pcell.py`, which writes them to GDS for Magic to read after `gds readonly true`, so that layers Magic has no type for (EXTBlock among them) stay. The kit module records which devices need it and the deck rules that Magic's own drawing breaks.
+
 `gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails.
 
 ## Sign-off
