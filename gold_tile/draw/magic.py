@@ -6,6 +6,8 @@ import subprocess
 
 import klayout.db as kdb
 
+from .. import kits
+
 NM = 5  # one Magic internal unit under magscale 1 2
 
 
@@ -73,7 +75,7 @@ class Script:
 
 def run(kit, tcl_name, folder, timeout=600):
     """Runs Magic in batch on a Tcl file in folder; a failed or silent run raises."""
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", kit.magicrc(), tcl_name]
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", kits.magicrc(kit), tcl_name]
     try:
         done = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=timeout,
                               stdin=subprocess.DEVNULL)

@@ -21,6 +21,21 @@ class Device:
     generator: str
 
 
+# ring and wiring rules in nm, with margin over the least values of either kit
+BASE_RULES = {
+    "ring_width": 500,
+    "ring_cont": 170,
+    "ring_clearance": 700,
+    "nwell_over_tap": 300,
+    "unit_gap": 600,
+    "bus_width": 400,
+    "bus_pitch": 800,
+    "via1": 320,
+    "via2": 400,
+    "met3_width": 400,
+    "row_gap": 500,
+}
+
 KITS = {"sky130": "gold_tile.kits.sky130", "sg13g2": "gold_tile.kits.sg13g2"}
 
 
@@ -42,3 +57,7 @@ def pdk_path(*parts):
     if not root:
         raise UsageError("PDK_ROOT is not set; accepted: the folder that holds sky130A and ihp-sg13g2")
     return os.path.join(root, *parts)
+
+
+def magicrc(kit):
+    return pdk_path(kit.PDK_DIR, "libs.tech", "magic", f"{kit.PDK_DIR}.magicrc")

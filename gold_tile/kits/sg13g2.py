@@ -3,7 +3,7 @@
 import os
 import shutil
 
-from . import Device, pdk_path
+from . import BASE_RULES, Device, pdk_path
 
 NAME = "sg13g2"
 SIGNOFF_KIT = "ihp-sg13g2"
@@ -75,27 +75,11 @@ RING_LOGIC = {
 }
 
 # an ntap under 1 um fails NBL.a in the kit's deck
-RULES = {
-    "ring_width": 1000,
-    "ring_cont": 160,
-    "ring_clearance": 700,
-    "nwell_over_tap": 400,
-    "unit_gap": 600,
-    "bus_width": 400,
-    "bus_pitch": 800,
-    "via1": 320,
-    "via2": 320,
-    "met3_width": 400,
-    "row_gap": 500,
-}
+RULES = dict(BASE_RULES, ring_width=1000, ring_cont=160, nwell_over_tap=400, via2=320)
 
 
 def instance_params(width, length):
     return f"w={width:g}u l={length:g}u ng=1"
-
-
-def magicrc():
-    return pdk_path(PDK_DIR, "libs.tech", "magic", f"{PDK_DIR}.magicrc")
 
 
 def sim_header(corner="tt"):

@@ -1,6 +1,6 @@
 """SkyWater sky130: devices, Magic layers and GDS layer numbers."""
 
-from . import Device, pdk_path
+from . import BASE_RULES, Device, pdk_path
 
 NAME = "sky130"
 SIGNOFF_KIT = "sky130"
@@ -64,28 +64,11 @@ GDS = {
     "psdm": (94, 20),
 }
 
-# ring and wiring rules in nm, with margin over the kit's least values
-RULES = {
-    "ring_width": 500,
-    "ring_cont": 170,
-    "ring_clearance": 700,
-    "nwell_over_tap": 300,
-    "unit_gap": 600,
-    "bus_width": 400,
-    "bus_pitch": 800,
-    "via1": 320,
-    "via2": 400,
-    "met3_width": 400,
-    "row_gap": 500,
-}
+RULES = BASE_RULES
 
 
 def instance_params(width, length):
     return f"W={width:g} L={length:g} nf=1"
-
-
-def magicrc():
-    return pdk_path(PDK_DIR, "libs.tech", "magic", f"{PDK_DIR}.magicrc")
 
 
 def sim_header(corner="tt"):
