@@ -3,6 +3,7 @@
 from .. import kits, place
 from . import build
 
+
 def resolve(args):
     kit = kits.load(args.kit)
     device = kits.device(kit, args.dev)

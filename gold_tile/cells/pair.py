@@ -4,6 +4,7 @@ from .. import kits, place
 from . import build
 from .mirror import resolve_ring
 
+
 def resolve(args):
     kit = kits.load(args.kit)
     device = kits.device(kit, args.dev)

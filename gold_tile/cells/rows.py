@@ -96,11 +96,12 @@ def layout(kit, device, width, length, rows, nets, body, ring, cell, folder):
                           (unit.cell.left, unit.cell.bottom), f"u{len(drops) // 3}")
             for strip, terminal in ((unit.source, "s"), (unit.drain, "d")):
                 yc = bus_y[nets[label][terminal]]
-                script.paint(kit.MAGIC["met1"], x + strip.left, yc - via1 // 2, x + strip.right, dev_y + strip.bottom)
+                script.paint(kit.MAGIC["met1"], x + strip.left, yc - via1 // 2, x + strip.right,
+                             dev_y + strip.bottom)
                 drops.append((x + _centre(strip), yc))
             yc = top_y[nets[label]["g"]]
-            script.paint(kit.MAGIC["met1"], x + unit.gate.left, dev_y + unit.gate.bottom, x + unit.gate.right,
-                         yc + via1 // 2)
+            script.paint(kit.MAGIC["met1"], x + unit.gate.left, dev_y + unit.gate.bottom,
+                         x + unit.gate.right, yc + via1 // 2)
             drops.append((x + _centre(unit.gate), yc))
         y = max(top_y.values()) + bus_w // 2 + rules["row_gap"]
     height = y - rules["row_gap"]
@@ -159,8 +160,8 @@ def layout(kit, device, width, length, rows, nets, body, ring, cell, folder):
     for index, net in enumerate(ports, start=1):
         yc = buses[net][0]
         xs = [x for x, yd in drops if yd == yc]
-        script.port(net, kit.MAGIC["met2"], min(xs) - via1 // 2, yc - bus_w // 2, min(xs) + via1 // 2,
-                    yc + bus_w // 2, index)
+        script.port(net, kit.MAGIC["met2"], min(xs) - via1 // 2, yc - bus_w // 2,
+                    min(xs) + via1 // 2, yc + bus_w // 2, index)
     bottom_side = sides[0]
     script.port(body, kit.MAGIC["met1"], bottom_side.left + ring_w, bottom_side.bottom,
                 bottom_side.left + 2 * ring_w, bottom_side.top, len(ports) + 1)

@@ -65,8 +65,8 @@ def refusal(pcell, values):
     if pcell == "rppd":
         bends = _count("b", values["b"])
         if bends and bends % 2 == 0 and nanometres("ps", values["ps"]) >= 400 - 1e-6:
-            return (f"b={bends} is even and ps={values['ps']} is 0.4 um or more, where the PCell stops half way "
-                    "through the device")
+            return (f"b={bends} is even and ps={values['ps']} is 0.4 um or more, where the PCell stops "
+                    "half way through the device")
     return None
 
 

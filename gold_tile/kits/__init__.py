@@ -36,6 +36,20 @@ BASE_RULES = {
     "row_gap": 500,
 }
 
+# Magic type names of our own wiring, the same in both kits' Magic techs
+BASE_MAGIC = {
+    "tap": {"ptap": "psubdiff", "ntap": "nsubdiff"},
+    "tapcont": {"ptap": "psubdiffcont", "ntap": "nsubdiffcont"},
+    "li": None,
+    "mcon": None,
+    "met1": "metal1",
+    "via1": "via1",
+    "met2": "metal2",
+    "via2": "via2",
+    "met3": "metal3",
+    "nwell": "nwell",
+}
+
 KITS = {"sky130": "gold_tile.kits.sky130", "sg13g2": "gold_tile.kits.sg13g2"}
 
 

@@ -3,7 +3,7 @@
 import os
 import shutil
 
-from . import BASE_RULES, Device, pdk_path
+from . import BASE_MAGIC, BASE_RULES, Device, pdk_path
 
 NAME = "sg13g2"
 SIGNOFF_KIT = "ihp-sg13g2"
@@ -31,18 +31,7 @@ UNIT_PARAMS = {"viasrc": 0, "viadrn": 0, "viagate": 0}
 # Magic types that carry metal1: here every contact from Activ or GatPoly lands on it
 METAL1_TYPES = ("metal1", "via1", "ndiffc", "pdiffc", "hvndiffc", "hvpdiffc", "polycont")
 
-MAGIC = {
-    "tap": {"ptap": "psubdiff", "ntap": "nsubdiff"},
-    "tapcont": {"ptap": "psubdiffcont", "ntap": "nsubdiffcont"},
-    "li": None,
-    "mcon": None,
-    "met1": "metal1",
-    "via1": "via1",
-    "met2": "metal2",
-    "via2": "via2",
-    "met3": "metal3",
-    "nwell": "nwell",
-}
+MAGIC = BASE_MAGIC
 
 VIA_GROW = {
     "via1": {"met1": (0, 60), "met2": (60, 0)},

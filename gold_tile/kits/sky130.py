@@ -1,6 +1,6 @@
 """SkyWater sky130: devices, Magic layers and GDS layer numbers."""
 
-from . import BASE_RULES, Device, pdk_path
+from . import BASE_MAGIC, BASE_RULES, Device, pdk_path
 
 NAME = "sky130"
 SIGNOFF_KIT = "sky130"
@@ -26,19 +26,8 @@ UNIT_PARAMS = {}
 # Magic types that carry metal1
 METAL1_TYPES = ("metal1", "viali", "via1")
 
-# Magic layer names used by our own wiring
-MAGIC = {
-    "tap": {"ptap": "psubdiff", "ntap": "nsubdiff"},
-    "tapcont": {"ptap": "psubdiffcont", "ntap": "nsubdiffcont"},
-    "li": "locali",
-    "mcon": "viali",
-    "met1": "metal1",
-    "via1": "via1",
-    "met2": "metal2",
-    "via2": "via2",
-    "met3": "metal3",
-    "nwell": "nwell",
-}
+# local interconnect between the contacts and metal1
+MAGIC = dict(BASE_MAGIC, li="locali", mcon="viali")
 
 # metal grown past a via's own box, so that the one-direction enclosures hold
 VIA_GROW = {
