@@ -96,14 +96,19 @@ def read_mag(path):
     """Layer name -> klayout Region in nm, from a .mag file."""
     layers = {}
     current = None
+    # a file without magscale counts in lambda, 10 nm on both kits
+    scale = 2 * NM
     with open(path) as handle:
         for line in handle:
             match = re.match(r"<< (\S+) >>", line)
             if match:
                 current = match.group(1)
                 continue
+            if line.startswith("magscale "):
+                numerator, denominator = (int(v) for v in line.split()[1:3])
+                scale = 2 * NM * numerator // denominator
             if current and line.startswith("rect "):
-                x0, y0, x1, y1 = (int(v) * NM for v in line.split()[1:5])
+                x0, y0, x1, y1 = (int(v) * scale for v in line.split()[1:5])
                 layers.setdefault(current, kdb.Region()).insert(kdb.Box(x0, y0, x1, y1))
     for region in layers.values():
         region.merge()

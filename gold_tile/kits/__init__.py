@@ -21,6 +21,31 @@ class Device:
     generator: str
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    """A MIM device of caparray: its generator, the metals around it and its model's capacitance."""
+
+    name: str
+    model: str
+    generator: str
+    params: tuple
+    bottom: str
+    shield: str
+    track: str
+    top: str
+    escape: str
+    area_ff_um2: float
+    edge_um: float
+    perimeter_ff_um: float
+    size_min: float
+    size_max: float
+
+    def unit_ff(self, width, length):
+        """Capacitance of one unit at tt from the model's area, edge and perimeter terms."""
+        return (self.area_ff_um2 * (width + self.edge_um) * (length + self.edge_um)
+                + self.perimeter_ff_um * 2 * (width + length))
+
+
 # ring and wiring rules in nm, with margin over the least values of either kit
 BASE_RULES = {
     "ring_width": 500,
@@ -47,6 +72,10 @@ BASE_MAGIC = {
     "met2": "metal2",
     "via2": "via2",
     "met3": "metal3",
+    "via3": "via3",
+    "met4": "metal4",
+    "via4": "via4",
+    "met5": "metal5",
     "nwell": "nwell",
 }
 
@@ -63,6 +92,13 @@ def device(kit, name):
     if name not in kit.DEVICES:
         raise UsageError(f"device '{name}' is not in kit {kit.NAME}; accepted: {', '.join(kit.DEVICES)}")
     return kit.DEVICES[name]
+
+
+def capacitor(kit, name):
+    if name not in kit.CAPACITORS:
+        raise UsageError(f"device '{name}' is no capacitor of kit {kit.NAME}; accepted: "
+                         f"{', '.join(kit.CAPACITORS)}")
+    return kit.CAPACITORS[name]
 
 
 def pdk_path(*parts):

@@ -3,7 +3,7 @@
 import os
 import shutil
 
-from . import BASE_MAGIC, BASE_RULES, Device, pdk_path
+from . import BASE_MAGIC, BASE_RULES, Capacitor, Device, pdk_path
 
 NAME = "sg13g2"
 SIGNOFF_KIT = "ihp-sg13g2"
@@ -20,10 +20,22 @@ DEVICES = {
                            "magic", "sg13g2::sg13_hv_pmos"),
 }
 
+# MIM units of caparray, drawn without the generator's guard ring, which would make them cap_rfcmim. Each
+# unit brings its bottom plate up to TopMetal1 beside the top plate (upcontact). The model (cornerCAP.lib,
+# capacitors_mod.lib) gives 1.5 fF/um2 over the area and 0.04 fF/um along the perimeter at cap_typ.
+# Units under 2.5 um leave no room for TopVia2 beside a neighbour's plate contact.
+CAPACITORS = {
+    "cap_cmim": Capacitor("cap_cmim", "cap_cmim", "sg13g2::cap_cmim", (("upcontact", 1), ("doports", 0)),
+                          "met5", "met4", "met3", "met6", "met7", 1.5, 0.0, 0.04, 2.5, 30.0),
+}
+
 # Unit finger W and L in um when the call gives none. A narrow mirror unit lifts the lv diode's
 # Vgs toward the output's vdd/2: at L 4 um and ff the 1:4 ratio errs by 1.40% at W 0.15 um,
 # 1.64% at 0.17 um and 1.99% at 0.2 um (signoff runs of prims-sg13g2).
-DEFAULT_SIZE = {"mirror": (0.15, 2.0), "pair": (8.0, 1.0)}
+# The cap_cmim area spread is 1% at 1 um2, falling as one over the square root of the area. The MSB step
+# of cdac8 sums 256 units, so its DNL spreads 16 unit sigmas: 3 by 3 um (0.33% a unit) puts 3 sigma at
+# 0.16 LSB, a third of the dnl row, where 2 by 2 um would take half of it.
+DEFAULT_SIZE = {"mirror": (0.15, 2.0), "pair": (8.0, 1.0), "caparray": (3.0, 3.0)}
 
 # our wiring lands on metal1, so the generator's metal2 stubs (under the M2.d area on a narrow unit) stay out
 UNIT_PARAMS = {"viasrc": 0, "viadrn": 0, "viagate": 0}
@@ -31,11 +43,15 @@ UNIT_PARAMS = {"viasrc": 0, "viadrn": 0, "viagate": 0}
 # Magic types that carry metal1: here every contact from Activ or GatPoly lands on it
 METAL1_TYPES = ("metal1", "via1", "ndiffc", "pdiffc", "hvndiffc", "hvpdiffc", "polycont")
 
-MAGIC = BASE_MAGIC
+MAGIC = dict(BASE_MAGIC, via5="via5", met6="metal6", via6="via6", met7="metal7")
 
 VIA_GROW = {
     "via1": {"met1": (0, 60), "met2": (60, 0)},
     "via2": {"met2": (60, 0), "met3": (60, 60)},
+    "via3": {"met3": (60, 0), "met4": (0, 60)},
+    "via4": {"met4": (60, 0), "met5": (0, 60)},
+    "via5": {"met5": (0, 0), "met6": (510, 510)},
+    "via6": {"met6": (0, 0), "met7": (50, 50)},
 }
 
 GDS = {
@@ -51,6 +67,15 @@ GDS = {
     "met2": (10, 0),
     "via2": (29, 0),
     "met3": (30, 0),
+    "via3": (49, 0),
+    "met4": (50, 0),
+    "via4": (66, 0),
+    "met5": (67, 0),
+    "mim": (36, 0),
+    "via5": (125, 0),
+    "met6": (126, 0),
+    "via6": (133, 0),
+    "met7": (134, 0),
     "nsdm": (7, 0),
     "psdm": (14, 0),
 }
@@ -64,15 +89,23 @@ RING_LOGIC = {
 }
 
 # an ntap under 1 um fails NBL.a in the kit's deck
-RULES = dict(BASE_RULES, ring_width=1000, ring_cont=160, nwell_over_tap=400, via2=320)
+# MIM.i keeps Via4 0.81 um off a MIM, and TopVia2 beside a plate needs 1.64 um of TopMetal1 spacing
+RULES = dict(BASE_RULES, ring_width=1000, ring_cont=160, nwell_over_tap=400, via2=320, via3=320, via4=320,
+             via5=620, via6=1900, cap_gap_x=1000, cap_gap_y=1400, cap_tab=950, cap_tab_via=400,
+             track_width=200, track_pitch=600, stack_step=400, shield_clear=300, via_space=300, strap_width=1640,
+             escape_width=2000)
 
 
 def instance_params(width, length):
     return f"w={width:g}u l={length:g}u ng=1"
 
 
+def cap_params(width, length):
+    return f"w={width:g}u l={length:g}u"
+
+
 def sim_header(corner="tt"):
-    return f".lib cornerMOSlv.lib mos_{corner}\n.lib cornerMOShv.lib mos_{corner}\n"
+    return f".lib cornerMOSlv.lib mos_{corner}\n.lib cornerMOShv.lib mos_{corner}\n.lib cornerCAP.lib cap_typ\n"
 
 
 SIM_ENV = {"PDK": PDK_DIR}

@@ -1,6 +1,6 @@
 """SkyWater sky130: devices, Magic layers and GDS layer numbers."""
 
-from . import BASE_MAGIC, BASE_RULES, Device, pdk_path
+from . import BASE_MAGIC, BASE_RULES, Capacitor, Device, pdk_path
 
 NAME = "sky130"
 SIGNOFF_KIT = "sky130"
@@ -17,9 +17,19 @@ DEVICES = {
                             "magic", "sky130::sky130_fd_pr__pfet_01v8_lvt"),
 }
 
+# MIM units of caparray. The model (models_capacitors.spice of the combined library) has no perimeter
+# term: it widens W and L by sw_cap_mim_dw, 0.15 um at tt, and takes sw_cap_mim_ca, 2 fF/um2, over that.
+CAPACITORS = {
+    "cap_mim_m3_1": Capacitor("cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1", "sky130::sky130_fd_pr__cap_mim_m3_1",
+                              (), "met3", "met2", "met1", "met4", "met5", 2.0, 0.15, 0.0, 2.0, 30.0),
+}
+
 # Unit finger W and L in um when the call gives none. The pair's offset spread over 30 samples
 # at tt was 3.37 mV at W 4 um, 2.38 mV at 8 um and 1.68 mV at 16 um, all at L 1 um.
-DEFAULT_SIZE = {"mirror": (2.0, 2.0), "pair": (16.0, 1.0)}
+# A MIM unit of 2 by 2 um is 9.2 fF, so cdac8 is 2.4 pF. The tt_mm models spread its area term by 0.47%
+# at 1 um2, falling as one over the square root of the area, so 0.22% a unit. The MSB step of cdac8 sums
+# 256 units and spreads 16 unit sigmas, which puts 3 sigma of DNL at 0.11 LSB.
+DEFAULT_SIZE = {"mirror": (2.0, 2.0), "pair": (16.0, 1.0), "caparray": (2.0, 2.0)}
 
 UNIT_PARAMS = {}
 
@@ -33,6 +43,8 @@ MAGIC = dict(BASE_MAGIC, li="locali", mcon="viali")
 VIA_GROW = {
     "via1": {"met1": (0, 60), "met2": (60, 0)},
     "via2": {"met2": (60, 0), "met3": (30, 30)},
+    "via3": {"met3": (60, 0), "met4": (30, 30)},
+    "via4": {"met4": (0, 0), "met5": (210, 210)},
 }
 
 # GDS layer and datatype of what the ring check reads
@@ -49,15 +61,28 @@ GDS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
+    "capm2": (97, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
 
-RULES = BASE_RULES
+# capm.11 keeps unrelated metal3 1.34 um from a MIM, and via2 stays 0.1 um off it (capm.8)
+RULES = dict(BASE_RULES, via3=320, via4=1180, cap_gap_x=1200, cap_gap_y=1200, cap_tab=650, cap_tab_via=150,
+             track_width=200, track_pitch=500, stack_step=450, shield_clear=300, via_space=300, strap_width=1200,
+             escape_width=1600)
 
 
 def instance_params(width, length):
     return f"W={width:g} L={length:g} nf=1"
+
+
+def cap_params(width, length):
+    return f"W={width:g} L={length:g}"
 
 
 def sim_header(corner="tt"):
