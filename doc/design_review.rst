@@ -67,8 +67,8 @@ Cases of the second review
    * - 1
      - The degeneration gate of each transconductor comes from a replica that does not follow the pair's own input common mode. In weak inversion a few millivolts of common-mode error (from CMFB mismatch, or an input off vcm) move Gm1 against Gm4 and push dc_gain out of its window, while the dc_gain row runs without mismatch and with the inputs at vcm.
      - Each transconductor's degeneration gate is derived from its own input common mode. The linear bench is also run with mismatch samples and with the input common mode offset by a stated tolerance, and dc_gain and fc must hold there.
-     - Not built yet (step 4). The open list carries it on the dc_gain rows of lpf2.
+     - Not built yet (step 4). The rows dc_gain_mismatch (DC gain at 30 mismatch samples, every one in its window) and dc_gain_cm_offset (DC gain with the input common mode 30 mV above and below vcm) of lpf2-sky130 and lpf2-sg13g2 cover it, and both stay on the open list until lpf2 is built.
    * - 2
      - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
      - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
-     - Not built yet (step 4). The open list carries it on the thd rows of lpf2.
+     - Not built yet (step 4). The row startup of lpf2-sky130 and lpf2-sg13g2 covers it (``thd.startup_cm_error_mv``, the worst common-mode error of both nodes at the end of the settling period after power-up from vdd = 0, at most 20 mV), and it stays on the open list until lpf2 is built.

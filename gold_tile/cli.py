@@ -1,34 +1,58 @@
 """The gold-tile command."""
 
 import argparse
+import math
 import os
 import re
+import shutil
 import sys
 
-from . import kits, spice
-from .cells import mirror, pair
+from . import kits, place, spice
+from .cells import build, mirror, pair
 from .draw import magic
 
 
 class Parser(argparse.ArgumentParser):
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        # argparse takes '-inf' or '-1e3' for an option and names no value, so they count as numbers
+        self._negative_number_matcher = re.compile(
+            r"^-(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$|^-(inf|infinity|nan)$", re.I)
+
     def error(self, message):
         raise kits.UsageError(message)
 
 
 def _length(text):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a length in um")
+        value = math.nan
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite length in um; accepted: a number such as 2.5")
+    return value
+
+
+def _count(text):
+    if not (text.isascii() and text.isdigit()):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a count; accepted: a whole number such as 4")
+    return int(text)
 
 
 def _common(sub):
     sub.add_argument("--kit", required=True, help="sky130 or sg13g2")
     sub.add_argument("--dev", required=True, help="a MOS device of the kit, such as nfet_01v8_lvt")
-    sub.add_argument("--W", type=_length, help="unit finger width in um")
-    sub.add_argument("--L", type=_length, help="unit finger length in um")
+    sub.add_argument("--W", type=_length,
+                     help=f"unit finger width in um, from the device's least width to {build.MAX_W:g}")
+    sub.add_argument("--L", type=_length,
+                     help=f"unit finger length in um, from the device's least length to {build.MAX_L:g}")
     sub.add_argument("--ring", help="guard ring tap: ptap around NMOS, ntap around PMOS (the default)")
-    sub.add_argument("-o", required=True, metavar="FOLDER", help="output folder; its name is the cell's")
+    _output(sub)
+
+
+def _output(sub):
+    sub.add_argument("-o", metavar="FOLDER",
+                     help="output folder, whose name is the cell's (default: build/NAME, NAME made from the call)")
     sub.add_argument("--sim", action="store_true", help="run the cell's quick bench in ngspice")
 
 
@@ -37,11 +61,14 @@ def parser():
     subs = top.add_subparsers(dest="command", required=True, parser_class=Parser)
     sub = subs.add_parser("mirror", help="current mirror, one row about a common centroid")
     _common(sub)
-    sub.add_argument("--ratio", default="1:1", help="reference to output units, M:N")
-    sub.add_argument("--dummies", type=int, default=1, help="dummy units at each row end")
+    sub.add_argument("--ratio", default="1:1",
+                     help=f"reference to output units, M:N, each from 1 to {place.MAX_RATIO_TERM}")
+    low, high = build.DUMMIES
+    sub.add_argument("--dummies", type=_count, default=1, help=f"dummy units at each row end, {low} to {high}")
     sub = subs.add_parser("pair", help="differential pair, common source")
     _common(sub)
-    sub.add_argument("--fingers", type=int, default=4, help="unit fingers a device")
+    sub.add_argument("--fingers", type=_count, default=4,
+                     help=f"unit fingers a device, even, from 2 to {place.MAX_FINGERS}")
     sub.add_argument("--pattern", default="ABBA", help="ABBA (one row) or ABBA/BAAB (two rows)")
     sub = subs.add_parser("check-rings", help="the ring and dummy check on a GDS")
     sub.add_argument("gds", nargs="?")
@@ -51,11 +78,11 @@ def parser():
     return top
 
 
-def quick_bench(kind, args, cell, paths):
+def quick_bench(kind, args, cell, out, paths):
     kit = kits.load(args.kit)
     device = kits.device(kit, args.dev)
     netlist = paths[0]
-    folder = os.path.join(args.o, "sim")
+    folder = os.path.join(out, "sim")
     if kind == "mirror":
         ref, out = (int(v) for v in args.ratio.split(":"))
         bench = "mirror" if device.polarity == "n" else "mirror_p"
@@ -68,6 +95,41 @@ def quick_bench(kind, args, cell, paths):
         found = spice.run(deck, folder, expect=("offset_mv", "gm_us"), kit=kit)
         print(f"offset_mv = {found['offset_mv']:.4g}")
         print(f"gm_us = {found['gm_us']:.4g}")
+
+
+def output_folder(given, default):
+    """The output folder and the cell's name: -o as given, or build/NAME with the call's default name."""
+    out = given if given is not None else os.path.join("build", default)
+    cell = os.path.basename(os.path.normpath(out))
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell):
+        raise kits.UsageError(f"bad -o {out}: the folder's name '{cell}' is the cell's; accepted: "
+                              "letters, digits and _, not starting with a digit")
+    return out, cell
+
+
+def make_folder(out):
+    """Makes the output folder before anything is drawn; returns the folders it made, outermost first."""
+    made = []
+    path = os.path.abspath(out)
+    while not os.path.isdir(path):
+        made.append(path)
+        parent = os.path.dirname(path)
+        if parent == path:
+            break
+        path = parent
+    made.reverse()
+    try:
+        os.makedirs(out, exist_ok=True)
+        probe = os.path.join(out, ".gold-tile-probe")
+        with open(probe, "w"):
+            pass
+        os.remove(probe)
+    except OSError as exc:
+        for folder in reversed(made):
+            shutil.rmtree(folder, ignore_errors=True)
+        raise kits.UsageError(f"bad -o {out}: the folder cannot be made or written ({exc.strerror}); "
+                              "accepted: a folder that can be made and written") from exc
+    return made
 
 
 def main(argv=None):
@@ -83,15 +145,19 @@ def main(argv=None):
             return rings.main(passed)
         module = mirror if args.command == "mirror" else pair
         module.resolve(args)
-        cell = os.path.basename(os.path.normpath(args.o))
-        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell):
-            raise kits.UsageError(f"bad -o {args.o}: the folder's name '{cell}' is the cell's; accepted: "
-                                  "letters, digits and _, not starting with a digit")
-        paths = module.make(args, cell)
+        out, cell = output_folder(args.o, module.default_name(args))
+        made = make_folder(out)
+        try:
+            paths = module.make(args, cell, out)
+        except BaseException:
+            for folder in reversed(made):
+                shutil.rmtree(folder, ignore_errors=True)
+            raise
+        print(f"{cell} written into {out}:")
         for path in paths:
             print(path)
         if args.sim:
-            quick_bench(args.command, args, cell, paths)
+            quick_bench(args.command, args, cell, out, paths)
     except kits.UsageError as exc:
         print(f"gold-tile: {exc}", file=sys.stderr)
         return 2

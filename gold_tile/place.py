@@ -3,10 +3,17 @@
 from .kits import UsageError
 
 
+# most units of either side of a mirror, and most fingers of a pair device
+MAX_RATIO_TERM = 16
+MAX_FINGERS = 16
+
+
 def parse_ratio(text):
     parts = text.split(":")
-    if len(parts) != 2 or not all(p.isdigit() for p in parts) or min(int(p) for p in parts) < 1:
-        raise UsageError(f"bad --ratio '{text}'; accepted: M:N with whole numbers from 1, such as 1:4")
+    if (len(parts) != 2 or not all(p.isascii() and p.isdigit() for p in parts)
+            or not all(1 <= int(p) <= MAX_RATIO_TERM for p in parts)):
+        raise UsageError(f"bad --ratio '{text}'; accepted: M:N with whole numbers from 1 to {MAX_RATIO_TERM}, "
+                         "such as 1:4")
     return int(parts[0]), int(parts[1])
 
 
@@ -41,8 +48,9 @@ def pair_rows(fingers, pattern, dummies=1):
     """Rows of a pair: F fingers a device, ABBA repeated, or two rows ABBA over BAAB."""
     if pattern not in PATTERNS:
         raise UsageError(f"bad --pattern '{pattern}'; accepted: {', '.join(PATTERNS)}")
-    if fingers < 2 or fingers % 2:
-        raise UsageError(f"bad --fingers {fingers} with {pattern}; accepted: an even number from 2")
+    if not 2 <= fingers <= MAX_FINGERS or fingers % 2:
+        raise UsageError(f"bad --fingers {fingers} with {pattern}; accepted: an even number from 2 to "
+                         f"{MAX_FINGERS}")
     if pattern == "ABBA":
         rows = [list("ABBA" * (fingers // 2))]
     else:

@@ -1,12 +1,15 @@
 import json
 import os
+import shlex
 import subprocess
 import sys
 
 import pytest
 
 from gold_tile import cli
+from gold_tile.cells import mirror, pair
 from gold_tile.checks import rings
+from gold_tile.draw import magic
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -34,6 +37,26 @@ BAD = [
     (swap(PAIR, "--ring", "ptap"), "ptap"),
     (swap(swap(MIRROR, "--kit", "sg13g2"), "--dev", "nfet_01v8_lvt"), "nfet_01v8_lvt"),
     (swap(swap(swap(MIRROR, "--kit", "sg13g2"), "--dev", "sg13_hv_nmos"), "--L", "0.2"), "0.2"),
+    # every primitive has dummies, and every count and size has an upper bound
+    (swap(MIRROR, "--dummies", "0"), "0"),
+    (swap(MIRROR, "--dummies", "5"), "5"),
+    (swap(MIRROR, "--dummies", "x"), "x"),
+    (swap(MIRROR, "--dummies", "1.5"), "1.5"),
+    (swap(MIRROR, "--ratio", "17:4"), "17:4"),
+    (swap(MIRROR, "--ratio", "1:17"), "1:17"),
+    (swap(MIRROR, "--ratio", "1:4:2"), "1:4:2"),
+    (swap(PAIR, "--fingers", "18"), "18"),
+    (swap(PAIR, "--fingers", "0"), "0"),
+    (swap(PAIR, "--fingers", "-2"), "-2"),
+    (MIRROR + ["--W", "50.005"], "50.005"),
+    (swap(MIRROR, "--L", "20.005"), "20.005"),
+    # sizes that are not finite numbers
+    (MIRROR + ["--W", "inf"], "inf"),
+    (MIRROR + ["--W", "nan"], "nan"),
+    (swap(MIRROR, "--L", "-inf"), "-inf"),
+    (MIRROR + ["--W", "-1e3"], "-1000"),
+    (swap(PAIR, "--fingers", "1e9"), "1e9"),
+    (swap(MIRROR, "--L", "four"), "four"),
 ]
 
 
@@ -47,6 +70,93 @@ def test_bad_input_writes_nothing(tmp_path, capsys, argv, named):
     assert status == 2
     assert len(err) == 1 and named in err[0] and "accepted" in err[0]
     assert sorted(os.listdir(out)) == ["keep.txt"]
+
+
+def parsed(argv):
+    return cli.parser().parse_args(argv)
+
+
+@pytest.mark.parametrize("argv", [
+    swap(MIRROR, "--dummies", "4"),
+    swap(MIRROR, "--ratio", "16:16"),
+    swap(MIRROR, "--ratio", "1:16"),
+    MIRROR + ["--W", "50"],
+    swap(MIRROR, "--L", "20"),
+    swap(PAIR, "--fingers", "16"),
+    swap(swap(PAIR, "--fingers", "16"), "--pattern", "ABBA/BAAB"),
+], ids=["dummies-4", "ratio-16:16", "ratio-1:16", "W-50", "L-20", "fingers-16", "fingers-16-2d"])
+def test_bounds_themselves_accepted(argv):
+    args = parsed(argv)
+    (mirror if args.command == "mirror" else pair).resolve(args)
+
+
+def test_largest_row_draws(tmp_path):
+    argv = swap(swap(MIRROR, "--ratio", "16:16"), "--dummies", "4") + ["--W", "50", "--L", "20"]
+    assert cli.main(argv + ["-o", str(tmp_path / "big")]) == 0
+    assert (tmp_path / "big" / "big.gds").stat().st_size > 0
+
+
+# the calls of the specification that exist today, exactly as it types them
+SPEC_CALLS = [
+    ("gold-tile mirror --kit sky130 --dev nfet_01v8_lvt --ratio 1:4 --L 4 --dummies 1 -o build/mir14",
+     "build/mir14", "mir14"),
+    ("gold-tile pair --kit sg13g2 --dev sg13_lv_pmos --fingers 4 --pattern ABBA --ring ntap",
+     "build/pair4", "pair4"),
+]
+
+
+@pytest.mark.parametrize("call, folder, name", SPEC_CALLS, ids=[c[2] for c in SPEC_CALLS])
+def test_spec_calls_as_typed(tmp_path, call, folder, name):
+    words = shlex.split(call)
+    assert words[0] == "gold-tile"
+    env = dict(os.environ, PYTHONPATH=ROOT)
+    done = subprocess.run([sys.executable, "-m", "gold_tile"] + words[1:], cwd=tmp_path, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stderr
+    assert folder in done.stdout
+    for ext in (".spice", ".tcl", ".gds", ".mag", ".lef", ".json"):
+        assert (tmp_path / folder / (name + ext)).stat().st_size > 0
+
+
+@pytest.mark.parametrize("argv, name", [
+    (MIRROR, "mir14"),
+    (swap(MIRROR, "--ratio", "12:3"), "mir12_3"),
+    (PAIR, "pair4"),
+    (swap(PAIR, "--pattern", "ABBA/BAAB"), "pair4x2"),
+])
+def test_default_names(argv, name):
+    module = mirror if argv[0] == "mirror" else pair
+    assert module.default_name(parsed(argv)) == name
+
+
+def test_output_under_a_file(tmp_path, capsys):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("a file, not a folder\n")
+    out = blocker / "mir14"
+    assert cli.main(MIRROR + ["-o", str(out)]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and str(out) in err[0] and "accepted" in err[0]
+    assert blocker.read_text() == "a file, not a folder\n"
+    assert sorted(os.listdir(tmp_path)) == ["blocker"]
+
+
+def test_output_is_a_file(tmp_path, capsys):
+    out = tmp_path / "mir14"
+    out.write_text("in the way\n")
+    assert cli.main(MIRROR + ["-o", str(out)]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and str(out) in err[0]
+    assert out.read_text() == "in the way\n"
+
+
+def test_failed_draw_leaves_no_folder(tmp_path, capsys, monkeypatch):
+    def broken(*args, **kwargs):
+        raise magic.MagicError("magic failed on mir14.tcl: planted by the test")
+    monkeypatch.setattr(magic, "run", broken)
+    out = tmp_path / "deep" / "mir14"
+    assert cli.main(MIRROR + ["-o", str(out)]) == 1
+    assert "planted" in capsys.readouterr().err
+    assert sorted(os.listdir(tmp_path)) == []
 
 
 def test_bad_cell_name(tmp_path, capsys):
@@ -66,6 +176,14 @@ def test_help_on_every_subcommand():
         done = subprocess.run([sys.executable, "-m", "gold_tile", sub, "--help"], cwd=ROOT,
                               capture_output=True, text=True)
         assert done.returncode == 0 and "--" in done.stdout
+        if sub != "check-rings":
+            assert "-o FOLDER" in done.stdout and "build/NAME" in done.stdout
+    shown = {sub: subprocess.run([sys.executable, "-m", "gold_tile", sub, "--help"], cwd=ROOT,
+                                 capture_output=True, text=True).stdout for sub in ("mirror", "pair")}
+    assert "1 to 4" in shown["mirror"] and "1 to 16" in shown["mirror"]
+    assert "2 to 16" in shown["pair"]
+    for text in shown.values():
+        assert "to 50" in " ".join(text.split()) and "to 20" in " ".join(text.split())
 
 
 PAIR_2D = swap(swap(swap(PAIR, "--dev", "nfet_01v8_lvt"), "--ring", "ptap"), "--pattern", "ABBA/BAAB")

@@ -15,14 +15,17 @@ TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("gold_tile", "templat
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
+# Upper bounds of every size and count, so that no call draws for minutes by mistake.
+# The largest row (16:16 with 4 dummies a side, 50 by 20 um units) draws in Magic in a few seconds.
+MAX_W = 50.0
+MAX_L = 20.0
+DUMMIES = (1, 4)
+
+
 def check_size(device, width, length):
-    if not length > 0:
-        raise UsageError(f"bad --L {length:g}; accepted: a length in um of at least {device.lmin:g}")
-    if length < device.lmin:
-        raise UsageError(f"bad --L {length:g}: under the least length of {device.name}; accepted: "
-                         f"{device.lmin:g} um or more")
-    if not width >= device.wmin:
-        raise UsageError(f"bad --W {width:g}; accepted: a width in um of at least {device.wmin:g}")
+    for name, value, least, most in (("L", length, device.lmin, MAX_L), ("W", width, device.wmin, MAX_W)):
+        if not least <= value <= most:
+            raise UsageError(f"bad --{name} {value:g} for {device.name}; accepted: {least:g} to {most:g} um")
     for name, value in (("W", width), ("L", length)):
         if abs(value * 200 - round(value * 200)) > 1e-6:
             raise UsageError(f"bad --{name} {value:g}: off the 5 nm grid; accepted: multiples of 0.005 um")
@@ -40,6 +43,11 @@ def netlist(cell, about, kit, device, width, length, rows_, nets, ports, body):
     return TEMPLATES.get_template("cell.spice.j2").render(
         cell=cell, about=about, kit=kit.NAME, device=device.name, ports=ports, units=units, body=body,
         model=device.model, sizes=kit.instance_params(width, length))
+
+
+def check_count(option, value, bounds):
+    if not bounds[0] <= value <= bounds[1]:
+        raise UsageError(f"bad {option} {value}; accepted: {bounds[0]} to {bounds[1]}")
 
 
 def write(out, cell, about, kit, device, width, length, rows_, nets, ports, body, ring, record):

@@ -11,8 +11,7 @@ def resolve(args):
     width = kit.DEFAULT_SIZE["mirror"][0] if args.W is None else args.W
     length = kit.DEFAULT_SIZE["mirror"][1] if args.L is None else args.L
     build.check_size(device, width, length)
-    if args.dummies < 0:
-        raise kits.UsageError(f"bad --dummies {args.dummies}; accepted: 0 or more units at each row end")
+    build.check_count("--dummies", args.dummies, build.DUMMIES)
     rail = "vss" if device.polarity == "n" else "vdd"
     ring = resolve_ring(args.ring, device)
     row = place.ratio_row(ref, out, args.dummies)
@@ -30,12 +29,18 @@ def resolve_ring(ring, device):
     return ring
 
 
-def make(args, cell):
+def default_name(args):
+    """mir14 for a 1:4 mirror; an underscore parts the terms once either has two digits."""
+    ref, out = place.parse_ratio(args.ratio)
+    return f"mir{ref}{out}" if max(ref, out) < 10 else f"mir{ref}_{out}"
+
+
+def make(args, cell, out):
     kit, device, p = resolve(args)
     about = f"{p['ref']}:{p['out']} current mirror"
     record = {"given": vars(args), "resolved": {
         "kit": kit.NAME, "device": device.name, "model": device.model, "ratio": [p["ref"], p["out"]],
         "W": p["width"], "L": p["length"], "dummies": args.dummies, "ring": p["ring"],
         "rows": ["".join(r) for r in p["rows"]], "ports": p["ports"]}}
-    return build.write(args.o, cell, about, kit, device, p["width"], p["length"], p["rows"], p["nets"],
+    return build.write(out, cell, about, kit, device, p["width"], p["length"], p["rows"], p["nets"],
                        p["ports"], p["rail"], p["ring"], record)

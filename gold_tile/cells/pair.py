@@ -20,12 +20,17 @@ def resolve(args):
                              ports=["inp", "inn", "da", "db", "s", body])
 
 
-def make(args, cell):
+def default_name(args):
+    """pair4 for four fingers a device in one row, pair4x2 for two rows."""
+    return f"pair{args.fingers}" + ("x2" if "/" in args.pattern else "")
+
+
+def make(args, cell, out):
     kit, device, p = resolve(args)
     about = f"differential pair, {args.fingers} fingers a side, {args.pattern}"
     record = {"given": vars(args), "resolved": {
         "kit": kit.NAME, "device": device.name, "model": device.model, "fingers": args.fingers,
         "pattern": args.pattern, "W": p["width"], "L": p["length"], "ring": p["ring"],
         "rows": ["".join(r) for r in p["rows"]], "ports": p["ports"]}}
-    return build.write(args.o, cell, about, kit, device, p["width"], p["length"], p["rows"], p["nets"],
+    return build.write(out, cell, about, kit, device, p["width"], p["length"], p["rows"], p["nets"],
                        p["ports"], p["body"], p["ring"], record)

@@ -17,12 +17,12 @@ On a fresh machine two commands do all the set-up and checking:
 
     gold-tile mirror --kit sky130 --dev nfet_01v8_lvt --ratio 1:4 --L 4 --dummies 1 -o build/mir14
     gold-tile pair --kit sky130 --dev pfet_01v8_lvt --fingers 4 --pattern ABBA --ring ntap -o build/pair4
-    gold-tile pair --kit sg13g2 --dev sg13_lv_pmos --fingers 4 --pattern ABBA --ring ntap -o build/pair4
+    gold-tile pair --kit sg13g2 --dev sg13_lv_pmos --fingers 4 --pattern ABBA --ring ntap
     gold-tile mirror --kit sg13g2 --dev sg13_lv_nmos --ratio 1:4 --L 4 --dummies 1 -o build/mir14
 
 The kits are `sky130` (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt) and `sg13g2` (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos).
 
-Each call writes into the output folder, whose name is the cell's:
+Each call writes into the output folder, whose name is the cell's. Without `-o` the folder is `build/NAME` under the current folder, with a default name made from the call: `mirMN` for an M:N mirror (mir14 for 1:4, and `mir12_3` once a term has two digits), `pairF` for a pair of F fingers a device in one row and `pairFx2` in two rows. The call prints where the views went.
 
 | file | what it holds |
 |---|---|
@@ -32,9 +32,17 @@ Each call writes into the output folder, whose name is the cell's:
 | NAME.lef | the LEF abstract, written by Magic |
 | NAME.json | the parameters as given and as resolved |
 
-`--W` and `--L` set the unit finger in um. A pair defaults to 16 by 1 on sky130 and 8 by 1 on sg13g2, wide enough for the offset spread row. A mirror defaults to 2 by 2 on sky130 and to 0.15 by 2 on sg13g2, where the thin-oxide NMOS has so little output resistance that only a narrow unit, whose diode sits close to the output's vdd/2, keeps a 1:4 ratio within 2% at the ff corner. A mirror row puts the reference units among the output units so that both centroids coincide (1:4 gives B B A B B), with `--dummies` dummy units at each row end tied to the source rail. A pair repeats ABBA over `--fingers` units a device, or draws two rows with `--pattern ABBA/BAAB`, with one dummy at each row end tied to the common source. Every cell sits in one closed guard ring, ptap around NMOS and ntap in its nwell around PMOS, contacted to metal1 along its whole length. Ports are labelled on metal in the top cell.
+`--W` and `--L` set the unit finger in um, from the device's least size up to 50 um wide and 20 um long. A pair defaults to 16 by 1 on sky130 and 8 by 1 on sg13g2, wide enough for the offset spread row. A mirror defaults to 2 by 2 on sky130 and to 0.15 by 2 on sg13g2, where the thin-oxide NMOS has so little output resistance that only a narrow unit, whose diode sits close to the output's vdd/2, keeps a 1:4 ratio within 2% at the ff corner. A mirror row puts the reference units among the output units so that both centroids coincide (1:4 gives B B A B B), with `--dummies` dummy units at each row end tied to the source rail (1 to 4; a primitive always has dummies). Each term of the ratio runs from 1 to 16. A pair repeats ABBA over `--fingers` units a device (an even number from 2 to 16), or draws two rows with `--pattern ABBA/BAAB`, with one dummy at each row end tied to the common source. Every cell sits in one closed guard ring, ptap around NMOS and ntap in its nwell around PMOS, contacted to metal1 along its whole length. Ports are labelled on metal in the top cell. These bounds keep every row small enough to draw in seconds, and `--help` names them too.
 
-`--sim` runs the cell's quick bench in ngspice at tt, 1.2 V and 27 C (1 uA into a mirror's reference with its output held at vdd/2; a 2 uA tail under a pair) and prints `ratio_error_pct` for a mirror, or `offset_mv` and `gm_us` for a pair. A bad kit, device, ratio, pattern or size stops the call with one line that names the bad value and the accepted ones, exit status 2, and nothing written.
+`--sim` runs the cell's quick bench in ngspice at tt, 1.2 V and 27 C (1 uA into a mirror's reference with its output held at vdd/2; a 2 uA tail under a pair) and prints `ratio_error_pct` for a mirror, or `offset_mv` and `gm_us` for a pair.
+
+A bad kit, device, ratio, pattern, count or size, a value that is not a finite number, or an output folder that cannot be made or written stops the call before anything is drawn, with one line that names the bad value and the accepted ones and nothing written. The exit status tells what happened:
+
+| status | meaning |
+|---|---|
+| 0 | every view written |
+| 1 | Magic or ngspice failed; the folders the call made are removed again |
+| 2 | a bad value on the command line, or an output folder that cannot be made or written |
 
 On ihp-sg13g2, Magic's generators draw the MOS devices that the kit's KLayout deck accepts, but not rppd, rhigh or the npn13G2. Those come from the kit's SG13_dev PCells through `gold_tile/draw/pcell.py`, which writes them to GDS for Magic to read after `gds readonly true`, so that layers Magic has no type for (EXTBlock among them) stay. The kit module records which devices need it and the deck rules that Magic's own drawing breaks.
 
