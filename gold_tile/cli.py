@@ -8,7 +8,7 @@ import shutil
 import sys
 
 from . import kits, place, spice
-from .cells import build, mirror, pair
+from .cells import build, caparray, mirror, pair
 from .draw import magic
 
 
@@ -70,6 +70,18 @@ def parser():
     sub.add_argument("--fingers", type=_count, default=4,
                      help=f"unit fingers a device, even, from 2 to {place.MAX_FINGERS}")
     sub.add_argument("--pattern", default="ABBA", help="ABBA (one row) or ABBA/BAAB (two rows)")
+    sub = subs.add_parser("caparray", help="capacitor array of MIM units about one centre, dummy ring and ptap ring")
+    sub.add_argument("--kit", required=True, help="sky130 or sg13g2")
+    sub.add_argument("--dev", required=True, help="a MIM device of the kit: cap_mim_m3_1 on sky130, cap_cmim on sg13g2")
+    sub.add_argument("--units", required=True,
+                     help=f"unit counts of the entries, comma-separated, at most {place.ENTRIES_MAX} entries "
+                          f"and {place.UNITS_MAX} units in all")
+    sub.add_argument("--pattern", default="centroid", help="centroid: every entry about the array centre")
+    sub.add_argument("--nets", help="TOP:BOTTOM plate nets of each entry, comma-separated "
+                                    "(default: top over bd, b0, b1 and so on), at most two top nets")
+    sub.add_argument("--W", type=_length, help="unit width in um, within the device's range (2 to 30 on sky130)")
+    sub.add_argument("--L", type=_length, help="unit length in um, within the device's range")
+    _output(sub)
     sub = subs.add_parser("check-rings", help="the ring and dummy check on a GDS")
     sub.add_argument("gds", nargs="?")
     sub.add_argument("--cell")
@@ -143,7 +155,7 @@ def main(argv=None):
                 if getattr(args, key):
                     passed += [f"--{key}", getattr(args, key)]
             return rings.main(passed)
-        module = mirror if args.command == "mirror" else pair
+        module = {"mirror": mirror, "pair": pair, "caparray": caparray}[args.command]
         module.resolve(args)
         out, cell = output_folder(args.o, module.default_name(args))
         made = make_folder(out)
@@ -156,7 +168,9 @@ def main(argv=None):
         print(f"{cell} written into {out}:")
         for path in paths:
             print(path)
-        if args.sim:
+        if args.sim and module is caparray:
+            caparray.quick_bench(args, cell, out, paths[0])
+        elif args.sim:
             quick_bench(args.command, args, cell, out, paths)
     except kits.UsageError as exc:
         print(f"gold-tile: {exc}", file=sys.stderr)

@@ -192,9 +192,9 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
     track_x = {}
     for i in range(columns):
         present = list(dict.fromkeys(nets[u][1] for u in sorted(r[i] for r in rows if isinstance(r[i], int))))
-        left = moved(unit.bbox, i, 0).left + rules["track_pitch"]
-        reach = left + (len(present) - 1) * rules["track_pitch"] + step + rules["track_pitch"]
-        if reach > moved(unit.bbox, i, 0).right:
+        left = moved(unit.bbox, i, 0).left + rules["track_pitch"] // 2
+        last = draw.pad(shield, bottom, left + (len(present) - 1) * rules["track_pitch"] + step, 0)
+        if last.right > moved(unit.bbox, i, 0).right:
             raise kits.UsageError(f"bad --W {width:g}: a column carries {len(present)} bottom nets, too many "
                                   f"under a unit of {width:g} um; accepted: a wider unit")
         for k, net in enumerate(present):
@@ -224,8 +224,8 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
     # top straps along each column, escaping above the array
     gap_top = moved(unit.bbox, 0, height - 1).top
     escape_w = rules["escape_width"]
-    up_via = {top: rules[f"via{metal_index(top)}"], escape: rules[f"via{metal_index(escape)}"]}
-    bar_w = max(up_via[top], escape_w)
+    up_via = rules[f"via{metal_index(top)}"]
+    bar_w = max(up_via, escape_w)
     bar_y = [gap_top + 2 * rules["cap_gap_y"] + bar_w // 2]
     bar_y.append(bar_y[0] + bar_w + rules["cap_gap_y"] + escape_w)
     bar_span = [[], []]
@@ -237,11 +237,11 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
         plate = moved(unit.plate, i, active[-1])
         cx = plate.center().x
         lowest = moved(unit.bbox, i, active[0])
-        via_y = moved(unit.cap, i, active[-1]).top + up_via[top] // 2
+        via_y = moved(unit.cap, i, active[-1]).top + rules["escape_clear"] + up_via // 2
         draw.paint(top, kdb.Box(cx - rules["strap_width"] // 2, lowest.bottom - tab,
                                 cx + rules["strap_width"] // 2, via_y))
         draw.via(top, cx, via_y)
-        draw.paint(escape, kdb.Box(cx - escape_w // 2, via_y - up_via[top] // 2, cx + escape_w // 2,
+        draw.paint(escape, kdb.Box(cx - escape_w // 2, via_y - up_via // 2, cx + escape_w // 2,
                                    bar_y[group] + escape_w // 2))
         if group == 0:
             draw.via(top, cx, bar_y[0])
@@ -284,11 +284,12 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
                          bar_y[-1] + escape_w)
     draw.paint(shield, shield_box)
     stacks = [(x, y) for label, x, y in pads if label != "D"]
-    for x, y in stacks:
-        hole = (draw.pad(track, shield, x, y) + draw.pad(shield, shield, x + step, y)).enlarged(
-            rules["shield_clear"], rules["shield_clear"])
+    islands = [draw.pad(track, shield, x, y) + draw.pad(shield, shield, x + step, y) for x, y in stacks]
+    for island in islands:
+        hole = island.enlarged(rules["shield_clear"], rules["shield_clear"])
         script.box(hole.left, hole.bottom, hole.right, hole.top)
         script.lines.append(f"erase {kit.MAGIC[shield]}")
+        draw.paint(shield, island)
     for label, x, y in pads:
         if label == "D":
             draw.via(shield, x, y)
@@ -352,7 +353,7 @@ def ring(draw, inner, outer):
         draw.paint("met1", side)
 
 
-def make(args, cell):
+def make(args, cell, out):
     kit, device, p = resolve(args)
     about = f"capacitor array of {sum(p['counts'])} units, entries {','.join(map(str, p['counts']))}, centroid"
     record = {"given": vars(args), "resolved": {
@@ -379,13 +380,13 @@ def make(args, cell):
         missing = [v for v in views if not os.path.exists(os.path.join(work, v))]
         if missing:
             raise magic.MagicError(f"magic wrote no {', '.join(missing)}")
-        os.makedirs(args.o, exist_ok=True)
+        os.makedirs(out, exist_ok=True)
         for view in views:
-            shutil.copy(os.path.join(work, view), os.path.join(args.o, view))
-    return [os.path.join(args.o, v) for v in views]
+            shutil.copy(os.path.join(work, view), os.path.join(out, view))
+    return [os.path.join(out, v) for v in views]
 
 
-def quick_bench(args, cell, netlist_path):
+def quick_bench(args, cell, out, netlist_path):
     """Unit and entry capacitance at tt: each top net driven in turn, every other net held at 0 V."""
     kit, device, p = resolve(args)
     nets = [n for n in p["ports"] if n != "vss"]
@@ -405,7 +406,7 @@ def quick_bench(args, cell, netlist_path):
             lines += [f"let {name} = abs(i(V{held})) / (2 * pi * 1e6) * 1e15", f"print {name}"]
             expect.append(name)
     lines += [".endc", ".end", ""]
-    found = spice.run("\n".join(lines), os.path.join(args.o, "sim"), expect=expect, kit=kit)
+    found = spice.run("\n".join(lines), os.path.join(out, "sim"), expect=expect, kit=kit)
     for name in expect:
         print(f"{name} = {found[name]:.5g}")
     return found

@@ -91,8 +91,8 @@ RING_LOGIC = {
 # an ntap under 1 um fails NBL.a in the kit's deck
 # MIM.i keeps Via4 0.81 um off a MIM, and TopVia2 beside a plate needs 1.64 um of TopMetal1 spacing
 RULES = dict(BASE_RULES, ring_width=1000, ring_cont=160, nwell_over_tap=400, via2=320, via3=320, via4=320,
-             via5=620, via6=1900, cap_gap_x=1000, cap_gap_y=1400, cap_tab=950, cap_tab_via=400,
-             track_width=200, track_pitch=600, stack_step=400, shield_clear=300, via_space=300, strap_width=1640,
+             via5=620, via6=1900, cap_gap_x=1000, cap_gap_y=1800, cap_tab=950, cap_tab_via=400,
+             track_width=200, track_pitch=600, stack_step=400, shield_clear=300, via_space=300, strap_width=1900, escape_clear=600,
              escape_width=2000)
 
 

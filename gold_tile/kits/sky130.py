@@ -73,7 +73,7 @@ GDS = {
 
 # capm.11 keeps unrelated metal3 1.34 um from a MIM, and via2 stays 0.1 um off it (capm.8)
 RULES = dict(BASE_RULES, via3=320, via4=1180, cap_gap_x=1200, cap_gap_y=1200, cap_tab=650, cap_tab_via=150,
-             track_width=200, track_pitch=500, stack_step=450, shield_clear=300, via_space=300, strap_width=1200,
+             track_width=200, track_pitch=500, stack_step=450, shield_clear=300, via_space=300, strap_width=1200, escape_clear=0,
              escape_width=1600)
 
 
