@@ -51,8 +51,22 @@ GDS = {
     "met2": (10, 0),
     "via2": (29, 0),
     "met3": (30, 0),
+    "via3": (49, 0),
+    "met4": (50, 0),
+    "via4": (66, 0),
+    "met5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+    "mim": (36, 0),
+    "vmim": (129, 0),
     "nsdm": (7, 0),
     "psdm": (14, 0),
+}
+
+# MIM device: MIM layer, bottom plate metal, contact vias on the MIM, top plate metal.
+# A TopVia1 on the MIM contacts the top plate as Vmim does, so only TopVia1 off the MIM joins Metal5.
+MIM = {
+    "cap_cmim": ("mim", "met5", ("vmim", "topvia1"), "topmetal1"),
 }
 
 # Activ is both diffusion and tap here: pSD outside NWell makes a ptap, Activ in NWell without pSD an ntap

@@ -49,8 +49,20 @@ GDS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
+    "capm2": (97, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+}
+
+# MIM devices: MIM layer, bottom plate metal, contact vias on the MIM, top plate metal
+MIM = {
+    "cap_mim_m3_1": ("capm", "met3", ("via3",), "met4"),
+    "cap_mim_m3_2": ("capm2", "met4", ("via4",), "met5"),
 }
 
 RULES = BASE_RULES
