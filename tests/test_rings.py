@@ -195,3 +195,106 @@ def test_module_run(cases):
     assert run_.returncode == 1
     assert "guard ring missing" in run_.stdout
     assert place(places["rings.gds"]["GAP"][0]) in run_.stdout
+
+
+# capacitor arrays
+
+DEVICES = {"cap_mim_m3_1": "sky130", "cap_mim_m3_2": "sky130", "cap_cmim": "sg13g2"}
+
+
+@pytest.fixture(scope="module")
+def kit_arrays(tmp_path_factory):
+    drawer = load_drawer()
+    found = {}
+    for kit in sorted(set(DEVICES.values())):
+        folder = tmp_path_factory.mktemp(f"arrays_{kit}")
+        found[kit] = SimpleNamespace(folder=folder, places=drawer.draw_arrays(str(folder), kit), kit=kit)
+    return found
+
+
+@pytest.fixture(params=sorted(DEVICES))
+def arrays(kit_arrays, request):
+    drawn_ = kit_arrays[DEVICES[request.param]]
+    return SimpleNamespace(folder=drawn_.folder, places=drawn_.places, kit=drawn_.kit, device=request.param)
+
+
+def run_array(arrays, cell, kit=None):
+    name = f"{arrays.device}.gds"
+    return rings.check(arrays.folder / name, cell, kit), arrays.places[name][cell]
+
+
+@pytest.mark.parametrize("cell", ["CLEAN", "SHORTED", "MIXED"])
+def test_array_passes(arrays, cell):
+    result, boxes = run_array(arrays, cell)
+    assert result.ok and result.status == 0, result.lines
+    assert len(result.groups) == len(boxes)
+    text = line_at(result, boxes[0])
+    assert f" {arrays.device} " in text and text.endswith("ring: ok | dummies: ok | pass")
+
+
+@pytest.mark.parametrize("cell, fault", [
+    ("NO_LEFT", "left column 1 row 3 at (1.000, 11.000) um: no unit"),
+    ("NO_RIGHT", "right column 4 row 2 at (16.000, 6.000) um: no unit"),
+    ("NO_BOTTOM", "bottom column 3 row 1 at (11.000, 1.000) um: no unit"),
+    ("NO_TOP", "top column 2 row 4 at (6.000, 16.000) um: no unit"),
+    ("NO_CORNER", "bottom left column 1 row 1 at (1.000, 1.000) um: no unit"),
+    ("TOP_OPEN", "left column 1 row 2 at (1.000, 6.000) um: top plate not grounded"),
+    ("TOP_NO_CONTACT", "right column 4 row 3 at (16.000, 11.000) um: top plate not grounded"),
+    ("BOTTOM_OPEN", "top column 3 row 4 at (11.000, 16.000) um: bottom plate not grounded"),
+    ("OTHER_CONTACT", "right column 4 row 2 at (16.000, 6.000) um: bottom plate not grounded"),
+    ("BOTH_OPEN", "bottom column 2 row 1 at (6.000, 1.000) um: top and bottom plates not grounded"),
+])
+def test_array_dummy_missing(arrays, cell, fault):
+    result, boxes = run_array(arrays, cell)
+    assert result.status == 1 and len(result.groups) == 1
+    group = result.groups[0]
+    assert group.ring == "ok"
+    assert group.dummies == f"dummy missing ({fault})"
+    assert line_at(result, boxes[0]).endswith("FAIL")
+
+
+@pytest.mark.parametrize("cell, ring, dummies", [
+    ("RING_GAP", "guard ring missing (no closed ptap ring around it)", "not checked"),
+    ("NO_RING", "guard ring missing (no closed ptap ring around it)", "not checked"),
+    ("NTAP_RING", "guard ring missing (no closed ptap ring around it)", "not checked"),
+    ("RING_MET1_BREAK", "guard ring missing (met1 not closed around the ring)", "ok"),
+])
+def test_array_ring(arrays, cell, ring, dummies):
+    result, boxes = run_array(arrays, cell)
+    assert result.status == 1 and len(result.groups) == 1
+    group = result.groups[0]
+    assert group.ring == ring and group.dummies.startswith(dummies)
+    assert line_at(result, boxes[0]).endswith("FAIL")
+
+
+@pytest.mark.parametrize("cell, verdicts", [
+    ("MIXED_ARRAY_GAP", ["FAIL", "pass"]),
+    ("ROW_IN_ARRAY_RING", ["FAIL", "pass"]),
+])
+def test_array_beside_mos(arrays, cell, verdicts):
+    result, boxes = run_array(arrays, cell)
+    assert result.status == 1
+    assert [g.kind for g in result.groups] == [arrays.device, "nmos"]
+    for box, verdict in zip(boxes, verdicts):
+        assert line_at(result, box).endswith(verdict)
+    assert result.groups[0].ring.startswith("guard ring missing")
+
+
+def test_array_wrong_kit(arrays):
+    other = "sg13g2" if arrays.kit == "sky130" else "sky130"
+    result, _ = run_array(arrays, "CLEAN", other)
+    assert result.status == 2 and "no gates (and no capacitor array)" in result.error
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("empty.gds", "not a GDS file"),
+    ("cut.gds", "unreadable GDS"),
+])
+def test_array_garbled(kit_arrays, capsys, name, reason):
+    for drawn_ in kit_arrays.values():
+        path = drawn_.folder / name
+        result = rings.check(path, "CLEAN")
+        assert result.status == 2 and reason in result.error and not result.lines
+        assert rings.main([str(path), "--cell", "CLEAN"]) == 2
+        captured = capsys.readouterr()
+        assert reason in captured.err and not captured.out

@@ -29,7 +29,8 @@ SKY130_LOGIC = {
 }
 
 # contact stack, bottom up
-STACK = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
+STACK = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5",
+         "topvia1", "topmetal1")
 RING_COVER = ("licon", "li", "mcon", "met1")
 
 OK = "ok"
@@ -71,6 +72,14 @@ class Result:
 
 def logic(kit):
     return getattr(kit, "RING_LOGIC", None) or SKY130_LOGIC
+
+
+def ptap_logic(kit):
+    return next(entry for entry in logic(kit).values() if entry["tap"] == "ptap")
+
+
+def mims(kit):
+    return getattr(kit, "MIM", None) or {}
 
 
 def fmt_place(box):
@@ -133,10 +142,12 @@ def detect_kit(layout, cell):
     found = []
     for name in kits.KITS:
         kit = kits.load(name)
-        if any(has_shapes(layout, cell, kit.GDS.get(k)) for k in ("diff", "poly")):
+        names = ["diff", "poly", "tap"] + [spec[0] for spec in mims(kit).values()]
+        if any(has_shapes(layout, cell, kit.GDS.get(k)) for k in names):
             found.append(kit)
     if not found:
-        raise Unusable(f"no gates: no kit's diff or poly layer holds shapes in cell {cell.name}")
+        raise Unusable(f"no gates (and no capacitor array): no kit's diff, poly, tap or MIM layer "
+                       f"holds shapes in cell {cell.name}")
     if len(found) > 1:
         raise Unusable(f"kit unclear for cell {cell.name} ({', '.join(k.NAME for k in found)}); "
                        "name one with --kit")
@@ -231,6 +242,23 @@ class Nets:
         stack = [(k, layers[k]) for k in STACK if layers.has(k)]
         if not stack:
             raise Unusable(f"kit {layers.kit.NAME} names no contact layer")
+
+        # A via on a MIM contacts its top plate and never the metal under it, so each
+        # contact via is split into its part on the MIM and the rest, which joins the stack.
+        plates = []
+        on_mim = {}
+        metals = dict(stack)
+        for mim, _, vias, top in mims(layers.kit).values():
+            if not layers.has(mim) or top not in metals:
+                continue
+            contacts = db.Region()
+            for via in vias:
+                if layers.has(via):
+                    contacts += layers[via]
+                    on_mim[via] = on_mim.get(via, db.Region()) + layers[mim]
+            plates.append((mim, (contacts & layers[mim]).merged(), top))
+        stack = [(k, region - on_mim[k] if k in on_mim else region) for k, region in stack]
+
         for name, region in conductors + stack:
             self.l2n.register(region, name)
             self.l2n.connect(region)
@@ -240,11 +268,35 @@ class Nets:
             self.l2n.connect(region, bottom)
         for (_, a), (_, b) in zip(stack, stack[1:]):
             self.l2n.connect(a, b)
+
+        # MIM top plates
+        for mim, contacts, top in plates:
+            region = layers[mim]
+            self.l2n.register(region, mim)
+            self.l2n.register(contacts, f"{mim} contacts")
+            self.l2n.connect(region)
+            self.l2n.connect(region, contacts)
+            self.l2n.connect(contacts, self.regions[top])
+            self.regions[mim] = region
         self.l2n.extract_netlist()
 
     def net(self, layer, polygon):
+        if layer not in self.regions:
+            return None
         net = self.l2n.probe_net(self.regions[layer], inner_point(polygon))
         return None if net is None else (net.circuit().name, net.cluster_id)
+
+    def tap_net(self, ring_poly):
+        for layer in ("tap", "sd"):
+            found = self.regions[layer] & db.Region(ring_poly)
+            if not found.is_empty():
+                return self.net(layer, next(found.each()))
+        return None
+
+    def plate_nets(self, layer, unit):
+        """Nets of the pieces of a layer under a unit, none if the layer is not there."""
+        region = self.regions.get(layer, db.Region())
+        return [self.net(layer, p) for p in (region & db.Region(unit)).each()]
 
     def is_dummy(self, gate):
         g = self.net("poly", gate)
@@ -256,21 +308,30 @@ class Nets:
 
 # rules
 
+def innermost_ring(group, layers, kind_logic):
+    """(hole, ring polygon) of the smallest closed ring around the group, or None."""
+    rings = layers.rule(kind_logic["ring"])
+    holding = [h for h in holes_of(rings) if (group["shapes"] - db.Region(h[1])).is_empty()]
+    if not holding:
+        return None
+    _, hole, poly = min(holding, key=lambda h: h[0])
+    return hole, poly
+
+
 def ring_verdict(group, others, layers, kind_logic, dbu):
     tap = kind_logic["tap"]
-    rings = layers.rule(kind_logic["ring"])
-    holding = [h for h in holes_of(rings) if (group["gates"] - db.Region(h[1])).is_empty()]
-    if not holding:
+    found = innermost_ring(group, layers, kind_logic)
+    if found is None:
         return f"{RING_MISSING} (no closed {tap} ring around it)"
-    _, hole, poly = min(holding, key=lambda h: h[0])
+    hole, poly = found
     inside = db.Region(hole)
-    shared = [o["index"] for o in others if not (o["gates"] & inside).is_empty()]
+    shared = [o["index"] for o in others if not (o["shapes"] & inside).is_empty()]
     if shared:
         names = ", ".join(str(i) for i in shared)
         return f"{RING_MISSING} (innermost {tap} ring also holds group {names})"
     well = kind_logic.get("well")
     if well:
-        pieces = layers[well].interacting(group["gates"])
+        pieces = layers[well].interacting(group["shapes"])
         if pieces.count() != 1 or not (db.Region(poly) - pieces).is_empty():
             return f"{RING_MISSING} ({tap} ring not in the group's {well})"
     faults = []
@@ -293,7 +354,7 @@ def ring_verdict(group, others, layers, kind_logic, dbu):
 
 def dummy_verdict(group, nets, dbu):
     faults = []
-    for row in rows_of(group["gates"]):
+    for row in rows_of(group["shapes"]):
         box = row[0].bbox()
         ends = [("left", row[0]), ("right", row[-1])]
         missing = [side for side, gate in ends if not nets.is_dummy(gate)]
@@ -304,19 +365,93 @@ def dummy_verdict(group, nets, dbu):
     return OK
 
 
-def find_groups(layers):
-    groups = []
-    grow = layers.dist(GROUP_GAP / 2)
+def lines_of(values, tolerance):
+    """Centres of the grid lines that a sorted list of unit centres falls on."""
+    found = [[values[0]]]
+    for v in values[1:]:
+        if v - found[-1][-1] > tolerance:
+            found.append([v])
+        else:
+            found[-1].append(v)
+    return [sum(points) / len(points) for points in found]
+
+
+def grid_of(units):
+    """Column and row centres of an array, and its units by (column, row)."""
+    boxes = [(p, p.bbox()) for p in units.each()]
+    tolerance = min(min(b.width(), b.height()) for _, b in boxes) / 2
+    centres = [(p, (b.left + b.right) / 2, (b.bottom + b.top) / 2) for p, b in boxes]
+    columns = lines_of(sorted(x for _, x, _ in centres), tolerance)
+    rows = lines_of(sorted(y for _, _, y in centres), tolerance)
+    nearest = lambda lines, v: min(range(len(lines)), key=lambda k: abs(lines[k] - v))
+    at = {(nearest(columns, x), nearest(rows, y)): p for p, x, y in centres}
+    return columns, rows, at
+
+
+def side_of(i, j, columns, rows):
+    vertical = "bottom" if j == 0 else "top" if j == rows - 1 else ""
+    horizontal = "left" if i == 0 else "right" if i == columns - 1 else ""
+    return " ".join(word for word in (vertical, horizontal) if word)
+
+
+def array_verdict(group, ring, nets, dbu):
+    if ring is None:
+        return "not checked (no closed ptap ring to ground them to)"
+    ground = nets.tap_net(ring[1])
+    if ground is None:
+        return "not checked (no net on the ptap ring)"
+    columns, rows, at = grid_of(group["shapes"])
+    faults = []
+    for j, y in enumerate(rows):
+        for i, x in enumerate(columns):
+            side = side_of(i, j, len(columns), len(rows))
+            if not side:
+                continue
+            unit = at.get((i, j))
+            if unit is None:
+                what = "no unit"
+            else:
+                plates = (("top", [nets.net(group["mim"], unit)]),
+                          ("bottom", nets.plate_nets(group["bottom"], unit)))
+                floating = [name for name, found in plates
+                            if not found or any(net != ground for net in found)]
+                if not floating:
+                    continue
+                what = (f"{floating[0]} plate not grounded" if len(floating) == 1
+                        else "top and bottom plates not grounded")
+            faults.append(f"{side} column {i + 1} row {j + 1} at ({x * dbu:.3f}, {y * dbu:.3f}) um: {what}")
+    if faults:
+        return f"{DUMMY_MISSING} ({'; '.join(faults)})"
+    return OK
+
+
+def tap_bands(layers):
     taps = db.Region()
     for kind_logic in logic(layers.kit).values():
         taps += layers.rule(kind_logic["ring"])
+    return taps
+
+
+def clusters(shapes, taps, grow):
+    for cluster in (shapes.sized(grow) - taps).merged().each():
+        members = shapes.interacting(db.Region(cluster))
+        if not members.is_empty():
+            yield members
+
+
+def find_groups(layers):
+    groups = []
+    grow = layers.dist(GROUP_GAP / 2)
+    taps = tap_bands(layers)
     for kind, kind_logic in logic(layers.kit).items():
-        gates = layers.rule(kind_logic["gate"])
-        for cluster in (gates.sized(grow) - taps).merged().each():
-            members = gates.interacting(db.Region(cluster))
-            if members.is_empty():
-                continue
-            groups.append({"kind": kind, "gates": members, "box": members.bbox()})
+        for members in clusters(layers.rule(kind_logic["gate"]), taps, grow):
+            groups.append({"kind": kind, "shapes": members, "box": members.bbox()})
+    for device, (mim, bottom, _, _) in mims(layers.kit).items():
+        if not layers.has(mim):
+            continue
+        for members in clusters(layers[mim], taps, grow):
+            groups.append({"kind": device, "shapes": members, "box": members.bbox(),
+                           "mim": mim, "bottom": bottom})
     groups.sort(key=lambda g: (g["box"].left, g["box"].bottom, g["kind"]))
     for i, g in enumerate(groups, 1):
         g["index"] = i
@@ -329,16 +464,22 @@ def check_cell(layout, cell, kit):
     groups = find_groups(layers)
     typed = db.Region()
     for g in groups:
-        typed += g["gates"]
+        if "mim" not in g:
+            typed += g["shapes"]
     untyped = ((layers["poly"] & layers["diff"]) - typed).merged()
     if not groups and untyped.is_empty():
         raise Unusable(f"no gates (and no capacitor array) in cell {cell.name}")
     nets = Nets(layers, cell.name)
+    ptap = ptap_logic(kit)
     out = []
     for g in groups:
         others = [o for o in groups if o is not g]
-        ring = ring_verdict(g, others, layers, logic(kit)[g["kind"]], dbu)
-        dummies = dummy_verdict(g, nets, dbu)
+        if "mim" in g:
+            ring = ring_verdict(g, others, layers, ptap, dbu)
+            dummies = array_verdict(g, innermost_ring(g, layers, ptap), nets, dbu)
+        else:
+            ring = ring_verdict(g, others, layers, logic(kit)[g["kind"]], dbu)
+            dummies = dummy_verdict(g, nets, dbu)
         out.append(Group(g["index"], g["kind"], um_box(g["box"], dbu), ring, dummies))
     return out, untyped
 

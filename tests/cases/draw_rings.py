@@ -9,9 +9,27 @@ DBU = 0.001
 # layer tables written out here, apart from the kit modules, so that a wrong number there shows
 LAYERS = {
     "sky130": {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-               "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nsdm": (93, 44), "psdm": (94, 20)},
+               "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nsdm": (93, 44), "psdm": (94, 20),
+               "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+               "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "capm2": (97, 44)},
     "sg13g2": {"nwell": (31, 0), "diff": (1, 0), "poly": (5, 0), "licon": (6, 0), "met1": (8, 0),
-               "nsdm": (7, 0), "psdm": (14, 0)},
+               "nsdm": (7, 0), "psdm": (14, 0), "via1": (19, 0), "met2": (10, 0), "via2": (29, 0),
+               "met3": (30, 0), "via3": (49, 0), "met4": (50, 0), "via4": (66, 0), "met5": (67, 0),
+               "topvia1": (125, 0), "topmetal1": (126, 0), "mim": (36, 0), "vmim": (129, 0)},
+}
+
+# metal stack from metal1 up
+METALS = {
+    "sky130": ("met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"),
+    "sg13g2": ("met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5", "topvia1",
+               "topmetal1"),
+}
+
+# MIM devices: kit, MIM layer, bottom plate metal, contact vias on the MIM, top plate metal
+MIMS = {
+    "cap_mim_m3_1": ("sky130", "capm", "met3", ("via3",), "met4"),
+    "cap_mim_m3_2": ("sky130", "capm2", "met4", ("via4",), "met5"),
+    "cap_cmim": ("sg13g2", "mim", "met5", ("vmim", "topvia1"), "topmetal1"),
 }
 
 # ihp-sg13g2 draws taps on Activ and has no local interconnect
@@ -29,6 +47,16 @@ PAD_Y = (1.25, 1.58)
 RAIL_Y = (-0.6, -0.27)
 HOLE = (-0.8, -1.4, 0.8, 2.3)  # hole edges past the diff, left, bottom, right, top
 
+# array sizes, um
+UNIT = 2.0
+PITCH = 5.0
+GRID = 4
+PLATE_OVER = 0.4
+CUT = 0.2
+PAD = 0.4
+STRAP = 0.4
+ARRAY_CLEARANCE = 3.0
+
 
 def um(v):
     return int(round(v / DBU))
@@ -44,6 +72,7 @@ class Sheet:
     def __init__(self, direct=False, kit="sky130"):
         self.layout = db.Layout()
         self.layout.dbu = DBU
+        self.kit = kit
         self.idx = {k: self.layout.layer(*v) for k, v in LAYERS[kit].items()}
         self.alias = dict(ALIASES[kit], **({"li": "met1", "mcon": None} if direct else {}))
         self.rows = {}
@@ -285,7 +314,161 @@ def draw_cases(sheet):
     return places
 
 
+def drop(sheet, top, metal, x, y):
+    """Pads and cuts from a metal down to metal1, centred on (x, y)."""
+    stack = METALS[sheet.kit]
+    for k, layer in enumerate(stack[:stack.index(metal) + 1]):
+        size = PAD if k % 2 == 0 else CUT
+        sheet.put(top, layer, rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+
+def draw_unit(sheet, top, device, x, y, contacts=True, contact_via=None):
+    """One MIM unit with its lower left MIM corner at (x, y); both plates left floating."""
+    _, mim, bottom, vias, top_metal = MIMS[device]
+    sheet.put(top, bottom, rect(x - PLATE_OVER, y - PLATE_OVER, x + UNIT + PLATE_OVER, y + UNIT + PLATE_OVER))
+    sheet.put(top, mim, rect(x, y, x + UNIT, y + UNIT))
+    sheet.put(top, top_metal, rect(x + 0.1, y + 0.1, x + UNIT - 0.1, y + UNIT - 0.1))
+    if contacts:
+        for cx in (x + 0.5, x + UNIT - 0.5):
+            for cy in (y + 0.5, y + UNIT - 0.5):
+                sheet.put(top, contact_via or vias[0], rect(cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2))
+
+
+def strap(sheet, top, metal, start, end, across):
+    """A strap on one metal from a unit out to the ring, then down to metal1 on the ring."""
+    (x1, y1), (x2, y2) = start, end
+    if across == "x":
+        box = (min(x1, x2), y1 - STRAP / 2, max(x1, x2), y1 + STRAP / 2)
+    else:
+        box = (x1 - STRAP / 2, min(y1, y2), x1 + STRAP / 2, max(y1, y2))
+    sheet.put(top, metal, rect(*box))
+    drop(sheet, top, metal, x2, y2)
+
+
+def array_hole(x=0.0, y=0.0):
+    span = (GRID - 1) * PITCH + UNIT
+    return (x - ARRAY_CLEARANCE, y - ARRAY_CLEARANCE, x + span + ARRAY_CLEARANCE, y + span + ARRAY_CLEARANCE)
+
+
+def draw_array(sheet, top, device, x=0.0, y=0.0, hole=None, gone=(), top_open=(), bottom_open=(),
+               no_contacts=(), shorted=(), other_contact=()):
+    """A GRID x GRID array with every outer unit a dummy strapped to a ring around hole (by default
+    array_hole); each fault names (column, row) positions from 0. Returns the MIM extent in um."""
+    _, _, bottom, vias, top_metal = MIMS[device]
+    x1, y1, x2, y2 = hole or array_hole(x, y)
+    centre = RING_W / 2
+    for i in range(GRID):
+        for j in range(GRID):
+            if (i, j) in gone:
+                continue
+            ux, uy = x + i * PITCH, y + j * PITCH
+            draw_unit(sheet, top, device, ux, uy, contacts=(i, j) not in no_contacts,
+                      contact_via=vias[-1] if (i, j) in other_contact else None)
+            outer = i in (0, GRID - 1) or j in (0, GRID - 1)
+            if not outer:
+                continue
+
+            # straps out to the nearest ring side, the bottom plate's lane first
+            if i in (0, GRID - 1):
+                ring = x1 - centre if i == 0 else x2 + centre
+                edge = ux + UNIT / 2
+                lanes = [("bottom", (edge, uy + 0.3), (ring, uy + 0.3)),
+                         ("top", (edge, uy + UNIT - 0.3), (ring, uy + UNIT - 0.3))]
+                across = "x"
+            else:
+                ring = y1 - centre if j == 0 else y2 + centre
+                edge = uy + UNIT / 2
+                lanes = [("bottom", (ux + 0.3, edge), (ux + 0.3, ring)),
+                         ("top", (ux + UNIT - 0.3, edge), (ux + UNIT - 0.3, ring))]
+                across = "y"
+            for plate, start, end in lanes:
+                if plate == "bottom" and (i, j) not in bottom_open:
+                    strap(sheet, top, bottom, start, end, across)
+                if plate == "top" and (i, j) not in top_open:
+                    strap(sheet, top, top_metal, start, end, across)
+
+            # a cut off the MIM that joins the bottom plate's margin to the top strap
+            if (i, j) in shorted:
+                _, (sx, sy), _ = lanes[1]
+                if across == "x":
+                    sx = ux - PLATE_OVER / 2 if i == 0 else ux + UNIT + PLATE_OVER / 2
+                else:
+                    sy = uy - PLATE_OVER / 2 if j == 0 else uy + UNIT + PLATE_OVER / 2
+                stack = METALS[sheet.kit]
+                via = stack[stack.index(bottom) + 1]
+                sheet.put(top, via, rect(sx - CUT / 2, sy - CUT / 2, sx + CUT / 2, sy + CUT / 2))
+    span = (GRID - 1) * PITCH + UNIT
+    return (x, y, x + span, y + span)
+
+
+def draw_arrays(folder, kit="sky130"):
+    """Writes DEVICE.gds for every MIM device of the kit, one top cell a case, and the garbled
+    files empty.gds and cut.gds; returns the MIM extents in um by file and cell."""
+    os.makedirs(folder, exist_ok=True)
+    places = {}
+    for device, (device_kit, *_) in MIMS.items():
+        if device_kit != kit:
+            continue
+        sheet = Sheet(kit=kit)
+        name = f"{device}.gds"
+        places[name] = draw_array_cases(sheet, device)
+        sheet.save(os.path.join(folder, name))
+        with open(os.path.join(folder, name), "rb") as f:
+            whole = f.read()
+    open(os.path.join(folder, "empty.gds"), "wb").close()
+    with open(os.path.join(folder, "cut.gds"), "wb") as f:
+        f.write(whole[:len(whole) // 2])
+    return places
+
+
+def draw_array_cases(sheet, device):
+    places = {}
+    last = GRID - 1
+
+    def case(name, ring=True, hole=None, **faults):
+        top = sheet.layout.create_cell(name)
+        places[name] = [draw_array(sheet, top, device, hole=hole, **faults)]
+        if ring:
+            draw_ring(sheet, top, hole or array_hole(), **(ring if isinstance(ring, dict) else {}))
+        return top
+
+    case("CLEAN")
+    case("NO_LEFT", gone=[(0, 2)])
+    case("NO_RIGHT", gone=[(last, 1)])
+    case("NO_BOTTOM", gone=[(2, 0)])
+    case("NO_TOP", gone=[(1, last)])
+    case("NO_CORNER", gone=[(0, 0)])
+    case("TOP_OPEN", top_open=[(0, 1)])
+    case("TOP_NO_CONTACT", no_contacts=[(last, 2)])
+    case("BOTTOM_OPEN", bottom_open=[(2, last)])
+    case("BOTH_OPEN", top_open=[(1, 0)], bottom_open=[(1, 0)])
+    case("SHORTED", bottom_open=[(0, 2)], shorted=[(0, 2)])
+    case("OTHER_CONTACT", bottom_open=[(last, 1)], other_contact=[(last, 1)])
+    case("RING_GAP", ring={"gap": True})
+    case("RING_MET1_BREAK", ring={"met1_break": True})
+    case("NTAP_RING", ring={"kind": "n", "well": False})
+    case("NO_RING", ring=False)
+
+    # a MOS row in its own ring beside the array
+    row = draw_row(sheet)
+    for name, gap in (("MIXED", False), ("MIXED_ARRAY_GAP", True)):
+        top = case(name, ring={"gap": gap})
+        x = array_hole()[2] + RING_W + 2.0 - HOLE[0]
+        places[name].append(place(sheet, top, row, x, 0))
+        draw_ring(sheet, top, hole_around(row, x, 0))
+
+    # the same row with its own ring inside the array's ring
+    x1, y1, x2, y2 = array_hole()
+    x = x2 + RING_W + 1.0 - HOLE[0]
+    row_hole = hole_around(row, x, 0)
+    top = case("ROW_IN_ARRAY_RING", hole=(x1, y1, row_hole[2] + RING_W + 1.0, y2))
+    places["ROW_IN_ARRAY_RING"].append(place(sheet, top, row, x, 0))
+    draw_ring(sheet, top, row_hole)
+    return places
+
+
 if __name__ == "__main__":
     if len(sys.argv) not in (2, 3):
         sys.exit("usage: draw_rings.py FOLDER [sky130|sg13g2]")
     draw(*sys.argv[1:])
+    draw_arrays(*sys.argv[1:])

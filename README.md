@@ -38,7 +38,7 @@ Each call writes into the output folder, whose name is the cell's:
 
 On ihp-sg13g2, Magic's generators draw the MOS devices that the kit's KLayout deck accepts, but not rppd, rhigh or the npn13G2. Those come from the kit's SG13_dev PCells through `gold_tile/draw/pcell.py`, which writes them to GDS for Magic to read after `gds readonly true`, so that layers Magic has no type for (EXTBlock among them) stay. The kit module records which devices need it and the deck rules that Magic's own drawing breaks.
 
-`gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails.
+`gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails. A group of MOS gates needs its own closed ring of the matching tap and a dummy gate at both ends of every row. A capacitor array is found from the kit's MIM layer (one unit a MIM shape), and every outer position of its unit grid must hold a dummy whose top and bottom plates both connect, through the metal stack, to the closed ptap ring around the array. A failing position is named by its side, column and row (counted from the lower left), for example `left column 1 row 2 at (1.000, 6.000) um: top plate not grounded`.
 
 ## Sign-off
 
