@@ -223,7 +223,7 @@ def run_array(arrays, cell, kit=None):
     return rings.check(arrays.folder / name, cell, kit), arrays.places[name][cell]
 
 
-@pytest.mark.parametrize("cell", ["CLEAN", "SHORTED", "MIXED"])
+@pytest.mark.parametrize("cell", ["CLEAN", "SHORTED", "MIXED", "MIXED_IN_BLOCK_RING"])
 def test_array_passes(arrays, cell):
     result, boxes = run_array(arrays, cell)
     assert result.ok and result.status == 0, result.lines

@@ -449,13 +449,18 @@ def draw_array_cases(sheet, device):
     case("NTAP_RING", ring={"kind": "n", "well": False})
     case("NO_RING", ring=False)
 
-    # a MOS row in its own ring beside the array
+    # a MOS row in its own ring beside the array, and both in a block ring
     row = draw_row(sheet)
-    for name, gap in (("MIXED", False), ("MIXED_ARRAY_GAP", True)):
+    for name, gap, block in (("MIXED", False, False), ("MIXED_ARRAY_GAP", True, False),
+                             ("MIXED_IN_BLOCK_RING", False, True)):
         top = case(name, ring={"gap": gap})
         x = array_hole()[2] + RING_W + 2.0 - HOLE[0]
         places[name].append(place(sheet, top, row, x, 0))
         draw_ring(sheet, top, hole_around(row, x, 0))
+        if block:
+            x1, y1, _, y2 = array_hole()
+            m = RING_W + 1.0
+            draw_ring(sheet, top, (x1 - m, y1 - m, hole_around(row, x, 0)[2] + m, y2 + m))
 
     # the same row with its own ring inside the array's ring
     x1, y1, x2, y2 = array_hole()
