@@ -71,13 +71,18 @@ GDS = {
     "met4": (50, 0),
     "via4": (66, 0),
     "met5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
     "mim": (36, 0),
-    "via5": (125, 0),
-    "met6": (126, 0),
-    "via6": (133, 0),
-    "met7": (134, 0),
+    "vmim": (129, 0),
     "nsdm": (7, 0),
     "psdm": (14, 0),
+}
+
+# MIM device: MIM layer, bottom plate metal, contact vias on the MIM, top plate metal.
+# A TopVia1 on the MIM contacts the top plate as Vmim does, so only TopVia1 off the MIM joins Metal5.
+MIM = {
+    "cap_cmim": ("mim", "met5", ("vmim", "topvia1"), "topmetal1"),
 }
 
 # Activ is both diffusion and tap here: pSD outside NWell makes a ptap, Activ in NWell without pSD an ntap
@@ -92,8 +97,8 @@ RING_LOGIC = {
 # MIM.i keeps Via4 0.81 um off a MIM, and TopVia2 beside a plate needs 1.64 um of TopMetal1 spacing
 RULES = dict(BASE_RULES, ring_width=1000, ring_cont=160, nwell_over_tap=400, via2=320, via3=320, via4=320,
              via5=620, via6=1900, cap_gap_x=1000, cap_gap_y=1800, cap_tab=950, cap_tab_via=400,
-             track_width=200, track_pitch=600, stack_step=400, shield_clear=300, via_space=300, strap_width=1900, escape_clear=600,
-             escape_width=2000)
+             track_width=200, track_pitch=600, stack_step=400, shield_clear=300, via_space=300, strap_width=1900,
+             escape_clear=600, escape_width=2000)
 
 
 def instance_params(width, length):
