@@ -171,8 +171,8 @@ def centroid_grid(counts, groups=None):
     for index, count in enumerate(counts):
         x, y = centroid(rows_, index)
         if max(abs(x - (cols + 1) / 2), abs(y - (rows + 1) / 2)) > 0.5:
-            raise UsageError(f"bad --units: entry {index + 1} of {count} units cannot sit within half a pitch "
-                             "of the centre beside the other top net; accepted: even counts there")
+            raise UsageError(f"bad --units {','.join(map(str, counts))}: entry {index + 1} of {count} units falls "
+                             "more than half a pitch off the centre; accepted: fewer entries of odd count")
     return rows_
 
 
