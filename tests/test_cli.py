@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from gold_tile import cli
-from gold_tile.cells import mirror, pair
+from gold_tile.cells import caparray, mirror, pair
 from gold_tile.checks import rings
 from gold_tile.draw import magic
 
@@ -16,6 +16,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MIRROR = ["mirror", "--kit", "sky130", "--dev", "nfet_01v8_lvt", "--ratio", "1:4", "--L", "4", "--dummies", "1"]
 PAIR = ["pair", "--kit", "sky130", "--dev", "pfet_01v8_lvt", "--fingers", "4", "--pattern", "ABBA",
         "--ring", "ntap"]
+CAPARRAY = ["caparray", "--kit", "sky130", "--dev", "cap_mim_m3_1", "--units", "1,1,2,4,8,16,32,64,128",
+            "--pattern", "centroid"]
 
 
 def swap(args, key, value):
@@ -57,6 +59,24 @@ BAD = [
     (MIRROR + ["--W", "-1e3"], "-1000"),
     (swap(PAIR, "--fingers", "1e9"), "1e9"),
     (swap(MIRROR, "--L", "four"), "four"),
+    # capacitor arrays
+    (swap(CAPARRAY, "--units", "1,0,2"), "1,0,2"),
+    (swap(CAPARRAY, "--units", "two"), "two"),
+    (swap(CAPARRAY, "--units", ""), "--units"),
+    (swap(CAPARRAY, "--units", "1025"), "1025"),
+    (swap(CAPARRAY, "--units", ",".join(["1"] * 17)), "17 entries"),
+    (swap(CAPARRAY, "--dev", "nfet_01v8_lvt"), "nfet_01v8_lvt"),
+    (swap(CAPARRAY, "--kit", "nokit"), "nokit"),
+    (swap(CAPARRAY, "--pattern", "ABBA"), "ABBA"),
+    (CAPARRAY + ["--W", "1.99"], "1.99"),
+    (CAPARRAY + ["--L", "30.01"], "30.01"),
+    (CAPARRAY + ["--W", "2.005"], "2.005"),
+    (CAPARRAY + ["--W", "nan"], "nan"),
+    (swap(swap(CAPARRAY, "--kit", "sg13g2"), "--dev", "cap_cmim") + ["--W", "2.4"], "2.4"),
+    (swap(CAPARRAY, "--units", "4,4") + ["--nets", "a:b"], "a:b"),
+    (swap(CAPARRAY, "--units", "4,4") + ["--nets", "a:b,c:vss"], "vss"),
+    (swap(CAPARRAY, "--units", "4,4") + ["--nets", "a:b,c:c"], "c:c"),
+    (swap(CAPARRAY, "--units", "2,2,2") + ["--nets", "a:x,b:x,c:x"], "3 top nets"),
 ]
 
 
@@ -84,10 +104,15 @@ def parsed(argv):
     swap(MIRROR, "--L", "20"),
     swap(PAIR, "--fingers", "16"),
     swap(swap(PAIR, "--fingers", "16"), "--pattern", "ABBA/BAAB"),
-], ids=["dummies-4", "ratio-16:16", "ratio-1:16", "W-50", "L-20", "fingers-16", "fingers-16-2d"])
+    swap(CAPARRAY, "--units", "1024"),
+    swap(CAPARRAY, "--units", ",".join(["64"] * 16)),
+    CAPARRAY + ["--W", "2", "--L", "30"],
+    swap(swap(CAPARRAY, "--kit", "sg13g2"), "--dev", "cap_cmim") + ["--W", "2.5", "--L", "30"],
+], ids=["dummies-4", "ratio-16:16", "ratio-1:16", "W-50", "L-20", "fingers-16", "fingers-16-2d", "units-1024",
+        "entries-16", "cap-2-30", "cmim-2.5-30"])
 def test_bounds_themselves_accepted(argv):
     args = parsed(argv)
-    (mirror if args.command == "mirror" else pair).resolve(args)
+    {"mirror": mirror, "pair": pair, "caparray": caparray}[args.command].resolve(args)
 
 
 def test_largest_row_draws(tmp_path):
@@ -102,6 +127,8 @@ SPEC_CALLS = [
      "build/mir14", "mir14"),
     ("gold-tile pair --kit sg13g2 --dev sg13_lv_pmos --fingers 4 --pattern ABBA --ring ntap",
      "build/pair4", "pair4"),
+    ("gold-tile caparray --kit sky130 --dev cap_mim_m3_1 --units 1,1,2,4,8,16,32,64,128 --pattern centroid",
+     "build/cdac8", "cdac8"),
 ]
 
 
@@ -123,9 +150,13 @@ def test_spec_calls_as_typed(tmp_path, call, folder, name):
     (swap(MIRROR, "--ratio", "12:3"), "mir12_3"),
     (PAIR, "pair4"),
     (swap(PAIR, "--pattern", "ABBA/BAAB"), "pair4x2"),
+    (CAPARRAY, "cdac8"),
+    (swap(CAPARRAY, "--units", "1,1,2,4,8"), "cdac4"),
+    (swap(CAPARRAY, "--units", "2,4,6"), "cap12"),
+    (swap(CAPARRAY, "--units", "1,2,4,8"), "cap15"),
 ])
 def test_default_names(argv, name):
-    module = mirror if argv[0] == "mirror" else pair
+    module = {"mirror": mirror, "pair": pair, "caparray": caparray}[argv[0]]
     assert module.default_name(parsed(argv)) == name
 
 
@@ -239,3 +270,82 @@ def test_no_pdk_root(tmp_path, capsys, monkeypatch):
     assert cli.main(MIRROR + ["-o", str(tmp_path / "mir14")]) == 2
     assert "PDK_ROOT" in capsys.readouterr().err
     assert not (tmp_path / "mir14").exists()
+
+
+CAP12 = swap(CAPARRAY, "--units", "2,4,6")
+CAP12_IHP = swap(swap(CAP12, "--kit", "sg13g2"), "--dev", "cap_cmim")
+
+
+def test_caparray_help():
+    done = subprocess.run([sys.executable, "-m", "gold_tile", "caparray", "--help"], cwd=ROOT,
+                          capture_output=True, text=True)
+    text = " ".join(done.stdout.split())
+    assert done.returncode == 0 and "-o FOLDER" in text and "build/NAME" in text
+    assert "at most 16 entries and 1024 units" in text and "2 to 30" in text
+
+
+@pytest.mark.parametrize("argv", [CAP12, CAP12_IHP], ids=["sky130", "sg13g2"])
+def test_caparray_views_ports_and_rings(tmp_path, argv):
+    out = tmp_path / "cap12"
+    assert cli.main(argv + ["-o", str(out)]) == 0
+    for ext in (".spice", ".tcl", ".gds", ".mag", ".lef", ".json"):
+        assert (out / ("cap12" + ext)).stat().st_size > 0
+    netlist = (out / "cap12.spice").read_text()
+    assert ".subckt cap12 top bd b0 b1 vss" in netlist and " m=" not in netlist.lower()
+    units = [line.split() for line in netlist.splitlines() if line.startswith("X")]
+    assert [sum(u[1:3] == ["top", net] for u in units) for net in ("bd", "b0", "b1")] == [2, 4, 6]
+    lef = (out / "cap12.lef").read_text()
+    for port in ("top", "bd", "b0", "b1", "vss"):
+        assert f"PIN {port}" in lef
+    result = rings.check(out / "cap12.gds")
+    assert result.ok, result.lines + [result.error]
+
+
+def lvs(folder, cell, kit):
+    """signoff's match alone on one cell of folder; returns its verdict line and the item's text."""
+    (folder / "one.toml").write_text(
+        f'kind = "analog"\nkit = "{kit}"\n\n[library]\ncells = ["{cell}"]\n'
+        f'layout = "{cell}/{cell}.gds"\nschematic = "{cell}/{cell}.spice"\nparasitics = "c"\n')
+    done = subprocess.run(["signoff", "run", "one.toml", "--only", "lvs"], cwd=folder, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+    report = json.loads((folder / "build" / "signoff" / "one" / "report.json").read_text())
+    return done.stdout.strip().splitlines()[-1], report["checks"]["lvs"]["items"][0]
+
+
+def test_plate_swapped_pair_in_one_centroid_passes_lvs(tmp_path):
+    argv = swap(CAPARRAY, "--units", "8,8") + ["--nets", "n1p:n1n,n1n:n1p", "-o", str(tmp_path / "c16")]
+    assert cli.main(argv) == 0
+    netlist = (tmp_path / "c16" / "c16.spice").read_text()
+    assert ".subckt c16 n1p n1n vss" in netlist
+    units = [line.split()[1:3] for line in netlist.splitlines() if line.startswith("X")]
+    assert units.count(["n1p", "n1n"]) == 8 and units.count(["n1n", "n1p"]) == 8
+    rows = json.loads((tmp_path / "c16" / "c16.json").read_text())["resolved"]["rows"]
+    inner = [row[1:-1] for row in rows[1:-1]]
+    for entry in "01":
+        places = [(x, y) for y, row in enumerate(inner) for x, u in enumerate(row) if u == entry]
+        assert sum(x for x, _ in places) / 8 == (len(inner[0]) - 1) / 2
+        assert sum(y for _, y in places) / 8 == (len(inner) - 1) / 2
+    verdict, item = lvs(tmp_path, "c16", "sky130")
+    assert item["status"] == "pass", item
+    assert "16 devices" in item["text"] and verdict.startswith("SIGNOFF PARTIAL")
+
+    # the same match fails once the schematic turns every unit the same way
+    swapped = netlist.replace("n1n n1p sky130", "n1p n1n sky130")
+    (tmp_path / "c16" / "c16.spice").write_text(swapped)
+    verdict, item = lvs(tmp_path, "c16", "sky130")
+    assert item["status"] == "fail" and verdict.startswith("SIGNOFF FAIL")
+
+
+@pytest.mark.parametrize("argv, kit", [(CAP12, "sky130"), (CAP12_IHP, "sg13g2")], ids=["sky130", "sg13g2"])
+def test_bit_capacitance_against_area_and_edge(tmp_path, capsys, argv, kit):
+    assert cli.main(argv + ["-o", str(tmp_path / "cap12"), "--sim"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    width, length = {"sky130": (2.0, 2.0), "sg13g2": (3.0, 3.0)}[kit]
+    # by hand from the model files: sky130 2 fF/um2 over W and L each widened by 0.15 um;
+    # ihp-sg13g2 1.5 fF/um2 over the area and 0.04 fF/um along the perimeter
+    if kit == "sky130":
+        unit = 2.0 * (width + 0.15) * (length + 0.15)
+    else:
+        unit = 1.5 * width * length + 0.04 * 2 * (width + length)
+    assert float(printed["unit_ff"]) == pytest.approx(unit, rel=0.01)
+    assert float(printed["c_top_b1_ff"]) == pytest.approx(6 * unit, rel=0.01)
