@@ -201,7 +201,7 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
             track_x[i, net] = left + k * rules["track_pitch"]
 
     # units, their tabs, and the dummies' plates tied together
-    holes, pads, reach_top = [], [], {}
+    pads, reach_top = [], {}
     for j, row in enumerate(rows):
         for i, label in enumerate(row):
             if label is None:
