@@ -23,7 +23,8 @@ DEVICES = {
 # MIM units of caparray, drawn without the generator's guard ring, which would make them cap_rfcmim. Each
 # unit brings its bottom plate up to TopMetal1 beside the top plate (upcontact). The model (cornerCAP.lib,
 # capacitors_mod.lib) gives 1.5 fF/um2 over the area and 0.04 fF/um along the perimeter at cap_typ.
-# Units under 2.5 um leave no room for TopVia2 beside a neighbour's plate contact.
+# Under 2.5 um the top strap and its TopVia2, 1.9 um wide, come within TopMetal1's 1.64 um spacing of the
+# unit's own bottom-plate contact.
 CAPACITORS = {
     "cap_cmim": Capacitor("cap_cmim", "cap_cmim", "sg13g2::cap_cmim", (("upcontact", 1), ("doports", 0)),
                           "met5", "met4", "met3", "met6", "met7", 1.5, 0.0, 0.04, 2.5, 30.0),

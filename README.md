@@ -1,6 +1,6 @@
 # gold-tile
 
-gold-tile is a Python library and a command, `gold-tile`, that generates analog primitives (current mirrors and differential pairs now, capacitor arrays next) on the open PDKs sky130 and ihp-sg13g2, and builds the blocks of a low-frequency front end from them. Every cell comes with a guard ring, dummies at both row ends and a common-centroid unit order. One set of parameters drives the SPICE netlist, the Magic layout, the LEF abstract and the quick bench of a cell.
+gold-tile is a Python library and a command, `gold-tile`, that generates analog primitives (current mirrors, differential pairs and capacitor arrays) on the open PDKs sky130 and ihp-sg13g2, and builds the blocks of a low-frequency front end from them. Every cell comes with a guard ring, dummies at both row ends and a common-centroid unit order. One set of parameters drives the SPICE netlist, the Magic layout, the LEF abstract and the quick bench of a cell.
 
 The first block will be lpf2, a second order Butterworth Gm-C low-pass filter at 100 Hz and 1.2 V, and its neighbour cdac8, the 8-bit capacitor array of the SAR ADC that lpf2 drives.
 
@@ -46,6 +46,28 @@ A bad kit, device, ratio, pattern, count or size, a value that is not a finite n
 
 On ihp-sg13g2, Magic's generators draw the MOS devices that the kit's KLayout deck accepts, but not rppd, rhigh or the npn13G2. Those come from the kit's SG13_dev PCells through `gold_tile/draw/pcell.py`, which writes them to GDS for Magic to read after `gds readonly true`, so that layers Magic has no type for (EXTBlock among them) stay. The kit module records which devices need it and the deck rules that Magic's own drawing breaks.
 
+## Capacitor arrays
+
+    gold-tile caparray --kit sky130 --dev cap_mim_m3_1 --units 1,1,2,4,8,16,32,64,128 --pattern centroid
+    gold-tile caparray --kit sg13g2 --dev cap_cmim --units 1,1,2,4,8,16,32,64,128 --pattern centroid
+
+`caparray` draws MIM units with the kit's own generator (cap_mim_m3_1 on sky130, cap_cmim on sg13g2) on a near-square grid, one entry a number of `--units`. Every pair of units mirrored through the array centre belongs to one entry, so an entry of even count has its centroid exactly on the centre and one of odd count within half a pitch. Each entry is spread over the whole array, one ring of dummy units surrounds the grid with both plates of every dummy on `vss`, and a closed ptap ring, contacted to metal1, surrounds everything. The call above builds cdac8 (an 8-bit binary array, so the default name is `cdac8`). Any other list is named `capN` after its total unit count, for example cap12 for `--units 2,4,6`. The design, its unit size and its signed-off figures are in `doc/cdac8.md`.
+
+By default every top plate is on one net and each entry has its own bottom-plate net, so the ports of cdac8 are these:
+
+| port | what it connects |
+|---|---|
+| top | the top plate of every unit |
+| bd | the bottom plate of the first entry (the terminating unit of a binary array) |
+| b0, b1, ... | the bottom plates of the following entries, in order |
+| vss | the ptap ring, both plates of every dummy and the grounded shield under the wiring |
+
+`--nets TOP:BOTTOM,...` gives each entry its own two plate nets instead, one pair an entry, with at most two top nets. A floating capacitor is two entries of equal count with their plates swapped, for example `--units 8,8 --nets n1p:n1n,n1n:n1p`. The ports are then the top nets in order of first use, the bottom nets in entry order, and `vss`. In the netlist a MIM's top plate comes first, and dummies are left out.
+
+`--W` and `--L` set the unit in um, 2 by 2 on sky130 and 3 by 3 on sg13g2 by default, chosen for matching: with each kit's area mismatch, 3 sigma of cdac8's MSB step is 0.11 LSB on sky130 and 0.16 LSB on sg13g2, a third of the dnl row's 0.5 LSB or less. Sizes run from 2 um (2.5 um on sg13g2) to 30 um in steps of 0.01 um. A list may hold at most 16 entries and 1024 units in all, of whole numbers from 1. A zero, a word, an empty list, a size or count past these bounds, or odd entries too many to sit within half a pitch of the centre stop the call in one line, with exit status 2 and nothing written. sky130's cap_mim_m3_2 is not offered yet, because its top plate is on metal5, the top metal, and our top straps need a metal above the top plates to pass over the dummy ring.
+
+`--sim` prints `unit_ff`, the capacitance of one unit at tt, and `c_TOP_BOTTOM_ff` for every pair of plate nets (for cdac8, `c_top_b7_ff` is 1183.4 fF on sky130).
+
 `gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails. A group of MOS gates needs its own closed ring of the matching tap and a dummy gate at both ends of every row. A capacitor array is found from the kit's MIM layer (one unit a MIM shape), and every outer position of its unit grid must hold a dummy whose top and bottom plates both connect, through the metal stack, to the closed ptap ring around the array. A failing position is named by its side, column and row (counted from the lower left), for example `left column 1 row 2 at (1.000, 6.000) um: top plate not grounded`.
 
 ## Sign-off
@@ -54,6 +76,10 @@ On ihp-sg13g2, Magic's generators draw the MOS devices that the kit's KLayout de
 |---|---|---|
 | prims-sky130 | sky130 | mir14, pair4 |
 | prims-sg13g2 | ihp-sg13g2 | mir14, pair4 |
+| cdac8-sky130 | sky130 | cdac8 (cap_mim_m3_1) |
+| cdac8-sg13g2 | ihp-sg13g2 | cdac8 (cap_cmim) |
+
+cdac8 is extracted with capacitance only, and its SAR bench (`gold_tile/checks/sar.py`) runs the extracted bit weights through a behavioural 8-bit conversion. The plan expected cdac8-sky130's stretch row dnl to go unmeasured, because it took the sky130 MIM model to carry no mismatch. In fact the `_mm` sections of sky130's combined model library, which signoff loads for mismatch samples, spread the MIM area term by 0.47% at 1 um2. The 30 samples of that row differ, so it is measured like the ihp-sg13g2 one, and both are met (figures in `doc/cdac8.md`).
 
 Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml` of the specification, copied unchanged from the shared lock. `make signoff KIT=sky130` (or `KIT=sg13g2`) runs every configuration of a kit, and `make test` runs them all side by side. The benches are plain ngspice decks in `benches/`, and the committed LEF abstracts in `lef/` are compared with rebuilt ones. After a change to a cell, `make lef-update` renews them.
 
