@@ -76,6 +76,7 @@ BAD = [
     (swap(CAPARRAY, "--units", "4,4") + ["--nets", "a:b"], "a:b"),
     (swap(CAPARRAY, "--units", "4,4") + ["--nets", "a:b,c:vss"], "vss"),
     (swap(CAPARRAY, "--units", "4,4") + ["--nets", "a:b,c:c"], "c:c"),
+    (swap(CAPARRAY, "--units", "4,4") + ["--nets", "a:b,A:c"], "A:c"),
     (swap(CAPARRAY, "--units", "2,2,2") + ["--nets", "a:x,b:x,c:x"], "3 top nets"),
 ]
 

@@ -37,6 +37,10 @@ def parse_nets(text, count):
                                   for p in pairs):
         raise kits.UsageError(f"bad --nets '{text}'; accepted: {count} pairs TOP:BOTTOM of two net names, "
                               "one for each entry of --units")
+    names = {n for p in pairs for n in p}
+    if len({n.lower() for n in names}) < len(names):
+        raise kits.UsageError(f"bad --nets '{text}': SPICE takes names that differ only in case for one net; "
+                              "accepted: names that differ in more than case")
     if any(n.lower() == "vss" for p in pairs for n in p):
         raise kits.UsageError(f"bad --nets '{text}': vss is the ring's and the dummies' net; accepted: other names")
     return [tuple(p) for p in pairs]
@@ -187,7 +191,7 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
     def moved(box, i, j):
         return box.moved(*place_of(i, j))
 
-    # tracks: one a bottom net in every column, under the units
+    # one track for each bottom net of a column
     step = rules["stack_step"]
     track_x = {}
     for i in range(columns):
@@ -221,7 +225,7 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
             pads.append((label, xt, yv))
             reach_top[i, nets[label][1]] = max(reach_top.get((i, nets[label][1]), yv), yv)
 
-    # top straps along each column, escaping above the array
+    # top straps, one a column, escaping over the top dummies
     gap_top = moved(unit.bbox, 0, height - 1).top
     escape_w = rules["escape_width"]
     up_via = rules[f"via{metal_index(top)}"]
