@@ -79,8 +79,9 @@ def parser():
     sub.add_argument("--pattern", default="centroid", help="centroid: every entry about the array centre")
     sub.add_argument("--nets", help="TOP:BOTTOM plate nets of each entry, comma-separated "
                                     "(default: top over bd, b0, b1 and so on), at most two top nets")
-    sub.add_argument("--W", type=_length, help="unit width in um, within the device's range (2 to 30 on sky130)")
-    sub.add_argument("--L", type=_length, help="unit length in um, within the device's range")
+    sub.add_argument("--W", type=_length,
+                     help="unit width in um, 2 to 30 on sky130 and 2.5 to 30 on sg13g2, in steps of 0.01")
+    sub.add_argument("--L", type=_length, help="unit length in um, within the same range as --W")
     _output(sub)
     sub = subs.add_parser("check-rings", help="the ring and dummy check on a GDS")
     sub.add_argument("gds", nargs="?")
