@@ -65,7 +65,7 @@ What is left are the unit's own parasitics, which Magic extracts at about 0.94 f
 
 ## Figures
 
-These come from `signoff run` of cdac8-sky130 and cdac8-sg13g2 on commit 083bead, both SIGNOFF PASS. The SAR bench (`gold_tile/checks/sar.py`) measures each bit's capacitance to `top` on the extracted netlist (capacitance only) and converts a ramp of 256 points an LSB.
+These come from `signoff run` of cdac8-sky130 and cdac8-sg13g2 on commit e3c69d3, both SIGNOFF PASS. The SAR bench (`gold_tile/checks/sar.py`) measures each bit's capacitance to `top` on the extracted netlist (capacitance only) and converts a ramp of 256 points an LSB.
 
 | figure | sky130 | ihp-sg13g2 |
 |---|---|---|
@@ -75,6 +75,6 @@ These come from `signoff run` of cdac8-sky130 and cdac8-sg13g2 on commit 083bead
 | dnl_layout, worst of 7 corners (limit 0.5 LSB) | 0.035 LSB at passives_low | 0.066 LSB at passives_low |
 | DNL and INL at tt | 0.031 and 0.023 LSB | 0.059 and 0.043 LSB |
 | dnl stretch row, 30 samples at tt (limit 0.5 LSB) | 0.020 to 0.078 LSB, met | 0.016 to 0.117 LSB, met |
-| faults caught | ring_deleted, dummy_dropped, msb_unit_dropped (0.996 LSB) | the same (0.996 LSB) |
+| faults caught | ring_deleted, dummy_dropped, msb_unit_dropped (dnl_layout 0.996 LSB) | the same (dnl_layout 1.0 LSB) |
 
 The plan expected the sky130 stretch row to go unmeasured, on the belief that the sky130 MIM model carries no mismatch. It does carry one: the `_mm` sections of the combined model library, which signoff loads for samples, switch on the area term `sw_mm_cmim` (0.47% at 1 um2). The 30 samples therefore differ, and the row is measured and met on both kits.
