@@ -31,7 +31,7 @@ Findings of the first review
    * - 4
      - A ring check that wants one ring round every gate passes a capacitor array with a dummy missing, and passes a transconductor that lost its own ring inside the block ring.
      - The check finds device groups in the layout, wants a closed and contacted ring of the right tap round each group that holds no other group, and a dummy at both ends of every row. In a capacitor array it wants a dummy unit with both plates tied to the ptap ring at every outer grid position.
-     - ``tests/test_rings.py`` (gap, wrong tap, bare side, missing left and right dummy, two groups under one ring, unusable input) and the built mir14 and pair4. The faults ring_deleted and dummy_dropped of prims-sky130 plant a cell with no ring and a row with no right-end dummy, and the check must name each. Two groups 4 um apart that both lost their rings merge into one group and pass, a listed miss in the tests. For capacitor arrays the same tests draw 4 x 4 arrays of cap_mim_m3_1, cap_mim_m3_2 and cap_cmim with a dummy missing on each side and at a corner, a dummy with its top plate, its bottom plate or both not grounded, a ring with a gap, an open metal1 or the wrong tap, an array beside and inside the ring of a MOS row and in a block ring with it, and an empty and a cut GDS. The dummy_dropped fault on cdac8 is not built yet (step 3).
+     - ``tests/test_rings.py`` (gap, wrong tap, bare side, missing left and right dummy, two groups under one ring, unusable input) and the built mir14 and pair4. The faults ring_deleted and dummy_dropped of prims-sky130 plant a cell with no ring and a row with no right-end dummy, and the check must name each. Two groups 4 um apart that both lost their rings merge into one group and pass, a listed miss in the tests. For capacitor arrays the same tests draw 4 x 4 arrays of cap_mim_m3_1, cap_mim_m3_2 and cap_cmim with a dummy missing on each side and at a corner, a dummy with its top plate, its bottom plate or both not grounded, a top plate grounded through the metal above it, a ring with a gap, an open metal1 or the wrong tap, an array beside and inside the ring of a MOS row and in a block ring with it, and an empty and a cut GDS. The dummy_dropped fault on cdac8 is not built yet (step 3).
    * - 5
      - The noise budget counted two transconductors where four inject, so a design sized to the limit would read about 400 uVrms.
      - The sizing counts four transconductors.

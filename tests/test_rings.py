@@ -298,3 +298,12 @@ def test_array_garbled(kit_arrays, capsys, name, reason):
         assert rings.main([str(path), "--cell", "CLEAN"]) == 2
         captured = capsys.readouterr()
         assert reason in captured.err and not captured.out
+
+
+@pytest.mark.parametrize("device", ["cap_mim_m3_1", "cap_cmim"])
+def test_array_top_through_upper_metal(kit_arrays, device):
+    drawn_ = kit_arrays[DEVICES[device]]
+    name = f"{device}.gds"
+    result = rings.check(drawn_.folder / name, "TOP_THROUGH_UPPER")
+    assert result.ok, result.lines
+    assert line_at(result, drawn_.places[name]["TOP_THROUGH_UPPER"][0]).endswith("pass")

@@ -30,7 +30,7 @@ SKY130_LOGIC = {
 
 # contact stack, bottom up
 STACK = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5",
-         "topvia1", "topmetal1")
+         "topvia1", "topmetal1", "topvia2", "topmetal2")
 RING_COVER = ("licon", "li", "mcon", "met1")
 
 OK = "ok"

@@ -15,14 +15,15 @@ LAYERS = {
     "sg13g2": {"nwell": (31, 0), "diff": (1, 0), "poly": (5, 0), "licon": (6, 0), "met1": (8, 0),
                "nsdm": (7, 0), "psdm": (14, 0), "via1": (19, 0), "met2": (10, 0), "via2": (29, 0),
                "met3": (30, 0), "via3": (49, 0), "met4": (50, 0), "via4": (66, 0), "met5": (67, 0),
-               "topvia1": (125, 0), "topmetal1": (126, 0), "mim": (36, 0), "vmim": (129, 0)},
+               "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
+               "mim": (36, 0), "vmim": (129, 0)},
 }
 
 # metal stack from metal1 up
 METALS = {
     "sky130": ("met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"),
     "sg13g2": ("met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5", "topvia1",
-               "topmetal1"),
+               "topmetal1", "topvia2", "topmetal2"),
 }
 
 # MIM devices: kit, MIM layer, bottom plate metal, contact vias on the MIM, top plate metal
@@ -351,7 +352,7 @@ def array_hole(x=0.0, y=0.0):
 
 
 def draw_array(sheet, top, device, x=0.0, y=0.0, hole=None, gone=(), top_open=(), bottom_open=(),
-               no_contacts=(), shorted=(), other_contact=()):
+               no_contacts=(), shorted=(), other_contact=(), upper=()):
     """A GRID x GRID array with every outer unit a dummy strapped to a ring around hole (by default
     array_hole); each fault names (column, row) positions from 0. Returns the MIM extent in um."""
     _, _, bottom, vias, top_metal = MIMS[device]
@@ -384,8 +385,18 @@ def draw_array(sheet, top, device, x=0.0, y=0.0, hole=None, gone=(), top_open=()
             for plate, start, end in lanes:
                 if plate == "bottom" and (i, j) not in bottom_open:
                     strap(sheet, top, bottom, start, end, across)
-                if plate == "top" and (i, j) not in top_open:
+                if plate == "top" and (i, j) not in top_open and (i, j) not in upper:
                     strap(sheet, top, top_metal, start, end, across)
+
+            # the top plate strapped on the metal above it
+            if (i, j) in upper:
+                stack = METALS[sheet.kit]
+                via, metal = stack[stack.index(top_metal) + 1:stack.index(top_metal) + 3]
+                _, start, end = lanes[1]
+                cx, cy = start
+                sheet.put(top, via, rect(cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2))
+                sheet.put(top, metal, rect(cx - PAD / 2, cy - PAD / 2, cx + PAD / 2, cy + PAD / 2))
+                strap(sheet, top, metal, start, end, across)
 
             # a cut off the MIM that joins the bottom plate's margin to the top strap
             if (i, j) in shorted:
@@ -444,6 +455,9 @@ def draw_array_cases(sheet, device):
     case("BOTH_OPEN", top_open=[(1, 0)], bottom_open=[(1, 0)])
     case("SHORTED", bottom_open=[(0, 2)], shorted=[(0, 2)])
     case("OTHER_CONTACT", bottom_open=[(last, 1)], other_contact=[(last, 1)])
+    stack = METALS[sheet.kit]
+    if stack.index(MIMS[device][4]) + 2 < len(stack):
+        case("TOP_THROUGH_UPPER", upper=[(0, 1), (2, last)])
     case("RING_GAP", ring={"gap": True})
     case("RING_MET1_BREAK", ring={"met1_break": True})
     case("NTAP_RING", ring={"kind": "n", "well": False})
