@@ -247,9 +247,9 @@ class Nets:
         # contact via is split into its part on the MIM and the rest, which joins the stack.
         plates = []
         on_mim = {}
-        metals = dict(stack)
+        present = dict(stack)
         for mim, _, vias, top in mims(layers.kit).values():
-            if not layers.has(mim) or top not in metals:
+            if not layers.has(mim) or top not in present:
                 continue
             contacts = db.Region()
             for via in vias:

@@ -330,9 +330,10 @@ def draw_unit(sheet, top, device, x, y, contacts=True, contact_via=None):
     sheet.put(top, mim, rect(x, y, x + UNIT, y + UNIT))
     sheet.put(top, top_metal, rect(x + 0.1, y + 0.1, x + UNIT - 0.1, y + UNIT - 0.1))
     if contacts:
+        via = contact_via or vias[0]
         for cx in (x + 0.5, x + UNIT - 0.5):
             for cy in (y + 0.5, y + UNIT - 0.5):
-                sheet.put(top, contact_via or vias[0], rect(cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2))
+                sheet.put(top, via, rect(cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2))
 
 
 def strap(sheet, top, metal, start, end, across):
