@@ -30,7 +30,7 @@ SKY130_LOGIC = {
 
 # contact stack, bottom up
 STACK = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5",
-         "topvia1", "topmetal1")
+         "topvia1", "topmetal1", "topvia2", "topmetal2")
 RING_COVER = ("licon", "li", "mcon", "met1")
 
 OK = "ok"
@@ -247,9 +247,9 @@ class Nets:
         # contact via is split into its part on the MIM and the rest, which joins the stack.
         plates = []
         on_mim = {}
-        metals = dict(stack)
+        present = dict(stack)
         for mim, _, vias, top in mims(layers.kit).values():
-            if not layers.has(mim) or top not in metals:
+            if not layers.has(mim) or top not in present:
                 continue
             contacts = db.Region()
             for via in vias:
