@@ -64,7 +64,7 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
 `--nets TOP:BOTTOM,...` gives each entry its own two plate nets instead, one pair an entry, with at most two top nets. A floating capacitor is two entries of equal count with their plates swapped, for example `--units 8,8 --nets n1p:n1n,n1n:n1p`. The ports are then the top nets in order of first use, the bottom nets in entry order, and `vss`. In the netlist a MIM's top plate comes first, and dummies are left out.
 
-`--W` and `--L` set the unit in um, 2 by 2 on sky130 and 3 by 3 on sg13g2 by default, chosen for matching: with each kit's area mismatch, 3 sigma of cdac8's MSB step is 0.11 LSB on sky130 and 0.16 LSB on sg13g2, a third of the dnl row's 0.5 LSB or less. Sizes run from 2 um (2.5 um on sg13g2) to 30 um in steps of 0.01 um. A list may hold at most 16 entries and 1024 units in all, of whole numbers from 1. A zero, a word, an empty list, a size or count past these bounds, or odd entries too many to sit within half a pitch of the centre stop the call in one line, with exit status 2 and nothing written. sky130's cap_mim_m3_2 is not offered yet, because its top plate is on metal5, the top metal, and our top straps need a metal above the top plates to pass over the dummy ring.
+`--W` and `--L` set the unit in um, 2 by 2 on sky130 and 3 by 3 on sg13g2 by default. These sizes are chosen for matching, because with each kit's area mismatch they put 3 sigma of cdac8's MSB step at 0.11 LSB on sky130 and 0.16 LSB on sg13g2, a third of the dnl row's 0.5 LSB or less. Sizes run from 2 um (2.5 um on sg13g2) to 30 um in steps of 0.01 um. A list may hold at most 16 entries and 1024 units in all, of whole numbers from 1. A zero, a word, an empty list, a size or count past these bounds, or odd entries too many to sit within half a pitch of the centre stop the call in one line, with exit status 2 and nothing written. On sky130 only cap_mim_m3_1 is offered. The top plate of cap_mim_m3_2 is on metal5, the top metal, and our top straps need a metal above the top plates to pass over the dummy ring.
 
 `--sim` prints `unit_ff`, the capacitance of one unit at tt, and `c_TOP_BOTTOM_ff` for every pair of plate nets (for cdac8, `c_top_b7_ff` is 1183.4 fF on sky130).
 

@@ -77,4 +77,4 @@ These come from `signoff run` of cdac8-sky130 and cdac8-sg13g2 on commit e3c69d3
 | dnl stretch row, 30 samples at tt (limit 0.5 LSB) | 0.020 to 0.078 LSB, met | 0.016 to 0.117 LSB, met |
 | faults caught | ring_deleted, dummy_dropped, msb_unit_dropped (dnl_layout 0.996 LSB) | the same (dnl_layout 1.0 LSB) |
 
-The plan expected the sky130 stretch row to go unmeasured, on the belief that the sky130 MIM model carries no mismatch. It does carry one: the `_mm` sections of the combined model library, which signoff loads for samples, switch on the area term `sw_mm_cmim` (0.47% at 1 um2). The 30 samples therefore differ, and the row is measured and met on both kits.
+The plan expected the sky130 stretch row to go unmeasured, on the belief that the sky130 MIM model carries no mismatch. It does carry one. The `_mm` sections of the combined model library, which signoff loads for samples, switch on the area term `sw_mm_cmim` (0.47% at 1 um2). The 30 samples therefore differ, and the row is measured and met on both kits.
