@@ -72,3 +72,27 @@ Cases of the second review
      - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
      - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
      - Not built yet (step 4). The row startup of lpf2-sky130 and lpf2-sg13g2 covers it (``thd.startup_cm_error_mv``, the worst common-mode error of both nodes at the end of the settling period after power-up from vdd = 0, at most 20 mV), and it stays on the open list until lpf2 is built.
+
+Findings of the review of the next steps
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - N1
+     - caparray with one top net and MIM devices only could build none of lpf2's capacitor options.
+     - Each entry of caparray names its own two plate nets (``--nets TOP:BOTTOM,...``), so two plate-swapped halves of a floating capacitor interleave in one centroid. MOS gate capacitance, where chosen, is a row of MOS units.
+     - ``tests/test_cli.py::test_plate_swapped_pair_in_one_centroid_passes_lvs`` builds ``--units 8,8 --nets n1p:n1n,n1n:n1p`` on sky130, which passes signoff's LVS and fails it against a schematic with every unit turned the same way. ``tests/test_place.py::test_two_top_nets_keep_to_their_own_columns`` checks the shared centroid.
+   * - N2
+     - An exact centroid is impossible for an odd count, so a placement that demanded one would refuse the build of the msb_unit_dropped fault.
+     - Exact for even counts, within half a pitch for odd ones.
+     - ``tests/test_place.py::test_every_entry_about_the_centre`` and ``test_odd_entries_that_cannot_meet_the_centre_refused``. The fault msb_unit_dropped (127 units in the MSB) builds on both kits and fails spec:dnl_layout (0.996 LSB on sky130, 1.0 LSB on ihp-sg13g2, signoff runs of cdac8 at commit 9613cfb).
+   * - N5
+     - The plan expected the 30 samples of the sky130 dnl row to be identical, on the belief that the sky130 MIM model carries no mismatch.
+     - The belief did not hold. The mismatch sections of the sky130 combined model library, which signoff loads for samples, switch on an area term of the MIM (0.47% at 1 um2), so the samples differ.
+     - The stretch row dnl runs on both kits and is met: 0.020 to 0.078 LSB on sky130 and 0.016 to 0.117 LSB on ihp-sg13g2 over 30 samples (signoff runs of cdac8 at commit 9613cfb). ``tests/test_sar.py::test_kit_mim_mismatch_moves_the_weights`` shows the sky130 weights move between samples.
