@@ -8,7 +8,7 @@ CONFIGS_sg13g2 = prims-sg13g2 cdac8-sg13g2
 # the longest run first
 CONFIGS = $(CONFIGS_sg13g2) $(CONFIGS_sky130)
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 cdac8-sky130 cdac8-sg13g2 lef-update signoff check-rings pytest test pending
+.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 lef-update signoff check-rings pytest test pending
 
 all: install cells
 
@@ -17,14 +17,17 @@ install:
 
 cells: cells-sky130 cells-sg13g2
 
+cells-sky130: prims-sky130 cdac8-sky130
+cells-sg13g2: prims-sg13g2 cdac8-sg13g2
+
 # the reference calls of the primitives, and the specification's call of cdac8 on each kit
-cells-sky130: cdac8-sky130
+prims-sky130:
 	$(GOLD) mirror --kit sky130 --dev nfet_01v8_lvt --ratio 1:4 --L 4 --dummies 1 -o build/sky130/mir14
 	$(GOLD) pair --kit sky130 --dev pfet_01v8_lvt --fingers 4 --pattern ABBA --ring ntap -o build/sky130/pair4
 	mkdir -p build/sky130/lef
 	cp build/sky130/mir14/mir14.lef build/sky130/pair4/pair4.lef build/sky130/lef/
 
-cells-sg13g2: cdac8-sg13g2
+prims-sg13g2:
 	$(GOLD) pair --kit sg13g2 --dev sg13_lv_pmos --fingers 4 --pattern ABBA --ring ntap -o build/sg13g2/pair4
 	$(GOLD) mirror --kit sg13g2 --dev sg13_lv_nmos --ratio 1:4 --L 4 --dummies 1 -o build/sg13g2/mir14
 	mkdir -p build/sg13g2/lef
@@ -68,6 +71,6 @@ pending:
 	@grep -v '^#' signoff/pending
 
 test:
-	@start=$$(date +%s); $(MAKE) cells; echo "step cells: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) -j$(JOBS) cells; echo "step cells: $$(( $$(date +%s) - start )) s"
 	$(MAKE) -k -j$(JOBS) $(addprefix signoff-,$(CONFIGS)) pytest
 	@$(MAKE) --no-print-directory pending
