@@ -72,7 +72,8 @@ def parser():
     sub.add_argument("--pattern", default="ABBA", help="ABBA (one row) or ABBA/BAAB (two rows)")
     sub = subs.add_parser("caparray", help="capacitor array of MIM units about one centre, dummy ring and ptap ring")
     sub.add_argument("--kit", required=True, help="sky130 or sg13g2")
-    sub.add_argument("--dev", required=True, help="a MIM device of the kit: cap_mim_m3_1 on sky130, cap_cmim on sg13g2")
+    sub.add_argument("--dev", required=True,
+                     help="a MIM device of the kit: cap_mim_m3_1 or cap_mim_m3_2 on sky130, cap_cmim on sg13g2")
     sub.add_argument("--units", required=True,
                      help=f"unit counts of the entries, comma-separated, at most {place.ENTRIES_MAX} entries "
                           f"and {place.UNITS_MAX} units in all")

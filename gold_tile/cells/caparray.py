@@ -140,9 +140,9 @@ def metal_index(name):
 class Drawing:
     """Magic Tcl for the array, in nm."""
 
-    def __init__(self, kit, cell):
+    def __init__(self, kit, cell, rules):
         self.kit = kit
-        self.rules = kit.RULES
+        self.rules = rules
         self.script = magic.Script(kit, cell)
 
     def paint(self, metal, box):
@@ -174,10 +174,10 @@ class Drawing:
 
 def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
     """Tcl for the unit grid rows (entry index, 'D' or None) with its wiring, shield and ring."""
-    rules = kit.RULES
+    rules = dict(kit.RULES, **dict(device.rules))
     unit = probe(kit, device, width, length, folder)
     params = unit_params(device, width, length)
-    draw = Drawing(kit, cell)
+    draw = Drawing(kit, cell, rules)
     script = draw.script
     bottom, shield, track, top, escape = device.bottom, device.shield, device.track, device.top, device.escape
     tab, tab_via = rules["cap_tab"], rules["cap_tab_via"]
@@ -185,8 +185,20 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
     pitch_y = unit.bbox.height() + tab + rules["cap_gap_y"]
     columns, height = len(rows[0]), len(rows)
 
+    # With the top plates on the top metal nothing can pass over the dummy ring. The bars of the top nets
+    # then run in channels between the grid and its top and bottom dummy rows and leave at the sides.
+    channel = top == escape
+    escape_w = rules["escape_width"]
+    space = rules.get("strap_space", 0)
+    lift = {}
+    if channel:
+        lift[height - 1] = max(0, 2 * space + escape_w - tab - rules["cap_gap_y"])
+        if len(tops) > 1:
+            lift[1] = max(0, 2 * space + escape_w - rules["cap_gap_y"])
+
     def place_of(i, j):
-        return i * pitch_x - unit.bbox.left, j * pitch_y + tab - unit.bbox.bottom
+        raised = sum(extra for row, extra in lift.items() if row <= j)
+        return i * pitch_x - unit.bbox.left, j * pitch_y + tab - unit.bbox.bottom + raised
 
     def moved(box, i, j):
         return box.moved(*place_of(i, j))
@@ -225,13 +237,16 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
             pads.append((label, xt, yv))
             reach_top[i, nets[label][1]] = max(reach_top.get((i, nets[label][1]), yv), yv)
 
-    # top straps, one a column, escaping over the top dummies
+    # top straps, one a column, escaping over the top dummies or into a channel
     gap_top = moved(unit.bbox, 0, height - 1).top
-    escape_w = rules["escape_width"]
-    up_via = rules[f"via{metal_index(top)}"]
-    bar_w = max(up_via, escape_w)
-    bar_y = [gap_top + 2 * rules["cap_gap_y"] + bar_w // 2]
-    bar_y.append(bar_y[0] + bar_w + rules["cap_gap_y"] + escape_w)
+    if channel:
+        bar_w = escape_w
+        bar_y = [moved(unit.bbox, 0, row).top + space + bar_w // 2 for row in (height - 2, 0)]
+    else:
+        up_via = rules[f"via{metal_index(top)}"]
+        bar_w = max(up_via, escape_w)
+        bar_y = [gap_top + 2 * rules["cap_gap_y"] + bar_w // 2]
+        bar_y.append(bar_y[0] + bar_w + rules["cap_gap_y"] + escape_w)
     bar_span = [[], []]
     for i in range(columns):
         active = [j for j in range(height) if isinstance(rows[j][i], int)]
@@ -241,6 +256,12 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
         plate = moved(unit.plate, i, active[-1])
         cx = plate.center().x
         lowest = moved(unit.bbox, i, active[0])
+        if channel:
+            # the first top net up to the top channel, the second down to the bottom one
+            ends = (lowest.bottom - tab, bar_y[0] + bar_w // 2) if group == 0 else (bar_y[1] - bar_w // 2, plate.top)
+            draw.paint(top, kdb.Box(cx - rules["strap_width"] // 2, ends[0], cx + rules["strap_width"] // 2, ends[1]))
+            bar_span[group].append(cx)
+            continue
         via_y = moved(unit.cap, i, active[-1]).top + rules["escape_clear"] + up_via // 2
         draw.paint(top, kdb.Box(cx - rules["strap_width"] // 2, lowest.bottom - tab,
                                 cx + rules["strap_width"] // 2, via_y))
@@ -251,12 +272,13 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
             draw.via(top, cx, bar_y[0])
         bar_span[group].append(cx)
 
-    # bars of the top nets: the first on the top plates' metal, the second above it
+    # bars of the top nets: the first on the top plates' metal, the second on the escape metal
     array_left, array_right = 0, columns * pitch_x - rules["cap_gap_x"]
-    reach = rules["ring_clearance"] + escape_w
+    reach = max(rules["ring_clearance"] + escape_w, space + escape_w // 2)
+    sides = {0: array_left - reach, 1: array_right + reach}
     lines = {}
     for group, (net, layer) in enumerate(zip(tops, (top, escape))):
-        xs = bar_span[group]
+        xs = bar_span[group] + ([sides[group]] if channel else [])
         lines[net] = dict(layer=layer, y=bar_y[group], x0=min(xs) - bar_w // 2, x1=max(xs) + bar_w // 2,
                           width=bar_w if group == 0 else escape_w)
 
@@ -269,7 +291,6 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
     bus_x = {net: [x for (i, n), x in track_x.items() if n == net] for net in bottoms}
 
     # a net that is both a top and a bottom joins its bar to its bus beside the array
-    sides = {0: array_left - reach, 1: array_right + reach}
     for group, net in enumerate(tops):
         if net not in bus_y:
             continue
@@ -284,8 +305,8 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
         draw.paint(line["layer"], kdb.Box(line["x0"], line["y"] - half, line["x1"], line["y"] + half))
 
     # shield under the whole array, open only around the stacks of the units
-    shield_box = kdb.Box(array_left - reach - escape_w, shield_bottom, array_right + reach + escape_w,
-                         bar_y[-1] + escape_w)
+    shield_top = gap_top + rules["ring_clearance"] if channel else bar_y[-1] + escape_w
+    shield_box = kdb.Box(array_left - reach - escape_w, shield_bottom, array_right + reach + escape_w, shield_top)
     draw.paint(shield, shield_box)
     stacks = [(x, y) for label, x, y in pads if label != "D"]
     islands = [draw.pad(track, shield, x, y) + draw.pad(shield, shield, x + step, y) for x, y in stacks]
@@ -317,11 +338,12 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
     inner = kdb.Box(shield_box.left - clear, lowest_bus - clear, shield_box.right + clear, shield_box.top + clear)
     outer = inner.enlarged(ring_w, ring_w)
     ring(draw, inner, outer)
+    tie = rules["tie_width"] // 2
     for x_ring, x_edge in ((inner.left - ring_w // 2, shield_box.left), (inner.right + ring_w // 2, shield_box.right)):
         for y in range(shield_box.bottom + ring_w, shield_box.top - 4 * ring_w, max(pitch_y, 4 * ring_w)):
             y_top = draw.stair(shield, "met1", x_ring, y)
-            draw.paint(shield, kdb.Box(min(x_ring, x_edge) - half, y_top - half, max(x_ring, x_edge) + half,
-                                       y_top + half))
+            draw.paint(shield, kdb.Box(min(x_ring, x_edge) - tie, y_top - tie, max(x_ring, x_edge) + tie,
+                                       y_top + tie))
 
     # ports on metal in the top cell
     for index, net in enumerate(ports, start=1):

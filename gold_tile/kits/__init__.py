@@ -23,7 +23,7 @@ class Device:
 
 @dataclass(frozen=True)
 class Capacitor:
-    """A MIM device of caparray: its generator, the metals around it and its model's capacitance."""
+    """A MIM device of caparray: its generator, the metals around it, its model's capacitance and own rules."""
 
     name: str
     model: str
@@ -39,6 +39,7 @@ class Capacitor:
     perimeter_ff_um: float
     size_min: float
     size_max: float
+    rules: tuple = ()
 
     def unit_ff(self, width, length):
         """Capacitance of one unit at tt from the model's area, edge and perimeter terms."""
@@ -59,6 +60,7 @@ BASE_RULES = {
     "via2": 400,
     "met3_width": 400,
     "row_gap": 500,
+    "tie_width": 200,
 }
 
 # Magic type names of our own wiring, the same in both kits' Magic techs
