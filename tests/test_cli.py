@@ -275,6 +275,7 @@ def test_no_pdk_root(tmp_path, capsys, monkeypatch):
 
 CAP12 = swap(CAPARRAY, "--units", "2,4,6")
 CAP12_IHP = swap(swap(CAP12, "--kit", "sg13g2"), "--dev", "cap_cmim")
+CAP12_M5 = swap(CAP12, "--dev", "cap_mim_m3_2")
 
 
 def test_caparray_help():
@@ -337,16 +338,33 @@ def test_plate_swapped_pair_in_one_centroid_passes_lvs(tmp_path):
     assert item["status"] == "fail" and verdict.startswith("SIGNOFF FAIL")
 
 
-@pytest.mark.parametrize("argv, kit", [(CAP12, "sky130"), (CAP12_IHP, "sg13g2")], ids=["sky130", "sg13g2"])
+@pytest.mark.parametrize("argv, kit", [(CAP12, "sky130"), (CAP12_M5, "sky130"), (CAP12_IHP, "sg13g2")],
+                         ids=["sky130", "sky130-m3_2", "sg13g2"])
 def test_bit_capacitance_against_area_and_edge(tmp_path, capsys, argv, kit):
     assert cli.main(argv + ["-o", str(tmp_path / "cap12"), "--sim"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     width, length = {"sky130": (2.0, 2.0), "sg13g2": (3.0, 3.0)}[kit]
-    # by hand from the model files: sky130 2 fF/um2 over W and L each widened by 0.15 um;
-    # ihp-sg13g2 1.5 fF/um2 over the area and 0.04 fF/um along the perimeter
+    # by hand from the model files: sky130 2 fF/um2 over W and L each widened by 0.15 um, for
+    # cap_mim_m3_1 and cap_mim_m3_2 alike; ihp-sg13g2 1.5 fF/um2 over the area and 0.04 fF/um along the perimeter
     if kit == "sky130":
         unit = 2.0 * (width + 0.15) * (length + 0.15)
     else:
         unit = 1.5 * width * length + 0.04 * 2 * (width + length)
     assert float(printed["unit_ff"]) == pytest.approx(unit, rel=0.01)
     assert float(printed["c_top_b1_ff"]) == pytest.approx(6 * unit, rel=0.01)
+
+
+def test_metal5_array_passes_lvs_and_rings(tmp_path):
+    argv = swap(swap(CAPARRAY, "--dev", "cap_mim_m3_2"), "--units", "1,1,2,4,8") + ["-o", str(tmp_path / "cdac4")]
+    assert cli.main(argv) == 0
+    netlist = (tmp_path / "cdac4" / "cdac4.spice").read_text()
+    assert ".subckt cdac4 top bd b0 b1 b2 b3 vss" in netlist
+    units = [line.split() for line in netlist.splitlines() if line.startswith("X")]
+    assert all(u[3] == "sky130_fd_pr__cap_mim_m3_2" for u in units)
+    assert [sum(u[1:3] == ["top", net] for u in units) for net in ("bd", "b0", "b1", "b2", "b3")] == [1, 1, 2, 4, 8]
+    verdict, item = lvs(tmp_path, "cdac4", "sky130")
+    assert item["status"] == "pass", item
+    assert "16 devices" in item["text"] and verdict.startswith("SIGNOFF PARTIAL")
+    result = rings.check(tmp_path / "cdac4" / "cdac4.gds")
+    assert result.ok, result.lines + [result.error]
+    assert any("cap_mim_m3_2" in line for line in result.lines)

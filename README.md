@@ -51,7 +51,7 @@ On ihp-sg13g2, Magic's generators draw the MOS devices that the kit's KLayout de
     gold-tile caparray --kit sky130 --dev cap_mim_m3_1 --units 1,1,2,4,8,16,32,64,128 --pattern centroid
     gold-tile caparray --kit sg13g2 --dev cap_cmim --units 1,1,2,4,8,16,32,64,128 --pattern centroid
 
-`caparray` draws MIM units with the kit's own generator (cap_mim_m3_1 on sky130, cap_cmim on sg13g2) on a near-square grid, one entry a number of `--units`. Every pair of units mirrored through the array centre belongs to one entry, so an entry of even count has its centroid exactly on the centre and one of odd count within half a pitch. Each entry is spread over the whole array, one ring of dummy units surrounds the grid with both plates of every dummy on `vss`, and a closed ptap ring, contacted to metal1, surrounds everything. The call above builds cdac8 (an 8-bit binary array, so the default name is `cdac8`). Any other list is named `capN` after its total unit count, for example cap12 for `--units 2,4,6`. The design, its unit size and its signed-off figures are in `doc/cdac8.md`.
+`caparray` draws MIM units with the kit's own generator (cap_mim_m3_1 or cap_mim_m3_2 on sky130, cap_cmim on sg13g2) on a near-square grid, one entry a number of `--units`. Every pair of units mirrored through the array centre belongs to one entry, so an entry of even count has its centroid exactly on the centre and one of odd count within half a pitch. Each entry is spread over the whole array, one ring of dummy units surrounds the grid with both plates of every dummy on `vss`, and a closed ptap ring, contacted to metal1, surrounds everything. The call above builds cdac8 (an 8-bit binary array, so the default name is `cdac8`). Any other list is named `capN` after its total unit count, for example cap12 for `--units 2,4,6`. The design, its unit size and its signed-off figures are in `doc/cdac8.md`.
 
 By default every top plate is on one net and each entry has its own bottom-plate net, so the ports of cdac8 are these:
 
@@ -64,7 +64,7 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
 `--nets TOP:BOTTOM,...` gives each entry its own two plate nets instead, one pair an entry, with at most two top nets. A floating capacitor is two entries of equal count with their plates swapped, for example `--units 8,8 --nets n1p:n1n,n1n:n1p`. The ports are then the top nets in order of first use, the bottom nets in entry order, and `vss`. In the netlist a MIM's top plate comes first, and dummies are left out.
 
-`--W` and `--L` set the unit in um, 2 by 2 on sky130 and 3 by 3 on sg13g2 by default. These sizes are chosen for matching, because with each kit's area mismatch they put 3 sigma of cdac8's MSB step at 0.11 LSB on sky130 and 0.16 LSB on sg13g2, a third of the dnl row's 0.5 LSB or less. Sizes run from 2 um (2.5 um on sg13g2) to 30 um in steps of 0.01 um. A list may hold at most 16 entries and 1024 units in all, of whole numbers from 1. A zero, a word, an empty list, a size or count past these bounds, or odd entries too many to sit within half a pitch of the centre stop the call in one line, with exit status 2 and nothing written. On sky130 only cap_mim_m3_1 is offered. The top plate of cap_mim_m3_2 is on metal5, the top metal, and our top straps need a metal above the top plates to pass over the dummy ring.
+`--W` and `--L` set the unit in um, 2 by 2 on sky130 and 3 by 3 on sg13g2 by default. These sizes are chosen for matching, because with each kit's area mismatch they put 3 sigma of cdac8's MSB step at 0.11 LSB on sky130 and 0.16 LSB on sg13g2, a third of the dnl row's 0.5 LSB or less. Sizes run from 2 um (2.5 um on sg13g2) to 30 um in steps of 0.01 um. A list may hold at most 16 entries and 1024 units in all, of whole numbers from 1. A zero, a word, an empty list, a size or count past these bounds, or odd entries too many to sit within half a pitch of the centre stop the call in one line, with exit status 2 and nothing written. With `--dev cap_mim_m3_2` the top plates are on metal5, the top metal, so no wire can pass over the dummy ring. The top straps then end in a channel between the grid and the top dummy row (a second top net in one above the bottom dummy row), and the bar in each channel leaves the array at its side.
 
 `--sim` prints `unit_ff`, the capacitance of one unit at tt, and `c_TOP_BOTTOM_ff` for every pair of plate nets (for cdac8, `c_top_b7_ff` is 1183.4 fF on sky130).
 

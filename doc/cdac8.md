@@ -63,6 +63,8 @@ Every unit is drawn by the kit's own generator (`sky130::sky130_fd_pr__cap_mim_m
 
 What is left are the unit's own parasitics, which Magic extracts at about 0.94 fF a unit on sky130 and 1.2 fF on ihp-sg13g2, alike for every unit. The one visible edge effect is b2, whose units are 0.25% (sky130) and 0.47% (ihp-sg13g2) lighter than the others, because two of its four units sit beside the dummy columns, where their bottom-plate contact faces a grounded top plate. It sets the worst DNL, at code 63.
 
+On sky130 the same call also takes `--dev cap_mim_m3_2`, whose unit sits one metal higher, with its bottom plate on metal4 and its top plate on metal5. Metal5 is the top metal, so no top strap can pass over the dummy row. We open a channel between the grid and the top dummy row instead, 4.9 um tall for metal5's width and spacing, and every strap ends there on a metal5 bar that leaves the array at its left side. A second top net runs its straps down into a like channel above the bottom dummy row, and its bar leaves at the right. The shield moves up to metal3 and the tracks to metal2. Built so, cdac8 is 131.7 by 98.8 um. A one-time `signoff run --only drc,lvs` of a throwaway configuration on commit b60cd0e passed DRC (Magic and KLayout) and LVS (256 devices) for it. There is no signoff configuration for it yet. On the netlist that `signoff extract` wrote from the same build, the SAR bench's measurement at tt gives 10.51 fF a unit to every entry but b2, which is 0.5% lighter for the reason given above, and a DNL of 0.051 LSB. Its corners and mismatch samples were not run.
+
 ## Figures
 
 These come from `signoff run` of cdac8-sky130 and cdac8-sg13g2 on commit e3c69d3, both SIGNOFF PASS. The SAR bench (`gold_tile/checks/sar.py`) measures each bit's capacitance to `top` on the extracted netlist (capacitance only) and converts a ramp of 256 points an LSB.
