@@ -1,0 +1,21 @@
+* {{ cell }}: second order Butterworth Gm-C low-pass, fc {{ fc }} Hz, on {{ kit }}
+* written by gold-tile from the sizing of {{ cell }}; C1 {{ c1.units }} and C2 {{ c2.units }} units of {{ cap.model }}
+{% with cell = cell ~ "_bias" %}{% include "lpf2_bias.spice.j2" %}{% endwith %}
+{% with cell = cell ~ "_gm" %}{% include "lpf2_gm.spice.j2" %}{% endwith %}
+{% with cell = cell ~ "_cmfb1", sinks = 6 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
+{% with cell = cell ~ "_cmfb2", sinks = 2 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
+.subckt {{ cell }} vdd vss inp inn outp outn vcm ibias
+xbias ibias pb vdd vss {{ cell }}_bias
+* Gm1 drives node 1, Gm2 loads it, Gm3 integrates it onto the outputs, Gm4 feeds the outputs back
+xgm1 inp inn n1p n1n cm1 ibias pb vdd vss {{ cell }}_gm
+xgm2 n1n n1p n1p n1n cm1 ibias pb vdd vss {{ cell }}_gm
+xgm3 n1p n1n outp outn cm2 ibias pb vdd vss {{ cell }}_gm
+xgm4 outn outp n1p n1n cm1 ibias pb vdd vss {{ cell }}_gm
+xcmfb1 n1p n1n vcm cm1 pb vdd vss {{ cell }}_cmfb1
+xcmfb2 outp outn vcm cm2 pb vdd vss {{ cell }}_cmfb2
+* floating capacitors, one instance a unit
+{% for i in range(c1.units) %}XC1_{{ i + 1 }} {{ "n1p n1n" if i is even else "n1n n1p" }} {{ cap.model }} {{ cap.params }}
+{% endfor -%}
+{% for i in range(c2.units) %}XC2_{{ i + 1 }} {{ "outp outn" if i is even else "outn outp" }} {{ cap.model }} {{ cap.params }}
+{% endfor -%}
+.ends {{ cell }}

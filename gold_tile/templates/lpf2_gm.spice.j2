@@ -1,0 +1,25 @@
+{% import "lpf2_devices.j2" as d -%}
+* {{ cell }}: degenerated sub-threshold transconductor, output current into outp for inp above inn
+.subckt {{ cell }} inp inn outp outn cm nb pb vdd vss
+* input pair on split tails
+{{ d.fet("pa", "da", "inp", "sa", "vss", pair) }}
+{{ d.fet("pb", "db", "inn", "sb", "vss", pair) }}
+{{ d.composite("ta", "sa", "nb", "vss", "vss", nunit) }}
+{{ d.composite("tb", "sb", "nb", "vss", "vss", nunit) }}
+* degeneration in two halves about the common source mid
+{{ d.fet("da", "sa", "vg", "mid", "vss", degeneration) }}
+{{ d.fet("db", "mid", "vg", "sb", "vss", degeneration) }}
+* The replica diode stands on mid, so its gate follows the pair's own common mode. The sink at mid
+* returns its current, so no DC current crosses the degeneration.
+{{ d.fet("r", "vg", "vg", "mid", "vss", replica) }}
+{{ d.composite("rs", "vg", "pb", "vdd", "vdd", punit) }}
+{{ d.composite("rk", "mid", "nb", "vss", "vss", nunit) }}
+* pmos mirrors to the outputs
+{{ d.composite("ma", "da", "da", "vdd", "vdd", mirror) }}
+{{ d.composite("mb", "db", "db", "vdd", "vdd", mirror) }}
+{{ d.composite("oa", "outp", "da", "vdd", "vdd", mirror) }}
+{{ d.composite("ob", "outn", "db", "vdd", "vdd", mirror) }}
+* sinks under common-mode feedback
+{{ d.composite("ka", "outp", "cm", "vss", "vss", nunit) }}
+{{ d.composite("kb", "outn", "cm", "vss", "vss", nunit) }}
+.ends {{ cell }}
