@@ -3,19 +3,25 @@ PYTHON ?= python3
 GOLD = $(PYTHON) -m gold_tile
 KIT ?= sky130
 JOBS ?= $(shell nproc)
-CONFIGS_sky130 = prims-sky130
+CONFIGS_sky130 = lpf2-sky130 prims-sky130
 CONFIGS_sg13g2 = prims-sg13g2
 # the longest run first
-CONFIGS = $(CONFIGS_sg13g2) $(CONFIGS_sky130)
+CONFIGS = lpf2-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 lef-update signoff check-rings pytest test pending
+.PHONY: all install cells cells-sky130 cells-sg13g2 blocks blocks-sky130 lef-update signoff check-rings pytest test pending
 
-all: install cells
+all: install cells blocks
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 cells: cells-sky130 cells-sg13g2
+
+blocks: blocks-sky130
+
+# lpf2 sized for the specification's fc; its layout is not drawn yet
+blocks-sky130:
+	$(GOLD) block lpf2 --kit sky130 --fc 100 -o build/sky130/lpf2
 
 # the reference calls of the primitives
 cells-sky130:
@@ -58,6 +64,6 @@ pending:
 	@grep -v '^#' signoff/pending
 
 test:
-	@start=$$(date +%s); $(MAKE) cells; echo "step cells: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) cells blocks; echo "step cells: $$(( $$(date +%s) - start )) s"
 	$(MAKE) -k -j$(JOBS) $(addprefix signoff-,$(CONFIGS)) pytest
 	@$(MAKE) --no-print-directory pending

@@ -8,6 +8,7 @@ import shutil
 import sys
 
 from . import kits, place, spice
+from .blocks.lpf2 import build as block, sizing
 from .cells import build, mirror, pair
 from .draw import magic
 
@@ -30,6 +31,16 @@ def _length(text):
         value = math.nan
     if not math.isfinite(value):
         raise argparse.ArgumentTypeError(f"'{text}' is not a finite length in um; accepted: a number such as 2.5")
+    return value
+
+
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number; accepted: a number such as 100")
     return value
 
 
@@ -70,6 +81,15 @@ def parser():
     sub.add_argument("--fingers", type=_count, default=4,
                      help=f"unit fingers a device, even, from 2 to {place.MAX_FINGERS}")
     sub.add_argument("--pattern", default="ABBA", help="ABBA (one row) or ABBA/BAAB (two rows)")
+    sub = subs.add_parser("block", help="a block sized from its specification: lpf2")
+    sub.add_argument("name", help="the block: lpf2")
+    sub.add_argument("--kit", required=True, help="sky130 (lpf2 on sg13g2 is not designed yet)")
+    low, high = sizing.FC_RANGE
+    sub.add_argument("--fc", type=_number, required=True, help=f"cutoff frequency in Hz, {low:g} to {high:g}")
+    low, high = (value * 1e9 for value in sizing.IBIAS_RANGE)
+    sub.add_argument("--ibias", type=_number, default=5.0,
+                     help=f"bias current at 27 C in nA, {low:g} to {high:g} (default 5)")
+    _output(sub)
     sub = subs.add_parser("check-rings", help="the ring and dummy check on a GDS")
     sub.add_argument("gds", nargs="?")
     sub.add_argument("--cell")
@@ -132,6 +152,31 @@ def make_folder(out):
     return made
 
 
+def make_block(args):
+    block.resolve(args)
+    out, cell = output_folder(args.o, block.default_name(args))
+    made = make_folder(out)
+    try:
+        design, paths = block.make(args, cell, out)
+    except BaseException:
+        for folder in reversed(made):
+            shutil.rmtree(folder, ignore_errors=True)
+        raise
+    print(f"{cell} written into {out} (sized netlist and sizing report; no layout is drawn yet):")
+    for path in paths:
+        print(path)
+    if args.sim:
+        kit = kits.load(args.kit)
+        deck = spice.bench_deck("linear", cell, paths[0], kit)
+        found = spice.run(deck, os.path.join(out, "sim"), expect=LINEAR, kit=kit)
+        for name in LINEAR:
+            print(f"{name} = {found[name]:.4g}")
+    return 0
+
+
+LINEAR = ("idd_na", "fc_hz", "dc_gain_db", "atten_1k_db", "irn_uvrms", "psrr_db")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
@@ -143,6 +188,8 @@ def main(argv=None):
                 if getattr(args, key):
                     passed += [f"--{key}", getattr(args, key)]
             return rings.main(passed)
+        if args.command == "block":
+            return make_block(args)
         module = mirror if args.command == "mirror" else pair
         module.resolve(args)
         out, cell = output_folder(args.o, module.default_name(args))
@@ -161,7 +208,7 @@ def main(argv=None):
     except kits.UsageError as exc:
         print(f"gold-tile: {exc}", file=sys.stderr)
         return 2
-    except (magic.MagicError, spice.SimError) as exc:
+    except (magic.MagicError, spice.SimError, sizing.Rejected) as exc:
         print(f"gold-tile: {exc}", file=sys.stderr)
         return 1
     return 0

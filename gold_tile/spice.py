@@ -41,6 +41,11 @@ def bench_deck(name, cell, netlist_path, kit, corner="tt", vdd=1.2, temp=27, par
 
 def run(deck, folder, name="bench", timeout=600, expect=(), kit=None):
     """Runs one deck in its own folder on one thread; returns its figures, failing on a missing one."""
+    return run_text(deck, folder, name, timeout, expect, kit)[0]
+
+
+def run_text(deck, folder, name="bench", timeout=600, expect=(), kit=None):
+    """As run, and also the text that ngspice printed."""
     os.makedirs(folder, exist_ok=True)
     if kit is not None:
         kit.sim_files(folder)
@@ -59,9 +64,10 @@ def run(deck, folder, name="bench", timeout=600, expect=(), kit=None):
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
     found = figures(done.stdout)
-    errors = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|fatal|failed", line)]
+    errors = [line for line in log.splitlines()
+              if re.search(r"(?i)^\s*error|fatal|failed", line) and not re.match(r"(?i)\s*(warning|note)\b", line)]
     missing = [key for key in expect if key not in found]
     if done.returncode or errors or missing:
         why = errors[0] if errors else (f"no {', '.join(missing)}" if missing else f"exit {done.returncode}")
         raise SimError(f"ngspice failed on {deck_path}: {why}")
-    return found
+    return found, done.stdout

@@ -1,5 +1,7 @@
 """SkyWater sky130: devices, Magic layers and GDS layer numbers."""
 
+import re
+
 from . import BASE_MAGIC, BASE_RULES, Device, pdk_path
 
 NAME = "sky130"
@@ -69,3 +71,37 @@ SIM_ENV = {}
 
 def sim_files(folder):
     """Nothing: the combined library needs no file beside the deck."""
+
+
+# lpf2: devices of the transconductors, CMFB and bias, as (lower, upper) shapes for composites
+LPF2 = {
+    "nmos": "nfet_01v8_lvt",
+    "pmos": "pfet_01v8_lvt",
+    "nunit": ((1.0, 8.0), (1.0, 2.0)),
+    "punit": ((0.42, 20.0), (0.42, 5.0)),
+    "pair": (4.0, 4.0),
+    "replica": (1.0, 4.0),
+    "degeneration_width": 1.0,
+    "sense": (1.0, 2.0),
+    "cap": "cap_mim_m3_1",
+}
+
+# MIM capacitors and the unit sides allowed; area and edge terms come from the kit's own files
+CAPS = {
+    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1", "side": (5.0, 15.0)},
+}
+CAP_CORNERS = {"nominal": "nom", "low": "low", "high": "high"}
+
+
+def cap_terms(corner):
+    """Area capacitance in F/um2 and edge term in um of the MIM at one passive corner."""
+    path = pdk_path(PDK_DIR, "libs.tech", "combined", "continuous", f"parameters_cap_{CAP_CORNERS[corner]}.spice")
+    with open(path) as handle:
+        text = handle.read()
+    found = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([^+}}]+)\+corner_factor\*([-0-9.eE+]+)\}}", text, re.M)
+        if not match:
+            raise ValueError(f"{path} gives no {name}")
+        found[name] = float(match.group(1)) + float(match.group(2))
+    return found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6

@@ -1,0 +1,1 @@
+"""lpf2, the second order Butterworth Gm-C low-pass."""

@@ -1,0 +1,75 @@
+"""Writes the sized lpf2 netlist and its sizing report."""
+
+import os
+import shutil
+import tempfile
+
+from ... import kits
+from . import sizing
+
+BLOCKS = ("lpf2",)
+
+
+def resolve(args):
+    if args.name not in BLOCKS:
+        raise kits.UsageError(f"unknown block '{args.name}'; accepted: {', '.join(BLOCKS)}")
+    kit = kits.load(args.kit)
+    sizing.check_value("fc", args.fc, *sizing.FC_RANGE, "Hz")
+    sizing.check_value("ibias", args.ibias * 1e-9, *sizing.IBIAS_RANGE, "nA", scale=1e-9)
+    if not hasattr(kit, "LPF2"):
+        raise kits.UsageError(f"lpf2 is not designed on kit {args.kit} yet; accepted: sky130")
+    return kit
+
+
+def default_name(args):
+    return args.name
+
+
+def report(design, cell):
+    """The sizing report: sizes, capacitor units and the predicted figures at tt and 27 C."""
+    p = design.predicted
+    lines = [f"# {cell} sizing on {design.kit.NAME}", "",
+             f"fc {design.fc:g} Hz from ibias {design.ibias * 1e9:g} nA. No layout is drawn yet.", "",
+             "| device | W/L (um) |", "|---|---|"]
+    shapes = [("nmos unit, lower and upper", design.nunit), ("pmos unit, lower and upper", design.punit),
+              ("pmos mirror, lower and upper", design.mirror), ("input pair", (design.pair,)),
+              ("replica", (design.replica,)), ("degeneration half", (design.degeneration,)),
+              ("CMFB sense", (design.sense,))]
+    for name, parts in shapes:
+        lines.append(f"| {name} | {', '.join(f'{s.width:g}/{s.length:g}' for s in parts)} |")
+    lines += ["", "| quantity | value |", "|---|---|",
+              f"| bias diode units | {design.diode_units} |",
+              f"| unit current | {p['unit_current_na']:.4g} nA |",
+              f"| Gm | {p['gm_ns']:.4g} nS |",
+              f"| degeneration ratio | {p['rho']:.3f} |",
+              f"| MIM unit | {design.cap_side:g} x {design.cap_side:g} um |",
+              f"| C1 | {design.c1_units} units, {p['c1_pf']:.4g} pF with {p['parasitic1_pf']:.3g} pF of devices |",
+              f"| C2 | {design.c2_units} units, {p['c2_pf']:.4g} pF with {p['parasitic2_pf']:.3g} pF of devices "
+              "and load |",
+              f"| MIM area | {p['mim_um2']:.0f} um2 |",
+              "", "| predicted at tt, 27 C | value |", "|---|---|",
+              f"| fc | {p['fc_hz']:.4g} Hz |",
+              f"| fc at passives_low and passives_high | {p['fc_passives_low_hz']:.4g} and "
+              f"{p['fc_passives_high_hz']:.4g} Hz |",
+              f"| Q | {p['q']:.4f} |",
+              f"| input-referred noise, 1 to 100 Hz | {p['irn_uvrms']:.4g} uVrms ({p['irn_hot_uvrms']:.4g} at 70 C) |",
+              f"| 1/f share of the noise power | {p['flicker_share_pct']:.3g}% |",
+              f"| supply current | {p['idd_na']:.4g} nA |",
+              f"| least diode voltage at ff and 70 C | {p['least_diode_ut']:.3f} UT |"]
+    if design.notes:
+        lines += ["", "Bias divisions tried and rejected:", ""] + [f"- {note}" for note in design.notes]
+    return "\n".join(lines) + "\n"
+
+
+def make(args, cell, out):
+    kit = resolve(args)
+    with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
+        design = sizing.size(kit, args.fc, args.ibias * 1e-9, os.path.join(work, "sizing"))
+        views = {cell + ".spice": design.netlist(cell), cell + "_sizing.md": report(design, cell)}
+        for name, text in views.items():
+            with open(os.path.join(work, name), "w") as handle:
+                handle.write(text)
+        os.makedirs(out, exist_ok=True)
+        for name in views:
+            shutil.copy(os.path.join(work, name), os.path.join(out, name))
+    return design, [os.path.join(out, name) for name in views]

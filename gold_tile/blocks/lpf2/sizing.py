@@ -1,0 +1,428 @@
+"""Hand sizing of lpf2: device sizes and capacitor units from fc and the bias current."""
+
+import dataclasses
+import math
+import os
+import re
+
+import jinja2
+
+from ... import kits, spice
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ROOM = 300.15
+HOT = 343.15
+
+FC_RANGE = (20.0, 500.0)
+IBIAS_RANGE = (1e-9, 20e-9)
+
+# the noise row and the share of it that the prediction may use
+NOISE_LIMIT = 300e-6
+NOISE_MARGIN = 0.8
+NOISE_BAND = (1.0, 100.0)
+
+# Degeneration conductance over half the pair's source conductance. At 0.75 the pair's gm is
+# divided by about 2.3, the degeneration of about 3 that the budgets assume.
+RHO = 0.75
+
+# bias diode units: the pair current is ibias over this count
+DIODE_UNITS = (16, 20, 24, 28, 32, 40, 48, 56, 64)
+
+# rejection limits at ff and 70 C
+DIODE_LEAST_UT = 4.0
+GATE_LEAK_SHARE = 0.01
+
+# the load on each output in every bench
+LOAD = 0.2e-12
+
+TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("gold_tile", "templates"),
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+class Rejected(Exception):
+    """A sized device that breaks one of the two rejection rules."""
+
+
+def thermal_voltage(kelvin):
+    return BOLTZMANN * kelvin / CHARGE
+
+
+def check_value(name, value, low, high, unit, scale=1.0):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and low <= value <= high):
+        shown = f"{value / scale:g}" if isinstance(value, (int, float)) and math.isfinite(value) else str(value)
+        raise kits.UsageError(f"bad --{name} {shown}; accepted: {low / scale:g} to {high / scale:g} {unit}")
+
+
+def check_diodes(diodes, kelvin=HOT):
+    """Every diode's gate-source voltage at ff and 70 C must reach 4 UT."""
+    least = DIODE_LEAST_UT * thermal_voltage(kelvin)
+    low = {name: vgs for name, vgs in diodes.items() if not vgs >= least}
+    if low:
+        name = min(low, key=low.get)
+        raise Rejected(f"diode {name} sits at {low[name] * 1e3:.1f} mV at ff and 70 C, "
+                       f"under 4 UT ({least * 1e3:.1f} mV)")
+
+
+def check_gate_leakage(gates):
+    """No gate may leak more than 1% of its branch current at ff and 70 C; gates maps name to (ig, id)."""
+    worst, share = None, 0.0
+    for name, (leak, branch) in gates.items():
+        ratio = abs(leak) / abs(branch) if branch else math.inf
+        if not ratio <= GATE_LEAK_SHARE and (worst is None or ratio > share):
+            worst, share = name, ratio
+    if worst is not None:
+        raise Rejected(f"gate {worst} leaks {share * 100:.2f}% of its branch at ff and 70 C, over 1%")
+
+
+@dataclasses.dataclass
+class Shape:
+    width: float
+    length: float
+
+    @property
+    def ratio(self):
+        return self.width / self.length
+
+
+def grid(value):
+    """A length on the kit's 5 nm grid."""
+    return round(value * 200) / 200
+
+
+def device_view(kit, name, lower, upper=None):
+    device = kits.device(kit, name)
+    view = {"model": device.model, "params": kit.instance_params(lower.width, lower.length)}
+    if upper is not None:
+        view = {"model": device.model, "lower": kit.instance_params(lower.width, lower.length),
+                "upper": kit.instance_params(upper.width, upper.length)}
+    return view
+
+
+@dataclasses.dataclass
+class Design:
+    """Everything the netlist needs, and what the sizing predicts for it."""
+    kit: object
+    fc: float
+    ibias: float
+    diode_units: int
+    nunit: tuple
+    punit: tuple
+    mirror: tuple
+    pair: Shape
+    replica: Shape
+    degeneration: Shape
+    sense: Shape
+    cap_side: float = 10.0
+    c1_units: int = 1
+    c2_units: int = 1
+    predicted: dict = dataclasses.field(default_factory=dict)
+    notes: list = dataclasses.field(default_factory=list)
+
+    @property
+    def unit_current(self):
+        return self.ibias / self.diode_units
+
+    def context(self, cell="lpf2"):
+        kit, data = self.kit, self.kit.LPF2
+        nmos, pmos = data["nmos"], data["pmos"]
+        cap = kit.CAPS[data["cap"]]
+        side = f"{self.cap_side:g}"
+        return dict(
+            cell=cell, fc=f"{self.fc:g}", kit=kit.NAME, diode_units=self.diode_units,
+            nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
+            mirror=device_view(kit, pmos, *self.mirror), pair=device_view(kit, nmos, self.pair),
+            replica=device_view(kit, nmos, self.replica), degeneration=device_view(kit, nmos, self.degeneration),
+            sense=device_view(kit, pmos, self.sense), c1={"units": self.c1_units}, c2={"units": self.c2_units},
+            cap={"model": cap["model"], "params": f"W={side} L={side}"})
+
+    def netlist(self, cell="lpf2"):
+        return TEMPLATES.get_template("lpf2.spice.j2").render(**self.context(cell))
+
+
+def start(kit, fc, ibias, diode_units=20):
+    data = kit.LPF2
+    lower, upper = (Shape(*s) for s in data["nunit"])
+    plower, pupper = (Shape(*s) for s in data["punit"])
+    replica = Shape(*data["replica"])
+    width = data["degeneration_width"]
+    degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
+    return Design(kit, fc, ibias, diode_units, (lower, upper), (plower, pupper), (plower, pupper),
+                  Shape(*data["pair"]), replica, degeneration, Shape(*data["sense"]))
+
+
+# the probe deck: the whole lpf2 for node capacitances, and one transconductor alone for Gm and noise
+PROBE = """lpf2 sizing probe
+{header}
+.temp {temp}
+.param vdd={vdd}
+{netlist}
+Vdd vdd 0 {{vdd}}
+Vcm vcm 0 {{vdd/2}}
+Bbias vdd ibias I = {ibias} * (temper + 273.15) / {room}
+XDUT vdd 0 vcm vcm outp outn vcm ibias lpf2
+Cp outp 0 {load}
+Cn outn 0 {load}
+Bone vdd ione I = {ibias} * (temper + 273.15) / {room}
+Xone ione pbone vdd 0 lpf2_bias
+Vin vd 0 dc 0 ac 1
+Ep inp vcm vd 0 0.5
+En inn vcm vd 0 -0.5
+Vop op 0 {{vdd/2}}
+Von on 0 {{vdd/2}}
+XGM inp inn op on ione ione pbone vdd 0 lpf2_gm
+Hp np 0 Vop 0.5
+Hn no np Von -0.5
+
+.control
+op
+{prints}
+noise v(no) Vin dec 10 {band_low} {band_high} 1
+setplot noise1
+print inoise_spectrum
+setplot noise2
+print all
+.endc
+.end
+"""
+
+MODELS = {"n": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8_lvt"}
+
+# the transconductor alone: pair, degeneration, output devices, mirror and tail
+ALONE = {"xgm.xpa": "n", "xgm.xda": "n", "xgm.xr": "n", "xgm.xoah": "p", "xgm.xkah": "n"}
+
+# diodes as (lower or only device, polarity): gate to rail, or gate to mid for the replica
+DIODES = {"bias": ("xdut.xbias.xn1l", "n"), "pmos reference": ("xdut.xbias.xpl", "p"),
+          "transconductor mirror": ("xdut.xgm1.xmal", "p"), "replica": ("xdut.xgm1.xr", "n"),
+          "sink mirror": ("xdut.xcmfb1.xkl", "n")}
+
+# one device of every kind in the filter, for the gate leakage
+GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xtal", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
+         "replica": ("xdut.xgm1.xr", "n"), "mirror": ("xdut.xgm1.xmal", "p"), "output": ("xdut.xgm1.xoal", "p"),
+         "sink": ("xdut.xgm1.xkal", "n"), "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
+
+
+def node_devices():
+    """Devices on the positive side of node 1 and node 2, and what each adds there."""
+    node1 = [(f"xdut.{gm}.xoah", "p", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
+    node1 += [(f"xdut.{gm}.xkah", "n", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
+    node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
+    node2 = [("xdut.xgm3.xoah", "p", "drain"), ("xdut.xgm3.xkah", "n", "drain"),
+             ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
+    return node1, node2
+
+
+def probe_prints():
+    wanted = {}
+    for path, pol in ALONE.items():
+        wanted[(path, pol)] = ("id", "gm", "gmbs", "gds")
+    for path, pol, _ in sum(node_devices(), []):
+        wanted[(path, pol)] = ("cgg", "cdd", "capbd")
+    for path, pol in list(DIODES.values()) + list(GATES.values()):
+        wanted[(path, pol)] = tuple(dict.fromkeys(wanted.get((path, pol), ()) + ("id", "vgs", "igs", "igd", "igb")))
+    return "\n".join(f"print @m.{path}.{MODELS[pol]}[{field}]" for (path, pol), fields in wanted.items()
+                     for field in fields)
+
+
+def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2):
+    """One ngspice start: the operating point of every chosen device and one transconductor's noise."""
+    deck = PROBE.format(header=design.kit.sim_header(corner).rstrip(), temp=f"{kelvin - 273.15:g}", vdd=vdd,
+                        netlist=design.netlist(), ibias=f"{design.ibias:g}", room=ROOM, load=LOAD,
+                        prints=probe_prints(), band_low=NOISE_BAND[0], band_high=NOISE_BAND[1])
+    _, text = spice.run_text(deck, folder, "probe", kit=design.kit)
+    values = {}
+    for path, field, value in re.findall(r"^@m\.(\S+)\.m\w+\[(\w+)\]\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        values[(path, field)] = float(value)
+    spectrum = [(float(f), float(v)) for f, v in
+                re.findall(r"^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", text, re.M)]
+    if len(spectrum) < 5 or not values:
+        raise spice.SimError(f"the sizing probe in {folder} printed no operating point or spectrum")
+    contributions = {name: float(value) for name, value in
+                     re.findall(r"^onoise_total\.m\.(\S+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+    return values, spectrum, contributions
+
+
+def node_capacitance(values, devices):
+    total = 0.0
+    for path, _, kind in devices:
+        if kind == "gate":
+            total += abs(values[(path, "cgg")])
+        else:
+            total += abs(values[(path, "cdd")]) + abs(values[(path, "capbd")])
+    return total
+
+
+def band_weight(frequency, fc):
+    """Gm1, Gm2 and Gm4 refer to the input with gain 1, Gm3 with abs(1 + j f / (sqrt(2) fc))."""
+    return 3.0 + 1.0 + frequency ** 2 / (2.0 * fc ** 2)
+
+
+def split_noise(spectrum):
+    """White and 1/f parts of an input-referred density (V2/Hz), from its two ends."""
+    (f0, v0), (f1, v1) = spectrum[0], spectrum[-1]
+    s0, s1 = v0 ** 2, v1 ** 2
+    flicker = (s0 - s1) / (1.0 / f0 - 1.0 / f1)
+    white = s1 - flicker / f1
+    return max(white, 0.0), max(flicker, 0.0)
+
+
+def filter_noise(white, flicker, fc):
+    """Input-referred rms noise of the filter over the band, four transconductors alike."""
+    low, high = NOISE_BAND
+    steps = 400
+    points = [low * (high / low) ** (i / steps) for i in range(steps + 1)]
+    total = 0.0
+    for f0, f1 in zip(points, points[1:]):
+        y0 = (white + flicker / f0) * band_weight(f0, fc)
+        y1 = (white + flicker / f1) * band_weight(f1, fc)
+        total += 0.5 * (y0 + y1) * (f1 - f0)
+    return math.sqrt(total)
+
+
+def cutoff(gm, c1, c2):
+    """-3 dB frequency of 1 / (s2 C1 C2 / Gm2 + s C2 / Gm + 1), by bisection over a fixed count."""
+    def gain(f):
+        w = 2 * math.pi * f
+        return 1 / math.hypot(1 - w * w * c1 * c2 / gm ** 2, w * c2 / gm)
+    low, high = 1e-3, 1e6
+    for _ in range(100):
+        mid = math.sqrt(low * high)
+        if gain(mid) > 1 / math.sqrt(2):
+            low = mid
+        else:
+            high = mid
+    return math.sqrt(low * high)
+
+
+def unit_capacitance(kit, side, corner="nominal"):
+    area, edge = kit.cap_terms(corner)
+    return area * (side + edge) ** 2
+
+
+def capacitors(kit, gm, fc, parasitic1, parasitic2):
+    """Unit side and counts of C1 and C2, Q nearest 1/sqrt(2) and fc centred between the passive extremes."""
+    least, most = kit.CAPS[kit.LPF2["cap"]]["side"]
+    area, edge = kit.cap_terms("nominal")
+    target = fc
+    for _ in range(12):
+        c1 = gm / (2 * math.pi * math.sqrt(2) * target)
+        mim2 = 2 * c1 - parasitic2
+        fewest = max(1, math.ceil(mim2 / unit_capacitance(kit, most)))
+        options = []
+        for units2 in range(fewest, fewest + 6):
+            side = math.floor((math.sqrt(mim2 / units2 / area) - edge) * 200) / 200
+            if side < least:
+                break
+            unit = unit_capacitance(kit, side)
+            units1 = max(1, round((c1 - parasitic1) / unit))
+            q = math.sqrt((units1 * unit + parasitic1) / (units2 * unit + parasitic2))
+            options.append((abs(q - 1 / math.sqrt(2)), units2, side, units1, unit))
+        _, units2, side, units1, unit = min(options)
+        extremes = {}
+        for corner in ("low", "high"):
+            ratio = unit_capacitance(kit, side, corner) / unit
+            extremes[corner] = cutoff(gm, units1 * unit * ratio + parasitic1, units2 * unit * ratio + parasitic2)
+        target *= fc / ((extremes["low"] + extremes["high"]) / 2)
+    total1, total2 = units1 * unit + parasitic1, units2 * unit + parasitic2
+    return side, units1, units2, total1, total2, extremes
+
+
+def noise_parts(values, spectrum):
+    """Gm of one transconductor and the white and 1/f parts of its input noise."""
+    gm_pair = values[("xgm.xpa", "gm")]
+    gms_pair = gm_pair + values[("xgm.xpa", "gmbs")] + values[("xgm.xpa", "gds")]
+    rho = values[("xgm.xda", "gds")] / gms_pair
+    return gm_pair / 2 * rho / (1 + rho), rho, *split_noise(spectrum)
+
+
+def size(kit, fc, ibias, folder):
+    """Sizes lpf2 for fc (Hz) and ibias (A) on the kit; folder holds the ngspice runs."""
+    check_value("fc", fc, *FC_RANGE, "Hz")
+    check_value("ibias", ibias, *IBIAS_RANGE, "nA", scale=1e-9)
+    if not hasattr(kit, "LPF2"):
+        raise kits.UsageError(f"lpf2 is not sized for kit {kit.NAME} yet; accepted: sky130")
+    design = start(kit, fc, ibias)
+    reference = design.unit_current
+    values, spectrum, _ = probe(design, os.path.join(folder, "start"))
+    gm, rho, white, flicker = noise_parts(values, spectrum)
+
+    # the degeneration's conductance follows its W/L, so its length sets the ratio
+    old = design.degeneration
+    design.degeneration = Shape(old.width, grid(old.length * rho / RHO))
+    white *= (1 + RHO) ** 2 * rho ** 2 / ((1 + rho) ** 2 * RHO ** 2)
+    flicker *= (1 + RHO) ** 2 * rho ** 2 / ((1 + rho) ** 2 * RHO ** 2)
+
+    # The least current whose noise at 70 C keeps its margin to the noise row. The white part
+    # scales as 1/current at a fixed Gm per current, the 1/f part stays.
+    allowed = [units for units in DIODE_UNITS
+               if filter_noise(white * units * reference / ibias * HOT / ROOM, flicker, fc)
+               <= NOISE_LIMIT * NOISE_MARGIN]
+    if not allowed:
+        raise Rejected(f"no bias division of {ibias * 1e9:g} nA keeps the noise under "
+                       f"{NOISE_LIMIT * NOISE_MARGIN * 1e6:g} uVrms")
+
+    # the largest division that both rejections pass
+    for units in sorted(allowed, reverse=True):
+        design.diode_units = units
+        try:
+            hot = reject(design, os.path.join(folder, f"ff70_{units}"))
+            break
+        except Rejected as exc:
+            design.notes.append(f"{units} bias units rejected: {exc}")
+    else:
+        raise Rejected(design.notes[-1])
+    finish(design, folder)
+    ut = thermal_voltage(HOT)
+    design.predicted["least_diode_ut"] = min(abs(hot[(path, "vgs")]) for path, _ in DIODES.values()) / ut
+    return design
+
+
+def finish(design, folder):
+    """Gm, node capacitances and noise at the chosen current, and the capacitor units from them."""
+    kit, fc, ibias = design.kit, design.fc, design.ibias
+    values, spectrum, contributions = probe(design, os.path.join(folder, "final"))
+    gm, rho, white, flicker = noise_parts(values, spectrum)
+
+    # node capacitances in differential terms, the output load included
+    node1, node2 = node_devices()
+    parasitic1 = node_capacitance(values, node1) / 2
+    parasitic2 = (node_capacitance(values, node2) + LOAD) / 2
+    side, units1, units2, total1, total2, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2)
+    design.cap_side, design.c1_units, design.c2_units = side, units1, units2
+    nominal = cutoff(gm, total1, total2)
+
+    mirrors = ("xgm.xmal", "xgm.xmbl", "xgm.xoal", "xgm.xobl")
+    flicker_mirrors = sum(v ** 2 for k, v in contributions.items()
+                          if k.endswith(".1overf") and k.split(".m")[0] in mirrors)
+    total_noise = sum(v ** 2 for k, v in contributions.items() if k.count(".") == 2)
+    current = design.unit_current
+    noise = filter_noise(white, flicker, nominal)
+    design.predicted = {
+        "unit_current_na": current * 1e9,
+        "gm_ns": gm * 1e9,
+        "rho": rho,
+        "c1_pf": total1 * 1e12,
+        "c2_pf": total2 * 1e12,
+        "parasitic1_pf": parasitic1 * 1e12,
+        "parasitic2_pf": parasitic2 * 1e12,
+        "fc_hz": nominal,
+        "fc_passives_low_hz": extremes["low"],
+        "fc_passives_high_hz": extremes["high"],
+        "q": math.sqrt(total1 / total2),
+        "irn_uvrms": noise * 1e6,
+        "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal) * 1e6,
+        "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal) ** 2 / noise ** 2),
+        "mirror_flicker_share_pct": 100 * flicker_mirrors / total_noise if total_noise else 0.0,
+        "idd_na": (ibias + current * (1 + 4 * 5 + 2 * 2)) * 1e9,
+        "mim_um2": (units1 + units2) * side ** 2,
+    }
+    return design
+
+
+def reject(design, folder):
+    """Both rejections on the sized netlist, from its operating point at ff, 1.32 V and 70 C."""
+    values, _, _ = probe(design, folder, corner="ff", kelvin=HOT, vdd=1.32)
+    check_diodes({name: abs(values[(path, "vgs")]) for name, (path, _) in DIODES.items()})
+    check_gate_leakage({name: (abs(values[(path, "igs")]) + abs(values[(path, "igd")]) + abs(values[(path, "igb")]),
+                               values[(path, "id")]) for name, (path, _) in GATES.items()})
+    return values
