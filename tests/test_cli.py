@@ -239,3 +239,54 @@ def test_no_pdk_root(tmp_path, capsys, monkeypatch):
     assert cli.main(MIRROR + ["-o", str(tmp_path / "mir14")]) == 2
     assert "PDK_ROOT" in capsys.readouterr().err
     assert not (tmp_path / "mir14").exists()
+
+
+BLOCK = ["block", "lpf2", "--kit", "sky130", "--fc", "100"]
+
+BAD_BLOCK = [
+    (swap(BLOCK, "--kit", "nokit"), "nokit"),
+    (swap(BLOCK, "--fc", "0"), "0"),
+    (swap(BLOCK, "--fc", "-100"), "-100"),
+    (swap(BLOCK, "--fc", "nan"), "nan"),
+    (swap(BLOCK, "--fc", "inf"), "inf"),
+    (swap(BLOCK, "--fc", "19.9"), "19.9"),
+    (swap(BLOCK, "--fc", "500.1"), "500.1"),
+    (swap(BLOCK, "--fc", "fast"), "fast"),
+    (BLOCK + ["--ibias", "0"], "0"),
+    (BLOCK + ["--ibias", "-5"], "-5"),
+    (BLOCK + ["--ibias", "nan"], "nan"),
+    (BLOCK + ["--ibias", "20.5"], "20.5"),
+    (swap(BLOCK, "lpf2", "lpf3"), "lpf3"),
+    (swap(BLOCK, "--kit", "sg13g2"), "sg13g2"),
+]
+
+
+@pytest.mark.parametrize("argv, named", BAD_BLOCK, ids=[b[1] + "-" + str(i) for i, b in enumerate(BAD_BLOCK)])
+def test_bad_block_input_writes_nothing(tmp_path, capsys, argv, named):
+    out = tmp_path / "lpf2"
+    out.mkdir()
+    (out / "keep.txt").write_text("as it was\n")
+    status = cli.main(argv + ["-o", str(out)])
+    err = capsys.readouterr().err.strip().splitlines()
+    assert status == 2
+    assert len(err) == 1 and named in err[0] and "accepted" in err[0]
+    assert sorted(os.listdir(out)) == ["keep.txt"]
+
+
+def test_bad_block_input_makes_no_folder(tmp_path):
+    out = tmp_path / "new" / "lpf2"
+    assert cli.main(swap(BLOCK, "--fc", "0") + ["-o", str(out)]) == 2
+    assert not (tmp_path / "new").exists()
+
+
+@pytest.mark.parametrize("argv", [swap(BLOCK, "--fc", "20"), swap(BLOCK, "--fc", "500"),
+                                  BLOCK + ["--ibias", "1"], BLOCK + ["--ibias", "20"]],
+                         ids=["fc-20", "fc-500", "ibias-1", "ibias-20"])
+def test_block_bounds_themselves_accepted(argv):
+    from gold_tile.blocks.lpf2 import build as block
+    block.resolve(parsed(argv))
+
+
+def test_block_default_name():
+    from gold_tile.blocks.lpf2 import build as block
+    assert block.default_name(parsed(BLOCK)) == "lpf2"

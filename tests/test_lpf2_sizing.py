@@ -1,0 +1,136 @@
+"""lpf2 hand sizing against ngspice at tt, and its two rejections."""
+
+import math
+import os
+
+import pytest
+
+from gold_tile import kits, spice
+from gold_tile.blocks.lpf2 import sizing
+
+LINEAR = ("idd_na", "fc_hz", "dc_gain_db", "atten_1k_db", "irn_uvrms", "psrr_db")
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lpf2")
+    kit = kits.load("sky130")
+    design = sizing.size(kit, 100.0, 5e-9, str(folder / "sizing"))
+    netlist = folder / "lpf2.spice"
+    netlist.write_text(design.netlist())
+    return design, kit, netlist, folder
+
+
+@pytest.fixture(scope="module")
+def linear(sized):
+    design, kit, netlist, folder = sized
+    deck = spice.bench_deck("linear", "lpf2", netlist, kit)
+    return spice.run(deck, str(folder / "linear"), expect=LINEAR, kit=kit)
+
+
+@pytest.fixture(scope="module")
+def gm(sized):
+    design, kit, netlist, folder = sized
+    deck = spice.bench_deck("gm", "lpf2", netlist, kit)
+    return spice.run(deck, str(folder / "gm"), expect=("gm_ns", "range_mv", "go_ps"), kit=kit)
+
+
+def test_fc_against_ac(sized, linear):
+    assert sized[0].predicted["fc_hz"] == pytest.approx(linear["fc_hz"], rel=0.05)
+
+
+def test_noise_against_noise_analysis(sized, linear):
+    assert sized[0].predicted["irn_uvrms"] == pytest.approx(linear["irn_uvrms"], rel=0.25)
+
+
+def test_gm_against_gm_bench(sized, gm):
+    assert sized[0].predicted["gm_ns"] == pytest.approx(gm["gm_ns"], rel=0.05)
+
+
+def test_supply_current_against_op(sized, linear):
+    assert sized[0].predicted["idd_na"] == pytest.approx(linear["idd_na"], rel=0.10)
+
+
+def test_butterworth_capacitors(sized):
+    design = sized[0]
+    assert design.predicted["q"] == pytest.approx(1 / math.sqrt(2), rel=0.03)
+    assert design.predicted["c2_pf"] == pytest.approx(2 * design.predicted["c1_pf"], rel=0.06)
+
+
+def test_symmetric_schematic_gives_a_finite_psrr(linear):
+    assert math.isfinite(linear["psrr_db"]) and linear["psrr_db"] > 40
+
+
+def test_netlist_has_kit_devices_only(sized):
+    own = set()
+    for line in sized[2].read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            own.add(words[1])
+            continue
+        if words[0].startswith("."):
+            continue
+        assert words[0][0] in "Xx", line
+        model = next(word for word in words[1:] if "=" not in word and (word.startswith("sky130_fd_pr__")
+                                                                        or word in own))
+        assert model.startswith("sky130_fd_pr__") or model in own, line
+        assert not any(word.lower().startswith("m=") for word in words), line
+
+
+UT_HOT = sizing.thermal_voltage(sizing.HOT)
+
+
+def test_diode_just_under_four_ut_is_rejected():
+    with pytest.raises(sizing.Rejected, match="mirror"):
+        sizing.check_diodes({"bias": 6 * UT_HOT, "mirror": 4 * UT_HOT * 0.999})
+
+
+def test_diode_just_over_four_ut_passes():
+    sizing.check_diodes({"bias": 6 * UT_HOT, "mirror": 4 * UT_HOT * 1.001})
+
+
+def test_lowest_diode_is_named_in_either_order():
+    for diodes in ({"a": 3.0 * UT_HOT, "b": 2.0 * UT_HOT}, {"b": 2.0 * UT_HOT, "a": 3.0 * UT_HOT}):
+        with pytest.raises(sizing.Rejected, match="diode b"):
+            sizing.check_diodes(diodes)
+
+
+def test_gate_leaking_just_over_one_percent_is_rejected():
+    with pytest.raises(sizing.Rejected, match="pair"):
+        sizing.check_gate_leakage({"pair": (1.001e-12, 100e-12), "sink": (0.0, 100e-12)})
+
+
+def test_gate_leaking_just_under_one_percent_passes():
+    sizing.check_gate_leakage({"pair": (0.999e-12, 100e-12), "sink": (0.0, 100e-12)})
+
+
+def test_worst_gate_is_named_in_either_order():
+    for gates in ({"a": (2e-12, 100e-12), "b": (3e-12, 100e-12)}, {"b": (3e-12, 100e-12), "a": (2e-12, 100e-12)}):
+        with pytest.raises(sizing.Rejected, match="gate b"):
+            sizing.check_gate_leakage(gates)
+
+
+def test_missing_leakage_figure_fails():
+    with pytest.raises(sizing.Rejected):
+        sizing.check_gate_leakage({"pair": (math.nan, 100e-12)})
+    with pytest.raises(sizing.Rejected):
+        sizing.check_diodes({"pair": math.nan})
+
+
+def test_sized_design_passes_both_rejections(sized):
+    assert sized[0].predicted["least_diode_ut"] >= 4.0
+
+
+def test_noise_integral_against_hand_figure():
+    # 1 nV2/Hz white over 1 to 100 Hz, four transconductors and Gm3's rise: 396 + (1e6 - 1) / (6 fc2)
+    fc = 100.0
+    expected = math.sqrt(1e-18 * (4 * 99 + (100 ** 3 - 1) / (6 * fc ** 2)))
+    assert sizing.filter_noise(1e-18, 0.0, fc) == pytest.approx(expected, rel=1e-3)
+
+
+def test_cutoff_of_butterworth():
+    gm, c1 = 1e-9, 1e-12
+    fc = gm / (2 * math.pi * math.sqrt(2) * c1)
+    assert sizing.cutoff(gm, c1, 2 * c1) == pytest.approx(fc, rel=1e-6)
