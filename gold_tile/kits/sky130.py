@@ -81,7 +81,8 @@ LPF2 = {
     "punit": ((0.42, 20.0), (0.42, 5.0)),
     "pair": (4.0, 4.0),
     "replica": (1.0, 4.0),
-    "degeneration_width": 1.0,
+    "follower": (2.0, 4.0),
+    "degeneration_width": 2.0,
     "sense": (1.0, 2.0),
     "cap": "cap_mim_m3_1",
 }

@@ -6,14 +6,18 @@
 {{ d.fet("pb", "db", "inn", "sb", "vss", pair) }}
 {{ d.composite("ta", "sa", "nb", "vss", "vss", nunit) }}
 {{ d.composite("tb", "sb", "nb", "vss", "vss", nunit) }}
-* degeneration in two halves about the common source mid
+* degeneration in two halves
 {{ d.fet("da", "sa", "vg", "mid", "vss", degeneration) }}
 {{ d.fet("db", "mid", "vg", "sb", "vss", degeneration) }}
-* The replica diode stands on mid, so its gate follows the pair's own common mode. The sink at mid
-* returns its current, so no DC current crosses the degeneration.
-{{ d.fet("r", "vg", "vg", "mid", "vss", replica) }}
+* A follower pair on the inputs gives their common mode at cs, and the replica diode stands on it,
+* so the degeneration gate follows this transconductor's own input common mode. The follower's
+* common source rises with the differential input, which widens the degeneration as the pair compresses.
+{{ d.fet("fa", "vdd", "inp", "cs", "vss", follower) }}
+{{ d.fet("fb", "vdd", "inn", "cs", "vss", follower) }}
+{{ d.fet("r", "vg", "vg", "cs", "vss", replica) }}
 {{ d.composite("rs", "vg", "pb", "vdd", "vdd", punit) }}
-{{ d.composite("rk", "mid", "nb", "vss", "vss", nunit) }}
+{{ d.composite("fka", "cs", "nb", "vss", "vss", nunit) }}
+{{ d.composite("fkb", "cs", "nb", "vss", "vss", nunit) }}
 * pmos mirrors to the outputs
 {{ d.composite("ma", "da", "da", "vdd", "vdd", mirror) }}
 {{ d.composite("mb", "db", "db", "vdd", "vdd", mirror) }}

@@ -22,9 +22,10 @@ NOISE_LIMIT = 300e-6
 NOISE_MARGIN = 0.8
 NOISE_BAND = (1.0, 100.0)
 
-# Degeneration conductance over half the pair's source conductance. At 0.75 the pair's gm is
-# divided by about 2.3, the degeneration of about 3 that the budgets assume.
-RHO = 0.75
+# Degeneration conductance over half the pair's source conductance. At 1.0 the pair's gm is halved,
+# and the rise of the follower's common source with the input balances the pair's compression, so
+# that THD at 150 mVpp and 10 Hz was 0.57% at tt against 0.92% at 0.75 and 0.78% at 1.25.
+RHO = 1.0
 
 # bias diode units: the pair current is ibias over this count
 DIODE_UNITS = (16, 20, 24, 28, 32, 40, 48, 56, 64)
@@ -113,6 +114,7 @@ class Design:
     replica: Shape
     degeneration: Shape
     sense: Shape
+    follower: Shape
     cap_side: float = 10.0
     c1_units: int = 1
     c2_units: int = 1
@@ -133,7 +135,7 @@ class Design:
             nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
             mirror=device_view(kit, pmos, *self.mirror), pair=device_view(kit, nmos, self.pair),
             replica=device_view(kit, nmos, self.replica), degeneration=device_view(kit, nmos, self.degeneration),
-            sense=device_view(kit, pmos, self.sense), c1={"units": self.c1_units}, c2={"units": self.c2_units},
+            sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower), c1={"units": self.c1_units}, c2={"units": self.c2_units},
             cap={"model": cap["model"], "params": f"W={side} L={side}"})
 
     def netlist(self, cell="lpf2"):
@@ -148,7 +150,7 @@ def start(kit, fc, ibias, diode_units=20):
     width = data["degeneration_width"]
     degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
     return Design(kit, fc, ibias, diode_units, (lower, upper), (plower, pupper), (plower, pupper),
-                  Shape(*data["pair"]), replica, degeneration, Shape(*data["sense"]))
+                  Shape(*data["pair"]), replica, degeneration, Shape(*data["sense"]), Shape(*data["follower"]))
 
 
 # the probe deck: the whole lpf2 for node capacitances, and one transconductor alone for Gm and noise
@@ -413,7 +415,7 @@ def finish(design, folder):
         "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal) * 1e6,
         "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal) ** 2 / noise ** 2),
         "mirror_flicker_share_pct": 100 * flicker_mirrors / total_noise if total_noise else 0.0,
-        "idd_na": (ibias + current * (1 + 4 * 5 + 2 * 2)) * 1e9,
+        "idd_na": (ibias + current * (1 + 4 * 6 + 2 * 2)) * 1e9,
         "mim_um2": (units1 + units2) * side ** 2,
     }
     return design
