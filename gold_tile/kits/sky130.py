@@ -73,12 +73,14 @@ def sim_files(folder):
     """Nothing: the combined library needs no file beside the deck."""
 
 
-# lpf2: devices of the transconductors, CMFB and bias, as (lower, upper) shapes for composites
+# lpf2: devices of the transconductors, CMFB and bias, as (lower, upper) shapes for composites. The
+# pmos composites stack two lower devices because pfet_01v8_lvt has no model past L 20 um, and the
+# diodes need the narrow device to stay over 4 UT at ff and 70 C.
 LPF2 = {
     "nmos": "nfet_01v8_lvt",
     "pmos": "pfet_01v8_lvt",
     "nunit": ((1.0, 8.0), (1.0, 2.0)),
-    "punit": ((0.42, 20.0), (0.42, 5.0)),
+    "punit": ((0.42, 20.0), (0.42, 5.0), 2),
     "pair": (4.0, 4.0),
     "replica": (1.0, 4.0),
     "follower": (2.0, 4.0),

@@ -5,12 +5,12 @@
 {% with cell = cell ~ "_cmfb1", sinks = 6 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
 {% with cell = cell ~ "_cmfb2", sinks = 2 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
 .subckt {{ cell }} vdd vss inp inn outp outn vcm ibias
-xbias ibias pb vdd vss {{ cell }}_bias
+xbias ibias nb pb vdd vss {{ cell }}_bias
 * Gm1 drives node 1, Gm2 loads it, Gm3 integrates it onto the outputs, Gm4 feeds the outputs back
-xgm1 inp inn n1p n1n cm1 ibias pb vdd vss {{ cell }}_gm
-xgm2 n1n n1p n1p n1n cm1 ibias pb vdd vss {{ cell }}_gm
-xgm3 n1p n1n outp outn cm2 ibias pb vdd vss {{ cell }}_gm
-xgm4 outn outp n1p n1n cm1 ibias pb vdd vss {{ cell }}_gm
+xgm1 inp inn n1p n1n cm1 nb pb vdd vss {{ cell }}_gm
+xgm2 n1n n1p n1p n1n cm1 nb pb vdd vss {{ cell }}_gm
+xgm3 n1p n1n outp outn cm2 nb pb vdd vss {{ cell }}_gm
+xgm4 outn outp n1p n1n cm1 nb pb vdd vss {{ cell }}_gm
 xcmfb1 n1p n1n vcm cm1 pb vdd vss {{ cell }}_cmfb1
 xcmfb2 outp outn vcm cm2 pb vdd vss {{ cell }}_cmfb2
 * floating capacitors, one instance a unit

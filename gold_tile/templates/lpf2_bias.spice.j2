@@ -1,9 +1,14 @@
 {% import "lpf2_devices.j2" as d -%}
-* {{ cell }}: ibias into {{ diode_units }} composite nmos units, whose gate nb is the pin itself
-.subckt {{ cell }} ibias pb vdd vss
-{% for i in range(diode_units) %}{{ d.composite("n" ~ (i + 1), "ibias", "ibias", "vss", "vss", nunit) }}
+* {{ cell }}: ibias divided by {{ first_units }} and by {{ second_units }}; nb and pb carry one unit's current
+.subckt {{ cell }} ibias nb pb vdd vss
+* ibias into the first nmos diode
+{% for i in range(first_units) %}{{ d.composite("n" ~ (i + 1), "ibias", "ibias", "vss", "vss", nunit) }}
 {% endfor -%}
-* pmos reference
+* one of its units into the pmos diode pb
 {{ d.composite("k", "pb", "ibias", "vss", "vss", nunit) }}
-{{ d.composite("p", "pb", "pb", "vdd", "vdd", punit) }}
+{% for i in range(second_units) %}{{ d.composite("p" ~ (i + 1), "pb", "pb", "vdd", "vdd", punit) }}
+{% endfor -%}
+* one pmos unit into the nmos diode nb
+{{ d.composite("q", "nb", "pb", "vdd", "vdd", punit) }}
+{{ d.composite("m", "nb", "nb", "vss", "vss", nunit) }}
 .ends {{ cell }}

@@ -31,14 +31,16 @@ def report(design, cell):
     lines = [f"# {cell} sizing on {design.kit.NAME}", "",
              f"fc {design.fc:g} Hz from ibias {design.ibias * 1e9:g} nA. No layout is drawn yet.", "",
              "| device | W/L (um) |", "|---|---|"]
-    shapes = [("nmos unit, lower and upper", design.nunit), ("pmos unit, lower and upper", design.punit),
-              ("pmos mirror, lower and upper", design.mirror), ("input pair", (design.pair,)),
+    stack = design.punit[2]
+    shapes = [("nmos unit, lower and upper", design.nunit),
+              (f"pmos unit, {stack} lower in series and upper", design.punit[:2]),
+              (f"pmos mirror, {stack} lower in series and upper", design.mirror[:2]), ("input pair", (design.pair,)),
               ("replica", (design.replica,)), ("degeneration half", (design.degeneration,)),
-              ("CMFB sense", (design.sense,))]
+              ("input follower", (design.follower,)), ("CMFB sense", (design.sense,))]
     for name, parts in shapes:
         lines.append(f"| {name} | {', '.join(f'{s.width:g}/{s.length:g}' for s in parts)} |")
     lines += ["", "| quantity | value |", "|---|---|",
-              f"| bias diode units | {design.diode_units} |",
+              f"| bias division | {sizing.FIRST_UNITS} x {design.second_units} |",
               f"| unit current | {p['unit_current_na']:.4g} nA |",
               f"| Gm | {p['gm_ns']:.4g} nS |",
               f"| degeneration ratio | {p['rho']:.3f} |",

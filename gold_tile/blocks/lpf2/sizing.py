@@ -27,8 +27,9 @@ NOISE_BAND = (1.0, 100.0)
 # that THD at 150 mVpp and 10 Hz was 0.57% at tt against 0.92% at 0.75 and 0.78% at 1.25.
 RHO = 1.0
 
-# bias diode units: the pair current is ibias over this count
-DIODE_UNITS = (16, 20, 24, 28, 32, 40, 48, 56, 64)
+# The bias divides ibias by FIRST_UNITS and then by one of SECOND_UNITS, in two diodes of whole units.
+FIRST_UNITS = 8
+SECOND_UNITS = (2, 3, 4, 5, 6, 7, 8, 10, 12)
 
 # rejection limits at ff and 70 C
 DIODE_LEAST_UT = 4.0
@@ -91,12 +92,13 @@ def grid(value):
     return round(value * 200) / 200
 
 
-def device_view(kit, name, lower, upper=None):
+def device_view(kit, name, lower, upper=None, stack=1):
+    """A device, or a composite of an upper device over a stack of equal lower ones."""
     device = kits.device(kit, name)
     view = {"model": device.model, "params": kit.instance_params(lower.width, lower.length)}
     if upper is not None:
         view = {"model": device.model, "lower": kit.instance_params(lower.width, lower.length),
-                "upper": kit.instance_params(upper.width, upper.length)}
+                "upper": kit.instance_params(upper.width, upper.length), "stack": stack}
     return view
 
 
@@ -106,7 +108,7 @@ class Design:
     kit: object
     fc: float
     ibias: float
-    diode_units: int
+    second_units: int
     nunit: tuple
     punit: tuple
     mirror: tuple
@@ -123,7 +125,7 @@ class Design:
 
     @property
     def unit_current(self):
-        return self.ibias / self.diode_units
+        return self.ibias / (FIRST_UNITS * self.second_units)
 
     def context(self, cell="lpf2"):
         kit, data = self.kit, self.kit.LPF2
@@ -131,7 +133,7 @@ class Design:
         cap = kit.CAPS[data["cap"]]
         side = f"{self.cap_side:g}"
         return dict(
-            cell=cell, fc=f"{self.fc:g}", kit=kit.NAME, diode_units=self.diode_units,
+            cell=cell, fc=f"{self.fc:g}", kit=kit.NAME, first_units=FIRST_UNITS, second_units=self.second_units,
             nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
             mirror=device_view(kit, pmos, *self.mirror), pair=device_view(kit, nmos, self.pair),
             replica=device_view(kit, nmos, self.replica), degeneration=device_view(kit, nmos, self.degeneration),
@@ -142,14 +144,15 @@ class Design:
         return TEMPLATES.get_template("lpf2.spice.j2").render(**self.context(cell))
 
 
-def start(kit, fc, ibias, diode_units=20):
+def start(kit, fc, ibias, second_units=3):
     data = kit.LPF2
     lower, upper = (Shape(*s) for s in data["nunit"])
-    plower, pupper = (Shape(*s) for s in data["punit"])
+    plower, pupper = (Shape(*s) for s in data["punit"][:2])
+    pstack = data["punit"][2]
     replica = Shape(*data["replica"])
     width = data["degeneration_width"]
     degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
-    return Design(kit, fc, ibias, diode_units, (lower, upper), (plower, pupper), (plower, pupper),
+    return Design(kit, fc, ibias, second_units, (lower, upper), (plower, pupper, pstack), (plower, pupper, pstack),
                   Shape(*data["pair"]), replica, degeneration, Shape(*data["sense"]), Shape(*data["follower"]))
 
 
@@ -166,13 +169,13 @@ XDUT vdd 0 vcm vcm outp outn vcm ibias lpf2
 Cp outp 0 {load}
 Cn outn 0 {load}
 Bone vdd ione I = {ibias} * (temper + 273.15) / {room}
-Xone ione pbone vdd 0 lpf2_bias
+Xone ione nbone pbone vdd 0 lpf2_bias
 Vin vd 0 dc 0 ac 1
 Ep inp vcm vd 0 0.5
 En inn vcm vd 0 -0.5
 Vop op 0 {{vdd/2}}
 Von on 0 {{vdd/2}}
-XGM inp inn op on ione ione pbone vdd 0 lpf2_gm
+XGM inp inn op on nbone nbone pbone vdd 0 lpf2_gm
 Hp np 0 Vop 0.5
 Hn no np Von -0.5
 
@@ -193,10 +196,10 @@ MODELS = {"n": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8_lv
 # the transconductor alone: pair, degeneration, output devices, mirror and tail
 ALONE = {"xgm.xpa": "n", "xgm.xda": "n", "xgm.xr": "n", "xgm.xoah": "p", "xgm.xkah": "n"}
 
-# diodes as (lower or only device, polarity): gate to rail, or gate to mid for the replica
-DIODES = {"bias": ("xdut.xbias.xn1l", "n"), "pmos reference": ("xdut.xbias.xpl", "p"),
-          "transconductor mirror": ("xdut.xgm1.xmal", "p"), "replica": ("xdut.xgm1.xr", "n"),
-          "sink mirror": ("xdut.xcmfb1.xkl", "n")}
+# diodes as the nodes of their gate and of the rail or source under it
+DIODES = {"bias": ("ibias", "0"), "pmos reference": ("vdd", "xdut.pb"), "nmos reference": ("xdut.nb", "0"),
+          "transconductor mirror": ("vdd", "xdut.xgm1.da"), "replica": ("xdut.xgm1.vg", "xdut.xgm1.cs"),
+          "sink mirror": ("xdut.cm1", "0")}
 
 # one device of every kind in the filter, for the gate leakage
 GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xtal", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
@@ -220,10 +223,12 @@ def probe_prints():
         wanted[(path, pol)] = ("id", "gm", "gmbs", "gds")
     for path, pol, _ in sum(node_devices(), []):
         wanted[(path, pol)] = ("cgg", "cdd", "capbd")
-    for path, pol in list(DIODES.values()) + list(GATES.values()):
-        wanted[(path, pol)] = tuple(dict.fromkeys(wanted.get((path, pol), ()) + ("id", "vgs", "igs", "igd", "igb")))
-    return "\n".join(f"print @m.{path}.{MODELS[pol]}[{field}]" for (path, pol), fields in wanted.items()
-                     for field in fields)
+    for path, pol in GATES.values():
+        wanted[(path, pol)] = tuple(dict.fromkeys(wanted.get((path, pol), ()) + ("id", "igs", "igd", "igb")))
+    lines = [f"print @m.{path}.{MODELS[pol]}[{field}]" for (path, pol), fields in wanted.items() for field in fields]
+    for i, (high, low) in enumerate(DIODES.values()):
+        lines += [f"let diode_{i} = v({high})" + (f" - v({low})" if low != "0" else ""), f"print diode_{i}"]
+    return "\n".join(lines)
 
 
 def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2):
@@ -235,6 +240,10 @@ def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2):
     values = {}
     for path, field, value in re.findall(r"^@m\.(\S+)\.m\w+\[(\w+)\]\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         values[(path, field)] = float(value)
+    for i in range(len(DIODES)):
+        found = re.search(rf"^diode_{i}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if found:
+            values[("diode", i)] = float(found.group(1))
     spectrum = [(float(f), float(v)) for f, v in
                 re.findall(r"^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", text, re.M)]
     if len(spectrum) < 5 or not values:
@@ -356,8 +365,8 @@ def size(kit, fc, ibias, folder):
 
     # The least current whose noise at 70 C keeps its margin to the noise row. The white part
     # scales as 1/current at a fixed Gm per current, the 1/f part stays.
-    allowed = [units for units in DIODE_UNITS
-               if filter_noise(white * units * reference / ibias * HOT / ROOM, flicker, fc)
+    allowed = [units for units in SECOND_UNITS
+               if filter_noise(white * units * FIRST_UNITS * reference / ibias * HOT / ROOM, flicker, fc)
                <= NOISE_LIMIT * NOISE_MARGIN]
     if not allowed:
         raise Rejected(f"no bias division of {ibias * 1e9:g} nA keeps the noise under "
@@ -365,17 +374,17 @@ def size(kit, fc, ibias, folder):
 
     # the largest division that both rejections pass
     for units in sorted(allowed, reverse=True):
-        design.diode_units = units
+        design.second_units = units
         try:
             hot = reject(design, os.path.join(folder, f"ff70_{units}"))
             break
         except Rejected as exc:
-            design.notes.append(f"{units} bias units rejected: {exc}")
+            design.notes.append(f"ibias over {FIRST_UNITS * units} rejected: {exc}")
     else:
         raise Rejected(design.notes[-1])
     finish(design, folder)
     ut = thermal_voltage(HOT)
-    design.predicted["least_diode_ut"] = min(abs(hot[(path, "vgs")]) for path, _ in DIODES.values()) / ut
+    design.predicted["least_diode_ut"] = min(hot[("diode", i)] for i in range(len(DIODES))) / ut
     return design
 
 
@@ -415,7 +424,7 @@ def finish(design, folder):
         "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal) * 1e6,
         "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal) ** 2 / noise ** 2),
         "mirror_flicker_share_pct": 100 * flicker_mirrors / total_noise if total_noise else 0.0,
-        "idd_na": (ibias + current * (1 + 4 * 6 + 2 * 2)) * 1e9,
+        "idd_na": (ibias * (1 + 1 / FIRST_UNITS) + current * (1 + 4 * 6 + 2 * 2)) * 1e9,
         "mim_um2": (units1 + units2) * side ** 2,
     }
     return design
@@ -424,7 +433,7 @@ def finish(design, folder):
 def reject(design, folder):
     """Both rejections on the sized netlist, from its operating point at ff, 1.32 V and 70 C."""
     values, _, _ = probe(design, folder, corner="ff", kelvin=HOT, vdd=1.32)
-    check_diodes({name: abs(values[(path, "vgs")]) for name, (path, _) in DIODES.items()})
+    check_diodes({name: values.get(("diode", i), math.nan) for i, name in enumerate(DIODES)})
     check_gate_leakage({name: (abs(values[(path, "igs")]) + abs(values[(path, "igd")]) + abs(values[(path, "igb")]),
                                values[(path, "id")]) for name, (path, _) in GATES.items()})
     return values
