@@ -256,7 +256,7 @@ BAD_BLOCK = [
     (BLOCK + ["--ibias", "-5"], "-5"),
     (BLOCK + ["--ibias", "nan"], "nan"),
     (BLOCK + ["--ibias", "20.5"], "20.5"),
-    (swap(BLOCK, "lpf2", "lpf3"), "lpf3"),
+    (["block", "lpf3"] + BLOCK[2:], "lpf3"),
     (swap(BLOCK, "--kit", "sg13g2"), "sg13g2"),
 ]
 
