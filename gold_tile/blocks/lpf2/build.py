@@ -34,7 +34,7 @@ def report(design, cell):
     stack = design.punit[2]
     shapes = [("nmos unit, lower and upper", design.nunit),
               (f"pmos unit, {stack} lower in series and upper", design.punit[:2]),
-              (f"pmos mirror, {stack} lower in series and upper", design.mirror[:2]), ("input pair", (design.pair,)),
+              (f"pmos mirror, {design.mirror[2]} lower in series and upper", design.mirror[:2]), ("input pair", (design.pair,)),
               ("replica", (design.replica,)), ("degeneration half", (design.degeneration,)),
               ("input follower", (design.follower,)), ("CMFB sense", (design.sense,))]
     for name, parts in shapes:
@@ -53,7 +53,8 @@ def report(design, cell):
               f"| fc | {p['fc_hz']:.4g} Hz |",
               f"| fc at passives_low and passives_high | {p['fc_passives_low_hz']:.4g} and "
               f"{p['fc_passives_high_hz']:.4g} Hz |",
-              f"| Q | {p['q']:.4f} |",
+              f"| Q from the capacitors | {p['q']:.4f} |",
+              f"| pole of each Gm, from its phase at 100 Hz | {p['mirror_pole_hz']:.4g} Hz |",
               f"| input-referred noise, 1 to 100 Hz | {p['irn_uvrms']:.4g} uVrms ({p['irn_hot_uvrms']:.4g} at 70 C) |",
               f"| 1/f share of the noise power | {p['flicker_share_pct']:.3g}% |",
               f"| supply current | {p['idd_na']:.4g} nA |",

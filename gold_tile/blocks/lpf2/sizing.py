@@ -148,11 +148,12 @@ def start(kit, fc, ibias, second_units=3):
     data = kit.LPF2
     lower, upper = (Shape(*s) for s in data["nunit"])
     plower, pupper = (Shape(*s) for s in data["punit"][:2])
-    pstack = data["punit"][2]
+    mlower, mupper = (Shape(*s) for s in data["mirror"][:2])
     replica = Shape(*data["replica"])
     width = data["degeneration_width"]
     degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
-    return Design(kit, fc, ibias, second_units, (lower, upper), (plower, pupper, pstack), (plower, pupper, pstack),
+    return Design(kit, fc, ibias, second_units, (lower, upper), (plower, pupper, data["punit"][2]),
+                  (mlower, mupper, data["mirror"][2]),
                   Shape(*data["pair"]), replica, degeneration, Shape(*data["sense"]), Shape(*data["follower"]))
 
 
@@ -182,6 +183,9 @@ Hn no np Von -0.5
 .control
 op
 {prints}
+ac dec 10 {band_low} 1k
+let phase = ph(v(no))
+meas ac gm_phase find phase at={band_high}
 noise v(no) Vin dec 10 {band_low} {band_high} 1
 setplot noise1
 print inoise_spectrum
@@ -240,6 +244,11 @@ def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2):
     values = {}
     for path, field, value in re.findall(r"^@m\.(\S+)\.m\w+\[(\w+)\]\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         values[(path, field)] = float(value)
+    phase = re.search(r"^gm_phase\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not phase:
+        raise spice.SimError(f"the sizing probe in {folder} printed no phase of Gm")
+    lag = -float(phase.group(1))
+    values[("pole", "hz")] = NOISE_BAND[1] / math.tan(lag) if lag > 0 else math.inf
     for i in range(len(DIODES)):
         found = re.search(rf"^diode_{i}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
         if found:
@@ -290,11 +299,13 @@ def filter_noise(white, flicker, fc):
     return math.sqrt(total)
 
 
-def cutoff(gm, c1, c2):
-    """-3 dB frequency of 1 / (s2 C1 C2 / Gm2 + s C2 / Gm + 1), by bisection over a fixed count."""
+def cutoff(gm, c1, c2, pole=math.inf):
+    """-3 dB frequency of 1 / (s2 C1 C2 / Gm2 + s C2 / Gm + 1), each Gm with its mirror pole (Hz),
+    by bisection over a fixed count."""
     def gain(f):
-        w = 2 * math.pi * f
-        return 1 / math.hypot(1 - w * w * c1 * c2 / gm ** 2, w * c2 / gm)
+        s = 2j * math.pi * f
+        g = gm / (1 + f * 1j / pole)
+        return abs(g * g / (s * s * c1 * c2 + s * c2 * g + g * g))
     low, high = 1e-3, 1e6
     for _ in range(100):
         mid = math.sqrt(low * high)
@@ -310,7 +321,7 @@ def unit_capacitance(kit, side, corner="nominal"):
     return area * (side + edge) ** 2
 
 
-def capacitors(kit, gm, fc, parasitic1, parasitic2):
+def capacitors(kit, gm, fc, parasitic1, parasitic2, pole=math.inf):
     """Unit side and counts of C1 and C2, Q nearest 1/sqrt(2) and fc centred between the passive extremes."""
     least, most = kit.CAPS[kit.LPF2["cap"]]["side"]
     area, edge = kit.cap_terms("nominal")
@@ -332,7 +343,8 @@ def capacitors(kit, gm, fc, parasitic1, parasitic2):
         extremes = {}
         for corner in ("low", "high"):
             ratio = unit_capacitance(kit, side, corner) / unit
-            extremes[corner] = cutoff(gm, units1 * unit * ratio + parasitic1, units2 * unit * ratio + parasitic2)
+            extremes[corner] = cutoff(gm, units1 * unit * ratio + parasitic1, units2 * unit * ratio + parasitic2,
+                                      pole)
         target *= fc / ((extremes["low"] + extremes["high"]) / 2)
     total1, total2 = units1 * unit + parasitic1, units2 * unit + parasitic2
     return side, units1, units2, total1, total2, extremes
@@ -398,9 +410,10 @@ def finish(design, folder):
     node1, node2 = node_devices()
     parasitic1 = node_capacitance(values, node1) / 2
     parasitic2 = (node_capacitance(values, node2) + LOAD) / 2
-    side, units1, units2, total1, total2, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2)
+    pole = values[("pole", "hz")]
+    side, units1, units2, total1, total2, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2, pole)
     design.cap_side, design.c1_units, design.c2_units = side, units1, units2
-    nominal = cutoff(gm, total1, total2)
+    nominal = cutoff(gm, total1, total2, pole)
 
     mirrors = ("xgm.xmal", "xgm.xmbl", "xgm.xoal", "xgm.xobl")
     flicker_mirrors = sum(v ** 2 for k, v in contributions.items()
@@ -420,6 +433,7 @@ def finish(design, folder):
         "fc_passives_low_hz": extremes["low"],
         "fc_passives_high_hz": extremes["high"],
         "q": math.sqrt(total1 / total2),
+        "mirror_pole_hz": pole,
         "irn_uvrms": noise * 1e6,
         "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal) * 1e6,
         "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal) ** 2 / noise ** 2),
