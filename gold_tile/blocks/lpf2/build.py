@@ -42,6 +42,8 @@ def report(design, cell):
     lines += ["", "| quantity | value |", "|---|---|",
               f"| bias division | {sizing.FIRST_UNITS} x {design.second_units} |",
               f"| unit current | {p['unit_current_na']:.4g} nA |",
+              f"| pair gm and source transconductance | {p['pair_gm_ns']:.4g} and {p['pair_gms_ns']:.4g} nS |",
+              f"| degeneration conductance, both halves | {p['degeneration_ns']:.4g} nS |",
               f"| Gm | {p['gm_ns']:.4g} nS |",
               f"| degeneration ratio | {p['rho']:.3f} |",
               f"| MIM unit | {design.cap_side:g} x {design.cap_side:g} um |",
@@ -56,9 +58,10 @@ def report(design, cell):
               f"| Q from the capacitors | {p['q']:.4f} |",
               f"| pole of each Gm, from its phase at 100 Hz | {p['mirror_pole_hz']:.4g} Hz |",
               f"| input-referred noise, 1 to 100 Hz | {p['irn_uvrms']:.4g} uVrms ({p['irn_hot_uvrms']:.4g} at 70 C) |",
-              f"| 1/f share of the noise power | {p['flicker_share_pct']:.3g}% |",
+              f"| 1/f share of the noise power, all devices and the pmos mirrors | {p['flicker_share_pct']:.3g}% and "
+              f"{p['mirror_flicker_share_pct']:.3g}% |",
               f"| supply current | {p['idd_na']:.4g} nA |",
-              f"| least diode voltage at ff and 70 C | {p['least_diode_ut']:.3f} UT |"]
+              f"| least diode voltage at ff and 70 C | {p['least_diode_ut']:.3f} UT ({design.least_diode}) |"]
     if design.notes:
         lines += ["", "Bias divisions tried and rejected:", ""] + [f"- {note}" for note in design.notes]
     return "\n".join(lines) + "\n"

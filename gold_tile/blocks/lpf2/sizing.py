@@ -122,6 +122,7 @@ class Design:
     c2_units: int = 1
     predicted: dict = dataclasses.field(default_factory=dict)
     notes: list = dataclasses.field(default_factory=list)
+    least_diode: str = ""
 
     @property
     def unit_current(self):
@@ -350,11 +351,17 @@ def capacitors(kit, gm, fc, parasitic1, parasitic2, pole=math.inf):
     return side, units1, units2, total1, total2, extremes
 
 
-def noise_parts(values, spectrum):
-    """Gm of one transconductor and the white and 1/f parts of its input noise."""
+def pair_conductances(values):
+    """The pair's gate and source transconductances and the degeneration's conductance."""
     gm_pair = values[("xgm.xpa", "gm")]
     gms_pair = gm_pair + values[("xgm.xpa", "gmbs")] + values[("xgm.xpa", "gds")]
-    rho = values[("xgm.xda", "gds")] / gms_pair
+    return gm_pair, gms_pair, values[("xgm.xda", "gds")] / 2
+
+
+def noise_parts(values, spectrum):
+    """Gm of one transconductor and the white and 1/f parts of its input noise."""
+    gm_pair, gms_pair, conductance = pair_conductances(values)
+    rho = 2 * conductance / gms_pair
     return gm_pair / 2 * rho / (1 + rho), rho, *split_noise(spectrum)
 
 
@@ -396,7 +403,9 @@ def size(kit, fc, ibias, folder):
         raise Rejected(design.notes[-1])
     finish(design, folder)
     ut = thermal_voltage(HOT)
-    design.predicted["least_diode_ut"] = min(hot[("diode", i)] for i in range(len(DIODES))) / ut
+    least = min(range(len(DIODES)), key=lambda i: hot[("diode", i)])
+    design.predicted["least_diode_ut"] = hot[("diode", least)] / ut
+    design.least_diode = list(DIODES)[least]
     return design
 
 
@@ -421,8 +430,12 @@ def finish(design, folder):
     total_noise = sum(v ** 2 for k, v in contributions.items() if k.count(".") == 2)
     current = design.unit_current
     noise = filter_noise(white, flicker, nominal)
+    gm_pair, gms_pair, conductance = pair_conductances(values)
     design.predicted = {
         "unit_current_na": current * 1e9,
+        "pair_gm_ns": gm_pair * 1e9,
+        "pair_gms_ns": gms_pair * 1e9,
+        "degeneration_ns": conductance * 1e9,
         "gm_ns": gm * 1e9,
         "rho": rho,
         "c1_pf": total1 * 1e12,
