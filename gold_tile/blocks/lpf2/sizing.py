@@ -23,8 +23,8 @@ NOISE_MARGIN = 0.8
 NOISE_BAND = (1.0, 100.0)
 
 # Degeneration conductance over half the pair's source conductance. At 1.0 the pair's gm is halved,
-# and the rise of the follower's common source with the input balances the pair's compression, so
-# that THD at 150 mVpp and 10 Hz was 0.57% at tt against 0.92% at 0.75 and 0.78% at 1.25.
+# and the rise of the follower's common source with the input balances the pair's compression. On
+# an earlier sizing, THD at 150 mVpp and 10 Hz at tt was 0.57% at 1.0, 0.92% at 0.75, 0.78% at 1.25.
 RHO = 1.0
 
 # The bias divides ibias by FIRST_UNITS and then by one of SECOND_UNITS, in two diodes of whole units.

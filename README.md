@@ -48,10 +48,17 @@ On ihp-sg13g2, Magic's generators draw the MOS devices that the kit's KLayout de
 
 `gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails.
 
+## Blocks
+
+    gold-tile block lpf2 --kit sky130 --fc 100
+
+sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, and `lpf2_sizing.md`, the sizing report with the predicted figures, into `build/lpf2` (or `-o FOLDER`). No layout is drawn yet, and lpf2 is not designed on sg13g2 yet, so that kit is refused. The sizing runs ngspice a few times and takes about half a minute. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design is described in `doc/lpf2.md`.
+
 ## Sign-off
 
 | configuration | kit | cells |
 |---|---|---|
+| lpf2-sky130 | sky130 | lpf2 (schematic only, `make blocks-sky130`) |
 | prims-sky130 | sky130 | mir14, pair4 |
 | prims-sg13g2 | ihp-sg13g2 | mir14, pair4 |
 

@@ -1,8 +1,142 @@
-# lpf2 design rules not yet built
+# lpf2 on sky130
 
-lpf2 is not designed yet. These rules come from the second review of the plan, and the design must keep them when it is built.
+lpf2 is our second order Butterworth Gm-C low-pass filter at 100 Hz for 1.2 V, after the Transconductor II filter of the thesis on low voltage, low power continuous time filters (Sections 2.2 to 2.4). It is fully differential, runs every device in weak inversion at well under a nanoampere, and draws about 8 nA with its bias. So far it exists as a sized schematic on sky130. `gold-tile block lpf2 --kit sky130 --fc 100` sizes it and writes the netlist and a sizing report, and `signoff/lpf2-sky130.toml` holds that schematic to every row of the specification. No layout is drawn yet.
 
-- Each transconductor's degeneration gate is derived from that transconductor's own input common mode, not from a replica biased apart. In weak inversion the degeneration conductance relative to the pair moves as exp(-dVcm/(n UT)), so a few millivolts of common-mode error would move Gm1 against Gm4 and the DC gain with them.
-- The linear bench is run with mismatch samples and with the input common mode offset from vcm by a stated tolerance, and dc_gain and fc must hold there too.
-- The CMFB of node 1 must be able to cut that node's sinks well below one transconductor's current, so that Gm1 alone can lift node 1 from ground at power-up.
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V, from 1.08 to 1.32 V |
+| inp, inn | input | differential input, common mode at vcm |
+| outp, outn | output | differential output (node 2), common mode held at vcm |
+| vcm | input | common-mode reference, vdd/2 in the benches |
+| ibias | input | PTAT bias current into the pin, 5 nA at 27 C |
+
+Inside, node 1 is the net pair n1p and n1n, and node 2 is the outputs, so benches can probe both (`v(xdut.n1p)`).
+
+## Circuit
+
+### The biquad
+
+Four equal transconductors and two floating capacitors make the biquad of Section 2.2 of the thesis (Figure 2.6).
+
+```
+             +--------------------- Gm4 <-------------------+
+             |  (inputs outn, outp: feeds the output back)  |
+             v                                              |
+ inp, inn --Gm1--> node 1 (n1p, n1n) ----Gm3----> node 2 (outp, outn)
+                   |   C1 floating   |            |   C2 floating
+                   +--- Gm2 <--------+            |   0.2 pF to vss on each output in the benches
+                   (inputs n1n, n1p: a resistor 1/Gm)
+```
+
+With equal Gm the response is H(s) = 1 / (s^2 C1 C2 / Gm^2 + s C2 / Gm + 1), so C2 = 2 C1 gives Q = 0.707 and fc = Gm / (2 pi sqrt(2) C1). At DC the gain is Gm1 / Gm4, which is why Gm1 and Gm4 must match. Gm1, Gm2 and Gm4 share node 1 and its common-mode feedback (CMFB1), and Gm3 has node 2 with CMFB2. C1 and C2 are arrays of equal sky130_fd_pr__cap_mim_m3_1 units, one instance a unit, with alternate units turned plate for plate.
+
+### Transconductor
+
+```
+  vdd --+----------------+-----------------------+----------------+-------------+
+        |                |                       |                |             |
+   MA (diode, da)    OA (gate da)           OB (gate db)     MB (diode, db)   RS (gate pb)
+        |                |                       |                |             |
+        da            outp ---+         +---- outn                db            vg <--+
+        |                     |         |                         |             |     |
+  inp - PA                KA (gate cm)  KB (gate cm)              PB - inn      R (diode)
+        |                     |         |                         |             |
+        sa -- DA --+-- DB -- sb         |                         |             cs --- FA (gate inp, drain vdd)
+        |    (gates vg)       |         |                         |             |  --- FB (gate inn, drain vdd)
+   TA (gate nb)          TB (gate nb)   |                         |        FKA, FKB (gate nb)
+        |                     |         |                         |             |
+  vss --+---------------------+---------+-------------------------+-------------+
+```
+
+The input pair PA and PB (nfet_01v8_lvt) sits on split tails TA and TB, and the degeneration DA and DB (two nfet_01v8_lvt halves in series, in sub-threshold triode) joins the two sources. No DC current crosses the degeneration, so it costs no headroom. The pair's drain currents go through the PMOS mirrors MA to OA and MB to OB to the outputs, and the sinks KA and KB under the CMFB close the outputs. Every mirror, tail and sink is a composite (self-cascode) device, as in Section 2.3 of the thesis: an upper device of larger W/L over a lower one (four times for NMOS, eight and sixteen times over the stacked PMOS), which raises the output resistance by the upper device's gain without a cascode bias. The output conductance came out at 6.8 pS against a Gm of 0.67 nS, so the DC gain sits at -0.05 dB.
+
+The degeneration gate vg is derived from this transconductor's own input common mode. The follower pair FA and FB takes the two inputs, so their common source cs follows the input common mode, and the replica diode R, fed one unit of current by RS, stands on cs. The degeneration then sees exactly the gate drive of the replica, whatever the input common mode, and its conductance relative to the pair is a ratio of sizes. We measured Gm at the input common mode 30 mV above and below vcm within 0.13% of its value at vcm (benches/gm.sp at tt). A replica biased apart would move Gm1 against Gm4 with any common-mode error, as the second review showed.
+
+The follower has a second use. Its common source rises with the differential input (it follows the larger input), which widens the degeneration just as the pair begins to compress. The first version put the replica on the mid-point of the degeneration instead, and since that node follows the lower source, the degeneration compressed too and Gm fell by 1% within 17 mV. With the follower and a degeneration ratio near 1, Gm first rises a few percent and does not fall 1% below its value at zero before 73 mV, and a transient at 150 mVpp and 10 Hz gave 0.67% THD at tt where the first version gave 1.25%.
+
+### Common-mode feedback
+
+```
+  vdd --- TCA (gate pb) --- sa      vdd --- TCB (gate pb) --- sb
+          PA (gate outp) : sa -> vss          PB (gate outn) : sb -> vss
+          RA (gate vcm)  : sa -> cm           RB (gate vcm)  : sb -> cm
+  cm --- K (composite diode) --- vss,  and cm drives the sinks KA, KB of each transconductor on the node
+```
+
+Each CMFB has two PMOS pairs (pfet_01v8_lvt) that compare outp and outn with vcm. The vcm halves feed the composite diode K, whose gate cm drives the sinks of the node (six sinks for node 1, two for node 2) one unit each. The loop has only the one inner node cm. When the outputs sit low, as at power-up, the output side of each pair takes the whole tail and K receives nothing, so the sinks of node 1 are cut to nearly zero and Gm1 alone lifts node 1 from ground (the second review's case 2). A transient from vdd = 0 with both nodes discharged settled both nodes within 1.8 mV (tt), 2.9 mV (ff, 70 C) and 1.8 mV (ss, 0 C) of vcm after 0.1 s. That deck was our own check and is not the thd bench, which comes in part 2.
+
+### Bias
+
+ibias enters a diode of eight composite NMOS units. One of its units feeds a PMOS diode of eight units (pb), and one PMOS unit feeds one NMOS unit (nb). Every tail, follower sink, replica source and CMFB tail is then one unit from nb or pb, at ibias / 64, which is 78 pA at 27 C, and each sink mirror's diode receives one unit at balance. The division in two steps keeps the bias at 19 units where a single diode would need 64. With a PTAT ibias the pair's gm and the degeneration's conductance both follow I / UT, so Gm holds over temperature up to the slope factor of nfet_01v8_lvt.
+
+## Sizing
+
+`gold_tile/blocks/lpf2/sizing.py` turns the kit, fc and ibias into every size and the capacitor units. The device shapes come from the kit module, and the sizing chooses the current, the degeneration length and the capacitors. It runs ngspice on a probe deck that holds the whole filter, for the operating point and the node capacitances, and one transconductor alone, for its Gm, its phase at 100 Hz and its input noise spectrum from 1 to 100 Hz. It then runs the same deck at ff, 1.32 V and 70 C for the two rejections. The numbers below are those of the sized netlist in `build/sky130/lpf2` at commit 7a2924b.
+
+1. Degeneration. Let rho = 2 gd / gms, the degeneration's conductance over half the pair's source transconductance. Then Gm = (gm / 2) rho / (1 + rho). We aim for rho = 1. On an earlier sizing, a transient at tt gave 0.57% THD at 1.0 against 0.92% at 0.75 and 0.78% at 1.25. The probe measures rho at a starting length and scales the length by rho, since the conductance follows W/L. This run gives gm = 2.774 nS, gms = 3.302 nS and gd = 1.561 nS at 78 pA a side, so rho = 0.946 with DA and DB at 4/14.12 um and Gm = 0.674 nS.
+2. Current. The transconductor's input noise density splits into a white part, which scales as 1/I at a fixed Gm per current, and a 1/f part, which does not. The filter's input noise is the integral from 1 to 100 Hz of S(f) (4 + f^2 / (2 fc^2)), because Gm1, Gm2 and Gm4 refer to the input with gain 1 and Gm3 with abs(1 + j f / (sqrt(2) fc)) (the review's finding 5). The sizing takes the least current whose noise at 70 C stays under 80% of the 300 uVrms row, which is ibias / 64 (ibias / 80 would give about 250 uVrms). The 80% leaves room for the 25% that we allow between the hand figure and `.noise`.
+3. Capacitors. C1 = Gm / (2 pi sqrt(2) fc) less node 1's own capacitance, and C2 = 2 C1 less node 2's, which includes half the 0.2 pF load of each output. A MIM unit of side s is ca (s + dw)^2, with ca = 2.0 fF/um2 and dw = 0.15 um read from the kit's parameter files. The sizing picks the unit side (5 to 15 um) and counts that put Q nearest 0.707, and then moves the target fc until the two passive corners (ca and dw at low and high) lie evenly about 100 Hz. This run gives units of 8.745 um (158 fF), C1 of 4 units plus 0.148 pF of devices (0.781 pF) and C2 of 9 units plus 0.175 pF (1.599 pF), so Q = 0.699 and 994 um2 of MIM.
+4. fc. The -3 dB point is found from H(s) with each Gm given one pole, taken from the lone transconductor's phase at 100 Hz (3.2 kHz, mostly the PMOS mirror's gate capacitance). That gives 99.0 Hz at tt, and 112.5 and 87.7 Hz at the passive corners.
+5. Supply current. ibias (1 + 1/8) + I (1 + 4 x 6 + 2 x 2) = 7.89 nA, for the bias, six units a transconductor (two tails, the follower and replica, two outputs) and two units a CMFB.
+6. Rejections. Every diode must sit at 4 UT or more at ff, 1.32 V and 70 C, and no gate may leak more than 1% of its branch there. The least diode is the PMOS reference at 4.36 UT. The pfet_01v8_lvt diodes set this floor, which is why the PMOS composites stack two (mirrors) or four (bias sources) lower devices of L 20 um, the longest the model accepts. The kit's models carry no gate current for these devices, so the leakage rule finds 0 at ff and 70 C. Both rules have unit tests with a case just past and just inside each limit.
+
+The device shapes are four times the area that the noise needs, except in the PMOS mirrors. At 30 mismatch samples this moved the DC gain from -1.61 to +2.25 dB (17 samples outside) to -2.09 to +1.17 dB (10 outside, 0.81 dB sigma). Larger mirrors would lower it further, but their gate capacitance sets the pole of each Gm, and at four times the area that pole moved fc at tt to 112 Hz.
+
+| device | W/L (um) |
+|---|---|
+| NMOS unit, lower and upper | 2/16, 2/4 |
+| PMOS unit, four lower in series and upper | 0.84/20, 0.84/5 |
+| PMOS mirror, two lower in series and upper | 0.42/20, 0.42/5 |
+| input pair | 8/8 |
+| follower | 4/8 |
+| replica | 4/16 |
+| degeneration half | 4/14.12 |
+| CMFB sense | 1/2 |
+
+## Predicted and simulated at tt
+
+The simulated figures come from the signoff run of lpf2-sky130 on the schematic at commit 7a2924b (linear bench, tt, 1.2 V, 27 C), and Gm from benches/gm.sp run alone on the same netlist.
+
+| figure | sizing | ngspice | difference |
+|---|---|---|---|
+| fc | 99.0 Hz | 96.1 Hz | -2.9% |
+| input-referred noise, 1 to 100 Hz | 209.4 uVrms | 214.9 uVrms | +2.6% |
+| supply current | 7.89 nA | 8.09 nA | +2.5% |
+| Gm | 0.674 nS | 0.673 nS | -0.2% |
+
+The fc prediction with the pole of each Gm is 3% high, and without it 1% low, so the pole that we take from the phase of the lone transconductor overstates what the filter sees. `tests/test_lpf2_sizing.py` holds each of these within its bound (fc and Gm 5%, noise 25%, current 10%).
+
+## Every row over the 21 points
+
+The same signoff run (21 points: seven corners at 0, 27 and 70 C) gave these figures on the schematic. It ends SIGNOFF OPEN, with the layout items of every row pending because no layout exists, and the two schematic items below the limit pending with their figures.
+
+| row | limit | tt, 27 C | worst | where |
+|---|---|---|---|---|
+| fc | 88 to 112 Hz | 96.1 Hz | 83.5 Hz (111.8 Hz at the top) | passives_high 0 C (passives_low 70 C) |
+| dc_gain | -1 to +0.5 dB | -0.045 dB | -0.051 dB | fs 70 C |
+| atten_1k | at least 35 dB | 41.4 dB | 38.9 dB | passives_low 70 C |
+| supply_current | at most 250 nA | 8.09 nA | 9.71 nA | fs 70 C |
+| noise | at most 300 uVrms | 214.9 uVrms | 233.7 uVrms | ss 70 C |
+| dc_gain_cm_offset | -1 to +0.5 dB | -0.055 and -0.036 dB | -0.062 dB | ss 0 C, -30 mV |
+| dc_gain_mismatch | -1 to +0.5 dB, 30 samples | | -2.09 dB (+1.17 dB at the top), 10 outside | tt samples 17 and 7 |
+| fc_sigma (stretch) | at most 0.06 | | 0.097 | tt, 30 samples |
+| psrr (stretch) | at least 40 dB, 30 samples | | 59.1 dB | tt sample 21 |
+| thd, startup, dynamic_range, area | | not measured | | |
+
+fc misses at the passive corners only. Away from them it spans 91.3 Hz (ss, 0 C) to 104.2 Hz (fs, 70 C), and the MIM units alone move it by the -12.7% and +13.6% of the review's finding 1. The parasitic part of C1 and C2 does not move with the MIM corner, and this narrows the spread a little, but 3 of the 21 points stay outside. We have left it there on purpose, since part 2's capacitor study chooses between MIM, grounded nfet_01v8_lvt gate capacitance and a mix. The capacitor option is one kit entry (`LPF2["cap"]`) that the sizing reads.
+
+The DC gain with mismatch misses by a wide margin. It is Gm1 / Gm4, and each Gm rests on the threshold match of its own degeneration chain (pair, follower, replica and both halves) and of its mirrors and unit currents. By Pelgrom scaling the spread needs about sixteen times the present device area to come down to the 0.2 dB sigma that the row needs over 30 samples, more than the area row leaves. fc_sigma has the same cause.
+
+thd, startup and dynamic_range wait for the thd and dr benches of part 2, and area waits for the layout. The transient checks quoted above gave THD of 0.67% (tt, 27 C), 0.59% (ff, 70 C) and 0.79% (ss, 0 C) at 150 mVpp and 10 Hz.
+
+On the symmetric schematic the gain from the supply to the differential output is nearly zero, and the linear deck adds 1e-30 to its magnitude before `db()`. Every one of the 93 runs of the signoff run printed a finite psrr_db, from 59.1 dB with mismatch to 189.5 dB without.
+
+## Rules that the design keeps
+
+- Each transconductor's degeneration gate is derived from that transconductor's own input common mode (here through its follower pair), never from a replica biased apart. In weak inversion the degeneration's conductance relative to the pair moves as exp(-dVcm / (n UT)), so a few millivolts of common-mode error would move Gm1 against Gm4 and the DC gain with them.
+- The linear bench also runs with mismatch samples and with the input common mode 30 mV off vcm, and dc_gain and fc must hold there too.
+- The CMFB of node 1 can cut that node's sinks well below one transconductor's current, so that Gm1 alone lifts node 1 from ground at power-up.
 - The THD transient starts from vdd = 0 with both nodes discharged, and fails unless both nodes settle at vcm before the measured periods.
+- No ideal element sits in the block, and no subcircuit of our own carries m=. Every unit is its own instance.
