@@ -290,3 +290,15 @@ def test_block_bounds_themselves_accepted(argv):
 def test_block_default_name():
     from gold_tile.blocks.lpf2 import build as block
     assert block.default_name(parsed(BLOCK)) == "lpf2"
+
+
+def test_block_call_as_typed(tmp_path):
+    words = shlex.split("gold-tile block lpf2 --kit sky130 --fc 100")
+    env = dict(os.environ, PYTHONPATH=ROOT)
+    done = subprocess.run([sys.executable, "-m", "gold_tile"] + words[1:], cwd=tmp_path, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stderr
+    assert "build/lpf2" in done.stdout and "no layout is drawn yet" in done.stdout
+    netlist = (tmp_path / "build" / "lpf2" / "lpf2.spice").read_text()
+    assert ".subckt lpf2 vdd vss inp inn outp outn vcm ibias" in netlist
+    assert "fc" in (tmp_path / "build" / "lpf2" / "lpf2_sizing.md").read_text()
