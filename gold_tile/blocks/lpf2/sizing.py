@@ -216,9 +216,10 @@ def node_devices():
     """Devices on the positive side of node 1 and node 2, and what each adds there."""
     node1 = [(f"xdut.{gm}.xoah", "p", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
     node1 += [(f"xdut.{gm}.xkah", "n", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
-    node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
+    node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm2.xfb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"),
+              ("xdut.xgm3.xfa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
     node2 = [("xdut.xgm3.xoah", "p", "drain"), ("xdut.xgm3.xkah", "n", "drain"),
-             ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
+             ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xgm4.xfb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
     return node1, node2
 
 
