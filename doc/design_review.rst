@@ -35,7 +35,7 @@ Findings of the first review
    * - 5
      - The noise budget counted two transconductors where four inject, so a design sized to the limit would read about 400 uVrms.
      - The sizing counts four transconductors: Gm1, Gm2 and Gm4 refer to the input with gain 1 and Gm3 with abs(1 + j f / (sqrt(2) fc)), each with the noise spectrum of one transconductor from its own ngspice run.
-     - ``tests/test_lpf2_sizing.py`` holds the sizing's noise within 25% of ``.noise`` on the sized schematic at tt (209.4 against 214.9 uVrms), and checks the band integral against a hand figure. The noise row of lpf2-sky130 was met on the schematic at all 21 points, worst 233.7 uVrms at ss and 70 C.
+     - ``tests/test_lpf2_sizing.py`` holds the sizing's noise within 25% of ``.noise`` on the sized schematic at tt (209.4 against 214.1 uVrms), and checks the band integral against a hand figure. The noise row of lpf2-sky130 was met on the schematic at all 21 points, worst 232.9 uVrms at ss and 70 C.
    * - 6
      - lpf2's 150 Mohm output cannot drive cdac8 directly, and cdac8 is single-ended where lpf2 is differential.
      - sar8 is differential with a sampling buffer on each side, and every lpf2 bench loads each output with 0.2 pF.
@@ -87,4 +87,4 @@ Review of the next steps
    * - N4
      - On a symmetric schematic without mismatch the gain from the supply to the differential output is exactly zero, and ``db()`` of zero is an ngspice error that voids every row of that linear run.
      - ``benches/linear.sp`` adds 1e-30 to that magnitude before ``db()``.
-     - ``tests/test_lpf2_sizing.py`` runs the linear deck on the sized, symmetric schematic at tt and wants a finite psrr_db. In the signoff run of lpf2-sky130 at commit 7a2924b, all 93 runs of the linear deck (21 points, 42 common-mode points and 30 samples) printed a finite psrr_db, from 59.1 dB with mismatch to 189.5 dB without.
+     - ``tests/test_lpf2_sizing.py`` runs the linear deck on the sized, symmetric schematic at tt and wants a finite psrr_db. In the signoff run of lpf2-sky130 at commit 3865731, all 93 runs of the linear deck (21 points, 42 common-mode points and 30 samples) printed a finite psrr_db, from 59.1 dB with mismatch to 189.5 dB without.

@@ -54,7 +54,7 @@ The input pair PA and PB (nfet_01v8_lvt) sits on split tails TA and TB, and the 
 
 The degeneration gate vg is derived from this transconductor's own input common mode. The follower pair FA and FB takes the two inputs, so their common source cs follows the input common mode, and the replica diode R, fed one unit of current by RS, stands on cs. The degeneration then sees exactly the gate drive of the replica, whatever the input common mode, and its conductance relative to the pair is a ratio of sizes. We measured Gm at the input common mode 30 mV above and below vcm within 0.13% of its value at vcm (benches/gm.sp at tt). A replica biased apart would move Gm1 against Gm4 with any common-mode error, as the second review showed.
 
-The follower has a second use. Its common source rises with the differential input (it follows the larger input), which widens the degeneration just as the pair begins to compress. The first version put the replica on the mid-point of the degeneration instead, and since that node follows the lower source, the degeneration compressed too and Gm fell by 1% within 17 mV. With the follower and a degeneration ratio near 1, Gm first rises a few percent and does not fall 1% below its value at zero before 73 mV, and a transient at 150 mVpp and 10 Hz gave 0.67% THD at tt where the first version gave 1.25%.
+The follower has a second use. Its common source rises with the differential input (it follows the larger input), which widens the degeneration just as the pair begins to compress. The first version put the replica on the mid-point of the degeneration instead, and since that node follows the lower source, the degeneration compressed too and Gm fell by 1% within 17 mV. With the follower and a degeneration ratio near 1, Gm first rises a few percent and does not fall 1% below its value at zero before 73 mV, and a transient at 150 mVpp and 10 Hz gave 0.65% THD at tt where the first version gave 1.25%.
 
 ### Common-mode feedback
 
@@ -73,12 +73,12 @@ ibias enters a diode of eight composite NMOS units. One of its units feeds a PMO
 
 ## Sizing
 
-`gold_tile/blocks/lpf2/sizing.py` turns the kit, fc and ibias into every size and the capacitor units. The device shapes come from the kit module, and the sizing chooses the current, the degeneration length and the capacitors. It runs ngspice on a probe deck that holds the whole filter, for the operating point and the node capacitances, and one transconductor alone, for its Gm, its phase at 100 Hz and its input noise spectrum from 1 to 100 Hz. It then runs the same deck at ff, 1.32 V and 70 C for the two rejections. The numbers below are those of the sized netlist in `build/sky130/lpf2` at commit 7a2924b.
+`gold_tile/blocks/lpf2/sizing.py` turns the kit, fc and ibias into every size and the capacitor units. The device shapes come from the kit module, and the sizing chooses the current, the degeneration length and the capacitors. It runs ngspice on a probe deck that holds the whole filter, for the operating point and the node capacitances, and one transconductor alone, for its Gm, its phase at 100 Hz and its input noise spectrum from 1 to 100 Hz. It then runs the same deck at ff, 1.32 V and 70 C for the two rejections. The numbers below are those of the sized netlist in `build/sky130/lpf2` at commit 3865731.
 
 1. Degeneration. Let rho = 2 gd / gms, the degeneration's conductance over half the pair's source transconductance. Then Gm = (gm / 2) rho / (1 + rho). We aim for rho = 1. On an earlier sizing, a transient at tt gave 0.57% THD at 1.0 against 0.92% at 0.75 and 0.78% at 1.25. The probe measures rho at a starting length and scales the length by rho, since the conductance follows W/L. This run gives gm = 2.774 nS, gms = 3.302 nS and gd = 1.561 nS at 78 pA a side, so rho = 0.946 with DA and DB at 4/14.12 um and Gm = 0.674 nS.
 2. Current. The transconductor's input noise density splits into a white part, which scales as 1/I at a fixed Gm per current, and a 1/f part, which does not. The filter's input noise is the integral from 1 to 100 Hz of S(f) (4 + f^2 / (2 fc^2)), because Gm1, Gm2 and Gm4 refer to the input with gain 1 and Gm3 with abs(1 + j f / (sqrt(2) fc)) (the review's finding 5). The sizing takes the least current whose noise at 70 C stays under 80% of the 300 uVrms row, which is ibias / 64 (ibias / 80 would give about 250 uVrms). The 80% leaves room for the 25% that we allow between the hand figure and `.noise`.
-3. Capacitors. C1 = Gm / (2 pi sqrt(2) fc) less node 1's own capacitance, and C2 = 2 C1 less node 2's, which includes half the 0.2 pF load of each output. A MIM unit of side s is ca (s + dw)^2, with ca = 2.0 fF/um2 and dw = 0.15 um read from the kit's parameter files. The sizing picks the unit side (5 to 15 um) and counts that put Q nearest 0.707, and then moves the target fc until the two passive corners (ca and dw at low and high) lie evenly about 100 Hz. This run gives units of 8.745 um (158 fF), C1 of 4 units plus 0.148 pF of devices (0.781 pF) and C2 of 9 units plus 0.175 pF (1.599 pF), so Q = 0.699 and 994 um2 of MIM.
-4. fc. The -3 dB point is found from H(s) with each Gm given one pole, taken from the lone transconductor's phase at 100 Hz (3.2 kHz, mostly the PMOS mirror's gate capacitance). That gives 99.0 Hz at tt, and 112.5 and 87.7 Hz at the passive corners.
+3. Capacitors. C1 = Gm / (2 pi sqrt(2) fc) less node 1's own capacitance, and C2 = 2 C1 less node 2's, which includes half the 0.2 pF load of each output. Each node's own capacitance is half the sum, on one side, of the output drains and of the gates of the pairs, followers and CMFB sense devices that it drives. A MIM unit of side s is ca (s + dw)^2, with ca = 2.0 fF/um2 and dw = 0.15 um read from the kit's parameter files. The sizing picks the unit side (5 to 15 um) and counts that put Q nearest 0.707, and then moves the target fc until the two passive corners (ca and dw at low and high) lie evenly about 100 Hz. This run gives units of 9.805 um (198 fF), C1 of 3 units plus 0.218 pF of devices (0.812 pF) and C2 of 7 units plus 0.210 pF (1.597 pF), so Q = 0.713 and 961 um2 of MIM.
+4. fc. The -3 dB point is found from H(s) with each Gm given one pole, taken from the lone transconductor's phase at 100 Hz (3.2 kHz, mostly the PMOS mirror's gate capacitance). That gives 99.1 Hz at tt, and 111.8 and 88.2 Hz at the passive corners.
 5. Supply current. ibias (1 + 1/8) + I (1 + 4 x 6 + 2 x 2) = 7.89 nA, for the bias, six units a transconductor (two tails, the follower and replica, two outputs) and two units a CMFB.
 6. Rejections. Every diode must sit at 4 UT or more at ff, 1.32 V and 70 C, and no gate may leak more than 1% of its branch there. The least diode is the PMOS reference at 4.36 UT. The pfet_01v8_lvt diodes set this floor, which is why the PMOS composites stack two (mirrors) or four (bias sources) lower devices of L 20 um, the longest the model accepts. The kit's models carry no gate current for these devices, so the leakage rule finds 0 at ff and 70 C. Both rules have unit tests with a case just past and just inside each limit.
 
@@ -97,16 +97,16 @@ The device shapes are four times the area that the noise needs, except in the PM
 
 ## Predicted and simulated at tt
 
-The simulated figures come from the signoff run of lpf2-sky130 on the schematic at commit 7a2924b (linear bench, tt, 1.2 V, 27 C), and Gm from benches/gm.sp run alone on the same netlist.
+The simulated figures come from the signoff run of lpf2-sky130 on the schematic at commit 3865731 (linear bench, tt, 1.2 V, 27 C), and Gm from benches/gm.sp run alone on the same netlist.
 
 | figure | sizing | ngspice | difference |
 |---|---|---|---|
-| fc | 99.0 Hz | 96.1 Hz | -2.9% |
-| input-referred noise, 1 to 100 Hz | 209.4 uVrms | 214.9 uVrms | +2.6% |
+| fc | 99.1 Hz | 98.4 Hz | -0.6% |
+| input-referred noise, 1 to 100 Hz | 209.4 uVrms | 214.1 uVrms | +2.2% |
 | supply current | 7.89 nA | 8.09 nA | +2.5% |
-| Gm | 0.674 nS | 0.673 nS | -0.2% |
+| Gm | 0.674 nS | 0.673 nS | -0.3% |
 
-The fc prediction with the pole of each Gm is 3% high, and without it 1% low, so the pole that we take from the phase of the lone transconductor overstates what the filter sees. `tests/test_lpf2_sizing.py` holds each of these within its bound (fc and Gm 5%, noise 25%, current 10%).
+Before the follower gates were counted in the node capacitances, the fc prediction was 3% high. Without the pole of each Gm it would be 3.5% low (95.0 Hz), so the pole matters. `tests/test_lpf2_sizing.py` holds each of these within its bound (fc and Gm 5%, noise 25%, current 10%).
 
 ## Every row over the 21 points
 
@@ -114,22 +114,22 @@ The same signoff run (21 points: seven corners at 0, 27 and 70 C) gave these fig
 
 | row | limit | tt, 27 C | worst | where |
 |---|---|---|---|---|
-| fc | 88 to 112 Hz | 96.1 Hz | 83.5 Hz (111.8 Hz at the top) | passives_high 0 C (passives_low 70 C) |
+| fc | 88 to 112 Hz | 98.4 Hz | 85.7 Hz (114.3 Hz at the top) | passives_high 0 C (passives_low 70 C) |
 | dc_gain | -1 to +0.5 dB | -0.045 dB | -0.051 dB | fs 70 C |
-| atten_1k | at least 35 dB | 41.4 dB | 38.9 dB | passives_low 70 C |
+| atten_1k | at least 35 dB | 40.8 dB | 38.3 dB | passives_low 70 C |
 | supply_current | at most 250 nA | 8.09 nA | 9.71 nA | fs 70 C |
-| noise | at most 300 uVrms | 214.9 uVrms | 233.7 uVrms | ss 70 C |
+| noise | at most 300 uVrms | 214.1 uVrms | 232.9 uVrms | ss 70 C |
 | dc_gain_cm_offset | -1 to +0.5 dB | -0.055 and -0.036 dB | -0.062 dB | ss 0 C, -30 mV |
 | dc_gain_mismatch | -1 to +0.5 dB, 30 samples | | -2.09 dB (+1.17 dB at the top), 10 outside | tt samples 17 and 7 |
-| fc_sigma (stretch) | at most 0.06 | | 0.097 | tt, 30 samples |
+| fc_sigma (stretch) | at most 0.06 | | 0.099 | tt, 30 samples |
 | psrr (stretch) | at least 40 dB, 30 samples | | 59.1 dB | tt sample 21 |
 | thd, startup, dynamic_range, area | | not measured | | |
 
-fc misses at the passive corners only. Away from them it spans 91.3 Hz (ss, 0 C) to 104.2 Hz (fs, 70 C), and the MIM units alone move it by the -12.7% and +13.6% of the review's finding 1. The parasitic part of C1 and C2 does not move with the MIM corner, and this narrows the spread a little, but 3 of the 21 points stay outside. We have left it there on purpose, since part 2's capacitor study chooses between MIM, grounded nfet_01v8_lvt gate capacitance and a mix. The capacitor option is one kit entry (`LPF2["cap"]`) that the sizing reads.
+fc misses at the passive corners only (85.7 and 87.6 Hz at passives_high 0 and 27 C, 114.3 Hz at passives_low 70 C). Away from them it spans 93.5 Hz (ss, 0 C) to 106.7 Hz (fs, 70 C), and the MIM units alone move it by the -12.7% and +13.6% of the review's finding 1. The devices' part of C1 (27%) and C2 (13%) does not move with the MIM corner, which narrows the spread a little, but 3 of the 21 points stay outside. We have left it there on purpose, since part 2's capacitor study chooses between MIM, grounded nfet_01v8_lvt gate capacitance and a mix. The capacitor option is one kit entry (`LPF2["cap"]`) that the sizing reads.
 
 The DC gain with mismatch misses by a wide margin. It is Gm1 / Gm4, and each Gm rests on the threshold match of its own degeneration chain (pair, follower, replica and both halves) and of its mirrors and unit currents. By Pelgrom scaling the spread needs about sixteen times the present device area to come down to the 0.2 dB sigma that the row needs over 30 samples, more than the area row leaves. fc_sigma has the same cause.
 
-thd, startup and dynamic_range wait for the thd and dr benches of part 2, and area waits for the layout. The transient checks quoted above gave THD of 0.67% (tt, 27 C), 0.59% (ff, 70 C) and 0.79% (ss, 0 C) at 150 mVpp and 10 Hz.
+thd, startup and dynamic_range wait for the thd and dr benches of part 2, and area waits for the layout. The transient checks quoted above gave THD of 0.65% (tt, 27 C), 0.57% (ff, 70 C) and 0.77% (ss, 0 C) at 150 mVpp and 10 Hz on the same netlist.
 
 On the symmetric schematic the gain from the supply to the differential output is nearly zero, and the linear deck adds 1e-30 to its magnitude before `db()`. Every one of the 93 runs of the signoff run printed a finite psrr_db, from 59.1 dB with mismatch to 189.5 dB without.
 
