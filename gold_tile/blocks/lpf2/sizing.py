@@ -138,7 +138,8 @@ class Design:
             nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
             mirror=device_view(kit, pmos, *self.mirror), pair=device_view(kit, nmos, self.pair),
             replica=device_view(kit, nmos, self.replica), degeneration=device_view(kit, nmos, self.degeneration),
-            sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower), c1={"units": self.c1_units}, c2={"units": self.c2_units},
+            sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower),
+            c1={"units": self.c1_units}, c2={"units": self.c2_units},
             cap={"model": cap["model"], "params": f"W={side} L={side}"})
 
     def netlist(self, cell="lpf2"):
@@ -375,7 +376,7 @@ def size(kit, fc, ibias, folder):
     design = start(kit, fc, ibias)
     reference = design.unit_current
     values, spectrum, _ = probe(design, os.path.join(folder, "start"))
-    gm, rho, white, flicker = noise_parts(values, spectrum)
+    _, rho, white, flicker = noise_parts(values, spectrum)
 
     # the degeneration's conductance follows its W/L, so its length sets the ratio
     old = design.degeneration
@@ -425,9 +426,8 @@ def finish(design, folder):
     design.cap_side, design.c1_units, design.c2_units = side, units1, units2
     nominal = cutoff(gm, total1, total2, pole)
 
-    mirrors = ("xgm.xmal", "xgm.xmbl", "xgm.xoal", "xgm.xobl")
     flicker_mirrors = sum(v ** 2 for k, v in contributions.items()
-                          if k.endswith(".1overf") and k.split(".m")[0] in mirrors)
+                          if k.endswith(".1overf") and k.startswith(("xgm.xm", "xgm.xo")))
     total_noise = sum(v ** 2 for k, v in contributions.items() if k.count(".") == 2)
     current = design.unit_current
     noise = filter_noise(white, flicker, nominal)
