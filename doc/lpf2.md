@@ -82,7 +82,7 @@ ibias enters a diode of eight composite NMOS units. One of its units feeds a PMO
 5. Supply current. ibias (1 + 1/8) + I (1 + 4 x 6 + 2 x 2) = 7.89 nA, for the bias, six units a transconductor (two tails, the follower and replica, two outputs) and two units a CMFB.
 6. Rejections. Every diode must sit at 4 UT or more at ff, 1.32 V and 70 C, and no gate may leak more than 1% of its branch there. The least diode is the PMOS reference at 4.36 UT. The pfet_01v8_lvt diodes set this floor, which is why the PMOS composites stack two (mirrors) or four (bias sources) lower devices of L 20 um, the longest the model accepts. The kit's models carry no gate current for these devices, so the leakage rule finds 0 at ff and 70 C. Both rules have unit tests with a case just past and just inside each limit.
 
-The 1/f noise is 2.05% of the noise power over the band, and the PMOS mirrors' part of it 1.06%, so the mirrors need no more area for noise. The device shapes are four times the area that the noise needs, except in the PMOS mirrors. At 30 mismatch samples this moved the DC gain from -1.61 to +2.25 dB (17 samples outside) to -2.09 to +1.17 dB (10 outside, 0.81 dB sigma). Larger mirrors would lower it further, but their gate capacitance sets the pole of each Gm, and at four times the area that pole moved fc at tt to 112 Hz.
+The 1/f noise is 2.05% of the input noise power over the band, and the PMOS mirrors' 1/f noise is 1.06% of one transconductor's output noise power, so the mirrors need no more area for noise. The device shapes are four times the area that the noise needs, except in the PMOS mirrors. At 30 mismatch samples this moved the DC gain from -1.61 to +2.25 dB (17 samples outside) to -2.09 to +1.17 dB (10 outside, 0.81 dB sigma). Larger mirrors would lower it further, but their gate capacitance sets the pole of each Gm, and at four times the area that pole moved fc at tt to 112 Hz.
 
 | device | W/L (um) |
 |---|---|
