@@ -75,15 +75,16 @@ def sim_files(folder):
 
 # lpf2: devices of the transconductors, CMFB and bias, as (lower, upper) shapes for composites, and
 # the count of lower devices in series. The pmos composites stack lower devices because
-# pfet_01v8_lvt has no model past L 20 um, and its diodes must stay over 4 UT at ff and 70 C. Areas
-# are four times those that the noise needs, which halved the DC gain spread over mismatch, except
-# in the pmos mirrors, whose gate capacitance sets a pole that moves fc.
+# pfet_01v8_lvt has no model past L 20 um, and its diodes must stay over 4 UT at fs and 70 C, where
+# this kit's pfet_01v8_lvt is fastest. NMOS areas are four times those that the noise needs, which
+# narrowed the DC gain spread over mismatch. The pmos mirrors stay narrow, because their gate
+# capacitance sets a pole that moves fc.
 LPF2 = {
     "nmos": "nfet_01v8_lvt",
     "pmos": "pfet_01v8_lvt",
     "nunit": ((2.0, 16.0), (2.0, 4.0)),
-    "punit": ((0.84, 20.0), (0.84, 5.0), 4),
-    "mirror": ((0.42, 20.0), (0.42, 5.0), 2),
+    "punit": ((0.42, 20.0), (0.42, 5.0), 8),
+    "mirror": ((0.42, 20.0), (0.42, 5.0), 5),
     "pair": (8.0, 8.0),
     "replica": (4.0, 16.0),
     "follower": (4.0, 8.0),

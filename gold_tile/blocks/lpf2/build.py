@@ -31,9 +31,8 @@ def report(design, cell):
     lines = [f"# {cell} sizing on {design.kit.NAME}", "",
              f"fc {design.fc:g} Hz from ibias {design.ibias * 1e9:g} nA. No layout is drawn yet.", "",
              "| device | W/L (um) |", "|---|---|"]
-    stack = design.punit[2]
     shapes = [("nmos unit, lower and upper", design.nunit),
-              (f"pmos unit, {stack} lower in series and upper", design.punit[:2]),
+              (f"pmos unit, {design.punit[2]} lower in series and upper", design.punit[:2]),
               (f"pmos mirror, {design.mirror[2]} lower in series and upper", design.mirror[:2]), ("input pair", (design.pair,)),
               ("replica", (design.replica,)), ("degeneration half", (design.degeneration,)),
               ("input follower", (design.follower,)), ("CMFB sense", (design.sense,))]
@@ -61,7 +60,7 @@ def report(design, cell):
               f"| 1/f share of the noise power, all devices and the pmos mirrors | {p['flicker_share_pct']:.3g}% and "
               f"{p['mirror_flicker_share_pct']:.3g}% |",
               f"| supply current | {p['idd_na']:.4g} nA |",
-              f"| least diode voltage at ff and 70 C | {p['least_diode_ut']:.3f} UT ({design.least_diode}) |"]
+              f"| least diode voltage at ff, fs and sf and 70 C | {p['least_diode_ut']:.3f} UT ({design.least_diode}) |"]
     if design.notes:
         lines += ["", "Bias divisions tried and rejected:", ""] + [f"- {note}" for note in design.notes]
     return "\n".join(lines) + "\n"

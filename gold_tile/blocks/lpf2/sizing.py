@@ -56,25 +56,26 @@ def check_value(name, value, low, high, unit, scale=1.0):
         raise kits.UsageError(f"bad --{name} {shown}; accepted: {low / scale:g} to {high / scale:g} {unit}")
 
 
-def check_diodes(diodes, kelvin=HOT):
-    """Every diode's gate-source voltage at ff and 70 C must reach 4 UT."""
+def check_diodes(diodes, kelvin=HOT, corner="ff"):
+    """Every diode's gate-source voltage at a fast corner and 70 C must reach 4 UT."""
     least = DIODE_LEAST_UT * thermal_voltage(kelvin)
     low = {name: vgs for name, vgs in diodes.items() if not vgs >= least}
     if low:
-        name = min(low, key=low.get)
-        raise Rejected(f"diode {name} sits at {low[name] * 1e3:.1f} mV at ff and 70 C, "
+        name = min(low, key=lambda key: low[key] if math.isfinite(low[key]) else -math.inf)
+        raise Rejected(f"diode {name} sits at {low[name] * 1e3:.1f} mV at {corner} and 70 C, "
                        f"under 4 UT ({least * 1e3:.1f} mV)")
 
 
-def check_gate_leakage(gates):
-    """No gate may leak more than 1% of its branch current at ff and 70 C; gates maps name to (ig, id)."""
+def check_gate_leakage(gates, corner="ff"):
+    """No gate may leak more than 1% of its branch current at a fast corner and 70 C; gates maps
+    name to (ig, id)."""
     worst, share = None, 0.0
     for name, (leak, branch) in gates.items():
         ratio = abs(leak) / abs(branch) if branch else math.inf
         if not ratio <= GATE_LEAK_SHARE and (worst is None or ratio > share):
             worst, share = name, ratio
     if worst is not None:
-        raise Rejected(f"gate {worst} leaks {share * 100:.2f}% of its branch at ff and 70 C, over 1%")
+        raise Rejected(f"gate {worst} leaks {share * 100:.2f}% of its branch at {corner} and 70 C, over 1%")
 
 
 @dataclasses.dataclass
@@ -404,10 +405,9 @@ def size(kit, fc, ibias, folder):
     else:
         raise Rejected(design.notes[-1])
     finish(design, folder)
-    ut = thermal_voltage(HOT)
-    least = min(range(len(DIODES)), key=lambda i: hot[("diode", i)])
-    design.predicted["least_diode_ut"] = hot[("diode", least)] / ut
-    design.least_diode = list(DIODES)[least]
+    name = min(hot, key=lambda key: hot[key][0])
+    design.predicted["least_diode_ut"] = hot[name][0] / thermal_voltage(HOT)
+    design.least_diode = f"{name}, {hot[name][1]}"
     return design
 
 
@@ -458,10 +458,23 @@ def finish(design, folder):
     return design
 
 
+# Corners of the rejections, all at 70 C. On sky130 pfet_01v8_lvt is fastest at fs, not ff, and its
+# diodes sat at 2.5 UT there while they passed at ff, so the fast corner of each polarity is run.
+REJECTION_CORNERS = (("ff", 1.32), ("fs", 1.2), ("sf", 1.2))
+
+
 def reject(design, folder):
-    """Both rejections on the sized netlist, from its operating point at ff, 1.32 V and 70 C."""
-    values, _, _ = probe(design, folder, corner="ff", kelvin=HOT, vdd=1.32)
-    check_diodes({name: values.get(("diode", i), math.nan) for i, name in enumerate(DIODES)})
-    check_gate_leakage({name: (abs(values[(path, "igs")]) + abs(values[(path, "igd")]) + abs(values[(path, "igb")]),
-                               values[(path, "id")]) for name, (path, _) in GATES.items()})
-    return values
+    """Both rejections on the sized netlist, from its operating points at the fast corners and 70 C;
+    returns the least value of each diode."""
+    least = {}
+    for corner, vdd in REJECTION_CORNERS:
+        values, _, _ = probe(design, os.path.join(folder, corner), corner=corner, kelvin=HOT, vdd=vdd)
+        diodes = {name: values.get(("diode", i), math.nan) for i, name in enumerate(DIODES)}
+        check_diodes(diodes, corner=corner)
+        check_gate_leakage({name: (abs(values[(path, "igs")]) + abs(values[(path, "igd")])
+                                   + abs(values[(path, "igb")]), values[(path, "id")])
+                            for name, (path, _) in GATES.items()}, corner=corner)
+        for name, vgs in diodes.items():
+            if name not in least or vgs < least[name][0]:
+                least[name] = (vgs, corner)
+    return least
