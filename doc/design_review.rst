@@ -35,7 +35,7 @@ Findings of the first review
    * - 5
      - The noise budget counted two transconductors where four inject, so a design sized to the limit would read about 400 uVrms.
      - The sizing counts four transconductors: Gm1, Gm2 and Gm4 refer to the input with gain 1 and Gm3 with abs(1 + j f / (sqrt(2) fc)), each with the noise spectrum of one transconductor from its own ngspice run.
-     - ``tests/test_lpf2_sizing.py`` holds the sizing's noise within 25% of ``.noise`` on the sized schematic at tt (209.4 against 214.1 uVrms), and checks the band integral against a hand figure. The noise row of lpf2-sky130 was met on the schematic at all 21 points, worst 232.9 uVrms at ss and 70 C.
+     - ``tests/test_lpf2_sizing.py`` holds the sizing's noise within 25% of ``.noise`` on the sized schematic at tt (209.2 against 213.4 uVrms), and checks the band integral against a hand figure. The noise row of lpf2-sky130 was met on the schematic at all 21 points, worst 236.4 uVrms at fs and 70 C.
    * - 6
      - lpf2's 150 Mohm output cannot drive cdac8 directly, and cdac8 is single-ended where lpf2 is differential.
      - sar8 is differential with a sampling buffer on each side, and every lpf2 bench loads each output with 0.2 pF.
@@ -67,11 +67,11 @@ Cases of the second review
    * - 1
      - The degeneration gate of each transconductor comes from a replica that does not follow the pair's own input common mode. In weak inversion a few millivolts of common-mode error (from CMFB mismatch, or an input off vcm) move Gm1 against Gm4 and push dc_gain out of its window, while the dc_gain row runs without mismatch and with the inputs at vcm.
      - Each transconductor's degeneration gate is derived from its own input common mode. The linear bench is also run with mismatch samples and with the input common mode offset by a stated tolerance, and dc_gain and fc must hold there.
-     - On sky130 a follower pair on each transconductor's own inputs carries the replica diode that sets its degeneration gate. ``benches/gm.sp`` moved Gm by at most 0.13% with the input common mode 30 mV either side of vcm, and the row dc_gain_cm_offset was met on the schematic at all 42 points (worst -0.062 dB). The row dc_gain_mismatch is measured and unmet on the schematic (-2.09 to +1.17 dB over 30 samples), from the threshold match of each Gm's own chain rather than from the common mode, and stays on the open list with its figures. lpf2-sg13g2 is not built yet (step 6).
+     - On sky130 a follower pair on each transconductor's own inputs carries the replica diode that sets its degeneration gate. ``benches/gm.sp`` moved Gm by at most 0.13% with the input common mode 30 mV either side of vcm, and the row dc_gain_cm_offset was met on the schematic at all 42 points (worst -0.059 dB). The row dc_gain_mismatch is measured and unmet on the schematic (-1.41 to +0.77 dB over 30 samples), from the threshold match of each Gm's own chain rather than from the common mode, and stays on the open list with its figures. lpf2-sg13g2 is not built yet (step 6).
    * - 2
      - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
      - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
-     - On sky130 each CMFB senses its node with PMOS pairs against vcm and feeds only the vcm halves to the sink diode, so with the node at 0 V the sinks carry nothing. A transient of our own from vdd = 0 with both nodes discharged left both nodes within 2.9 mV of vcm after 0.1 s at tt, ff and 70 C, and ss and 0 C. The row startup (``thd.startup_cm_error_mv``, at most 20 mV) waits for the thd bench of step 4's second part and stays on the open list. lpf2-sg13g2 is not built yet (step 6).
+     - On sky130 each CMFB senses its node with PMOS pairs against vcm and feeds only the vcm halves to the sink diode, so with the node at 0 V the sinks carry nothing. A transient of our own from vdd = 0 with both nodes discharged left both nodes within 1.7 mV of vcm after 0.1 s at tt, ff and 70 C, and ss and 0 C. The row startup (``thd.startup_cm_error_mv``, at most 20 mV) waits for the thd bench of step 4's second part and stays on the open list. lpf2-sg13g2 is not built yet (step 6).
 
 Review of the next steps
 ------------------------
@@ -87,4 +87,4 @@ Review of the next steps
    * - N4
      - On a symmetric schematic without mismatch the gain from the supply to the differential output is exactly zero, and ``db()`` of zero is an ngspice error that voids every row of that linear run.
      - ``benches/linear.sp`` adds 1e-30 to that magnitude before ``db()``.
-     - ``tests/test_lpf2_sizing.py`` runs the linear deck on the sized, symmetric schematic at tt and wants a finite psrr_db. In the signoff run of lpf2-sky130 at commit 3865731, all 93 runs of the linear deck (21 points, 42 common-mode points and 30 samples) printed a finite psrr_db, from 59.1 dB with mismatch to 189.5 dB without.
+     - ``tests/test_lpf2_sizing.py`` runs the linear deck on the sized, symmetric schematic at tt and wants a finite psrr_db. In the signoff run of lpf2-sky130 at commit 5f02d55, all 93 runs of the linear deck (21 points, 42 common-mode points and 30 samples) printed a finite psrr_db, from 67.9 dB with mismatch to 177.7 dB without.
