@@ -43,7 +43,7 @@ Findings of the first review
    * - 7
      - A thin-oxide sg13_lv_nmos mirror at 1 nA gives several times its current at ff and 70 C.
      - Every ihp-sg13g2 device at a high-impedance node or in a mirror under 100 nA is thick-oxide, and the sizing rejects a diode under 4 UT or a gate leaking over 1% of its branch.
-     - Not built yet (step 6, the sizing tests of both rejections, spec:fc and spec:supply_current).
+     - On sky130 the sizing applies both rejections to every diode and gate of lpf2, at ff and also at fs and sf (all at 70 C), and ``tests/test_lpf2_sizing.py`` tests each with a case just past and just inside its limit. ihp-sg13g2 is not built yet (step 6, spec:fc and spec:supply_current).
    * - 8
      - With the kit's full model library, lpf2-sky130 alone would take most of an hour of CI on two cores.
      - One small-signal deck a point, one settling period in the THD deck, a four-point fit for dynamic range, lpf2-sky130 first, and step times printed.

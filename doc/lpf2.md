@@ -82,7 +82,7 @@ ibias enters a diode of eight composite NMOS units. One of its units feeds a PMO
 5. Supply current. ibias (1 + 1/8) + I (1 + 4 x 6 + 2 x 2) = 7.89 nA, for the bias, six units a transconductor (two tails, the follower and replica, two outputs) and two units a CMFB.
 6. Rejections. Every diode must sit at 4 UT or more at ff (1.32 V) and 70 C, and no gate may leak more than 1% of its branch there. We run both rules at fs and sf too, because this kit's pfet_01v8_lvt is fastest at fs: a sizing that passed at ff had its PMOS diodes at 2.5 UT at fs and 70 C, and fc rose by 10% there. The least diode is now the transconductor mirror at 4.21 UT (fs, 70 C). The pfet_01v8_lvt diodes set this floor, which is why the PMOS composites stack five (mirrors) or eight (bias sources) lower devices of 0.42/20 um, the longest the model accepts. The kit's models carry no gate current for these devices, so the leakage rule finds 0. Both rules have unit tests with a case just past and just inside each limit.
 
-The 1/f noise is 1.54% of the input noise power over the band, and the PMOS mirrors' 1/f noise is 0.37% of one transconductor's output noise power, so the mirrors need no more area for noise. The NMOS shapes are four times the area that the noise needs, and the longer PMOS stacks grew with them. At 30 mismatch samples the DC gain went from -1.61 to +2.25 dB (17 samples outside) at the first sizes to -1.41 to +0.77 dB (4 outside, 0.54 dB sigma) now. Wider mirrors would narrow it further, but their gate capacitance sets the pole of each Gm, and with four times the mirror area fc at tt rose to 112 Hz.
+The 1/f noise is 1.54% of the input noise power over the band, and the PMOS mirrors' 1/f noise is 0.37% of one transconductor's output noise power, so the mirrors need no more area for noise. The NMOS shapes are four times the area that the noise needs, and the longer PMOS stacks grew with them. At 30 mismatch samples the DC gain went from -1.61 to +2.25 dB (17 samples outside) at the first sizes to -1.41 to +0.77 dB (4 outside, 0.54 dB sigma) now. Wider mirrors would narrow it further, but their gate capacitance sets the pole of each Gm. With four times the mirror area, and before the sizing counted that pole, fc at tt rose to 112 Hz.
 
 | device | W/L (um) |
 |---|---|
