@@ -134,3 +134,18 @@ def test_cutoff_of_butterworth():
     gm, c1 = 1e-9, 1e-12
     fc = gm / (2 * math.pi * math.sqrt(2) * c1)
     assert sizing.cutoff(gm, c1, 2 * c1) == pytest.approx(fc, rel=1e-6)
+
+
+def test_garbled_probe_output_fails(monkeypatch, tmp_path):
+    design = sizing.start(kits.load("sky130"), 100.0, 5e-9)
+    monkeypatch.setattr(spice, "run_text", lambda *args, **kwargs: ({}, "ngspice printed nothing useful\n"))
+    with pytest.raises(spice.SimError):
+        sizing.probe(design, str(tmp_path))
+
+
+def test_probe_without_a_spectrum_fails(monkeypatch, tmp_path):
+    design = sizing.start(kits.load("sky130"), 100.0, 5e-9)
+    text = "@m.xgm.xpa.msky130_fd_pr__nfet_01v8_lvt[gm] = 1e-09\ngm_phase = -0.01\n"
+    monkeypatch.setattr(spice, "run_text", lambda *args, **kwargs: ({}, text))
+    with pytest.raises(spice.SimError, match="spectrum"):
+        sizing.probe(design, str(tmp_path))
