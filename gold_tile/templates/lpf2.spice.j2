@@ -1,5 +1,5 @@
 * {{ cell }}: second order Butterworth Gm-C low-pass, fc {{ fc }} Hz, on {{ kit }}
-* written by gold-tile from the sizing of {{ cell }}; C1 {{ c1.units }} and C2 {{ c2.units }} units of {{ cap.model }}
+* written by gold-tile from the sizing of {{ cell }}; capacitors {{ capacitor }}: C1 {{ c1.units }} and C2 {{ c2.units }} MIM units, {{ c1.gates }} and {{ c2.gates }} gate units a side
 {% with cell = cell ~ "_bias" %}{% include "lpf2_bias.spice.j2" %}{% endwith %}
 {% with cell = cell ~ "_gm" %}{% include "lpf2_gm.spice.j2" %}{% endwith %}
 {% with cell = cell ~ "_cmfb1", sinks = 6 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
@@ -13,9 +13,18 @@ xgm3 n1p n1n outp outn cm2 nb pb vdd vss {{ cell }}_gm
 xgm4 outn outp n1p n1n cm1 nb pb vdd vss {{ cell }}_gm
 xcmfb1 n1p n1n vcm cm1 pb vdd vss {{ cell }}_cmfb1
 xcmfb2 outp outn vcm cm2 pb vdd vss {{ cell }}_cmfb2
-* floating capacitors, one instance a unit
+{% if c1.units or c2.units %}* floating MIM in plate-swapped halves, one instance a unit
+{% endif -%}
 {% for i in range(c1.units) %}XC1_{{ i + 1 }} {{ "n1p n1n" if i is even else "n1n n1p" }} {{ cap.model }} {{ cap.params }}
 {% endfor -%}
 {% for i in range(c2.units) %}XC2_{{ i + 1 }} {{ "outp outn" if i is even else "outn outp" }} {{ cap.model }} {{ cap.params }}
+{% endfor -%}
+{% if c1.gates or c2.gates %}* gate capacitance from each node to vss, one instance a unit
+{% endif -%}
+{% for i in range(c1.gates) %}XG1P_{{ i + 1 }} vss n1p vss vss {{ c1.gate.model }} {{ c1.gate.params }}
+XG1N_{{ i + 1 }} vss n1n vss vss {{ c1.gate.model }} {{ c1.gate.params }}
+{% endfor -%}
+{% for i in range(c2.gates) %}XG2P_{{ i + 1 }} vss outp vss vss {{ c2.gate.model }} {{ c2.gate.params }}
+XG2N_{{ i + 1 }} vss outn vss vss {{ c2.gate.model }} {{ c2.gate.params }}
 {% endfor -%}
 .ends {{ cell }}

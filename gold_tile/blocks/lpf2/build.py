@@ -44,11 +44,17 @@ def report(design, cell):
               f"| unit current | {p['unit_current_na']:.4g} nA |",
               f"| Gm | {p['gm_ns']:.4g} nS |",
               f"| degeneration ratio | {p['rho']:.3f} |",
-              f"| MIM unit | {design.cap_side:g} x {design.cap_side:g} um |",
-              f"| C1 | {design.c1_units} units, {p['c1_pf']:.4g} pF with {p['parasitic1_pf']:.3g} pF of devices |",
-              f"| C2 | {design.c2_units} units, {p['c2_pf']:.4g} pF with {p['parasitic2_pf']:.3g} pF of devices "
-              "and load |",
-              f"| MIM area | {p['mim_um2']:.0f} um2 |",
+              f"| capacitor option | {design.capacitor} |",
+              f"| MIM unit | {design.cap_side:g} x {design.cap_side:g} um |" if design.c2_units else "| MIM unit | none |",
+              f"| gate unit | {sizing.GATE_DEVICE[design.kit.NAME]}, W {design.c1_gate_width:g} um (C1) and "
+              f"{design.c2_gate_width:g} um (C2), L {sizing.GATE_LENGTH:g} um |" if design.c2_gates else "| gate unit | none |",
+              f"| C1 | {design.c1_units} MIM units and {design.c1_gates} gate units a side, {p['c1_pf']:.4g} pF "
+              f"with {p['parasitic1_pf']:.3g} pF of devices, MIM share {p['mim_share1']:.2f} |",
+              f"| C2 | {design.c2_units} MIM units and {design.c2_gates} gate units a side, {p['c2_pf']:.4g} pF "
+              f"with {p['parasitic2_pf']:.3g} pF of devices and load, MIM share {p['mim_share2']:.2f} |",
+              f"| MIM and gate area | {p['mim_um2']:.0f} and {p['gate_um2']:.0f} um2 |",
+              f"| fc shift when one MIM unit or one gate unit of C2 goes | {p['mim_unit_shift_pct']:+.2f}% and "
+              f"{p['gate_unit_shift_pct']:+.2f}% |",
               "", "| predicted at tt, 27 C | value |", "|---|---|",
               f"| fc | {p['fc_hz']:.4g} Hz |",
               f"| fc at passives_low and passives_high | {p['fc_passives_low_hz']:.4g} and "

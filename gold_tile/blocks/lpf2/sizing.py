@@ -38,6 +38,22 @@ GATE_LEAK_SHARE = 0.01
 # the load on each output in every bench
 LOAD = 0.2e-12
 
+# Capacitor options: floating MIM, gate capacitance from each node to vss, and gate capacitance under
+# MIM. CHOICE is the option the capacitor study picked on each kit.
+OPTIONS = ("mim", "mos", "mix")
+CHOICE = {"sky130": "mix"}
+GATE_DEVICE = {"sky130": "nfet_01v8_lvt"}
+
+# Gate capacitor units have a fixed length and a width that sets their value, so that the probe unit
+# scales to them. Widths stay in one model bin (7 um up at L 5 um), where the probe unit lies too.
+GATE_LENGTH = 5.0
+GATE_WIDTH = (7.0, 50.0)
+GATE_WIDTH_PROBE = 10.0
+
+# MIM units of C1 and gate units on each side of C1; C2 has twice as many of each
+C1_UNITS = 2
+MIM_SHARE_MOST = 0.6
+
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("gold_tile", "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
@@ -117,9 +133,15 @@ class Design:
     degeneration: Shape
     sense: Shape
     follower: Shape
+    capacitor: str = "mim"
     cap_side: float = 10.0
     c1_units: int = 1
     c2_units: int = 1
+    c1_gates: int = 0
+    c2_gates: int = 0
+    c1_gate_width: float = 0.0
+    c2_gate_width: float = 0.0
+    caps: object = None
     predicted: dict = dataclasses.field(default_factory=dict)
     notes: list = dataclasses.field(default_factory=list)
 
@@ -137,8 +159,18 @@ class Design:
             nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
             mirror=device_view(kit, pmos, *self.mirror), pair=device_view(kit, nmos, self.pair),
             replica=device_view(kit, nmos, self.replica), degeneration=device_view(kit, nmos, self.degeneration),
-            sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower), c1={"units": self.c1_units}, c2={"units": self.c2_units},
+            sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower),
+            capacitor=self.capacitor, c1=self.node_view(1), c2=self.node_view(2),
             cap={"model": cap["model"], "params": f"W={side} L={side}"})
+
+    def node_view(self, node):
+        """MIM units and gate units a side of C1 or C2."""
+        units, gates, width = ((self.c1_units, self.c1_gates, self.c1_gate_width) if node == 1
+                               else (self.c2_units, self.c2_gates, self.c2_gate_width))
+        gate = None
+        if gates:
+            gate = device_view(self.kit, GATE_DEVICE[self.kit.NAME], Shape(width, GATE_LENGTH))
+        return {"units": units, "gates": gates, "gate": gate}
 
     def netlist(self, cell="lpf2"):
         return TEMPLATES.get_template("lpf2.spice.j2").render(**self.context(cell))
@@ -178,6 +210,7 @@ Von on 0 {{vdd/2}}
 XGM inp inn op on nbone nbone pbone vdd 0 lpf2_gm
 Hp np 0 Vop 0.5
 Hn no np Von -0.5
+{gate_probe}
 
 .control
 op
@@ -217,8 +250,14 @@ def node_devices():
     return node1, node2
 
 
+def gate_probe(kit):
+    """One gate capacitor unit of the probe width, gate on vcm and the rest on vss."""
+    device = kits.device(kit, GATE_DEVICE[kit.NAME])
+    return f"Xgate 0 vcm 0 0 {device.model} {kit.instance_params(GATE_WIDTH_PROBE, GATE_LENGTH)}"
+
+
 def probe_prints():
-    wanted = {}
+    wanted = {("xgate", "n"): ("cgg",)}
     for path, pol in ALONE.items():
         wanted[(path, pol)] = ("id", "gm", "gmbs", "gds")
     for path, pol, _ in sum(node_devices(), []):
@@ -235,7 +274,7 @@ def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2):
     """One ngspice start: the operating point of every chosen device and one transconductor's noise."""
     deck = PROBE.format(header=design.kit.sim_header(corner).rstrip(), temp=f"{kelvin - 273.15:g}", vdd=vdd,
                         netlist=design.netlist(), ibias=f"{design.ibias:g}", room=ROOM, load=LOAD,
-                        prints=probe_prints(), band_low=NOISE_BAND[0], band_high=NOISE_BAND[1])
+                        gate_probe=gate_probe(design.kit), prints=probe_prints(), band_low=NOISE_BAND[0], band_high=NOISE_BAND[1])
     _, text = spice.run_text(deck, folder, "probe", kit=design.kit)
     values = {}
     for path, field, value in re.findall(r"^@m\.(\S+)\.m\w+\[(\w+)\]\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
@@ -310,32 +349,102 @@ def unit_capacitance(kit, side, corner="nominal"):
     return area * (side + edge) ** 2
 
 
-def capacitors(kit, gm, fc, parasitic1, parasitic2):
-    """Unit side and counts of C1 and C2, Q nearest 1/sqrt(2) and fc centred between the passive extremes."""
+def series(a, b):
+    return a * b / (a + b) if a + b else 0.0
+
+
+@dataclasses.dataclass
+class Capacitors:
+    """The capacitor units of both nodes, and the differential value of each node at a passive corner."""
+    option: str
+    side: float
+    mim_unit: float
+    units: tuple
+    gates: tuple
+    widths: tuple
+    gate_unit: tuple
+    parasitic: tuple
+
+    def node(self, index, mim_ratio=1.0, dropped_mim=0, dropped_gates=0):
+        """Differential capacitance of node index (0 or 1), a few units taken out if asked."""
+        mim = (self.units[index] - dropped_mim) * self.mim_unit * mim_ratio
+        side = self.gates[index] * self.gate_unit[index]
+        return self.parasitic[index] + mim + series(side - dropped_gates * self.gate_unit[index], side)
+
+    def share(self, index):
+        return self.units[index] * self.mim_unit / self.node(index)
+
+    def mim_um2(self):
+        return sum(self.units) * self.side ** 2
+
+    def gate_um2(self):
+        return 2 * sum(g * w * GATE_LENGTH for g, w in zip(self.gates, self.widths))
+
+    def footprint_um2(self):
+        """Gate capacitors lie under the MIM, so the larger of the two sets the area."""
+        return max(self.mim_um2(), self.gate_um2())
+
+
+def mim_share(option, kit, side, gate_per_um, total, parasitic):
+    """MIM share of both nodes: all but the devices for mim, none for mos, and for mix the share at which
+    the MIM and the gate capacitors under it take the same area, at most MIM_SHARE_MOST."""
+    if option == "mim":
+        return 1.0 - parasitic / total
+    if option == "mos":
+        return 0.0
+    mim_area = side ** 2 / unit_capacitance(kit, side)
+    gate_area = GATE_LENGTH / gate_per_um
+    rest = 1.0 - parasitic / total
+    return min(MIM_SHARE_MOST, 4 * rest * gate_area / (mim_area + 4 * gate_area))
+
+
+def capacitors(kit, gm, fc, parasitic1, parasitic2, option="mim", gate_per_um=0.0):
+    """Units of C1 and C2 for a capacitor option, fc centred between the passive extremes.
+
+    gate_per_um is the gate capacitance of a gate unit per um of width at vcm. MIM units are counted in
+    plate-swapped pairs, so every count is even. C1 has C1_UNITS of each kind and C2 twice as many, and
+    a count doubles where the unit would outgrow its largest size."""
+    if option not in OPTIONS:
+        raise kits.UsageError(f"bad capacitor option '{option}'; accepted: {', '.join(OPTIONS)}")
     least, most = kit.CAPS[kit.LPF2["cap"]]["side"]
     area, edge = kit.cap_terms("nominal")
-    target = fc
+    parasitic = (parasitic1, parasitic2)
+    target, side = fc, most
     for _ in range(12):
         c1 = gm / (2 * math.pi * math.sqrt(2) * target)
-        mim2 = 2 * c1 - parasitic2
-        fewest = max(1, math.ceil(mim2 / unit_capacitance(kit, most)))
-        options = []
-        for units2 in range(fewest, fewest + 6):
-            side = math.floor((math.sqrt(mim2 / units2 / area) - edge) * 200) / 200
+        totals = (c1, 2 * c1)
+        share = mim_share(option, kit, side, gate_per_um, sum(totals), sum(parasitic))
+        units, unit = (0, 0), 0.0
+        if share > 0:
+            count = C1_UNITS
+            while True:
+                side = grid(math.sqrt(share * totals[1] / (2 * count) / area) - edge)
+                if side <= most:
+                    break
+                count *= 2
             if side < least:
-                break
-            unit = unit_capacitance(kit, side)
-            units1 = max(1, round((c1 - parasitic1) / unit))
-            q = math.sqrt((units1 * unit + parasitic1) / (units2 * unit + parasitic2))
-            options.append((abs(q - 1 / math.sqrt(2)), units2, side, units1, unit))
-        _, units2, side, units1, unit = min(options)
+                raise Rejected(f"a MIM unit of {side:g} um is under the least side of {least:g} um")
+            units, unit = (count, 2 * count), unit_capacitance(kit, side)
+        gates, widths, gate_unit = (0, 0), (0.0, 0.0), (0.0, 0.0)
+        if option != "mim":
+            count = C1_UNITS
+            while True:
+                sides = [2 * (totals[k] - parasitic[k] - units[k] * unit) for k in (0, 1)]
+                widths = tuple(grid(sides[k] / ((k + 1) * count * gate_per_um)) for k in (0, 1))
+                if max(widths) <= GATE_WIDTH[1]:
+                    break
+                count *= 2
+            if min(widths) < GATE_WIDTH[0]:
+                raise Rejected(f"a gate unit of {min(widths):g} um is under the least width of {GATE_WIDTH[0]:g} um")
+            gates = (count, 2 * count)
+            gate_unit = tuple(w * gate_per_um for w in widths)
+        caps = Capacitors(option, side, unit, units, gates, widths, gate_unit, parasitic)
         extremes = {}
         for corner in ("low", "high"):
-            ratio = unit_capacitance(kit, side, corner) / unit
-            extremes[corner] = cutoff(gm, units1 * unit * ratio + parasitic1, units2 * unit * ratio + parasitic2)
+            ratio = unit_capacitance(kit, side, corner) / unit if unit else 1.0
+            extremes[corner] = cutoff(gm, caps.node(0, ratio), caps.node(1, ratio))
         target *= fc / ((extremes["low"] + extremes["high"]) / 2)
-    total1, total2 = units1 * unit + parasitic1, units2 * unit + parasitic2
-    return side, units1, units2, total1, total2, extremes
+    return caps, extremes
 
 
 def noise_parts(values, spectrum):
@@ -346,13 +455,18 @@ def noise_parts(values, spectrum):
     return gm_pair / 2 * rho / (1 + rho), rho, *split_noise(spectrum)
 
 
-def size(kit, fc, ibias, folder):
-    """Sizes lpf2 for fc (Hz) and ibias (A) on the kit; folder holds the ngspice runs."""
+def size(kit, fc, ibias, folder, capacitor=None):
+    """Sizes lpf2 for fc (Hz) and ibias (A) on the kit; folder holds the ngspice runs.
+
+    capacitor forces one of OPTIONS, where the kit's own choice is taken by default."""
     check_value("fc", fc, *FC_RANGE, "Hz")
     check_value("ibias", ibias, *IBIAS_RANGE, "nA", scale=1e-9)
     if not hasattr(kit, "LPF2"):
         raise kits.UsageError(f"lpf2 is not sized for kit {kit.NAME} yet; accepted: sky130")
+    if capacitor is not None and capacitor not in OPTIONS:
+        raise kits.UsageError(f"bad capacitor option '{capacitor}'; accepted: {', '.join(OPTIONS)}")
     design = start(kit, fc, ibias)
+    design.capacitor = capacitor or CHOICE[kit.NAME]
     reference = design.unit_current
     values, spectrum, _ = probe(design, os.path.join(folder, "start"))
     gm, rho, white, flicker = noise_parts(values, spectrum)
@@ -398,8 +512,12 @@ def finish(design, folder):
     node1, node2 = node_devices()
     parasitic1 = node_capacitance(values, node1) / 2
     parasitic2 = (node_capacitance(values, node2) + LOAD) / 2
-    side, units1, units2, total1, total2, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2)
-    design.cap_side, design.c1_units, design.c2_units = side, units1, units2
+    gate_per_um = abs(values[("xgate", "cgg")]) / GATE_WIDTH_PROBE
+    caps, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2, design.capacitor, gate_per_um)
+    design.cap_side, (design.c1_units, design.c2_units) = caps.side, caps.units
+    (design.c1_gates, design.c2_gates), (design.c1_gate_width, design.c2_gate_width) = caps.gates, caps.widths
+    design.caps = caps
+    total1, total2 = caps.node(0), caps.node(1)
     nominal = cutoff(gm, total1, total2)
 
     mirrors = ("xgm.xmal", "xgm.xmbl", "xgm.xoal", "xgm.xobl")
@@ -425,7 +543,16 @@ def finish(design, folder):
         "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal) ** 2 / noise ** 2),
         "mirror_flicker_share_pct": 100 * flicker_mirrors / total_noise if total_noise else 0.0,
         "idd_na": (ibias * (1 + 1 / FIRST_UNITS) + current * (1 + 4 * 6 + 2 * 2)) * 1e9,
-        "mim_um2": (units1 + units2) * side ** 2,
+        "gate_pf_per_um": gate_per_um * 1e12,
+        "mim_share1": caps.share(0),
+        "mim_share2": caps.share(1),
+        "mim_um2": caps.mim_um2(),
+        "gate_um2": caps.gate_um2(),
+        "cap_um2": caps.footprint_um2(),
+        "mim_unit_shift_pct": 100 * (cutoff(gm, total1, caps.node(1, dropped_mim=1)) / nominal - 1)
+        if caps.units[1] else 0.0,
+        "gate_unit_shift_pct": 100 * (cutoff(gm, total1, caps.node(1, dropped_gates=1)) / nominal - 1)
+        if caps.gates[1] else 0.0,
     }
     return design
 
