@@ -8,7 +8,7 @@ CONFIGS_sg13g2 = prims-sg13g2
 # the longest run first
 CONFIGS = lpf2-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 blocks blocks-sky130 lef-update signoff check-rings pytest test pending
+.PHONY: all install cells cells-sky130 cells-sg13g2 blocks blocks-sky130 lef-update signoff check-rings capstudy pytest test pending
 
 all: install cells blocks
 
@@ -54,6 +54,10 @@ signoff:
 
 check-rings:
 	$(GOLD) check-rings --config signoff/$(CONFIG).toml
+
+# lpf2 on the schematic with each capacitor option at every corner of the lock (a few minutes)
+capstudy:
+	$(PYTHON) -m gold_tile.blocks.lpf2.study --kit $(KIT) -o build/capstudy/$(KIT)
 
 pytest:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \

@@ -1,0 +1,455 @@
+"""Capacitor study of lpf2: each capacitor option on the schematic at every corner of the lock."""
+
+import argparse
+import concurrent.futures
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+from ... import kits, spice
+from . import sizing
+
+ROOT = os.path.dirname(spice.BENCHES)
+
+# every option must keep fc this far inside its window at each point
+MARGIN = 0.02
+
+# at most two ngspice runs at a time, each on one thread
+WORKERS = 2
+
+LINEAR = ("idd_na", "fc_hz", "dc_gain_db", "atten_1k_db", "irn_uvrms", "psrr_db")
+
+# the corners at which the C(V) distortion is run: typical, and the two ends of vcm
+THD_POINTS = (("tt", 27), ("ss", 0), ("ff", 70))
+THD_LIMIT_PCT = 1.0
+
+# sky130 model files in the order signoff includes them
+SKY130_MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+
+# Every run starts ngspice as signoff does on sky130. Without the hsa behaviour fc reads 0.1% lower.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+
+
+class StudyError(RuntimeError):
+    """A run of the study that gave no usable figure."""
+
+
+def limits(path):
+    """Corners, fc window and temperatures, and the linear rows with their limits, from a locked file."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise StudyError(f"cannot read the limits file {path}: {exc}") from exc
+    rows = {}
+    for spec in data.get("spec", []):
+        bench, _, figure = spec.get("figure", "").partition(".")
+        if bench == "linear" and "samples" not in spec and not spec.get("stretch"):
+            rows[spec["name"]] = (figure, spec.get("min", -math.inf), spec.get("max", math.inf))
+    fc = next((s for s in data.get("spec", []) if s.get("name") == "fc"), None)
+    if fc is None or "min" not in fc or "max" not in fc or not data.get("corner"):
+        raise StudyError(f"{path} holds no fc row with both limits, or no corners")
+    temps = fc.get("at", {}).get("temp", [None])
+    return data["corner"], (fc["min"], fc["max"]), temps, rows
+
+
+def points(corners, temps):
+    return [(corner, temp if temp is not None else corner["temp"]) for corner in corners for temp in temps]
+
+
+def corner_header(kit, corner):
+    """Model includes of one corner, passive corners included, as signoff writes them for sky130."""
+    if kit.NAME != "sky130":
+        raise kits.UsageError(f"the capacitor study runs on kit {kit.NAME} not yet; accepted: sky130")
+    res = {"high": "high", "low": "low"}.get(corner.get("res"), "typical")
+    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "typical")
+    nominal = {"typical": "nom"}
+    process = corner["process"]
+    combined = kits.pdk_path(kit.PDK_DIR, "libs.tech", "combined")
+    lines = [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                            "process_mc_factor=1", "mismatch_factor=1")]
+    lines += [f".include {combined}/continuous/parameters_fet_{process}.spice",
+              f".include {combined}/continuous/parameters_res_{nominal.get(res, res)}.spice",
+              f".include {combined}/continuous/parameters_cap_{nominal.get(cap, cap)}.spice"]
+    lines += [f".include {combined}/continuous/models_{name}.spice" for name in SKY130_MODELS]
+    lines += [f".include {combined}/corners/{process}.spice",
+              f".include {combined}/corners/{process}/specialized_cells.spice",
+              f".include {combined}/rescap/res_{res}__cap_{cap}.spice",
+              f".include {combined}/rescap/res_{res}__cap_{cap}__lin.spice"]
+    return "\n".join(lines)
+
+
+def linear_deck(kit, corner, temp, netlist):
+    with open(os.path.join(spice.BENCHES, "linear.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    head = [title, corner_header(kit, corner), f".include {os.path.abspath(netlist)}",
+            f".param vdd={corner['vdd']}", f".temp {temp}"]
+    return "\n".join(head) + "\n" + body
+
+
+def without(netlist, instance, path):
+    """A copy of a netlist with one capacitor unit taken out."""
+    with open(netlist) as handle:
+        lines = handle.read().splitlines(keepends=True)
+    kept = [line for line in lines if line.split()[:1] != [instance]]
+    if len(kept) != len(lines) - 1:
+        raise StudyError(f"{netlist} holds no single instance {instance}")
+    with open(path, "w") as handle:
+        handle.writelines(kept)
+    return path
+
+
+# ideal transconductors and an ideal common-mode loop around the kit's capacitors, so that the
+# distortion comes from the capacitors alone
+THD_DECK = """lpf2 capacitor C(V) distortion, ideal transconductors
+{header}
+.temp {temp}
+.param vdd={vdd}
+.param gm={gm}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vcm vcm 0 {{vdd/2}}
+Vsig sig 0 dc 0 sin(0 {amplitude} {frequency})
+Bp inp 0 V = v(vcm) + v(sig) / 2
+Bn inn 0 V = v(vcm) - v(sig) / 2
+G1p 0 n1p inp inn {{gm}}
+G1n n1n 0 inp inn {{gm}}
+G2p 0 n1p n1n n1p {{gm}}
+G2n n1n 0 n1n n1p {{gm}}
+G3p 0 outp n1p n1n {{gm}}
+G3n outn 0 n1p n1n {{gm}}
+G4p 0 n1p outn outp {{gm}}
+G4n n1n 0 outn outp {{gm}}
+B1p n1p 0 I = 1u * ((v(n1p) + v(n1n)) / 2 - v(vcm))
+B1n n1n 0 I = 1u * ((v(n1p) + v(n1n)) / 2 - v(vcm))
+B2p outp 0 I = 1u * ((v(outp) + v(outn)) / 2 - v(vcm))
+B2n outn 0 I = 1u * ((v(outp) + v(outn)) / 2 - v(vcm))
+Cd1 n1p n1n {parasitic1}
+Cd2 outp outn {parasitic2}
+Cp outp 0 {load}
+Cn outn 0 {load}
+{capacitors}
+.options reltol=1e-7 abstol=1e-18 vntol=1e-10 chgtol=1e-20
+.control
+tran {step} {stop} 0 {step}
+linearize v(outp) v(outn)
+let t = time
+let vd = v(outp) - v(outn)
+let first = {first}
+let final = length(t) - 2
+let t = t[first, final]
+let vd = vd[first, final]
+let k = 1
+let harmonics = 0
+dowhile k <= 9
+  let a = 2 * mean(vd * cos(2 * pi * {frequency} * k * t))
+  let b = 2 * mean(vd * sin(2 * pi * {frequency} * k * t))
+  if k = 1
+    let fundamental = a * a + b * b
+  else
+    let harmonics = harmonics + a * a + b * b
+  end
+  let k = k + 1
+end
+let thd_pct = 100 * sqrt(harmonics / fundamental)
+let out_vpp = 2 * sqrt(fundamental)
+print thd_pct
+print out_vpp
+.endc
+.end
+"""
+
+THD_AMPLITUDE = 0.075
+THD_FREQUENCY = 10.0
+THD_STEPS = 4000
+
+
+def capacitor_lines(design, linear=False):
+    """The capacitor units of the design as in its netlist, or linear capacitors of the same value."""
+    caps = design.caps
+    if linear:
+        return "\n".join(f"C{name} {plus} {minus} {value:.6e}" for name, plus, minus, value in (
+            ("m1", "n1p", "n1n", caps.units[0] * caps.mim_unit), ("m2", "outp", "outn", caps.units[1] * caps.mim_unit),
+            ("g1p", "n1p", "vss", caps.gates[0] * caps.gate_unit[0]), ("g1n", "n1n", "vss", caps.gates[0] * caps.gate_unit[0]),
+            ("g2p", "outp", "vss", caps.gates[1] * caps.gate_unit[1]), ("g2n", "outn", "vss", caps.gates[1] * caps.gate_unit[1]))
+            if value > 0)
+    text = design.netlist()
+    body = text[text.index(".subckt lpf2 "):]
+    return "\n".join(line for line in body.splitlines() if re.match(r"X[CG]\d", line))
+
+
+def thd_deck(design, kit, corner, temp, linear=False):
+    period = 1 / THD_FREQUENCY
+    step = period / THD_STEPS
+    predicted = design.predicted
+    return THD_DECK.format(
+        header=corner_header(kit, corner), temp=temp, vdd=corner["vdd"], gm=f"{predicted['gm_ns'] * 1e-9:.6e}",
+        amplitude=THD_AMPLITUDE, frequency=THD_FREQUENCY,
+        parasitic1=f"{predicted['parasitic1_pf'] * 1e-12:.6e}",
+        parasitic2=f"{(predicted['parasitic2_pf'] * 1e-12 - sizing.LOAD / 2):.6e}", load=f"{sizing.LOAD:.6e}",
+        capacitors=capacitor_lines(design, linear), step=f"{step:.6e}", stop=f"{3 * period:.6e}",
+        first=THD_STEPS)
+
+
+# gate leakage of every gate unit on outp and n1p, and the output branches at those nodes
+LEAK_DECK = """lpf2 gate capacitor leakage
+{header}
+.temp {temp}
+.param vdd={vdd}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Vcm vcm 0 {{vdd/2}}
+Bbias vdd ibias I = 5n * (temper + 273.15) / 300.15
+XDUT vdd 0 vcm vcm outp outn vcm ibias lpf2
+Cp outp 0 0.2p
+Cn outn 0 0.2p
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+
+def leak_deck(design, kit, corner, temp, netlist):
+    model = sizing.MODELS["n"]
+    prints = []
+    for node, count in (("1p", design.c1_gates), ("2p", design.c2_gates)):
+        terms = " + ".join(f"abs(@m.xdut.xg{node}_{i + 1}.{model}[{field}])"
+                           for i in range(count) for field in ("igs", "igd", "igb"))
+        prints += [f"let leak_{node[0]} = {terms or '0'}", f"print leak_{node[0]}"]
+    for node, path in (("1", "xdut.xgm1.xoah"), ("2", "xdut.xgm3.xoah")):
+        prints += [f"let branch_{node} = abs(@m.{path}.{sizing.MODELS['p']}[id])", f"print branch_{node}"]
+    return LEAK_DECK.format(header=corner_header(kit, corner), temp=temp, vdd=corner["vdd"],
+                            netlist=os.path.abspath(netlist), prints="\n".join(prints))
+
+
+def run(job):
+    deck, folder, expect = job
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    try:
+        return spice.run(deck, folder, "run", expect=expect)
+    except spice.SimError as exc:
+        raise StudyError(str(exc)) from exc
+
+
+def run_all(jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(run, jobs))
+
+
+def point_name(corner, temp):
+    return f"{corner['name']}_{temp:g}"
+
+
+def judge(fcs, window, margin=MARGIN):
+    """Least and greatest fc with their points, and the margins to the window as fractions of fc."""
+    if not fcs or any(not math.isfinite(v) for v in fcs.values()):
+        raise StudyError("an fc figure is missing or not finite")
+    low = min(fcs, key=lambda k: (fcs[k], k))
+    high = max(fcs, key=lambda k: (fcs[k], k))
+    low_margin = fcs[low] / window[0] - 1
+    high_margin = window[1] / fcs[high] - 1
+    return {"low": low, "high": high, "fc_low": fcs[low], "fc_high": fcs[high], "low_margin": low_margin,
+            "high_margin": high_margin, "inside": low_margin >= margin and high_margin >= margin}
+
+
+def meets(summary, margin=MARGIN):
+    """Every condition of the pick: fc with margin, every linear row, the fault's step, THD and leakage."""
+    reasons = []
+    if not summary["fc"]["inside"]:
+        reasons.append(f"fc not {margin * 100:g}% inside its window at every point")
+    if summary["rows_missed"]:
+        reasons.append("missed " + ", ".join(summary["rows_missed"]))
+    if not summary["shift"] > summary["fc"]["high_margin"]:
+        reasons.append("one unit of C2 moves fc less than the high-side margin")
+    if not summary["thd_pct"] <= THD_LIMIT_PCT:
+        reasons.append("C(V) distortion over the thd row")
+    if not summary["leak_share"] <= sizing.GATE_LEAK_SHARE:
+        reasons.append("gate leakage over 1% of the branch")
+    return reasons
+
+
+def pick(summaries):
+    """The option of least area among those that meet every condition, or None."""
+    passing = [name for name, s in summaries.items() if not meets(s)]
+    if not passing:
+        return None
+    return min(passing, key=lambda name: (summaries[name]["area_um2"], name))
+
+
+def study(kit, config, out, options=sizing.OPTIONS):
+    corners, window, temps, rows = limits(config)
+    every = points(corners, temps)
+    by_name = {c["name"]: c for c in corners}
+    designs = {}
+    for option in options:
+        folder = os.path.join(out, option)
+        os.makedirs(folder, exist_ok=True)
+        design = sizing.size(kit, 100.0, 5e-9, os.path.join(folder, "sizing"), capacitor=option)
+        with open(os.path.join(folder, "lpf2.spice"), "w") as handle:
+            handle.write(design.netlist())
+        designs[option] = design
+
+    # fc and the other linear figures at every point
+    jobs, keys = [], []
+    for option in options:
+        netlist = os.path.join(out, option, "lpf2.spice")
+        for corner, temp in every:
+            keys.append((option, point_name(corner, temp)))
+            jobs.append((linear_deck(kit, corner, temp, netlist),
+                         os.path.join(out, option, "linear", point_name(corner, temp)), LINEAR))
+    linear = dict(zip(keys, run_all(jobs)))
+
+    summaries = {}
+    for option in options:
+        design = designs[option]
+        figures = {name: linear[(o, name)] for o, name in keys if o == option}
+        fc = judge({name: f["fc_hz"] for name, f in figures.items()}, window)
+        missed = []
+        for row, (figure, least, most) in rows.items():
+            values = [f[figure] for f in figures.values()]
+            if not (least <= min(values) and max(values) <= most):
+                missed.append(row)
+        summaries[option] = {"fc": fc, "figures": figures, "rows_missed": missed, "design": design}
+
+    # one unit of C2 taken out: at tt and 27 C for the step, and at the point of greatest fc for the fault
+    jobs, keys = [], []
+    for option in options:
+        design, netlist = designs[option], os.path.join(out, option, "lpf2.spice")
+        dropped = "XC2_1" if design.c2_units else "XG2P_1"
+        short = without(netlist, dropped, os.path.join(out, option, "lpf2_dropped.spice"))
+        summaries[option]["dropped"] = dropped
+        high = summaries[option]["fc"]["high"]
+        corner, temp = by_name[high.rsplit("_", 1)[0]], float(high.rsplit("_", 1)[1])
+        for name, (c, t) in (("typical", (by_name["tt"], 27)), ("high", (corner, temp))):
+            keys.append((option, name))
+            jobs.append((linear_deck(kit, c, t, short), os.path.join(out, option, "dropped", name), ("fc_hz",)))
+    dropped = dict(zip(keys, run_all(jobs)))
+    for option in options:
+        s = summaries[option]
+        s["fc_dropped_typical"] = dropped[(option, "typical")]["fc_hz"]
+        s["fc_dropped_high"] = dropped[(option, "high")]["fc_hz"]
+        s["shift"] = s["fc_dropped_typical"] / s["figures"]["tt_27"]["fc_hz"] - 1
+        s["caught"] = s["fc_dropped_high"] > window[1]
+
+    # C(V) distortion with ideal transconductors, and the bench's own floor with linear capacitors
+    jobs, keys = [], []
+    for option in options:
+        for process, temp in THD_POINTS:
+            keys.append((option, f"{process}_{temp}"))
+            jobs.append((thd_deck(designs[option], kit, by_name[process], temp),
+                         os.path.join(out, option, "thd", f"{process}_{temp}"), ("thd_pct",)))
+        keys.append((option, "floor"))
+        jobs.append((thd_deck(designs[option], kit, by_name["tt"], 27, linear=True),
+                     os.path.join(out, option, "thd", "floor"), ("thd_pct",)))
+    thd = dict(zip(keys, run_all(jobs)))
+
+    # gate leakage at ff and 70 C
+    jobs = [(leak_deck(designs[o], kit, by_name["ff"], 70, os.path.join(out, o, "lpf2.spice")),
+             os.path.join(out, o, "leak"), ("leak_1", "leak_2", "branch_1", "branch_2")) for o in options]
+    leaks = dict(zip(options, run_all(jobs)))
+
+    for option in options:
+        s, caps = summaries[option], designs[option].caps
+        s["thd"] = {name: thd[(option, name)]["thd_pct"] for name in [f"{p}_{t}" for p, t in THD_POINTS] + ["floor"]}
+        s["thd_pct"] = max(v for k, v in s["thd"].items() if k != "floor")
+        leak = leaks[option]
+        s["leak"] = leak
+        s["leak_share"] = max(leak["leak_1"] / leak["branch_1"], leak["leak_2"] / leak["branch_2"])
+        s["area_um2"] = caps.footprint_um2()
+        s["reasons"] = meets(s)
+    return summaries, every, window
+
+
+def table(summaries, every, window, config):
+    options = list(summaries)
+    lines = ["# lpf2 capacitor study on the schematic", "",
+             f"Written by `python3 -m gold_tile.blocks.lpf2.study` from {config}; fc window {window[0]:g} to "
+             f"{window[1]:g} Hz, margin asked {MARGIN * 100:g}%.", "",
+             "| point | " + " | ".join(f"fc {o} (Hz)" for o in options) + " |",
+             "|---|" + "---|" * len(options)]
+    for corner, temp in every:
+        name = point_name(corner, temp)
+        lines.append(f"| {corner['name']} {temp:g} C | "
+                     + " | ".join(f"{summaries[o]['figures'][name]['fc_hz']:.2f}" for o in options) + " |")
+    rows = [
+        ("least fc", lambda s: f"{s['fc']['fc_low']:.2f} Hz at {s['fc']['low'].replace('_', ' ')} C"),
+        ("greatest fc", lambda s: f"{s['fc']['fc_high']:.2f} Hz at {s['fc']['high'].replace('_', ' ')} C"),
+        ("low-side margin", lambda s: f"{s['fc']['low_margin'] * 100:.2f}%"),
+        ("high-side margin", lambda s: f"{s['fc']['high_margin'] * 100:.2f}%"),
+        ("linear rows missed", lambda s: ", ".join(s["rows_missed"]) or "none"),
+        ("MIM units C1, C2", lambda s: f"{s['design'].c1_units}, {s['design'].c2_units} of "
+                                       f"{s['design'].cap_side:g} um" if s["design"].c2_units else "none"),
+        ("gate units a side C1, C2", lambda s: f"{s['design'].c1_gates} of W {s['design'].c1_gate_width:g} um, "
+                                               f"{s['design'].c2_gates} of W {s['design'].c2_gate_width:g} um"
+         if s["design"].c2_gates else "none"),
+        ("MIM share C1, C2", lambda s: f"{s['design'].caps.share(0):.2f}, {s['design'].caps.share(1):.2f}"),
+        ("MIM area (um2)", lambda s: f"{s['design'].caps.mim_um2():.0f}"),
+        ("gate area (um2)", lambda s: f"{s['design'].caps.gate_um2():.0f}"),
+        ("capacitor area (um2)", lambda s: f"{s['area_um2']:.0f}"),
+        ("unit taken out of C2", lambda s: s["dropped"]),
+        ("fc step of that unit at tt 27 C", lambda s: f"{s['shift'] * 100:+.2f}%"),
+        ("step predicted by the sizing", lambda s: f"{(s['design'].predicted['mim_unit_shift_pct'] if s['design'].c2_units else s['design'].predicted['gate_unit_shift_pct']):+.2f}%"),
+        ("fc without it at the greatest point", lambda s: f"{s['fc_dropped_high']:.2f} Hz, "
+                                                            + ("over the window" if s["caught"] else "inside the window")),
+        ("C(V) THD tt 27 C, ss 0 C, ff 70 C", lambda s: ", ".join(f"{s['thd'][f'{p}_{t}']:.2e}%" for p, t in THD_POINTS)),
+        ("THD floor with linear capacitors", lambda s: f"{s['thd']['floor']:.2e}%"),
+        ("gate leakage at ff 70 C, node 1 and 2 (A)", lambda s: f"{s['leak']['leak_1']:.3g}, {s['leak']['leak_2']:.3g}"),
+        ("output branch at ff 70 C, node 1 and 2 (A)", lambda s: f"{s['leak']['branch_1']:.3g}, {s['leak']['branch_2']:.3g}"),
+        ("meets every condition", lambda s: "yes" if not s["reasons"] else "no: " + "; ".join(s["reasons"])),
+    ]
+    lines += ["", "| figure | " + " | ".join(options) + " |", "|---|" + "---|" * len(options)]
+    for label, cell in rows:
+        lines.append(f"| {label} | " + " | ".join(cell(summaries[o]) for o in options) + " |")
+    chosen = pick(summaries)
+    lines += ["", f"Least area that meets every condition: {chosen or 'none'}."]
+    return "\n".join(lines) + "\n", chosen
+
+
+def write_csv(summaries, every, path):
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["option", "corner", "temp"] + list(LINEAR))
+        for option, s in summaries.items():
+            for corner, temp in every:
+                figures = s["figures"][point_name(corner, temp)]
+                out.writerow([option, corner["name"], f"{temp:g}"] + [f"{figures[k]:.6g}" for k in LINEAR])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gold_tile.blocks.lpf2.study",
+                                     description="lpf2 capacitor study on the schematic")
+    parser.add_argument("--kit", required=True, help="sky130")
+    parser.add_argument("--config", help="locked limits file, signoff/lpf2-KIT.limits.toml by default")
+    parser.add_argument("-o", default="build/capstudy", help="output folder")
+    args = parser.parse_args(argv)
+    try:
+        kit = kits.load(args.kit)
+        config = args.config or os.path.join("signoff", f"lpf2-{kit.SIGNOFF_KIT}.limits.toml")
+        if not os.path.exists(config):
+            raise kits.UsageError(f"bad --config {config}: no such file; accepted: a locked limits file of lpf2")
+        corner_header(kit, {"process": "tt"})
+        summaries, every, window = study(kit, config, args.o)
+    except kits.UsageError as exc:
+        print(exc, file=sys.stderr)
+        return 2
+    except (StudyError, spice.SimError, sizing.Rejected, subprocess.SubprocessError) as exc:
+        print(f"capacitor study failed: {exc}", file=sys.stderr)
+        return 1
+    text, chosen = table(summaries, every, window, config)
+    with open(os.path.join(args.o, "capstudy.md"), "w") as handle:
+        handle.write(text)
+    write_csv(summaries, every, os.path.join(args.o, "capstudy.csv"))
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

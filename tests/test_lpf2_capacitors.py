@@ -1,0 +1,223 @@
+"""lpf2 capacitor options: units by hand, the step of one unit of C2 against ngspice, the study's judgement."""
+
+import math
+
+import pytest
+
+from gold_tile import kits, spice
+from gold_tile.blocks.lpf2 import sizing, study
+
+KIT = kits.load("sky130")
+
+# a transconductor of 0.7 nS, the devices' share of each node, and a gate unit of 34 fF per um of width
+GM = 0.7e-9
+PARASITIC = (0.037e-12, 0.119e-12)
+GATE = 34e-15
+
+
+def butterworth_c1(fc):
+    return GM / (2 * math.pi * math.sqrt(2) * fc)
+
+
+def options():
+    return {o: sizing.capacitors(KIT, GM, 100.0, *PARASITIC, o, GATE) for o in sizing.OPTIONS}
+
+
+def test_gate_option_puts_twice_the_differential_value_on_each_side():
+    caps, _ = options()["mos"]
+    # no MIM, so fc needs no centring and C1 is the Butterworth value at 100 Hz
+    c1, c2 = butterworth_c1(100.0), 2 * butterworth_c1(100.0)
+    side1 = caps.gates[0] * caps.widths[0] * GATE
+    side2 = caps.gates[1] * caps.widths[1] * GATE
+    assert side1 == pytest.approx(2 * (c1 - PARASITIC[0]), rel=0.005)
+    assert side2 == pytest.approx(2 * (c2 - PARASITIC[1]), rel=0.005)
+    assert caps.units == (0, 0)
+    assert caps.node(0) == pytest.approx(c1, rel=0.005)
+
+
+def test_mim_option_units_from_the_kit_terms():
+    caps, extremes = options()["mim"]
+    area, edge = KIT.cap_terms("nominal")
+    unit = area * (caps.side + edge) ** 2
+    assert caps.gates == (0, 0)
+    assert caps.units[1] == 2 * caps.units[0] and caps.units[0] % 2 == 0
+    assert caps.node(1) == pytest.approx(PARASITIC[1] + caps.units[1] * unit, rel=1e-9)
+    # fc centred between the passive extremes
+    assert (extremes["low"] + extremes["high"]) / 2 == pytest.approx(100.0, rel=0.002)
+
+
+def test_mix_option_splits_each_node():
+    caps, _ = options()["mix"]
+    area, edge = KIT.cap_terms("nominal")
+    unit = area * (caps.side + edge) ** 2
+    for k in (0, 1):
+        by_hand = PARASITIC[k] + caps.units[k] * unit + caps.gates[k] * caps.widths[k] * GATE / 2
+        assert caps.node(k) == pytest.approx(by_hand, rel=1e-9)
+        assert 0.3 < caps.share(k) <= sizing.MIM_SHARE_MOST
+    assert caps.node(1) == pytest.approx(2 * caps.node(0), rel=0.005)
+    assert caps.mim_um2() == pytest.approx(caps.gate_um2(), rel=0.05)
+
+
+def test_one_gate_unit_of_a_grounded_node_moves_it_by_half_its_share():
+    caps, _ = options()["mos"]
+    gates = caps.node(1) - PARASITIC[1]
+    step = caps.node(1) - caps.node(1, dropped_gates=1)
+    assert step == pytest.approx(gates / (2 * caps.gates[1]), rel=0.15)
+
+
+def test_unknown_option_is_refused():
+    with pytest.raises(kits.UsageError, match="accepted: mim, mos, mix"):
+        sizing.capacitors(KIT, GM, 100.0, *PARASITIC, "poly", GATE)
+
+
+def test_netlist_of_each_kind_of_unit():
+    design = sizing.start(KIT, 100.0, 5e-9)
+    design.c1_units, design.c2_units, design.c1_gates, design.c2_gates = 2, 4, 2, 4
+    design.c1_gate_width, design.c2_gate_width = 10.0, 9.0
+    lines = [line.split() for line in design.netlist().splitlines() if line.startswith(("XC", "XG"))]
+    mim = [tuple(words[1:3]) for words in lines if words[0].startswith("XC")]
+    assert mim.count(("n1p", "n1n")) == mim.count(("n1n", "n1p")) == 1
+    assert mim.count(("outp", "outn")) == mim.count(("outn", "outp")) == 2
+    gates = [words for words in lines if words[0].startswith("XG")]
+    assert all(words[1] == words[3] == words[4] == "vss" for words in gates)
+    assert [words[2] for words in gates].count("outn") == 4 and [words[2] for words in gates].count("n1p") == 2
+    assert all("W=9 " in " ".join(words) for words in gates if words[2] in ("outp", "outn"))
+
+
+@pytest.fixture(scope="module")
+def chosen(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("capacitors")
+    design = sizing.size(KIT, 100.0, 5e-9, str(folder / "sizing"))
+    netlist = folder / "lpf2.spice"
+    netlist.write_text(design.netlist())
+    dropped = "XC2_1" if design.c2_units else "XG2P_1"
+    short = study.without(str(netlist), dropped, str(folder / "dropped.spice"))
+    figures = [spice.run(spice.bench_deck("linear", "lpf2", path, KIT), str(folder / name), expect=("fc_hz",))
+               for name, path in (("full", netlist), ("dropped", short))]
+    return design, figures[0]["fc_hz"], figures[1]["fc_hz"]
+
+
+def test_step_of_one_c2_unit_against_ac(chosen):
+    design, full, dropped = chosen
+    key = "mim_unit_shift_pct" if design.c2_units else "gate_unit_shift_pct"
+    assert 100 * (dropped / full - 1) == pytest.approx(design.predicted[key], rel=0.2)
+
+
+def test_chosen_option_is_the_kit_choice(chosen):
+    assert chosen[0].capacitor == sizing.CHOICE["sky130"]
+
+
+WINDOW = (88.0, 112.0)
+
+
+def test_fc_just_inside_the_margin_passes_and_just_outside_fails():
+    inside = {"a": 88.0 * 1.0201, "b": 112.0 / 1.0201}
+    assert study.judge(inside, WINDOW)["inside"]
+    for outside in ({"a": 88.0 * 1.0199, "b": 100.0}, {"a": 100.0, "b": 112.0 / 1.0199}):
+        assert not study.judge(outside, WINDOW)["inside"]
+
+
+def test_least_and_greatest_fc_in_either_order():
+    for fcs in ({"x": 95.0, "y": 105.0}, {"y": 105.0, "x": 95.0}):
+        found = study.judge(fcs, WINDOW)
+        assert (found["low"], found["high"]) == ("x", "y")
+
+
+def test_missing_fc_fails():
+    with pytest.raises(study.StudyError):
+        study.judge({"x": math.nan, "y": 100.0}, WINDOW)
+    with pytest.raises(study.StudyError):
+        study.judge({}, WINDOW)
+
+
+def summary(area, high_margin=0.03, shift=0.10, thd=0.01, leak=0.0):
+    return {"fc": {"inside": True, "high_margin": high_margin}, "rows_missed": [], "shift": shift,
+            "thd_pct": thd, "leak_share": leak, "area_um2": area}
+
+
+def test_pick_takes_the_least_area_that_meets_in_either_order():
+    for names in (("a", "b"), ("b", "a")):
+        summaries = {names[0]: summary(600.0 if names[0] == "a" else 900.0),
+                     names[1]: summary(600.0 if names[1] == "a" else 900.0)}
+        assert study.pick(summaries) == "a"
+
+
+def test_pick_passes_over_a_step_just_under_the_margin():
+    summaries = {"small": summary(500.0, high_margin=0.03, shift=0.0299), "large": summary(900.0)}
+    assert study.pick(summaries) == "large"
+    summaries["small"]["shift"] = 0.0301
+    assert study.pick(summaries) == "small"
+
+
+def test_pick_passes_over_leakage_just_over_one_percent():
+    summaries = {"small": summary(500.0, leak=0.0101), "large": summary(900.0)}
+    assert study.pick(summaries) == "large"
+    summaries["small"]["leak_share"] = 0.0099
+    assert study.pick(summaries) == "small"
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    path = tmp_path / "lpf2.limits.toml"
+    path.write_text("[[spec]\nname = fc\n")
+    with pytest.raises(study.StudyError):
+        study.limits(str(path))
+    path.write_text('[[spec]]\nname = "fc"\nfigure = "linear.fc_hz"\nmin = 88\n')
+    with pytest.raises(study.StudyError):
+        study.limits(str(path))
+
+
+def test_study_refuses_the_kit_nokit(capsys):
+    assert study.main(["--kit", "nokit", "-o", "unused"]) == 2
+    assert "nokit" in capsys.readouterr().err
+
+
+CV_DECK = """gate unit C(V) about vcm
+{header}
+Vg g 0 dc 0.55
+Xunit 0 g 0 0 sky130_fd_pr__nfet_01v8_lvt W={width} L={length} nf=1
+.control
+op
+let c_low = @m.xunit.msky130_fd_pr__nfet_01v8_lvt[cgg]
+print c_low
+alter Vg = 0.6
+op
+let c_mid = @m.xunit.msky130_fd_pr__nfet_01v8_lvt[cgg]
+print c_mid
+alter Vg = 0.65
+op
+let c_high = @m.xunit.msky130_fd_pr__nfet_01v8_lvt[cgg]
+print c_high
+.endc
+.end
+"""
+
+
+def test_cv_distortion_against_third_order_estimate(tmp_path):
+    # C(V) of one gate unit at vcm - 50 mV, vcm and vcm + 50 mV
+    deck = CV_DECK.format(header=KIT.sim_header("tt"), width=sizing.GATE_WIDTH_PROBE, length=sizing.GATE_LENGTH)
+    found = spice.run(deck, str(tmp_path / "cv"), expect=("c_low", "c_mid", "c_high"))
+    low, mid, high = found["c_low"], found["c_mid"], found["c_high"]
+    curvature = (low + high - 2 * mid) / (2 * mid * 0.05 ** 2)
+
+    design = sizing.start(KIT, 100.0, 5e-9)
+    design.capacitor = "mos"
+    caps, _ = sizing.capacitors(KIT, GM, 100.0, *PARASITIC, "mos", mid / sizing.GATE_WIDTH_PROBE)
+    design.caps = caps
+    design.c1_units, design.c2_units = caps.units
+    design.c1_gates, design.c2_gates = caps.gates
+    design.c1_gate_width, design.c2_gate_width = caps.widths
+    design.predicted = {"gm_ns": GM * 1e9, "parasitic1_pf": PARASITIC[0] * 1e12, "parasitic2_pf": PARASITIC[1] * 1e12}
+    tt = {"name": "tt", "process": "tt", "vdd": 1.2}
+    thd = study.run((study.thd_deck(design, KIT, tt, 27), str(tmp_path / "thd"), ("thd_pct", "out_vpp")))
+
+    # A grounded pair holds differential charge (Cg / 2)(vd + curvature vd3 / 12). Its third harmonic at the
+    # output, a current into node 2 through the filter's impedance there, dominates, since node 1 swings
+    # only 2 pi f C2 / Gm of the output.
+    amplitude = thd["out_vpp"] / 2
+    omega = 3 * 2 * math.pi * study.THD_FREQUENCY
+    c1, c2 = caps.node(0), caps.node(1)
+    gates2 = caps.gates[1] * caps.gate_unit[1] / 2
+    current = gates2 * abs(curvature) / 12 * omega * amplitude ** 3 / 4
+    s = 1j * omega
+    impedance = abs((c1 * s + GM) / (c1 * c2 * s * s + c2 * GM * s + GM * GM))
+    assert thd["thd_pct"] == pytest.approx(100 * current * impedance / amplitude, rel=0.3)
