@@ -30,8 +30,8 @@ Findings of the first review
      - Not built yet (step 5, the cap_unit_dropped fault of lpf2).
    * - 4
      - A ring check that wants one ring round every gate passes a capacitor array with a dummy missing, and passes a transconductor that lost its own ring inside the block ring.
-     - The check finds device groups in the layout, wants a closed and contacted ring of the right tap round each group that holds no other group, and a dummy at both ends of every row.
-     - ``tests/test_rings.py`` (gap, wrong tap, bare side, missing left and right dummy, two groups under one ring, unusable input) and the built mir14 and pair4. The faults ring_deleted and dummy_dropped of prims-sky130 plant a cell with no ring and a row with no right-end dummy, and the check must name each. Two groups 4 um apart that both lost their rings merge into one group and pass, a listed miss in the tests. The capacitor-array part is not built yet (step 3).
+     - The check finds device groups in the layout, wants a closed and contacted ring of the right tap round each group that holds no other group, and a dummy at both ends of every row. In a capacitor array it wants a dummy unit with both plates tied to the ptap ring at every outer grid position.
+     - ``tests/test_rings.py`` (gap, wrong tap, bare side, missing left and right dummy, two groups under one ring, unusable input) and the built mir14 and pair4. The faults ring_deleted and dummy_dropped of prims-sky130 plant a cell with no ring and a row with no right-end dummy, and the check must name each. Two groups 4 um apart that both lost their rings merge into one group and pass, a listed miss in the tests. For capacitor arrays the same tests draw 4 x 4 arrays of cap_mim_m3_1, cap_mim_m3_2 and cap_cmim with a dummy missing on each side and at a corner, a dummy with its top plate, its bottom plate or both not grounded, a top plate grounded through the metal above it, a ring with a gap, an open metal1 or the wrong tap, an array beside and inside the ring of a MOS row and in a block ring with it, and an empty and a cut GDS. On cdac8 of both kits the faults ring_deleted and dummy_dropped delete its ptap ring and one dummy of its outer ring, and the check names each.
    * - 5
      - The noise budget counted two transconductors where four inject, so a design sized to the limit would read about 400 uVrms.
      - The sizing counts four transconductors.
@@ -72,3 +72,31 @@ Cases of the second review
      - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
      - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
      - Not built yet (step 4). The row startup of lpf2-sky130 and lpf2-sg13g2 covers it (``thd.startup_cm_error_mv``, the worst common-mode error of both nodes at the end of the settling period after power-up from vdd = 0, at most 20 mV), and it stays on the open list until lpf2 is built.
+
+Findings of the review of the next steps
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - N1
+     - caparray with one top net and MIM devices only could build none of lpf2's capacitor options.
+     - Each entry of caparray names its own two plate nets (``--nets TOP:BOTTOM,...``), so two plate-swapped halves of a floating capacitor interleave in one centroid. MOS gate capacitance, where chosen, is a row of MOS units.
+     - ``tests/test_cli.py::test_plate_swapped_pair_in_one_centroid_passes_lvs`` builds ``--units 8,8 --nets n1p:n1n,n1n:n1p`` on sky130, which passes signoff's LVS and fails it against a schematic with every unit turned the same way. ``tests/test_place.py::test_two_top_nets_keep_to_their_own_columns`` checks the shared centroid.
+   * - N2
+     - An exact centroid is impossible for an odd count, so a placement that demanded one would refuse the build of the msb_unit_dropped fault.
+     - Exact for even counts, within half a pitch for odd ones.
+     - ``tests/test_place.py::test_every_entry_about_the_centre`` and ``test_odd_entries_that_cannot_meet_the_centre_refused``. The fault msb_unit_dropped (127 units in the MSB) builds on both kits and fails spec:dnl_layout (0.996 LSB on sky130, 1.0 LSB on ihp-sg13g2, signoff runs of cdac8 at commit 9613cfb).
+   * - N3
+     - A grounded C2 of N units a side moves fc by only about 1/(2N) when one unit goes, and extraction adds wiring to C2 and moves the margin that the unit must cross.
+     - The capacitor study picked gate capacitance under MIM. C2 is 4 MIM units of 9.935 um (half of the node) over 4 nfet_01v8_lvt gate units a side of W 9.655 um and L 5 um. Taking out one MIM unit of C2 moves fc by +14.4% at tt and 27 C, and one gate unit by +6.2% (sizing), against a least high-side margin of 3.0% (108.7 Hz at fs and 70 C). The fault drops a MIM unit of C2.
+     - ``make capstudy KIT=sky130`` (doc/capacitor_study.md names its run), ``tests/test_lpf2_capacitors.py`` (the step of one C2 unit against ngspice at tt, the 1/(2N) step of a grounded unit). Without that unit, fc at fs and 70 C reads 124.5 Hz. The fault cap_unit_dropped is not built yet, and the margin and the step are checked again on the extracted netlist at step 5.
+   * - N5
+     - The plan expected the 30 samples of the sky130 dnl row to be identical, on the belief that the sky130 MIM model carries no mismatch.
+     - The belief did not hold. The mismatch sections of the sky130 combined model library, which signoff loads for samples, switch on an area term of the MIM (0.47% at 1 um2), so the samples differ.
+     - The stretch row dnl runs on both kits and is met: 0.020 to 0.078 LSB on sky130 and 0.016 to 0.117 LSB on ihp-sg13g2 over 30 samples (signoff runs of cdac8 at commit 9613cfb). ``tests/test_sar.py::test_kit_mim_mismatch_moves_the_weights`` shows the sky130 weights move between samples.

@@ -248,6 +248,11 @@ def point_name(corner, temp):
     return f"{corner['name']}_{temp:g}"
 
 
+def shown(name):
+    corner, temp = name.rsplit("_", 1)
+    return f"{corner} {temp} C"
+
+
 def judge(fcs, window, margin=MARGIN):
     """Least and greatest fc with their points, and the margins to the window as fractions of fc."""
     if not fcs or any(not math.isfinite(v) for v in fcs.values()):
@@ -380,8 +385,8 @@ def table(summaries, every, window, config):
         lines.append(f"| {corner['name']} {temp:g} C | "
                      + " | ".join(f"{summaries[o]['figures'][name]['fc_hz']:.2f}" for o in options) + " |")
     rows = [
-        ("least fc", lambda s: f"{s['fc']['fc_low']:.2f} Hz at {s['fc']['low'].replace('_', ' ')} C"),
-        ("greatest fc", lambda s: f"{s['fc']['fc_high']:.2f} Hz at {s['fc']['high'].replace('_', ' ')} C"),
+        ("least fc", lambda s: f"{s['fc']['fc_low']:.2f} Hz at {shown(s['fc']['low'])}"),
+        ("greatest fc", lambda s: f"{s['fc']['fc_high']:.2f} Hz at {shown(s['fc']['high'])}"),
         ("low-side margin", lambda s: f"{s['fc']['low_margin'] * 100:.2f}%"),
         ("high-side margin", lambda s: f"{s['fc']['high_margin'] * 100:.2f}%"),
         ("linear rows missed", lambda s: ", ".join(s["rows_missed"]) or "none"),
