@@ -395,6 +395,11 @@ def table(summaries, every, window, config):
         ("gate units a side C1, C2", lambda s: f"{s['design'].c1_gates} of W {s['design'].c1_gate_width:g} um, "
                                                f"{s['design'].c2_gates} of W {s['design'].c2_gate_width:g} um"
          if s["design"].c2_gates else "none"),
+        (f"gate unit at vcm, tt 27 C (fF per um of width at L {sizing.GATE_LENGTH:g} um)",
+         lambda s: f"{s['design'].predicted['gate_pf_per_um'] * 1e3:.2f}"),
+        ("MIM unit at nominal, low and high (fF)", lambda s: ", ".join(
+            f"{sizing.unit_capacitance(s['design'].kit, s['design'].cap_side, c) * 1e15:.1f}"
+            for c in ("nominal", "low", "high")) if s["design"].c2_units else "none"),
         ("MIM share C1, C2", lambda s: f"{s['design'].caps.share(0):.2f}, {s['design'].caps.share(1):.2f}"),
         ("MIM area (um2)", lambda s: f"{s['design'].caps.mim_um2():.0f}"),
         ("gate area (um2)", lambda s: f"{s['design'].caps.gate_um2():.0f}"),
