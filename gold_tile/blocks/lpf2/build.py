@@ -34,7 +34,7 @@ def report(design, cell):
     stack = design.punit[2]
     shapes = [("nmos unit, lower and upper", design.nunit),
               (f"pmos unit, {stack} lower in series and upper", design.punit[:2]),
-              (f"pmos mirror, {stack} lower in series and upper", design.mirror[:2]), ("input pair", (design.pair,)),
+              (f"pmos mirror, {design.mirror[2]} lower in series and upper", design.mirror[:2]), ("input pair", (design.pair,)),
               ("replica", (design.replica,)), ("degeneration half", (design.degeneration,)),
               ("input follower", (design.follower,)), ("CMFB sense", (design.sense,))]
     for name, parts in shapes:
@@ -42,15 +42,17 @@ def report(design, cell):
     lines += ["", "| quantity | value |", "|---|---|",
               f"| bias division | {sizing.FIRST_UNITS} x {design.second_units} |",
               f"| unit current | {p['unit_current_na']:.4g} nA |",
+              f"| pair gm and source transconductance | {p['pair_gm_ns']:.4g} and {p['pair_gms_ns']:.4g} nS |",
+              f"| degeneration conductance, both halves | {p['degeneration_ns']:.4g} nS |",
               f"| Gm | {p['gm_ns']:.4g} nS |",
               f"| degeneration ratio | {p['rho']:.3f} |",
               f"| capacitor option | {design.capacitor} |",
               f"| MIM unit | {design.cap_side:g} x {design.cap_side:g} um |" if design.c2_units else "| MIM unit | none |",
               f"| gate unit | {sizing.GATE_DEVICE[design.kit.NAME]}, W {design.c1_gate_width:g} um (C1) and "
               f"{design.c2_gate_width:g} um (C2), L {sizing.GATE_LENGTH:g} um |" if design.c2_gates else "| gate unit | none |",
-              f"| C1 | {design.c1_units} MIM units and {design.c1_gates} gate units a side, {p['c1_pf']:.4g} pF "
+              f"| C1 | {design.c1_units} MIM units and {design.c1_gates} gate unit{'s' * (design.c1_gates != 1)} a side, {p['c1_pf']:.4g} pF "
               f"with {p['parasitic1_pf']:.3g} pF of devices, MIM share {p['mim_share1']:.2f} |",
-              f"| C2 | {design.c2_units} MIM units and {design.c2_gates} gate units a side, {p['c2_pf']:.4g} pF "
+              f"| C2 | {design.c2_units} MIM units and {design.c2_gates} gate unit{'s' * (design.c2_gates != 1)} a side, {p['c2_pf']:.4g} pF "
               f"with {p['parasitic2_pf']:.3g} pF of devices and load, MIM share {p['mim_share2']:.2f} |",
               f"| MIM and gate area | {p['mim_um2']:.0f} and {p['gate_um2']:.0f} um2 |",
               f"| fc shift when one MIM unit or one gate unit of C2 goes | {p['mim_unit_shift_pct']:+.2f}% and "
@@ -59,11 +61,13 @@ def report(design, cell):
               f"| fc | {p['fc_hz']:.4g} Hz |",
               f"| fc at passives_low and passives_high | {p['fc_passives_low_hz']:.4g} and "
               f"{p['fc_passives_high_hz']:.4g} Hz |",
-              f"| Q | {p['q']:.4f} |",
+              f"| Q from the capacitors | {p['q']:.4f} |",
+              f"| pole of each Gm, from its phase at 100 Hz | {p['mirror_pole_hz']:.4g} Hz |",
               f"| input-referred noise, 1 to 100 Hz | {p['irn_uvrms']:.4g} uVrms ({p['irn_hot_uvrms']:.4g} at 70 C) |",
-              f"| 1/f share of the noise power | {p['flicker_share_pct']:.3g}% |",
+              f"| 1/f share of the noise power, all devices and the pmos mirrors | {p['flicker_share_pct']:.3g}% and "
+              f"{p['mirror_flicker_share_pct']:.3g}% |",
               f"| supply current | {p['idd_na']:.4g} nA |",
-              f"| least diode voltage at ff and 70 C | {p['least_diode_ut']:.3f} UT |"]
+              f"| least diode voltage at ff and 70 C | {p['least_diode_ut']:.3f} UT ({design.least_diode}) |"]
     if design.notes:
         lines += ["", "Bias divisions tried and rejected:", ""] + [f"- {note}" for note in design.notes]
     return "\n".join(lines) + "\n"

@@ -23,8 +23,8 @@ NOISE_MARGIN = 0.8
 NOISE_BAND = (1.0, 100.0)
 
 # Degeneration conductance over half the pair's source conductance. At 1.0 the pair's gm is halved,
-# and the rise of the follower's common source with the input balances the pair's compression, so
-# that THD at 150 mVpp and 10 Hz was 0.57% at tt against 0.92% at 0.75 and 0.78% at 1.25.
+# and the rise of the follower's common source with the input balances the pair's compression. On
+# an earlier sizing, THD at 150 mVpp and 10 Hz at tt was 0.57% at 1.0, 0.92% at 0.75, 0.78% at 1.25.
 RHO = 1.0
 
 # The bias divides ibias by FIRST_UNITS and then by one of SECOND_UNITS, in two diodes of whole units.
@@ -144,6 +144,7 @@ class Design:
     caps: object = None
     predicted: dict = dataclasses.field(default_factory=dict)
     notes: list = dataclasses.field(default_factory=list)
+    least_diode: str = ""
 
     @property
     def unit_current(self):
@@ -180,11 +181,12 @@ def start(kit, fc, ibias, second_units=3):
     data = kit.LPF2
     lower, upper = (Shape(*s) for s in data["nunit"])
     plower, pupper = (Shape(*s) for s in data["punit"][:2])
-    pstack = data["punit"][2]
+    mlower, mupper = (Shape(*s) for s in data["mirror"][:2])
     replica = Shape(*data["replica"])
     width = data["degeneration_width"]
     degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
-    return Design(kit, fc, ibias, second_units, (lower, upper), (plower, pupper, pstack), (plower, pupper, pstack),
+    return Design(kit, fc, ibias, second_units, (lower, upper), (plower, pupper, data["punit"][2]),
+                  (mlower, mupper, data["mirror"][2]),
                   Shape(*data["pair"]), replica, degeneration, Shape(*data["sense"]), Shape(*data["follower"]))
 
 
@@ -215,6 +217,9 @@ Hn no np Von -0.5
 .control
 op
 {prints}
+ac dec 10 {band_low} 1k
+let phase = ph(v(no))
+meas ac gm_phase find phase at={band_high}
 noise v(no) Vin dec 10 {band_low} {band_high} 1
 setplot noise1
 print inoise_spectrum
@@ -244,9 +249,10 @@ def node_devices():
     """Devices on the positive side of node 1 and node 2, and what each adds there."""
     node1 = [(f"xdut.{gm}.xoah", "p", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
     node1 += [(f"xdut.{gm}.xkah", "n", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
-    node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
+    node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm2.xfb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"),
+              ("xdut.xgm3.xfa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
     node2 = [("xdut.xgm3.xoah", "p", "drain"), ("xdut.xgm3.xkah", "n", "drain"),
-             ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
+             ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xgm4.xfb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
     return node1, node2
 
 
@@ -279,6 +285,11 @@ def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2):
     values = {}
     for path, field, value in re.findall(r"^@m\.(\S+)\.m\w+\[(\w+)\]\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         values[(path, field)] = float(value)
+    phase = re.search(r"^gm_phase\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not phase:
+        raise spice.SimError(f"the sizing probe in {folder} printed no phase of Gm")
+    lag = -float(phase.group(1))
+    values[("pole", "hz")] = NOISE_BAND[1] / math.tan(lag) if lag > 0 else math.inf
     for i in range(len(DIODES)):
         found = re.search(rf"^diode_{i}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
         if found:
@@ -329,11 +340,13 @@ def filter_noise(white, flicker, fc):
     return math.sqrt(total)
 
 
-def cutoff(gm, c1, c2):
-    """-3 dB frequency of 1 / (s2 C1 C2 / Gm2 + s C2 / Gm + 1), by bisection over a fixed count."""
+def cutoff(gm, c1, c2, pole=math.inf):
+    """-3 dB frequency of 1 / (s2 C1 C2 / Gm2 + s C2 / Gm + 1), each Gm with its mirror pole (Hz),
+    by bisection over a fixed count."""
     def gain(f):
-        w = 2 * math.pi * f
-        return 1 / math.hypot(1 - w * w * c1 * c2 / gm ** 2, w * c2 / gm)
+        s = 2j * math.pi * f
+        g = gm / (1 + f * 1j / pole)
+        return abs(g * g / (s * s * c1 * c2 + s * c2 * g + g * g))
     low, high = 1e-3, 1e6
     for _ in range(100):
         mid = math.sqrt(low * high)
@@ -398,12 +411,12 @@ def mim_share(option, kit, side, gate_per_um, total, parasitic):
     return min(MIM_SHARE_MOST, 4 * rest * gate_area / (mim_area + 4 * gate_area))
 
 
-def capacitors(kit, gm, fc, parasitic1, parasitic2, option="mim", gate_per_um=0.0):
+def capacitors(kit, gm, fc, parasitic1, parasitic2, option="mim", gate_per_um=0.0, pole=math.inf):
     """Units of C1 and C2 for a capacitor option, fc centred between the passive extremes.
 
-    gate_per_um is the gate capacitance of a gate unit per um of width at vcm. MIM units are counted in
+    gate_per_um is the gate capacitance of a gate unit per um of width at vcm, pole each Gm's mirror pole (Hz). MIM units are counted in
     plate-swapped pairs, so every count is even. C1 has C1_UNITS of each kind and C2 twice as many, and
-    a count doubles where the unit would outgrow its largest size."""
+    a count doubles where a unit would outgrow its largest size or halves where it would fall under its least."""
     if option not in OPTIONS:
         raise kits.UsageError(f"bad capacitor option '{option}'; accepted: {', '.join(OPTIONS)}")
     least, most = kit.CAPS[kit.LPF2["cap"]]["side"]
@@ -417,41 +430,55 @@ def capacitors(kit, gm, fc, parasitic1, parasitic2, option="mim", gate_per_um=0.
         units, unit = (0, 0), 0.0
         if share > 0:
             count = C1_UNITS
-            while True:
+            for _ in range(8):
                 side = grid(math.sqrt(share * totals[1] / (2 * count) / area) - edge)
-                if side <= most:
+                if side > most:
+                    count *= 2
+                elif side < least and count > 2:
+                    count //= 2
+                else:
                     break
-                count *= 2
-            if side < least:
-                raise Rejected(f"a MIM unit of {side:g} um is under the least side of {least:g} um")
+            if not least <= side <= most:
+                raise Rejected(f"no even count of MIM units fits {least:g} to {most:g} um, {side:g} um at "
+                               f"{count} units in C1")
             units, unit = (count, 2 * count), unit_capacitance(kit, side)
         gates, widths, gate_unit = (0, 0), (0.0, 0.0), (0.0, 0.0)
         if option != "mim":
             count = C1_UNITS
-            while True:
-                sides = [2 * (totals[k] - parasitic[k] - units[k] * unit) for k in (0, 1)]
+            sides = [2 * (totals[k] - parasitic[k] - units[k] * unit) for k in (0, 1)]
+            for _ in range(8):
                 widths = tuple(grid(sides[k] / ((k + 1) * count * gate_per_um)) for k in (0, 1))
-                if max(widths) <= GATE_WIDTH[1]:
+                if max(widths) > GATE_WIDTH[1]:
+                    count *= 2
+                elif min(widths) < GATE_WIDTH[0] and count > 1:
+                    count //= 2
+                else:
                     break
-                count *= 2
-            if min(widths) < GATE_WIDTH[0]:
-                raise Rejected(f"a gate unit of {min(widths):g} um is under the least width of {GATE_WIDTH[0]:g} um")
+            if not (GATE_WIDTH[0] <= min(widths) and max(widths) <= GATE_WIDTH[1]):
+                raise Rejected(f"no count of gate units fits {GATE_WIDTH[0]:g} to {GATE_WIDTH[1]:g} um, widths "
+                               f"{widths[0]:g} and {widths[1]:g} um at {count} a side in C1")
             gates = (count, 2 * count)
             gate_unit = tuple(w * gate_per_um for w in widths)
         caps = Capacitors(option, side, unit, units, gates, widths, gate_unit, parasitic)
         extremes = {}
         for corner in ("low", "high"):
             ratio = unit_capacitance(kit, side, corner) / unit if unit else 1.0
-            extremes[corner] = cutoff(gm, caps.node(0, ratio), caps.node(1, ratio))
+            extremes[corner] = cutoff(gm, caps.node(0, ratio), caps.node(1, ratio), pole)
         target *= fc / ((extremes["low"] + extremes["high"]) / 2)
     return caps, extremes
 
 
-def noise_parts(values, spectrum):
-    """Gm of one transconductor and the white and 1/f parts of its input noise."""
+def pair_conductances(values):
+    """The pair's gate and source transconductances and the degeneration's conductance."""
     gm_pair = values[("xgm.xpa", "gm")]
     gms_pair = gm_pair + values[("xgm.xpa", "gmbs")] + values[("xgm.xpa", "gds")]
-    rho = values[("xgm.xda", "gds")] / gms_pair
+    return gm_pair, gms_pair, values[("xgm.xda", "gds")] / 2
+
+
+def noise_parts(values, spectrum):
+    """Gm of one transconductor and the white and 1/f parts of its input noise."""
+    gm_pair, gms_pair, conductance = pair_conductances(values)
+    rho = 2 * conductance / gms_pair
     return gm_pair / 2 * rho / (1 + rho), rho, *split_noise(spectrum)
 
 
@@ -498,7 +525,9 @@ def size(kit, fc, ibias, folder, capacitor=None):
         raise Rejected(design.notes[-1])
     finish(design, folder)
     ut = thermal_voltage(HOT)
-    design.predicted["least_diode_ut"] = min(hot[("diode", i)] for i in range(len(DIODES))) / ut
+    least = min(range(len(DIODES)), key=lambda i: hot[("diode", i)])
+    design.predicted["least_diode_ut"] = hot[("diode", least)] / ut
+    design.least_diode = list(DIODES)[least]
     return design
 
 
@@ -512,13 +541,14 @@ def finish(design, folder):
     node1, node2 = node_devices()
     parasitic1 = node_capacitance(values, node1) / 2
     parasitic2 = (node_capacitance(values, node2) + LOAD) / 2
+    pole = values[("pole", "hz")]
     gate_per_um = abs(values[("xgate", "cgg")]) / GATE_WIDTH_PROBE
-    caps, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2, design.capacitor, gate_per_um)
+    caps, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2, design.capacitor, gate_per_um, pole)
     design.cap_side, (design.c1_units, design.c2_units) = caps.side, caps.units
     (design.c1_gates, design.c2_gates), (design.c1_gate_width, design.c2_gate_width) = caps.gates, caps.widths
     design.caps = caps
     total1, total2 = caps.node(0), caps.node(1)
-    nominal = cutoff(gm, total1, total2)
+    nominal = cutoff(gm, total1, total2, pole)
 
     mirrors = ("xgm.xmal", "xgm.xmbl", "xgm.xoal", "xgm.xobl")
     flicker_mirrors = sum(v ** 2 for k, v in contributions.items()
@@ -526,8 +556,12 @@ def finish(design, folder):
     total_noise = sum(v ** 2 for k, v in contributions.items() if k.count(".") == 2)
     current = design.unit_current
     noise = filter_noise(white, flicker, nominal)
+    gm_pair, gms_pair, conductance = pair_conductances(values)
     design.predicted = {
         "unit_current_na": current * 1e9,
+        "pair_gm_ns": gm_pair * 1e9,
+        "pair_gms_ns": gms_pair * 1e9,
+        "degeneration_ns": conductance * 1e9,
         "gm_ns": gm * 1e9,
         "rho": rho,
         "c1_pf": total1 * 1e12,
@@ -538,6 +572,7 @@ def finish(design, folder):
         "fc_passives_low_hz": extremes["low"],
         "fc_passives_high_hz": extremes["high"],
         "q": math.sqrt(total1 / total2),
+        "mirror_pole_hz": pole,
         "irn_uvrms": noise * 1e6,
         "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal) * 1e6,
         "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal) ** 2 / noise ** 2),
@@ -549,9 +584,9 @@ def finish(design, folder):
         "mim_um2": caps.mim_um2(),
         "gate_um2": caps.gate_um2(),
         "cap_um2": caps.footprint_um2(),
-        "mim_unit_shift_pct": 100 * (cutoff(gm, total1, caps.node(1, dropped_mim=1)) / nominal - 1)
+        "mim_unit_shift_pct": 100 * (cutoff(gm, total1, caps.node(1, dropped_mim=1), pole) / nominal - 1)
         if caps.units[1] else 0.0,
-        "gate_unit_shift_pct": 100 * (cutoff(gm, total1, caps.node(1, dropped_gates=1)) / nominal - 1)
+        "gate_unit_shift_pct": 100 * (cutoff(gm, total1, caps.node(1, dropped_gates=1), pole) / nominal - 1)
         if caps.gates[1] else 0.0,
     }
     return design
