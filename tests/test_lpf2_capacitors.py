@@ -90,17 +90,21 @@ def chosen(tmp_path_factory):
     design = sizing.size(KIT, 100.0, 5e-9, str(folder / "sizing"))
     netlist = folder / "lpf2.spice"
     netlist.write_text(design.netlist())
-    dropped = "XC2_1" if design.c2_units else "XG2P_1"
-    short = study.without(str(netlist), dropped, str(folder / "dropped.spice"))
-    figures = [spice.run(spice.bench_deck("linear", "lpf2", path, KIT), str(folder / name), expect=("fc_hz",))
-               for name, path in (("full", netlist), ("dropped", short))]
-    return design, figures[0]["fc_hz"], figures[1]["fc_hz"]
+    paths = {"full": str(netlist)}
+    for key, name, count in (("mim", "XC2_1", design.c2_units), ("gate", "XG2P_1", design.c2_gates)):
+        if count:
+            paths[key] = study.without(str(netlist), name, str(folder / f"without_{name}.spice"))
+    fcs = {key: spice.run(spice.bench_deck("linear", "lpf2", path, KIT), str(folder / key), expect=("fc_hz",))["fc_hz"]
+           for key, path in paths.items()}
+    return design, fcs
 
 
 def test_step_of_one_c2_unit_against_ac(chosen):
-    design, full, dropped = chosen
-    key = "mim_unit_shift_pct" if design.c2_units else "gate_unit_shift_pct"
-    assert 100 * (dropped / full - 1) == pytest.approx(design.predicted[key], rel=0.2)
+    design, fcs = chosen
+    kinds = [key for key in ("mim", "gate") if key in fcs]
+    assert kinds
+    for key in kinds:
+        assert 100 * (fcs[key] / fcs["full"] - 1) == pytest.approx(design.predicted[f"{key}_unit_shift_pct"], rel=0.2)
 
 
 def test_chosen_option_is_the_kit_choice(chosen):

@@ -47,13 +47,17 @@ def report(design, cell):
               f"| Gm | {p['gm_ns']:.4g} nS |",
               f"| degeneration ratio | {p['rho']:.3f} |",
               f"| capacitor option | {design.capacitor} |",
-              f"| MIM unit | {design.cap_side:g} x {design.cap_side:g} um |" if design.c2_units else "| MIM unit | none |",
+              f"| MIM unit | {design.cap_side:g} x {design.cap_side:g} um |" if design.c2_units
+              else "| MIM unit | none |",
               f"| gate unit | {sizing.GATE_DEVICE[design.kit.NAME]}, W {design.c1_gate_width:g} um (C1) and "
-              f"{design.c2_gate_width:g} um (C2), L {sizing.GATE_LENGTH:g} um |" if design.c2_gates else "| gate unit | none |",
-              f"| C1 | {design.c1_units} MIM units and {design.c1_gates} gate unit{'s' * (design.c1_gates != 1)} a side, {p['c1_pf']:.4g} pF "
-              f"with {p['parasitic1_pf']:.3g} pF of devices, MIM share {p['mim_share1']:.2f} |",
-              f"| C2 | {design.c2_units} MIM units and {design.c2_gates} gate unit{'s' * (design.c2_gates != 1)} a side, {p['c2_pf']:.4g} pF "
-              f"with {p['parasitic2_pf']:.3g} pF of devices and load, MIM share {p['mim_share2']:.2f} |",
+              f"{design.c2_gate_width:g} um (C2), L {sizing.GATE_LENGTH:g} um |" if design.c2_gates
+              else "| gate unit | none |",
+              f"| C1 | {design.c1_units} MIM units and {design.c1_gates} gate unit{'s' * (design.c1_gates != 1)} "
+              f"a side, {p['c1_pf']:.4g} pF with {p['parasitic1_pf']:.3g} pF of devices, "
+              f"MIM share {p['mim_share1']:.2f} |",
+              f"| C2 | {design.c2_units} MIM units and {design.c2_gates} gate unit{'s' * (design.c2_gates != 1)} "
+              f"a side, {p['c2_pf']:.4g} pF with {p['parasitic2_pf']:.3g} pF of devices and load, "
+              f"MIM share {p['mim_share2']:.2f} |",
               f"| MIM and gate area | {p['mim_um2']:.0f} and {p['gate_um2']:.0f} um2 |",
               f"| fc shift when one MIM unit or one gate unit of C2 goes | {p['mim_unit_shift_pct']:+.2f}% and "
               f"{p['gate_unit_shift_pct']:+.2f}% |",

@@ -280,7 +280,8 @@ def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2):
     """One ngspice start: the operating point of every chosen device and one transconductor's noise."""
     deck = PROBE.format(header=design.kit.sim_header(corner).rstrip(), temp=f"{kelvin - 273.15:g}", vdd=vdd,
                         netlist=design.netlist(), ibias=f"{design.ibias:g}", room=ROOM, load=LOAD,
-                        gate_probe=gate_probe(design.kit), prints=probe_prints(), band_low=NOISE_BAND[0], band_high=NOISE_BAND[1])
+                        gate_probe=gate_probe(design.kit), prints=probe_prints(), band_low=NOISE_BAND[0],
+                        band_high=NOISE_BAND[1])
     _, text = spice.run_text(deck, folder, "probe", kit=design.kit)
     values = {}
     for path, field, value in re.findall(r"^@m\.(\S+)\.m\w+\[(\w+)\]\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
@@ -414,9 +415,10 @@ def mim_share(option, kit, side, gate_per_um, total, parasitic):
 def capacitors(kit, gm, fc, parasitic1, parasitic2, option="mim", gate_per_um=0.0, pole=math.inf):
     """Units of C1 and C2 for a capacitor option, fc centred between the passive extremes.
 
-    gate_per_um is the gate capacitance of a gate unit per um of width at vcm, pole each Gm's mirror pole (Hz). MIM units are counted in
-    plate-swapped pairs, so every count is even. C1 has C1_UNITS of each kind and C2 twice as many, and
-    a count doubles where a unit would outgrow its largest size or halves where it would fall under its least."""
+    gate_per_um is the gate capacitance of a gate unit per um of width at vcm, pole each Gm's mirror pole (Hz).
+    MIM units are counted in plate-swapped pairs, so every count is even. C1 has C1_UNITS of each kind and C2
+    twice as many, and a count doubles where a unit would outgrow its largest size or halves where it would fall
+    under its least."""
     if option not in OPTIONS:
         raise kits.UsageError(f"bad capacitor option '{option}'; accepted: {', '.join(OPTIONS)}")
     least, most = kit.CAPS[kit.LPF2["cap"]]["side"]

@@ -172,11 +172,11 @@ def capacitor_lines(design, linear=False):
     """The capacitor units of the design as in its netlist, or linear capacitors of the same value."""
     caps = design.caps
     if linear:
-        return "\n".join(f"C{name} {plus} {minus} {value:.6e}" for name, plus, minus, value in (
-            ("m1", "n1p", "n1n", caps.units[0] * caps.mim_unit), ("m2", "outp", "outn", caps.units[1] * caps.mim_unit),
-            ("g1p", "n1p", "vss", caps.gates[0] * caps.gate_unit[0]), ("g1n", "n1n", "vss", caps.gates[0] * caps.gate_unit[0]),
-            ("g2p", "outp", "vss", caps.gates[1] * caps.gate_unit[1]), ("g2n", "outn", "vss", caps.gates[1] * caps.gate_unit[1]))
-            if value > 0)
+        mim = [c * caps.mim_unit for c in caps.units]
+        gates = [c * u for c, u in zip(caps.gates, caps.gate_unit)]
+        values = (("m1", "n1p", "n1n", mim[0]), ("m2", "outp", "outn", mim[1]), ("g1p", "n1p", "vss", gates[0]),
+                  ("g1n", "n1n", "vss", gates[0]), ("g2p", "outp", "vss", gates[1]), ("g2n", "outn", "vss", gates[1]))
+        return "\n".join(f"C{name} {plus} {minus} {value:.6e}" for name, plus, minus, value in values if value > 0)
     text = design.netlist()
     body = text[text.index(".subckt lpf2 "):]
     return "\n".join(line for line in body.splitlines() if re.match(r"X[CG]\d", line))
@@ -324,25 +324,28 @@ def study(kit, config, out, options=sizing.OPTIONS):
                 missed.append(row)
         summaries[option] = {"fc": fc, "figures": figures, "rows_missed": missed, "design": design}
 
-    # one unit of C2 taken out: at tt and 27 C for the step, and at the point of greatest fc for the fault
+    # one unit of each kind of C2 taken out: at tt and 27 C for its step, and at the point of greatest fc
     jobs, keys = [], []
     for option in options:
         design, netlist = designs[option], os.path.join(out, option, "lpf2.spice")
-        dropped = "XC2_1" if design.c2_units else "XG2P_1"
-        short = without(netlist, dropped, os.path.join(out, option, "lpf2_dropped.spice"))
-        summaries[option]["dropped"] = dropped
+        kinds = {kind: name for kind, name, count in (("MIM", "XC2_1", design.c2_units),
+                                                      ("gate", "XG2P_1", design.c2_gates)) if count}
+        summaries[option]["dropped"] = kinds
         high = summaries[option]["fc"]["high"]
         corner, temp = by_name[high.rsplit("_", 1)[0]], float(high.rsplit("_", 1)[1])
-        for name, (c, t) in (("typical", (by_name["tt"], 27)), ("high", (corner, temp))):
-            keys.append((option, name))
-            jobs.append((linear_deck(kit, c, t, short), os.path.join(out, option, "dropped", name), ("fc_hz",)))
+        for kind, name in kinds.items():
+            short = without(netlist, name, os.path.join(out, option, f"lpf2_without_{name}.spice"))
+            for point, (c, t) in (("typical", (by_name["tt"], 27)), ("high", (corner, temp))):
+                keys.append((option, kind, point))
+                jobs.append((linear_deck(kit, c, t, short), os.path.join(out, option, "dropped", f"{name}_{point}"),
+                             ("fc_hz",)))
     dropped = dict(zip(keys, run_all(jobs)))
     for option in options:
         s = summaries[option]
-        s["fc_dropped_typical"] = dropped[(option, "typical")]["fc_hz"]
-        s["fc_dropped_high"] = dropped[(option, "high")]["fc_hz"]
-        s["shift"] = s["fc_dropped_typical"] / s["figures"]["tt_27"]["fc_hz"] - 1
-        s["caught"] = s["fc_dropped_high"] > window[1]
+        typical = s["figures"]["tt_27"]["fc_hz"]
+        s["steps"] = {kind: dropped[(option, kind, "typical")]["fc_hz"] / typical - 1 for kind in s["dropped"]}
+        s["fc_dropped_high"] = {kind: dropped[(option, kind, "high")]["fc_hz"] for kind in s["dropped"]}
+        s["shift"] = min(s["steps"].values())
 
     # C(V) distortion with ideal transconductors, and the bench's own floor with linear capacitors
     jobs, keys = [], []
@@ -371,6 +374,13 @@ def study(kit, config, out, options=sizing.OPTIONS):
         s["area_um2"] = caps.footprint_um2()
         s["reasons"] = meets(s)
     return summaries, every, window
+
+
+def step(summary, kind, key):
+    if kind not in summary["steps"]:
+        return "none"
+    predicted = summary["design"].predicted[f"{key}_unit_shift_pct"]
+    return f"{summary['steps'][kind] * 100:+.2f}%, {predicted:+.2f}%"
 
 
 def table(summaries, every, window, config):
@@ -404,15 +414,17 @@ def table(summaries, every, window, config):
         ("MIM area (um2)", lambda s: f"{s['design'].caps.mim_um2():.0f}"),
         ("gate area (um2)", lambda s: f"{s['design'].caps.gate_um2():.0f}"),
         ("capacitor area (um2)", lambda s: f"{s['area_um2']:.0f}"),
-        ("unit taken out of C2", lambda s: s["dropped"]),
-        ("fc step of that unit at tt 27 C", lambda s: f"{s['shift'] * 100:+.2f}%"),
-        ("step predicted by the sizing", lambda s: f"{(s['design'].predicted['mim_unit_shift_pct'] if s['design'].c2_units else s['design'].predicted['gate_unit_shift_pct']):+.2f}%"),
-        ("fc without it at the greatest point", lambda s: f"{s['fc_dropped_high']:.2f} Hz, "
-                                                            + ("over the window" if s["caught"] else "inside the window")),
-        ("C(V) THD tt 27 C, ss 0 C, ff 70 C", lambda s: ", ".join(f"{s['thd'][f'{p}_{t}']:.2e}%" for p, t in THD_POINTS)),
+        ("fc step of one MIM unit of C2 at tt 27 C, and by the sizing", lambda s: step(s, "MIM", "mim")),
+        ("fc step of one gate unit of C2 at tt 27 C, and by the sizing", lambda s: step(s, "gate", "gate")),
+        ("fc without that unit at the greatest point", lambda s: ", ".join(
+            f"{value:.2f} Hz ({kind})" for kind, value in s["fc_dropped_high"].items())),
+        ("C(V) THD tt 27 C, ss 0 C, ff 70 C",
+         lambda s: ", ".join(f"{s['thd'][f'{p}_{t}']:.2e}%" for p, t in THD_POINTS)),
         ("THD floor with linear capacitors", lambda s: f"{s['thd']['floor']:.2e}%"),
-        ("gate leakage at ff 70 C, node 1 and 2 (A)", lambda s: f"{s['leak']['leak_1']:.3g}, {s['leak']['leak_2']:.3g}"),
-        ("output branch at ff 70 C, node 1 and 2 (A)", lambda s: f"{s['leak']['branch_1']:.3g}, {s['leak']['branch_2']:.3g}"),
+        ("gate leakage at ff 70 C, node 1 and 2 (A)",
+         lambda s: f"{s['leak']['leak_1']:.3g}, {s['leak']['leak_2']:.3g}"),
+        ("output branch at ff 70 C, node 1 and 2 (A)",
+         lambda s: f"{s['leak']['branch_1']:.3g}, {s['leak']['branch_2']:.3g}"),
         ("meets every condition", lambda s: "yes" if not s["reasons"] else "no: " + "; ".join(s["reasons"])),
     ]
     lines += ["", "| figure | " + " | ".join(options) + " |", "|---|" + "---|" * len(options)]
