@@ -13,12 +13,6 @@ xgm3 n1p n1n outp outn cm2 nb pb vdd vss {{ cell }}_gm
 xgm4 outn outp n1p n1n cm1 nb pb vdd vss {{ cell }}_gm
 xcmfb1 n1p n1n vcm cm1 pb vdd vss {{ cell }}_cmfb1
 xcmfb2 outp outn vcm cm2 pb vdd vss {{ cell }}_cmfb2
-{% if c1.units or c2.units %}* floating MIM in plate-swapped halves, one instance a unit
-{% endif -%}
-{% for i in range(c1.units) %}XC1_{{ i + 1 }} {{ "n1p n1n" if i is even else "n1n n1p" }} {{ cap.model }} {{ cap.params }}
-{% endfor -%}
-{% for i in range(c2.units) %}XC2_{{ i + 1 }} {{ "outp outn" if i is even else "outn outp" }} {{ cap.model }} {{ cap.params }}
-{% endfor -%}
 {% if c1.gates or c2.gates %}* gate capacitance from each node to vss, one instance a unit
 {% endif -%}
 {% for i in range(c1.gates) %}XG1P_{{ i + 1 }} vss n1p vss vss {{ c1.gate.model }} {{ c1.gate.params }}
@@ -26,5 +20,10 @@ XG1N_{{ i + 1 }} vss n1n vss vss {{ c1.gate.model }} {{ c1.gate.params }}
 {% endfor -%}
 {% for i in range(c2.gates) %}XG2P_{{ i + 1 }} vss outp vss vss {{ c2.gate.model }} {{ c2.gate.params }}
 XG2N_{{ i + 1 }} vss outn vss vss {{ c2.gate.model }} {{ c2.gate.params }}
+{% endfor -%}
+* floating capacitors, one instance a unit
+{% for i in range(c1.units) %}XC1_{{ i + 1 }} {{ "n1p n1n" if i is even else "n1n n1p" }} {{ cap.model }} {{ cap.params }}
+{% endfor -%}
+{% for i in range(c2.units) %}XC2_{{ i + 1 }} {{ "outp outn" if i is even else "outn outp" }} {{ cap.model }} {{ cap.params }}
 {% endfor -%}
 .ends {{ cell }}

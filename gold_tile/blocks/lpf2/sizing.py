@@ -363,10 +363,6 @@ def unit_capacitance(kit, side, corner="nominal"):
     return area * (side + edge) ** 2
 
 
-def series(a, b):
-    return a * b / (a + b) if a + b else 0.0
-
-
 @dataclasses.dataclass
 class Capacitors:
     """The capacitor units of both nodes, and the differential value of each node at a passive corner."""
@@ -380,10 +376,14 @@ class Capacitors:
     parasitic: tuple
 
     def node(self, index, mim_ratio=1.0, dropped_mim=0, dropped_gates=0):
-        """Differential capacitance of node index (0 or 1), a few units taken out if asked."""
+        """Differential capacitance of node index (0 or 1), a few units taken out if asked.
+
+        A gate unit taken from one side lowers the node by a quarter of the unit, the first-order step. Its
+        series value would read higher, but the CMFB holds the common mode of unequal sides in part, and the
+        schematic lies between the two, nearer this one."""
         mim = (self.units[index] - dropped_mim) * self.mim_unit * mim_ratio
-        side = self.gates[index] * self.gate_unit[index]
-        return self.parasitic[index] + mim + series(side - dropped_gates * self.gate_unit[index], side)
+        gates = (2 * self.gates[index] - dropped_gates) * self.gate_unit[index] / 4
+        return self.parasitic[index] + mim + gates
 
     def share(self, index):
         return self.units[index] * self.mim_unit / self.node(index)
