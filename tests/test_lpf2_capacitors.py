@@ -170,9 +170,23 @@ def test_garbled_limits_file_fails(tmp_path):
         study.limits(str(path))
 
 
-def test_study_refuses_the_kit_nokit(capsys):
-    assert study.main(["--kit", "nokit", "-o", "unused"]) == 2
+def test_study_refuses_the_kit_nokit(tmp_path, capsys):
+    assert study.main(["--kit", "nokit", "-o", str(tmp_path / "out")]) == 2
     assert "nokit" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_study_refuses_a_kit_without_lpf2(tmp_path, capsys):
+    assert study.main(["--kit", "sg13g2", "-o", str(tmp_path / "out")]) == 2
+    assert "accepted: sky130" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_study_refuses_a_missing_limits_file(tmp_path, capsys):
+    missing = str(tmp_path / "none.limits.toml")
+    assert study.main(["--kit", "sky130", "--config", missing, "-o", str(tmp_path / "out")]) == 2
+    assert missing in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 CV_DECK = """gate unit C(V) about vcm

@@ -448,16 +448,21 @@ def write_csv(summaries, every, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gold_tile.blocks.lpf2.study",
                                      description="lpf2 capacitor study on the schematic")
-    parser.add_argument("--kit", required=True, help="sky130")
+    parser.add_argument("--kit", required=True, help="sky130 (lpf2 on sg13g2 is not designed yet)")
     parser.add_argument("--config", help="locked limits file, signoff/lpf2-KIT.limits.toml by default")
     parser.add_argument("-o", default="build/capstudy", help="output folder")
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)
-        config = args.config or os.path.join("signoff", f"lpf2-{kit.SIGNOFF_KIT}.limits.toml")
-        if not os.path.exists(config):
-            raise kits.UsageError(f"bad --config {config}: no such file; accepted: a locked limits file of lpf2")
         corner_header(kit, {"process": "tt"})
+        config = args.config or os.path.join("signoff", f"lpf2-{args.kit}.limits.toml")
+        if not os.path.isfile(config):
+            raise kits.UsageError(f"bad --config {config}: no such file; accepted: a locked limits file of lpf2")
+        try:
+            os.makedirs(args.o, exist_ok=True)
+        except OSError as exc:
+            raise kits.UsageError(f"bad -o {args.o}: the folder cannot be made ({exc.strerror}); "
+                                  "accepted: a folder that can be made and written") from exc
         summaries, every, window = study(kit, config, args.o)
     except kits.UsageError as exc:
         print(exc, file=sys.stderr)
