@@ -1,6 +1,7 @@
 """lpf2 capacitor options: units by hand, the step of one unit of C2 against ngspice, the study's judgement."""
 
 import math
+import os
 
 import pytest
 
@@ -55,6 +56,11 @@ def test_mix_option_splits_each_node():
         assert caps.node(k) == pytest.approx(by_hand, rel=1e-9)
         assert 0.3 < caps.share(k) <= sizing.MIM_SHARE_MOST
     assert caps.node(1) == pytest.approx(2 * caps.node(0), rel=0.005)
+    # plates of both nodes, and gates on both sides of both nodes
+    mim = (caps.units[0] + caps.units[1]) * caps.side ** 2
+    gates = 2 * (caps.gates[0] * caps.widths[0] + caps.gates[1] * caps.widths[1]) * sizing.GATE_LENGTH
+    assert (caps.mim_um2(), caps.gate_um2()) == pytest.approx((mim, gates), rel=1e-9)
+    assert caps.footprint_um2() == max(mim, gates)
     assert caps.mim_um2() == pytest.approx(caps.gate_um2(), rel=0.05)
 
 
@@ -136,7 +142,7 @@ def test_missing_fc_fails():
 
 def summary(area, high_margin=0.03, shift=0.10, thd=0.01, leak=0.0):
     return {"fc": {"inside": True, "high_margin": high_margin}, "rows_missed": [], "shift": shift,
-            "thd_pct": thd, "leak_share": leak, "area_um2": area}
+            "thd_pct": thd, "thd_limit": 1.0, "leak_share": leak, "area_um2": area}
 
 
 def test_pick_takes_the_least_area_that_meets_in_either_order():
@@ -150,6 +156,13 @@ def test_pick_passes_over_a_step_just_under_the_margin():
     summaries = {"small": summary(500.0, high_margin=0.03, shift=0.0299), "large": summary(900.0)}
     assert study.pick(summaries) == "large"
     summaries["small"]["shift"] = 0.0301
+    assert study.pick(summaries) == "small"
+
+
+def test_pick_passes_over_distortion_just_over_the_thd_row():
+    summaries = {"small": summary(500.0, thd=1.001), "large": summary(900.0)}
+    assert study.pick(summaries) == "large"
+    summaries["small"]["thd_pct"] = 0.999
     assert study.pick(summaries) == "small"
 
 
@@ -168,6 +181,15 @@ def test_garbled_limits_file_fails(tmp_path):
     path.write_text('[[spec]]\nname = "fc"\nfigure = "linear.fc_hz"\nmin = 88\n')
     with pytest.raises(study.StudyError):
         study.limits(str(path))
+
+
+def test_locked_limits_give_21_points_and_both_windows():
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff",
+                        "lpf2-sky130.limits.toml")
+    corners, window, temps, rows, thd = study.limits(path)
+    assert len(study.points(corners, temps)) == 21
+    assert window == (88, 112) and thd == 1.0
+    assert rows["fc"] == ("fc_hz", 88, 112)
 
 
 def test_study_refuses_the_kit_nokit(tmp_path, capsys):

@@ -13,8 +13,6 @@ import tomllib
 from ... import kits, spice
 from . import sizing
 
-ROOT = os.path.dirname(spice.BENCHES)
-
 # every option must keep fc this far inside its window at each point
 MARGIN = 0.02
 
@@ -25,7 +23,6 @@ LINEAR = ("idd_na", "fc_hz", "dc_gain_db", "atten_1k_db", "irn_uvrms", "psrr_db"
 
 # the corners at which the C(V) distortion is run: typical, and the two ends of vcm
 THD_POINTS = (("tt", 27), ("ss", 0), ("ff", 70))
-THD_LIMIT_PCT = 1.0
 
 # sky130 model files in the order signoff includes them
 SKY130_MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
@@ -39,7 +36,8 @@ class StudyError(RuntimeError):
 
 
 def limits(path):
-    """Corners, fc window and temperatures, and the linear rows with their limits, from a locked file."""
+    """Corners, fc window and temperatures, the linear rows with their limits and the thd row's limit,
+    from a locked file."""
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
@@ -50,11 +48,12 @@ def limits(path):
         bench, _, figure = spec.get("figure", "").partition(".")
         if bench == "linear" and "samples" not in spec and not spec.get("stretch"):
             rows[spec["name"]] = (figure, spec.get("min", -math.inf), spec.get("max", math.inf))
-    fc = next((s for s in data.get("spec", []) if s.get("name") == "fc"), None)
-    if fc is None or "min" not in fc or "max" not in fc or not data.get("corner"):
-        raise StudyError(f"{path} holds no fc row with both limits, or no corners")
+    named = {spec.get("name"): spec for spec in data.get("spec", [])}
+    fc, thd = named.get("fc", {}), named.get("thd", {})
+    if "min" not in fc or "max" not in fc or "max" not in thd or not data.get("corner"):
+        raise StudyError(f"{path} holds no fc row with both limits, no thd row with its limit, or no corners")
     temps = fc.get("at", {}).get("temp", [None])
-    return data["corner"], (fc["min"], fc["max"]), temps, rows
+    return data["corner"], (fc["min"], fc["max"]), temps, rows, thd["max"]
 
 
 def points(corners, temps):
@@ -64,9 +63,9 @@ def points(corners, temps):
 def corner_header(kit, corner):
     """Model includes of one corner, passive corners included, as signoff writes them for sky130."""
     if kit.NAME != "sky130":
-        raise kits.UsageError(f"the capacitor study runs on kit {kit.NAME} not yet; accepted: sky130")
-    res = {"high": "high", "low": "low"}.get(corner.get("res"), "typical")
-    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "typical")
+        raise kits.UsageError(f"the capacitor study does not run on kit {kit.NAME} yet; accepted: sky130")
+    res = corner["res"] if corner.get("res") in ("high", "low") else "typical"
+    cap = corner["cap"] if corner.get("cap") in ("high", "low") else "typical"
     nominal = {"typical": "nom"}
     process = corner["process"]
     combined = kits.pdk_path(kit.PDK_DIR, "libs.tech", "combined")
@@ -274,7 +273,7 @@ def meets(summary, margin=MARGIN):
         reasons.append("missed " + ", ".join(summary["rows_missed"]))
     if not summary["shift"] > summary["fc"]["high_margin"]:
         reasons.append("one unit of C2 moves fc less than the high-side margin")
-    if not summary["thd_pct"] <= THD_LIMIT_PCT:
+    if not summary["thd_pct"] <= summary["thd_limit"]:
         reasons.append("C(V) distortion over the thd row")
     if not summary["leak_share"] <= sizing.GATE_LEAK_SHARE:
         reasons.append("gate leakage over 1% of the branch")
@@ -290,7 +289,7 @@ def pick(summaries):
 
 
 def study(kit, config, out, options=sizing.OPTIONS):
-    corners, window, temps, rows = limits(config)
+    corners, window, temps, rows, thd_limit = limits(config)
     every = points(corners, temps)
     by_name = {c["name"]: c for c in corners}
     designs = {}
@@ -322,7 +321,8 @@ def study(kit, config, out, options=sizing.OPTIONS):
             values = [f[figure] for f in figures.values()]
             if not (least <= min(values) and max(values) <= most):
                 missed.append(row)
-        summaries[option] = {"fc": fc, "figures": figures, "rows_missed": missed, "design": design}
+        summaries[option] = {"fc": fc, "figures": figures, "rows_missed": missed, "design": design,
+                             "thd_limit": thd_limit}
 
     # one unit of each kind of C2 taken out: at tt and 27 C for its step, and at the point of greatest fc
     jobs, keys = [], []
