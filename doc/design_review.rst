@@ -94,8 +94,8 @@ Findings of the review of the next steps
      - ``tests/test_place.py::test_every_entry_about_the_centre`` and ``test_odd_entries_that_cannot_meet_the_centre_refused``. The fault msb_unit_dropped (127 units in the MSB) builds on both kits and fails spec:dnl_layout (0.996 LSB on sky130, 1.0 LSB on ihp-sg13g2, signoff runs of cdac8 at commit 9613cfb).
    * - N3
      - A grounded C2 of N units a side moves fc by only about 1/(2N) when one unit goes, and extraction adds wiring to C2 and moves the margin that the unit must cross.
-     - The capacitor study picked gate capacitance under MIM. C2 is 4 MIM units of 9.28 um (45% of the node) over 2 nfet_01v8_lvt gate units a side of W 19.43 um and L 5 um. Taking out one MIM unit of C2 moves fc by +12.8% at tt and 27 C, and one gate unit by +12.3%, against a least high-side margin of 4.0% (107.7 Hz at passives_low and 70 C).
-     - ``make capstudy KIT=sky130`` at commit 9ec6a69 (the lpf2 capacitor study on sky130), where fc at passives_low and 70 C reads 120.5 Hz without the MIM unit and 122.0 Hz without the gate unit. ``tests/test_lpf2_capacitors.py`` holds both steps against ngspice at tt within 20% and the 1/(2N) step of a grounded unit by hand. The fault cap_unit_dropped, which writes one MIM unit of C2 less, is not in this signoff configuration yet, and the margin and the steps are checked again on the extracted netlist at step 5.
+     - The capacitor study picked gate capacitance under MIM. C2 is 4 MIM units of 9.59 um (45% of the node) over 2 nfet_01v8_lvt gate units a side of W 20.585 um and L 5 um. Taking out one MIM unit of C2 moves fc by +13.2% at tt and 27 C, and one gate unit by +12.8%, against a least high-side margin of 3.6% (108.1 Hz at passives_low and 70 C).
+     - ``make capstudy KIT=sky130`` at commit f6459c0 (the lpf2 capacitor study on sky130), where fc at passives_low and 70 C reads 121.3 Hz without the MIM unit and 123.0 Hz without the gate unit. ``tests/test_lpf2_capacitors.py`` holds both steps against ngspice at tt within 20% and the 1/(2N) step of a grounded unit by hand. The fault cap_unit_dropped, which writes one MIM unit of C2 less, is not in this signoff configuration yet. The low-side margin is 2.2% (89.95 Hz at passives_high and 0 C), so the margins and the steps are checked again on the extracted netlist at step 5, and fc is centred again through Gm if needed.
    * - N4
      - On a symmetric schematic without mismatch the gain from the supply to the differential output is exactly zero, and ``db()`` of zero is an ngspice error that voids every row of that linear run.
      - ``benches/linear.sp`` adds 1e-30 to that magnitude before ``db()``.
