@@ -1,6 +1,6 @@
 # lpf2 capacitor study on sky130
 
-The cutoff of lpf2 moves as 1/C2 and with Gm, so the capacitors of both nodes must hold their value over the seven corners of the lock at 0, 27 and 70 C. A 10 um sky130 MIM unit spreads by -12.7% and +13.6% between the passive corners, which is more than the window of 88 to 112 Hz leaves once the transconductors have taken their share. We compared three ways of building C1 and C2 on the schematic and chose gate capacitance under MIM. It keeps fc at least 2.2% inside the window at all 21 points and takes the least area.
+The cutoff of lpf2 moves as 1/C2 and with Gm, so the capacitors of both nodes must hold their value over the seven corners of the lock at 0, 27 and 70 C. A sky130 MIM unit spreads by -12.7% and +13.7% between the passive corners (165.6 and 215.7 fF against 189.7 fF for the 9.59 um unit below), which is more than the window of 88 to 112 Hz leaves once the transconductors have taken their share. We compared three ways of building C1 and C2 on the schematic and chose gate capacitance under MIM. It keeps fc at least 2.2% inside the window at all 21 points and takes the least area.
 
 ## The options
 
