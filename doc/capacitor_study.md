@@ -114,5 +114,5 @@ Either step is more than three times the high-side margin. Wiring that extractio
 | figures | run |
 |---|---|
 | every table above | `make capstudy KIT=sky130` at commit f6459c0 |
-| fc of the chosen design in signoff | `signoff run signoff/lpf2-sky130.toml` at commit f6459c0, row fc met on the schematic from 89.953 Hz (passives_high 0 C) to 108.1 Hz (passives_low 70 C), as in the study |
+| fc of the chosen design in signoff | `signoff run signoff/lpf2-sky130.toml` at commit 21b89e5 (SIGNOFF OPEN), row fc met on the schematic from 89.953 Hz (passives_high 0 C) to 108.1 Hz (passives_low 70 C), as in the study |
 | the unit's C(V) and the hand estimate of the distortion | `tests/test_lpf2_capacitors.py` |
