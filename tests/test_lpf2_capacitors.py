@@ -1,4 +1,4 @@
-"""lpf2 capacitor options: units by hand, the step of one unit of C2 against ngspice, the study's judgement."""
+"""Tests of the lpf2 capacitor options and of their study."""
 
 import math
 import os
