@@ -166,16 +166,21 @@ def make_folder(out):
     return made
 
 
-def make_block(args):
-    block.resolve(args)
-    out, cell = output_folder(args.o, block.default_name(args))
+def written(args, module):
+    """Resolves the call, makes its output folder and the views; a failure takes the made folders away."""
+    module.resolve(args)
+    out, cell = output_folder(args.o, module.default_name(args))
     made = make_folder(out)
     try:
-        design, paths = block.make(args, cell, out)
+        return cell, out, module.make(args, cell, out)
     except BaseException:
         for folder in reversed(made):
             shutil.rmtree(folder, ignore_errors=True)
         raise
+
+
+def make_block(args):
+    cell, out, (_, paths) = written(args, block)
     print(f"{cell} written into {out} (sized netlist and sizing report; no layout is drawn yet):")
     for path in paths:
         print(path)
@@ -205,15 +210,7 @@ def main(argv=None):
         if args.command == "block":
             return make_block(args)
         module = {"mirror": mirror, "pair": pair, "caparray": caparray}[args.command]
-        module.resolve(args)
-        out, cell = output_folder(args.o, module.default_name(args))
-        made = make_folder(out)
-        try:
-            paths = module.make(args, cell, out)
-        except BaseException:
-            for folder in reversed(made):
-                shutil.rmtree(folder, ignore_errors=True)
-            raise
+        cell, out, paths = written(args, module)
         print(f"{cell} written into {out}:")
         for path in paths:
             print(path)
