@@ -22,9 +22,10 @@ def figures(text):
     return found
 
 
-def bench_deck(name, cell, netlist_path, kit, corner="tt", vdd=1.2, temp=27, params=None):
-    """A bench deck of benches/ made runnable alone: models, the cell's netlist and the supply."""
-    path = os.path.join(BENCHES, name + ".sp")
+def bench_deck(name, cell, netlist_path, kit, corner="tt", vdd=1.2, temp=27, params=None, seed=None):
+    """A bench deck of benches/ made runnable alone: models, the cell's netlist and the supply.
+    With a seed, the kit's mismatch models are drawn with it."""
+    path = name if name.endswith(".sp") else os.path.join(BENCHES, name + ".sp")
     if not os.path.exists(path):
         raise SimError(f"no bench deck {path}")
     with open(path) as handle:
@@ -34,7 +35,8 @@ def bench_deck(name, cell, netlist_path, kit, corner="tt", vdd=1.2, temp=27, par
         body, hits = re.subn(rf"^let {key}\s*=.*$", f"let {key} = {value}", body, flags=re.M)
         if not hits:
             raise SimError(f"bench {name} sets no {key}")
-    head = [title, kit.sim_header(corner).rstrip(), f".include {os.path.abspath(netlist_path)}",
+    models = kit.sim_header(corner) if seed is None else kit.mismatch_header(corner, seed)
+    head = [title, models.rstrip(), f".include {os.path.abspath(netlist_path)}",
             f".param vdd={vdd}", f".temp {temp}"]
     return "\n".join(head) + "\n" + body
 

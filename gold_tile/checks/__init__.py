@@ -1,1 +1,1 @@
-"""Checks that read a finished layout."""
+"""Checks and studies of built cells and blocks."""

@@ -75,6 +75,11 @@ def sim_header(corner="tt"):
     return f".lib cornerMOSlv.lib mos_{corner}\n.lib cornerMOShv.lib mos_{corner}\n"
 
 
+def mismatch_header(corner, seed):
+    """The _mismatch sections of the MOS libraries draw each device with agauss; .options seed fixes the draw."""
+    return sim_header(f"{corner}_mismatch") + f".options seed={seed}\n"
+
+
 SIM_ENV = {"PDK": PDK_DIR}
 
 

@@ -64,6 +64,12 @@ def sim_header(corner="tt"):
     return f".lib {pdk_path(PDK_DIR, 'libs.tech', 'combined', 'sky130.lib.spice')} {corner}\n"
 
 
+def mismatch_header(corner, seed):
+    """The combined library's _mm section sets MC_MM_SWITCH=1, which turns on the AGAUSS terms of every
+    device; .options seed fixes the draw, because AGAUSS is evaluated while the netlist is read."""
+    return sim_header(f"{corner}_mm") + f".options seed={seed}\n"
+
+
 SIM_ENV = {}
 
 
