@@ -1,0 +1,70 @@
+"""Power-up of lpf2 from 0 V, with node 1's CMFB planted so that it can only halve its sinks."""
+
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import jinja2
+import pytest
+
+from gold_tile import kits, spice
+from gold_tile.blocks.lpf2 import sizing
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FAULT = os.path.join(ROOT, "tests", "faults", "cmfb_half_sinks.patch")
+LIMIT_MV = 20
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    """The sized netlist, and the same sizes rendered from a patched copy of the templates."""
+    folder = tmp_path_factory.mktemp("startup")
+    kit = kits.load("sky130")
+    design = sizing.size(kit, 100.0, 5e-9, str(folder / "sizing"))
+    clean = folder / "lpf2.spice"
+    clean.write_text(design.netlist())
+
+    # The sizing probes its own netlist, so the patched copy is rendered from the clean sizes.
+    copy = folder / "copy"
+    shutil.copytree(os.path.join(ROOT, "gold_tile", "templates"), copy / "gold_tile" / "templates")
+    with open(FAULT) as handle:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=handle, check=True)
+    templates = jinja2.Environment(loader=jinja2.FileSystemLoader(str(copy / "gold_tile" / "templates")),
+                                   undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    patched = folder / "lpf2_half_sinks.spice"
+    patched.write_text(templates.get_template("lpf2.spice.j2").render(**design.context()))
+    assert patched.read_text() != clean.read_text()
+    return kit, clean, patched, folder
+
+
+@pytest.fixture(scope="module")
+def startup(netlists):
+    """startup_cm_error_mv of each case, two ngspice runs at a time."""
+    kit, clean, patched, folder = netlists
+    cases = {("clean", 0): clean, ("half_sinks", 0): patched, ("half_sinks", 27): patched}
+
+    def one(case):
+        name, temp = case
+        deck = spice.bench_deck("thd", "lpf2", cases[case], kit, temp=temp)
+        found = spice.run(deck, str(folder / f"{name}_{temp}"), expect=("startup_cm_error_mv",), kit=kit)
+        return found["startup_cm_error_mv"]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(cases, pool.map(one, cases)))
+
+
+def test_clean_circuit_starts_at_0c(startup):
+    assert startup[("clean", 0)] < LIMIT_MV
+
+
+def test_half_sinks_stay_latched_at_0c(startup):
+    assert startup[("half_sinks", 0)] > LIMIT_MV
+
+
+@pytest.mark.xfail(strict=True, reason="At 27 C the patched circuit leaves the latch within the settling "
+                   "period. Node 1 rests some 30 mV above ground, where the halved sinks in triode match Gm1's "
+                   "sources. At that input Gm3 still passes about 2 pA into the outputs, whose own CMFB has cut "
+                   "their sinks, so the outputs creep up until Gm4 turns on and lifts node 1.")
+def test_half_sinks_stay_latched_at_27c(startup):
+    assert startup[("half_sinks", 27)] > LIMIT_MV
