@@ -8,7 +8,7 @@ CONFIGS_sg13g2 = prims-sg13g2
 # the longest run first
 CONFIGS = lpf2-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 blocks blocks-sky130 lef-update signoff check-rings pytest test pending
+.PHONY: all install cells cells-sky130 cells-sg13g2 blocks blocks-sky130 lef-update signoff check-rings pytest test pending mc
 
 all: install cells blocks
 
@@ -58,6 +58,11 @@ check-rings:
 pytest:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "step pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Monte Carlo of fc at tt: RUNS mismatch runs of the linear bench, summary in build/mc
+RUNS ?= 200
+mc:
+	$(PYTHON) -m gold_tile.checks.mc --kit $(KIT) --runs $(RUNS) -o build/mc
 
 pending:
 	@echo "--- signoff/pending (open items)"

@@ -7,10 +7,11 @@ import os
 import queue
 import sys
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
-from .. import kits, spice
+from .. import cli, kits, spice
 
+FC = 100.0
 RUNS_MAX = 1000
 WORKERS_MAX = 4
 FIRST_SEED = 1001
@@ -36,7 +37,8 @@ def parser():
                description=f"Mismatch runs of the linear bench at one corner, each with its own fixed seed "
                            f"(from {FIRST_SEED} up), and the mean, sigma and histogram of fc.")
     p.add_argument("--kit", required=True, help="sky130 or sg13g2")
-    p.add_argument("--netlist", required=True, help="netlist that holds the cell")
+    p.add_argument("--netlist", help="netlist that holds the cell; without it the block call sizes lpf2 "
+                                     f"for {FC:g} Hz into the output folder")
     p.add_argument("--runs", required=True, type=_bounded(2, RUNS_MAX, "RUNS"),
                    help=f"number of runs, 2 to {RUNS_MAX}")
     p.add_argument("--cell", default="lpf2")
@@ -121,7 +123,7 @@ def run_all(args, kit):
         done_count = 0
         pending = set(futures)
         while pending:
-            done, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:
                 index = futures[future]
                 error = future.exception()
@@ -141,7 +143,13 @@ def main(argv=None):
     try:
         args = parser().parse_args(argv)
         kit = kits.load(args.kit)
-        if not os.path.isfile(args.netlist):
+        if args.netlist is None:
+            status = cli.main(["block", args.cell, "--kit", args.kit, "--fc", f"{FC:g}",
+                               "-o", os.path.join(args.out, args.cell)])
+            if status:
+                return status
+            args.netlist = os.path.join(args.out, args.cell, args.cell + ".spice")
+        elif not os.path.isfile(args.netlist):
             raise kits.UsageError(f"bad --netlist {args.netlist}: no such file; accepted: a built netlist")
         seeds, values = run_all(args, kit)
         stats = summary(values)
