@@ -23,8 +23,10 @@ noise v(outp, outn) Vsig dec 20 1 100
 setplot noise2
 set irn = $&inoise_total
 
-* differential peak-to-peak amplitudes of the fit, V
-set vpps = ( 0.1 0.15 0.225 0.3 )
+* Differential peak-to-peak amplitudes of the fit, in V, a ratio of 1.2 apart. The lowest is the
+* thd row's 150 mVpp, so a filter that meets that row has its 1% point above it. Spaced wider,
+* the fit reaches into the THD floor below the knee, where THD follows no single power law.
+set vpps = ( 0.15 0.18 0.215 0.26 )
 let fin = 10
 let tstep = 1 / fin / 2000
 let tstop = 3 / fin

@@ -44,7 +44,7 @@ def test_thd_and_startup_against_hand(tmp_path, cm1, cm2):
 
 def test_dr_against_hand(tmp_path):
     rout = 1e6
-    found = run_bench("dr", cubic(tmp_path, c2=0, c3=2, rout="1meg"), tmp_path / "run")
+    found = run_bench("dr", cubic(tmp_path, c2=0, c3=3, rout="1meg"), tmp_path / "run")
 
     # both outputs' resistors over 1 to 100 Hz, at a gain of exactly 1
     irn = math.sqrt(2 * KT4 * rout * 99)
@@ -52,7 +52,7 @@ def test_dr_against_hand(tmp_path):
 
     # vd + c3 vd^3 reaches 1% where u / (1 + 3u) = 0.01 with u = c3 peak^2 / 4
     u = 0.01 / (1 - 0.03)
-    peak = math.sqrt(4 * u / 2)
+    peak = math.sqrt(4 * u / 3)
     assert found["thd_slope"] == pytest.approx(2, abs=0.1)
     assert found["vpp_1pct_mv"] == pytest.approx(2000 * peak, rel=0.02)
     assert found["dr_db"] == pytest.approx(20 * math.log10(peak / math.sqrt(2) / irn), abs=0.2)

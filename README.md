@@ -48,6 +48,12 @@ On ihp-sg13g2, Magic's generators draw the MOS devices that the kit's KLayout de
 
 `gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails.
 
+## Monte Carlo
+
+    make mc KIT=sky130 RUNS=200
+
+sizes lpf2 for 100 Hz into `build/mc/lpf2`, runs the linear bench at tt RUNS times with the kit's mismatch models, each run with its own fixed seed (1001 up) in one ngspice start on one thread, and prints a line every 20 runs. Two workers run side by side, each in its own folder. `build/mc` then holds `fc_summary.md` (mean, sigma, sigma over mean, least and greatest fc), `fc_histogram.png` and `fc_runs.csv` with every run's seed and fc. RUNS runs from 2 to 1000, and any other value stops the call in one line with exit status 2 before anything is written. A run that fails or prints no usable `fc_hz` stops the whole call with exit status 1 and no summary.
+
 ## Sign-off
 
 | configuration | kit | cells |
