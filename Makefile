@@ -8,7 +8,7 @@ CONFIGS_sg13g2 = prims-sg13g2
 # the longest run first
 CONFIGS = lpf2-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 blocks blocks-sky130 lef-update signoff check-rings pytest test pending mc
+.PHONY: all install cells cells-sky130 cells-sg13g2 blocks blocks-sky130 lef-update signoff check-rings pytest test pending mc dr-check
 
 all: install cells blocks
 
@@ -58,6 +58,10 @@ check-rings:
 pytest:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "step pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# the dr bench's 1% point against a bisection of eight steps, at tt
+dr-check: blocks-sky130
+	$(PYTHON) tests/dr_bisect.py --netlist build/sky130/lpf2/lpf2.spice -o build/dr
 
 # Monte Carlo of fc at tt: RUNS mismatch runs of the linear bench, summary in build/mc
 RUNS ?= 200

@@ -27,6 +27,9 @@ set irn = $&inoise_total
 * thd row's 150 mVpp, so a filter that meets that row has its 1% point above it. Spaced wider,
 * the fit reaches into the THD floor below the knee, where THD follows no single power law.
 set vpps = ( 0.15 0.18 0.215 0.26 )
+
+* Each tran opens a plot of its own, where vectors of the plots before are out of reach, so the
+* loop carries its values in variables and sets its vectors again after every run.
 let fin = 10
 let tstep = 1 / fin / 2000
 let tstop = 3 / fin
@@ -38,6 +41,8 @@ foreach amplitude $vpps
   reset
   tran $tstep $tstop 0 $tstep
   linearize v(outp) v(outn)
+
+  * Fourier sums over the last two of three periods
   let fin = 10
   let first = 2000
   let final = 3 * 2000 - 1

@@ -43,7 +43,7 @@ def test_runs_bound_itself_accepted():
     assert mc.parser().parse_args(STANDIN + ["--runs", "2"]).runs == 2
 
 
-def test_three_runs_on_the_standin(tmp_path, capsys):
+def test_short_runs_on_the_standin_repeat_with_their_seeds(tmp_path, capsys):
     out = tmp_path / "mc"
     assert mc.main(STANDIN + ["--runs", "3", "--bench", os.path.join(CASES, "linear_standin.sp"),
                               "-o", str(out)]) == 0
@@ -58,6 +58,13 @@ def test_three_runs_on_the_standin(tmp_path, capsys):
     assert f"| mean fc | {sum(values) / 3:.3f} Hz |" in summary
     assert (out / "fc_histogram.png").read_bytes()[:4] == b"\x89PNG"
     assert sorted(os.listdir(out)) == ["fc_histogram.png", "fc_runs.csv", "fc_summary.md", "worker0", "worker1"]
+
+    # the same seeds again, one worker: the same draws
+    again = tmp_path / "again"
+    assert mc.main(STANDIN + ["--runs", "2", "--workers", "1", "--bench", os.path.join(CASES, "linear_standin.sp"),
+                              "-o", str(again)]) == 0
+    with open(again / "fc_runs.csv") as handle:
+        assert [float(row["fc_hz"]) for row in csv.DictReader(handle)] == values[:2]
 
 
 @pytest.mark.parametrize("printed", ["echo nothing", "echo fc_hz = garbled"])
