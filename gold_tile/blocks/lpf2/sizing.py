@@ -23,8 +23,8 @@ NOISE_MARGIN = 0.8
 NOISE_BAND = (1.0, 100.0)
 
 # Degeneration conductance over half the pair's source conductance. At 1.0 the pair's gm is halved,
-# and the rise of the follower's common source with the input balances the pair's compression, so
-# that THD at 150 mVpp and 10 Hz was 0.57% at tt against 0.92% at 0.75 and 0.78% at 1.25.
+# and the rise of the follower's common source with the input balances the pair's compression. On
+# an earlier sizing, THD at 150 mVpp and 10 Hz at tt was 0.57% at 1.0, 0.92% at 0.75, 0.78% at 1.25.
 RHO = 1.0
 
 # The bias divides ibias by FIRST_UNITS and then by one of SECOND_UNITS, in two diodes of whole units.
@@ -122,6 +122,7 @@ class Design:
     c2_units: int = 1
     predicted: dict = dataclasses.field(default_factory=dict)
     notes: list = dataclasses.field(default_factory=list)
+    least_diode: str = ""
 
     @property
     def unit_current(self):
@@ -137,7 +138,8 @@ class Design:
             nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
             mirror=device_view(kit, pmos, *self.mirror), pair=device_view(kit, nmos, self.pair),
             replica=device_view(kit, nmos, self.replica), degeneration=device_view(kit, nmos, self.degeneration),
-            sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower), c1={"units": self.c1_units}, c2={"units": self.c2_units},
+            sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower),
+            c1={"units": self.c1_units}, c2={"units": self.c2_units},
             cap={"model": cap["model"], "params": f"W={side} L={side}"})
 
     def netlist(self, cell="lpf2"):
@@ -148,11 +150,12 @@ def start(kit, fc, ibias, second_units=3):
     data = kit.LPF2
     lower, upper = (Shape(*s) for s in data["nunit"])
     plower, pupper = (Shape(*s) for s in data["punit"][:2])
-    pstack = data["punit"][2]
+    mlower, mupper = (Shape(*s) for s in data["mirror"][:2])
     replica = Shape(*data["replica"])
     width = data["degeneration_width"]
     degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
-    return Design(kit, fc, ibias, second_units, (lower, upper), (plower, pupper, pstack), (plower, pupper, pstack),
+    return Design(kit, fc, ibias, second_units, (lower, upper), (plower, pupper, data["punit"][2]),
+                  (mlower, mupper, data["mirror"][2]),
                   Shape(*data["pair"]), replica, degeneration, Shape(*data["sense"]), Shape(*data["follower"]))
 
 
@@ -182,6 +185,9 @@ Hn no np Von -0.5
 .control
 op
 {prints}
+ac dec 10 {band_low} 1k
+let phase = ph(v(no))
+meas ac gm_phase find phase at={band_high}
 noise v(no) Vin dec 10 {band_low} {band_high} 1
 setplot noise1
 print inoise_spectrum
@@ -211,9 +217,10 @@ def node_devices():
     """Devices on the positive side of node 1 and node 2, and what each adds there."""
     node1 = [(f"xdut.{gm}.xoah", "p", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
     node1 += [(f"xdut.{gm}.xkah", "n", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
-    node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
+    node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm2.xfb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"),
+              ("xdut.xgm3.xfa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
     node2 = [("xdut.xgm3.xoah", "p", "drain"), ("xdut.xgm3.xkah", "n", "drain"),
-             ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
+             ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xgm4.xfb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
     return node1, node2
 
 
@@ -240,6 +247,11 @@ def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2):
     values = {}
     for path, field, value in re.findall(r"^@m\.(\S+)\.m\w+\[(\w+)\]\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         values[(path, field)] = float(value)
+    phase = re.search(r"^gm_phase\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not phase:
+        raise spice.SimError(f"the sizing probe in {folder} printed no phase of Gm")
+    lag = -float(phase.group(1))
+    values[("pole", "hz")] = NOISE_BAND[1] / math.tan(lag) if lag > 0 else math.inf
     for i in range(len(DIODES)):
         found = re.search(rf"^diode_{i}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
         if found:
@@ -290,11 +302,13 @@ def filter_noise(white, flicker, fc):
     return math.sqrt(total)
 
 
-def cutoff(gm, c1, c2):
-    """-3 dB frequency of 1 / (s2 C1 C2 / Gm2 + s C2 / Gm + 1), by bisection over a fixed count."""
+def cutoff(gm, c1, c2, pole=math.inf):
+    """-3 dB frequency of 1 / (s2 C1 C2 / Gm2 + s C2 / Gm + 1), each Gm with its mirror pole (Hz),
+    by bisection over a fixed count."""
     def gain(f):
-        w = 2 * math.pi * f
-        return 1 / math.hypot(1 - w * w * c1 * c2 / gm ** 2, w * c2 / gm)
+        s = 2j * math.pi * f
+        g = gm / (1 + f * 1j / pole)
+        return abs(g * g / (s * s * c1 * c2 + s * c2 * g + g * g))
     low, high = 1e-3, 1e6
     for _ in range(100):
         mid = math.sqrt(low * high)
@@ -310,7 +324,7 @@ def unit_capacitance(kit, side, corner="nominal"):
     return area * (side + edge) ** 2
 
 
-def capacitors(kit, gm, fc, parasitic1, parasitic2):
+def capacitors(kit, gm, fc, parasitic1, parasitic2, pole=math.inf):
     """Unit side and counts of C1 and C2, Q nearest 1/sqrt(2) and fc centred between the passive extremes."""
     least, most = kit.CAPS[kit.LPF2["cap"]]["side"]
     area, edge = kit.cap_terms("nominal")
@@ -332,17 +346,24 @@ def capacitors(kit, gm, fc, parasitic1, parasitic2):
         extremes = {}
         for corner in ("low", "high"):
             ratio = unit_capacitance(kit, side, corner) / unit
-            extremes[corner] = cutoff(gm, units1 * unit * ratio + parasitic1, units2 * unit * ratio + parasitic2)
+            extremes[corner] = cutoff(gm, units1 * unit * ratio + parasitic1, units2 * unit * ratio + parasitic2,
+                                      pole)
         target *= fc / ((extremes["low"] + extremes["high"]) / 2)
     total1, total2 = units1 * unit + parasitic1, units2 * unit + parasitic2
     return side, units1, units2, total1, total2, extremes
 
 
-def noise_parts(values, spectrum):
-    """Gm of one transconductor and the white and 1/f parts of its input noise."""
+def pair_conductances(values):
+    """The pair's gate and source transconductances and the degeneration's conductance."""
     gm_pair = values[("xgm.xpa", "gm")]
     gms_pair = gm_pair + values[("xgm.xpa", "gmbs")] + values[("xgm.xpa", "gds")]
-    rho = values[("xgm.xda", "gds")] / gms_pair
+    return gm_pair, gms_pair, values[("xgm.xda", "gds")] / 2
+
+
+def noise_parts(values, spectrum):
+    """Gm of one transconductor and the white and 1/f parts of its input noise."""
+    gm_pair, gms_pair, conductance = pair_conductances(values)
+    rho = 2 * conductance / gms_pair
     return gm_pair / 2 * rho / (1 + rho), rho, *split_noise(spectrum)
 
 
@@ -355,7 +376,7 @@ def size(kit, fc, ibias, folder):
     design = start(kit, fc, ibias)
     reference = design.unit_current
     values, spectrum, _ = probe(design, os.path.join(folder, "start"))
-    gm, rho, white, flicker = noise_parts(values, spectrum)
+    _, rho, white, flicker = noise_parts(values, spectrum)
 
     # the degeneration's conductance follows its W/L, so its length sets the ratio
     old = design.degeneration
@@ -384,7 +405,9 @@ def size(kit, fc, ibias, folder):
         raise Rejected(design.notes[-1])
     finish(design, folder)
     ut = thermal_voltage(HOT)
-    design.predicted["least_diode_ut"] = min(hot[("diode", i)] for i in range(len(DIODES))) / ut
+    least = min(range(len(DIODES)), key=lambda i: hot[("diode", i)])
+    design.predicted["least_diode_ut"] = hot[("diode", least)] / ut
+    design.least_diode = list(DIODES)[least]
     return design
 
 
@@ -398,18 +421,22 @@ def finish(design, folder):
     node1, node2 = node_devices()
     parasitic1 = node_capacitance(values, node1) / 2
     parasitic2 = (node_capacitance(values, node2) + LOAD) / 2
-    side, units1, units2, total1, total2, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2)
+    pole = values[("pole", "hz")]
+    side, units1, units2, total1, total2, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2, pole)
     design.cap_side, design.c1_units, design.c2_units = side, units1, units2
-    nominal = cutoff(gm, total1, total2)
+    nominal = cutoff(gm, total1, total2, pole)
 
-    mirrors = ("xgm.xmal", "xgm.xmbl", "xgm.xoal", "xgm.xobl")
     flicker_mirrors = sum(v ** 2 for k, v in contributions.items()
-                          if k.endswith(".1overf") and k.split(".m")[0] in mirrors)
+                          if k.endswith(".1overf") and k.startswith(("xgm.xm", "xgm.xo")))
     total_noise = sum(v ** 2 for k, v in contributions.items() if k.count(".") == 2)
     current = design.unit_current
     noise = filter_noise(white, flicker, nominal)
+    gm_pair, gms_pair, conductance = pair_conductances(values)
     design.predicted = {
         "unit_current_na": current * 1e9,
+        "pair_gm_ns": gm_pair * 1e9,
+        "pair_gms_ns": gms_pair * 1e9,
+        "degeneration_ns": conductance * 1e9,
         "gm_ns": gm * 1e9,
         "rho": rho,
         "c1_pf": total1 * 1e12,
@@ -420,6 +447,7 @@ def finish(design, folder):
         "fc_passives_low_hz": extremes["low"],
         "fc_passives_high_hz": extremes["high"],
         "q": math.sqrt(total1 / total2),
+        "mirror_pole_hz": pole,
         "irn_uvrms": noise * 1e6,
         "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal) * 1e6,
         "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal) ** 2 / noise ** 2),
