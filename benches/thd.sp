@@ -19,7 +19,9 @@ Xdut vdd vss inp inn outp outn vcm ibias lpf2
 Cloadp outp 0 0.2p
 Cloadn outn 0 0.2p
 
-.options reltol=1e-4 abstol=1e-15 vntol=1e-7
+* Currents of the order of 0.1 nA need abstol well under the default. A tighter reltol or vntol
+* shrinks the time step to picoseconds while the supply is within millivolts of 0 V.
+.options abstol=1e-15
 
 .control
 let fin = 10
