@@ -14,7 +14,14 @@ The thd and dr benches drive lpf2 as the linear bench does. The bias comes from 
 | 110 to 510 ms | four periods of 150 mVpp differential at 10 Hz |
 | 210 to 510 ms | Fourier sums of the differential output over three whole periods, harmonics 2 to 9, give `thd_pct` |
 
-The first signal period is left out of the sums because it carries the filter's response to the sine's onset. The ramp takes a tenth of a period on purpose. With a 1 ms ramp the supply's edge lifts node 1 through the output devices' capacitance faster than the sinks (about 0.08 nA each) can hold it down, so a filter that latches at ground would still pass.
+The first signal period is left out of the sums because it carries the filter's response to the sine's onset. Only abstol is tightened (to 1e-15 A, for currents of about 0.1 nA). A reltol of 1e-4 or a vntol of 1e-7 shrinks the time step to picoseconds while the supply is within millivolts of 0 V, and a run of the stacked-composite netlist then takes hours. With the default reltol the bench printed 0.7001% at tt and 27 C in the signoff run below, and the dr bench, which keeps reltol at 1e-4 and starts from the operating point, printed 0.7001% for the same amplitude. The ramp takes a tenth of a period on purpose. With a 1 ms ramp the supply's edge lifts node 1 through the output devices' capacitance faster than the sinks (about 0.08 nA each) can hold it down, so a filter that latches at ground would still pass.
+
+In the signoff run of lpf2-sky130 at commit cbb77b5 (schematic, 21 points) both rows were met.
+
+| row | tt, 27 C | worst of 21 points | limit |
+|---|---|---|---|
+| thd | 0.700% | 0.901% at passives_high, 0 C | 1% |
+| startup | 1.56 mV | 4.39 mV at fs, 70 C | 20 mV |
 
 The Fourier step is checked against a stand-in whose differential output is vd + c2 vd^2 + c3 vd^3 (`tests/cases/lpf2_cubic.spice`). With c2 = 0.1 and c3 = 2 at 75 mV peak the hand value is 0.4648%, and the bench prints 0.4648%. The same stand-in holds node 1 and node 2 off vcm by set amounts, so the startup figure is checked with the worse node first one way and then the other.
 
@@ -24,12 +31,12 @@ The second review's case S2 says that a CMFB which can only halve node 1's sinks
 
 | case | 0 C | 27 C | 70 C |
 |---|---|---|---|
-| clean | under 1 mV | 0.94 mV | 1.23 mV |
-| halved sinks | about 575 mV, latched | 15.5 mV | 16.1 mV |
+| clean | 1.64 mV | 1.56 mV | 1.42 mV |
+| halved sinks | 567.8 mV, latched | 2.60 mV | 2.98 mV |
 
-The clean figures are those of the signoff run below. The patched figures come from ngspice runs of the thd bench through `gold_tile.spice` at tt.
+The clean figures are those of the signoff run at tt. The patched ones come from ngspice runs of the thd bench at tt on the same sizing, through `gold_tile.spice`.
 
-At 0 C the patched filter is still latched at the end of the settling period, so the startup row fails there, as it must. At 27 C and 70 C it escapes the latch within the settling period. Node 1 rests some 30 mV above ground, where the halved sinks in triode match Gm1's sources. At that input Gm3 still passes about 2 pA into the outputs, and node 2's own CMFB has cut its sinks to nothing, so the outputs creep up at a few volts a second until Gm4 turns on and lifts node 1. The 27 C case stays in the tests as a strict expected failure with this reason.
+At 0 C the patched filter is still latched at the end of the settling period, so the startup row fails there, as it must. At 27 C and 70 C it escapes the latch within the settling period. Node 1 rests some 30 mV above ground, where the halved sinks in triode match Gm1's sources. At that input Gm3 still passes 1 to 4 pA into the outputs, and node 2's own CMFB has cut its sinks to nothing, so the outputs creep up (from 52 mV at 15 ms to 99 mV at 25 ms at 27 C) until Gm4 turns on and lifts node 1, a little after 30 ms. The 27 C case stays in the tests as a strict expected failure with this reason.
 
 ## dr bench
 
@@ -39,17 +46,18 @@ At 0 C the patched filter is still latched at the end of the settling period, so
 
 The lowest amplitude is the thd row's 150 mVpp, so a filter that meets that row has its 1% point above it. A first set of amplitudes from 100 to 300 mVpp reached into the THD floor of about 0.55% below the knee, where THD follows no single power law. Its fit put the 1% point at 148.8 mVpp against 182.2 mVpp from a bisection, 1.76 dB off.
 
-`tests/dr_bisect.py` checks the fit. It turns the bench's amplitude loop into a bisection of eight steps on log amplitude between 50 mVpp and 1 Vpp, in the same ngspice start, with the same THD measurement. `python3 tests/dr_bisect.py --netlist build/sky130/lpf2/lpf2.spice` gave this at tt, 1.2 V and 27 C.
+`tests/dr_bisect.py` checks the fit, and `make dr-check` runs it. It turns the bench's amplitude loop into a bisection of eight steps on log amplitude between 50 mVpp and 1 Vpp, in the same ngspice start, with the same THD measurement. At tt, 1.2 V and 27 C it gave this on the sizing of commit cbb77b5.
 
 | figure | value |
 |---|---|
-| 1% point of the fit | 177.3 mVpp |
-| 1% point of the bisection | 182.2 mVpp |
-| distance | -0.24 dB |
-| input-referred noise | 206.6 uVrms |
-| dr_db | 49.63 dB |
+| THD at 150, 180, 215 and 260 mVpp | 0.700%, 1.114%, 2.493% and 5.322% |
+| 1% point of the fit | 168.8 mVpp |
+| 1% point of the bisection | 175.9 mVpp |
+| distance | -0.36 dB |
+| input-referred noise | 213.4 uVrms |
+| dr_db | 48.93 dB |
 
-The noise figure of the dr bench agrees with the linear bench's 206.7 uVrms at the same point. A stand-in with a known cubic term (c3 = 3) is checked against the hand value of its 1% point and noise in `tests/test_thd_dr.py`.
+The stretch row dynamic_range (at least 52 dB) is missed at every corner of that signoff run, from 48.63 dB at passives_high to 49.25 dB. The noise figure of the dr bench agrees with the linear bench's 213.4 uVrms at the same point. A stand-in with a known cubic term (c3 = 3) is checked against the hand value of its 1% point and noise in `tests/test_thd_dr.py`.
 
 ## Monte Carlo
 
@@ -59,15 +67,15 @@ The noise figure of the dr bench agrees with the linear bench's 206.7 uVrms at t
 
 Each fault is a patch in `tests/faults/` and a `[[fault]]` of `signoff/lpf2-sky130.toml` against `spec:fc`. The hand sizing probes the transconductor as the templates draw it and sizes the capacitors from the Gm it measures. A defect inside the templates is therefore sized around, and only a defect written after the sizing reaches the filter as a fault.
 
-| fault | planted in | fc at tt 27 C | passives_high 0 C | passives_low 70 C |
+| fault | planted in | tt, 27 C | passives_high, 0 C | passives_low, 70 C |
 |---|---|---|---|---|
-| none | | 100.0 Hz | 87.9 Hz | 114.8 Hz |
-| cap_unit_dropped | the top template, C2 one of 8 units short | 113.3 Hz | 99.6 Hz | 129.9 Hz |
-| degeneration | the sizing, both halves at twice their sized length after the capacitors are chosen | 68.4 Hz | 60.7 Hz | 77.5 Hz |
-| bias_ratio | the transconductor template, each tail two units | 97.4 Hz | 85.6 Hz | 111.6 Hz |
+| none | | 98.3 Hz | 85.1 Hz | 115.1 Hz |
+| cap_unit_dropped | the top template, C2 one of 7 units short | 112.7 Hz | 97.9 Hz | 131.5 Hz |
+| degeneration | the sizing, both halves at half their sized width once the capacitors are chosen | 56.9 Hz | 48.3 Hz | 68.3 Hz |
+| bias_ratio | the transconductor template, each tail two units | 98.1 Hz | 84.6 Hz | 115.1 Hz |
 
-These come from ngspice runs of the linear bench through `gold_tile.spice` on a patched copy of the project, each built with `gold-tile block lpf2 --kit sky130 --fc 100`. Dropping one of eight C2 units moves fc by +13.2% at tt, close to the +12.5% that a floating C2 gives by hand, and past the 112 Hz limit by 1.3 Hz. Halving the degeneration's W/L halves its conductance ratio to the pair from 0.97 to 0.49, which divides Gm by 1.51 by hand, and fc falls by 32%.
+These are fc_hz of the linear bench on the sizing of commit cbb77b5, from ngspice runs through `gold_tile.spice` on a patched copy of the project, each built with `gold-tile block lpf2 --kit sky130 --fc 100`. Dropping one of seven C2 units moves fc by +14.7% at tt, against +14.3% by hand from the MIM share of C2 (1.475 of 1.685 pF). Halving the degeneration's W/L halves its conductance ratio to the pair from 0.95 to 0.47, which divides Gm by 1.51 and fc by as much by hand (-34%). The simulated fall is 42%. Doubling the length instead would leave the kit's model bins (28.5 um), and ngspice stops on the netlist, which catches nothing.
 
-bias_ratio is a listed miss. Doubled tails double the pair's gm, the sizing measures it, restores the degeneration ratio through the degeneration's length and doubles both capacitors (C1 5 units and C2 10 units of a 12.2 um unit). fc stays at 97.4 Hz at tt and every row keeps its verdict, and the input-referred noise even falls from 207 to 151 uVrms because the current per Gm doubles.
+bias_ratio is a listed miss. Doubled tails raise the pair's gm, the sizing measures it, restores the degeneration ratio through the degeneration's length, and sizes the capacitors for the Gm it finds (0.88 nS against 0.67 nS, so C1 4 units and C2 9 units). fc stays at 98.1 Hz at tt, every row keeps its verdict, and the input-referred noise falls from 214 to 188 uVrms.
 
 Signoff cannot judge any of the three yet. The fc row already fails on the schematic without a fault, at passives_low 70 C and passives_high 0 C, so no fault can turn it from passing to failing. The three stay on the open list until the capacitor study brings fc inside at every point.
