@@ -71,7 +71,7 @@ Cases of the second review
    * - 2
      - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
      - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
-     - On sky130 each CMFB senses its node with PMOS pairs against vcm and feeds only the vcm halves to the sink diode, so with the node at 0 V the sinks carry nothing. A transient of our own from vdd = 0 with both nodes discharged left both nodes within 1.7 mV of vcm after 0.1 s at tt, ff and 70 C, and ss and 0 C. ``benches/thd.sp`` powers lpf2 up from 0 V with every node discharged, and the row startup (``thd.startup_cm_error_mv``, at most 20 mV) was met on the schematic at all 21 points in the signoff run at commit cbb77b5, worst 4.39 mV at fs and 70 C. ``tests/test_startup.py`` plants a CMFB that can only halve node 1's sinks: the filter stays latched at 0 C (568 mV), but at 27 C it leaves the latch within the settling period because Gm3 leaks a few pA into the outputs, a strict expected failure of the test. lpf2-sg13g2 is not built yet (step 6).
+     - On sky130 each CMFB senses its node with PMOS pairs against vcm and feeds only the vcm halves to the sink diode, so with the node at 0 V the sinks carry nothing. A transient of our own from vdd = 0 with both nodes discharged left both nodes within 1.7 mV of vcm after 0.1 s at tt, ff and 70 C, and ss and 0 C. ``benches/thd.sp`` powers lpf2 up from 0 V with every node discharged, and the row startup (``thd.startup_cm_error_mv``, at most 20 mV) was met on the schematic at all 21 points in the signoff run at commit cbb77b5, worst 4.39 mV at fs and 70 C. ``tests/test_startup.py`` plants a CMFB that can only halve node 1's sinks. The filter then stays latched at 0 C (568 mV), but at 27 C it leaves the latch within the settling period because Gm3 leaks a few pA into the outputs, a strict expected failure of the test. lpf2-sg13g2 is not built yet (step 6).
 
 Review of the next steps
 ------------------------
