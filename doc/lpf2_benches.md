@@ -44,7 +44,7 @@ At 0 C the patched filter is still latched at the end of the settling period, so
 
     dr_db = 20 log10(vpp_1pct / (2 sqrt(2)) / irn)
 
-The lowest amplitude is the thd row's 150 mVpp, so a filter that meets that row has its 1% point above it. A first set of amplitudes from 100 to 300 mVpp reached into the THD floor of about 0.55% below the knee, where THD follows no single power law. Its fit put the 1% point at 148.8 mVpp against 182.2 mVpp from a bisection, 1.76 dB off.
+The lowest amplitude is the thd row's 150 mVpp, so a filter that meets that row has its 1% point above it. A first set of amplitudes from 100 to 300 mVpp reached into the THD floor of about 0.55% below the knee, where THD follows no single power law. On the sizing of commit ade13b2 its fit put the 1% point at 148.8 mVpp against 182.2 mVpp from the bisection below, 1.76 dB off.
 
 `tests/dr_bisect.py` checks the fit, and `make dr-check` runs it. It turns the bench's amplitude loop into a bisection of eight steps on log amplitude between 50 mVpp and 1 Vpp, in the same ngspice start, with the same THD measurement. At tt, 1.2 V and 27 C it gave this on the sizing of commit cbb77b5.
 
@@ -76,6 +76,6 @@ Each fault is a patch in `tests/faults/` and a `[[fault]]` of `signoff/lpf2-sky1
 
 These are fc_hz of the linear bench on the sizing of commit cbb77b5, from ngspice runs through `gold_tile.spice` on a patched copy of the project, each built with `gold-tile block lpf2 --kit sky130 --fc 100`. Dropping one of seven C2 units moves fc by +14.7% at tt, against +14.3% by hand from the MIM share of C2 (1.475 of 1.685 pF). Halving the degeneration's W/L halves its conductance ratio to the pair from 0.95 to 0.47, which divides Gm by 1.51 and fc by as much by hand (-34%). The simulated fall is 42%. Doubling the length instead would leave the kit's model bins (28.5 um), and ngspice stops on the netlist, which catches nothing.
 
-bias_ratio is a listed miss. Doubled tails raise the pair's gm, the sizing measures it, restores the degeneration ratio through the degeneration's length, and sizes the capacitors for the Gm it finds (0.88 nS against 0.67 nS, so C1 4 units and C2 9 units). fc stays at 98.1 Hz at tt, every row keeps its verdict, and the input-referred noise falls from 214 to 188 uVrms.
+bias_ratio is a listed miss. Doubled tails raise the pair's gm, the sizing measures it, restores the degeneration ratio through the degeneration's length, and sizes the capacitors for the Gm it finds (0.88 nS against 0.67 nS, so C1 4 units and C2 9 units). fc stays at 98.1 Hz at tt, DC gain, supply current and noise stay inside their limits at the three points above, and the input-referred noise even falls from 214 to 188 uVrms. The other rows were not run on this fault.
 
 Signoff cannot judge any of the three yet. The fc row already fails on the schematic without a fault, at passives_low 70 C and passives_high 0 C, so no fault can turn it from passing to failing. The three stay on the open list until the capacitor study brings fc inside at every point.
