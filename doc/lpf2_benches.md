@@ -63,6 +63,17 @@ The stretch row dynamic_range (at least 52 dB) is missed at every corner of that
 
 `make mc KIT=sky130 RUNS=200` runs `gold_tile/checks/mc.py`. Mismatch is turned on by the `tt_mm` section of the combined sky130 library, which sets `MC_MM_SWITCH=1` so that the `AGAUSS` terms are drawn, in each transistor's threshold and in each MIM unit's area capacitance. The draws happen while ngspice reads the netlist, so each run sets `.options seed=N` in its deck, with N from 1001 up. Each run is one ngspice start on one thread, and two workers run side by side in their own folders under `build/mc`.
 
+`make mc KIT=sky130 RUNS=200` on the sizing of commit cbb77b5 took 14 minutes on a shared machine and gave this.
+
+| figure | value |
+|---|---|
+| mean fc | 101.04 Hz |
+| sigma fc | 8.19 Hz |
+| sigma over mean | 8.1% |
+| least and greatest fc | 76.7 and 122.5 Hz |
+
+The 30 samples of the stretch row fc_sigma in the signoff run of the same commit gave 8.6% sigma over mean, which agrees within the spread expected of 30 samples. Both are above the row's 6%. The summary arithmetic is tested on unequal values in both orders, and a run with three fixed seeds on a stand-in (`tests/cases/lpf2_standin.spice`) must give three different fc and repeat the first two with a single worker.
+
 ## Spec faults
 
 Each fault is a patch in `tests/faults/` and a `[[fault]]` of `signoff/lpf2-sky130.toml` against `spec:fc`. The hand sizing probes the transconductor as the templates draw it and sizes the capacitors from the Gm it measures. A defect inside the templates is therefore sized around, and only a defect written after the sizing reaches the filter as a fault.
