@@ -76,6 +76,12 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
 sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, and `lpf2_sizing.md`, the sizing report with the predicted figures, into `build/lpf2` (or `-o FOLDER`). No layout is drawn yet, and lpf2 is not designed on sg13g2 yet, so that kit is refused. The sizing runs ngspice a few times and takes about half a minute. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design is described in `doc/lpf2.md`.
 
+## Monte Carlo
+
+    make mc KIT=sky130 RUNS=200
+
+sizes lpf2 for 100 Hz into `build/mc/lpf2`, runs the linear bench at tt RUNS times with the kit's mismatch models, each run with its own fixed seed (1001 up) in one ngspice start on one thread, and prints a line every 20 runs. Two workers run side by side, each in its own folder. `build/mc` then holds `fc_summary.md` (mean, sigma, sigma over mean, least and greatest fc), `fc_histogram.png` and `fc_runs.csv` with every run's seed and fc. RUNS runs from 2 to 1000, and any other value stops the call in one line with exit status 2 before anything is written. A run that fails or prints no usable `fc_hz` stops the whole call with exit status 1 and no summary.
+
 ## Sign-off
 
 | configuration | kit | cells |
