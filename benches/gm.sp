@@ -10,7 +10,8 @@ Ep inp cmi vd 0 0.5
 En inn cmi vd 0 -0.5
 Vop outp 0 {vdd/2}
 Von outn 0 {vdd/2}
-XDUT inp inn outp outn nb nb pb vdd 0 lpf2_gm
+XDUT inp inn da db nb pb vdd 0 lpf2_gm
+Xout da db outp outn nb vdd 0 lpf2_mirror2
 
 .control
 dc Vin -0.3 0.3 1m

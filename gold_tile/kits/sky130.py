@@ -75,19 +75,21 @@ def sim_files(folder):
 
 # lpf2: devices of the transconductors, CMFB and bias, as (lower, upper) shapes for composites, and
 # the count of lower devices in series. The pmos composites stack lower devices because
-# pfet_01v8_lvt has no model past L 20 um, and its diodes must stay over 4 UT at ff and 70 C. Areas
-# are four times those that the noise needs, which halved the DC gain spread over mismatch, except
-# in the pmos mirrors, whose gate capacitance sets a pole that moves fc.
+# pfet_01v8_lvt has no model past L 20 um, and its diodes must stay over 4 UT at ff and 70 C. Each
+# input stage's own current sources (tail, follower sink) and its replica source keep the W/L of the
+# bias units on a larger area, since their threshold match sets the DC gain over mismatch.
 LPF2 = {
     "nmos": "nfet_01v8_lvt",
     "pmos": "pfet_01v8_lvt",
     "nunit": ((2.0, 16.0), (2.0, 4.0)),
     "punit": ((0.84, 20.0), (0.84, 5.0), 4),
-    "mirror": ((0.42, 20.0), (0.42, 5.0), 2),
-    "pair": (8.0, 8.0),
-    "replica": (4.0, 16.0),
-    "follower": (4.0, 8.0),
-    "degeneration_width": 4.0,
+    "tail": ((5.0, 20.0), (5.0, 10.0), 2),
+    "source": ((2.52, 20.0), (2.52, 15.0), 12),
+    "mirror": ((0.84, 20.0), (0.84, 10.0), 4),
+    "pair": (12.0, 12.0),
+    "replica": (16.0, 16.0),
+    "follower": (12.0, 12.0),
+    "degeneration_width": 13.0,
     "sense": (1.0, 2.0),
     "cap": "cap_mim_m3_1",
 }

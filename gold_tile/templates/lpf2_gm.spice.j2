@@ -1,11 +1,11 @@
 {% import "lpf2_devices.j2" as d -%}
-* {{ cell }}: degenerated sub-threshold transconductor, output current into outp for inp above inn
-.subckt {{ cell }} inp inn outp outn cm nb pb vdd vss
+* {{ cell }}: degenerated sub-threshold input stage; drain currents into da and db, da's rising with inp
+.subckt {{ cell }} inp inn da db nb pb vdd vss
 * input pair on split tails
 {{ d.fet("pa", "da", "inp", "sa", "vss", pair) }}
 {{ d.fet("pb", "db", "inn", "sb", "vss", pair) }}
-{{ d.composite("ta", "sa", "nb", "vss", "vss", nunit) }}
-{{ d.composite("tb", "sb", "nb", "vss", "vss", nunit) }}
+{{ d.composite("ta", "sa", "nb", "vss", "vss", tail) }}
+{{ d.composite("tb", "sb", "nb", "vss", "vss", tail) }}
 * degeneration in two halves
 {{ d.fet("da", "sa", "vg", "mid", "vss", degeneration) }}
 {{ d.fet("db", "mid", "vg", "sb", "vss", degeneration) }}
@@ -15,15 +15,7 @@
 {{ d.fet("fa", "vdd", "inp", "cs", "vss", follower) }}
 {{ d.fet("fb", "vdd", "inn", "cs", "vss", follower) }}
 {{ d.fet("r", "vg", "vg", "cs", "vss", replica) }}
-{{ d.composite("rs", "vg", "pb", "vdd", "vdd", punit) }}
-{{ d.composite("fka", "cs", "nb", "vss", "vss", nunit) }}
-{{ d.composite("fkb", "cs", "nb", "vss", "vss", nunit) }}
-* pmos mirrors to the outputs
-{{ d.composite("ma", "da", "da", "vdd", "vdd", mirror) }}
-{{ d.composite("mb", "db", "db", "vdd", "vdd", mirror) }}
-{{ d.composite("oa", "outp", "da", "vdd", "vdd", mirror) }}
-{{ d.composite("ob", "outn", "db", "vdd", "vdd", mirror) }}
-* sinks under common-mode feedback
-{{ d.composite("ka", "outp", "cm", "vss", "vss", nunit) }}
-{{ d.composite("kb", "outn", "cm", "vss", "vss", nunit) }}
+{{ d.composite("rs", "vg", "pb", "vdd", "vdd", source) }}
+{{ d.composite("fka", "cs", "nb", "vss", "vss", tail) }}
+{{ d.composite("fkb", "cs", "nb", "vss", "vss", tail) }}
 .ends {{ cell }}

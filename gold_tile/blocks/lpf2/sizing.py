@@ -31,6 +31,10 @@ RHO = 1.0
 FIRST_UNITS = 8
 SECOND_UNITS = (2, 3, 4, 5, 6, 7, 8, 10, 12)
 
+# Largest share of C1 that the devices on node 1 may take. The DC gain's spread over mismatch
+# needs large input stages, whose gates load node 1, so this share sets the least current.
+DEVICE_SHARE = 0.25
+
 # rejection limits at ff and 70 C
 DIODE_LEAST_UT = 4.0
 GATE_LEAK_SHARE = 0.01
@@ -127,6 +131,8 @@ class Design:
     second_units: int
     nunit: tuple
     punit: tuple
+    tail: tuple
+    source: tuple
     mirror: tuple
     pair: Shape
     replica: Shape
@@ -158,6 +164,7 @@ class Design:
         return dict(
             cell=cell, fc=f"{self.fc:g}", kit=kit.NAME, first_units=FIRST_UNITS, second_units=self.second_units,
             nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
+            tail=device_view(kit, nmos, *self.tail), source=device_view(kit, pmos, *self.source),
             mirror=device_view(kit, pmos, *self.mirror), pair=device_view(kit, nmos, self.pair),
             replica=device_view(kit, nmos, self.replica), degeneration=device_view(kit, nmos, self.degeneration),
             sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower),
@@ -182,11 +189,12 @@ def start(kit, fc, ibias, second_units=3):
     lower, upper = (Shape(*s) for s in data["nunit"])
     plower, pupper = (Shape(*s) for s in data["punit"][:2])
     mlower, mupper = (Shape(*s) for s in data["mirror"][:2])
+    composites = {name: (Shape(*data[name][0]), Shape(*data[name][1]), data[name][2]) for name in ("tail", "source")}
     replica = Shape(*data["replica"])
     width = data["degeneration_width"]
     degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
     return Design(kit, fc, ibias, second_units, (lower, upper), (plower, pupper, data["punit"][2]),
-                  (mlower, mupper, data["mirror"][2]),
+                  composites["tail"], composites["source"], (mlower, mupper, data["mirror"][2]),
                   Shape(*data["pair"]), replica, degeneration, Shape(*data["sense"]), Shape(*data["follower"]))
 
 
@@ -209,7 +217,8 @@ Ep inp vcm vd 0 0.5
 En inn vcm vd 0 -0.5
 Vop op 0 {{vdd/2}}
 Von on 0 {{vdd/2}}
-XGM inp inn op on nbone nbone pbone vdd 0 lpf2_gm
+XGM inp inn gda gdb nbone pbone vdd 0 lpf2_gm
+XMIR gda gdb op on nbone vdd 0 lpf2_mirror2
 Hp np 0 Vop 0.5
 Hn no np Von -0.5
 {gate_probe}
@@ -231,27 +240,27 @@ print all
 
 MODELS = {"n": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8_lvt"}
 
-# the transconductor alone: pair, degeneration, output devices, mirror and tail
-ALONE = {"xgm.xpa": "n", "xgm.xda": "n", "xgm.xr": "n", "xgm.xoah": "p", "xgm.xkah": "n"}
+# the transconductor alone: pair, degeneration, replica, output and sink
+ALONE = {"xgm.xpa": "n", "xgm.xda": "n", "xgm.xr": "n", "xmir.xoa1h": "p", "xmir.xka1h": "n"}
 
 # diodes as the nodes of their gate and of the rail or source under it
 DIODES = {"bias": ("ibias", "0"), "pmos reference": ("vdd", "xdut.pb"), "nmos reference": ("xdut.nb", "0"),
-          "transconductor mirror": ("vdd", "xdut.xgm1.da"), "replica": ("xdut.xgm1.vg", "xdut.xgm1.cs"),
+          "transconductor mirror": ("vdd", "xdut.i1p"), "replica": ("xdut.xgm1.vg", "xdut.xgm1.cs"),
           "sink mirror": ("xdut.cm1", "0")}
 
 # one device of every kind in the filter, for the gate leakage
 GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xtal", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
-         "replica": ("xdut.xgm1.xr", "n"), "mirror": ("xdut.xgm1.xmal", "p"), "output": ("xdut.xgm1.xoal", "p"),
-         "sink": ("xdut.xgm1.xkal", "n"), "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
+         "replica": ("xdut.xgm1.xr", "n"), "mirror": ("xdut.xmirror1.xma1l", "p"),
+         "output": ("xdut.xmirror1.xoa1l", "p"), "sink": ("xdut.xmirror1.xka1l", "n"), "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
 
 
 def node_devices():
     """Devices on the positive side of node 1 and node 2, and what each adds there."""
-    node1 = [(f"xdut.{gm}.xoah", "p", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
-    node1 += [(f"xdut.{gm}.xkah", "n", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
+    node1 = [(f"xdut.xmirror1.xoa{i}h", "p", "drain") for i in (1, 2, 3)]
+    node1 += [(f"xdut.xmirror1.xka{i}h", "n", "drain") for i in (1, 2, 3)]
     node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm2.xfb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"),
               ("xdut.xgm3.xfa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
-    node2 = [("xdut.xgm3.xoah", "p", "drain"), ("xdut.xgm3.xkah", "n", "drain"),
+    node2 = [("xdut.xmirror2.xoa1h", "p", "drain"), ("xdut.xmirror2.xka1h", "n", "drain"),
              ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xgm4.xfb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
     return node1, node2
 
@@ -498,7 +507,8 @@ def size(kit, fc, ibias, folder, capacitor=None):
     design.capacitor = capacitor or CHOICE[kit.NAME]
     reference = design.unit_current
     values, spectrum, _ = probe(design, os.path.join(folder, "start"))
-    _, rho, white, flicker = noise_parts(values, spectrum)
+    gm, rho, white, flicker = noise_parts(values, spectrum)
+    parasitic1 = node_capacitance(values, node_devices()[0]) / 2
 
     # the degeneration's conductance follows its W/L, so its length sets the ratio
     old = design.degeneration
@@ -514,6 +524,16 @@ def size(kit, fc, ibias, folder, capacitor=None):
     if not allowed:
         raise Rejected(f"no bias division of {ibias * 1e9:g} nA keeps the noise under "
                        f"{NOISE_LIMIT * NOISE_MARGIN * 1e6:g} uVrms")
+
+    # Gm and C1 follow the unit current, the devices' capacitance does not
+    gm *= RHO * (1 + rho) / ((1 + RHO) * rho)
+    loaded = [units for units in allowed
+              if parasitic1 <= DEVICE_SHARE * gm * ibias / (FIRST_UNITS * units * reference)
+              / (2 * math.pi * math.sqrt(2) * fc)]
+    if not loaded:
+        raise Rejected(f"no bias division of {ibias * 1e9:g} nA keeps the devices under "
+                       f"{DEVICE_SHARE:g} of C1 ({parasitic1 * 1e12:.3g} pF)")
+    allowed = loaded
 
     # the largest division that both rejections pass
     for units in sorted(allowed, reverse=True):
@@ -553,7 +573,7 @@ def finish(design, folder):
     nominal = cutoff(gm, total1, total2, pole)
 
     flicker_mirrors = sum(v ** 2 for k, v in contributions.items()
-                          if k.endswith(".1overf") and k.startswith(("xgm.xm", "xgm.xo")))
+                          if k.endswith(".1overf") and k.startswith(("xmir.xm", "xmir.xo")))
     total_noise = sum(v ** 2 for k, v in contributions.items() if k.count(".") == 2)
     current = design.unit_current
     noise = filter_noise(white, flicker, nominal)
