@@ -76,20 +76,21 @@ def sim_files(folder):
 # lpf2: devices of the transconductors, CMFB and bias, as (lower, upper) shapes for composites, and
 # the count of lower devices in series. The pmos composites stack lower devices because
 # pfet_01v8_lvt has no model past L 20 um, and its diodes must stay over 4 UT at ff and 70 C. Each
-# input stage's own current sources (tail, follower sink) and its replica source keep the W/L of the
-# bias units on a larger area, since their threshold match sets the DC gain over mismatch.
+# input stage's tails, follower sinks and replica source are square arrays of the bias units (size
+# branches of size units in series), whose threshold match sets the DC gain over mismatch; units of
+# another shape would move the mirror ratio by 20 to 30%.
 LPF2 = {
     "nmos": "nfet_01v8_lvt",
     "pmos": "pfet_01v8_lvt",
     "nunit": ((2.0, 16.0), (2.0, 4.0)),
     "punit": ((0.84, 20.0), (0.84, 5.0), 4),
-    "tail": ((5.0, 20.0), (5.0, 10.0), 2),
-    "source": ((2.52, 20.0), (2.52, 15.0), 12),
+    "tail_size": 3,
+    "source_size": 3,
     "mirror": ((0.84, 20.0), (0.84, 10.0), 4),
-    "pair": (12.0, 12.0),
-    "replica": (16.0, 16.0),
-    "follower": (12.0, 12.0),
-    "degeneration_width": 13.0,
+    "pair": (14.0, 14.0),
+    "replica": (28.0, 20.0),
+    "follower": (14.0, 14.0),
+    "degeneration_width": 12.5,
     "sense": (1.0, 2.0),
     "cap": "cap_mim_m3_1",
 }

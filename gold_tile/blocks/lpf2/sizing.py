@@ -33,7 +33,7 @@ SECOND_UNITS = (2, 3, 4, 5, 6, 7, 8, 10, 12)
 
 # Largest share of C1 that the devices on node 1 may take. The DC gain's spread over mismatch
 # needs large input stages, whose gates load node 1, so this share sets the least current.
-DEVICE_SHARE = 0.25
+DEVICE_SHARE = 0.35
 
 # rejection limits at ff and 70 C
 DIODE_LEAST_UT = 4.0
@@ -112,13 +112,14 @@ def grid(value):
     return round(value * 200) / 200
 
 
-def device_view(kit, name, lower, upper=None, stack=1):
-    """A device, or a composite of an upper device over a stack of equal lower ones."""
+def device_view(kit, name, lower, upper=None, stack=1, size=1):
+    """A device, or a composite of an upper device over a stack of equal lower ones, as an array of size
+    such branches in parallel, each with size times the devices in series."""
     device = kits.device(kit, name)
     view = {"model": device.model, "params": kit.instance_params(lower.width, lower.length)}
     if upper is not None:
         view = {"model": device.model, "lower": kit.instance_params(lower.width, lower.length),
-                "upper": kit.instance_params(upper.width, upper.length), "stack": stack}
+                "upper": kit.instance_params(upper.width, upper.length), "stack": stack, "size": size}
     return view
 
 
@@ -189,7 +190,8 @@ def start(kit, fc, ibias, second_units=3):
     lower, upper = (Shape(*s) for s in data["nunit"])
     plower, pupper = (Shape(*s) for s in data["punit"][:2])
     mlower, mupper = (Shape(*s) for s in data["mirror"][:2])
-    composites = {name: (Shape(*data[name][0]), Shape(*data[name][1]), data[name][2]) for name in ("tail", "source")}
+    composites = {"tail": (lower, upper, 1, data["tail_size"]),
+                  "source": (plower, pupper, data["punit"][2], data["source_size"])}
     replica = Shape(*data["replica"])
     width = data["degeneration_width"]
     degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
@@ -249,7 +251,7 @@ DIODES = {"bias": ("ibias", "0"), "pmos reference": ("vdd", "xdut.pb"), "nmos re
           "sink mirror": ("xdut.cm1", "0")}
 
 # one device of every kind in the filter, for the gate leakage
-GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xtal", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
+GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xta1l1", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
          "replica": ("xdut.xgm1.xr", "n"), "mirror": ("xdut.xmirror1.xma1l", "p"),
          "output": ("xdut.xmirror1.xoa1l", "p"), "sink": ("xdut.xmirror1.xka1l", "n"), "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
 
