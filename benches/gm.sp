@@ -3,14 +3,14 @@
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Bbias vdd ibias I = 5n * (temper + 273.15) / 300.15
-Xbias ibias nb pb vdd 0 lpf2_bias
+Xbias ibias nb pb ps vdd 0 lpf2_bias
 Vcmi cmi vcm {vin_cm_offset}
 Vin vd 0 0
 Ep inp cmi vd 0 0.5
 En inn cmi vd 0 -0.5
 Vop outp 0 {vdd/2}
 Von outn 0 {vdd/2}
-XDUT inp inn da db nb pb vdd 0 lpf2_gm
+XDUT inp inn da db nb ps vdd 0 lpf2_gm
 Xout da db outp outn nb vdd 0 lpf2_mirror2
 
 .control

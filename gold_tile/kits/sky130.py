@@ -76,16 +76,16 @@ def sim_files(folder):
 # lpf2: devices of the transconductors, CMFB and bias, as (lower, upper) shapes for composites, and
 # the count of lower devices in series. The pmos composites stack lower devices because
 # pfet_01v8_lvt has no model past L 20 um, and its diodes must stay over 4 UT at ff and 70 C. Each
-# input stage's tails, follower sinks and replica source are square arrays of the bias units (size
-# branches of size units in series), whose threshold match sets the DC gain over mismatch; units of
-# another shape would move the mirror ratio by 20 to 30%.
+# input stage's tails, follower sinks and replica source are large, since their threshold match sets
+# the DC gain over mismatch, and they mirror reference diodes of their own shape in the bias. A mirror
+# between shapes of other model bins missed its ratio by 20 to 30%.
 LPF2 = {
     "nmos": "nfet_01v8_lvt",
     "pmos": "pfet_01v8_lvt",
     "nunit": ((2.0, 16.0), (2.0, 4.0)),
     "punit": ((0.84, 20.0), (0.84, 5.0), 4),
-    "tail_size": 3,
-    "source_size": 3,
+    "tail": ((8.0, 20.0), (8.0, 10.0), 2),
+    "source": ((4.0, 20.0), (4.0, 10.0), 8),
     "mirror": ((0.84, 20.0), (0.84, 10.0), 4),
     "pair": (14.0, 14.0),
     "replica": (28.0, 20.0),

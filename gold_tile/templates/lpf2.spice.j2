@@ -2,17 +2,17 @@
 * written by gold-tile from the sizing of {{ cell }}; capacitors {{ capacitor }}: C1 {{ c1.units }} and C2 {{ c2.units }} MIM units, {{ c1.gates }} and {{ c2.gates }} gate units a side
 {% with cell = cell ~ "_bias" %}{% include "lpf2_bias.spice.j2" %}{% endwith %}
 {% with cell = cell ~ "_gm" %}{% include "lpf2_gm.spice.j2" %}{% endwith %}
-{% with cell = cell ~ "_mirror1", units = 3 %}{% include "lpf2_mirror.spice.j2" %}{% endwith %}
-{% with cell = cell ~ "_mirror2", units = 1 %}{% include "lpf2_mirror.spice.j2" %}{% endwith %}
+{% with cell = cell ~ "_mirror1", units = 3, mirror = mirror1 %}{% include "lpf2_mirror.spice.j2" %}{% endwith %}
+{% with cell = cell ~ "_mirror2", units = 1, mirror = mirror2 %}{% include "lpf2_mirror.spice.j2" %}{% endwith %}
 {% with cell = cell ~ "_cmfb1", sinks = 6 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
 {% with cell = cell ~ "_cmfb2", sinks = 2 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
 .subckt {{ cell }} vdd vss inp inn outp outn vcm ibias
-xbias ibias nb pb vdd vss {{ cell }}_bias
+xbias ibias nb pb ps vdd vss {{ cell }}_bias
 * Gm1 drives node 1, Gm2 loads it, Gm3 integrates it onto the outputs, Gm4 feeds the outputs back
-xgm1 inp inn i1p i1n nb pb vdd vss {{ cell }}_gm
-xgm2 n1n n1p i1p i1n nb pb vdd vss {{ cell }}_gm
-xgm3 n1p n1n i2p i2n nb pb vdd vss {{ cell }}_gm
-xgm4 outn outp i1p i1n nb pb vdd vss {{ cell }}_gm
+xgm1 inp inn i1p i1n nb ps vdd vss {{ cell }}_gm
+xgm2 n1n n1p i1p i1n nb ps vdd vss {{ cell }}_gm
+xgm3 n1p n1n i2p i2n nb ps vdd vss {{ cell }}_gm
+xgm4 outn outp i1p i1n nb ps vdd vss {{ cell }}_gm
 * Gm1, Gm2 and Gm4 share node 1's mirrors, so a mismatch of those mirrors scales Gm1 and Gm4 alike
 * and leaves the DC gain Gm1 / Gm4 alone.
 xmirror1 i1p i1n n1p n1n cm1 vdd vss {{ cell }}_mirror1

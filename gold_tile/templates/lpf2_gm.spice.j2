@@ -1,6 +1,6 @@
 {% import "lpf2_devices.j2" as d -%}
 * {{ cell }}: degenerated sub-threshold input stage; drain currents into da and db, da's rising with inp
-.subckt {{ cell }} inp inn da db nb pb vdd vss
+.subckt {{ cell }} inp inn da db nb ps vdd vss
 * input pair on split tails
 {{ d.fet("pa", "da", "inp", "sa", "vss", pair) }}
 {{ d.fet("pb", "db", "inn", "sb", "vss", pair) }}
@@ -15,7 +15,7 @@
 {{ d.fet("fa", "vdd", "inp", "cs", "vss", follower) }}
 {{ d.fet("fb", "vdd", "inn", "cs", "vss", follower) }}
 {{ d.fet("r", "vg", "vg", "cs", "vss", replica) }}
-{{ d.composite("rs", "vg", "pb", "vdd", "vdd", source) }}
+{{ d.composite("rs", "vg", "ps", "vdd", "vdd", source) }}
 {{ d.composite("fka", "cs", "nb", "vss", "vss", tail) }}
 {{ d.composite("fkb", "cs", "nb", "vss", "vss", tail) }}
 .ends {{ cell }}

@@ -34,8 +34,8 @@ def report(design, cell):
     stack = design.punit[2]
     shapes = [("nmos unit, lower and upper", design.nunit),
               (f"pmos unit, {stack} lower in series and upper", design.punit[:2]),
-              (f"tail and follower sink, {design.tail[3]} by {design.tail[3]} nmos units", design.tail[:2]),
-              (f"replica source, {design.source[3]} by {design.source[3]} pmos units", design.source[:2]),
+              (f"tail and follower sink, {design.tail[2]} lower in series and upper", design.tail[:2]),
+              (f"replica source, {design.source[2]} lower in series and upper", design.source[:2]),
               (f"pmos mirror, {design.mirror[2]} lower in series and upper", design.mirror[:2]), ("input pair", (design.pair,)),
               ("replica", (design.replica,)), ("degeneration half", (design.degeneration,)),
               ("input follower", (design.follower,)), ("CMFB sense", (design.sense,))]

@@ -112,14 +112,13 @@ def grid(value):
     return round(value * 200) / 200
 
 
-def device_view(kit, name, lower, upper=None, stack=1, size=1):
-    """A device, or a composite of an upper device over a stack of equal lower ones, as an array of size
-    such branches in parallel, each with size times the devices in series."""
+def device_view(kit, name, lower, upper=None, stack=1):
+    """A device, or a composite of an upper device over a stack of equal lower ones."""
     device = kits.device(kit, name)
     view = {"model": device.model, "params": kit.instance_params(lower.width, lower.length)}
     if upper is not None:
         view = {"model": device.model, "lower": kit.instance_params(lower.width, lower.length),
-                "upper": kit.instance_params(upper.width, upper.length), "stack": stack, "size": size}
+                "upper": kit.instance_params(upper.width, upper.length), "stack": stack}
     return view
 
 
@@ -166,7 +165,8 @@ class Design:
             cell=cell, fc=f"{self.fc:g}", kit=kit.NAME, first_units=FIRST_UNITS, second_units=self.second_units,
             nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
             tail=device_view(kit, nmos, *self.tail), source=device_view(kit, pmos, *self.source),
-            mirror=device_view(kit, pmos, *self.mirror), pair=device_view(kit, nmos, self.pair),
+            mirror1=device_view(kit, pmos, *self.wide_mirror(3)), mirror2=device_view(kit, pmos, *self.mirror),
+            pair=device_view(kit, nmos, self.pair),
             replica=device_view(kit, nmos, self.replica), degeneration=device_view(kit, nmos, self.degeneration),
             sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower),
             capacitor=self.capacitor, c1=self.node_view(1), c2=self.node_view(2),
@@ -181,6 +181,11 @@ class Design:
             gate = device_view(self.kit, GATE_DEVICE[self.kit.NAME], Shape(width, GATE_LENGTH))
         return {"units": units, "gates": gates, "gate": gate}
 
+    def wide_mirror(self, units):
+        """The mirror composite widened to carry the current of several input stages."""
+        lower, upper, stack = self.mirror
+        return Shape(lower.width * units, lower.length), Shape(upper.width * units, upper.length), stack
+
     def netlist(self, cell="lpf2"):
         return TEMPLATES.get_template("lpf2.spice.j2").render(**self.context(cell))
 
@@ -190,8 +195,7 @@ def start(kit, fc, ibias, second_units=3):
     lower, upper = (Shape(*s) for s in data["nunit"])
     plower, pupper = (Shape(*s) for s in data["punit"][:2])
     mlower, mupper = (Shape(*s) for s in data["mirror"][:2])
-    composites = {"tail": (lower, upper, 1, data["tail_size"]),
-                  "source": (plower, pupper, data["punit"][2], data["source_size"])}
+    composites = {name: (Shape(*data[name][0]), Shape(*data[name][1]), data[name][2]) for name in ("tail", "source")}
     replica = Shape(*data["replica"])
     width = data["degeneration_width"]
     degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
@@ -213,13 +217,13 @@ XDUT vdd 0 vcm vcm outp outn vcm ibias lpf2
 Cp outp 0 {load}
 Cn outn 0 {load}
 Bone vdd ione I = {ibias} * (temper + 273.15) / {room}
-Xone ione nbone pbone vdd 0 lpf2_bias
+Xone ione nbone pbone psone vdd 0 lpf2_bias
 Vin vd 0 dc 0 ac 1
 Ep inp vcm vd 0 0.5
 En inn vcm vd 0 -0.5
 Vop op 0 {{vdd/2}}
 Von on 0 {{vdd/2}}
-XGM inp inn gda gdb nbone pbone vdd 0 lpf2_gm
+XGM inp inn gda gdb nbone psone vdd 0 lpf2_gm
 XMIR gda gdb op on nbone vdd 0 lpf2_mirror2
 Hp np 0 Vop 0.5
 Hn no np Von -0.5
@@ -243,26 +247,27 @@ print all
 MODELS = {"n": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8_lvt"}
 
 # the transconductor alone: pair, degeneration, replica, output and sink
-ALONE = {"xgm.xpa": "n", "xgm.xda": "n", "xgm.xr": "n", "xmir.xoa1h": "p", "xmir.xka1h": "n"}
+ALONE = {"xgm.xpa": "n", "xgm.xda": "n", "xgm.xr": "n", "xmir.xoah": "p", "xmir.xka1h": "n"}
 
 # diodes as the nodes of their gate and of the rail or source under it
 DIODES = {"bias": ("ibias", "0"), "pmos reference": ("vdd", "xdut.pb"), "nmos reference": ("xdut.nb", "0"),
+          "replica source reference": ("vdd", "xdut.ps"),
           "transconductor mirror": ("vdd", "xdut.i1p"), "replica": ("xdut.xgm1.vg", "xdut.xgm1.cs"),
           "sink mirror": ("xdut.cm1", "0")}
 
 # one device of every kind in the filter, for the gate leakage
-GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xta1l1", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
-         "replica": ("xdut.xgm1.xr", "n"), "mirror": ("xdut.xmirror1.xma1l", "p"),
-         "output": ("xdut.xmirror1.xoa1l", "p"), "sink": ("xdut.xmirror1.xka1l", "n"), "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
+GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xtal", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
+         "replica": ("xdut.xgm1.xr", "n"), "mirror": ("xdut.xmirror1.xmal", "p"),
+         "output": ("xdut.xmirror1.xoal", "p"), "sink": ("xdut.xmirror1.xka1l", "n"), "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
 
 
 def node_devices():
     """Devices on the positive side of node 1 and node 2, and what each adds there."""
-    node1 = [(f"xdut.xmirror1.xoa{i}h", "p", "drain") for i in (1, 2, 3)]
+    node1 = [("xdut.xmirror1.xoah", "p", "drain")]
     node1 += [(f"xdut.xmirror1.xka{i}h", "n", "drain") for i in (1, 2, 3)]
     node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm2.xfb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"),
               ("xdut.xgm3.xfa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
-    node2 = [("xdut.xmirror2.xoa1h", "p", "drain"), ("xdut.xmirror2.xka1h", "n", "drain"),
+    node2 = [("xdut.xmirror2.xoah", "p", "drain"), ("xdut.xmirror2.xka1h", "n", "drain"),
              ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xgm4.xfb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
     return node1, node2
 
@@ -600,7 +605,7 @@ def finish(design, folder):
         "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal) * 1e6,
         "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal) ** 2 / noise ** 2),
         "mirror_flicker_share_pct": 100 * flicker_mirrors / total_noise if total_noise else 0.0,
-        "idd_na": (ibias * (1 + 1 / FIRST_UNITS) + current * (1 + 4 * 6 + 2 * 2)) * 1e9,
+        "idd_na": (ibias * (1 + 2 / FIRST_UNITS) + current * (1 + 4 * 6 + 2 * 2)) * 1e9,
         "gate_pf_per_um": gate_per_um * 1e12,
         "mim_share1": caps.share(0),
         "mim_share2": caps.share(1),

@@ -222,7 +222,7 @@ def leak_deck(design, kit, corner, temp, netlist):
         terms = " + ".join(f"abs(@m.xdut.xg{node}_{i + 1}.{model}[{field}])"
                            for i in range(count) for field in ("igs", "igd", "igb"))
         prints += [f"let leak_{node[0]} = {terms or '0'}", f"print leak_{node[0]}"]
-    for node, path in (("1", "xdut.xmirror1.xoa1h"), ("2", "xdut.xmirror2.xoa1h")):
+    for node, path in (("1", "xdut.xmirror1.xoah"), ("2", "xdut.xmirror2.xoah")):
         prints += [f"let branch_{node} = abs(@m.{path}.{sizing.MODELS['p']}[id])", f"print branch_{node}"]
     return LEAK_DECK.format(header=corner_header(kit, corner), temp=temp, vdd=corner["vdd"],
                             netlist=os.path.abspath(netlist), prints="\n".join(prints))
