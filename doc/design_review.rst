@@ -67,7 +67,7 @@ Cases of the second review
    * - 1
      - The degeneration gate of each transconductor comes from a replica that does not follow the pair's own input common mode. In weak inversion a few millivolts of common-mode error (from CMFB mismatch, or an input off vcm) move Gm1 against Gm4 and push dc_gain out of its window, while the dc_gain row runs without mismatch and with the inputs at vcm.
      - Each transconductor's degeneration gate is derived from its own input common mode. The linear bench is also run with mismatch samples and with the input common mode offset by a stated tolerance, and dc_gain and fc must hold there.
-     - On sky130 a follower pair on each transconductor's own inputs carries the replica diode that sets its degeneration gate. ``benches/gm.sp`` moved Gm by at most 0.13% with the input common mode 30 mV either side of vcm, and the row dc_gain_cm_offset was met on the schematic at all 42 points (worst -0.062 dB). The row dc_gain_mismatch is measured and unmet on the schematic (-2.09 to +1.17 dB over 30 samples), from the threshold match of each Gm's own chain rather than from the common mode, and stays on the open list with its figures. lpf2-sg13g2 is not built yet (step 6).
+     - On sky130 a follower pair on each transconductor's own inputs carries the replica diode that sets its degeneration gate. ``benches/gm.sp`` moved Gm by at most 0.03% with the input common mode 30 mV either side of vcm, and the row dc_gain_cm_offset was met on the schematic at all 42 points (worst -0.035 dB). The row dc_gain_mismatch is met on the schematic (-0.65 to +0.19 dB over 30 samples, signoff run at commit 5031a5a), after Gm1, Gm2 and Gm4 came to share node 1's mirrors and each input stage's current sources grew. lpf2-sg13g2 is not built yet (step 6).
    * - 2
      - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
      - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
@@ -94,8 +94,8 @@ Findings of the review of the next steps
      - ``tests/test_place.py::test_every_entry_about_the_centre`` and ``test_odd_entries_that_cannot_meet_the_centre_refused``. The fault msb_unit_dropped (127 units in the MSB) builds on both kits and fails spec:dnl_layout (0.996 LSB on sky130, 1.0 LSB on ihp-sg13g2, signoff runs of cdac8 at commit 9613cfb).
    * - N3
      - A grounded C2 of N units a side moves fc by only about 1/(2N) when one unit goes, and extraction adds wiring to C2 and moves the margin that the unit must cross.
-     - The capacitor study picked gate capacitance under MIM. C2 is 4 MIM units of 9.935 um (half of the node) over 4 nfet_01v8_lvt gate units a side of W 9.655 um and L 5 um. Taking out one MIM unit of C2 moves fc by +14.4% at tt and 27 C, and one gate unit by +6.2% (sizing), against a least high-side margin of 3.0% (108.7 Hz at fs and 70 C). The fault drops a MIM unit of C2.
-     - ``make capstudy KIT=sky130`` (doc/capacitor_study.md names its run), ``tests/test_lpf2_capacitors.py`` (the step of one C2 unit against ngspice at tt, the 1/(2N) step of a grounded unit). Without that unit, fc at fs and 70 C reads 124.5 Hz. The fault cap_unit_dropped is not built yet, and the margin and the step are checked again on the extracted netlist at step 5.
+     - The capacitor study picked gate capacitance under MIM. With the input stages sized for the DC gain's match, C2 is 8 MIM units of 13.615 um (half of the node) over 4 nfet_01v8_lvt gate units a side of W 43.745 um and L 5 um. Taking out one MIM unit of C2 moves fc by +6.1% (sizing), against a least high-side margin of 5.2% (106.5 Hz at passives_low and 70 C, signoff run at commit 5031a5a). The fault drops a MIM unit of C2.
+     - ``make capstudy KIT=sky130`` (doc/capacitor_study.md names its run), ``tests/test_lpf2_capacitors.py`` (the step of one C2 unit against ngspice at tt, the 1/(2N) step of a grounded unit). The study's own run (124.5 Hz at fs and 70 C without that unit) was made on the design before the input stages grew, and the step is to be measured again on the present one. The fault cap_unit_dropped is not built yet, and the margin and the step are checked again on the extracted netlist at step 5.
    * - N4
      - On a symmetric schematic without mismatch the gain from the supply to the differential output is exactly zero, and ``db()`` of zero is an ngspice error that voids every row of that linear run.
      - ``benches/linear.sp`` adds 1e-30 to that magnitude before ``db()``.
