@@ -134,3 +134,24 @@ def test_cutoff_of_butterworth():
     gm, c1 = 1e-9, 1e-12
     fc = gm / (2 * math.pi * math.sqrt(2) * c1)
     assert sizing.cutoff(gm, c1, 2 * c1) == pytest.approx(fc, rel=1e-6)
+
+
+def share_limit(units, gm_first=8e-9, fc=100.0):
+    return sizing.DEVICE_SHARE * gm_first / units / (2 * math.pi * math.sqrt(2) * fc)
+
+
+def test_devices_just_under_their_share_of_c1_pass():
+    assert sizing.within_share([2, 3], share_limit(2) * 0.999, 8e-9, 100.0) == [2]
+
+
+def test_devices_just_over_their_share_of_c1_are_refused():
+    assert sizing.within_share([2, 3], share_limit(2) * 1.001, 8e-9, 100.0) == []
+
+
+def test_share_keeps_the_lower_divisions_in_either_order():
+    for divisions in ([2, 3, 4], [4, 3, 2]):
+        assert sorted(sizing.within_share(divisions, share_limit(3) * 0.999, 8e-9, 100.0)) == [2, 3]
+
+
+def test_missing_device_capacitance_passes_no_division():
+    assert sizing.within_share([2, 3], math.nan, 8e-9, 100.0) == []

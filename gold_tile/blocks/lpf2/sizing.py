@@ -258,7 +258,8 @@ DIODES = {"bias": ("ibias", "0"), "pmos reference": ("vdd", "xdut.pb"), "nmos re
 # one device of every kind in the filter, for the gate leakage
 GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xtal", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
          "replica": ("xdut.xgm1.xr", "n"), "mirror": ("xdut.xmirror1.xmal", "p"),
-         "output": ("xdut.xmirror1.xoal", "p"), "sink": ("xdut.xmirror1.xka1l", "n"), "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
+         "output": ("xdut.xmirror1.xoal", "p"), "sink": ("xdut.xmirror1.xka1l", "n"),
+         "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
 
 
 def node_devices():
@@ -500,6 +501,15 @@ def noise_parts(values, spectrum):
     return gm_pair / 2 * rho / (1 + rho), rho, *split_noise(spectrum)
 
 
+def within_share(divisions, parasitic, gm_first, fc):
+    """The second divisions whose C1 keeps the devices' capacitance (F) at DEVICE_SHARE of it or under.
+
+    gm_first is Gm at ibias over FIRST_UNITS alone; Gm and C1 fall as the division rises, the devices'
+    capacitance does not."""
+    return [units for units in divisions
+            if parasitic <= DEVICE_SHARE * gm_first / units / (2 * math.pi * math.sqrt(2) * fc)]
+
+
 def size(kit, fc, ibias, folder, capacitor=None):
     """Sizes lpf2 for fc (Hz) and ibias (A) on the kit; folder holds the ngspice runs.
 
@@ -532,11 +542,8 @@ def size(kit, fc, ibias, folder, capacitor=None):
         raise Rejected(f"no bias division of {ibias * 1e9:g} nA keeps the noise under "
                        f"{NOISE_LIMIT * NOISE_MARGIN * 1e6:g} uVrms")
 
-    # Gm and C1 follow the unit current, the devices' capacitance does not
     gm *= RHO * (1 + rho) / ((1 + RHO) * rho)
-    loaded = [units for units in allowed
-              if parasitic1 <= DEVICE_SHARE * gm * ibias / (FIRST_UNITS * units * reference)
-              / (2 * math.pi * math.sqrt(2) * fc)]
+    loaded = within_share(allowed, parasitic1, gm * ibias / (FIRST_UNITS * reference), fc)
     if not loaded:
         raise Rejected(f"no bias division of {ibias * 1e9:g} nA keeps the devices under "
                        f"{DEVICE_SHARE:g} of C1 ({parasitic1 * 1e12:.3g} pF)")
