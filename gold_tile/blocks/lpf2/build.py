@@ -33,6 +33,8 @@ def report(design, cell):
              "| device | W/L (um) |", "|---|---|"]
     shapes = [("nmos unit, lower and upper", design.nunit),
               (f"pmos unit, {design.punit[2]} lower in series and upper", design.punit[:2]),
+              (f"tail and follower sink, {design.tail[2]} lower in series and upper", design.tail[:2]),
+              (f"replica source, {design.source[2]} lower in series and upper", design.source[:2]),
               (f"pmos mirror, {design.mirror[2]} lower in series and upper", design.mirror[:2]), ("input pair", (design.pair,)),
               ("replica", (design.replica,)), ("degeneration half", (design.degeneration,)),
               ("input follower", (design.follower,)), ("CMFB sense", (design.sense,))]

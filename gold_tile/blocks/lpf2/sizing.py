@@ -31,6 +31,10 @@ RHO = 1.0
 FIRST_UNITS = 8
 SECOND_UNITS = (2, 3, 4, 5, 6, 7, 8, 10, 12)
 
+# Largest share of C1 that the devices on node 1 may take. The DC gain's spread over mismatch
+# needs large input stages, whose gates load node 1, so this share sets the least current.
+DEVICE_SHARE = 0.35
+
 # rejection limits at ff and 70 C
 DIODE_LEAST_UT = 4.0
 GATE_LEAK_SHARE = 0.01
@@ -128,6 +132,8 @@ class Design:
     second_units: int
     nunit: tuple
     punit: tuple
+    tail: tuple
+    source: tuple
     mirror: tuple
     pair: Shape
     replica: Shape
@@ -159,7 +165,9 @@ class Design:
         return dict(
             cell=cell, fc=f"{self.fc:g}", kit=kit.NAME, first_units=FIRST_UNITS, second_units=self.second_units,
             nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
-            mirror=device_view(kit, pmos, *self.mirror), pair=device_view(kit, nmos, self.pair),
+            tail=device_view(kit, nmos, *self.tail), source=device_view(kit, pmos, *self.source),
+            mirror1=device_view(kit, pmos, *self.wide_mirror(3)), mirror2=device_view(kit, pmos, *self.mirror),
+            pair=device_view(kit, nmos, self.pair),
             replica=device_view(kit, nmos, self.replica), degeneration=device_view(kit, nmos, self.degeneration),
             sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower),
             capacitor=self.capacitor, c1=self.node_view(1), c2=self.node_view(2),
@@ -174,6 +182,11 @@ class Design:
             gate = device_view(self.kit, GATE_DEVICE[self.kit.NAME], Shape(width, GATE_LENGTH))
         return {"units": units, "gates": gates, "gate": gate}
 
+    def wide_mirror(self, units):
+        """The mirror composite widened to carry the current of several input stages."""
+        lower, upper, stack = self.mirror
+        return Shape(lower.width * units, lower.length), Shape(upper.width * units, upper.length), stack
+
     def netlist(self, cell="lpf2"):
         return TEMPLATES.get_template("lpf2.spice.j2").render(**self.context(cell))
 
@@ -183,11 +196,12 @@ def start(kit, fc, ibias, second_units=3):
     lower, upper = (Shape(*s) for s in data["nunit"])
     plower, pupper = (Shape(*s) for s in data["punit"][:2])
     mlower, mupper = (Shape(*s) for s in data["mirror"][:2])
+    composites = {name: (Shape(*data[name][0]), Shape(*data[name][1]), data[name][2]) for name in ("tail", "source")}
     replica = Shape(*data["replica"])
     width = data["degeneration_width"]
     degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
     return Design(kit, fc, ibias, second_units, (lower, upper), (plower, pupper, data["punit"][2]),
-                  (mlower, mupper, data["mirror"][2]),
+                  composites["tail"], composites["source"], (mlower, mupper, data["mirror"][2]),
                   Shape(*data["pair"]), replica, degeneration, Shape(*data["sense"]), Shape(*data["follower"]))
 
 
@@ -204,13 +218,14 @@ XDUT vdd 0 vcm vcm outp outn vcm ibias lpf2
 Cp outp 0 {load}
 Cn outn 0 {load}
 Bone vdd ione I = {ibias} * (temper + 273.15) / {room}
-Xone ione nbone pbone vdd 0 lpf2_bias
+Xone ione nbone pbone psone vdd 0 lpf2_bias
 Vin vd 0 dc 0 ac 1
 Ep inp vcm vd 0 0.5
 En inn vcm vd 0 -0.5
 Vop op 0 {{vdd/2}}
 Von on 0 {{vdd/2}}
-XGM inp inn op on nbone nbone pbone vdd 0 lpf2_gm
+XGM inp inn gda gdb nbone psone vdd 0 lpf2_gm
+XMIR gda gdb op on nbone vdd 0 lpf2_mirror2
 Hp np 0 Vop 0.5
 Hn no np Von -0.5
 {gate_probe}
@@ -232,27 +247,29 @@ print all
 
 MODELS = {"n": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8_lvt"}
 
-# the transconductor alone: pair, degeneration, output devices, mirror and tail
-ALONE = {"xgm.xpa": "n", "xgm.xda": "n", "xgm.xr": "n", "xgm.xoah": "p", "xgm.xkah": "n"}
+# the transconductor alone: pair, degeneration, replica, output and sink
+ALONE = {"xgm.xpa": "n", "xgm.xda": "n", "xgm.xr": "n", "xmir.xoah": "p", "xmir.xka1h": "n"}
 
 # diodes as the nodes of their gate and of the rail or source under it
 DIODES = {"bias": ("ibias", "0"), "pmos reference": ("vdd", "xdut.pb"), "nmos reference": ("xdut.nb", "0"),
-          "transconductor mirror": ("vdd", "xdut.xgm1.da"), "replica": ("xdut.xgm1.vg", "xdut.xgm1.cs"),
+          "replica source reference": ("vdd", "xdut.ps"),
+          "transconductor mirror": ("vdd", "xdut.i1p"), "replica": ("xdut.xgm1.vg", "xdut.xgm1.cs"),
           "sink mirror": ("xdut.cm1", "0")}
 
 # one device of every kind in the filter, for the gate leakage
 GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xtal", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
-         "replica": ("xdut.xgm1.xr", "n"), "mirror": ("xdut.xgm1.xmal", "p"), "output": ("xdut.xgm1.xoal", "p"),
-         "sink": ("xdut.xgm1.xkal", "n"), "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
+         "replica": ("xdut.xgm1.xr", "n"), "mirror": ("xdut.xmirror1.xmal", "p"),
+         "output": ("xdut.xmirror1.xoal", "p"), "sink": ("xdut.xmirror1.xka1l", "n"),
+         "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
 
 
 def node_devices():
     """Devices on the positive side of node 1 and node 2, and what each adds there."""
-    node1 = [(f"xdut.{gm}.xoah", "p", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
-    node1 += [(f"xdut.{gm}.xkah", "n", "drain") for gm in ("xgm1", "xgm2", "xgm4")]
+    node1 = [("xdut.xmirror1.xoah", "p", "drain")]
+    node1 += [(f"xdut.xmirror1.xka{i}h", "n", "drain") for i in (1, 2, 3)]
     node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm2.xfb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"),
               ("xdut.xgm3.xfa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
-    node2 = [("xdut.xgm3.xoah", "p", "drain"), ("xdut.xgm3.xkah", "n", "drain"),
+    node2 = [("xdut.xmirror2.xoah", "p", "drain"), ("xdut.xmirror2.xka1h", "n", "drain"),
              ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xgm4.xfb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
     return node1, node2
 
@@ -485,6 +502,15 @@ def noise_parts(values, spectrum):
     return gm_pair / 2 * rho / (1 + rho), rho, *split_noise(spectrum)
 
 
+def within_share(divisions, parasitic, gm_first, fc):
+    """The second divisions whose C1 keeps the devices' capacitance (F) at DEVICE_SHARE of it or under.
+
+    gm_first is Gm at ibias over FIRST_UNITS alone; Gm and C1 fall as the division rises, the devices'
+    capacitance does not."""
+    return [units for units in divisions
+            if parasitic <= DEVICE_SHARE * gm_first / units / (2 * math.pi * math.sqrt(2) * fc)]
+
+
 def size(kit, fc, ibias, folder, capacitor=None):
     """Sizes lpf2 for fc (Hz) and ibias (A) on the kit; folder holds the ngspice runs.
 
@@ -499,7 +525,8 @@ def size(kit, fc, ibias, folder, capacitor=None):
     design.capacitor = capacitor or CHOICE[kit.NAME]
     reference = design.unit_current
     values, spectrum, _ = probe(design, os.path.join(folder, "start"))
-    _, rho, white, flicker = noise_parts(values, spectrum)
+    gm, rho, white, flicker = noise_parts(values, spectrum)
+    parasitic1 = node_capacitance(values, node_devices()[0]) / 2
 
     # the degeneration's conductance follows its W/L, so its length sets the ratio
     old = design.degeneration
@@ -515,6 +542,13 @@ def size(kit, fc, ibias, folder, capacitor=None):
     if not allowed:
         raise Rejected(f"no bias division of {ibias * 1e9:g} nA keeps the noise under "
                        f"{NOISE_LIMIT * NOISE_MARGIN * 1e6:g} uVrms")
+
+    gm *= RHO * (1 + rho) / ((1 + RHO) * rho)
+    loaded = within_share(allowed, parasitic1, gm * ibias / (FIRST_UNITS * reference), fc)
+    if not loaded:
+        raise Rejected(f"no bias division of {ibias * 1e9:g} nA keeps the devices under "
+                       f"{DEVICE_SHARE:g} of C1 ({parasitic1 * 1e12:.3g} pF)")
+    allowed = loaded
 
     # the largest division that both rejections pass
     for units in sorted(allowed, reverse=True):
@@ -553,7 +587,7 @@ def finish(design, folder):
     nominal = cutoff(gm, total1, total2, pole)
 
     flicker_mirrors = sum(v ** 2 for k, v in contributions.items()
-                          if k.endswith(".1overf") and k.startswith(("xgm.xm", "xgm.xo")))
+                          if k.endswith(".1overf") and k.startswith(("xmir.xm", "xmir.xo")))
     total_noise = sum(v ** 2 for k, v in contributions.items() if k.count(".") == 2)
     current = design.unit_current
     noise = filter_noise(white, flicker, nominal)
@@ -578,7 +612,7 @@ def finish(design, folder):
         "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal) * 1e6,
         "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal) ** 2 / noise ** 2),
         "mirror_flicker_share_pct": 100 * flicker_mirrors / total_noise if total_noise else 0.0,
-        "idd_na": (ibias * (1 + 1 / FIRST_UNITS) + current * (1 + 4 * 6 + 2 * 2)) * 1e9,
+        "idd_na": (ibias * (1 + 2 / FIRST_UNITS) + current * (1 + 4 * 6 + 2 * 2)) * 1e9,
         "gate_pf_per_um": gate_per_um * 1e12,
         "mim_share1": caps.share(0),
         "mim_share2": caps.share(1),
