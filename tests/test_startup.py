@@ -18,7 +18,8 @@ LIMIT_MV = 20
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
-    """The sized netlist, and the same sizes rendered from a patched copy of the templates."""
+    """The sized netlist, and the same sizes rendered from a patched copy of the templates. The clean
+    netlist's own power-up is the startup row of lpf2-sky130, run by signoff at all 21 points."""
     folder = tmp_path_factory.mktemp("startup")
     kit = kits.load("sky130")
     design = sizing.size(kit, 100.0, 5e-9, str(folder / "sizing"))
@@ -40,9 +41,9 @@ def netlists(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def startup(netlists):
-    """startup_cm_error_mv of each case, two ngspice runs at a time."""
-    kit, clean, patched, folder = netlists
-    cases = {("clean", 0): clean, ("half_sinks", 0): patched, ("half_sinks", 27): patched}
+    """startup_cm_error_mv of the patched netlist at 0 and 27 C, side by side."""
+    kit, _, patched, folder = netlists
+    cases = {("half_sinks", 0): patched, ("half_sinks", 27): patched}
 
     def one(case):
         name, temp = case
@@ -52,10 +53,6 @@ def startup(netlists):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         return dict(zip(cases, pool.map(one, cases)))
-
-
-def test_clean_circuit_starts_at_0c(startup):
-    assert startup[("clean", 0)] < LIMIT_MV
 
 
 def test_half_sinks_stay_latched_at_0c(startup):
