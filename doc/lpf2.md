@@ -206,7 +206,7 @@ The same signoff run (21 points: seven corners at 0, 27 and 70 C) gave these fig
 | fc_sigma (stretch) | at most 0.06 | 0.042 | | |
 | psrr (stretch) | at least 40 dB, 30 samples | | 69.1 dB (sample 16) | |
 
-thd and startup wait for the thd bench, which is written on another branch and is not part of this configuration yet, so signoff lists both rows as pending and area waits for the layout. We ran that branch's deck (benches/thd.sp as of commit 557589d) on this netlist at the points below, each a transient from vdd = 0 with every node discharged, one settling period and four periods at 150 mVpp and 10 Hz.
+thd and startup wait for the thd bench, which is written on another branch and is not yet part of this configuration, so signoff lists both rows as pending. area waits for the layout. We ran that branch's deck (benches/thd.sp as of commit 557589d) on this netlist at the points below, each a transient from vdd = 0 with every node discharged, one settling period and four periods at 150 mVpp and 10 Hz.
 
 | point | startup_cm_error_mv (at most 20 mV) | thd_pct (at most 1%) |
 |---|---|---|
@@ -214,7 +214,9 @@ thd and startup wait for the thd bench, which is written on another branch and i
 | ss, 1.08 V, 0 C | 2.61 mV | 0.82% |
 | ff, 1.32 V, 70 C | 2.08 mV | 0.47% |
 | fs, 1.2 V, 70 C | 3.21 mV | 0.45% |
-The same deck on the netlist before the change gave 1.56 mV and 0.70% at tt, 1.2 V and 27 C.
+| sf, 1.2 V, 0 C | 2.12 mV | 0.86% |
+
+The same deck on the netlist before the change gave 1.56 mV and 0.70% at tt, 1.2 V and 27 C. The cold corners come nearest the THD limit (0.86% at sf and 0 C). The other 16 points of the row were not run here.
 
 ## Rules that the design keeps
 
