@@ -59,9 +59,5 @@ def test_half_sinks_stay_latched_at_0c(startup):
     assert startup[("half_sinks", 0)] > LIMIT_MV
 
 
-@pytest.mark.xfail(strict=True, reason="At 27 C the patched circuit leaves the latch within the settling "
-                   "period. Node 1 rests some 30 mV above ground, where the halved sinks in triode match Gm1's "
-                   "sources. At that input Gm3 still passes 1 to 4 pA into the outputs, whose own CMFB has cut "
-                   "their sinks, so the outputs creep up until Gm4 turns on and lifts node 1.")
 def test_half_sinks_stay_latched_at_27c(startup):
     assert startup[("half_sinks", 27)] > LIMIT_MV
