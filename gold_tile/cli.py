@@ -24,24 +24,20 @@ class Parser(argparse.ArgumentParser):
         raise kits.UsageError(message)
 
 
-def _length(text):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"'{text}' is not a finite length in um; accepted: a number such as 2.5")
-    return value
+def _finite(what, example):
+    def parse(text):
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise argparse.ArgumentTypeError(f"'{text}' is not a finite {what}; accepted: a number such as {example}")
+        return value
+    return parse
 
 
-def _number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number; accepted: a number such as 100")
-    return value
+_length = _finite("length in um", "2.5")
+_number = _finite("number", "100")
 
 
 def _count(text):

@@ -55,21 +55,26 @@ def write(out, cell, about, kit, device, width, length, rows_, nets, ports, body
     with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
         spice = netlist(cell, about, kit, device, width, length, rows_, nets, ports, body)
         script, outer = rows.layout(kit, device, width, length, rows_, nets, body, ring, cell, work)
-        with open(os.path.join(work, cell + ".tcl"), "w") as handle:
-            handle.write(script.finish())
-        magic.run(kit, cell + ".tcl", work)
-        with open(os.path.join(work, cell + ".spice"), "w") as handle:
-            handle.write(spice)
-        record["resolved"]["width_um"] = outer.width() / 1000
-        record["resolved"]["height_um"] = outer.height() / 1000
-        with open(os.path.join(work, cell + ".json"), "w") as handle:
-            json.dump(record, handle, indent=2)
-            handle.write("\n")
-        views = [cell + ext for ext in (".spice", ".tcl", ".gds", ".mag", ".lef", ".json")]
-        missing = [v for v in views if not os.path.exists(os.path.join(work, v))]
-        if missing:
-            raise magic.MagicError(f"magic wrote no {', '.join(missing)}")
-        os.makedirs(out, exist_ok=True)
-        for view in views:
-            shutil.copy(os.path.join(work, view), os.path.join(out, view))
-    return [os.path.join(out, v) for v in views]
+        return views(work, out, cell, kit, spice, script, outer, record)
+
+
+def views(work, out, cell, kit, spice, script, outer, record, timeout=600):
+    """Runs Magic on the script in work, writes the netlist and record beside it, and copies all into out."""
+    with open(os.path.join(work, cell + ".tcl"), "w") as handle:
+        handle.write(script.finish())
+    magic.run(kit, cell + ".tcl", work, timeout=timeout)
+    with open(os.path.join(work, cell + ".spice"), "w") as handle:
+        handle.write(spice)
+    record["resolved"]["width_um"] = outer.width() / 1000
+    record["resolved"]["height_um"] = outer.height() / 1000
+    with open(os.path.join(work, cell + ".json"), "w") as handle:
+        json.dump(record, handle, indent=2)
+        handle.write("\n")
+    names = [cell + ext for ext in (".spice", ".tcl", ".gds", ".mag", ".lef", ".json")]
+    missing = [v for v in names if not os.path.exists(os.path.join(work, v))]
+    if missing:
+        raise magic.MagicError(f"magic wrote no {', '.join(missing)}")
+    os.makedirs(out, exist_ok=True)
+    for name in names:
+        shutil.copy(os.path.join(work, name), os.path.join(out, name))
+    return [os.path.join(out, v) for v in names]

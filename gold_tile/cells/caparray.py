@@ -1,10 +1,8 @@
 """Capacitor array: MIM units about one centre, a ring of dummy units, a shield and a ptap ring."""
 
-import json
 import math
 import os
 import re
-import shutil
 import tempfile
 from dataclasses import dataclass
 
@@ -12,6 +10,7 @@ import klayout.db as kdb
 
 from .. import kits, place, spice
 from ..draw import magic
+from . import build
 from .build import TEMPLATES
 
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -392,24 +391,7 @@ def make(args, cell, out):
         spice_text = netlist(cell, about, kit, device, p["width"], p["length"], p["rows"], p["nets"], p["ports"])
         script, outer = layout(kit, device, p["width"], p["length"], p["rows"], p["nets"], p["tops"], p["ports"],
                                cell, work)
-        with open(os.path.join(work, cell + ".tcl"), "w") as handle:
-            handle.write(script.finish())
-        magic.run(kit, cell + ".tcl", work, timeout=1200)
-        with open(os.path.join(work, cell + ".spice"), "w") as handle:
-            handle.write(spice_text)
-        record["resolved"]["width_um"] = outer.width() / 1000
-        record["resolved"]["height_um"] = outer.height() / 1000
-        with open(os.path.join(work, cell + ".json"), "w") as handle:
-            json.dump(record, handle, indent=2)
-            handle.write("\n")
-        views = [cell + ext for ext in (".spice", ".tcl", ".gds", ".mag", ".lef", ".json")]
-        missing = [v for v in views if not os.path.exists(os.path.join(work, v))]
-        if missing:
-            raise magic.MagicError(f"magic wrote no {', '.join(missing)}")
-        os.makedirs(out, exist_ok=True)
-        for view in views:
-            shutil.copy(os.path.join(work, view), os.path.join(out, view))
-    return [os.path.join(out, v) for v in views]
+        return build.views(work, out, cell, kit, spice_text, script, outer, record, timeout=1200)
 
 
 def quick_bench(args, cell, out, netlist_path):
