@@ -19,7 +19,7 @@ Findings of the first review
    * - 1
      - A sky130 MIM unit spreads by -12.7% and +13.6% over the passive corners, so MIM alone puts fc out of its window.
      - The capacitor study compares grounded nfet_01v8_lvt gate capacitance and a mix with MIM, and the sizing counts the edge term dw.
-     - Not built yet (step 4, the capacitor study at all 21 points, then spec:fc).
+     - ``make capstudy KIT=sky130`` runs the study at all 21 points. At commit 25fc4f9 MIM alone left the window at both passive corners (86.91 and 113.66 Hz), and the chosen mix of MIM over gate capacitance kept fc from 91.24 to 106.49 Hz. spec:fc was met on the schematic over the same range in the signoff run of lpf2-sky130 at commit a00aab7. The check after extraction comes with step 5.
    * - 2
      - ihp-sg13g2 cmim moves by exactly 10%, which leaves fc at tt a narrow window, and thin-oxide gate capacitance leaks.
      - The study budgets fc at the cap_bcs and cap_wcs corners at 70 C, with cmim and thick-oxide gate capacitance as the options.
@@ -27,7 +27,7 @@ Findings of the first review
    * - 3
      - Dropping a unit of C1 barely moves fc at Q = 0.707, so a fault on C1 is caught by nothing.
      - The fault drops a unit of C2, where fc moves as 1/C2, and C2 units are large enough to cross the high-side margin.
-     - The fault cap_unit_dropped of lpf2-sky130 writes C2 one of its seven units short, which moved fc at tt from 98.3 to 112.7 Hz on the schematic (+14.7%, +14.3% by hand). signoff cannot judge it while spec:fc fails at the passive corners without it, so it stays on the open list. The check after extraction comes with step 5.
+     - The fault cap_unit_dropped of lpf2-sky130 writes C2 one of its eight MIM units short. One such unit moves fc by +6.30% at tt and 27 C (+6.11% by the sizing, capacitor study at commit 25fc4f9), and the signoff run at commit a00aab7 caught the fault through spec:fc/schematic at 112.73 Hz at passives_low and 70 C, 1 of 21 points outside. The check after extraction comes with step 5.
    * - 4
      - A ring check that wants one ring round every gate passes a capacitor array with a dummy missing, and passes a transconductor that lost its own ring inside the block ring.
      - The check finds device groups in the layout, wants a closed and contacted ring of the right tap round each group that holds no other group, and a dummy at both ends of every row. In a capacitor array it wants a dummy unit with both plates tied to the ptap ring at every outer grid position.
@@ -35,7 +35,7 @@ Findings of the first review
    * - 5
      - The noise budget counted two transconductors where four inject, so a design sized to the limit would read about 400 uVrms.
      - The sizing counts four transconductors: Gm1, Gm2 and Gm4 refer to the input with gain 1 and Gm3 with abs(1 + j f / (sqrt(2) fc)), each with the noise spectrum of one transconductor from its own ngspice run.
-     - ``tests/test_lpf2_sizing.py`` holds the sizing's noise within 25% of ``.noise`` on the sized schematic at tt (209.2 against 213.4 uVrms), and checks the band integral against a hand figure. The noise row of lpf2-sky130 was met on the schematic at all 21 points, worst 236.4 uVrms at fs and 70 C.
+     - ``tests/test_lpf2_sizing.py`` holds the sizing's noise within 25% of ``.noise`` on the sized schematic at tt, and checks the band integral against a hand figure. The noise row of lpf2-sky130 was met on the schematic at all 21 points in the signoff run at commit a00aab7, 99.6 uVrms at tt and 27 C and worst 108.6 uVrms at passives_high and 70 C.
    * - 6
      - lpf2's 150 Mohm output cannot drive cdac8 directly, and cdac8 is single-ended where lpf2 is differential.
      - sar8 is differential with a sampling buffer on each side, and every lpf2 bench loads each output with 0.2 pF.
@@ -67,11 +67,11 @@ Cases of the second review
    * - 1
      - The degeneration gate of each transconductor comes from a replica that does not follow the pair's own input common mode. In weak inversion a few millivolts of common-mode error (from CMFB mismatch, or an input off vcm) move Gm1 against Gm4 and push dc_gain out of its window, while the dc_gain row runs without mismatch and with the inputs at vcm.
      - Each transconductor's degeneration gate is derived from its own input common mode. The linear bench is also run with mismatch samples and with the input common mode offset by a stated tolerance, and dc_gain and fc must hold there.
-     - On sky130 a follower pair on each transconductor's own inputs carries the replica diode that sets its degeneration gate. ``benches/gm.sp`` moved Gm by at most 0.03% with the input common mode 30 mV either side of vcm, and the row dc_gain_cm_offset was met on the schematic at all 42 points (worst -0.035 dB). The row dc_gain_mismatch is met on the schematic (-0.65 to +0.19 dB over 30 samples, signoff run at commit 5031a5a), after Gm1, Gm2 and Gm4 came to share node 1's mirrors and each input stage's current sources grew. lpf2-sg13g2 is not built yet (step 6).
+     - On sky130 a follower pair on each transconductor's own inputs carries the replica diode that sets its degeneration gate. In the signoff run of lpf2-sky130 at commit a00aab7 the row dc_gain_cm_offset was met on the schematic at all 42 points (worst -0.035 dB at ss, 0 C and -30 mV), and the row dc_gain_mismatch was met over its 30 samples (-0.65 to +0.19 dB). Both hold after Gm1, Gm2 and Gm4 came to share node 1's mirrors and each input stage's current sources grew. lpf2-sg13g2 is not built yet (step 6).
    * - 2
      - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
      - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
-     - On sky130 each CMFB senses its node with PMOS pairs against vcm and feeds only the vcm halves to the sink diode, so with the node at 0 V the sinks carry nothing. A transient of our own from vdd = 0 with both nodes discharged left both nodes within 1.7 mV of vcm after 0.1 s at tt, ff and 70 C, and ss and 0 C. ``benches/thd.sp`` powers lpf2 up from 0 V with every node discharged, and the row startup (``thd.startup_cm_error_mv``, at most 20 mV) was met on the schematic at all 21 points in the signoff run at commit cbb77b5, worst 4.39 mV at fs and 70 C. ``tests/test_startup.py`` plants a CMFB that can only halve node 1's sinks. The filter then stays latched at 0 C (568 mV), but at 27 C it leaves the latch within the settling period because Gm3 leaks a few pA into the outputs, a strict expected failure of the test. lpf2-sg13g2 is not built yet (step 6).
+     - On sky130 each CMFB senses its node with PMOS pairs against vcm and feeds only the vcm halves to the sink diode, so with the node at 0 V the sinks carry nothing. ``benches/thd.sp`` powers lpf2 up from 0 V with every node discharged, and the row startup (``thd.startup_cm_error_mv``, at most 20 mV) was met on the schematic at all 21 points in the signoff run at commit a00aab7, worst 3.21 mV at fs and 70 C. ``tests/test_startup.py`` plants a CMFB that can only halve node 1's sinks. At commit 25fc4f9 the filter then stays latched at 0 C and at 27 C, above the row's limit, and both tests pass. 70 C was not run on the present design. lpf2-sg13g2 is not built yet (step 6).
 
 Findings of the review of the next steps
 ----------------------------------------
@@ -94,12 +94,12 @@ Findings of the review of the next steps
      - ``tests/test_place.py::test_every_entry_about_the_centre`` and ``test_odd_entries_that_cannot_meet_the_centre_refused``. The fault msb_unit_dropped (127 units in the MSB) builds on both kits and fails spec:dnl_layout (0.996 LSB on sky130, 1.0 LSB on ihp-sg13g2, signoff runs of cdac8 at commit 9613cfb).
    * - N3
      - A grounded C2 of N units a side moves fc by only about 1/(2N) when one unit goes, and extraction adds wiring to C2 and moves the margin that the unit must cross.
-     - The capacitor study picked gate capacitance under MIM. With the input stages sized for the DC gain's match, C2 is 8 MIM units of 13.615 um (half of the node) over 4 nfet_01v8_lvt gate units a side of W 43.745 um and L 5 um. Taking out one MIM unit of C2 moves fc by +6.1% (sizing), against a least high-side margin of 5.2% (106.5 Hz at passives_low and 70 C, signoff run at commit 5031a5a). The fault drops a MIM unit of C2.
-     - ``make capstudy KIT=sky130`` (doc/capacitor_study.md names its run), ``tests/test_lpf2_capacitors.py`` (the step of one C2 unit against ngspice at tt, the 1/(2N) step of a grounded unit). The study's own run (124.5 Hz at fs and 70 C without that unit) was made on the design before the input stages grew, and the step is to be measured again on the present one. The fault cap_unit_dropped is not built yet, and the margin and the step are checked again on the extracted netlist at step 5.
+     - The capacitor study picked gate capacitance under MIM. C2 is 8 MIM units of 13.615 um (a share of 0.46 of the node) over 4 nfet_01v8_lvt gate units a side of W 43.745 um and L 5 um. Taking out one MIM unit of C2 moves fc by +6.30% at tt and 27 C (+6.11% by the sizing), against a least high-side margin of 5.18% (106.49 Hz at passives_low and 70 C), both from the study's run at commit 25fc4f9. The fault drops a MIM unit of C2.
+     - ``make capstudy KIT=sky130`` (the lpf2 capacitor study on sky130 names its run), ``tests/test_lpf2_capacitors.py`` (the step of one C2 unit against ngspice at tt, the 1/(2N) step of a grounded unit). Without that unit fc reaches 112.73 Hz at passives_low and 70 C in the study, and the fault cap_unit_dropped was caught there in the signoff run at commit a00aab7, at that one point only. The step exceeds the margin by about one percentage point, so the margin and the step are checked again on the extracted netlist at step 5.
    * - N4
      - On a symmetric schematic without mismatch the gain from the supply to the differential output is exactly zero, and ``db()`` of zero is an ngspice error that voids every row of that linear run.
      - ``benches/linear.sp`` adds 1e-30 to that magnitude before ``db()``.
-     - ``tests/test_lpf2_sizing.py`` runs the linear deck on the sized, symmetric schematic at tt and wants a finite psrr_db. In the signoff run of lpf2-sky130 at commit 3865731, all 93 runs of the linear deck (21 points, 42 common-mode points and 30 samples) printed a finite psrr_db, from 59.1 dB with mismatch to 189.5 dB without.
+     - ``tests/test_lpf2_sizing.py`` runs the linear deck on the sized, symmetric schematic at tt and wants a finite psrr_db. In the signoff run of lpf2-sky130 at commit a00aab7 every row of the linear deck came back from all 93 of its runs (21 points, 42 common-mode points and 30 samples), and psrr_db over the 30 samples ran from 69.1 to 106.8 dB. The run's outputs hold no psrr_db of the points without mismatch.
    * - N5
      - The plan expected the 30 samples of the sky130 dnl row to be identical, on the belief that the sky130 MIM model carries no mismatch.
      - The belief did not hold. The mismatch sections of the sky130 combined model library, which signoff loads for samples, switch on an area term of the MIM (0.47% at 1 um2), so the samples differ.

@@ -192,7 +192,7 @@ The simulated figures come from the signoff run of lpf2-sky130 on the schematic 
 
 ## Every row over the 21 points
 
-The same signoff run (21 points: seven corners at 0, 27 and 70 C) gave these figures on the schematic. A second run at commit 9e1bbf4, after the open list took them, gave the same figures and ended SIGNOFF OPEN, with the layout items of every row pending because no layout exists.
+The signoff run of lpf2-sky130 at commit a00aab7 (seven corners at 0, 27 and 70 C, 21 points) gave these figures on the schematic. Its netlist is the one of commit 25fc4f9. Every row that the schematic can meet was met there, and the layout part of every row stays on the open list because no layout exists. The run ended SIGNOFF FAIL only because the open list still named the three spec faults, which it caught, and those rows were then removed.
 
 | row | limit | tt, 27 C | least | greatest |
 |---|---|---|---|---|
@@ -201,22 +201,15 @@ The same signoff run (21 points: seven corners at 0, 27 and 70 C) gave these fig
 | atten_1k | at least 35 dB | 41.3 dB | 39.9 dB (passives_low 70 C) | |
 | supply_current | at most 250 nA | 15.7 nA | | 18.2 nA (fs 70 C) |
 | noise | at most 300 uVrms | 99.6 uVrms | | 108.6 uVrms (passives_high 70 C) |
+| thd | at most 1% | 0.57% | | 0.86% (sf 0 C) |
+| startup | at most 20 mV | 2.24 mV | | 3.21 mV (fs 70 C) |
 | dc_gain_cm_offset | -1 to +0.5 dB | | -0.035 dB (ss 0 C, -30 mV) | -0.026 dB (sf 0 C, +30 mV) |
 | dc_gain_mismatch | -1 to +0.5 dB, 30 samples | | -0.65 dB (sample 22) | +0.19 dB (sample 8) |
+| dynamic_range (stretch) | at least 52 dB | 55.6 dB (tt) | 55.5 dB (passives_high) | |
 | fc_sigma (stretch) | at most 0.06 | 0.042 | | |
 | psrr (stretch) | at least 40 dB, 30 samples | | 69.1 dB (sample 16) | |
 
-thd and startup wait for the thd bench, which is written on another branch and is not yet part of this configuration, so signoff lists both rows as pending. area waits for the layout. We ran that branch's deck (benches/thd.sp as of commit 557589d) on this netlist at the points below, each a transient from vdd = 0 with every node discharged, one settling period and four periods at 150 mVpp and 10 Hz.
-
-| point | startup_cm_error_mv (at most 20 mV) | thd_pct (at most 1%) |
-|---|---|---|
-| tt, 1.2 V, 27 C | 2.24 mV | 0.57% |
-| ss, 1.08 V, 0 C | 2.61 mV | 0.82% |
-| ff, 1.32 V, 70 C | 2.08 mV | 0.47% |
-| fs, 1.2 V, 70 C | 3.21 mV | 0.45% |
-| sf, 1.2 V, 0 C | 2.12 mV | 0.86% |
-
-The same deck on the netlist before the change gave 1.56 mV and 0.70% at tt, 1.2 V and 27 C. The cold corners come nearest the THD limit (0.86% at sf and 0 C). The other 16 points of the row were not run here.
+thd and startup come from the thd bench, a transient from vdd = 0 with every node discharged, one settling period and four periods at 150 mVpp and 10 Hz. dynamic_range comes from the dr bench at each of the seven corners. The cold corners come nearest the THD limit. area waits for the layout. The benches and the checks on them are described in lpf2 transient benches, dynamic range and Monte Carlo.
 
 ## Rules that the design keeps
 

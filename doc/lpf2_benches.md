@@ -2,6 +2,18 @@
 
 The thd and dr benches drive lpf2 as the linear bench does. The bias comes from an ideal PTAT source fed from the bench's vdd (5 nA at 27 C), vcm is vdd/2, the input is a differential source about vcm, and each output carries 0.2 pF. Every transient limits its step to 1/2000 of the 10 Hz period, and the benches print `name = value` lines for signoff.
 
+Every figure of the present design below comes from one of these runs, all on the netlist of commit 25fc4f9.
+
+| run | commit | figures |
+|---|---|---|
+| `signoff run signoff/lpf2-sky130.toml` | a00aab7 (same netlist) | thd, startup, dynamic_range, fc_sigma and noise rows, the three spec faults |
+| `make dr-check` | 25fc4f9 | the dr fit against the bisection |
+| `make mc KIT=sky130 RUNS=200` | 25fc4f9 | the Monte Carlo summary |
+| `python3 -m pytest tests/test_startup.py` | 25fc4f9 | the startup case |
+| `make capstudy KIT=sky130` | 25fc4f9 | the step of one C2 unit and the high-side margin |
+
+Figures of earlier designs appear only where they explain a choice, and each names its commit.
+
 ## thd bench
 
 `benches/thd.sp` powers lpf2 up from 0 V with every node discharged (`uic`, so the run starts from zero volts everywhere and not from an operating point). One transient gives both figures.
@@ -14,29 +26,26 @@ The thd and dr benches drive lpf2 as the linear bench does. The bias comes from 
 | 110 to 510 ms | four periods of 150 mVpp differential at 10 Hz |
 | 210 to 510 ms | Fourier sums of the differential output over three whole periods, harmonics 2 to 9, give `thd_pct` |
 
-The first signal period is left out of the sums because it carries the filter's response to the sine's onset. Only abstol is tightened (to 1e-15 A, for currents of about 0.1 nA). A reltol of 1e-4 or a vntol of 1e-7 shrinks the time step to picoseconds while the supply is within millivolts of 0 V, and a run of the stacked-composite netlist then takes hours. With the default reltol the bench printed 0.7001% at tt and 27 C in the signoff run below, and the dr bench, which keeps reltol at 1e-4 and starts from the operating point, printed 0.7001% for the same amplitude. The ramp takes a tenth of a period on purpose. With a 1 ms ramp the supply's edge lifts node 1 through the output devices' capacitance faster than the sinks (about 0.08 nA each) can hold it down, so a filter that latches at ground would still pass.
+The first signal period is left out of the sums because it carries the filter's response to the sine's onset. Only abstol is tightened (to 1e-15 A, for currents of the order of 0.1 nA). When the bench was settled at commit cbb77b5, a reltol of 1e-4 or a vntol of 1e-7 shrank the time step to picoseconds while the supply was within millivolts of 0 V, and a run of the stacked-composite netlist then took hours. On that earlier sizing the bench with the default reltol and the dr bench with reltol 1e-4 both printed 0.7001% at 150 mVpp, tt and 27 C. That comparison has not been repeated on the present design.
 
-In the signoff run of lpf2-sky130 at commit cbb77b5 (schematic, 21 points) both rows were met.
+The ramp takes a tenth of a period on purpose. When the bench was written (commit 557589d), a 1 ms ramp lifted node 1 through the output devices' capacitance faster than the sinks could hold it down, so a filter that latches at ground still passed.
 
-| row | tt, 27 C | worst of 21 points | limit |
-|---|---|---|---|
-| thd | 0.700% | 0.901% at passives_high, 0 C | 1% |
-| startup | 1.56 mV | 4.39 mV at fs, 70 C | 20 mV |
+Both rows are met on the schematic at all 21 points of the signoff run.
 
-The Fourier step is checked against a stand-in whose differential output is vd + c2 vd^2 + c3 vd^3 (`tests/cases/lpf2_cubic.spice`). With c2 = 0.1 and c3 = 2 at 75 mV peak the hand value is 0.4648%, and the bench prints 0.4648%. The same stand-in holds node 1 and node 2 off vcm by set amounts, so the startup figure is checked with the worse node first one way and then the other.
+| row | limit | tt, 27 C | least | greatest |
+|---|---|---|---|---|
+| thd | at most 1% | 0.566% | 0.419% (sf, 70 C) | 0.857% (sf, 0 C) |
+| startup | at most 20 mV | 2.24 mV | 1.75 mV (sf, 70 C) | 3.21 mV (fs, 70 C) |
+
+The Fourier step is checked against a stand-in whose differential output is vd + c2 vd^2 + c3 vd^3 (`tests/cases/lpf2_cubic.spice`). `tests/test_thd_dr.py` holds the bench's thd_pct within 0.1% of the hand value for c2 = 0.1 and c3 = 2 at 75 mV peak (0.4648%). The same stand-in holds node 1 and node 2 off vcm by set amounts, so the startup figure is checked with the worse node first one way and then the other.
 
 ## Startup case
 
-The second review's case S2 says that a CMFB which can only halve node 1's sinks leaves the filter latched at ground after power-up. `tests/faults/cmfb_half_sinks.patch` plants that defect in a copy of the templates. It feeds a fixed unit current into node 1's sink gate and adds a second diode there, so the sinks keep their nominal current in balance but cannot fall below half of it. `tests/test_startup.py` renders the patched netlist from the clean sizing and runs the thd bench at tt.
+The second review's case 2 says that a CMFB which can only halve node 1's sinks leaves the filter latched at ground after power-up. `tests/faults/cmfb_half_sinks.patch` plants that defect in a copy of the templates. It feeds a fixed unit current into node 1's sink gate and adds a second diode there, so the sinks keep their nominal current in balance but cannot fall below half of it. `tests/test_startup.py` renders the patched netlist from the clean sizing and runs the thd bench at tt, 0 C and 27 C. The clean power-up is the startup row above.
 
-| case | 0 C | 27 C | 70 C |
-|---|---|---|---|
-| clean | 1.64 mV | 1.56 mV | 1.42 mV |
-| halved sinks | 567.8 mV, latched | 2.60 mV | 2.98 mV |
+At commit 25fc4f9 the patched filter stays latched at both temperatures. Its common-mode error at the end of the settling period is above the row's limit at 0 C and at 27 C, so the startup row would fail, and both tests pass. The case was not run at 70 C on the present design.
 
-The clean figures are those of the signoff run at tt. The patched ones come from ngspice runs of the thd bench at tt on the same sizing, through `gold_tile.spice`.
-
-At 0 C the patched filter is still latched at the end of the settling period, so the startup row fails there, as it must. At 27 C and 70 C it escapes the latch within the settling period. Node 1 rests some 30 mV above ground, where the halved sinks in triode match Gm1's sources. At that input Gm3 still passes 1 to 4 pA into the outputs, and node 2's own CMFB has cut its sinks to nothing, so the outputs creep up (from 52 mV at 15 ms to 99 mV at 25 ms at 27 C) until Gm4 turns on and lifts node 1, a little after 30 ms. The 27 C case stays in the tests as a strict expected failure with this reason.
+On the earlier sizing of commit cbb77b5 (separate mirrors, branch current ibias/64) the patched filter latched only at 0 C (567.8 mV). At 27 C (2.60 mV) and 70 C (2.98 mV) Gm3 passed a few pA into the outputs while node 2's own CMFB had cut its sinks, so the outputs crept up until Gm4 turned on and lifted node 1. The 27 C test was then a strict expected failure, and it became a plain test again at commit 25fc4f9.
 
 ## dr bench
 
@@ -44,49 +53,55 @@ At 0 C the patched filter is still latched at the end of the settling period, so
 
     dr_db = 20 log10(vpp_1pct / (2 sqrt(2)) / irn)
 
-The lowest amplitude is the thd row's 150 mVpp, so a filter that meets that row has its 1% point above it. A first set of amplitudes from 100 to 300 mVpp reached into the THD floor of about 0.55% below the knee, where THD follows no single power law. On the sizing of commit ade13b2 its fit put the 1% point at 148.8 mVpp against 182.2 mVpp from the bisection below, 1.76 dB off.
+The lowest amplitude is the thd row's 150 mVpp, so a filter that meets that row has its 1% point above it. A first set of amplitudes from 100 to 300 mVpp reached into the THD floor below the knee, where THD follows no single power law. On the sizing of commit ade13b2 that fit put the 1% point at 148.8 mVpp against 182.2 mVpp from the bisection below, 1.76 dB off, and the amplitudes were moved up.
 
-`tests/dr_bisect.py` checks the fit, and `make dr-check` runs it. It turns the bench's amplitude loop into a bisection of eight steps on log amplitude between 50 mVpp and 1 Vpp, in the same ngspice start, with the same THD measurement. At tt, 1.2 V and 27 C it gave this on the sizing of commit cbb77b5.
+`tests/dr_bisect.py` checks the fit, and `make dr-check` runs it. It turns the bench's amplitude loop into a bisection of eight steps on log amplitude between 50 mVpp and 1 Vpp, in the same ngspice start, with the same THD measurement. Eight steps resolve about 0.1 dB.
 
-| figure | value |
+| figure, tt, 1.2 V, 27 C | value |
 |---|---|
-| THD at 150, 180, 215 and 260 mVpp | 0.700%, 1.114%, 2.493% and 5.322% |
-| 1% point of the fit | 168.8 mVpp |
-| 1% point of the bisection | 175.9 mVpp |
-| distance | -0.36 dB |
-| input-referred noise | 213.4 uVrms |
-| dr_db | 48.93 dB |
+| 1% point of the fit | 170.8 mVpp |
+| 1% point of the bisection | 171.8 mVpp |
+| distance | -0.05 dB |
+| dr_db | 55.65 dB |
 
-The stretch row dynamic_range (at least 52 dB) is missed at every corner of that signoff run, from 48.63 dB at passives_high to 49.25 dB. The noise figure of the dr bench agrees with the linear bench's 213.4 uVrms at the same point. A stand-in with a known cubic term (c3 = 3) is checked against the hand value of its 1% point and noise in `tests/test_thd_dr.py`.
+Worked back through the formula, 170.8 mVpp and 55.65 dB give 99.6 uVrms, the linear bench's noise at tt and 27 C in the signoff run (99.64 uVrms). The stretch row dynamic_range (at least 52 dB) is met at all seven corners of the signoff run, from 55.50 dB at passives_high to 55.79 dB at passives_low, with 55.65 dB at tt. A stand-in with a known cubic term (c3 = 3) is checked against the hand value of its 1% point and noise in `tests/test_thd_dr.py`.
 
 ## Monte Carlo
 
 `make mc KIT=sky130 RUNS=200` runs `gold_tile/checks/mc.py`. Mismatch is turned on by the `tt_mm` section of the combined sky130 library, which sets `MC_MM_SWITCH=1` so that the `AGAUSS` terms are drawn, in each transistor's threshold and in each MIM unit's area capacitance. The draws happen while ngspice reads the netlist, so each run sets `.options seed=N` in its deck, with N from 1001 up. Each run is one ngspice start on one thread, and two workers run side by side in their own folders under `build/mc`.
 
-`make mc KIT=sky130 RUNS=200` on the sizing of commit cbb77b5 took 14 minutes on a shared machine and gave this.
+The 200 runs (seeds 1001 to 1200, tt) took 507 s and gave this.
 
 | figure | value |
 |---|---|
-| mean fc | 101.04 Hz |
-| sigma fc | 8.19 Hz |
-| sigma over mean | 8.1% |
-| least and greatest fc | 76.7 and 122.5 Hz |
+| mean fc | 100.10 Hz |
+| sigma fc | 4.16 Hz |
+| sigma over mean | 4.15% |
+| least and greatest fc | 88.88 and 112.02 Hz |
 
-The 30 samples of the stretch row fc_sigma in the signoff run of the same commit gave 8.6% sigma over mean, which agrees within the spread expected of 30 samples. Both are above the row's 6%. The summary arithmetic is tested on unequal values in both orders, and a run with three fixed seeds on a stand-in (`tests/cases/lpf2_standin.spice`) must give three different fc and repeat the first two with a single worker.
+The 30 samples of the stretch row fc_sigma in the signoff run gave 4.22% sigma over mean, which agrees with the 200 runs. Both are under the row's 6%. The greatest run lies 0.02 Hz above the 112 Hz of the fc row. That row is judged at the 21 points without mismatch, and only fc_sigma judges the spread, so no row is broken, but mismatch alone spans nearly the whole window at tt. The summary arithmetic is tested on unequal values in both orders, and a run with three fixed seeds on a stand-in (`tests/cases/lpf2_standin.spice`) must give three different fc and repeat the first two with a single worker.
 
 ## Spec faults
 
-Each fault is a patch in `tests/faults/` and a `[[fault]]` of `signoff/lpf2-sky130.toml` against `spec:fc`. The hand sizing probes the transconductor as the templates draw it and sizes the capacitors from the Gm it measures. A defect inside the templates is therefore sized around, and only a defect written after the sizing reaches the filter as a fault.
+Each fault is a patch in `tests/faults/` and a `[[fault]]` of `signoff/lpf2-sky130.toml` that must fail `spec:fc/schematic`, the schematic part of the fc row. The layout part of that row fails without any fault until lpf2 is drawn.
 
-| fault | planted in | tt, 27 C | passives_high, 0 C | passives_low, 70 C |
-|---|---|---|---|---|
-| none | | 98.3 Hz | 85.1 Hz | 115.1 Hz |
-| cap_unit_dropped | the top template, C2 one of 7 units short | 112.7 Hz | 97.9 Hz | 131.5 Hz |
-| degeneration | the sizing, both halves at half their sized width once the capacitors are chosen | 56.9 Hz | 48.3 Hz | 68.3 Hz |
-| bias_ratio | the transconductor template, each tail two units | 98.1 Hz | 84.6 Hz | 115.1 Hz |
+| fault | planted in |
+|---|---|
+| cap_unit_dropped | the top template, which writes C2 one MIM unit short (7 of its 8) |
+| degeneration | the sizing, which writes both degeneration halves at half their sized width once the capacitors are chosen |
+| bias_ratio | the written netlist, with two tail units a side in every transconductor, while the sizing's own probe still renders one, so the capacitors stay sized for the intended Gm |
 
-These are fc_hz of the linear bench on the sizing of commit cbb77b5, from ngspice runs through `gold_tile.spice` on a patched copy of the project, each built with `gold-tile block lpf2 --kit sky130 --fc 100`. Dropping one of seven C2 units moves fc by +14.7% at tt, against +14.3% by hand from the MIM share of C2 (1.475 of 1.685 pF). Halving the degeneration's W/L halves its conductance ratio to the pair from 0.95 to 0.47, which divides Gm by 1.51 and fc by as much by hand (-34%). The simulated fall is 42%. Doubling the length instead would leave the kit's model bins (28.5 um), and ngspice stops on the netlist, which catches nothing.
+The signoff run caught all three.
 
-bias_ratio is a listed miss. Doubled tails raise the pair's gm, the sizing measures it, restores the degeneration ratio through the degeneration's length, and sizes the capacitors for the Gm it finds (0.88 nS against 0.67 nS, so C1 4 units and C2 9 units). fc stays at 98.1 Hz at tt, DC gain, supply current and noise stay inside their limits at the three points above, and the input-referred noise even falls from 214 to 188 uVrms. The other rows were not run on this fault.
+| fault | fc over the 21 points | points outside 88 to 112 Hz | worst point |
+|---|---|---|---|
+| none | 91.24 to 106.49 Hz | 0 | |
+| cap_unit_dropped | 97.31 to 112.73 Hz | 1 | 112.73 Hz at passives_low, 70 C |
+| degeneration | 58.54 to 68.66 Hz | 21 | 58.54 Hz at passives_high, 0 C |
+| bias_ratio | 177.52 to 206.53 Hz | 21 | 206.53 Hz at passives_low, 70 C |
 
-Signoff cannot judge any of the three yet. The fc row already fails on the schematic without a fault, at passives_low 70 C and passives_high 0 C, so no fault can turn it from passing to failing. The three stay on the open list until the capacitor study brings fc inside at every point.
+cap_unit_dropped is caught at one point only, 0.73 Hz past the limit. One MIM unit of C2 moves fc by +6.3% at tt and 27 C, against a high-side margin of 5.2% (lpf2 capacitor study on sky130, section Margin and the step of one unit of C2). Wiring that extraction adds to C2 lowers every fc and so widens that margin, and the fault must be judged again on the extracted netlist.
+
+The degeneration fault halves the width because, when it was written (commit 5abd359), twice the length left the kit's model bins and ngspice stopped on the netlist, which catches nothing.
+
+That run ended SIGNOFF FAIL only because the open list still held a row for each of the three faults from the earlier design. Those rows were then removed from the open list.
