@@ -67,7 +67,7 @@ Cases of the second review
    * - 1
      - The degeneration gate of each transconductor comes from a replica that does not follow the pair's own input common mode. In weak inversion a few millivolts of common-mode error (from CMFB mismatch, or an input off vcm) move Gm1 against Gm4 and push dc_gain out of its window, while the dc_gain row runs without mismatch and with the inputs at vcm.
      - Each transconductor's degeneration gate is derived from its own input common mode. The linear bench is also run with mismatch samples and with the input common mode offset by a stated tolerance, and dc_gain and fc must hold there.
-     - On sky130 a follower pair on each transconductor's own inputs carries the replica diode that sets its degeneration gate. In the signoff run of lpf2-sky130 at commit a00aab7 the row dc_gain_cm_offset was met on the schematic at all 42 points (worst -0.035 dB at ss, 0 C and -30 mV), and the row dc_gain_mismatch was met over its 30 samples (-0.65 to +0.19 dB). Both hold after Gm1, Gm2 and Gm4 came to share node 1's mirrors and each input stage's current sources grew. lpf2-sg13g2 is not built yet (step 6).
+     - On sky130 a follower pair on each transconductor's own inputs carries the replica diode that sets its degeneration gate. In the signoff run of lpf2-sky130 at commit a00aab7 the row dc_gain_cm_offset was met on the schematic at all 42 points (-0.035 dB at ss, 0 C and -30 mV to -0.026 dB at sf, 0 C and +30 mV), and the row dc_gain_mismatch was met over its 30 samples (-0.65 to +0.19 dB). Both hold after Gm1, Gm2 and Gm4 came to share node 1's mirrors and each input stage's current sources grew. lpf2-sg13g2 is not built yet (step 6).
    * - 2
      - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
      - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
