@@ -83,7 +83,10 @@ BAD = [
 
 @pytest.mark.parametrize("argv, named", BAD, ids=[b[1] + "-" + b[0][0] for b in BAD])
 def test_bad_input_writes_nothing(tmp_path, capsys, argv, named):
-    out = tmp_path / "cell"
+    refused_in_one_line(tmp_path / "cell", capsys, argv, named)
+
+
+def refused_in_one_line(out, capsys, argv, named):
     out.mkdir()
     (out / "keep.txt").write_text("as it was\n")
     status = cli.main(argv + ["-o", str(out)])
@@ -392,14 +395,7 @@ BAD_BLOCK = [
 
 @pytest.mark.parametrize("argv, named", BAD_BLOCK, ids=[b[1] + "-" + str(i) for i, b in enumerate(BAD_BLOCK)])
 def test_bad_block_input_writes_nothing(tmp_path, capsys, argv, named):
-    out = tmp_path / "lpf2"
-    out.mkdir()
-    (out / "keep.txt").write_text("as it was\n")
-    status = cli.main(argv + ["-o", str(out)])
-    err = capsys.readouterr().err.strip().splitlines()
-    assert status == 2
-    assert len(err) == 1 and named in err[0] and "accepted" in err[0]
-    assert sorted(os.listdir(out)) == ["keep.txt"]
+    refused_in_one_line(tmp_path / "lpf2", capsys, argv, named)
 
 
 def test_bad_block_input_makes_no_folder(tmp_path):

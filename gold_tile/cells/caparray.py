@@ -105,15 +105,7 @@ def unit_params(device, width, length):
 
 def probe(kit, device, width, length, folder):
     """Draws one unit alone and reads back its MIM, top plate and bottom-plate contact."""
-    name = "probe_cap"
-    script = magic.Script(kit, name)
-    script.draw_here(device.generator, unit_params(device, width, length))
-    script.lines += [f"save {name}", "quit -noprompt"]
-    with open(os.path.join(folder, name + ".tcl"), "w") as handle:
-        handle.write("\n".join(script.lines) + "\n")
-    magic.run(kit, name + ".tcl", folder)
-    layers = magic.read_mag(os.path.join(folder, name + ".mag"))
-    os.remove(os.path.join(folder, name + ".mag"))
+    layers = magic.probe(kit, device.generator, unit_params(device, width, length), folder, "probe_cap")
     up = "via" + device.bottom[3:]
     cap, top, everything = kdb.Region(), kdb.Region(), kdb.Region()
     for layer, region in layers.items():

@@ -1,6 +1,5 @@
 """Layout of unit rows inside one guard ring, shared by the mirror and the pair."""
 
-import os
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -31,14 +30,7 @@ def unit_params(kit, width, length):
 
 def probe(kit, device, width, length, folder):
     """Draws one unit alone and reads back where its diffusion and metal strips lie."""
-    name = "probe_unit"
-    script = magic.Script(kit, name)
-    script.draw_here(device.generator, unit_params(kit, width, length))
-    script.lines += [f"save {name}", "quit -noprompt"]
-    with open(os.path.join(folder, name + ".tcl"), "w") as handle:
-        handle.write("\n".join(script.lines) + "\n")
-    magic.run(kit, name + ".tcl", folder)
-    layers = magic.read_mag(os.path.join(folder, name + ".mag"))
+    layers = magic.probe(kit, device.generator, unit_params(kit, width, length), folder, "probe_unit")
     everything = kdb.Region()
     cell = kdb.Region()
     diff = kdb.Region()
@@ -57,7 +49,6 @@ def probe(kit, device, width, length, folder):
         raise magic.MagicError(f"unit of {device.name} has {len(strips)} metal1 strips, expected 3")
     gate = strips[-1]
     source, drain = sorted(strips[:2], key=lambda b: b.left)
-    os.remove(os.path.join(folder, name + ".mag"))
     return Unit(everything.bbox(), cell.bbox(), diff.bbox(), gate, source, drain)
 
 

@@ -92,6 +92,19 @@ def run(kit, tcl_name, folder, timeout=600):
     return log
 
 
+def probe(kit, generator, params, folder, name):
+    """Draws one generator cell alone in folder and returns its layers, read back from the .mag."""
+    script = Script(kit, name)
+    script.draw_here(generator, params)
+    script.lines += [f"save {name}", "quit -noprompt"]
+    with open(os.path.join(folder, name + ".tcl"), "w") as handle:
+        handle.write("\n".join(script.lines) + "\n")
+    run(kit, name + ".tcl", folder)
+    layers = read_mag(os.path.join(folder, name + ".mag"))
+    os.remove(os.path.join(folder, name + ".mag"))
+    return layers
+
+
 def read_mag(path):
     """Layer name -> klayout Region in nm, from a .mag file."""
     layers = {}
