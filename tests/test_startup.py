@@ -48,7 +48,10 @@ def startup(netlists):
     def one(case):
         name, temp = case
         deck = spice.bench_deck("thd", "lpf2", cases[case], kit, temp=temp)
-        found = spice.run(deck, str(folder / f"{name}_{temp}"), expect=("startup_cm_error_mv",), kit=kit)
+        # A lone power-up takes under a minute, but in CI on two cores it shares them with the signoff runs
+        # and once took over ten minutes, so it gets the half hour that signoff gives one of its own runs.
+        found = spice.run(deck, str(folder / f"{name}_{temp}"), expect=("startup_cm_error_mv",), kit=kit,
+                          timeout=1800)
         return found["startup_cm_error_mv"]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
