@@ -1,6 +1,7 @@
 # gold-tile: build every cell on every kit, sign off, test
 PYTHON ?= python3
 GOLD = $(PYTHON) -m gold_tile
+COST = $(PYTHON) -m gold_tile.cost
 KIT ?= sky130
 JOBS ?= $(shell nproc)
 CONFIGS_sky130 = lpf2-sky130 prims-sky130 cdac8-sky130
@@ -8,7 +9,7 @@ CONFIGS_sg13g2 = prims-sg13g2 cdac8-sg13g2
 # the longest run first
 CONFIGS = lpf2-sky130 cdac8-sg13g2 cdac8-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 lef-update signoff check-rings capstudy pytest test pending mc dr-check
+.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 lef-update signoff check-rings capstudy pytest test pending mc dr-check bench-check
 
 all: install cells blocks
 
@@ -57,10 +58,8 @@ lef-update: cells
 
 # one whole signoff run a configuration, side by side; the log of each is printed when it ends
 signoff-%:
-	@mkdir -p build/logs; start=$$(date +%s); \
-	signoff run signoff/$*.toml > build/logs/signoff-$*.txt 2>&1; status=$$?; \
-	cat build/logs/signoff-$*.txt; \
-	echo "step signoff $*: $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+	@mkdir -p build/logs
+	@$(COST) run signoff-$* --log build/logs/signoff-$*.txt -- signoff run signoff/$*.toml
 
 signoff:
 	$(MAKE) -k -j$(JOBS) $(addprefix signoff-,$(CONFIGS_$(KIT)))
@@ -73,12 +72,16 @@ capstudy:
 	$(PYTHON) -m gold_tile.blocks.lpf2.study --kit $(KIT) -o build/capstudy/$(KIT)
 
 pytest:
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
-	echo "step pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(COST) run pytest -- $(PYTHON) -m pytest -q tests
 
 # the dr bench's 1% point against a bisection of eight steps, at tt
 dr-check: blocks-sky130
 	$(PYTHON) tests/dr_bisect.py --netlist build/sky130/lpf2/lpf2.spice -o build/dr
+
+# the thd and dr decks against their reference copies at every point of the lock
+bench-check: blocks-sky130
+	$(PYTHON) -m gold_tile.checks.benchcheck --netlist build/sky130/lpf2/lpf2.spice \
+		--limits signoff/lpf2-sky130.limits.toml --workers $(JOBS) -o build/bench-check
 
 # Monte Carlo of fc at tt: RUNS mismatch runs of the linear bench, summary in build/mc
 RUNS ?= 200
@@ -89,7 +92,10 @@ pending:
 	@echo "--- signoff/pending (open items)"
 	@grep -v '^#' signoff/pending
 
+# Each step prints its wall and CPU time, and the last line their CPU against the budget of CI.
+STEPS = cells $(addprefix signoff-,$(CONFIGS)) pytest
 test:
-	@start=$$(date +%s); $(MAKE) -j$(JOBS) cells blocks; echo "step cells: $$(( $$(date +%s) - start )) s"
-	$(MAKE) -k -j$(JOBS) $(addprefix signoff-,$(CONFIGS)) pytest
-	@$(MAKE) --no-print-directory pending
+	@rm -f $(foreach step,$(STEPS),build/logs/cost/$(step).tsv)
+	@$(COST) run cells -- $(MAKE) -j$(JOBS) cells blocks
+	@status=0; $(MAKE) -k -j$(JOBS) $(addprefix signoff-,$(CONFIGS)) pytest || status=$$?; \
+	$(MAKE) --no-print-directory pending; $(COST) total $(STEPS) || status=1; exit $$status
