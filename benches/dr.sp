@@ -31,8 +31,9 @@ set vpps = ( 0.15 0.18 0.215 0.26 )
 * Each tran opens a plot of its own, where vectors of the plots before are out of reach, so the
 * loop carries its values in variables and sets its vectors again after every run.
 let fin = 10
-let tstep = 1 / fin / 2000
-let tstop = 3 / fin
+let steps = 250
+let tstep = 1 / fin / steps
+let tstop = 2 / fin
 set tstep = $&tstep
 set tstop = $&tstop
 set thds = ( )
@@ -42,10 +43,11 @@ foreach amplitude $vpps
   tran $tstep $tstop 0 $tstep
   linearize v(outp) v(outn)
 
-  * Fourier sums over the last two of three periods
+  * Fourier sums over the second of two periods
   let fin = 10
-  let first = 2000
-  let final = 3 * 2000 - 1
+  let steps = 250
+  let first = steps
+  let final = 2 * steps - 1
   let t = time[first, final]
   let vd = v(outp)[first, final] - v(outn)[first, final]
   let k = 1

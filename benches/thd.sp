@@ -5,7 +5,9 @@
 
 * The supply ramps over a tenth of a period. A ramp of 1 ms lifts node 1 through the output
 * devices' capacitance faster than the nA sinks can hold it, and so hides a latch at ground.
-Vdd vdd 0 PWL(0 0 {period/10} {vdd})
+* It first steps to vdd/20 in 10 ns, far below every threshold, because from 0 V the same slope
+* took two thirds of the run's CPU time in nanosecond steps while vdd was under 10 mV.
+Vdd vdd 0 PWL(0 0 10n {vdd/20} {period/10} {vdd})
 Vss vss 0 0
 Bcm vcm 0 V = v(vdd) / 2
 Bbias vdd ibias I = 5n * (temper + 273.15) / 300.15
@@ -26,7 +28,7 @@ Cloadn outn 0 0.2p
 .control
 let fin = 10
 let period = 1 / fin
-let steps = 2000
+let steps = 500
 let ramp = steps / 10
 let tstep = period / steps
 let tstop = (ramp + 5 * steps) * tstep

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
@@ -48,6 +49,12 @@ def run(deck, folder, name="bench", timeout=600, expect=(), kit=None):
 
 def run_text(deck, folder, name="bench", timeout=600, expect=(), kit=None):
     """As run, and also the text that ngspice printed."""
+    found, text, _ = run_measured(deck, folder, name, timeout, expect, kit)
+    return found, text
+
+
+def run_measured(deck, folder, name="bench", timeout=600, expect=(), kit=None):
+    """As run_text, and also the CPU seconds (user and system) that the ngspice process took."""
     os.makedirs(folder, exist_ok=True)
     if kit is not None:
         kit.sim_files(folder)
@@ -55,21 +62,43 @@ def run_text(deck, folder, name="bench", timeout=600, expect=(), kit=None):
     with open(deck_path, "w") as handle:
         handle.write(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1", **(kit.SIM_ENV if kit is not None else {}))
-    try:
-        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, env=env, stdin=subprocess.DEVNULL)
-    except FileNotFoundError as exc:
-        raise SimError("ngspice is not on PATH") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise SimError(f"ngspice ran past {timeout} s on {deck_path}") from exc
-    log = done.stdout + done.stderr
+    out_path, err_path = os.path.join(folder, name + ".out"), os.path.join(folder, name + ".err")
+
+    # The process is reaped with wait4, whose resource usage is that of ngspice alone.
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out, stderr=err,
+                                       env=env, stdin=subprocess.DEVNULL)
+        except FileNotFoundError as exc:
+            raise SimError("ngspice is not on PATH") from exc
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimError(f"ngspice ran past {timeout} s on {deck_path}")
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(out_path) as handle:
+        stdout = handle.read()
+    with open(err_path) as handle:
+        stderr = handle.read()
+    log = stdout + stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
-    found = figures(done.stdout)
+    found = figures(stdout)
     errors = [line for line in log.splitlines()
               if re.search(r"(?i)^\s*error|fatal|failed", line) and not re.match(r"(?i)\s*(warning|note)\b", line)]
     missing = [key for key in expect if key not in found]
-    if done.returncode or errors or missing:
-        why = errors[0] if errors else (f"no {', '.join(missing)}" if missing else f"exit {done.returncode}")
+    if process.returncode or errors or missing:
+        why = errors[0] if errors else (f"no {', '.join(missing)}" if missing else f"exit {process.returncode}")
         raise SimError(f"ngspice failed on {deck_path}: {why}")
-    return found, done.stdout
+    return found, stdout, cpu

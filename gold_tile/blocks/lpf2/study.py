@@ -83,7 +83,12 @@ def corner_header(kit, corner):
 
 
 def linear_deck(kit, corner, temp, netlist):
-    with open(os.path.join(spice.BENCHES, "linear.sp")) as handle:
+    return corner_deck(os.path.join(spice.BENCHES, "linear.sp"), kit, corner, temp, netlist)
+
+
+def corner_deck(path, kit, corner, temp, netlist):
+    """A bench deck at one corner and temperature, with the models as signoff includes them."""
+    with open(path) as handle:
         title, body = handle.read().split("\n", 1)
     head = [title, corner_header(kit, corner), f".include {os.path.abspath(netlist)}",
             f".param vdd={corner['vdd']}", f".temp {temp}"]
