@@ -97,7 +97,7 @@ def parser():
     low, high = sizing.FC_RANGE
     sub.add_argument("--fc", type=_number, required=True, help=f"cutoff frequency in Hz, {low:g} to {high:g}")
     low, high = (value * 1e9 for value in sizing.IBIAS_RANGE)
-    sub.add_argument("--ibias", type=_number, default=5.0,
+    sub.add_argument("--ibias", type=_number, default=block.IBIAS_NA,
                      help=f"bias current at 27 C in nA, {low:g} to {high:g} (default 5)")
     _output(sub)
     sub = subs.add_parser("check-rings", help="the ring and dummy check on a GDS")

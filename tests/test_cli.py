@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from gold_tile import cli
+from gold_tile.blocks.lpf2 import sizing
 from gold_tile.cells import caparray, mirror, pair
 from gold_tile.checks import rings
 from gold_tile.draw import magic
@@ -417,13 +418,14 @@ def test_block_default_name():
     assert block.default_name(parsed(BLOCK)) == "lpf2"
 
 
-def test_block_call_as_typed(tmp_path):
+def test_block_call_as_typed(tmp_path, monkeypatch, capsys, lpf2_sized):
+    # The sizing behind the call is the session's: make blocks-sky130 runs the same sizing in CI.
+    monkeypatch.setattr(sizing, "size", lambda *args, **kwargs: lpf2_sized[0])
+    monkeypatch.chdir(tmp_path)
     words = shlex.split("gold-tile block lpf2 --kit sky130 --fc 100")
-    env = dict(os.environ, PYTHONPATH=ROOT)
-    done = subprocess.run([sys.executable, "-m", "gold_tile"] + words[1:], cwd=tmp_path, env=env,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert done.returncode == 0, done.stderr
-    assert "build/lpf2" in done.stdout and "no layout is drawn yet" in done.stdout
+    assert cli.main(words[1:]) == 0
+    printed = capsys.readouterr()
+    assert "build/lpf2" in printed.out and "no layout is drawn yet" in printed.out
     netlist = (tmp_path / "build" / "lpf2" / "lpf2.spice").read_text()
     assert ".subckt lpf2 vdd vss inp inn outp outn vcm ibias" in netlist
     assert "fc" in (tmp_path / "build" / "lpf2" / "lpf2_sizing.md").read_text()

@@ -91,11 +91,9 @@ def test_netlist_of_each_kind_of_unit():
 
 
 @pytest.fixture(scope="module")
-def chosen(tmp_path_factory):
+def chosen(tmp_path_factory, lpf2_sized):
     folder = tmp_path_factory.mktemp("capacitors")
-    design = sizing.size(KIT, 100.0, 5e-9, str(folder / "sizing"))
-    netlist = folder / "lpf2.spice"
-    netlist.write_text(design.netlist())
+    design, _, netlist, _ = lpf2_sized
     paths = {"full": str(netlist)}
     for key, name, count in (("mim", "XC2_1", design.c2_units), ("gate", "XG2P_1", design.c2_gates)):
         if count:

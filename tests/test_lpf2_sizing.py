@@ -12,13 +12,8 @@ LINEAR = ("idd_na", "fc_hz", "dc_gain_db", "atten_1k_db", "irn_uvrms", "psrr_db"
 
 
 @pytest.fixture(scope="module")
-def sized(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("lpf2")
-    kit = kits.load("sky130")
-    design = sizing.size(kit, 100.0, 5e-9, str(folder / "sizing"))
-    netlist = folder / "lpf2.spice"
-    netlist.write_text(design.netlist())
-    return design, kit, netlist, folder
+def sized(lpf2_sized):
+    return lpf2_sized
 
 
 @pytest.fixture(scope="module")

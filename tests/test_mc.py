@@ -80,6 +80,15 @@ def test_missing_or_garbled_run_output_fails(tmp_path, capsys, printed):
     assert not (out / "fc_summary.md").exists()
 
 
+@pytest.mark.parametrize("kit, accepted", [("sg13g2", "accepted: sky130"), ("nokit", "nokit")])
+def test_sizing_call_on_a_kit_without_lpf2_is_refused(tmp_path, capsys, kit, accepted):
+    out = tmp_path / "mc"
+    assert mc.main(["--kit", kit, "--runs", "2", "-o", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("mc: ") and error.count("\n") == 1 and accepted in error
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("found", [{}, {"fc_hz": -100.0}, {"fc_hz": 0.0}, {"fc_hz": math.nan}])
 def test_unusable_fc_fails(found):
     with pytest.raises(mc.spice.SimError):

@@ -8,8 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import jinja2
 import pytest
 
-from gold_tile import kits, spice
-from gold_tile.blocks.lpf2 import sizing
+from gold_tile import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FAULT = os.path.join(ROOT, "tests", "faults", "cmfb_half_sinks.patch")
@@ -17,14 +16,11 @@ LIMIT_MV = 20
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
+def netlists(tmp_path_factory, lpf2_sized):
     """The sized netlist, and the same sizes rendered from a patched copy of the templates. The clean
     netlist's own power-up is the startup row of lpf2-sky130, run by signoff at all 21 points."""
     folder = tmp_path_factory.mktemp("startup")
-    kit = kits.load("sky130")
-    design = sizing.size(kit, 100.0, 5e-9, str(folder / "sizing"))
-    clean = folder / "lpf2.spice"
-    clean.write_text(design.netlist())
+    design, kit, clean, _ = lpf2_sized
 
     # The sizing probes its own netlist, so the patched copy is rendered from the clean sizes.
     copy = folder / "copy"
@@ -48,8 +44,8 @@ def startup(netlists):
     def one(case):
         name, temp = case
         deck = spice.bench_deck("thd", "lpf2", cases[case], kit, temp=temp)
-        # A lone power-up takes under a minute, but in CI on two cores it shares them with the signoff runs
-        # and once took over ten minutes, so it gets the half hour that signoff gives one of its own runs.
+        # A lone power-up takes seconds, but in CI on two cores it shares them with the signoff runs,
+        # so it gets the half hour that signoff gives one of its own runs.
         found = spice.run(deck, str(folder / f"{name}_{temp}"), expect=("startup_cm_error_mv",), kit=kit,
                           timeout=1800)
         return found["startup_cm_error_mv"]

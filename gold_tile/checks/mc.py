@@ -9,7 +9,8 @@ import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
-from .. import cli, kits, spice
+from .. import kits, spice
+from ..blocks.lpf2 import build as block, sizing
 
 FC = 100.0
 RUNS_MAX = 1000
@@ -144,11 +145,10 @@ def main(argv=None):
         args = parser().parse_args(argv)
         kit = kits.load(args.kit)
         if args.netlist is None:
-            status = cli.main(["block", args.cell, "--kit", args.kit, "--fc", f"{FC:g}",
-                               "-o", os.path.join(args.out, args.cell)])
-            if status:
-                return status
-            args.netlist = os.path.join(args.out, args.cell, args.cell + ".spice")
+            kit = block.check(args.cell, args.kit, FC, block.IBIAS_NA)
+            _, paths = block.write(kit, FC, block.IBIAS_NA, args.cell, os.path.join(args.out, args.cell))
+            print(f"mc: {args.cell} sized for {FC:g} Hz into {os.path.dirname(paths[0])}")
+            args.netlist = paths[0]
         elif not os.path.isfile(args.netlist):
             raise kits.UsageError(f"bad --netlist {args.netlist}: no such file; accepted: a built netlist")
         seeds, values = run_all(args, kit)
@@ -156,7 +156,7 @@ def main(argv=None):
     except kits.UsageError as exc:
         print(f"mc: {exc}", file=sys.stderr)
         return 2
-    except (spice.SimError, ValueError) as exc:
+    except (spice.SimError, sizing.Rejected, ValueError) as exc:
         print(f"mc: {exc}", file=sys.stderr)
         return 1
 

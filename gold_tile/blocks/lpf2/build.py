@@ -10,14 +10,23 @@ from . import sizing
 BLOCKS = ("lpf2",)
 
 
+# bias current in nA of a call that names none
+IBIAS_NA = 5.0
+
+
 def resolve(args):
-    if args.name not in BLOCKS:
-        raise kits.UsageError(f"unknown block '{args.name}'; accepted: {', '.join(BLOCKS)}")
-    kit = kits.load(args.kit)
-    sizing.check_value("fc", args.fc, *sizing.FC_RANGE, "Hz")
-    sizing.check_value("ibias", args.ibias * 1e-9, *sizing.IBIAS_RANGE, "nA", scale=1e-9)
+    return check(args.name, args.kit, args.fc, args.ibias)
+
+
+def check(name, kit_name, fc, ibias_na):
+    """The kit module of a block call, or a UsageError that names the bad value."""
+    if name not in BLOCKS:
+        raise kits.UsageError(f"unknown block '{name}'; accepted: {', '.join(BLOCKS)}")
+    kit = kits.load(kit_name)
+    sizing.check_value("fc", fc, *sizing.FC_RANGE, "Hz")
+    sizing.check_value("ibias", ibias_na * 1e-9, *sizing.IBIAS_RANGE, "nA", scale=1e-9)
     if not hasattr(kit, "LPF2"):
-        raise kits.UsageError(f"lpf2 is not designed on kit {args.kit} yet; accepted: sky130")
+        raise kits.UsageError(f"lpf2 is not designed on kit {kit_name} yet; accepted: sky130")
     return kit
 
 
@@ -79,9 +88,13 @@ def report(design, cell):
 
 
 def make(args, cell, out):
-    kit = resolve(args)
+    return write(resolve(args), args.fc, args.ibias, cell, out)
+
+
+def write(kit, fc, ibias_na, cell, out):
+    """Sizes the block and writes its netlist and sizing report into out; returns the design and paths."""
     with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
-        design = sizing.size(kit, args.fc, args.ibias * 1e-9, os.path.join(work, "sizing"))
+        design = sizing.size(kit, fc, ibias_na * 1e-9, os.path.join(work, "sizing"))
         views = {cell + ".spice": design.netlist(cell), cell + "_sizing.md": report(design, cell)}
         for name, text in views.items():
             with open(os.path.join(work, name), "w") as handle:
