@@ -83,20 +83,23 @@ def total(steps, folder=FOLDER, budget=BUDGET_CORE_MINUTES):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+
+    # the command of a step is everything after '--', whatever options it has
+    command = argv[argv.index("--") + 1:] if "--" in argv else []
+    argv = argv[:argv.index("--")] if "--" in argv else argv
     parser = argparse.ArgumentParser(prog="python3 -m gold_tile.cost",
                                      description="wall and CPU time of the steps of make test")
     sub = parser.add_subparsers(dest="action", required=True)
-    one = sub.add_parser("run", help="run one step: run NAME -- COMMAND ...")
+    one = sub.add_parser("run", help="run one step: run NAME [--log FILE] -- COMMAND ...")
     one.add_argument("step")
     one.add_argument("--log", help="file that takes the command's output, printed when the step ends")
-    one.add_argument("command", nargs=argparse.REMAINDER)
     every = sub.add_parser("total", help="the total CPU of the named steps against the budget")
     every.add_argument("steps", nargs="+")
     for each in (one, every):
         each.add_argument("--folder", default=FOLDER, help=f"where the records are kept ({FOLDER})")
     args = parser.parse_args(argv)
     if args.action == "run":
-        command = args.command[1:] if args.command[:1] == ["--"] else args.command
         if not command:
             print(f"step {args.step}: no command given; accepted: run NAME -- COMMAND ...", file=sys.stderr)
             return 2

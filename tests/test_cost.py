@@ -36,7 +36,8 @@ def test_log_is_printed_after_the_step(tmp_path, capsys):
 def test_total_just_within_and_just_over_the_budget(tmp_path):
     write(tmp_path, "a", "a\t10\t3600.0\t0\n")
     write(tmp_path, "b", "b\t10\t3594.0\t0\n")
-    assert "119.9 core-minutes" in cost.total(["a", "b"], str(tmp_path)) and "within" in cost.total(["a", "b"], str(tmp_path))
+    line = cost.total(["a", "b"], str(tmp_path))
+    assert "119.9 core-minutes" in line and "within" in line
     write(tmp_path, "b", "b\t10\t3606.0\t0\n")
     assert "OVER" in cost.total(["b", "a"], str(tmp_path))
 
@@ -58,3 +59,12 @@ def test_garbled_record_fails(tmp_path, line):
 def test_command_missing_is_refused(capsys):
     assert cost.main(["run", "x", "--"]) == 2
     assert "no command given" in capsys.readouterr().err
+
+
+def test_command_line_with_a_log_and_options_after_the_separator(tmp_path, capsys):
+    log = tmp_path / "out.txt"
+    status = cost.main(["run", "opts", "--log", str(log), "--folder", str(tmp_path), "--",
+                        "sh", "-c", "echo $0 --log", "x"])
+    assert status == 0
+    assert log.read_text() == "x --log\n"
+    assert cost.read(str(tmp_path), "opts")[2] == 0

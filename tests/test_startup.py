@@ -37,9 +37,9 @@ def netlists(tmp_path_factory, lpf2_sized):
 
 @pytest.fixture(scope="module")
 def startup(netlists):
-    """startup_cm_error_mv of the patched netlist at 0 and 27 C, side by side."""
+    """startup_cm_error_mv of the patched netlist at 0, 27 and 70 C, side by side."""
     kit, _, patched, folder = netlists
-    cases = {("half_sinks", 0): patched, ("half_sinks", 27): patched}
+    cases = {("half_sinks", temp): patched for temp in (0, 27, 70)}
 
     def one(case):
         name, temp = case
@@ -60,3 +60,11 @@ def test_half_sinks_stay_latched_at_0c(startup):
 
 def test_half_sinks_stay_latched_at_27c(startup):
     assert startup[("half_sinks", 27)] > LIMIT_MV
+
+
+# A listed miss. At 70 C the planted filter leaves the latch on its own (2.04 mV at the end of the
+# settling period with the present and the reference thd deck), so the startup row cannot see the
+# defect at that temperature.
+@pytest.mark.xfail(strict=True, reason="the planted half-sink CMFB escapes the latch at 70 C")
+def test_half_sinks_stay_latched_at_70c(startup):
+    assert startup[("half_sinks", 70)] > LIMIT_MV
