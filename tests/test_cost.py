@@ -17,7 +17,8 @@ def test_cpu_of_a_grandchild_is_counted(tmp_path):
     status = cost.run("burn", ["sh", "-c", f"{sys.executable} -c '{BURN}'"], str(tmp_path))
     wall, cpu, recorded = cost.read(str(tmp_path), "burn")
     assert status == recorded == 0
-    assert 0.35 < cpu < 5 and wall >= 0.35
+    # the burn counts 0.4 s of its own CPU time, so a factor of 2 either way fails
+    assert 0.35 < cpu < 0.8 and wall >= 0.35
 
 
 def test_failing_step_keeps_its_status(tmp_path):

@@ -76,7 +76,7 @@ The margins are fractions of fc at the worst point (112 Hz over the greatest fc,
 
 The study measures the distortion that the capacitors alone add. Its deck holds the option's kit capacitors and the devices' share of each node as linear capacitors, and replaces the four transconductors and the CMFB by ideal controlled sources at the sized Gm, so that nothing else bends. It drives 150 mVpp differential at 10 Hz, settles for one period, and sums the first nine harmonics over the next two. The same deck with linear capacitors of equal value reads under 1e-10% (3.7e-11% in the mix), which is the deck's own floor, and the MIM model reads at that floor too.
 
-For the grounded gates the figure can be estimated by hand. A grounded pair with a capacitance curvature k about vcm holds a differential charge of (Cg/2)(vd + k vd^3 / 12). Its third harmonic, a current into the output node through the filter's impedance there at 30 Hz, sets the THD. Node 1 swings only 2 pi f C2 / Gm of the output (sqrt(2) f / fc, about 14% at 10 Hz), so its share is negligible. `tests/test_lpf2_capacitors.py` measures k from one gate unit's C(V) and holds the deck within 30% of this estimate on a design sized from fixed Gm and node capacitances, not on the present sizing. That test was not run for this revision.
+For the grounded gates the figure can be estimated by hand. A grounded pair with a capacitance curvature k about vcm holds a differential charge of (Cg/2)(vd + k vd^3 / 12). Its third harmonic, a current into the output node through the filter's impedance there at 30 Hz, sets the THD. Node 1 swings only 2 pi f C2 / Gm of the output (sqrt(2) f / fc, about 14% at 10 Hz), so its share is negligible. `tests/test_lpf2_capacitors.py` measures k from one gate unit's C(V) and holds the deck within 30% of this estimate. It runs in every CI run, but on a design sized from fixed Gm and node capacitances, so the deck has not been compared with the estimate on the present sizing.
 
 The whole THD row, transconductors included, is measured by the thd bench of lpf2-sky130. The capacitors' part is at most 0.0062% in the mix, far under the 1% of the row.
 

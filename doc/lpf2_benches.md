@@ -1,16 +1,18 @@
 # lpf2 transient benches, dynamic range and Monte Carlo
 
-The thd and dr benches drive lpf2 as the linear bench does. The bias comes from an ideal PTAT source fed from the bench's vdd (5 nA at 27 C), vcm is vdd/2, the input is a differential source about vcm, and each output carries 0.2 pF. Every transient limits its step to 1/2000 of the 10 Hz period, and the benches print `name = value` lines for signoff.
+The thd and dr benches drive lpf2 as the linear bench does. The bias comes from an ideal PTAT source fed from the bench's vdd (5 nA at 27 C), vcm is vdd/2, the input is a differential source about vcm, and each output carries 0.2 pF. The thd transient limits its step to 1/500 of the 10 Hz period and the dr transients to 1/250, and the benches print `name = value` lines for signoff.
 
 Every figure of the present design below comes from one of these runs, all on the netlist of commit 25fc4f9.
 
 | run | commit | figures |
 |---|---|---|
 | `signoff run signoff/lpf2-sky130.toml` | a00aab7 (same netlist) | thd, startup, dynamic_range, fc_sigma and noise rows, the three spec faults |
-| `make dr-check` | 25fc4f9 | the dr fit against the bisection |
+| `make dr-check` | 25fc4f9, and f797b80 with the present dr deck | the dr fit against the bisection |
 | `make mc KIT=sky130 RUNS=200` | 25fc4f9 | the Monte Carlo summary |
 | `python3 -m pytest tests/test_startup.py` | 25fc4f9 | the startup case |
 | `make capstudy KIT=sky130` | 25fc4f9 | the step of one C2 unit and the high-side margin |
+| `make bench-check` | 52cfe92 (same netlist) | the present thd and dr decks against their reference copies, and their CPU time |
+| the startup case's decks at 0, 27 and 70 C | 52cfe92 (same netlist) | the startup case at 70 C |
 
 Figures of earlier designs appear only where they explain a choice, and each names its commit.
 
@@ -20,7 +22,8 @@ Figures of earlier designs appear only where they explain a choice, and each nam
 
 | time | what happens |
 |---|---|
-| 0 to 10 ms | vdd ramps from 0 V to the corner's supply, vcm follows at vdd/2 |
+| 0 to 10 ns | vdd steps from 0 V to a twentieth of the corner's supply |
+| 10 ns to 10 ms | vdd ramps on to the corner's supply, vcm follows at vdd/2 |
 | 10 to 110 ms | one period of 10 Hz settles with both inputs at vcm |
 | 110 ms | `startup_cm_error_mv`, the larger distance of node 1's and node 2's common mode from vcm |
 | 110 to 510 ms | four periods of 150 mVpp differential at 10 Hz |
@@ -28,7 +31,7 @@ Figures of earlier designs appear only where they explain a choice, and each nam
 
 The first signal period is left out of the sums because it carries the filter's response to the sine's onset. Only abstol is tightened (to 1e-15 A, for currents of the order of 0.1 nA). When the bench was settled at commit cbb77b5, a reltol of 1e-4 or a vntol of 1e-7 shrank the time step to picoseconds while the supply was within millivolts of 0 V, and a run of the stacked-composite netlist then took hours. On that earlier sizing the bench with the default reltol and the dr bench with reltol 1e-4 both printed 0.7001% at 150 mVpp, tt and 27 C. That comparison has not been repeated on the present design.
 
-The ramp takes a tenth of a period on purpose. When the bench was written (commit 557589d), a 1 ms ramp lifted node 1 through the output devices' capacitance faster than the sinks could hold it down, so a filter that latches at ground still passed.
+The ramp takes a tenth of a period on purpose. When the bench was written (commit 557589d), a 1 ms ramp lifted node 1 through the output devices' capacitance faster than the sinks could hold it down, so a filter that latches at ground still passed. The first 10 ns are a step to vdd/20 (54 to 66 mV), far below every threshold, and the ramp goes on from there. A ramp from exactly 0 V spent two thirds of the run's CPU time (23.6 of 35.2 s at tt and 27 C) in steps of tens of nanoseconds while vdd was still under 10 mV, with about 25 Newton iterations a time point. The startup case below still latches with the step, and the comparison shows the same startup figure at every point.
 
 Both rows are met on the schematic at all 21 points of the signoff run.
 
@@ -37,25 +40,53 @@ Both rows are met on the schematic at all 21 points of the signoff run.
 | thd | at most 1% | 0.566% | 0.419% (sf, 70 C) | 0.857% (sf, 0 C) |
 | startup | at most 20 mV | 2.24 mV | 1.75 mV (sf, 70 C) | 3.21 mV (fs, 70 C) |
 
+## Cost of the transient benches and their reference copies
+
+The thd and dr decks of commit 948de02 are kept as reference copies (`tests/cases/thd_reference.sp` and `tests/cases/dr_reference.sp`). They differ from the present decks only in their step control and length.
+
+| bench | reference deck | present deck |
+|---|---|---|
+| thd | ramp from 0 V, 2,000 points a period, five periods after the ramp, Fourier over the last three | step to vdd/20 before the same ramp, 500 points a period, the same five periods and Fourier sums |
+| dr | 2,000 points a period, three periods an amplitude, Fourier over the last two | 250 points a period, two periods an amplitude, Fourier over the second |
+
+Every corner, temperature, amplitude and row stays as it was. `make bench-check` (`gold_tile/checks/benchcheck.py`) runs both decks on the same netlist at the 21 points of thd and startup and at the seven corners of dr, with the models as signoff includes them, and holds each figure of the present deck to the reference: thd_pct within 3% of its value or 0.005 percentage points, whichever is larger, startup_cm_error_mv within 0.5 mV and dr_db within 0.2 dB. It also fails when the verdict of a row differs at any point, and on a figure that is missing or not a finite number. It prints the worst difference of each figure, with its point, and the CPU time of each deck's ngspice processes.
+
+The full comparison at commit 52cfe92, on the netlist of `make blocks-sky130` (six workers on six cores):
+
+| figure | tolerance at the worst point | worst difference | at | reference | present |
+|---|---|---|---|---|---|
+| thd_pct | 0.0126 | -0.00035 | sf, 70 C | 0.41873% | 0.41837% |
+| startup_cm_error_mv | 0.5 mV | +0.0011 mV | ss, 70 C | 2.2627 mV | 2.2638 mV |
+| dr_db | 0.2 dB | +0.0017 dB | fs | 55.616 dB | 55.618 dB |
+
+| bench | runs | CPU, reference deck | CPU, present deck | present over reference |
+|---|---|---|---|---|
+| thd | 21 | 1,211 s | 144 s | 0.118 |
+| dr | 7 | 234 s | 37 s | 0.158 |
+
+Every figure was within its tolerance and every verdict the same, so no point keeps the reference's step control. pytest runs the same comparison at tt and 27 C on the session's sized netlist (`tests/test_benchcheck.py`), with short tests of the comparison itself: a case just inside and just past each tolerance in both directions, the absolute floor of a small THD, a verdict that differs within the tolerance, the worst point named with unequal differences in both orders, and a missing, infinite, not-a-number or text figure, each of which must fail.
+
+## Checks of the Fourier step
+
 The Fourier step is checked against a stand-in whose differential output is vd + c2 vd^2 + c3 vd^3 (`tests/cases/lpf2_cubic.spice`). `tests/test_thd_dr.py` holds the bench's thd_pct within 0.1% of the hand value for c2 = 0.1 and c3 = 2 at 75 mV peak (0.4648%). The same stand-in holds node 1 and node 2 off vcm by set amounts, so the startup figure is checked with the worse node first one way and then the other.
 
 ## Startup case
 
 The second review's case 2 says that a CMFB which can only halve node 1's sinks leaves the filter latched at ground after power-up. `tests/faults/cmfb_half_sinks.patch` plants that defect in a copy of the templates. It feeds a fixed unit current into node 1's sink gate and adds a second diode there, so the sinks keep their nominal current in balance but cannot fall below half of it. `tests/test_startup.py` renders the patched netlist from the clean sizing and runs the thd bench at tt, 0 C and 27 C. The clean power-up is the startup row above.
 
-At commit 25fc4f9 the patched filter stays latched at both temperatures. Its common-mode error at the end of the settling period is above the row's limit at 0 C and at 27 C, so the startup row would fail, and both tests pass. The case was not run at 70 C on the present design.
+At commit 25fc4f9 the patched filter stays latched at 0 C and at 27 C. Its common-mode error at the end of the settling period is above the row's limit there, so the startup row would fail, and both tests pass. At commit 52cfe92 the case ran at 70 C too, with the present and the reference thd deck on the same patched netlist. Both decks gave the same figures: 573.9 mV at 0 C, 569.6 mV at 27 C and 2.04 mV at 70 C. At 70 C the planted filter leaves the latch by itself, so the startup row cannot see this defect at that temperature. `test_half_sinks_stay_latched_at_70c` is kept as a listed miss (a strict expected failure).
 
 On the earlier sizing of commit cbb77b5 (separate mirrors, branch current ibias/64) the patched filter latched only at 0 C (567.8 mV). At 27 C (2.60 mV) and 70 C (2.98 mV) Gm3 passed a few pA into the outputs while node 2's own CMFB had cut its sinks, so the outputs crept up until Gm4 turned on and lifted node 1. The 27 C test was then a strict expected failure, and it became a plain test again at commit 25fc4f9.
 
 ## dr bench
 
-`benches/dr.sp` runs the noise analysis of the linear bench (input-referred, 1 to 100 Hz) and then four transients from the operating point at 150, 180, 215 and 260 mVpp. Each runs three periods and takes THD from the last two, as the thd bench does. A straight line of log THD against log amplitude through the four points gives the amplitude of 1% THD, and
+`benches/dr.sp` runs the noise analysis of the linear bench (input-referred, 1 to 100 Hz) and then four transients from the operating point at 150, 180, 215 and 260 mVpp. Each runs two periods at 250 points a period and takes THD from the second. A straight line of log THD against log amplitude through the four points gives the amplitude of 1% THD, and
 
     dr_db = 20 log10(vpp_1pct / (2 sqrt(2)) / irn)
 
 The lowest amplitude is the thd row's 150 mVpp, so a filter that meets that row has its 1% point above it. A first set of amplitudes from 100 to 300 mVpp reached into the THD floor below the knee, where THD follows no single power law. On the sizing of commit ade13b2 that fit put the 1% point at 148.8 mVpp against 182.2 mVpp from the bisection below, 1.76 dB off, and the amplitudes were moved up.
 
-`tests/dr_bisect.py` checks the fit, and `make dr-check` runs it. It turns the bench's amplitude loop into a bisection of eight steps on log amplitude between 50 mVpp and 1 Vpp, in the same ngspice start, with the same THD measurement. Eight steps resolve about 0.1 dB.
+`tests/dr_bisect.py` checks the fit, and `make dr-check` runs it. It turns the bench's amplitude loop into a bisection of eight steps on log amplitude between 50 mVpp and 1 Vpp, in the same ngspice start, with the same THD measurement. Eight steps resolve about 0.1 dB. The figures below came out the same to the digits shown with the dr deck of commit 25fc4f9, now the reference copy, and with the present deck at commit f797b80.
 
 | figure, tt, 1.2 V, 27 C | value |
 |---|---|
