@@ -9,6 +9,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
 
 
+THREADS_LINE = "set num_threads=1"
+
+
 class SimError(RuntimeError):
     pass
 
@@ -42,6 +45,19 @@ def bench_deck(name, cell, netlist_path, kit, corner="tt", vdd=1.2, temp=27, par
     return "\n".join(head) + "\n" + body
 
 
+def one_thread(folder):
+    """ngspice takes its thread count from its own num_threads, not from OMP_NUM_THREADS, and with
+    more threads than cores two runs side by side each burnt eight times the CPU of one thread."""
+    path = os.path.join(folder, ".spiceinit")
+    text = ""
+    if os.path.exists(path):
+        with open(path) as handle:
+            text = handle.read()
+    if THREADS_LINE not in text.splitlines():
+        with open(path, "w") as handle:
+            handle.write(text + ("\n" if text and not text.endswith("\n") else "") + THREADS_LINE + "\n")
+
+
 def run(deck, folder, name="bench", timeout=600, expect=(), kit=None):
     """Runs one deck in its own folder on one thread; returns its figures, failing on a missing one."""
     return run_text(deck, folder, name, timeout, expect, kit)[0]
@@ -58,6 +74,7 @@ def run_measured(deck, folder, name="bench", timeout=600, expect=(), kit=None):
     os.makedirs(folder, exist_ok=True)
     if kit is not None:
         kit.sim_files(folder)
+    one_thread(folder)
     deck_path = os.path.join(folder, name + ".sp")
     with open(deck_path, "w") as handle:
         handle.write(deck)

@@ -1,0 +1,31 @@
+"""The ngspice runner: one thread a run, and the CPU time of the run."""
+
+import math
+
+import pytest
+
+from gold_tile import kits, spice
+
+
+def test_one_thread_is_set_once(tmp_path):
+    spice.one_thread(str(tmp_path))
+    spice.one_thread(str(tmp_path))
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_one_thread_keeps_the_kit_file(tmp_path):
+    kits.load("sg13g2").sim_files(str(tmp_path))
+    kit_text = (tmp_path / ".spiceinit").read_text()
+    spice.one_thread(str(tmp_path))
+    text = (tmp_path / ".spiceinit").read_text()
+    assert text.startswith(kit_text) and text.splitlines()[-1] == "set num_threads=1"
+
+
+def test_run_is_single_threaded_and_measured(tmp_path):
+    # 1 V through 1 kohm into 1 uF, read after ten time constants
+    deck = "* rc\nV1 a 0 pwl(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1u\n.control\ntran 1u 10m\n" \
+           "let vb = v(b)[length(v(b)) - 1]\nprint vb\n.endc\n.end\n"
+    found, _, cpu = spice.run_measured(deck, str(tmp_path), expect=("vb",))
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert found["vb"] == pytest.approx(1 - math.exp(-10), rel=1e-3)
+    assert 0 < cpu < 30
