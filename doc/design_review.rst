@@ -47,7 +47,7 @@ Findings of the first review
    * - 8
      - With the kit's full model library, lpf2-sky130 alone would take most of an hour of CI on two cores.
      - One small-signal deck a point, one settling period in the THD deck, a four-point fit for dynamic range, lpf2-sky130 first, and step times printed.
-     - CI prints the time of each step. The 2-core measurement comes with step 5.
+     - ``make test`` prints the wall and CPU time of each step and closes with their CPU against 120 core-minutes. The first 2-core measurement is the one of finding L5.
    * - 9
      - The locked open list did not exist, so unbuilt rows could not be listed and the lock check failed.
      - The locked list holds every row, cell, fault and view not built yet.
@@ -71,7 +71,7 @@ Cases of the second review
    * - 2
      - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
      - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
-     - On sky130 each CMFB senses its node with PMOS pairs against vcm and feeds only the vcm halves to the sink diode, so with the node at 0 V the sinks carry nothing. ``benches/thd.sp`` powers lpf2 up from 0 V with every node discharged, and the row startup (``thd.startup_cm_error_mv``, at most 20 mV) was met on the schematic at all 21 points in the signoff run at commit a00aab7, worst 3.21 mV at fs and 70 C. ``tests/test_startup.py`` plants a CMFB that can only halve node 1's sinks. At commit 25fc4f9 the filter then stays latched at 0 C and at 27 C, above the row's limit, and both tests pass. 70 C was not run on the present design. lpf2-sg13g2 is not built yet (step 6).
+     - On sky130 each CMFB senses its node with PMOS pairs against vcm and feeds only the vcm halves to the sink diode, so with the node at 0 V the sinks carry nothing. ``benches/thd.sp`` powers lpf2 up from 0 V with every node discharged, and the row startup (``thd.startup_cm_error_mv``, at most 20 mV) was met on the schematic at all 21 points in the signoff run at commit a00aab7, worst 3.21 mV at fs and 70 C. ``tests/test_startup.py`` plants a CMFB that can only halve node 1's sinks. At commit 25fc4f9 the filter then stays latched at 0 C and at 27 C, above the row's limit, and both tests pass. At 70 C (run at commit 52cfe92) the planted filter leaves the latch by itself (2.04 mV), so the row cannot see that defect there, and the 70 C case is a listed miss in the same tests. lpf2-sg13g2 is not built yet (step 6).
 
 Findings of the review of the next steps
 ----------------------------------------
@@ -104,3 +104,35 @@ Findings of the review of the next steps
      - The plan expected the 30 samples of the sky130 dnl row to be identical, on the belief that the sky130 MIM model carries no mismatch.
      - The belief did not hold. The mismatch sections of the sky130 combined model library, which signoff loads for samples, switch on an area term of the MIM (0.47% at 1 um2), so the samples differ.
      - The stretch row dnl runs on both kits and is met: 0.020 to 0.078 LSB on sky130 and 0.016 to 0.117 LSB on ihp-sg13g2 over 30 samples (signoff runs of cdac8 at commit 9613cfb). ``tests/test_sar.py::test_kit_mim_mismatch_moves_the_weights`` shows the sky130 weights move between samples.
+
+Findings of the review of the layout and the second kit
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - lpf2's devices drawn with the primitives' row drawer reach 24 to 35% gate density (7 to 8% for the 0.84/20 um PMOS stacks), so lpf2 as sized would take about 78,000 to 97,000 um2 before routing, twice the area row.
+     - An area model in the sizing from the drawer's measured pitch, a denser drawer (least-length end dummies, buses over the gates, series gates in one diffusion, shared rows in one ring, folded rows), and smaller Gm2 and Gm3 input stages, before any sub-cell is final.
+     - Not built yet (step 5a). The open list keeps lpf2-sky130:spec:area until the floorplan and then the block are measured.
+   * - L2
+     - A capacitor array over a ringed MOS row fails the ring check, the row's tap band splits the MIM cluster, and the arrays' shields cover most of their box where the drawer routes.
+     - The ring check judges MIM groups apart from gate groups, with a test layout of an array over a ringed row, and only single-row groups without metal3 go under cap_mim_m3_2.
+     - Not built yet (step 5a).
+   * - L3
+     - On ihp-sg13g2 at ss, 1.08 V and 0 C the NMOS pair's common source sits at 0.091 V with body effect, under 4 UT, and the tail loses current at the -30 mV offset and the signal trough.
+     - The sizing checks every tail, sink and sense pair with body effect, the offset and the swing against 4 UT at that corner, and rejects a sizing that misses.
+     - Not built yet (step 6a). The open list holds every lpf2-sg13g2 row.
+   * - L4
+     - The sky130 CMFB on ihp-sg13g2 leaves its PMOS tail 22 mV, so the output common mode must rise about 70 mV above vcm before the sinks get their unit, which fails startup.
+     - ihp-sg13g2 gets a CMFB of its own, checked at ss, 1.08 V and 0 C like every tail.
+     - Not built yet (step 6a, spec:startup of lpf2-sg13g2).
+   * - L5
+     - On two cores an extracted lpf2-sky130 would need about 95 core-minutes and CI about 80 minutes, against the specification's 60.
+     - The budget is kept in core-minutes (120 in 60 minutes on two cores). The transient benches are made cheaper where a second simulation gives the same figures, pytest stops repeating signoff's runs and sizes lpf2 once, and one extracted thd point is timed before the whole extracted run.
+     - ``make test`` prints each step's wall and CPU time and their total against 120 core-minutes. ``make bench-check`` at commit 52cfe92 held the present thd and dr decks to their reference copies at all 28 points, with 0.118 and 0.158 of their CPU time. A fresh clone of main at commit fdfbb1d, pinned to two cores, ran ``make test`` in 407 s and 13.2 core-minutes, lpf2-sky130 in 6.9 and pytest in 2.6 core-minutes (the README's section on CI). The extracted thd point is timed at step 5b.

@@ -74,7 +74,7 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
     gold-tile block lpf2 --kit sky130 --fc 100
 
-sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, and `lpf2_sizing.md`, the sizing report with the predicted figures, into `build/lpf2` (or `-o FOLDER`). No layout is drawn yet, and lpf2 is not designed on sg13g2 yet, so that kit is refused. The sizing runs ngspice a few times and takes about half a minute. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt.
+sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, and `lpf2_sizing.md`, the sizing report with the predicted figures, into `build/lpf2` (or `-o FOLDER`). No layout is drawn yet, and lpf2 is not designed on sg13g2 yet, so that kit is refused. The sizing runs ngspice a few times and takes about 15 s. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
 
 ## Monte Carlo
 
@@ -97,3 +97,18 @@ cdac8 is extracted with capacitance only, and its SAR bench (`gold_tile/checks/s
 Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml` of the specification, copied unchanged from the shared lock. `make signoff KIT=sky130` (or `KIT=sg13g2`) runs every configuration of a kit, and `make test` runs them all side by side. The benches are plain ngspice decks in `benches/`, and the committed LEF abstracts in `lef/` are compared with rebuilt ones. After a change to a cell, `make lef-update` renews them.
 
 The design notes are in `doc/`, with the project's review table in `doc/design_review.rst`.
+
+## CI and its cost
+
+`.ci/run` installs the package and runs `make test`. The specification asks CI to end within 60 minutes, and a later machine may have only two cores, so CI is budgeted at 120 core-minutes of CPU. Each step prints its wall time and the CPU time (user and system) of every process under it, and `make test` ends with their total against that budget, for example `CI cost: 13.2 core-minutes of CPU in 7 steps, within the budget of 120`. A step record that is missing or cannot be read fails `make test`.
+
+| step | budget | fresh clone on two cores, commit fdfbb1d |
+|---|---|---|
+| install and build of every cell | 5 core-minutes | install 5 s wall and 0.1 core-minutes, cells 22 s and 0.5 |
+| lpf2-sky130 (schematic today, later extracted with five faults) | 45 core-minutes | 385 s wall, 6.9 core-minutes |
+| lpf2-sg13g2 (not built yet) | 45 core-minutes | |
+| prims and cdac8, four configurations | 8 core-minutes | 39 to 57 s wall each, 3.1 core-minutes together |
+| pytest | 6 core-minutes | 173 s wall, 2.6 core-minutes |
+| whole of `make test` | 120 core-minutes | 407 s wall, 13.2 core-minutes |
+
+That run was a fresh clone of main with an empty HOME and a copy of shared/ beside it, started as `taskset -c 0,1 bash .ci/run` while the other six cores were idle, and its `.ci/run` took 412 s in all. At commit 948de02, before the transient benches and pytest were made cheaper, the plan's section on CI records 1,605 s on two cores for `make test`, 1,566 s for lpf2-sky130 and 1,336 s for pytest beside it. pytest alone on eight cores took 379 s and 8.6 core-minutes at that commit, against 107 s and 2.4 core-minutes alone on two cores at fdfbb1d. The CPU figure is taken from the operating system's accounting of the waited-for processes of each step. Once, it was held against a second reading: `signoff run signoff/prims-sky130.toml` pinned to one otherwise idle core took 52 s of CPU by the step record and 52.3 s of busy time on that core by `/proc/stat`.

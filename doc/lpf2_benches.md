@@ -40,6 +40,8 @@ Both rows are met on the schematic at all 21 points of the signoff run.
 | thd | at most 1% | 0.566% | 0.419% (sf, 70 C) | 0.857% (sf, 0 C) |
 | startup | at most 20 mV | 2.24 mV | 1.75 mV (sf, 70 C) | 3.21 mV (fs, 70 C) |
 
+Those figures come from the signoff run at commit a00aab7, with the decks that are now the reference copies. The signoff run of a fresh clone at commit fdfbb1d, with the present decks, gave the same least and greatest figures to the digits shown, and 0.565% and 2.24 mV at tt and 27 C.
+
 ## Cost of the transient benches and their reference copies
 
 The thd and dr decks of commit 948de02 are kept as reference copies (`tests/cases/thd_reference.sp` and `tests/cases/dr_reference.sp`). They differ from the present decks only in their step control and length.
