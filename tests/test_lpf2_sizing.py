@@ -1,7 +1,6 @@
 """lpf2 hand sizing against ngspice at tt, and its two rejections."""
 
 import math
-import os
 
 import pytest
 

@@ -5,7 +5,6 @@ import concurrent.futures
 import math
 import os
 import sys
-import tomllib
 
 from .. import kits, spice
 from ..blocks.lpf2 import study
@@ -37,10 +36,9 @@ def tolerance(figure, reference):
 def rows(path):
     """Corners, and for each figure its row's limits and temperatures, from a locked limits file."""
     try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise CheckError(f"cannot read the limits file {path}: {exc}") from exc
+        data = study.read_limits(path)
+    except study.StudyError as exc:
+        raise CheckError(str(exc)) from exc
     found = {}
     for spec in data.get("spec", []):
         bench, _, figure = spec.get("figure", "").partition(".")

@@ -35,14 +35,19 @@ class StudyError(RuntimeError):
     """A run of the study that gave no usable figure."""
 
 
+def read_limits(path):
+    """The parsed limits file, or a StudyError that names it."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise StudyError(f"cannot read the limits file {path}: {exc}") from exc
+
+
 def limits(path):
     """Corners, fc window and temperatures, the linear rows with their limits and the thd row's limit,
     from a locked file."""
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise StudyError(f"cannot read the limits file {path}: {exc}") from exc
+    data = read_limits(path)
     rows = {}
     for spec in data.get("spec", []):
         bench, _, figure = spec.get("figure", "").partition(".")
