@@ -280,6 +280,32 @@ def test_array_beside_mos(arrays, cell, verdicts):
     assert result.groups[0].ring.startswith("guard ring missing")
 
 
+def test_array_over_a_ringed_row_passes(arrays):
+    result, boxes = run_array(arrays, "ARRAY_OVER_ROW")
+    assert result.ok, result.lines
+    assert [g.kind for g in result.groups] == [arrays.device, "nmos"]
+    for box in boxes:
+        assert line_at(result, box).endswith("ring: ok | dummies: ok | pass")
+
+
+@pytest.mark.parametrize("cell", ["ARRAY_OVER_ROW_RING_GAP", "ARRAY_OVER_BARE_ROW"])
+def test_row_under_an_array_without_its_own_ring_fails(arrays, cell):
+    result, boxes = run_array(arrays, cell)
+    assert result.status == 1
+    assert [g.kind for g in result.groups] == [arrays.device, "nmos"]
+    assert line_at(result, boxes[0]).endswith("pass")
+    assert result.groups[1].ring == "guard ring missing (innermost ptap ring also holds group 1)"
+    assert line_at(result, boxes[1]).endswith("FAIL")
+
+
+def test_array_over_a_row_with_a_dummy_gone_fails(arrays):
+    result, boxes = run_array(arrays, "ARRAY_OVER_ROW_NO_DUMMY")
+    assert result.status == 1
+    array, row = result.groups
+    assert array.ring == "ok" and array.dummies == "dummy missing (left column 1 row 3 at (1.000, 11.000) um: no unit)"
+    assert line_at(result, boxes[1]).endswith("pass")
+
+
 def test_array_wrong_kit(arrays):
     other = "sg13g2" if arrays.kit == "sky130" else "sky130"
     result, _ = run_array(arrays, "CLEAN", other)

@@ -318,6 +318,20 @@ def innermost_ring(group, layers, kind_logic):
     return hole, poly
 
 
+def intrudes(group, other, inside):
+    """Whether another group inside a ring's hole makes the ring not the group's own. A capacitor array
+    may stand over gate rows that have rings of their own, so a gate group under the array's extent is
+    no intruder of the array, and an array reaching into a gate group's ring is none of the group's.
+    An array wholly inside a gate group's innermost ring shows that ring to be the array's."""
+    if (other["shapes"] & inside).is_empty():
+        return False
+    if ("mim" in group) == ("mim" in other):
+        return True
+    if "mim" in group:
+        return not other["box"].inside(group["box"])
+    return (other["shapes"] - inside).is_empty()
+
+
 def ring_verdict(group, others, layers, kind_logic, dbu):
     tap = kind_logic["tap"]
     found = innermost_ring(group, layers, kind_logic)
@@ -325,7 +339,7 @@ def ring_verdict(group, others, layers, kind_logic, dbu):
         return f"{RING_MISSING} (no closed {tap} ring around it)"
     hole, poly = found
     inside = db.Region(hole)
-    shared = [o["index"] for o in others if not (o["shapes"] & inside).is_empty()]
+    shared = [o["index"] for o in others if intrudes(group, o, inside)]
     if shared:
         names = ", ".join(str(i) for i in shared)
         return f"{RING_MISSING} (innermost {tap} ring also holds group {names})"
@@ -433,6 +447,7 @@ def tap_bands(layers):
 
 
 def clusters(shapes, taps, grow):
+    """Groups of shapes closer than grow, split by the tap bands where taps are given."""
     for cluster in (shapes.sized(grow) - taps).merged().each():
         members = shapes.interacting(db.Region(cluster))
         if not members.is_empty():
@@ -449,7 +464,8 @@ def find_groups(layers):
     for device, (mim, bottom, _, _) in mims(layers.kit).items():
         if not layers.has(mim):
             continue
-        for members in clusters(layers[mim], taps, grow):
+        # a gate row's tap band under an array does not split the array
+        for members in clusters(layers[mim], db.Region(), grow):
             groups.append({"kind": device, "shapes": members, "box": members.bbox(),
                            "mim": mim, "bottom": bottom})
     groups.sort(key=lambda g: (g["box"].left, g["box"].bottom, g["kind"]))

@@ -484,6 +484,16 @@ def draw_array_cases(sheet, device):
     top = case("ROW_IN_ARRAY_RING", hole=(x1, y1, row_hole[2] + RING_W + 1.0, y2))
     places["ROW_IN_ARRAY_RING"].append(place(sheet, top, row, x, 0))
     draw_ring(sheet, top, row_hole)
+
+    # a row under the array, in its own ring, with the ring cut, with no ring, and under an array
+    # with a dummy gone
+    under = (6.5, 6.3)
+    for name, ring, gone in (("ARRAY_OVER_ROW", {}, ()), ("ARRAY_OVER_ROW_RING_GAP", {"gap": True}, ()),
+                             ("ARRAY_OVER_BARE_ROW", None, ()), ("ARRAY_OVER_ROW_NO_DUMMY", {}, [(0, 2)])):
+        top = case(name, gone=gone)
+        places[name].append(place(sheet, top, row, *under))
+        if ring is not None:
+            draw_ring(sheet, top, hole_around(row, *under), **ring)
     return places
 
 

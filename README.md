@@ -68,7 +68,7 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
 `--sim` prints `unit_ff`, the capacitance of one unit at tt, and `c_TOP_BOTTOM_ff` for every pair of plate nets (for cdac8, `c_top_b7_ff` is 1183.4 fF on sky130).
 
-`gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails. A group of MOS gates needs its own closed ring of the matching tap and a dummy gate at both ends of every row. A capacitor array is found from the kit's MIM layer (one unit a MIM shape), and every outer position of its unit grid must hold a dummy whose top and bottom plates both connect, through the metal stack, to the closed ptap ring around the array. A failing position is named by its side, column and row (counted from the lower left), for example `left column 1 row 2 at (1.000, 6.000) um: top plate not grounded`.
+`gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails. A group of MOS gates needs its own closed ring of the matching tap and a dummy gate at both ends of every row. A capacitor array is found from the kit's MIM layer (one unit a MIM shape), and every outer position of its unit grid must hold a dummy whose top and bottom plates both connect, through the metal stack, to the closed ptap ring around the array. A failing position is named by its side, column and row (counted from the lower left), for example `left column 1 row 2 at (1.000, 6.000) um: top plate not grounded`. An array may stand over gate rows that have rings of their own. A gate group that lies under the array's extent does not count against the array's ring, an array that reaches into a gate group's ring does not count against that ring, and a tap band under an array does not split it. A gate group whose innermost ring holds a whole array has no ring of its own and fails.
 
 ## Blocks
 
