@@ -7,7 +7,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from gold_tile import kits  # noqa: E402
+from gold_tile import cli, kits, spice  # noqa: E402
 from gold_tile.blocks.lpf2 import sizing  # noqa: E402
 
 
@@ -26,3 +26,11 @@ def lpf2_sized(tmp_path_factory):
 @pytest.fixture(scope="session")
 def lpf2_netlist(lpf2_sized):
     return str(lpf2_sized[2])
+
+
+@pytest.fixture(scope="session")
+def lpf2_linear(lpf2_sized):
+    """The linear bench's figures at tt and 27 C on the session's netlist."""
+    _, kit, netlist, folder = lpf2_sized
+    deck = spice.bench_deck("linear", "lpf2", netlist, kit)
+    return spice.run(deck, str(folder / "linear"), expect=cli.LINEAR, kit=kit)

@@ -91,15 +91,16 @@ def test_netlist_of_each_kind_of_unit():
 
 
 @pytest.fixture(scope="module")
-def chosen(tmp_path_factory, lpf2_sized):
+def chosen(tmp_path_factory, lpf2_sized, lpf2_linear):
     folder = tmp_path_factory.mktemp("capacitors")
     design, _, netlist, _ = lpf2_sized
-    paths = {"full": str(netlist)}
+    paths = {}
     for key, name, count in (("mim", "XC2_1", design.c2_units), ("gate", "XG2P_1", design.c2_gates)):
         if count:
             paths[key] = study.without(str(netlist), name, str(folder / f"without_{name}.spice"))
     fcs = {key: spice.run(spice.bench_deck("linear", "lpf2", path, KIT), str(folder / key), expect=("fc_hz",))["fc_hz"]
            for key, path in paths.items()}
+    fcs["full"] = lpf2_linear["fc_hz"]
     return design, fcs
 
 

@@ -7,7 +7,6 @@ import pytest
 from gold_tile import kits, spice
 from gold_tile.blocks.lpf2 import sizing
 
-LINEAR = ("idd_na", "fc_hz", "dc_gain_db", "atten_1k_db", "irn_uvrms", "psrr_db")
 
 
 @pytest.fixture(scope="module")
@@ -16,10 +15,8 @@ def sized(lpf2_sized):
 
 
 @pytest.fixture(scope="module")
-def linear(sized):
-    design, kit, netlist, folder = sized
-    deck = spice.bench_deck("linear", "lpf2", netlist, kit)
-    return spice.run(deck, str(folder / "linear"), expect=LINEAR, kit=kit)
+def linear(lpf2_linear):
+    return lpf2_linear
 
 
 @pytest.fixture(scope="module")
