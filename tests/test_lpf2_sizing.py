@@ -8,7 +8,6 @@ from gold_tile import kits, spice
 from gold_tile.blocks.lpf2 import sizing
 
 
-
 @pytest.fixture(scope="module")
 def sized(lpf2_sized):
     return lpf2_sized
