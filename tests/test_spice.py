@@ -29,3 +29,26 @@ def test_run_is_single_threaded_and_measured(tmp_path):
     assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
     assert found["vb"] == pytest.approx(1 - math.exp(-10), rel=1e-3)
     assert 0 < cpu < 30
+
+
+def test_sky130_header_is_the_section_written_out():
+    kit = kits.load("sky130")
+    typical, mismatch = kit.sim_header("tt"), kit.sim_header("tt_mm")
+    assert ".param MC_MM_SWITCH=0" in typical and ".param MC_MM_SWITCH=1" in mismatch
+    assert typical.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") == mismatch
+    includes = [line for line in typical.splitlines() if line.startswith(".include ")]
+    assert len(includes) == 13 and all(line.split()[1].startswith("/") for line in includes)
+
+
+def test_sky130_header_of_an_unknown_corner_fails():
+    with pytest.raises(kits.UsageError, match="bad corner 'nocorner'"):
+        kits.load("sky130").sim_header("nocorner")
+
+
+def test_sky130_header_with_a_line_it_cannot_read_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    folder.mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text(".lib tt\n.param a=1\n.option garbled\n.endl tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kits.UsageError, match="cannot read the line '.option garbled'"):
+        kits.load("sky130").sim_header("tt")

@@ -79,9 +79,9 @@ def verdict(figure, value, limits):
 
 
 def compare(reference, new, limits):
-    """Worst difference of each figure over the points, as {figure: (point, ref, new, difference, tolerance)}.
-    Raises CheckError on a figure that is missing or not finite at a point, on a difference past its
-    tolerance, or on a verdict that differs."""
+    """Worst difference of each figure over the points, as {figure: (point, ref, new, difference, tolerance)},
+    and the failures: a difference past its tolerance or a verdict that differs. A figure that is missing
+    or not finite at a point raises CheckError."""
     worst = {}
     failures = []
     for point in sorted(reference.keys() | new.keys()):
