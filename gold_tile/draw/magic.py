@@ -22,6 +22,7 @@ class Script:
         self.kit = kit
         self.cell = cell
         self.lines = [f"load {cell} -silent", "snap internal"]
+        self.cells = 0
 
     @staticmethod
     def _um(value):

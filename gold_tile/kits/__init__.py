@@ -56,6 +56,8 @@ BASE_RULES = {
     "unit_gap": 600,
     "bus_width": 400,
     "bus_pitch": 800,
+    "track_pitch_over": 640,
+    "track_width_over": 400,
     "via1": 320,
     "via2": 400,
     "met3_width": 400,

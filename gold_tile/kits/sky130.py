@@ -44,6 +44,14 @@ DEFAULT_SIZE = {"mirror": (2.0, 2.0), "pair": (16.0, 1.0), "caparray": (2.0, 2.0
 
 UNIT_PARAMS = {}
 
+# Magic types of our own strips of series gates: transistor, diffusion, diffusion contact
+STRIP_TYPES = {
+    "nfet_01v8": ("nmos", "ndiff", "ndiffc"),
+    "nfet_01v8_lvt": ("nmoslvt", "ndiff", "ndiffc"),
+    "pfet_01v8": ("pmos", "pdiff", "pdiffc"),
+    "pfet_01v8_lvt": ("pmoslvt", "pdiff", "pdiffc"),
+}
+
 # Magic types that carry metal1
 METAL1_TYPES = ("metal1", "viali", "via1")
 
@@ -88,8 +96,9 @@ MIM = {
     "cap_mim_m3_2": ("capm2", "met4", ("via4",), "met5"),
 }
 
-# capm.11 keeps unrelated metal3 1.34 um from a MIM, and via2 stays 0.1 um off it (capm.8)
-RULES = dict(BASE_RULES, via3=320, via4=1180, cap_gap_x=1200, cap_gap_y=1200, cap_tab=650, cap_tab_via=150,
+# capm.11 keeps unrelated metal3 1.34 um from a MIM, and via2 stays 0.1 um off it (capm.8).
+# Tracks over the gates of a row are 0.32 um wide at 0.5 um pitch, and rows stand 0.3 um apart.
+RULES = dict(BASE_RULES, track_pitch_over=500, track_width_over=320, row_gap=300, via3=320, via4=1180, cap_gap_x=1200, cap_gap_y=1200, cap_tab=650, cap_tab_via=150,
              track_width=200, track_pitch=500, stack_step=450, shield_clear=300, via_space=300, strap_width=1200,
              escape_clear=0, escape_width=1600)
 

@@ -1,0 +1,459 @@
+"""Sub-cells of lpf2 drawn from its sized netlist, each in rings of its own, with the halves of every
+matched group interleaved about the cell's axis."""
+
+import dataclasses
+import json
+import math
+import os
+import re
+import tempfile
+
+from ... import kits, place
+from ...cells import build as cells_build
+from ...cells import caparray
+from ...cells import rows
+from ...cells.rows import Piece
+from ...draw import magic
+
+# a row of pieces grows no longer than this before its composites fold, um
+ROW_LENGTH = 110.0
+
+# Narrow composites fold only past this row length, um: each fold adds a contacted node with a track
+# of its own, which costs a narrow row more height than the fold saves length.
+NARROW_ROW = 180.0
+
+# vertical room between the NMOS and PMOS rings of one sub-cell, nm
+RING_SPACE = 1400
+
+# inner height of a ring in nm, so that no diffusion lies 15 um from its tap (LU.2 and LU.3)
+RING_HEIGHT = 27000
+
+
+@dataclasses.dataclass
+class Fet:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    width: float
+    length: float
+
+
+@dataclasses.dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    fets: list
+    text: str
+
+
+def parse(text):
+    """Subcircuits of a netlist: ports, transistors and the subcircuit's own text."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            if current:
+                current["lines"].append(line)
+            continue
+        if words[0].lower() == ".subckt":
+            current = {"name": words[1], "ports": words[2:], "fets": [], "lines": [line]}
+            continue
+        if current is None:
+            continue
+        current["lines"].append(line)
+        if words[0].lower() == ".ends":
+            found[current["name"]] = Subcircuit(current["name"], current["ports"], current["fets"],
+                                                "\n".join(current["lines"]) + "\n")
+            current = None
+            continue
+        params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+        if words[0][0] in "Xx" and "W" in params and "L" in params:
+            try:
+                width, length = float(params["W"]), float(params["L"])
+            except (KeyError, ValueError):
+                raise ValueError(f"cannot read the size of '{line.strip()}'") from None
+            current["fets"].append(Fet(words[0][1:], *words[1:6], width, length))
+    return found
+
+
+def composites(fets):
+    """Devices of a subcircuit as chains from drain to source: a composite's series devices meet on
+    nets NAME_x, NAME_x1, ... that nothing else touches. Returns label -> (fets in order)."""
+    internal = re.compile(r"^(.+)_x\d*$")
+    chains = {}
+    for fet in fets:
+        found = internal.match(fet.d) or internal.match(fet.s)
+        label = found.group(1) if found else fet.name
+        chains.setdefault(label, []).append(fet)
+    ordered = {}
+    for label, members in chains.items():
+        if len(members) == 1:
+            ordered[label] = members
+            continue
+        inner = {f.d for f in members} & {f.s for f in members}
+        first = [f for f in members if f.d not in inner]
+        if len(first) != 1:
+            raise ValueError(f"composite {label} does not form one chain")
+        chain = first
+        while len(chain) < len(members):
+            following = [f for f in members if f.d == chain[-1].s]
+            if len(following) != 1:
+                raise ValueError(f"composite {label} breaks after {chain[-1].name}")
+            chain.append(following[0])
+        if len({(f.width, f.g, f.model, f.b) for f in chain}) != 1:
+            raise ValueError(f"composite {label} mixes widths, gates, models or bodies")
+        ordered[label] = chain
+    return ordered
+
+
+def piece_of(label, chain, width=None):
+    """One strip for a chain, drain at its left end."""
+    nets = (chain[0].d,) + (None,) * (len(chain) - 1) + (chain[-1].s,)
+    return Piece(label, width or chain[0].width, tuple(f.length for f in chain), nets, chain[0].g)
+
+
+def flipped(piece):
+    return dataclasses.replace(piece, lengths=piece.lengths[::-1], nets=piece.nets[::-1],
+                               names=piece.names[::-1] if piece.names else ())
+
+
+def folded(piece, chain, parts):
+    """A strip cut into parts of near-equal length; each cut leaves its node contacted on both sides."""
+    parts = min(parts, len(piece.lengths))
+    if parts <= 1:
+        return [piece]
+    total = sum(piece.lengths)
+    cuts, done = [], 0.0
+    for index, value in enumerate(piece.lengths[:-1]):
+        done += value
+        left = parts - 1 - len(cuts)
+        if left and (done >= total * (len(cuts) + 1) / parts - 1e-9 or len(piece.lengths) - index - 1 == left):
+            cuts.append(index + 1)
+    bounds = [0] + cuts + [len(piece.lengths)]
+    nodes = [chain[0].d] + [f.s for f in chain]
+    out = []
+    for k, (a, b) in enumerate(zip(bounds, bounds[1:])):
+        nets = (nodes[a],) + (None,) * (b - a - 1) + (nodes[b],)
+        out.append(Piece(piece.label, piece.width, piece.lengths[a:b], nets, piece.gate))
+    return out
+
+
+def parts_for(piece, length=ROW_LENGTH):
+    return max(1, math.ceil(sum(piece.lengths) / length))
+
+
+def run_length(pieces):
+    """Rough drawn length of pieces side by side, um: each piece's contacts and gap take about 1.5 um."""
+    return sum(sum(p.lengths) + 1.5 for p in pieces)
+
+
+def dummy(kit, device, width, net):
+    return Piece("D", width, (device.lmin,), (net, net), net)
+
+
+def run(kit, device, pieces, body, net=None):
+    """Pieces of one width with a least-length dummy at each end, tied to net (the body by default)."""
+    width = pieces[0].width
+    end = dummy(kit, device, width, net or body)
+    return [end] + list(pieces) + [end]
+
+
+# recipes: the rows of each group of a sub-cell, and the halves that the placement test compares
+
+def gm_rows(kit, nmos, pmos, chains):
+    pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
+    r = chains["r"][0]
+    replica = [Piece("r", r.width / 2, (r.length,), (r.s, r.d), r.g)] * 2
+    da, db = chains["da"][0], chains["db"][0]
+    deg = Piece("deg", da.width / 2, (da.length, db.length), (da.d, da.s, db.s), da.g, ("da", "db"))
+    n_rows = [
+        [run(kit, nmos, [pieces["ta"], flipped(pieces["tb"])], "vss")],
+        [run(kit, nmos, [pieces["fkb"], flipped(pieces["fka"])], "vss")],
+        [run(kit, nmos, [pieces["pa"], replica[0], flipped(pieces["pb"])], "vss"),
+         run(kit, nmos, [deg], "vss")],
+        [run(kit, nmos, [pieces["fb"], replica[1], flipped(pieces["fa"])], "vss"),
+         run(kit, nmos, [flipped(deg)], "vss")],
+    ]
+    rs = pieces["rs"]
+    p_rows = [[run(kit, pmos, [part], "vdd")] for part in folded(rs, chains["rs"], parts_for(rs))]
+    halves = ({"pa", "ta", "fka", "da", "fa"}, {"pb", "tb", "fkb", "db", "fb"})
+    return n_rows, p_rows, halves
+
+
+def mirror_rows(kit, nmos, pmos, chains):
+    pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
+    sinks = [p for label, p in pieces.items() if re.fullmatch(r"k[ab]\d+", label)]
+    target = max(run_length(sinks[:max(2, len(sinks) // 2)]), NARROW_ROW)
+    parts = parts_for(pieces["ma"], target / 2)
+    cut = {label: folded(pieces[label], chains[label], parts) for label in ("ma", "mb", "oa", "ob")}
+    p_rows = []
+    for k in range(len(cut["ma"])):
+        p_rows.append([run(kit, pmos, [cut["ma"][k], flipped(cut["mb"][k])], "vdd")])
+        p_rows.append([run(kit, pmos, [cut["ob"][k], flipped(cut["oa"][k])], "vdd")])
+    sinks_a = sorted((label for label in pieces if re.fullmatch(r"ka\d+", label)), key=lambda s: int(s[2:]))
+    sinks_b = sorted((label for label in pieces if re.fullmatch(r"kb\d+", label)), key=lambda s: int(s[2:]))
+    if len(sinks_a) == 1:
+        n_rows = [[run(kit, nmos, [pieces[sinks_a[0]], flipped(pieces[sinks_b[0]])], "vss")]]
+    else:
+        upper, lower = [], []
+        for k, (a, b) in enumerate(zip(sinks_a, sinks_b)):
+            (upper if k % 2 else lower).append(pieces[a])
+            (lower if k % 2 else upper).append(pieces[b])
+        n_rows = [[run(kit, nmos, lower, "vss")], [run(kit, nmos, upper, "vss")]]
+    halves = ({"ma", "oa"} | set(sinks_a), {"mb", "ob"} | set(sinks_b))
+    return n_rows, p_rows, halves
+
+
+def cmfb_rows(kit, nmos, pmos, chains):
+    pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
+    target = max(run_length([pieces["k"]]), run_length([pieces[k] for k in ("pa", "ra", "pb", "rb")]), NARROW_ROW)
+    parts = max(2, parts_for(pieces["ta"], target / 2))
+    if parts % 2:
+        parts += 1
+    cut = {label: folded(pieces[label], chains[label], parts) for label in ("ta", "tb")}
+    p_rows = []
+    for k in range(len(cut["ta"])):
+        first, second = ("ta", "tb") if k % 2 == 0 else ("tb", "ta")
+        p_rows.append([run(kit, pmos, [cut[first][k], flipped(cut[second][k])], "vdd")])
+    p_rows.append([run(kit, pmos, [pieces["pa"], pieces["rb"], flipped(pieces["pb"]), flipped(pieces["ra"])],
+                       "vdd")])
+    n_rows = [[run(kit, nmos, [pieces["k"]], "vss")]]
+    halves = ({"ta", "pa", "ra"}, {"tb", "pb", "rb"})
+    return n_rows, p_rows, halves
+
+
+def bias_rows(kit, nmos, pmos, chains):
+    pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
+    firsts = sorted((label for label in pieces if re.fullmatch(r"n\d+", label)), key=lambda s: int(s[1:]))
+    half = len(firsts) // 2
+    left, right = firsts[:half], firsts[half:]
+    lower = [pieces[k] for k in left[:len(left) // 2]] + [pieces["k"]] + [pieces[k] for k in left[len(left) // 2:]]
+    upper = [pieces[k] for k in right[:len(right) // 2]] + [pieces["j"]] + [pieces[k] for k in right[len(right) // 2:]]
+    n_rows = [[run(kit, nmos, lower, "vss")], [run(kit, nmos, upper, "vss")], [run(kit, nmos, [pieces["m"]], "vss")]]
+    seconds = sorted((label for label in pieces if re.fullmatch(r"p\d+", label)), key=lambda s: int(s[1:]))
+    sources = sorted((label for label in pieces if re.fullmatch(r"s\d+", label)), key=lambda s: int(s[1:]))
+    target = run_length(lower)
+    parts = parts_for(pieces["q"], target / 3)
+    cut = {label: folded(pieces[label], chains[label], parts) for label in seconds + ["q"]}
+    p_rows = []
+    for k in range(len(cut["q"])):
+        order = [cut[seconds[0]][k], cut["q"][k]] + [cut[label][k] for label in seconds[1:]]
+        p_rows.append([run(kit, pmos, order if k % 2 == 0 else order[::-1], "vdd")])
+    parts = parts_for(pieces[sources[0]], target / len(sources))
+    cut = {label: folded(pieces[label], chains[label], parts) for label in sources}
+    for k in range(len(cut[sources[0]])):
+        order = [cut[label][k] for label in sources]
+        p_rows.append([run(kit, pmos, order if k % 2 == 0 else order[::-1], "vdd")])
+    return n_rows, p_rows, (set(), set())
+
+
+# the widest gate unit of a gate-capacitance row, um: wider units are drawn as parallel parts
+GATE_PART = 22.0
+
+
+def gate_rows(kit, nmos, pmos, chains):
+    """Gate units from each node net to vss in parts of at most GATE_PART, the two nets' parts in ABBA order."""
+    sides = {}
+    for label, chain in chains.items():
+        fet = chain[0]
+        sides.setdefault(fet.g, []).append(fet)
+    first, second = sorted(sides)
+    parts = max(1, math.ceil(max(f.width for f in chains[next(iter(chains))]) / GATE_PART))
+    # the parts take the 5 nm grid, a few nm off the unit's width, well within the 1% that LVS allows
+    pieces = {net: [Piece(f"{net}", round(f.width / parts * 200) / 200, (f.length,), (f.s, f.d), f.g)
+                    for f in fets for _ in range(parts)] for net, fets in sides.items()}
+    order = []
+    for k in range(len(pieces[first]) // 2):
+        order += [pieces[first][2 * k], pieces[second][2 * k], pieces[second][2 * k + 1], pieces[first][2 * k + 1]]
+    per_row = 8 if len(order) % 8 == 0 else 4
+    n_rows = [[run(kit, nmos, order[k:k + per_row], "vss")] for k in range(0, len(order), per_row)]
+    return n_rows, [], ({first}, {second})
+
+
+RECIPES = (("_g", gate_rows), ("_gm", gm_rows), ("_gms", gm_rows), ("_mirror", mirror_rows), ("_cmfb", cmfb_rows),
+           ("_bias", bias_rows))
+
+
+def recipe(name):
+    for suffix, function in RECIPES:
+        if re.search(rf"{suffix}\d*$", name):
+            return function
+    raise ValueError(f"no layout recipe for subcircuit {name}")
+
+
+def chunks(kit, rows_, body, probes):
+    """Rows cut into groups no taller than a ring may be, keeping their order."""
+    out, current = [], []
+    for row in rows_:
+        if current and rows.rows_height(current + [row], probes, kit.RULES, body) > RING_HEIGHT:
+            out.append(current)
+            current = []
+        current.append(row)
+    return out + [current]
+
+
+def draw(kit, sub, folder):
+    """Magic script of one sub-cell: NMOS rows in ptap rings, PMOS rows in ntap rings above, one over
+    another, their shared nets joined on metal3 right of the rows. Returns the script, outer box, gate
+    places and the halves of its matched groups."""
+    data = kit.LPF2
+    nmos, pmos = kits.device(kit, data["nmos"]), kits.device(kit, data["pmos"])
+    chains = composites(sub.fets)
+    n_rows, p_rows, halves = recipe(sub.name)(kit, nmos, pmos, chains)
+    probes = {d.name: rows.Probes(kit, d, folder) for d in (nmos, pmos)}
+    groups = [(nmos, "vss", "ptap", c) for c in chunks(kit, n_rows, "vss", probes[nmos.name])]
+    groups += [(pmos, "vdd", "ntap", c) for c in chunks(kit, p_rows, "vdd", probes[pmos.name]) if p_rows]
+
+    # every group shares the left edge, and every net of several groups its own metal3 column
+    nets = [{n for row in g[3] for r in row for p in r for n in p.nets + (p.gate,) if n} | {g[1]} for g in groups]
+    shared = sorted(n for n in set().union(*nets) if sum(n in found for found in nets) > 1)
+    span = max(group_span(kit, g[3], probes[g[0].name]) for g in groups)
+    shared = [n for n in shared if n not in ("vss", "vdd") or len(groups) > 1]
+    pitch = kit.RULES["bus_pitch"]
+    link_x = {net: span + (k + 1) * pitch for k, net in enumerate(shared)}
+    script = magic.Script(kit, sub.name)
+    rules = kit.RULES
+    drawn = []
+    top = None
+    for device, body, ring, group_rows in groups:
+        y = 0
+        if top is not None:
+            # rings of one tap type share a side; an ntap ring keeps its nwell clear of the ptap ring
+            same = drawn[-1][1] == body
+            y = top - rules["ring_width"] if same else top + RING_SPACE
+            y += rules["ring_width"] + rules["ring_clearance"]
+        done = rows.group(script, kit, device, group_rows, body, ring, origin=(0, y), probes=probes[device.name],
+                          links=shared, link_x=link_x)
+        drawn.append((done, body))
+        top = done.outer.top
+
+    half = rules["met3_width"] // 2
+    via2 = rules["via2"]
+    for net, x in link_x.items():
+        ys = [y for done, _ in drawn for _, _, y in done.tracks.get(net, [])]
+        script.paint(kit.MAGIC["met3"], x - half, min(ys) - via2 // 2 - 60, x + half, max(ys) + via2 // 2 + 60)
+
+    # ports in the subcircuit's order, a supply on the ring of its own tap type
+    for index, net in enumerate(sub.ports, start=1):
+        if net in ("vss", "vdd"):
+            box = next((done.ports[net] for done, body in drawn if body == net), None)
+        else:
+            box = next((done.ports[net] for done, _ in drawn if net in done.ports), None)
+        if box is None:
+            raise ValueError(f"{sub.name}: port {net} is drawn nowhere")
+        layer = kit.MAGIC["met1"] if net in ("vss", "vdd") else kit.MAGIC["met2"]
+        script.port(net, layer, box.left, box.bottom, box.right, box.top, index)
+    outer = drawn[0][0].outer
+    for done, _ in drawn[1:]:
+        outer += done.outer
+    gates = [g for done, _ in drawn for g in done.gates]
+    return script, outer, gates, halves
+
+
+def group_span(kit, group_rows, probes):
+    gap = kit.RULES["unit_gap"]
+    widest = 0
+    for row in group_rows:
+        length = sum(sum(rows.piece_length(p, probes) + gap for p in r) + gap for r in row) - 2 * gap
+        widest = max(widest, length)
+    return widest
+
+
+def centroid(gates, names):
+    """Gate-area weighted centre (x, y) in um of the gates whose device is in names."""
+    total = cx = cy = 0.0
+    for name, area, box in gates:
+        if name in names:
+            total += area
+            cx += area * (box.left + box.right) / 2000
+            cy += area * (box.bottom + box.top) / 2000
+    if not total:
+        raise ValueError(f"no gate of {', '.join(sorted(names))} is drawn")
+    return cx / total, cy / total
+
+
+def node_cells(kit, top):
+    """The capacitors of the block's own subcircuit as sub-cells: each node's gate units as a subcircuit
+    NAME_gN, and its MIM units as the entries of a caparray NAME_cN, half of them with their plates swapped."""
+    gates, arrays = {}, {}
+    for line in top.text.splitlines():
+        words = line.split()
+        found = re.fullmatch(r"XG(\d)[PN]_\d+", words[0]) if words else None
+        if found:
+            gates.setdefault(found.group(1), []).append(line)
+        found = re.fullmatch(r"XC(\d)_\d+", words[0]) if words else None
+        if found:
+            arrays.setdefault(found.group(1), []).append(words)
+    subs = {}
+    for node, lines in sorted(gates.items()):
+        nets = sorted({line.split()[2] for line in lines})
+        name = f"{top.name}_g{node}"
+        text = "\n".join([f".subckt {name} {' '.join(nets)} vss"] + lines + [f".ends {name}", ""])
+        subs[name] = parse(text)[name]
+    caps = {}
+    for node, entries in sorted(arrays.items()):
+        model = entries[0][3]
+        device = next(c for c in kit.CAPACITORS.values() if c.model == model)
+        params = dict(w.split("=", 1) for w in entries[0][4:])
+        pairs = [tuple(e[1:3]) for e in entries]
+        nets = list(dict.fromkeys(pairs))
+        counts = [pairs.count(n) for n in nets]
+        caps[f"{top.name}_c{node}"] = (device, float(params["W"]), float(params["L"]), counts, nets)
+    return subs, caps
+
+
+def draw_array(kit, name, device, width, length, counts, nets, folder):
+    """A caparray of the node's entries about one centre, spare places inside the dummy ring left empty."""
+    tops = list(dict.fromkeys(t for t, _ in nets))
+    grid = place.centroid_grid(counts, [tops.index(t) for t, _ in nets])
+    last_row, last_col = len(grid) - 1, len(grid[0]) - 1
+    grid = [[None if u == "D" and 0 < j < last_row and 0 < i < last_col else u for i, u in enumerate(row)]
+            for j, row in enumerate(grid)]
+    ports = caparray.ports_of(nets)
+    about = f"{name}: {sum(counts)} MIM units of lpf2, entries {','.join(map(str, counts))}, plates swapped"
+    text = caparray.netlist(name, about, kit, device, width, length, grid, nets, ports)
+    script, outer = caparray.layout(kit, device, width, length, grid, nets, tops, ports, name, folder)
+    return text, script, outer, grid
+
+
+def write(netlist_path, out, names=None):
+    """Draws every sub-cell of a sized lpf2 netlist into out (NAME.gds, .mag, .lef, .spice, .json)."""
+    kit = kits.load("sky130")
+    with open(netlist_path) as handle:
+        subs = parse(handle.read())
+    top = subs.get("lpf2")
+    caps = {}
+    if top is not None:
+        extra, caps = node_cells(kit, top)
+        subs.update(extra)
+    written = []
+    for name, (device, width, length, counts, nets) in caps.items():
+        if names and name not in names:
+            continue
+        with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
+            text, script, outer, grid = draw_array(kit, name, device, width, length, counts, nets, work)
+            record = {"given": {"netlist": netlist_path}, "resolved": {
+                "kit": kit.NAME, "cell": name, "device": device.name, "W": width, "L": length,
+                "units": counts, "nets": [list(n) for n in nets],
+                "mim_um2": round(sum(counts) * width * length, 2),
+                "rows": ["".join("." if u is None else "D" if u == "D" else format(u, "x") for u in row)
+                         for row in reversed(grid)]}}
+            written += cells_build.views(work, os.path.join(out, name), name, kit, text, script, outer, record,
+                                         timeout=1200)
+    for name, sub in subs.items():
+        if names and name not in names or not any(re.search(rf"{suffix}\d*$", name) for suffix, _ in RECIPES):
+            continue
+        with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
+            script, outer, gates, halves = draw(kit, sub, work)
+            record = {"given": {"netlist": netlist_path}, "resolved": {
+                "kit": kit.NAME, "cell": name,
+                "gate_um2": round(sum(area for _, area, _ in gates), 2),
+                "gates": [[label, round(area, 3), [box.left, box.bottom, box.right, box.top]]
+                          for label, area, box in gates],
+                "halves": [sorted(h) for h in halves]}}
+            written += cells_build.views(work, os.path.join(out, name), name, kit, sub.text, script, outer, record)
+    return written
