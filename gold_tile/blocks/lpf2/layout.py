@@ -197,7 +197,8 @@ def mirror_rows(kit, nmos, pmos, chains):
     sinks_a = sorted((label for label in pieces if re.fullmatch(r"ka\d+", label)), key=lambda s: int(s[2:]))
     sinks_b = sorted((label for label in pieces if re.fullmatch(r"kb\d+", label)), key=lambda s: int(s[2:]))
     if len(sinks_a) == 1:
-        n_rows = [[run(kit, nmos, [pieces[sinks_a[0]], flipped(pieces[sinks_b[0]])], "vss")]]
+        # one sink a side: one over the other, so that their centres share x
+        n_rows = [[run(kit, nmos, [pieces[sinks_a[0]]], "vss")], [run(kit, nmos, [pieces[sinks_b[0]]], "vss")]]
     else:
         upper, lower = [], []
         for k, (a, b) in enumerate(zip(sinks_a, sinks_b)):
@@ -215,10 +216,14 @@ def cmfb_rows(kit, nmos, pmos, chains):
     if parts % 2:
         parts += 1
     cut = {label: folded(pieces[label], chains[label], parts) for label in ("ta", "tb")}
+    # The parts of a tail differ in length. Each pair of rows holds part j of both tails on the left and
+    # part n - 1 - j of both on the right, the tails taking turns, so both tails fill the same places.
     p_rows = []
-    for k in range(len(cut["ta"])):
+    count = len(cut["ta"])
+    for k in range(count):
         first, second = ("ta", "tb") if k % 2 == 0 else ("tb", "ta")
-        p_rows.append([run(kit, pmos, [cut[first][k], flipped(cut[second][k])], "vdd")])
+        j = k // 2
+        p_rows.append([run(kit, pmos, [cut[first][j], flipped(cut[second][count - 1 - j])], "vdd")])
     p_rows.append([run(kit, pmos, [pieces["pa"], pieces["rb"], flipped(pieces["pb"]), flipped(pieces["ra"])],
                        "vdd")])
     n_rows = [[run(kit, nmos, [pieces["k"]], "vss")]]
@@ -276,6 +281,10 @@ def gate_rows(kit, nmos, pmos, chains):
 
 RECIPES = (("_g", gate_rows), ("_gm", gm_rows), ("_gms", gm_rows), ("_mirror", mirror_rows), ("_cmfb", cmfb_rows),
            ("_bias", bias_rows))
+
+
+def has_recipe(name):
+    return any(re.search(rf"{suffix}\d*$", name) for suffix, _ in RECIPES)
 
 
 def recipe(name):
@@ -445,7 +454,7 @@ def write(netlist_path, out, names=None):
             written += cells_build.views(work, os.path.join(out, name), name, kit, text, script, outer, record,
                                          timeout=1200)
     for name, sub in subs.items():
-        if names and name not in names or not any(re.search(rf"{suffix}\d*$", name) for suffix, _ in RECIPES):
+        if names and name not in names or not has_recipe(name):
             continue
         with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
             script, outer, gates, halves = draw(kit, sub, work)
