@@ -4,14 +4,14 @@ GOLD = $(PYTHON) -m gold_tile
 COST = $(PYTHON) -m gold_tile.cost
 KIT ?= sky130
 JOBS ?= $(shell nproc)
-CONFIGS_sky130 = lpf2-sky130 prims-sky130 cdac8-sky130
+CONFIGS_sky130 = lpf2-sky130 lpf2cells-sky130 prims-sky130 cdac8-sky130
 CONFIGS_sg13g2 = prims-sg13g2 cdac8-sg13g2
 # the longest run first
-CONFIGS = lpf2-sky130 cdac8-sg13g2 cdac8-sky130 prims-sg13g2 prims-sky130
+CONFIGS = lpf2-sky130 lpf2cells-sky130 cdac8-sg13g2 cdac8-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 lef-update signoff check-rings capstudy pytest test pending mc dr-check bench-check
+.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 lpf2cells-sky130 lef-update signoff check-rings check-placement capstudy pytest test pending mc dr-check bench-check
 
-all: install cells blocks
+all: install cells blocks lpf2cells-sky130
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -26,6 +26,10 @@ blocks: blocks-sky130
 # lpf2 sized for the specification's fc; its layout is not drawn yet
 blocks-sky130:
 	$(GOLD) block lpf2 --kit sky130 --fc 100 -o build/sky130/lpf2
+
+# lpf2's sub-cells, drawn from the sized netlist, each with its own views
+lpf2cells-sky130: blocks-sky130
+	$(PYTHON) -m gold_tile.blocks.lpf2.layout --netlist build/sky130/lpf2/lpf2.spice -o build/sky130/lpf2cells
 
 # the reference calls of the primitives, and the specification's call of cdac8 on each kit
 prims-sky130:
@@ -67,6 +71,10 @@ signoff:
 check-rings:
 	$(GOLD) check-rings --config signoff/$(CONFIG).toml
 
+# the halves of every matched group of a configuration's sub-cells about one centre
+check-placement:
+	$(PYTHON) -m gold_tile.checks.placement --config signoff/$(CONFIG).toml
+
 # lpf2 on the schematic with each capacitor option at every corner of the lock (a few minutes)
 capstudy:
 	$(PYTHON) -m gold_tile.blocks.lpf2.study --kit $(KIT) -o build/capstudy/$(KIT)
@@ -96,6 +104,6 @@ pending:
 STEPS = cells $(addprefix signoff-,$(CONFIGS)) pytest
 test:
 	@rm -f $(foreach step,$(STEPS),build/logs/cost/$(step).tsv)
-	@$(COST) run cells -- $(MAKE) -j$(JOBS) cells blocks
+	@$(COST) run cells -- $(MAKE) -j$(JOBS) cells blocks lpf2cells-sky130
 	@status=0; $(MAKE) -k -j$(JOBS) $(addprefix signoff-,$(CONFIGS)) pytest || status=$$?; \
 	$(MAKE) --no-print-directory pending; $(COST) total $(STEPS) || status=1; exit $$status

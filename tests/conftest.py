@@ -34,3 +34,14 @@ def lpf2_linear(lpf2_sized):
     _, kit, netlist, folder = lpf2_sized
     deck = spice.bench_deck("linear", "lpf2", netlist, kit)
     return spice.run(deck, str(folder / "linear"), expect=cli.LINEAR, kit=kit)
+
+
+@pytest.fixture(scope="session")
+def lpf2_cells(lpf2_sized):
+    """The sub-cells of the session's netlist, drawn once into a folder of folders."""
+    from gold_tile.blocks.lpf2 import layout
+
+    _, _, netlist, folder = lpf2_sized
+    out = folder / "cells"
+    layout.write(str(netlist), str(out))
+    return out

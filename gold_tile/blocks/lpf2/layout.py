@@ -1,11 +1,12 @@
 """Sub-cells of lpf2 drawn from its sized netlist, each in rings of its own, with the halves of every
 matched group interleaved about the cell's axis."""
 
+import argparse
 import dataclasses
-import json
 import math
 import os
 import re
+import sys
 import tempfile
 
 from ... import kits, place
@@ -466,3 +467,23 @@ def write(netlist_path, out, names=None):
                 "halves": [sorted(h) for h in halves]}}
             written += cells_build.views(work, os.path.join(out, name), name, kit, sub.text, script, outer, record)
     return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gold_tile.blocks.lpf2.layout",
+                                     description="Draw the sub-cells of a sized lpf2 netlist, each in a folder of its own.")
+    parser.add_argument("--netlist", required=True, help="the sized netlist, such as build/sky130/lpf2/lpf2.spice")
+    parser.add_argument("-o", "--out", required=True, help="folder of the sub-cells' folders")
+    parser.add_argument("cells", nargs="*", help="only these sub-cells")
+    args = parser.parse_args(argv)
+    try:
+        written = write(args.netlist, args.out, args.cells or None)
+    except (OSError, ValueError, kits.UsageError, magic.MagicError) as e:
+        print(f"lpf2 layout: {e}", file=sys.stderr)
+        return 1
+    print(f"lpf2 layout: {len(written) // 6} sub-cells in {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

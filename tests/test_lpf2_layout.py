@@ -1,0 +1,181 @@
+import json
+
+import pytest
+
+from gold_tile import kits
+from gold_tile.blocks.lpf2 import area, layout
+from gold_tile.cells.rows import Piece
+from gold_tile.checks import placement, rings
+
+CELLS = ("lpf2_gm", "lpf2_mirror1", "lpf2_mirror2", "lpf2_cmfb1", "lpf2_cmfb2", "lpf2_bias", "lpf2_g1", "lpf2_g2",
+         "lpf2_c1", "lpf2_c2")
+
+COMPOSITE = """* a composite and a lone device
+.subckt cell d g s vss
+Xth d g t_x vss sky130_fd_pr__nfet_01v8_lvt W=8 L=10 nf=1
+Xtl t_x g t_x1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=20 nf=1
+Xtl2 t_x1 g s vss sky130_fd_pr__nfet_01v8_lvt W=8 L=20 nf=1
+Xp d g s vss sky130_fd_pr__nfet_01v8_lvt W=14 L=14 nf=1
+.ends cell
+"""
+
+
+def record(cells, name):
+    with open(cells / name / f"{name}.json") as handle:
+        return json.load(handle)["resolved"]
+
+
+def test_composite_reads_as_one_chain_from_drain_to_source():
+    sub = layout.parse(COMPOSITE)["cell"]
+    chains = layout.composites(sub.fets)
+    assert [f.name for f in chains["t"]] == ["th", "tl", "tl2"]
+    piece = layout.piece_of("t", chains["t"])
+    assert piece.nets == ("d", None, None, "s") and piece.lengths == (10.0, 20.0, 20.0)
+    assert [f.name for f in chains["p"]] == ["p"]
+
+
+def test_broken_chain_is_refused():
+    text = COMPOSITE.replace("Xtl2 t_x1 g s", "Xtl2 t_x9 g s")
+    with pytest.raises(ValueError, match="composite t"):
+        layout.composites(layout.parse(text)["cell"].fets)
+
+
+def test_unreadable_size_is_refused():
+    with pytest.raises(ValueError, match="cannot read the size"):
+        layout.parse(COMPOSITE.replace("W=14 L=14", "W=14 L=x"))
+
+
+def test_fold_contacts_each_cut_and_keeps_every_gate():
+    sub = layout.parse(COMPOSITE)["cell"]
+    chain = layout.composites(sub.fets)["t"]
+    parts = layout.folded(layout.piece_of("t", chain), chain, 2)
+    assert [p.lengths for p in parts] == [(10.0, 20.0), (20.0,)]
+    assert parts[0].nets == ("d", None, "t_x1") and parts[1].nets == ("t_x1", "s")
+    # more parts than gates: one gate a part
+    assert len(layout.folded(layout.piece_of("t", chain), chain, 5)) == 3
+
+
+def test_strip_with_a_named_node_between_gates_leaves_room_for_its_contact():
+    from gold_tile.cells import rows
+    open_gap = rows.strip_gaps(Piece("x", 2.0, (5.0, 5.0), ("a", None, "b"), "g"))
+    contacted = rows.strip_gaps(Piece("x", 2.0, (5.0, 5.0), ("a", "m", "b"), "g"))
+    assert open_gap == [rows.STRIP["series_gap"]] and contacted[0] > open_gap[0]
+
+
+def test_piece_needs_contacted_ends():
+    with pytest.raises(ValueError, match="contacted at both ends"):
+        Piece("x", 2.0, (5.0,), (None, "b"), "g")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_area_model_within_ten_percent(lpf2_cells, lpf2_netlist, name):
+    predicted = area.boxes(kits.load("sky130"), open(lpf2_netlist).read())[name]
+    drawn = record(lpf2_cells, name)
+    assert predicted["box_um2"] == pytest.approx(drawn["width_um"] * drawn["height_um"], rel=0.10)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_sub_cell_rings_and_dummies(lpf2_cells, name):
+    result = rings.check(str(lpf2_cells / name / f"{name}.gds"), name, "sky130")
+    assert result.status == 0, result.lines or result.error
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_sub_cell_halves_share_a_centre(lpf2_cells, name):
+    line, status = placement.check(str(lpf2_cells / name / f"{name}.gds"), str(lpf2_cells / name / f"{name}.json"))
+    assert status == 0, line
+
+
+def synthetic(tmp_path, gates, halves=(["a"], ["b"])):
+    """A GDS of bare gates (poly over diffusion on sky130's layers) and its record, for the placement check."""
+    import klayout.db as db
+    layout_ = db.Layout()
+    layout_.dbu = 0.001
+    top = layout_.create_cell("synthetic")
+    poly, diff = layout_.layer(66, 20), layout_.layer(65, 20)
+    entries = []
+    for name, (x0, y0, x1, y1) in gates:
+        box = db.Box(x0, y0, x1, y1)
+        top.shapes(poly).insert(box)
+        top.shapes(diff).insert(box)
+        entries.append([name, box.area() / 1e6, [x0, y0, x1, y1]])
+    gds = tmp_path / "synthetic.gds"
+    layout_.write(str(gds))
+    path = tmp_path / "synthetic.json"
+    path.write_text(json.dumps({"resolved": {"kit": "sky130", "cell": "synthetic", "gates": entries,
+                                             "halves": [list(h) for h in halves]}}))
+    return str(gds), str(path)
+
+
+@pytest.mark.parametrize("first", ["a", "b"])
+@pytest.mark.parametrize("offset, status", [(-10, 0), (10, 1)])
+def test_halves_just_inside_and_just_past_half_a_pitch(tmp_path, first, offset, status):
+    # gates of 1 um: a pitch of 1 + 0.58 + 0.6 um, so the halves may lie 1.09 um apart
+    second = "b" if first == "a" else "a"
+    apart = 1090 + offset
+    gates = [(first, (0, 0, 1000, 2000)), (second, (apart, 0, apart + 1000, 2000))]
+    line, found = placement.check(*synthetic(tmp_path, gates))
+    assert found == status, line
+
+
+def test_unequal_halves_weigh_by_area(tmp_path):
+    # one wide gate against two narrow ones about the same centre
+    gates = [("a", (0, 0, 1000, 4000)), ("b", (-3000, 0, -2000, 2000)), ("b", (3000, 0, 4000, 2000))]
+    line, found = placement.check(*synthetic(tmp_path, gates))
+    assert found == 0, line
+    gates[2] = ("b", (3000, 0, 4000, 6000))
+    line, found = placement.check(*synthetic(tmp_path, gates))
+    assert found == 1, line
+
+
+def test_recorded_gate_missing_from_the_layout_is_undecided(tmp_path):
+    gds, path = synthetic(tmp_path, [("a", (0, 0, 1000, 2000)), ("b", (2000, 0, 3000, 2000))])
+    data = json.loads(open(path).read())
+    data["resolved"]["gates"][1][2] = [9000, 0, 10000, 2000]
+    open(path, "w").write(json.dumps(data))
+    line, found = placement.check(gds, path)
+    assert found == 2 and "not drawn" in line
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"resolved": {"kit": "sky130", "gates": [["a", 1]], "halves": [["a"], ["b"]]}}',
+                                  '{"resolved": {"kit": "nokit", "gates": [], "halves": [[], []]}}'])
+def test_missing_or_garbled_record_is_undecided(tmp_path, text):
+    gds, path = synthetic(tmp_path, [("a", (0, 0, 1000, 2000)), ("b", (2000, 0, 3000, 2000))])
+    if text:
+        open(path, "w").write(text)
+    else:
+        import os
+        os.remove(path)
+    line, found = placement.check(gds, path)
+    assert found == 2, line
+
+
+def test_planted_tails_on_one_side_fail(lpf2_netlist, tmp_path, monkeypatch):
+    def tails_apart(kit, nmos, pmos, chains):
+        n_rows, p_rows, halves = layout.cmfb_rows(kit, nmos, pmos, chains)
+        pieces = {label: layout.piece_of(label, chain) for label, chain in chains.items()}
+        cut = {label: layout.folded(pieces[label], chains[label], 2) for label in ("ta", "tb")}
+        # every part of TA on the left, every part of TB on the right
+        p_rows[0] = [layout.run(kit, pmos, [cut["ta"][0], cut["tb"][0]], "vdd")]
+        p_rows[1] = [layout.run(kit, pmos, [cut["ta"][1], cut["tb"][1]], "vdd")]
+        return n_rows, p_rows, halves
+
+    monkeypatch.setattr(layout, "RECIPES", (("_cmfb", tails_apart),) + layout.RECIPES)
+    layout.write(lpf2_netlist, str(tmp_path), ["lpf2_cmfb1"])
+    cell = tmp_path / "lpf2_cmfb1"
+    line, found = placement.check(str(cell / "lpf2_cmfb1.gds"), str(cell / "lpf2_cmfb1.json"))
+    assert found == 1, line
+
+
+def test_planted_array_entries_side_by_side_fail(lpf2_netlist, tmp_path, monkeypatch):
+    def side_by_side(counts, groups):
+        # each entry's columns together on one side, where the real grid mirrors them about the centre
+        rows_ = [["D"] * 6] + [["D", 1, 1, 0, 0, "D"] for _ in range(counts[0] // 2)] + [["D"] * 6]
+        assert counts == [counts[0], counts[0]]
+        return rows_
+
+    monkeypatch.setattr(layout.place, "centroid_grid", side_by_side)
+    layout.write(lpf2_netlist, str(tmp_path), ["lpf2_c2"])
+    cell = tmp_path / "lpf2_c2"
+    line, found = placement.check(str(cell / "lpf2_c2.gds"), str(cell / "lpf2_c2.json"))
+    assert found == 1, line
