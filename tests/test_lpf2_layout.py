@@ -179,3 +179,13 @@ def test_planted_array_entries_side_by_side_fail(lpf2_netlist, tmp_path, monkeyp
     cell = tmp_path / "lpf2_c2"
     line, found = placement.check(str(cell / "lpf2_c2.gds"), str(cell / "lpf2_c2.json"))
     assert found == 1, line
+
+
+def test_series_strip_refused_on_a_kit_without_strip_types(tmp_path):
+    from gold_tile.cells import rows
+    from gold_tile.draw import magic as magic_
+    kit = kits.load("sg13g2")
+    device = kits.device(kit, "sg13_hv_nmos")
+    script = magic_.Script(kit, "strip")
+    with pytest.raises(kits.UsageError, match="not drawn for sg13_hv_nmos on kit sg13g2"):
+        rows.draw_strip(script, kit, device, Piece("t", 2.0, (5.0, 5.0), ("a", None, "b"), "g"), 0, 0, rows.Pins())

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from .. import kits
 from ..draw import magic
 
 SKIP = {"checkpaint", "error_p", "error_s", "error_ps", "labels", "nwell"}
@@ -186,7 +187,11 @@ def draw_unit(script, kit, device, piece, probes, x, diff_bottom, pins, name):
 
 def draw_strip(script, kit, device, piece, x, diff_bottom, pins):
     """Gates in series in one diffusion, from the kit's own Magic types, joined by one poly bar on top."""
-    fet, diff, contact = kit.STRIP_TYPES[device.name]
+    types = getattr(kit, "STRIP_TYPES", {})
+    if device.name not in types:
+        raise kits.UsageError(f"gates in series in one diffusion are not drawn for {device.name} on kit "
+                              f"{kit.NAME} yet")
+    fet, diff, contact = types[device.name]
     s = STRIP
     width = nm(piece.width)
     top = diff_bottom + width
@@ -278,17 +283,18 @@ class Drawn:
 
 
 def group(script, kit, device, rows, body, ring, origin=(0, 0), probes=None, folder=".", links=(),
-          link_x=None):
+          link_x=None, extent=None):
     """Rows of pieces in one ring of type ring on net body, drawn into script from origin (lower left
     of the rows, inside the ring). Every row is a list of runs, every run a list of pieces of one width.
 
     Each row has its own met2 tracks over its gates, contacts and gate stubs reach them through via1, and
-    the tracks of a net in several rows meet on a metal1 jog left of the rows. Nets in links end on via2
-    at x = link_x[net] right of the rows, where the caller joins them on metal3."""
+    the tracks of a net in several rows meet on a metal1 jog left of the rows. The tracks of nets in
+    links cross the ring on metal2 and end on a via1 at x = link_x[net] outside it, where the caller
+    joins them on metal1. extent (left, right) widens the ring's inside to line up with other rings."""
     rules = kit.RULES
     probes = probes or Probes(kit, device, folder)
     gap, pitch, bus_w = rules["unit_gap"], rules["track_pitch_over"], rules["track_width_over"]
-    via1, via2 = rules["via1"], rules["via2"]
+    via1 = rules["via1"]
     ox, oy = origin
 
     # rows from the bottom up, each as tall as its pieces or its tracks need
@@ -345,7 +351,9 @@ def group(script, kit, device, rows, body, ring, origin=(0, 0), probes=None, fol
     jog_x = {net: ox - (i + 1) * jog_pitch for i, net in enumerate(jogged)}
     left = min([ox] + [x - via1 for x in jog_x.values()])
     link_x = link_x or {}
-    right = max([ox + span] + [x + via2 for net, x in link_x.items() if net in rows_of_net])
+    right = ox + span
+    if extent:
+        left, right = min(left, extent[0]), max(right, extent[1])
 
     # ring
     clear, ring_w = rules["ring_clearance"], rules["ring_width"]
@@ -377,13 +385,14 @@ def group(script, kit, device, rows, body, ring, origin=(0, 0), probes=None, fol
         if net in jog_x:
             x_lo = min(x_lo, jog_x[net] - via1 // 2 - 60)
             script.via("via1", jog_x[net], yc)
-        if net in link_x and net in links:
-            x_hi = max(x_hi, link_x[net] + via2 // 2 + 60)
-            script.via("via2", link_x[net], yc)
         if net == body:
             x_lo, x_hi = ring_x[0] - via1 // 2, ring_x[1] + via1 // 2
             script.via("via1", ring_x[0], yc)
             script.via("via1", ring_x[1], yc)
+        if net in link_x and net in links:
+            x_lo = min(x_lo, link_x[net] - via1 // 2 - 60)
+            x_hi = max(x_hi, link_x[net] + via1 // 2 + 60)
+            script.via("via1", link_x[net], yc)
         script.paint(kit.MAGIC["met2"], x_lo, yc - bus_w // 2, x_hi, yc + bus_w // 2)
         found.setdefault(net, []).append((x_lo, x_hi, yc))
     for net, x in jog_x.items():

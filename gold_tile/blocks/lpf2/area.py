@@ -1,6 +1,7 @@
 """Area model of lpf2's sub-cells: each drawn box predicted from the row drawer's pitch, without Magic."""
 
 import math
+import re
 
 import klayout.db as kdb
 
@@ -36,26 +37,23 @@ class UnitModel:
         return rows.Unit(box, box, diff, gate, source, drain)
 
 
-def group_box(kit, device, group_rows, body, model, span, links):
-    """Width and height in nm of one group's ring: its rows, metal1 jogs left, metal3 links right."""
+def group_box(kit, group_rows, body, model):
+    """Jog channel left of the rows, span of the rows, and height of one group's ring, in nm."""
     rules = kit.RULES
-    pitch = rules["bus_pitch"]
     places = {}
     for index, row in enumerate(group_rows):
         for net in rows.row_shape(row, model, rules, body).order:
             places.setdefault(net, set()).add(index)
     jogs = sum(1 for net, found in places.items() if len(found) > 1 and net != body)
-    linked = [net for net in links if net in places]
-    left = jogs * pitch + rules["via1"] if jogs else 0
-    own = layout.group_span(kit, group_rows, model)
-    right = span + (links.index(linked[-1]) + 1) * pitch + rules["via2"] if linked else own
+    left = jogs * rules["bus_pitch"] + rules["via1"] if jogs else 0
     ring = 2 * (rules["ring_clearance"] + rules["ring_width"])
-    return left + right + ring, rows.rows_height(group_rows, model, rules, body) + ring
+    return left, layout.group_span(kit, group_rows, model), rows.rows_height(group_rows, model, rules, body) + ring
 
 
 def predict(kit, sub):
     """Predicted outer box (width, height) in um of a sub-cell of transistor rows."""
     data = kit.LPF2
+    rules = kit.RULES
     nmos, pmos = kits.device(kit, data["nmos"]), kits.device(kit, data["pmos"])
     n_rows, p_rows, _ = layout.recipe(sub.name)(kit, nmos, pmos, layout.composites(sub.fets))
     models = {nmos.name: UnitModel(kit, nmos), pmos.name: UnitModel(kit, pmos)}
@@ -64,14 +62,31 @@ def predict(kit, sub):
     nets = [{n for row in g[2] for r in row for p in r for n in p.nets + (p.gate,) if n} | {g[1]} for g in groups]
     shared = sorted(n for n in set().union(*nets) if sum(n in found for found in nets) > 1)
     shared = [n for n in shared if n not in ("vss", "vdd") or len(groups) > 1]
-    span = max(layout.group_span(kit, g[2], models[g[0].name]) for g in groups)
-    width = height = 0
-    for k, (device, body, group_rows) in enumerate(groups):
-        w, h = group_box(kit, device, group_rows, body, models[device.name], span, shared)
-        width = max(width, w)
-        if k:
-            height += -kit.RULES["ring_width"] if groups[k - 1][1] == body else layout.RING_SPACE
-        height += h
+    pitch = rules["bus_pitch"]
+
+    def column(members):
+        """Rings one over another, all as wide as the widest."""
+        boxes = [group_box(kit, g[2], g[1], models[g[0].name]) for g in members]
+        width = max(b[0] for b in boxes) + max(b[1] for b in boxes) + 2 * (rules["ring_clearance"]
+                                                                           + rules["ring_width"])
+        height = 0
+        for k, (box, (_, body, _)) in enumerate(zip(boxes, members)):
+            if k:
+                height += -rules["ring_width"] if members[k - 1][1] == body else layout.RING_SPACE
+            height += box[2]
+        return width, height
+
+    # one over another, or the NMOS groups left of the PMOS groups: the smaller box, as the drawer picks
+    width, height = column(groups)
+    if shared:
+        width += layout.LINK_SPACE + (len(shared) - 1) * pitch + rules["via1"] // 2
+    left = [g for g in groups if g[0].polarity == "n"]
+    right = [g for g in groups if g[0].polarity == "p"]
+    if left and right:
+        (lw, lh), (rw, rh) = column(left), column(right)
+        channel = 2 * layout.RING_SPACE + max(len(shared) - 1, 0) * pitch
+        if (lw + channel + rw) * max(lh, rh) < width * height:
+            width, height = lw + channel + rw, max(lh, rh)
     return width / 1000, height / 1000
 
 
@@ -111,3 +126,116 @@ def boxes(kit, netlist_text):
 def density(values):
     area = values.get("gate_um2", values.get("mim_um2", 0.0))
     return area / values["box_um2"] if values["box_um2"] else math.nan
+
+
+# room left between neighbouring sub-cells and around the block for the routing of the block, um
+CHANNEL = 6.0
+
+
+def gm_groups(found, channel=CHANNEL):
+    """The input stages as one item each way the arrangement allows: Gm1 and Gm4 side by side, mirrored
+    about the axis between them, with Gm2 and Gm3 outside them, in a row or in a column. Each is
+    (width, height, [(instance, cell, x, y)])."""
+    large = found["lpf2_gm"]
+    cell_small = "lpf2_gms" if "lpf2_gms" in found else "lpf2_gm"
+    small = found[cell_small]
+    order = [("Gm2", cell_small, small), ("Gm1", "lpf2_gm", large), ("Gm4", "lpf2_gm", large),
+             ("Gm3", cell_small, small)]
+    row_h = max(box["height_um"] for _, _, box in order)
+    col_w = max(box["width_um"] for _, _, box in order)
+    row, column, x, y = [], [], 0.0, 0.0
+    for instance, cell, box in order:
+        row.append((instance, cell, x, (row_h - box["height_um"]) / 2))
+        column.append((instance, cell, (col_w - box["width_um"]) / 2, y))
+        x += box["width_um"] + channel
+        y += box["height_um"] + channel
+    return [(x - channel, row_h, row), (col_w, y - channel, column)]
+
+
+def skyline(items, limit, channel):
+    """Bottom-left packing of (name, width, height, inner) items into a strip limit wide, each turned a
+    quarter where that leaves it lower. Returns the places (name, x, y, turned) and the strip's height."""
+    line = [(0.0, limit, 0.0)]
+    places = []
+    for name, width, height, _ in items:
+        best = None
+        for turned in (False, True):
+            w, h = (height, width) if turned else (width, height)
+            w, h = w + channel, h + channel
+            for start, (x, _, _) in enumerate(line):
+                if x + w > limit + 1e-9:
+                    break
+                covered = [seg for seg in line[start:] if seg[0] < x + w - 1e-9]
+                y = max(seg[2] for seg in covered)
+                if best is None or (y + h, x) < (best[0] + best[1], best[2]):
+                    best = (y, h, x, w, turned)
+        if best is None:
+            return None, math.inf
+        y, h, x, w, turned = best
+        places.append((name, x, y, turned))
+        rest = []
+        for sx, sw, sy in line:
+            if sx + sw <= x + 1e-9 or sx >= x + w - 1e-9:
+                rest.append((sx, sw, sy))
+                continue
+            if sx < x:
+                rest.append((sx, x - sx, sy))
+            if sx + sw > x + w:
+                rest.append((x + w, sx + sw - x - w, sy))
+        rest.append((x, w, y + h))
+        line = sorted(rest)
+    return places, max(seg[2] for seg in line)
+
+
+def floorplan(found, channel=CHANNEL):
+    """The block's arrangement: the input stages as one group, in a row or a column, and every other
+    sub-cell packed bottom left into the strip width of the least block area. Each gate-capacitance cell stands under its
+    node's MIM array when it fits inside the array's box. Returns the block box and the places."""
+    best = None
+    for group in gm_groups(found, channel):
+        plan = pack(found, group, channel)
+        if best is None or plan["area_um2"] < best["area_um2"]:
+            best = plan
+    return best
+
+
+def pack(found, group, channel):
+    items = [("input stages",) + group]
+    under = {}
+    for name in sorted(found):
+        if name in ("lpf2_gm", "lpf2_gms"):
+            continue
+        array = name.replace("_g", "_c") if re.fullmatch(r".*_g\d", name) else None
+        if array in found and found[name]["width_um"] <= found[array]["width_um"] \
+                and found[name]["height_um"] <= found[array]["height_um"]:
+            under[name] = array
+            continue
+        box = found[name]
+        items.append((name, box["width_um"], box["height_um"], [(name, name, 0.0, 0.0)]))
+    items.sort(key=lambda item: (-item[1] * item[2], item[0]))
+    least = max(min(item[1], item[2]) for item in items) + channel
+    total = sum(item[1] + channel for item in items)
+    best = None
+    for step in range(0, 201):
+        limit = least + (total - least) * step / 200
+        places, height = skyline(items, limit, channel)
+        if places is None:
+            continue
+        width = max(x + ((item[2] if turned else item[1]) + channel)
+                    for (name, x, y, turned), item in zip(places, items))
+        area = (width + channel) * (height + channel)
+        if best is None or area < best[0] - 1e-9:
+            best = (area, width + channel, height + channel, places)
+    _, block_w, block_h, packed = best
+    spots = []
+    for (name, x, y, turned), item in zip(packed, items):
+        for instance, cell, dx, dy in item[3]:
+            if turned:
+                dx, dy = dy, dx
+            spots.append((instance, cell, channel + x + dx, channel + y + dy, turned))
+    at = {p[0]: p for p in spots}
+    for name, array in under.items():
+        spots.append((name, name, at[array][2], at[array][3], at[array][4]))
+    counted = [p[1] for p in spots if p[0] not in under]
+    return {"width_um": block_w, "height_um": block_h, "area_um2": block_w * block_h, "places": spots,
+            "cells_um2": sum(found[c]["box_um2"] for c in counted), "under": under}

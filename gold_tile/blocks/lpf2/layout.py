@@ -3,11 +3,14 @@ matched group interleaved about the cell's axis."""
 
 import argparse
 import dataclasses
+import itertools
 import math
 import os
 import re
 import sys
 import tempfile
+
+import klayout.db as kdb
 
 from ... import kits, place
 from ...cells import build as cells_build
@@ -25,6 +28,9 @@ NARROW_ROW = 180.0
 
 # vertical room between the NMOS and PMOS rings of one sub-cell, nm
 RING_SPACE = 1400
+
+# from a ring to the first metal1 column that links groups, nm
+LINK_SPACE = 700
 
 # inner height of a ring in nm, so that no diffusion lies 15 um from its tap (LU.2 and LU.3)
 RING_HEIGHT = 27000
@@ -123,21 +129,22 @@ def flipped(piece):
 
 
 def folded(piece, chain, parts):
-    """A strip cut into parts of near-equal length; each cut leaves its node contacted on both sides."""
+    """A strip cut into parts whose longest is as short as it can be; each cut leaves its node contacted
+    on both sides."""
     parts = min(parts, len(piece.lengths))
     if parts <= 1:
         return [piece]
-    total = sum(piece.lengths)
-    cuts, done = [], 0.0
-    for index, value in enumerate(piece.lengths[:-1]):
-        done += value
-        left = parts - 1 - len(cuts)
-        if left and (done >= total * (len(cuts) + 1) / parts - 1e-9 or len(piece.lengths) - index - 1 == left):
-            cuts.append(index + 1)
-    bounds = [0] + cuts + [len(piece.lengths)]
+    count = len(piece.lengths)
+    best = None
+    for cuts in itertools.combinations(range(1, count), parts - 1):
+        bounds = (0,) + cuts + (count,)
+        longest = max(sum(piece.lengths[a:b]) for a, b in zip(bounds, bounds[1:]))
+        if best is None or longest < best[0] - 1e-9:
+            best = (longest, bounds)
+    bounds = best[1]
     nodes = [chain[0].d] + [f.s for f in chain]
     out = []
-    for k, (a, b) in enumerate(zip(bounds, bounds[1:])):
+    for a, b in zip(bounds, bounds[1:]):
         nets = (nodes[a],) + (None,) * (b - a - 1) + (nodes[b],)
         out.append(Piece(piece.label, piece.width, piece.lengths[a:b], nets, piece.gate))
     return out
@@ -166,21 +173,24 @@ def run(kit, device, pieces, body, net=None):
 # recipes: the rows of each group of a sub-cell, and the halves that the placement test compares
 
 def gm_rows(kit, nmos, pmos, chains):
+    """Tails over follower sinks, the pair and followers about the replica's two halves, then the
+    degeneration's two strips; the replica source folded to the tails' length in its own ring."""
     pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
     r = chains["r"][0]
-    replica = [Piece("r", r.width / 2, (r.length,), (r.s, r.d), r.g)] * 2
+    replica = Piece("r", r.width / 2, (r.length,), (r.s, r.d), r.g)
     da, db = chains["da"][0], chains["db"][0]
     deg = Piece("deg", da.width / 2, (da.length, db.length), (da.d, da.s, db.s), da.g, ("da", "db"))
+    tails = [pieces["ta"], flipped(pieces["tb"])]
     n_rows = [
-        [run(kit, nmos, [pieces["ta"], flipped(pieces["tb"])], "vss")],
+        [run(kit, nmos, tails, "vss")],
         [run(kit, nmos, [pieces["fkb"], flipped(pieces["fka"])], "vss")],
-        [run(kit, nmos, [pieces["pa"], replica[0], flipped(pieces["pb"])], "vss"),
-         run(kit, nmos, [deg], "vss")],
-        [run(kit, nmos, [pieces["fb"], replica[1], flipped(pieces["fa"])], "vss"),
-         run(kit, nmos, [flipped(deg)], "vss")],
+        [run(kit, nmos, [pieces["pa"], pieces["fb"], replica, flipped(replica), flipped(pieces["pb"]),
+                         flipped(pieces["fa"])], "vss")],
+        [run(kit, nmos, [deg, flipped(deg)], "vss")],
     ]
     rs = pieces["rs"]
-    p_rows = [[run(kit, pmos, [part], "vdd")] for part in folded(rs, chains["rs"], parts_for(rs))]
+    parts = parts_for(rs, run_length(tails))
+    p_rows = [[run(kit, pmos, [part], "vdd")] for part in folded(rs, chains["rs"], parts)]
     halves = ({"pa", "ta", "fka", "da", "fa"}, {"pb", "tb", "fkb", "db", "fb"})
     return n_rows, p_rows, halves
 
@@ -306,10 +316,114 @@ def chunks(kit, rows_, body, probes):
     return out + [current]
 
 
+class Crossing(Exception):
+    """Tracks of two linked nets would meet between two groups drawn side by side."""
+
+
+def column_order(left, right, nets, pitch):
+    """Order of the link columns between a left and a right column of groups. A track from the left
+    reaches its net's column, and one from the right reaches its own, so where a left track of net a
+    and a right track of net b share a height, a's column must stand left of b's."""
+    after = {net: set() for net in nets}
+    for a, ys_a in left.items():
+        for b, ys_b in right.items():
+            if a != b and a in after and b in after and any(abs(p - q) < pitch for p in ys_a for q in ys_b):
+                after[a].add(b)
+    order = []
+    waiting = {net: sum(net in found for found in after.values()) for net in nets}
+    ready = sorted(net for net in nets if not waiting[net])
+    while ready:
+        net = ready.pop(0)
+        order.append(net)
+        for following in sorted(after[net]):
+            waiting[following] -= 1
+            if not waiting[following]:
+                ready.append(following)
+        ready.sort()
+    if len(order) != len(nets):
+        raise Crossing("the link columns cannot be ordered")
+    return order
+
+
+def place_groups(kit, script, groups, probes, x0, shared, link_x):
+    """Groups one over another from (x0, 0), rings of one tap type sharing a side, every ring as wide
+    as the widest, so that shared sides meet only at their corners."""
+    rules = kit.RULES
+    trial = magic.Script(kit, script.cell)
+    inner = []
+    for device, body, ring, group_rows in groups:
+        done = rows.group(trial, kit, device, group_rows, body, ring, origin=(x0, 0), probes=probes[device.name])
+        inner.append(done.outer.enlarged(-rules["ring_width"] - rules["ring_clearance"], 0))
+    extent = (min(box.left for box in inner), max(box.right for box in inner))
+    drawn = []
+    top = None
+    for device, body, ring, group_rows in groups:
+        y = 0
+        if top is not None:
+            # an ntap ring keeps its nwell clear of a ptap ring
+            same = drawn[-1][1] == body
+            y = top - rules["ring_width"] if same else top + RING_SPACE
+            y += rules["ring_width"] + rules["ring_clearance"]
+        done = rows.group(script, kit, device, group_rows, body, ring, origin=(x0, y), probes=probes[device.name],
+                          links=shared, link_x=link_x, extent=extent)
+        drawn.append((done, body))
+        top = done.outer.top
+    return drawn
+
+
+def arrange(kit, sub, groups, probes, beside):
+    """Script, drawn groups and outer box of a sub-cell: every group one over another with the link
+    columns right of the rings, or the NMOS groups left of the PMOS groups with the link columns in the
+    channel between them. The columns are metal1 outside every ring, so a sub-cell wires on metal1 and
+    metal2 alone."""
+    nets = [{n for row in g[3] for r in row for p in r for n in p.nets + (p.gate,) if n} | {g[1]} for g in groups]
+    shared = sorted(n for n in set().union(*nets) if sum(n in found for found in nets) > 1)
+    shared = [n for n in shared if n not in ("vss", "vdd") or len(groups) > 1]
+    rules = kit.RULES
+    pitch = rules["bus_pitch"]
+    script = magic.Script(kit, sub.name)
+    trial = magic.Script(kit, sub.name)
+    if not beside:
+        edge = max(done.outer.right for done, _ in place_groups(kit, trial, groups, probes, 0, [], {}))
+        link_x = {net: edge + LINK_SPACE + k * pitch for k, net in enumerate(shared)}
+        drawn = place_groups(kit, script, groups, probes, 0, shared, link_x)
+    else:
+        left = [g for g in groups if g[0].polarity == "n"]
+        right = [g for g in groups if g[0].polarity == "p"]
+        probe_left = place_groups(kit, trial, left, probes, 0, [], {})
+        probe_right = place_groups(kit, trial, right, probes, 0, [], {})
+        edge = max(done.outer.right for done, _ in probe_left)
+        channel = 2 * RING_SPACE + max(len(shared) - 1, 0) * pitch
+        x_right = edge + channel - min(done.outer.left for done, _ in probe_right)
+        places = {net: edge + RING_SPACE + k * pitch for k, net in enumerate(shared)}
+        heights = []
+        for side, x0 in ((left, 0), (right, x_right)):
+            found = {}
+            for done, _ in place_groups(kit, trial, side, probes, x0, shared, places):
+                for net, tracks in done.tracks.items():
+                    found.setdefault(net, []).extend(y for _, _, y in tracks)
+            heights.append(found)
+        order = column_order(heights[0], heights[1], shared, rules["track_pitch_over"])
+        link_x = {net: edge + RING_SPACE + k * pitch for k, net in enumerate(order)}
+        drawn = place_groups(kit, script, left, probes, 0, shared, link_x)
+        drawn += place_groups(kit, script, right, probes, x_right, shared, link_x)
+
+    via1 = rules["via1"]
+    for net, x in link_x.items():
+        ys = [y for done, _ in drawn for _, _, y in done.tracks.get(net, [])]
+        script.paint(kit.MAGIC["met1"], x - via1 // 2, min(ys) - via1 // 2 - 60, x + via1 // 2, max(ys) + via1 // 2 + 60)
+    outer = drawn[0][0].outer
+    for done, _ in drawn[1:]:
+        outer += done.outer
+    if link_x:
+        outer += kdb.Box(min(link_x.values()) - via1, outer.bottom, max(link_x.values()) + via1, outer.top)
+    return script, drawn, outer
+
+
 def draw(kit, sub, folder):
-    """Magic script of one sub-cell: NMOS rows in ptap rings, PMOS rows in ntap rings above, one over
-    another, their shared nets joined on metal3 right of the rows. Returns the script, outer box, gate
-    places and the halves of its matched groups."""
+    """Magic script of one sub-cell: NMOS rows in ptap rings and PMOS rows in ntap rings, stacked or
+    side by side, whichever box is smaller, their shared nets joined on metal3. Returns the script,
+    outer box, gate places and the halves of its matched groups."""
     data = kit.LPF2
     nmos, pmos = kits.device(kit, data["nmos"]), kits.device(kit, data["pmos"])
     chains = composites(sub.fets)
@@ -317,35 +431,17 @@ def draw(kit, sub, folder):
     probes = {d.name: rows.Probes(kit, d, folder) for d in (nmos, pmos)}
     groups = [(nmos, "vss", "ptap", c) for c in chunks(kit, n_rows, "vss", probes[nmos.name])]
     groups += [(pmos, "vdd", "ntap", c) for c in chunks(kit, p_rows, "vdd", probes[pmos.name]) if p_rows]
-
-    # every group shares the left edge, and every net of several groups its own metal3 column
-    nets = [{n for row in g[3] for r in row for p in r for n in p.nets + (p.gate,) if n} | {g[1]} for g in groups]
-    shared = sorted(n for n in set().union(*nets) if sum(n in found for found in nets) > 1)
-    span = max(group_span(kit, g[3], probes[g[0].name]) for g in groups)
-    shared = [n for n in shared if n not in ("vss", "vdd") or len(groups) > 1]
-    pitch = kit.RULES["bus_pitch"]
-    link_x = {net: span + (k + 1) * pitch for k, net in enumerate(shared)}
-    script = magic.Script(kit, sub.name)
-    rules = kit.RULES
-    drawn = []
-    top = None
-    for device, body, ring, group_rows in groups:
-        y = 0
-        if top is not None:
-            # rings of one tap type share a side; an ntap ring keeps its nwell clear of the ptap ring
-            same = drawn[-1][1] == body
-            y = top - rules["ring_width"] if same else top + RING_SPACE
-            y += rules["ring_width"] + rules["ring_clearance"]
-        done = rows.group(script, kit, device, group_rows, body, ring, origin=(0, y), probes=probes[device.name],
-                          links=shared, link_x=link_x)
-        drawn.append((done, body))
-        top = done.outer.top
-
-    half = rules["met3_width"] // 2
-    via2 = rules["via2"]
-    for net, x in link_x.items():
-        ys = [y for done, _ in drawn for _, _, y in done.tracks.get(net, [])]
-        script.paint(kit.MAGIC["met3"], x - half, min(ys) - via2 // 2 - 60, x + half, max(ys) + via2 // 2 + 60)
+    best = None
+    for beside in (False, True):
+        if beside and not p_rows:
+            continue
+        try:
+            found = arrange(kit, sub, groups, probes, beside)
+        except Crossing:
+            continue
+        if best is None or found[2].area() < best[2].area():
+            best = found
+    script, drawn, outer = best
 
     # ports in the subcircuit's order, a supply on the ring of its own tap type
     for index, net in enumerate(sub.ports, start=1):
@@ -357,9 +453,6 @@ def draw(kit, sub, folder):
             raise ValueError(f"{sub.name}: port {net} is drawn nowhere")
         layer = kit.MAGIC["met1"] if net in ("vss", "vdd") else kit.MAGIC["met2"]
         script.port(net, layer, box.left, box.bottom, box.right, box.top, index)
-    outer = drawn[0][0].outer
-    for done, _ in drawn[1:]:
-        outer += done.outer
     gates = [g for done, _ in drawn for g in done.gates]
     return script, outer, gates, halves
 
