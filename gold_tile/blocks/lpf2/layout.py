@@ -243,26 +243,22 @@ def cmfb_rows(kit, nmos, pmos, chains):
 
 
 def bias_rows(kit, nmos, pmos, chains):
+    """The first diode's units with k and j at the middle of two rows, the tail-shaped diode m beside
+    them; each replica-source diode in a row of its own, and the PMOS units folded in two rows."""
     pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
     firsts = sorted((label for label in pieces if re.fullmatch(r"n\d+", label)), key=lambda s: int(s[1:]))
     half = len(firsts) // 2
-    left, right = firsts[:half], firsts[half:]
-    lower = [pieces[k] for k in left[:len(left) // 2]] + [pieces["k"]] + [pieces[k] for k in left[len(left) // 2:]]
-    upper = [pieces[k] for k in right[:len(right) // 2]] + [pieces["j"]] + [pieces[k] for k in right[len(right) // 2:]]
-    n_rows = [[run(kit, nmos, lower, "vss")], [run(kit, nmos, upper, "vss")], [run(kit, nmos, [pieces["m"]], "vss")]]
-    seconds = sorted((label for label in pieces if re.fullmatch(r"p\d+", label)), key=lambda s: int(s[1:]))
+    lower = [pieces[k] for k in firsts[:half]]
+    upper = [pieces[k] for k in firsts[half:]]
+    lower.insert(len(lower) // 2, pieces["k"])
+    upper.insert(len(upper) // 2, pieces["j"])
+    n_rows = [[run(kit, nmos, lower, "vss"), run(kit, nmos, [pieces["m"]], "vss")], [run(kit, nmos, upper, "vss")]]
     sources = sorted((label for label in pieces if re.fullmatch(r"s\d+", label)), key=lambda s: int(s[1:]))
-    target = run_length(lower)
-    parts = parts_for(pieces["q"], target / 3)
-    cut = {label: folded(pieces[label], chains[label], parts) for label in seconds + ["q"]}
-    p_rows = []
+    p_rows = [[run(kit, pmos, [pieces[label]], "vdd")] for label in sources]
+    seconds = sorted((label for label in pieces if re.fullmatch(r"p\d+", label)), key=lambda s: int(s[1:]))
+    cut = {label: folded(pieces[label], chains[label], 2) for label in seconds + ["q"]}
     for k in range(len(cut["q"])):
         order = [cut[seconds[0]][k], cut["q"][k]] + [cut[label][k] for label in seconds[1:]]
-        p_rows.append([run(kit, pmos, order if k % 2 == 0 else order[::-1], "vdd")])
-    parts = parts_for(pieces[sources[0]], target / len(sources))
-    cut = {label: folded(pieces[label], chains[label], parts) for label in sources}
-    for k in range(len(cut[sources[0]])):
-        order = [cut[label][k] for label in sources]
         p_rows.append([run(kit, pmos, order if k % 2 == 0 else order[::-1], "vdd")])
     return n_rows, p_rows, (set(), set())
 
