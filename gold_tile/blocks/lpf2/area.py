@@ -99,6 +99,26 @@ def predict_array(kit, side, counts, nets):
             len(grid) * (side + pitch["y"]) + pitch["margin_y"])
 
 
+# Under cap_mim_m3_2 the array shields metal3, so cells wired on metal1 and metal2 may stand under it,
+# above the metal2 tracks that take the lower rows' bottom plates down to the buses. Those tracks end
+# about 4.4 um over the bottom of the last row of entries, and the array's ring keeps 1.5 um at the top.
+TRACK_TOP = 4.4
+UNDER_CLEAR = 1.5
+
+
+def free_under(kit, device, side, counts, nets, width, height):
+    """(width, height, y) in um of the room under an array where a cell wired on metal1 and metal2 may
+    stand, or None where the array's shield or bottom plate lies on those metals."""
+    if {device.shield, device.bottom} & {"met1", "met2"}:
+        return None
+    tops = list(dict.fromkeys(t for t, _ in nets))
+    grid = place.centroid_grid(counts, [tops.index(t) for t, _ in nets])
+    pitch = ARRAY_PITCH[kit.NAME]
+    bottom = pitch["margin_y"] / 2 + (len(grid) - 2) * (side + pitch["y"]) + TRACK_TOP + UNDER_CLEAR
+    room = height - bottom - UNDER_CLEAR
+    return (width - 2 * UNDER_CLEAR - pitch["margin_x"] / 2, room, bottom) if room > 0 else None
+
+
 def boxes(kit, netlist_text):
     """Predicted box and gate or MIM area of every sub-cell of a sized lpf2 netlist, by name."""
     subs = layout.parse(netlist_text)
@@ -117,7 +137,8 @@ def boxes(kit, netlist_text):
     for name, (device, side, _, counts, nets) in caps.items():
         width, height = predict_array(kit, side, counts, nets)
         found[name] = {"width_um": width, "height_um": height, "devices": sum(counts),
-                       "mim_um2": sum(counts) * side * side}
+                       "mim_um2": sum(counts) * side * side, "free": free_under(kit, device, side, counts, nets,
+                                                                               width, height)}
     for values in found.values():
         values["box_um2"] = values["width_um"] * values["height_um"]
     return found
@@ -189,8 +210,9 @@ def skyline(items, limit, channel):
 
 def floorplan(found, channel=CHANNEL):
     """The block's arrangement: the input stages as one group, in a row or a column, and every other
-    sub-cell packed bottom left into the strip width of the least block area. Each gate-capacitance cell stands under its
-    node's MIM array when it fits inside the array's box. Returns the block box and the places."""
+    sub-cell packed bottom left into the strip width of the least block area. A cell wired on metal1 and
+    metal2 stands under a MIM array where the array's metal stack and its room allow. Returns the block
+    box and the places."""
     best = None
     for group in gm_groups(found, channel):
         plan = pack(found, group, channel)
@@ -199,16 +221,29 @@ def floorplan(found, channel=CHANNEL):
     return best
 
 
+def fill_under(found, channel):
+    """Cells placed under the arrays that allow it, largest first, side by side in each array's room:
+    cell -> (array, x, y) relative to the array's lower left."""
+    under = {}
+    rooms = {name: [values["free"], 0.0] for name, values in found.items() if values.get("free")}
+    cells = sorted((n for n in found if "free" not in found[n] and n not in ("lpf2_gm", "lpf2_gms")),
+                   key=lambda n: -found[n]["box_um2"])
+    for name in cells:
+        width, height = found[name]["width_um"], found[name]["height_um"]
+        for array in sorted(rooms):
+            (room_w, room_h, room_y), used = rooms[array]
+            if height <= room_h and used + width <= room_w:
+                under[name] = (array, UNDER_CLEAR + used, room_y)
+                rooms[array][1] = used + width + channel
+                break
+    return under
+
+
 def pack(found, group, channel):
     items = [("input stages",) + group]
-    under = {}
+    under = fill_under(found, channel)
     for name in sorted(found):
-        if name in ("lpf2_gm", "lpf2_gms"):
-            continue
-        array = name.replace("_g", "_c") if re.fullmatch(r".*_g\d", name) else None
-        if array in found and found[name]["width_um"] <= found[array]["width_um"] \
-                and found[name]["height_um"] <= found[array]["height_um"]:
-            under[name] = array
+        if name in ("lpf2_gm", "lpf2_gms") or name in under:
             continue
         box = found[name]
         items.append((name, box["width_um"], box["height_um"], [(name, name, 0.0, 0.0)]))
@@ -234,8 +269,31 @@ def pack(found, group, channel):
                 dx, dy = dy, dx
             spots.append((instance, cell, channel + x + dx, channel + y + dy, turned))
     at = {p[0]: p for p in spots}
-    for name, array in under.items():
-        spots.append((name, name, at[array][2], at[array][3], at[array][4]))
+    for name, (array, dx, dy) in under.items():
+        _, _, x, y, turned = at[array]
+        spots.append((name, name, x + (dy if turned else dx), y + (dx if turned else dy), turned))
     counted = [p[1] for p in spots if p[0] not in under]
     return {"width_um": block_w, "height_um": block_h, "area_um2": block_w * block_h, "places": spots,
             "cells_um2": sum(found[c]["box_um2"] for c in counted), "under": under}
+
+
+def table(found, plan, drawn=None):
+    """Markdown lines of the area model: every sub-cell's devices, gate or MIM area, predicted box and
+    density, drawn box where given, and the block box of the floorplan."""
+    lines = ["| sub-cell | devices | gate or MIM area (um2) | predicted box (um) | predicted (um2) | density |"
+             + (" drawn box (um) | drawn (um2) |" if drawn else ""),
+             "|---|---|---|---|---|---|" + ("---|---|" if drawn else "")]
+    for name in sorted(found):
+        values = found[name]
+        area = values.get("gate_um2", values.get("mim_um2", 0.0))
+        line = (f"| {name} | {values['devices']} | {area:,.0f} | {values['width_um']:.1f} x {values['height_um']:.1f} "
+                f"| {values['box_um2']:,.0f} | {100 * density(values):.0f}% |")
+        if drawn:
+            width, height = drawn[name]
+            line += f" {width:.1f} x {height:.1f} | {width * height:,.0f} |"
+        lines.append(line)
+    under = ", ".join(f"{cell} under {place_[0]}" for cell, place_ in sorted(plan["under"].items())) or "none"
+    lines += ["", f"Floorplan: {plan['width_um']:.1f} x {plan['height_um']:.1f} um, {plan['area_um2']:,.0f} um2 "
+              f"for {plan['cells_um2']:,.0f} um2 of sub-cell boxes, {CHANNEL:g} um of routing room around every "
+              f"sub-cell; cells under an array: {under}."]
+    return lines
