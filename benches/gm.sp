@@ -1,9 +1,9 @@
-* lpf2 transconductor bench: Gm, its 1% input range, output conductance and Gm off the common mode
+* lpf2 transconductor bench: Gm, its 1% input range, output conductance and Gm off the common mode, and the small stage's Gm
 .param vin_cm_offset=0
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Bbias vdd ibias I = 5n * (temper + 273.15) / 300.15
-Xbias ibias nb pb ps vdd 0 lpf2_bias
+Xbias ibias nb pb ps nbs pss vdd 0 lpf2_bias
 Vcmi cmi vcm {vin_cm_offset}
 Vin vd 0 0
 Ep inp cmi vd 0 0.5
@@ -12,6 +12,10 @@ Vop outp 0 {vdd/2}
 Von outn 0 {vdd/2}
 XDUT inp inn da db nb ps vdd 0 lpf2_gm
 Xout da db outp outn nb vdd 0 lpf2_mirror2
+XSMALL inp inn sda sdb nbs pss vdd 0 lpf2_gms
+Xsmallout sda sdb soutp soutn nb vdd 0 lpf2_mirror2
+Vsop soutp 0 {vdd/2}
+Vson soutn 0 {vdd/2}
 
 .control
 dc Vin -0.3 0.3 1m
@@ -20,6 +24,11 @@ let slope = deriv(iout)
 meas dc gm_s find slope at=0
 let gm_ns = gm_s * 1e9
 print gm_ns
+let small_iout = (i(Vsop) - i(Vson)) / 2
+let small_slope = deriv(small_iout)
+meas dc small_gm_s find small_slope at=0
+let small_gm_ns = small_gm_s * 1e9
+print small_gm_ns
 let flat = slope / gm_s - 0.99
 meas dc range_low when flat=0 rise=1
 meas dc range_high when flat=0 fall=last

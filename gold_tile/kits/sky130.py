@@ -139,24 +139,26 @@ def sim_files(folder):
 
 # lpf2: devices of the transconductors, CMFB and bias, as (lower, upper) shapes for composites, and
 # the count of lower devices in series. The pmos composites stack lower devices because
-# pfet_01v8_lvt has no model past L 20 um, and its diodes must stay over 4 UT at ff, fs and sf and 70 C. Each
-# input stage's tails, follower sinks and replica source are large, since their threshold match sets
-# the DC gain over mismatch, and they mirror reference diodes of their own shape in the bias. A mirror
-# between shapes of other model bins missed its ratio by 20 to 30%.
+# pfet_01v8_lvt has no model past L 20 um, and its diodes must stay over 4 UT at ff, fs and sf and 70 C.
+# Each input stage's tails, follower sinks and replica source mirror reference diodes of their own shape
+# in the bias, since a mirror between shapes of other model bins missed its ratio by 20 to 30%.
 LPF2 = {
     "nmos": "nfet_01v8_lvt",
     "pmos": "pfet_01v8_lvt",
     "nunit": ((2.0, 16.0), (2.0, 4.0)),
     "punit": ((0.84, 20.0), (0.84, 5.0), 4),
-    "tail": ((8.0, 20.0), (8.0, 10.0), 2),
-    "source": ((4.0, 20.0), (4.0, 10.0), 8),
     "mirror": ((0.84, 20.0), (0.84, 10.0), 4),
-    "pair": (14.0, 14.0),
-    "replica": (28.0, 20.0),
-    "follower": (14.0, 14.0),
-    "degeneration_width": 12.5,
     "sense": (1.0, 2.0),
     "cap": "cap_mim_m3_1",
+    "stages": {
+        # Gm1 and Gm4 set the DC gain over mismatch through the threshold match of their tails, follower
+        # sinks and replica sources, so these are large.
+        "gm": {"pair": (14.0, 14.0), "follower": (14.0, 14.0), "replica": (28.0, 20.0), "degeneration_width": 12.5,
+               "tail": ((8.0, 20.0), (8.0, 10.0), 2), "source": ((4.0, 20.0), (4.0, 10.0), 8)},
+        # Gm2 and Gm3 move only fc and Q, so their stage is the large one at half its W and L
+        "gms": {"pair": (7.0, 7.0), "follower": (7.0, 7.0), "replica": (14.0, 10.0), "degeneration_width": 6.25,
+                "tail": ((4.0, 10.0), (4.0, 5.0), 2), "source": ((2.0, 10.0), (2.0, 5.0), 8)},
+    },
 }
 
 # MIM capacitors and the unit sides allowed; area and edge terms come from the kit's own files
@@ -178,3 +180,4 @@ def cap_terms(corner):
             raise ValueError(f"{path} gives no {name}")
         found[name] = float(match.group(1)) + float(match.group(2))
     return found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6
+

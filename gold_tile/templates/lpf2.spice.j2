@@ -1,17 +1,19 @@
 * {{ cell }}: second order Butterworth Gm-C low-pass, fc {{ fc }} Hz, on {{ kit }}
 * written by gold-tile from the sizing of {{ cell }}; capacitors {{ capacitor }}: C1 {{ c1.units }} and C2 {{ c2.units }} MIM units, {{ c1.gates }} and {{ c2.gates }} gate units a side
 {% with cell = cell ~ "_bias" %}{% include "lpf2_bias.spice.j2" %}{% endwith %}
-{% with cell = cell ~ "_gm" %}{% include "lpf2_gm.spice.j2" %}{% endwith %}
+{% for stage in stages %}{% with cell = cell ~ "_" ~ stage.name %}{% include "lpf2_gm.spice.j2" %}{% endwith %}
+{% endfor -%}
 {% with cell = cell ~ "_mirror1", units = 3, mirror = mirror1 %}{% include "lpf2_mirror.spice.j2" %}{% endwith %}
 {% with cell = cell ~ "_mirror2", units = 1, mirror = mirror2 %}{% include "lpf2_mirror.spice.j2" %}{% endwith %}
 {% with cell = cell ~ "_cmfb1", sinks = 6 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
 {% with cell = cell ~ "_cmfb2", sinks = 2 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
 .subckt {{ cell }} vdd vss inp inn outp outn vcm ibias
-xbias ibias nb pb ps vdd vss {{ cell }}_bias
-* Gm1 drives node 1, Gm2 loads it, Gm3 integrates it onto the outputs, Gm4 feeds the outputs back
+xbias {{ bias_ports }} {{ cell }}_bias
+* Gm1 drives node 1, Gm2 loads it, Gm3 integrates it onto the outputs, Gm4 feeds the outputs back.
+* Only Gm1 and Gm4 set the DC gain, so Gm2 and Gm3 have the smaller stage.
 xgm1 inp inn i1p i1n nb ps vdd vss {{ cell }}_gm
-xgm2 n1n n1p i1p i1n nb ps vdd vss {{ cell }}_gm
-xgm3 n1p n1n i2p i2n nb ps vdd vss {{ cell }}_gm
+xgm2 n1n n1p i1p i1n nbs pss vdd vss {{ cell }}_gms
+xgm3 n1p n1n i2p i2n nbs pss vdd vss {{ cell }}_gms
 xgm4 outn outp i1p i1n nb ps vdd vss {{ cell }}_gm
 * Gm1, Gm2 and Gm4 share node 1's mirrors, so a mismatch of those mirrors scales Gm1 and Gm4 alike
 * and leaves the DC gain Gm1 / Gm4 alone.

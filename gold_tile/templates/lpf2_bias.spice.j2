@@ -1,6 +1,6 @@
 {% import "lpf2_devices.j2" as d -%}
-* {{ cell }}: ibias divided by {{ first_units }} and by {{ second_units }}; nb, pb and ps carry one unit's current
-.subckt {{ cell }} ibias nb pb ps vdd vss
+* {{ cell }}: ibias divided by {{ first_units }} and by {{ second_units }}; every reference carries one unit's current
+.subckt {{ cell }} {{ bias_ports }}
 * ibias into the first nmos diode
 {% for i in range(first_units) %}{{ d.composite("n" ~ (i + 1), "ibias", "ibias", "vss", "vss", nunit) }}
 {% endfor -%}
@@ -8,11 +8,13 @@
 {{ d.composite("k", "pb", "ibias", "vss", "vss", nunit) }}
 {% for i in range(second_units) %}{{ d.composite("p" ~ (i + 1), "pb", "pb", "vdd", "vdd", punit) }}
 {% endfor -%}
-* another into the diode ps of the replica sources, drawn in their own shape
-{{ d.composite("j", "ps", "ibias", "vss", "vss", nunit) }}
-{% for i in range(second_units) %}{{ d.composite("s" ~ (i + 1), "ps", "ps", "vdd", "vdd", source) }}
+{% for stage in stages -%}
+* references of the stage {{ stage.name }}: an nmos unit into the diode {{ stage.ps }} of its replica sources,
+* and a pmos unit into the diode {{ stage.nb }} of its tails, each drawn in the shape it feeds
+{{ d.composite("j" ~ stage.tag, stage.ps, "ibias", "vss", "vss", nunit) }}
+{% for i in range(second_units) %}{{ d.composite("s" ~ stage.tag ~ (i + 1), stage.ps, stage.ps, "vdd", "vdd", stage.source) }}
 {% endfor -%}
-* one pmos unit into the nmos diode nb, drawn in the shape of the tails
-{{ d.composite("q", "nb", "pb", "vdd", "vdd", punit) }}
-{{ d.composite("m", "nb", "nb", "vss", "vss", tail) }}
+{{ d.composite("q" ~ stage.tag, stage.nb, "pb", "vdd", "vdd", punit) }}
+{{ d.composite("m" ~ stage.tag, stage.nb, stage.nb, "vss", "vss", stage.tail) }}
+{% endfor -%}
 .ends {{ cell }}

@@ -42,20 +42,31 @@ def report(design, cell):
              "| device | W/L (um) |", "|---|---|"]
     shapes = [("nmos unit, lower and upper", design.nunit),
               (f"pmos unit, {design.punit[2]} lower in series and upper", design.punit[:2]),
-              (f"tail and follower sink, {design.tail[2]} lower in series and upper", design.tail[:2]),
-              (f"replica source, {design.source[2]} lower in series and upper", design.source[:2]),
-              (f"pmos mirror, {design.mirror[2]} lower in series and upper", design.mirror[:2]), ("input pair", (design.pair,)),
-              ("replica", (design.replica,)), ("degeneration half", (design.degeneration,)),
-              ("input follower", (design.follower,)), ("CMFB sense", (design.sense,))]
+              (f"pmos mirror, {design.mirror[2]} lower in series and upper", design.mirror[:2]),
+              ("CMFB sense", (design.sense,))]
+    for name, stage in design.stages.items():
+        shapes += [(f"{cell}_{name} input pair", (stage.pair,)), (f"{cell}_{name} input follower", (stage.follower,)),
+                   (f"{cell}_{name} replica", (stage.replica,)),
+                   (f"{cell}_{name} degeneration half", (stage.degeneration,)),
+                   (f"{cell}_{name} tail and follower sink, {stage.tail[2]} lower in series and upper", stage.tail[:2]),
+                   (f"{cell}_{name} replica source, {stage.source[2]} lower in series and upper", stage.source[:2])]
     for name, parts in shapes:
         lines.append(f"| {name} | {', '.join(f'{s.width:g}/{s.length:g}' for s in parts)} |")
+    areas = sizing.gate_areas(design.netlist(cell), {cap["model"] for cap in design.kit.CAPS.values()})
+    lines += ["", "| subcircuit | instances | gate area of one (um2) |", "|---|---|---|"]
+    lines += [f"| {name} | {count} | {total:.0f} |" for name, (_, total, count) in areas.items() if name != cell]
+    lines += [f"| {cell}'s own gate capacitor units | 1 | {areas[cell][0]:.0f} |",
+              f"| {cell} in all | 1 | {areas[cell][1]:.0f} |"]
     lines += ["", "| quantity | value |", "|---|---|",
               f"| bias division | {sizing.FIRST_UNITS} x {design.second_units} |",
               f"| unit current | {p['unit_current_na']:.4g} nA |",
-              f"| pair gm and source transconductance | {p['pair_gm_ns']:.4g} and {p['pair_gms_ns']:.4g} nS |",
-              f"| degeneration conductance, both halves | {p['degeneration_ns']:.4g} nS |",
-              f"| Gm | {p['gm_ns']:.4g} nS |",
-              f"| degeneration ratio | {p['rho']:.3f} |",
+              f"| {cell}_gm pair gm and source transconductance | {p['pair_gm_ns']:.4g} and {p['pair_gms_ns']:.4g} nS |",
+              f"| {cell}_gm degeneration conductance, both halves | {p['degeneration_ns']:.4g} nS |",
+              f"| {cell}_gm Gm | {p['gm_ns']:.4g} nS |",
+              f"| {cell}_gm degeneration ratio | {p['rho']:.3f} |",
+              f"| {cell}_gms pair gm, degeneration conductance of both halves and Gm | "
+              f"{p['small_pair_gm_ns']:.4g}, {p['small_degeneration_ns']:.4g} and {p['small_gm_ns']:.4g} nS |",
+              f"| {cell}_gms degeneration ratio | {p['small_rho']:.3f} |",
               f"| capacitor option | {design.capacitor} |",
               f"| MIM unit | {design.cap_side:g} x {design.cap_side:g} um |" if design.c2_units
               else "| MIM unit | none |",
@@ -76,7 +87,8 @@ def report(design, cell):
               f"| fc at passives_low and passives_high | {p['fc_passives_low_hz']:.4g} and "
               f"{p['fc_passives_high_hz']:.4g} Hz |",
               f"| Q from the capacitors | {p['q']:.4f} |",
-              f"| pole of each Gm, from its phase at 100 Hz | {p['mirror_pole_hz']:.4g} Hz |",
+              f"| pole of each Gm, from its phase at 100 Hz | {p['mirror_pole_hz']:.4g} Hz ({p['small_mirror_pole_hz']:.4g} "
+              f"Hz with {cell}_gms) |",
               f"| input-referred noise, 1 to 100 Hz | {p['irn_uvrms']:.4g} uVrms ({p['irn_hot_uvrms']:.4g} at 70 C) |",
               f"| 1/f share of the noise power, all devices and the pmos mirrors | {p['flicker_share_pct']:.3g}% and "
               f"{p['mirror_flicker_share_pct']:.3g}% |",

@@ -31,6 +31,10 @@ RHO = 1.0
 FIRST_UNITS = 8
 SECOND_UNITS = (2, 3, 4, 5, 6, 7, 8, 10, 12)
 
+# Gm2 and Gm3 may differ from Gm1 and Gm4 by this share, found within this many probes at the chosen current
+GM_MATCH = 0.005
+MATCH_PROBES = 3
+
 # Largest share of C1 that the devices on node 1 may take. The DC gain's spread over mismatch
 # needs large input stages, whose gates load node 1, so this share sets the least current.
 DEVICE_SHARE = 0.35
@@ -123,23 +127,52 @@ def device_view(kit, name, lower, upper=None, stack=1):
     return view
 
 
+def composite_um2(parts):
+    """Gate area of a composite: its upper device and every lower one of the stack."""
+    lower, upper, stack = parts
+    return upper.width * upper.length + stack * lower.width * lower.length
+
+
+@dataclasses.dataclass
+class Stage:
+    """The shapes of one input stage subcircuit; its follower sinks take the shape of its tails."""
+    pair: Shape
+    follower: Shape
+    replica: Shape
+    degeneration: Shape
+    tail: tuple
+    source: tuple
+
+    def gate_um2(self):
+        singles = 2 * (self.pair.width * self.pair.length + self.follower.width * self.follower.length
+                       + self.degeneration.width * self.degeneration.length)
+        return (singles + self.replica.width * self.replica.length + 4 * composite_um2(self.tail)
+                + composite_um2(self.source))
+
+
+# the input stage of Gm1 and Gm4, and the smaller one of Gm2 and Gm3
+LARGE, SMALL = "gm", "gms"
+
+
+def reference_tag(name):
+    """What the bias adds to the names of a stage's reference diodes and their nodes: nothing for the
+    stage gm (nb and ps), s for gms (nbs and pss)."""
+    return name.removeprefix("gm")
+
+
 @dataclasses.dataclass
 class Design:
-    """Everything the netlist needs, and what the sizing predicts for it."""
+    """Everything the netlist needs, and what the sizing predicts for it. stages maps each input stage
+    subcircuit's suffix to its shapes: gm for Gm1 and Gm4, gms for Gm2 and Gm3."""
     kit: object
     fc: float
     ibias: float
     second_units: int
     nunit: tuple
     punit: tuple
-    tail: tuple
-    source: tuple
     mirror: tuple
-    pair: Shape
-    replica: Shape
-    degeneration: Shape
     sense: Shape
-    follower: Shape
+    stages: dict
     capacitor: str = "mim"
     cap_side: float = 10.0
     c1_units: int = 1
@@ -157,19 +190,28 @@ class Design:
     def unit_current(self):
         return self.ibias / (FIRST_UNITS * self.second_units)
 
+    def stage_view(self, name, stage):
+        kit, data = self.kit, self.kit.LPF2
+        nmos, pmos = data["nmos"], data["pmos"]
+        tag = reference_tag(name)
+        return dict(name=name, nb="nb" + tag, ps="ps" + tag, tag=tag,
+                    pair=device_view(kit, nmos, stage.pair), follower=device_view(kit, nmos, stage.follower),
+                    replica=device_view(kit, nmos, stage.replica),
+                    degeneration=device_view(kit, nmos, stage.degeneration),
+                    tail=device_view(kit, nmos, *stage.tail), source=device_view(kit, pmos, *stage.source))
+
     def context(self, cell="lpf2"):
         kit, data = self.kit, self.kit.LPF2
         nmos, pmos = data["nmos"], data["pmos"]
         cap = kit.CAPS[data["cap"]]
         side = f"{self.cap_side:g}"
+        stages = [self.stage_view(name, stage) for name, stage in self.stages.items()]
+        nodes = " ".join(f"{view['nb']} {view['ps']}" for view in stages[1:])
         return dict(
             cell=cell, fc=f"{self.fc:g}", kit=kit.NAME, first_units=FIRST_UNITS, second_units=self.second_units,
             nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
-            tail=device_view(kit, nmos, *self.tail), source=device_view(kit, pmos, *self.source),
             mirror1=device_view(kit, pmos, *self.wide_mirror(3)), mirror2=device_view(kit, pmos, *self.mirror),
-            pair=device_view(kit, nmos, self.pair),
-            replica=device_view(kit, nmos, self.replica), degeneration=device_view(kit, nmos, self.degeneration),
-            sense=device_view(kit, pmos, self.sense), follower=device_view(kit, nmos, self.follower),
+            sense=device_view(kit, pmos, self.sense), stages=stages, bias_ports=f"ibias nb pb ps {nodes} vdd vss",
             capacitor=self.capacitor, c1=self.node_view(1), c2=self.node_view(2),
             cap={"model": cap["model"], "params": f"W={side} L={side}"})
 
@@ -196,16 +238,56 @@ def start(kit, fc, ibias, second_units=3):
     lower, upper = (Shape(*s) for s in data["nunit"])
     plower, pupper = (Shape(*s) for s in data["punit"][:2])
     mlower, mupper = (Shape(*s) for s in data["mirror"][:2])
-    composites = {name: (Shape(*data[name][0]), Shape(*data[name][1]), data[name][2]) for name in ("tail", "source")}
-    replica = Shape(*data["replica"])
-    width = data["degeneration_width"]
-    degeneration = Shape(width, grid(width / (RHO * replica.ratio)))
+    stages = {}
+    for name, shapes in data["stages"].items():
+        composites = {key: (Shape(*shapes[key][0]), Shape(*shapes[key][1]), shapes[key][2])
+                      for key in ("tail", "source")}
+        replica = Shape(*shapes["replica"])
+        width = shapes["degeneration_width"]
+        stages[name] = Stage(Shape(*shapes["pair"]), Shape(*shapes["follower"]), replica,
+                             Shape(width, grid(width / (RHO * replica.ratio))), composites["tail"],
+                             composites["source"])
     return Design(kit, fc, ibias, second_units, (lower, upper), (plower, pupper, data["punit"][2]),
-                  composites["tail"], composites["source"], (mlower, mupper, data["mirror"][2]),
-                  Shape(*data["pair"]), replica, degeneration, Shape(*data["sense"]), Shape(*data["follower"]))
+                  (mlower, mupper, data["mirror"][2]), Shape(*data["sense"]), stages)
 
 
-# the probe deck: the whole lpf2 for node capacitances, and one transconductor alone for Gm and noise
+def gate_areas(netlist, capacitors=()):
+    """Each subcircuit of a netlist as its own gate area and its gate area with its subcircuits' (um2),
+    and the count of its instances under the last subcircuit; instances of the capacitor models are
+    not counted."""
+    own, calls, order = {}, {}, []
+    cell = None
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1]
+            own[cell], calls[cell] = 0.0, []
+            order.append(cell)
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif cell is not None and words[0][0] in "Xx":
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            names = [word for word in words[1:] if "=" not in word]
+            if names[-1] in own:
+                calls[cell].append(names[-1])
+            elif names[-1] not in capacitors:
+                own[cell] += float(params["W"]) * float(params["L"])
+    area = {}
+    for name in order:
+        area[name] = own[name] + sum(area[called] for called in calls[name])
+    top = order[-1]
+    counts = {name: 0 for name in order}
+    counts[top] = 1
+    for name in reversed(order):
+        for called in calls[name]:
+            counts[called] += counts[name]
+    return {name: (own[name], area[name], counts[name]) for name in order}
+
+
+# the probe deck: the whole lpf2 for node capacitances, and each input stage alone on a mirror for its Gm
+# and noise
 PROBE = """lpf2 sizing probe
 {header}
 .temp {temp}
@@ -218,49 +300,52 @@ XDUT vdd 0 vcm vcm outp outn vcm ibias lpf2
 Cp outp 0 {load}
 Cn outn 0 {load}
 Bone vdd ione I = {ibias} * (temper + 273.15) / {room}
-Xone ione nbone pbone psone vdd 0 lpf2_bias
+Xone {bias_ports} lpf2_bias
 Vin vd 0 dc 0 ac 1
 Ep inp vcm vd 0 0.5
 En inn vcm vd 0 -0.5
-Vop op 0 {{vdd/2}}
-Von on 0 {{vdd/2}}
-XGM inp inn gda gdb nbone psone vdd 0 lpf2_gm
-XMIR gda gdb op on nbone vdd 0 lpf2_mirror2
-Hp np 0 Vop 0.5
-Hn no np Von -0.5
+{alone}
 {gate_probe}
 
 .control
 op
 {prints}
 ac dec 10 {band_low} 1k
-let phase = ph(v(no))
-meas ac gm_phase find phase at={band_high}
-noise v(no) Vin dec 10 {band_low} {band_high} 1
-setplot noise1
-print inoise_spectrum
-setplot noise2
-print all
+{phases}
+{noise}
 .endc
 .end
 """
 
+ALONE = """{chain} inp inn {chain}_da {chain}_db {nb}one {ps}one vdd 0 lpf2_{name}
+{chain}_mir {chain}_da {chain}_db {chain}_op {chain}_on nbone vdd 0 lpf2_mirror2
+V{chain}_op {chain}_op 0 {{vdd/2}}
+V{chain}_on {chain}_on 0 {{vdd/2}}
+H{chain}_p {chain}_np 0 V{chain}_op 0.5
+H{chain}_n {chain}_no {chain}_np V{chain}_on -0.5"""
+
 MODELS = {"n": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8_lvt"}
 
-# the transconductor alone: pair, degeneration, replica, output and sink
-ALONE = {"xgm.xpa": "n", "xgm.xda": "n", "xgm.xr": "n", "xmir.xoah": "p", "xmir.xka1h": "n"}
+# the devices of a stage alone: pair, degeneration, replica, output and sink
+ALONE_DEVICES = {".xpa": "n", ".xda": "n", ".xr": "n", "_mir.xoah": "p", "_mir.xka1h": "n"}
 
 # diodes as the nodes of their gate and of the rail or source under it
 DIODES = {"bias": ("ibias", "0"), "pmos reference": ("vdd", "xdut.pb"), "nmos reference": ("xdut.nb", "0"),
-          "replica source reference": ("vdd", "xdut.ps"),
-          "transconductor mirror": ("vdd", "xdut.i1p"), "replica": ("xdut.xgm1.vg", "xdut.xgm1.cs"),
+          "replica source reference": ("vdd", "xdut.ps"), "small nmos reference": ("xdut.nbs", "0"),
+          "small replica source reference": ("vdd", "xdut.pss"), "transconductor mirror": ("vdd", "xdut.i1p"),
+          "replica": ("xdut.xgm1.vg", "xdut.xgm1.cs"), "small replica": ("xdut.xgm2.vg", "xdut.xgm2.cs"),
           "sink mirror": ("xdut.cm1", "0")}
 
 # one device of every kind in the filter, for the gate leakage
 GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xtal", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
-         "replica": ("xdut.xgm1.xr", "n"), "mirror": ("xdut.xmirror1.xmal", "p"),
-         "output": ("xdut.xmirror1.xoal", "p"), "sink": ("xdut.xmirror1.xka1l", "n"),
-         "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
+         "replica": ("xdut.xgm1.xr", "n"), "small pair": ("xdut.xgm2.xpa", "n"), "small tail": ("xdut.xgm2.xtal", "n"),
+         "mirror": ("xdut.xmirror1.xmal", "p"), "output": ("xdut.xmirror1.xoal", "p"),
+         "sink": ("xdut.xmirror1.xka1l", "n"), "sense": ("xdut.xcmfb1.xpa", "p"), "bias": ("xdut.xbias.xn1l", "n")}
+
+
+def chain(name):
+    """The instance of a stage alone in the probe deck: xgm for the stage gm, xgms for gms."""
+    return "x" + name
 
 
 def node_devices():
@@ -280,10 +365,11 @@ def gate_probe(kit):
     return f"Xgate 0 vcm 0 0 {device.model} {kit.instance_params(GATE_WIDTH_PROBE, GATE_LENGTH)}"
 
 
-def probe_prints():
+def probe_prints(names):
     wanted = {("xgate", "n"): ("cgg",)}
-    for path, pol in ALONE.items():
-        wanted[(path, pol)] = ("id", "gm", "gmbs", "gds")
+    for name in names:
+        for suffix, pol in ALONE_DEVICES.items():
+            wanted[(chain(name) + suffix, pol)] = ("id", "gm", "gmbs", "gds")
     for path, pol, _ in sum(node_devices(), []):
         wanted[(path, pol)] = ("cgg", "cdd", "capbd")
     for path, pol in GATES.values():
@@ -294,32 +380,63 @@ def probe_prints():
     return "\n".join(lines)
 
 
-def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2):
-    """One ngspice start: the operating point of every chosen device and one transconductor's noise."""
+def probe_analyses(names):
+    """Each stage's phase at the top of the band, and its input noise spectrum; the first stage's noise
+    is also given device by device."""
+    phases, noise = [], []
+    for i, name in enumerate(names):
+        phases += [f"let phase_{name} = ph(v({chain(name)}_no))",
+                   f"meas ac {name}_phase find phase_{name} at={NOISE_BAND[1]}"]
+        noise += [f"noise v({chain(name)}_no) Vin dec 10 {NOISE_BAND[0]} {NOISE_BAND[1]}" + (" 1" if i == 0 else ""),
+                  f"setplot noise{2 * i + 1}", f"echo spectrum of {name}", "print inoise_spectrum"]
+        if i == 0:
+            noise += [f"setplot noise{2 * i + 2}", "print all"]
+    return "\n".join(phases), "\n".join(noise)
+
+
+def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2, operating_point=False):
+    """One ngspice start: the operating point of every chosen device, and unless operating_point each
+    stage's phase and noise alone. Returns the values, each stage's input noise spectrum and the first
+    stage's noise by device."""
+    names = list(design.stages)
+    phases, noise = ("", "") if operating_point else probe_analyses(names)
+    context = design.context()
+    alone = "\n".join(ALONE.format(chain=chain(view["name"]), name=view["name"], nb=view["nb"], ps=view["ps"])
+                      for view in context["stages"])
+    bias_ports = " ".join({"ibias": "ione", "vdd": "vdd", "vss": "0"}.get(word, word + "one")
+                          for word in context["bias_ports"].split())
     deck = PROBE.format(header=design.kit.sim_header(corner).rstrip(), temp=f"{kelvin - 273.15:g}", vdd=vdd,
                         netlist=design.netlist(), ibias=f"{design.ibias:g}", room=ROOM, load=LOAD,
-                        gate_probe=gate_probe(design.kit), prints=probe_prints(), band_low=NOISE_BAND[0],
-                        band_high=NOISE_BAND[1])
+                        bias_ports=bias_ports, alone=alone, gate_probe=gate_probe(design.kit),
+                        prints=probe_prints(names), band_low=NOISE_BAND[0], phases=phases, noise=noise)
     _, text = spice.run_text(deck, folder, "probe", kit=design.kit)
     values = {}
     for path, field, value in re.findall(r"^@m\.(\S+)\.m\w+\[(\w+)\]\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         values[(path, field)] = float(value)
-    phase = re.search(r"^gm_phase\s*=\s*([-+0-9.eE]+)", text, re.M)
-    if not phase:
-        raise spice.SimError(f"the sizing probe in {folder} printed no phase of Gm")
-    lag = -float(phase.group(1))
-    values[("pole", "hz")] = NOISE_BAND[1] / math.tan(lag) if lag > 0 else math.inf
     for i in range(len(DIODES)):
         found = re.search(rf"^diode_{i}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
         if found:
             values[("diode", i)] = float(found.group(1))
-    spectrum = [(float(f), float(v)) for f, v in
-                re.findall(r"^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", text, re.M)]
-    if len(spectrum) < 5 or not values:
+    if operating_point:
+        if not values:
+            raise spice.SimError(f"the sizing probe in {folder} printed no operating point")
+        return values, {}, {}
+    for name in names:
+        phase = re.search(rf"^{name}_phase\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not phase:
+            raise spice.SimError(f"the sizing probe in {folder} printed no phase of the stage {name}")
+        lag = -float(phase.group(1))
+        values[("pole", name)] = NOISE_BAND[1] / math.tan(lag) if lag > 0 else math.inf
+    spectra = {}
+    parts = re.split(r"^spectrum of (\w+)\s*$", text, flags=re.M)
+    for name, part in zip(parts[1::2], parts[2::2]):
+        spectra[name] = [(float(f), float(v)) for f, v in
+                         re.findall(r"^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", part, re.M)]
+    if any(len(spectra.get(name, ())) < 5 for name in names) or not values:
         raise spice.SimError(f"the sizing probe in {folder} printed no operating point or spectrum")
     contributions = {name: float(value) for name, value in
                      re.findall(r"^onoise_total\.m\.(\S+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
-    return values, spectrum, contributions
+    return values, spectra, contributions
 
 
 def node_capacitance(values, devices):
@@ -332,9 +449,10 @@ def node_capacitance(values, devices):
     return total
 
 
-def band_weight(frequency, fc):
-    """Gm1, Gm2 and Gm4 refer to the input with gain 1, Gm3 with abs(1 + j f / (sqrt(2) fc))."""
-    return 3.0 + 1.0 + frequency ** 2 / (2.0 * fc ** 2)
+def band_weights(frequency, fc):
+    """Weights of the two stages' input noise in the filter's: Gm1 and Gm4 refer to the input with gain 1,
+    and of Gm2 and Gm3 the first with gain 1 and the second with abs(1 + j f / (sqrt(2) fc))."""
+    return 2.0, 2.0 + frequency ** 2 / (2.0 * fc ** 2)
 
 
 def split_noise(spectrum):
@@ -346,16 +464,21 @@ def split_noise(spectrum):
     return max(white, 0.0), max(flicker, 0.0)
 
 
-def filter_noise(white, flicker, fc):
-    """Input-referred rms noise of the filter over the band, four transconductors alike."""
+def filter_noise(white, flicker, fc, small=None):
+    """Input-referred rms noise of the filter over the band, from the white and 1/f parts of Gm1 and Gm4's
+    input noise and small, those of Gm2 and Gm3 (the same as Gm1 and Gm4's when not given)."""
+    small_white, small_flicker = small if small is not None else (white, flicker)
     low, high = NOISE_BAND
     steps = 400
     points = [low * (high / low) ** (i / steps) for i in range(steps + 1)]
+
+    def density(f):
+        large, weight = band_weights(f, fc)
+        return (white + flicker / f) * large + (small_white + small_flicker / f) * weight
+
     total = 0.0
     for f0, f1 in zip(points, points[1:]):
-        y0 = (white + flicker / f0) * band_weight(f0, fc)
-        y1 = (white + flicker / f1) * band_weight(f1, fc)
-        total += 0.5 * (y0 + y1) * (f1 - f0)
+        total += 0.5 * (density(f0) + density(f1)) * (f1 - f0)
     return math.sqrt(total)
 
 
@@ -488,18 +611,27 @@ def capacitors(kit, gm, fc, parasitic1, parasitic2, option="mim", gate_per_um=0.
     return caps, extremes
 
 
-def pair_conductances(values):
-    """The pair's gate and source transconductances and the degeneration's conductance."""
-    gm_pair = values[("xgm.xpa", "gm")]
-    gms_pair = gm_pair + values[("xgm.xpa", "gmbs")] + values[("xgm.xpa", "gds")]
-    return gm_pair, gms_pair, values[("xgm.xda", "gds")] / 2
+def pair_conductances(values, name):
+    """A stage's pair gate and source transconductances and its degeneration's conductance."""
+    path = chain(name)
+    gm_pair = values[(f"{path}.xpa", "gm")]
+    gms_pair = gm_pair + values[(f"{path}.xpa", "gmbs")] + values[(f"{path}.xpa", "gds")]
+    return gm_pair, gms_pair, values[(f"{path}.xda", "gds")] / 2
 
 
-def noise_parts(values, spectrum):
-    """Gm of one transconductor and the white and 1/f parts of its input noise."""
-    gm_pair, gms_pair, conductance = pair_conductances(values)
+def noise_parts(values, spectrum, name):
+    """Gm of a stage, its degeneration ratio and the white and 1/f parts of its input noise."""
+    gm_pair, gms_pair, conductance = pair_conductances(values, name)
     rho = 2 * conductance / gms_pair
     return gm_pair / 2 * rho / (1 + rho), rho, *split_noise(spectrum)
+
+
+def matching_ratio(gm, gm_pair):
+    """The degeneration ratio that gives a stage whose pair has gm_pair the Gm gm."""
+    share = 2 * gm / gm_pair
+    if not 0 < share < 1:
+        raise Rejected(f"no degeneration gives Gm {gm * 1e9:.4g} nS with a pair of gm {gm_pair * 1e9:.4g} nS")
+    return share / (1 - share)
 
 
 def within_share(divisions, parasitic, gm_first, fc):
@@ -509,6 +641,27 @@ def within_share(divisions, parasitic, gm_first, fc):
     capacitance does not."""
     return [units for units in divisions
             if parasitic <= DEVICE_SHARE * gm_first / units / (2 * math.pi * math.sqrt(2) * fc)]
+
+
+def largest_passing(divisions, attempt, notes):
+    """The largest division that attempt passes, and what attempt returned for it. attempt raises Rejected
+    for a division that fails, and each failure is noted.
+
+    Every diode's voltage and every branch's current fall as the division rises, so the passing divisions
+    are the lowest ones, and a bisection finds the last."""
+    divisions = sorted(divisions)
+    passed, low, high = None, 0, len(divisions) - 1
+    while low <= high:
+        middle = (low + high + 1) // 2
+        try:
+            passed = (divisions[middle], attempt(divisions[middle]))
+            low = middle + 1
+        except Rejected as exc:
+            notes.append(f"ibias over {FIRST_UNITS * divisions[middle]} rejected: {exc}")
+            high = middle - 1
+    if passed is None:
+        raise Rejected(notes[-1] if notes else "no bias division to try")
+    return passed
 
 
 def size(kit, fc, ibias, folder, capacitor=None):
@@ -524,42 +677,46 @@ def size(kit, fc, ibias, folder, capacitor=None):
     design = start(kit, fc, ibias)
     design.capacitor = capacitor or CHOICE[kit.NAME]
     reference = design.unit_current
-    values, spectrum, _ = probe(design, os.path.join(folder, "start"))
-    gm, rho, white, flicker = noise_parts(values, spectrum)
+    values, spectra, _ = probe(design, os.path.join(folder, "start"))
+    parts = {name: noise_parts(values, spectra[name], name) for name in design.stages}
     parasitic1 = node_capacitance(values, node_devices()[0]) / 2
 
-    # the degeneration's conductance follows its W/L, so its length sets the ratio
-    old = design.degeneration
-    design.degeneration = Shape(old.width, grid(old.length * rho / RHO))
-    white *= (1 + RHO) ** 2 * rho ** 2 / ((1 + rho) ** 2 * RHO ** 2)
-    flicker *= (1 + RHO) ** 2 * rho ** 2 / ((1 + rho) ** 2 * RHO ** 2)
+    # The degeneration's conductance follows its W/L, so its length sets the ratio. Gm1 and Gm4's stage
+    # aims at RHO, and Gm2 and Gm3's at the ratio that gives it the same Gm with its own pair.
+    gm, rho = parts[LARGE][:2]
+    gm *= RHO * (1 + rho) / ((1 + RHO) * rho)
+    aims = {LARGE: RHO, SMALL: matching_ratio(gm, pair_conductances(values, SMALL)[0])}
+    noise = {}
+    for name, stage in design.stages.items():
+        rho, white, flicker = parts[name][1:]
+        old = stage.degeneration
+        stage.degeneration = Shape(old.width, grid(old.length * rho / aims[name]))
+        scale = (1 + aims[name]) ** 2 * rho ** 2 / ((1 + rho) ** 2 * aims[name] ** 2)
+        noise[name] = (white * scale, flicker * scale)
 
     # The least current whose noise at 70 C keeps its margin to the noise row. The white part
     # scales as 1/current at a fixed Gm per current, the 1/f part stays.
-    allowed = [units for units in SECOND_UNITS
-               if filter_noise(white * units * FIRST_UNITS * reference / ibias * HOT / ROOM, flicker, fc)
-               <= NOISE_LIMIT * NOISE_MARGIN]
+    def hot_noise(units):
+        scale = units * FIRST_UNITS * reference / ibias * HOT / ROOM
+        (white, flicker), (small_white, small_flicker) = noise[LARGE], noise[SMALL]
+        return filter_noise(white * scale, flicker, fc, (small_white * scale, small_flicker))
+
+    allowed = [units for units in SECOND_UNITS if hot_noise(units) <= NOISE_LIMIT * NOISE_MARGIN]
     if not allowed:
         raise Rejected(f"no bias division of {ibias * 1e9:g} nA keeps the noise under "
                        f"{NOISE_LIMIT * NOISE_MARGIN * 1e6:g} uVrms")
 
-    gm *= RHO * (1 + rho) / ((1 + RHO) * rho)
     loaded = within_share(allowed, parasitic1, gm * ibias / (FIRST_UNITS * reference), fc)
     if not loaded:
         raise Rejected(f"no bias division of {ibias * 1e9:g} nA keeps the devices under "
                        f"{DEVICE_SHARE:g} of C1 ({parasitic1 * 1e12:.3g} pF)")
     allowed = loaded
 
-    # the largest division that both rejections pass
-    for units in sorted(allowed, reverse=True):
+    def attempt(units):
         design.second_units = units
-        try:
-            hot = reject(design, os.path.join(folder, f"ff70_{units}"))
-            break
-        except Rejected as exc:
-            design.notes.append(f"ibias over {FIRST_UNITS * units} rejected: {exc}")
-    else:
-        raise Rejected(design.notes[-1])
+        return reject(design, os.path.join(folder, f"ff70_{units}"))
+
+    design.second_units, hot = largest_passing(allowed, attempt, design.notes)
     finish(design, folder)
     name = min(hot, key=lambda key: hot[key][0])
     design.predicted["least_diode_ut"] = hot[name][0] / thermal_voltage(HOT)
@@ -570,14 +727,23 @@ def size(kit, fc, ibias, folder, capacitor=None):
 def finish(design, folder):
     """Gm, node capacitances and noise at the chosen current, and the capacitor units from them."""
     kit, fc, ibias = design.kit, design.fc, design.ibias
-    values, spectrum, contributions = probe(design, os.path.join(folder, "final"))
-    gm, rho, white, flicker = noise_parts(values, spectrum)
+
+    # Gm2 and Gm3's degeneration length brought to Gm1 and Gm4's Gm at this current
+    for count in range(MATCH_PROBES):
+        values, spectra, contributions = probe(design, os.path.join(folder, f"final{count + 1}"))
+        gm, rho, white, flicker = noise_parts(values, spectra[LARGE], LARGE)
+        gm_small, rho_small, *small = noise_parts(values, spectra[SMALL], SMALL)
+        if abs(gm_small / gm - 1) <= GM_MATCH or count == MATCH_PROBES - 1:
+            break
+        stage = design.stages[SMALL]
+        aim = matching_ratio(gm, pair_conductances(values, SMALL)[0])
+        stage.degeneration = Shape(stage.degeneration.width, grid(stage.degeneration.length * rho_small / aim))
 
     # node capacitances in differential terms, the output load included
     node1, node2 = node_devices()
     parasitic1 = node_capacitance(values, node1) / 2
     parasitic2 = (node_capacitance(values, node2) + LOAD) / 2
-    pole = values[("pole", "hz")]
+    pole = values[("pole", LARGE)]
     gate_per_um = abs(values[("xgate", "cgg")]) / GATE_WIDTH_PROBE
     caps, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2, design.capacitor, gate_per_um, pole)
     design.cap_side, (design.c1_units, design.c2_units) = caps.side, caps.units
@@ -586,12 +752,14 @@ def finish(design, folder):
     total1, total2 = caps.node(0), caps.node(1)
     nominal = cutoff(gm, total1, total2, pole)
 
-    flicker_mirrors = sum(v ** 2 for k, v in contributions.items()
-                          if k.endswith(".1overf") and k.startswith(("xmir.xm", "xmir.xo")))
+    mirrors = tuple(f"{chain(LARGE)}_mir.{device}" for device in ("xm", "xo"))
+    flicker_mirrors = sum(v ** 2 for k, v in contributions.items() if k.endswith(".1overf") and k.startswith(mirrors))
     total_noise = sum(v ** 2 for k, v in contributions.items() if k.count(".") == 2)
     current = design.unit_current
-    noise = filter_noise(white, flicker, nominal)
-    gm_pair, gms_pair, conductance = pair_conductances(values)
+    noise = filter_noise(white, flicker, nominal, small)
+    gm_pair, gms_pair, conductance = pair_conductances(values, LARGE)
+    gm_pair_small, _, conductance_small = pair_conductances(values, SMALL)
+    stages = len(design.stages)
     design.predicted = {
         "unit_current_na": current * 1e9,
         "pair_gm_ns": gm_pair * 1e9,
@@ -599,6 +767,10 @@ def finish(design, folder):
         "degeneration_ns": conductance * 1e9,
         "gm_ns": gm * 1e9,
         "rho": rho,
+        "small_pair_gm_ns": gm_pair_small * 1e9,
+        "small_degeneration_ns": conductance_small * 1e9,
+        "small_gm_ns": gm_small * 1e9,
+        "small_rho": rho_small,
         "c1_pf": total1 * 1e12,
         "c2_pf": total2 * 1e12,
         "parasitic1_pf": parasitic1 * 1e12,
@@ -608,11 +780,12 @@ def finish(design, folder):
         "fc_passives_high_hz": extremes["high"],
         "q": math.sqrt(total1 / total2),
         "mirror_pole_hz": pole,
+        "small_mirror_pole_hz": values[("pole", SMALL)],
         "irn_uvrms": noise * 1e6,
-        "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal) * 1e6,
-        "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal) ** 2 / noise ** 2),
+        "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal, (small[0] * HOT / ROOM, small[1])) * 1e6,
+        "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal, (small[0], 0)) ** 2 / noise ** 2),
         "mirror_flicker_share_pct": 100 * flicker_mirrors / total_noise if total_noise else 0.0,
-        "idd_na": (ibias * (1 + 2 / FIRST_UNITS) + current * (1 + 4 * 6 + 2 * 2)) * 1e9,
+        "idd_na": (ibias * (1 + (1 + stages) / FIRST_UNITS) + current * (stages + 4 * 6 + 2 * 2)) * 1e9,
         "gate_pf_per_um": gate_per_um * 1e12,
         "mim_share1": caps.share(0),
         "mim_share2": caps.share(1),
@@ -637,7 +810,8 @@ def reject(design, folder):
     returns the least value of each diode."""
     least = {}
     for corner, vdd in REJECTION_CORNERS:
-        values, _, _ = probe(design, os.path.join(folder, corner), corner=corner, kelvin=HOT, vdd=vdd)
+        values = probe(design, os.path.join(folder, corner), corner=corner, kelvin=HOT, vdd=vdd,
+                       operating_point=True)[0]
         diodes = {name: values.get(("diode", i), math.nan) for i, name in enumerate(DIODES)}
         check_diodes(diodes, corner=corner)
         check_gate_leakage({name: (abs(values[(path, "igs")]) + abs(values[(path, "igd")])
