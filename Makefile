@@ -9,7 +9,7 @@ CONFIGS_sg13g2 = prims-sg13g2 cdac8-sg13g2
 # the longest run first
 CONFIGS = lpf2-sky130 cdac8-sg13g2 cdac8-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 lef-update signoff check-rings capstudy pytest test pending mc dr-check bench-check
+.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 lef-update signoff check-rings capstudy sensitivity pytest test pending mc dr-check bench-check
 
 all: install cells blocks
 
@@ -70,6 +70,10 @@ check-rings:
 # lpf2 on the schematic with each capacitor option at every corner of the lock (a few minutes)
 capstudy:
 	$(PYTHON) -m gold_tile.blocks.lpf2.study --kit $(KIT) -o build/capstudy/$(KIT)
+
+# lpf2's DC gain and fc spread over threshold mismatch, device by device, at tt (about a minute)
+sensitivity: blocks-sky130
+	$(PYTHON) -m gold_tile.blocks.lpf2.sensitivity --netlist build/sky130/lpf2/lpf2.spice -o build/sensitivity
 
 pytest:
 	@$(COST) run pytest -- $(PYTHON) -m pytest -q tests

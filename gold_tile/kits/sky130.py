@@ -181,3 +181,15 @@ def cap_terms(corner):
         found[name] = float(match.group(1)) + float(match.group(2))
     return found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6
 
+
+def threshold_mismatch():
+    """Threshold mismatch of each transistor model in V um: the sigma of a device is this over sqrt(W L),
+    from sw_mm_vth0 of the combined library's global parameters."""
+    path = pdk_path(PDK_DIR, "libs.tech", "combined", "continuous", "models_global.spice")
+    with open(path) as handle:
+        text = handle.read()
+    terms = {f"sky130_fd_pr__{name}": float(value)
+             for name, value in re.findall(r"\bsw_mm_vth0_sky130_fd_pr__(\w+)\s*=\s*([-+0-9.eE]+)", text)}
+    if not terms:
+        raise ValueError(f"{path} gives no sw_mm_vth0 term")
+    return terms
