@@ -159,6 +159,13 @@ def run_length(pieces):
     return sum(sum(p.lengths) + 1.5 for p in pieces)
 
 
+def part_width(width, parts):
+    """Width of one of parts parallel parts of a device, um. The kit's generator centres a unit's
+    diffusion on its origin, so a part takes a 10 nm step, a few nm off the device's width in all,
+    well within the 1% that LVS allows."""
+    return round(width / parts * 100) / 100
+
+
 def dummy(kit, device, width, net):
     return Piece("D", width, (device.lmin,), (net, net), net)
 
@@ -177,9 +184,9 @@ def gm_rows(kit, nmos, pmos, chains):
     degeneration's two strips; the replica source folded to the tails' length in its own ring."""
     pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
     r = chains["r"][0]
-    replica = Piece("r", r.width / 2, (r.length,), (r.s, r.d), r.g)
+    replica = Piece("r", part_width(r.width, 2), (r.length,), (r.s, r.d), r.g)
     da, db = chains["da"][0], chains["db"][0]
-    deg = Piece("deg", da.width / 2, (da.length, db.length), (da.d, da.s, db.s), da.g, ("da", "db"))
+    deg = Piece("deg", part_width(da.width, 2), (da.length, db.length), (da.d, da.s, db.s), da.g, ("da", "db"))
     tails = [pieces["ta"], flipped(pieces["tb"])]
     n_rows = [
         [run(kit, nmos, tails, "vss")],
@@ -242,24 +249,45 @@ def cmfb_rows(kit, nmos, pmos, chains):
     return n_rows, p_rows, halves
 
 
+def packed_rows(kit, device, body, pieces, length):
+    """Rows no longer than length (um): the pieces of each width in order, folded where one alone is
+    longer, then a short row of one width beside a short row of another where both fit."""
+    widths = {}
+    for piece, chain in pieces:
+        for part in folded(piece, chain, parts_for(piece, length)):
+            widths.setdefault(part.width, []).append(part)
+    rows_ = []
+    for width in sorted(widths, reverse=True):
+        current = []
+        for part in widths[width]:
+            if current and run_length(current + [part]) > length:
+                rows_.append([current])
+                current = []
+            current.append(part)
+        rows_.append([current])
+    joined = []
+    for row in sorted(rows_, key=lambda r: -run_length(r[0])):
+        mate = next((j for j in joined if run_length(j[0]) + run_length(row[0]) <= length
+                     and all(r[0].width != row[0][0].width for r in j)), None)
+        if mate is None:
+            joined.append(list(row))
+        else:
+            mate.append(row[0])
+    return [[run(kit, device, r, body) for r in row] for row in joined]
+
+
 def bias_rows(kit, nmos, pmos, chains):
-    """The first diode's units with k and j at the middle of two rows, the tail-shaped diode m beside
-    them; each replica-source diode in a row of its own, and the PMOS units folded in two rows."""
-    pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
+    """Every reference in rows of the longest replica-source diode's length, the first diode's units
+    about the references that they feed, NMOS and PMOS apart."""
+    pieces = {label: (piece_of(label, chain), chain) for label, chain in chains.items()}
     firsts = sorted((label for label in pieces if re.fullmatch(r"n\d+", label)), key=lambda s: int(s[1:]))
     half = len(firsts) // 2
-    lower = [pieces[k] for k in firsts[:half]]
-    upper = [pieces[k] for k in firsts[half:]]
-    lower.insert(len(lower) // 2, pieces["k"])
-    upper.insert(len(upper) // 2, pieces["j"])
-    n_rows = [[run(kit, nmos, lower, "vss"), run(kit, nmos, [pieces["m"]], "vss")], [run(kit, nmos, upper, "vss")]]
-    sources = sorted((label for label in pieces if re.fullmatch(r"s\d+", label)), key=lambda s: int(s[1:]))
-    p_rows = [[run(kit, pmos, [pieces[label]], "vdd")] for label in sources]
-    seconds = sorted((label for label in pieces if re.fullmatch(r"p\d+", label)), key=lambda s: int(s[1:]))
-    cut = {label: folded(pieces[label], chains[label], 2) for label in seconds + ["q"]}
-    for k in range(len(cut["q"])):
-        order = [cut[seconds[0]][k], cut["q"][k]] + [cut[label][k] for label in seconds[1:]]
-        p_rows.append([run(kit, pmos, order if k % 2 == 0 else order[::-1], "vdd")])
+    nmos_order = firsts[:half] + sorted(label for label in pieces if label not in firsts and "nfet" in
+                                        chains[label][0].model) + firsts[half:]
+    pmos_order = sorted(label for label in pieces if "pfet" in chains[label][0].model)
+    length = max(ROW_LENGTH, max(run_length([pieces[label][0]]) for label in pmos_order))
+    n_rows = packed_rows(kit, nmos, "vss", [pieces[label] for label in nmos_order], length)
+    p_rows = packed_rows(kit, pmos, "vdd", [pieces[label] for label in pmos_order], length)
     return n_rows, p_rows, (set(), set())
 
 
@@ -275,8 +303,7 @@ def gate_rows(kit, nmos, pmos, chains):
         sides.setdefault(fet.g, []).append(fet)
     first, second = sorted(sides)
     parts = max(1, math.ceil(max(f.width for f in chains[next(iter(chains))]) / GATE_PART))
-    # the parts take the 5 nm grid, a few nm off the unit's width, well within the 1% that LVS allows
-    pieces = {net: [Piece(f"{net}", round(f.width / parts * 200) / 200, (f.length,), (f.s, f.d), f.g)
+    pieces = {net: [Piece(f"{net}", part_width(f.width, parts), (f.length,), (f.s, f.d), f.g)
                     for f in fets for _ in range(parts)] for net, fets in sides.items()}
     order = []
     for k in range(len(pieces[first]) // 2):
