@@ -7,7 +7,7 @@ from gold_tile.blocks.lpf2 import area, layout
 from gold_tile.cells.rows import Piece
 from gold_tile.checks import placement, rings
 
-CELLS = ("lpf2_gm", "lpf2_mirror1", "lpf2_mirror2", "lpf2_cmfb1", "lpf2_cmfb2", "lpf2_bias", "lpf2_g1", "lpf2_g2",
+CELLS = ("lpf2_gm", "lpf2_gms", "lpf2_mirror1", "lpf2_mirror2", "lpf2_cmfb1", "lpf2_cmfb2", "lpf2_bias", "lpf2_g1", "lpf2_g2",
          "lpf2_c1", "lpf2_c2")
 
 COMPOSITE = """* a composite and a lone device

@@ -132,11 +132,12 @@ def boxes(kit, netlist_text):
         if not layout.has_recipe(name):
             continue
         width, height = predict(kit, sub)
-        found[name] = {"width_um": width, "height_um": height, "devices": len(sub.fets),
+        used = sum(1 for line in (top.text.splitlines() if top else []) if line.split()[-1:] == [name])
+        found[name] = {"width_um": width, "height_um": height, "devices": len(sub.fets), "instances": used or 1,
                        "gate_um2": sum(f.width * f.length for f in sub.fets)}
     for name, (device, side, _, counts, nets) in caps.items():
         width, height = predict_array(kit, side, counts, nets)
-        found[name] = {"width_um": width, "height_um": height, "devices": sum(counts),
+        found[name] = {"width_um": width, "height_um": height, "devices": sum(counts), "instances": 1,
                        "mim_um2": sum(counts) * side * side, "free": free_under(kit, device, side, counts, nets,
                                                                                width, height)}
     for values in found.values():
@@ -280,13 +281,13 @@ def pack(found, group, channel):
 def table(found, plan, drawn=None):
     """Markdown lines of the area model: every sub-cell's devices, gate or MIM area, predicted box and
     density, drawn box where given, and the block box of the floorplan."""
-    lines = ["| sub-cell | devices | gate or MIM area (um2) | predicted box (um) | predicted (um2) | density |"
-             + (" drawn box (um) | drawn (um2) |" if drawn else ""),
-             "|---|---|---|---|---|---|" + ("---|---|" if drawn else "")]
+    lines = ["| sub-cell | instances | devices | gate or MIM area (um2) | predicted box (um) | predicted (um2) "
+             "| density |" + (" drawn box (um) | drawn (um2) |" if drawn else ""),
+             "|---|---|---|---|---|---|---|" + ("---|---|" if drawn else "")]
     for name in sorted(found):
         values = found[name]
         area = values.get("gate_um2", values.get("mim_um2", 0.0))
-        line = (f"| {name} | {values['devices']} | {area:,.0f} | {values['width_um']:.1f} x {values['height_um']:.1f} "
+        line = (f"| {name} | {values['instances']} | {values['devices']} | {area:,.0f} | {values['width_um']:.1f} x {values['height_um']:.1f} "
                 f"| {values['box_um2']:,.0f} | {100 * density(values):.0f}% |")
         if drawn:
             width, height = drawn[name]

@@ -5,7 +5,7 @@ import shutil
 import tempfile
 
 from ... import kits
-from . import sizing
+from . import area, sizing
 
 BLOCKS = ("lpf2",)
 
@@ -38,7 +38,7 @@ def report(design, cell):
     """The sizing report: sizes, capacitor units and the predicted figures at tt and 27 C."""
     p = design.predicted
     lines = [f"# {cell} sizing on {design.kit.NAME}", "",
-             f"fc {design.fc:g} Hz from ibias {design.ibias * 1e9:g} nA. No layout is drawn yet.", "",
+             f"fc {design.fc:g} Hz from ibias {design.ibias * 1e9:g} nA. The block's layout is not assembled yet.", "",
              "| device | W/L (um) |", "|---|---|"]
     shapes = [("nmos unit, lower and upper", design.nunit),
               (f"pmos unit, {design.punit[2]} lower in series and upper", design.punit[:2]),
@@ -94,6 +94,10 @@ def report(design, cell):
               f"{p['mirror_flicker_share_pct']:.3g}% |",
               f"| supply current | {p['idd_na']:.4g} nA |",
               f"| least diode voltage at ff, fs and sf and 70 C | {p['least_diode_ut']:.3f} UT ({design.least_diode}) |"]
+    if hasattr(design.kit, "STRIP_TYPES"):
+        found = area.boxes(design.kit, design.netlist(cell))
+        lines += ["", "Area of each sub-cell, predicted from the row drawer's pitch, and the block box of the "
+                      "floorplan that packs them:", ""] + area.table(found, area.floorplan(found))
     if design.notes:
         lines += ["", "Bias divisions tried and rejected:", ""] + [f"- {note}" for note in design.notes]
     return "\n".join(lines) + "\n"
