@@ -149,7 +149,7 @@ LPF2 = {
     "punit": ((0.84, 20.0), (0.84, 5.0), 4),
     "mirror": ((0.84, 20.0), (0.84, 10.0), 4),
     "sense": (1.0, 2.0),
-    "cap": "cap_mim_m3_1",
+    "cap": "cap_mim_m3_2",
     "stages": {
         # Gm1 and Gm4 set the DC gain over mismatch through the threshold match of their tails, follower
         # sinks and replica sources, so these are large.
@@ -161,9 +161,10 @@ LPF2 = {
     },
 }
 
-# MIM capacitors and the unit sides allowed; area and edge terms come from the kit's own files
+# MIM capacitors of lpf2 and the unit sides allowed; area and edge terms come from the kit's own files.
+# cap_mim_m3_2 leaves metal1 to metal3 free under its arrays for transistor rows and their buses.
 CAPS = {
-    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1", "side": (5.0, 15.0)},
+    "cap_mim_m3_2": {"model": "sky130_fd_pr__cap_mim_m3_2", "side": (5.0, 15.0)},
 }
 CAP_CORNERS = {"nominal": "nom", "low": "low", "high": "high"}
 
