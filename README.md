@@ -74,7 +74,7 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
     gold-tile block lpf2 --kit sky130 --fc 100
 
-sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, and `lpf2_sizing.md`, the sizing report with the predicted figures, into `build/lpf2` (or `-o FOLDER`). No layout is drawn yet, and lpf2 is not designed on sg13g2 yet, so that kit is refused. The sizing runs ngspice a few times and takes about 15 s. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
+sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, and `lpf2_sizing.md`, the sizing report with the predicted figures, into `build/lpf2` (or `-o FOLDER`). No layout is drawn yet, and lpf2 is not designed on sg13g2 yet, so that kit is refused. The sizing runs ngspice about ten times and takes about 45 s on one core. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, `make sensitivity` gives each device's share of the DC gain's and fc's spread over threshold mismatch at tt (about a minute), and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
 
 ## Monte Carlo
 

@@ -1,6 +1,6 @@
 # lpf2 on sky130
 
-lpf2 is our second order Butterworth Gm-C low-pass filter at 100 Hz for 1.2 V, after the Transconductor II filter of the thesis on low voltage, low power continuous time filters (Sections 2.2 to 2.4). It is fully differential, runs every device in weak inversion at a third of a nanoampere a branch, and draws about 16 nA with its bias. So far it exists as a sized schematic on sky130. `gold-tile block lpf2 --kit sky130 --fc 100` sizes it and writes the netlist and a sizing report, and `signoff/lpf2-sky130.toml` holds that schematic to every row of the specification. No layout is drawn yet.
+lpf2 is our second order Butterworth Gm-C low-pass filter at 100 Hz for 1.2 V, after the Transconductor II filter of the thesis on low voltage, low power continuous time filters (Sections 2.2 to 2.4). It is fully differential, runs every device in weak inversion at a third of a nanoampere a branch, and draws about 17 nA with its bias. So far it exists as a sized schematic on sky130. `gold-tile block lpf2 --kit sky130 --fc 100` sizes it and writes the netlist and a sizing report, and `signoff/lpf2-sky130.toml` holds that schematic to every row of the specification. No layout is drawn yet.
 
 ## Ports
 
@@ -18,7 +18,7 @@ Inside, node 1 is the net pair n1p and n1n, and node 2 is the outputs, so benche
 
 ### The biquad
 
-Four equal transconductors and two capacitors make the biquad of Section 2.2 of the thesis (Figure 2.6).
+Four transconductors of equal Gm and two capacitors make the biquad of Section 2.2 of the thesis (Figure 2.6).
 
 ```
              +--------------------- Gm4 <-------------------+
@@ -30,7 +30,7 @@ Four equal transconductors and two capacitors make the biquad of Section 2.2 of 
                    (inputs n1n, n1p: a resistor 1/Gm)
 ```
 
-With equal Gm the response is H(s) = 1 / (s^2 C1 C2 / Gm^2 + s C2 / Gm + 1), so C2 = 2 C1 gives Q = 0.707 and fc = Gm / (2 pi sqrt(2) C1). At DC node 2 draws no current, so node 1 rests where Gm1 and Gm4 cancel and the gain is Gm1 / Gm4. Gm2 and Gm3 do not enter it. Each capacitor is floating sky130_fd_pr__cap_mim_m3_1 units over nfet_01v8_lvt gate units from each net to vss, the option that the capacitor study of lpf2 chose.
+With equal Gm the response is H(s) = 1 / (s^2 C1 C2 / Gm^2 + s C2 / Gm + 1), so C2 = 2 C1 gives Q = 0.707 and fc = Gm / (2 pi sqrt(2) C1). At DC node 2 draws no current, so node 1 rests where Gm1 and Gm4 cancel and the gain is Gm1 / Gm4. Gm2 and Gm3 do not enter it. They set only fc and Q, so their input stages are smaller (see Re-sizing for area). Each capacitor is floating sky130_fd_pr__cap_mim_m3_2 units over nfet_01v8_lvt gate units from each net to vss, the option that the capacitor study of lpf2 chose. The study ran with cap_mim_m3_1. The kit's combined library gives both devices the same model, with the same area, edge and mismatch terms, and the linear bench gives the same figures with either at all 21 points and 30 mismatch samples. cap_mim_m3_2 has its plates on metal4 and metal5 and shields metal3, so transistor rows with buses on metal1 and metal2 can go under the arrays.
 
 Each transconductor is split in two. Its input stage (pair, degeneration, follower and its own current sources) turns the input voltage into two drain currents, and a PMOS mirror stage turns those into the output current. Gm1, Gm2 and Gm4 all drive node 1, so their three input stages sum their drain currents into one mirror stage (xmirror1), and Gm3 has its own (xmirror2). A mismatch in node 1's mirrors then scales Gm1, Gm2 and Gm4 alike and leaves the DC gain alone. Each node has its own common-mode feedback (CMFB1 and CMFB2).
 
@@ -61,7 +61,7 @@ Each transconductor is split in two. Its input stage (pair, degeneration, follow
                          vss
 ```
 
-The first sketch shows one input stage, and the second shows one side of node 1's mirror stage. The input pair PA and PB (nfet_01v8_lvt) sits on split tails TA and TB, and the degeneration DA and DB (two nfet_01v8_lvt halves in series, in sub-threshold triode) joins the two sources. No DC current crosses the degeneration, so it costs no headroom. The drains (da and db) go to the mirror stage of their node. There MA and MB take the summed drain currents of the node's input stages, OA and OB copy them to the outputs, and one sink unit a side for each input stage (KA1 to KA3 on node 1) closes the outputs under the CMFB. Every mirror, tail and sink is a composite (self-cascode) device, as in Section 2.3 of the thesis: an upper device of larger W/L over one or more lower devices in series, which raises the output resistance by the upper device's gain without a cascode bias. The output conductance of one transconductor came out at 10.2 pS against a Gm of 2.77 nS, so the DC gain sits at -0.03 dB.
+The first sketch shows one input stage, and the second shows one side of node 1's mirror stage. Gm1 and Gm4 have the input stage lpf2_gm, and Gm2 and Gm3 the smaller lpf2_gms, with the same devices and ports. The input pair PA and PB (nfet_01v8_lvt) sits on split tails TA and TB, and the degeneration DA and DB (two nfet_01v8_lvt halves in series, in sub-threshold triode) joins the two sources. No DC current crosses the degeneration, so it costs no headroom. The drains (da and db) go to the mirror stage of their node. There MA and MB take the summed drain currents of the node's input stages, OA and OB copy them to the outputs, and one sink unit a side for each input stage (KA1 to KA3 on node 1) closes the outputs under the CMFB. Every mirror, tail and sink is a composite (self-cascode) device, as in Section 2.3 of the thesis: an upper device of larger W/L over one or more lower devices in series, which raises the output resistance by the upper device's gain without a cascode bias. The output conductance of one transconductor came out at 10.2 pS against a Gm of 2.77 nS, so the DC gain sits at -0.03 dB.
 
 The degeneration gate vg is derived from this transconductor's own input common mode. The follower pair FA and FB takes the two inputs, so their common source cs follows the input common mode, and the replica diode R, fed one unit of current by RS, stands on cs. The degeneration then sees exactly the gate drive of the replica, whatever the input common mode, and its conductance relative to the pair is a ratio of sizes and of the two currents of RS and of FKA and FKB. We measured Gm at the input common mode 30 mV above and below vcm within 0.03% of its value at vcm (benches/gm.sp at tt). A replica biased apart would move Gm1 against Gm4 with any common-mode error, as the second review showed.
 
@@ -80,33 +80,37 @@ Each CMFB has two PMOS pairs (pfet_01v8_lvt) that compare outp and outn with vcm
 
 ### Bias
 
-ibias enters a diode of eight composite NMOS units. One of its units feeds a PMOS diode of two units (pb), and a second unit feeds a diode of two replica source units (ps). One PMOS unit from pb feeds the NMOS diode nb, which is drawn in the shape of the tails. Every tail, follower sink, replica source and CMFB tail is then one device from nb, ps or pb, at ibias / 16, which is 0.31 nA at 27 C, and each sink mirror's diode receives one unit at balance. The tails, follower sinks and replica sources are larger than the bias units, and each mirrors a diode of its own shape, because a mirror between devices of different model bins missed its ratio by 20 to 30% in our first try. With a PTAT ibias the pair's gm and the degeneration's conductance both follow I / UT, so Gm holds over temperature up to the slope factor of nfet_01v8_lvt.
+ibias enters a diode of eight composite NMOS units. One of its units feeds a PMOS diode of two units (pb). Each input stage subcircuit then has two references of its own. A further NMOS unit feeds a diode of two of its replica source composites (ps for lpf2_gm, pss for lpf2_gms), and one PMOS unit from pb feeds an NMOS diode drawn in the shape of its tails (nb and nbs). Every tail, follower sink, replica source and CMFB tail is then one device from nb, nbs, ps, pss or pb, at ibias / 16, which is 0.31 nA at 27 C, and each sink mirror's diode receives one unit at balance. The tails, follower sinks and replica sources mirror a diode of their own shape, because a mirror between devices of different model bins missed its ratio by 20 to 30%, both in our first try and when we first fed lpf2_gms from the references of lpf2_gm. With a PTAT ibias the pair's gm and the degeneration's conductance both follow I / UT, so Gm holds over temperature up to the slope factor of nfet_01v8_lvt.
 
 ## Sizing
 
-`gold_tile/blocks/lpf2/sizing.py` turns the kit, fc and ibias into every size and the capacitor units. The device shapes come from the kit module, and the sizing chooses the current, the degeneration length and the capacitors. It runs ngspice on a probe deck that holds the whole filter, for the operating point and the node capacitances, and one transconductor alone, for its Gm, its phase at 100 Hz and its input noise spectrum from 1 to 100 Hz. It then runs the same deck at ff, 1.32 V and 70 C for the two rejections. The numbers below are those of the sized netlist in `build/sky130/lpf2` at commit 5031a5a.
+`gold_tile/blocks/lpf2/sizing.py` turns the kit, fc and ibias into every size and the capacitor units. The device shapes come from the kit module, and the sizing chooses the current, the degeneration lengths and the capacitors. It runs ngspice on a probe deck that holds the whole filter, for the operating point and the node capacitances, and each input stage alone on a mirror, for its Gm, its phase at 100 Hz and its input noise spectrum from 1 to 100 Hz. It then runs the operating point at ff and 1.32 V, and at fs and sf, all at 70 C, for the two rejections. The numbers below are those of the sized netlist in `build/sky130/lpf2` at commit a0792fc, and `lpf2_sizing.md` beside it lists every size and each subcircuit's gate area.
 
-1. Degeneration. Let rho = 2 gd / gms, the degeneration's conductance over half the pair's source transconductance. Then Gm = (gm / 2) rho / (1 + rho). We aim for rho = 1, where an earlier sizing gave the least THD. The probe measures rho at a starting length and scales the length by rho, since the conductance follows W/L. This run gives gm = 10.61 nS, gms = 12.65 nS and gd = 6.97 nS at 0.31 nA a side, so rho = 1.10 with DA and DB at 12.5/16.9 um and Gm = 2.78 nS.
-2. Current. The transconductor's input noise density splits into a white part, which scales as 1/I at a fixed Gm per current, and a 1/f part, which does not. The filter's input noise is the integral from 1 to 100 Hz of S(f) (4 + f^2 / (2 fc^2)), because Gm1, Gm2 and Gm4 refer to the input with gain 1 and Gm3 with abs(1 + j f / (sqrt(2) fc)). The noise row alone would allow ibias / 64. The large input stages that the DC gain's match needs load node 1, though, and the sizing also keeps the devices' part of C1 under 35%. Since C1 follows Gm and so the current, while the devices' capacitance does not, that bound sets the current at ibias / 16 (the devices then take 30% of C1). It also keeps the pole of each Gm at 2.5 kHz with the larger mirrors.
-3. Capacitors. C1 = Gm / (2 pi sqrt(2) fc) less node 1's own capacitance, and C2 = 2 C1 less node 2's, which includes half the 0.2 pF load of each output. Each node's own capacitance is half the sum, on one side, of the output drains and of the gates of the pairs, followers and CMFB sense devices that it drives. The MIM units and the gate units under them are counted as the capacitor study describes, and fc is centred between the two passive corners. This run gives C1 of 4 MIM units of 13.615 um and 2 gate units a side (3.31 pF with 0.98 pF of devices) and C2 of 8 MIM units and 4 gate units a side (6.62 pF with 0.59 pF of devices and load), so Q = 0.707 with 2,224 um2 of MIM over as much gate area.
-4. fc. The -3 dB point is found from H(s) with each Gm given one pole, taken from the lone transconductor's phase at 100 Hz (2.5 kHz, mostly the PMOS mirror's gate capacitance). That gives 99.8 Hz at tt, and 106.1 and 93.9 Hz at the passive corners.
-5. Supply current. ibias (1 + 2/8) + I (1 + 4 x 6 + 2 x 2) = 15.31 nA, for the bias with its two branches, six units a transconductor (two tails, two follower sinks, two outputs) and two units a CMFB.
-6. Rejections. Every diode must sit at 4 UT or more at ff, 1.32 V and 70 C, and no gate may leak more than 1% of its branch there. The least diode is now the NMOS reference nb at 5.98 UT. The kit's models carry no gate current for these devices, so the leakage rule finds 0 at ff and 70 C. Both rules have unit tests with a case just past and just inside each limit.
+1. Degeneration. Let rho = 2 gd / gms, the degeneration's conductance over half the pair's source transconductance. Then Gm = (gm / 2) rho / (1 + rho). For lpf2_gm we aim for rho = 1, where an earlier sizing gave the least THD. The probe measures rho at a starting length and scales the length by rho, since the conductance follows W/L. This run gives gm = 10.61 nS, gms = 12.65 nS and gd = 6.97 nS at 0.31 nA a side, so rho = 1.10 with DA and DB at 12.5/16.9 um and Gm = 2.78 nS.
+2. Gm of lpf2_gms. Its pair and degeneration sit in other model bins, so it aims for the Gm of lpf2_gm rather than for the same rho. The sizing sets its degeneration length for the rho that gives that Gm with its own pair, probes both stages again at the chosen current, and repeats until the two Gm agree within 0.5%, in at most three probes. This run took two and gives 6.25/7.785 um, rho = 1.11 and Gm = 2.79 nS.
+3. Current. Each stage's input noise density splits into a white part, which scales as 1/I at a fixed Gm per current, and a 1/f part, which does not. The filter's input noise is the integral from 1 to 100 Hz of 2 S1(f) + S2(f) (2 + f^2 / (2 fc^2)), where S1 is the density of lpf2_gm and S2 that of lpf2_gms, because Gm1, Gm2 and Gm4 refer to the input with gain 1 and Gm3 with abs(1 + j f / (sqrt(2) fc)). The noise row alone would allow ibias / 64. The sizing also keeps the devices' part of C1 under 35%, which set ibias / 16 while the large gates of Gm2 and Gm3 loaded node 1. With lpf2_gms node 1 holds 0.25 pF of devices, 7.5% of C1, and the rejections decide. The sizing takes the largest division that passes them by bisection, since every diode's voltage falls as the division rises. At ibias / 24 the diode pss of the small replica sources sits at 101.9 mV at fs and 70 C, under 4 UT (118.3 mV), so the current stays at ibias / 16 and Gm at 2.78 nS. It also keeps the pole of each Gm at 2.5 kHz.
+4. Capacitors. C1 = Gm / (2 pi sqrt(2) fc) less node 1's own capacitance, and C2 = 2 C1 less node 2's, which includes half the 0.2 pF load of each output. Each node's own capacitance is half the sum, on one side, of the output drains and of the gates of the pairs, followers and CMFB sense devices that it drives. The MIM units and the gate units under them are counted as the capacitor study describes, and fc is centred between the two passive corners. This run gives C1 of 4 MIM units of 14.21 um and 2 gate units a side (3.31 pF with 0.25 pF of devices) and C2 of 8 MIM units and 4 gate units a side (6.62 pF with 0.59 pF of devices and load), so Q = 0.707 with 2,423 um2 of MIM over 2,421 um2 of gate.
+5. fc. The -3 dB point is found from H(s) with each Gm given one pole, taken from the phase of lpf2_gm alone at 100 Hz (2.5 kHz, mostly the PMOS mirror's gate capacitance). That gives 99.8 Hz at tt, and 106.6 and 93.4 Hz at the passive corners.
+6. Supply current. ibias (1 + 3/8) + I (2 + 4 x 6 + 2 x 2) = 16.25 nA, for the bias with its three NMOS branches and two PMOS ones, six units a transconductor (two tails, two follower sinks, two outputs) and two units a CMFB.
+7. Rejections. Every diode must sit at 4 UT or more at ff, fs and sf and 70 C, and no gate may leak more than 1% of its branch there. The least diode is now the small replica source reference pss at 4.16 UT at fs. The kit's models carry no gate current for these devices, so the leakage rule finds 0. Both rules have unit tests with a case just past and just inside each limit.
 
-The 1/f noise is 1.9% of the input noise power over the band, and the PMOS mirrors' 1/f noise is 0.95% of one transconductor's output noise power.
+The 1/f noise is 2.5% of the input noise power over the band, and the PMOS mirrors' 1/f noise is 0.95% of one transconductor's output noise power.
+
+| device | lpf2_gm, W/L (um) | lpf2_gms, W/L (um) |
+|---|---|---|
+| tail and follower sink (and nb, nbs), two lower in series and upper | 8/20, 8/10 | 4/10, 4/5 |
+| replica source (and ps, pss), eight lower in series and upper | 4/20, 4/10 | 2/10, 2/5 |
+| input pair | 14/14 | 7/7 |
+| follower | 14/14 | 7/7 |
+| replica | 28/20 | 14/10 |
+| degeneration half | 12.5/16.895 | 6.25/7.785 |
 
 | device | W/L (um) |
 |---|---|
 | NMOS unit (bias, sinks, CMFB diodes), lower and upper | 2/16, 2/4 |
 | PMOS unit (bias, CMFB tails), four lower in series and upper | 0.84/20, 0.84/5 |
-| tail and follower sink (and nb), two lower in series and upper | 8/20, 8/10 |
-| replica source (and ps), eight lower in series and upper | 4/20, 4/10 |
 | PMOS mirror of node 2, four lower in series and upper | 0.84/20, 0.84/10 |
 | PMOS mirror of node 1, the same three times as wide | 2.52/20, 2.52/10 |
-| input pair | 14/14 |
-| follower | 14/14 |
-| replica | 28/20 |
-| degeneration half | 12.5/16.895 |
 | CMFB sense | 1/2 |
 
 ## DC gain over mismatch
@@ -175,46 +179,89 @@ The same method on the new netlist predicts 0.17 dB, and the 30 samples of the s
 
 The least and greatest DC gain fall on samples 22 and 8. fc_sigma is now also met, because the mirrors that set most of its spread grew with the current.
 
-The price is gate area. The transistors take 22,700 um2 of gate (2,220 of it the gate units under the MIM) where the earlier netlist had 5,000, and each input stage holds about 4,000 um2. Gm2 and Gm3 do not need that area for the DC gain, but we kept the four transconductors equal, so that their Gm and node capacitances stay alike over the corners. The area row judges the layout against 40,000 um2, and the floorplan must now place about 20,500 um2 of transistor gate outside the capacitor array.
+The price was gate area. The transistors took 22,700 um2 of gate (2,220 of it the gate units under the MIM) where the earlier netlist had 5,000, and each input stage held about 4,000 um2. Gm2 and Gm3 did not need that area for the DC gain, and the next section takes it back.
+
+## Re-sizing for area
+
+The area row judges the bounding box of the drawn block against 40,000 um2, and the four equal input stages held 16,000 of the 22,700 um2 of gate. Only Gm1 and Gm4 set the DC gain, while Gm2 and Gm3 move fc and Q. Gm2 and Gm3 therefore have their own input stage, lpf2_gms. It has the devices and port order of lpf2_gm at half their width and half their length, which keeps each W/L and takes a quarter of the gate (1,003 against 4,046 um2).
+
+### The current sources
+
+We first fed the halved tails, follower sinks and replica sources from nb and ps, as in lpf2_gm. They then sit in other model bins than their references. Over the five process corners at 0, 27 and 70 C the tails and follower sinks carried 68 to 79% of the unit current and the replica sources 113 to 130%, where those of lpf2_gm carry 101 to 106%. lpf2_gms therefore mirrors references of its own shapes in the bias: nbs, one small tail composite fed by a PMOS unit from pb, and pss, two small replica source composites fed by an NMOS unit from the first diode. At the same 15 points every current source of lpf2_gms then carries the current of its counterpart in lpf2_gm within 0.3%, and the replica source within 1.5% at fs and 70 C. The two references cost 552 um2 of gate and 0.94 nA. Gm was measured with benches/gm.sp at tt on the netlist of commit a0792fc: 2.769 nS for lpf2_gm and 2.782 nS for lpf2_gms.
+
+### What it costs
+
+The sensitivity method of Finding the terms is now product code (`make sensitivity`, which runs `python3 -m gold_tile.blocks.lpf2.sensitivity` on the sized netlist in about a minute). It steps every gate up and down by 1 mV at tt and 27 C, reads the DC gain at 0.1 Hz and fc from the linear bench's sweep, and multiplies each device's change by its threshold sigma. We take the difference of the two steps because each step's operating point starts from the one before, and at these currents ngspice's tolerances let fc land up to 0.4% apart from one start to the next, whichever way the gate moved. One-sided steps put fc's spread at 0.090 on the netlist of four equal stages, against 0.042 from its 30 samples, and gave node 1's mirrors 0.03 dB of DC gain, which two-sided steps put under 0.001 dB. The 0.040 dB of node 1's mirrors and sinks in the table above may hold some of the same error. The DC gain totals agree either way.
+
+| version | gate area | DC gain sigma | fc sigma over mean | of it, Gm2 and Gm3's stages |
+|---|---|---|---|---|
+| four equal stages (netlist of commit 2f2b53e) | 22,694 um2 | 0.167 dB | 0.042 | 0.020 |
+| lpf2_gms at half the area, W and L over sqrt(2) | 19,706 um2 | 0.167 dB | 0.045 | 0.028 |
+| lpf2_gms at a quarter of the area, W and L halved | 17,357 um2 | 0.167 dB | 0.053 | 0.039 |
+
+The small stages and their references give the DC gain 0.0011 and 0.0008 dB, so the change costs its spread nothing. fc answers to Gm2 and Gm3 apart but hardly to their common part. With C2 = 2 C1 a common fall of Gm2 and Gm3 lowers the natural frequency by half as much and raises Q by half as much, and at Q = 0.707 the -3 dB point moves with Q, so the two cancel. A fall of Gm2 or of Gm3 alone moves fc in full. The new references, which move both small stages alike, therefore add only 0.001 to fc's sigma over mean. The reference ps of Gm1 and Gm4 gives 0.024 by itself, since Gm4 moves the natural frequency and Q the same way.
+
+### The attempts
+
+| attempt | lpf2_gms sizes (pair, follower, replica, degeneration half, tail, replica source) | gate area | rows |
+|---|---|---|---|
+| quarter | 7/7, 7/7, 14/10, 6.25/7.785, 4/10 twice over 4/5, 2/10 eight times over 2/5 | 17,357 um2 | every row met on the schematic at all 21 points and 30 samples, fc_sigma 0.043 (signoff run at commit a0792fc) |
+| half | 10/10, 10/10, 19.6/14, 8.85/11.795, 5.6/14 twice over 5.6/7, 2.8/14 eight times over 2.8/7 | 19,706 um2 | sized and run through the sensitivity method only, fc sigma over mean 0.045; no signoff run |
+
+We kept the quarter, the smallest stage that meets every row. Its 30 samples give fc_sigma 0.043, but the sensitivity method puts the sigma at 0.053, 0.007 under the stretch limit of 0.06. With 30 samples a sigma of 0.053 reads above 0.06 about one time in seven, so a new draw of the samples, as the extracted netlist will bring, can miss the stretch row. The half-area stage would leave 0.045 for 2,349 um2 more gate. The gate area per subcircuit is now this:
+
+| subcircuit | instances | gate area of one |
+|---|---|---|
+| lpf2_gm | 2 | 4,046 um2 |
+| lpf2_gms | 2 | 1,003 um2 |
+| lpf2_mirror1 | 1 | 1,147 um2 |
+| lpf2_mirror2 | 1 | 382 um2 |
+| lpf2_cmfb1, lpf2_cmfb2 | 1 each | 191 um2 |
+| lpf2_bias | 1 | 2,926 um2 |
+| gate units of C1 and C2 | 12 | 2,421 um2 together |
+| lpf2 | 1 | 17,357 um2 |
+
+The floorplan must now place about 14,900 um2 of transistor gate outside the capacitor array, against 20,500 um2 before.
 
 ## Predicted and simulated at tt
 
-The simulated figures come from the signoff run of lpf2-sky130 on the schematic at commit 5031a5a (linear bench, tt, 1.2 V, 27 C), and Gm from benches/gm.sp run alone on the same netlist.
+The simulated figures come from the signoff run of lpf2-sky130 on the schematic at commit a0792fc (linear bench, tt, 1.2 V, 27 C), and both Gm from benches/gm.sp run alone on the same netlist.
 
 | figure | sizing | ngspice | difference |
 |---|---|---|---|
-| fc | 99.8 Hz | 98.3 Hz | -1.5% |
-| input-referred noise, 1 to 100 Hz | 86.8 uVrms | 99.6 uVrms | +14.8% |
-| supply current | 15.31 nA | 15.72 nA | +2.7% |
-| Gm | 2.781 nS | 2.769 nS | -0.4% |
+| fc | 99.8 Hz | 98.2 Hz | -1.6% |
+| input-referred noise, 1 to 100 Hz | 86.9 uVrms | 100.0 uVrms | +15.1% |
+| supply current | 16.25 nA | 16.69 nA | +2.7% |
+| Gm of lpf2_gm | 2.781 nS | 2.769 nS | -0.4% |
+| Gm of lpf2_gms | 2.794 nS | 2.782 nS | -0.4% |
 
-`tests/test_lpf2_sizing.py` holds each of these within its bound (fc and Gm 5%, noise 25%, current 10%).
+`tests/test_lpf2_sizing.py` holds each of these within its bound (fc and both Gm 5%, noise 25%, current 10%), and the two stages' predicted Gm within 0.5% of each other.
 
 ## Every row over the 21 points
 
-The signoff run of lpf2-sky130 at commit a00aab7 (seven corners at 0, 27 and 70 C, 21 points) gave these figures on the schematic. Its netlist is the one of commit 25fc4f9. Every row that the schematic can meet was met there, and the layout part of every row stays on the open list because no layout exists. The run ended SIGNOFF FAIL only because the open list still named the three spec faults, which it caught, and those rows were then removed.
+The signoff run of lpf2-sky130 at commit a0792fc (seven corners at 0, 27 and 70 C, 21 points) gave these figures on the schematic. Every row that the schematic can meet was met, and the layout part of every row stays on the open list because no layout exists, so the run ended SIGNOFF OPEN. It caught all three spec faults on the fc row: a dropped C2 unit at 113.7 Hz (passives_low 70 C), the halved degeneration at 57.7 to 68.7 Hz and the doubled tails at 176.6 to 207.4 Hz.
 
 | row | limit | tt, 27 C | least | greatest |
 |---|---|---|---|---|
-| fc | 88 to 112 Hz | 98.3 Hz | 91.2 Hz (passives_high 0 C) | 106.5 Hz (passives_low 70 C) |
+| fc | 88 to 112 Hz | 98.2 Hz | 90.7 Hz (passives_high 0 C) | 106.9 Hz (passives_low 70 C) |
 | dc_gain | -1 to +0.5 dB | -0.030 dB | -0.032 dB (ss 0 C) | -0.029 dB (ff 70 C) |
-| atten_1k | at least 35 dB | 41.3 dB | 39.9 dB (passives_low 70 C) | |
-| supply_current | at most 250 nA | 15.7 nA | | 18.2 nA (fs 70 C) |
-| noise | at most 300 uVrms | 99.6 uVrms | | 108.6 uVrms (passives_high 70 C) |
+| atten_1k | at least 35 dB | 41.6 dB | 40.1 dB (passives_low 70 C) | |
+| supply_current | at most 250 nA | 16.7 nA | | 19.4 nA (fs 70 C) |
+| noise | at most 300 uVrms | 100.0 uVrms | | 109.1 uVrms (passives_high 70 C) |
 | thd | at most 1% | 0.57% | | 0.86% (sf 0 C) |
-| startup | at most 20 mV | 2.24 mV | | 3.21 mV (fs 70 C) |
+| startup | at most 20 mV | 2.30 mV | | 3.30 mV (fs 70 C) |
 | dc_gain_cm_offset | -1 to +0.5 dB | | -0.035 dB (ss 0 C, -30 mV) | -0.026 dB (sf 0 C, +30 mV) |
-| dc_gain_mismatch | -1 to +0.5 dB, 30 samples | | -0.65 dB (sample 22) | +0.19 dB (sample 8) |
-| dynamic_range (stretch) | at least 52 dB | 55.6 dB (tt) | 55.5 dB (passives_high) | |
-| fc_sigma (stretch) | at most 0.06 | 0.042 | | |
-| psrr (stretch) | at least 40 dB, 30 samples | | 69.1 dB (sample 16) | |
+| dc_gain_mismatch | -1 to +0.5 dB, 30 samples | | -0.35 dB (sample 3) | +0.23 dB (sample 13) |
+| dynamic_range (stretch) | at least 52 dB | 55.6 dB (tt) | 55.4 dB (passives_high) | |
+| fc_sigma (stretch) | at most 0.06 | 0.043 | | |
+| psrr (stretch) | at least 40 dB, 30 samples | | 69.6 dB (sample 29) | |
 
-thd and startup come from the thd bench, a transient from vdd = 0 with every node discharged, one settling period and four periods at 150 mVpp and 10 Hz. dynamic_range comes from the dr bench at each of the seven corners. The cold corners come nearest the THD limit. area waits for the layout. The benches and the checks on them are described in lpf2 transient benches, dynamic range and Monte Carlo.
+The 30 mismatch samples give the DC gain a sigma of 0.149 dB about a mean of -0.078 dB. The netlist now holds more devices, so each seed draws other values than in the run at commit 5031a5a, and the samples cannot be compared one by one. thd and startup come from the thd bench, a transient from vdd = 0 with every node discharged, one settling period and four periods at 150 mVpp and 10 Hz. dynamic_range comes from the dr bench at each of the seven corners. The cold corners come nearest the THD limit. area waits for the layout. The benches and the checks on them are described in lpf2 transient benches, dynamic range and Monte Carlo.
 
 ## Rules that the design keeps
 
 - Each transconductor's degeneration gate is derived from that transconductor's own input common mode (here through its follower pair), never from a replica biased apart. In weak inversion the degeneration's conductance relative to the pair moves as exp(-dVcm / (n UT)), so a few millivolts of common-mode error would move Gm1 against Gm4 and the DC gain with them.
-- Gm1 and Gm4 drive node 1 through one shared mirror stage, so that no mirror moves one of them without the other. Their input stages keep their current sources large, since the DC gain over mismatch rests on them.
+- Gm1 and Gm4 drive node 1 through one shared mirror stage, so that no mirror moves one of them without the other. Their input stages keep their current sources large, since the DC gain over mismatch rests on them. Gm2 and Gm3 have the smaller stage lpf2_gms, whose current sources mirror references of their own shapes and whose Gm matches that of lpf2_gm.
 - The linear bench also runs with mismatch samples and with the input common mode 30 mV off vcm, and dc_gain and fc must hold there too.
 - The CMFB of node 1 can cut that node's sinks well below one transconductor's current, so that Gm1 alone lifts node 1 from ground at power-up.
 - The THD transient starts from vdd = 0 with both nodes discharged, and fails unless both nodes settle at vcm before the measured periods.
