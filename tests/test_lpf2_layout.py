@@ -189,3 +189,29 @@ def test_series_strip_refused_on_a_kit_without_strip_types(tmp_path):
     script = magic_.Script(kit, "strip")
     with pytest.raises(kits.UsageError, match="not drawn for sg13_hv_nmos on kit sg13g2"):
         rows.draw_strip(script, kit, device, Piece("t", 2.0, (5.0, 5.0), ("a", None, "b"), "g"), 0, 0, rows.Pins())
+
+
+@pytest.mark.parametrize("node", ["1", "2"])
+def test_gate_rows_under_their_array_keep_their_rings(lpf2_cells, lpf2_netlist, tmp_path, node):
+    """Each node's gate rows where the floorplan puts them under its MIM array, as one layout."""
+    import klayout.db as db
+    found = area.boxes(kits.load("sky130"), open(lpf2_netlist).read())
+    plan = area.floorplan(found)
+    array, dx, dy = plan["under"][f"lpf2_g{node}"]
+    assert array == f"lpf2_c{node}"
+    overlay = db.Layout()
+    overlay.dbu = 0.001
+    top = overlay.create_cell("overlay")
+    for name, x, y in ((array, 0.0, 0.0), (f"lpf2_g{node}", dx, dy)):
+        part = db.Layout()
+        part.read(str(lpf2_cells / name / f"{name}.gds"))
+        cell = overlay.create_cell(name)
+        cell.copy_tree(part.top_cell())
+        # both drawings placed by their lower left corners
+        box = part.top_cell().bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(int(x * 1000) - box.left, int(y * 1000) - box.bottom)))
+    path = tmp_path / "overlay.gds"
+    overlay.write(str(path))
+    result = rings.check(str(path), "overlay", "sky130")
+    assert result.status == 0, result.lines or result.error
+    assert any("cap_mim_m3_2" in line for line in result.lines)

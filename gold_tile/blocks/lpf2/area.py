@@ -14,11 +14,13 @@ from . import layout
 # ends and take rows.STRIP's top.
 UNIT_PITCH = {"sky130": {"n": (290, 130, 440), "p": (290, 130, 485)}}
 
-# A MIM array of two top nets: its grid pitch over the unit's side, and its margin outside the grid (ring,
-# shield and bottom-plate buses), in um. The y terms are read off the drawn C1 and C2 of lpf2 (3 and 4 rows
-# of 13.615 um sites, commit 4dbfa6c); x takes the 1.2 um gap and 0.2 um of plate each side, and its margin
-# is what C1's width leaves.
-ARRAY_PITCH = {"sky130": {"x": 1.6, "y": 2.255, "margin_x": 17.79, "margin_y": 13.0}}
+# A MIM array of two top nets on cap_mim_m3_2: its grid pitch over the unit's side, and its margin outside
+# the grid (ring, shield, top-plate channels and bottom-plate buses), in um. The y terms are read off the
+# drawn C1 and C2 of lpf2 (3 and 4 rows of 14.21 um sites); x takes the 1.2 um gap and 0.2 um of plate
+# each side, and its margin is what their width leaves. inset is how far the units' extent stays inside
+# the box on the left, the right and the top.
+ARRAY_PITCH = {("sky130", "cap_mim_m3_2"): {"x": 1.6, "y": 2.66, "margin_x": 28.52, "margin_y": 11.65,
+                                             "inset": (5.775, 8.575, 2.435)}}
 
 
 class UnitModel:
@@ -90,33 +92,43 @@ def predict(kit, sub):
     return width / 1000, height / 1000
 
 
-def predict_array(kit, side, counts, nets):
+def array_pitch(kit, device):
+    if (kit.NAME, device.name) not in ARRAY_PITCH:
+        raise kits.UsageError(f"no array pitch of {device.name} on kit {kit.NAME} is measured; accepted: "
+                              + ", ".join(f"{d} on {k}" for k, d in ARRAY_PITCH))
+    return ARRAY_PITCH[(kit.NAME, device.name)]
+
+
+def predict_array(kit, device, side, counts, nets):
     """Predicted outer box (width, height) in um of a node's MIM array."""
     tops = list(dict.fromkeys(t for t, _ in nets))
     grid = place.centroid_grid(counts, [tops.index(t) for t, _ in nets])
-    pitch = ARRAY_PITCH[kit.NAME]
+    pitch = array_pitch(kit, device)
     return (len(grid[0]) * (side + pitch["x"]) + pitch["margin_x"],
             len(grid) * (side + pitch["y"]) + pitch["margin_y"])
 
 
 # Under cap_mim_m3_2 the array shields metal3, so cells wired on metal1 and metal2 may stand under it,
 # above the metal2 tracks that take the lower rows' bottom plates down to the buses. Those tracks end
-# about 4.4 um over the bottom of the last row of entries, and the array's ring keeps 1.5 um at the top.
-TRACK_TOP = 4.4
+# 2.9 um over the bottom of the last row of entries (in the drawn C1 and C2), and a cell keeps 1.5 um
+# from them.
+TRACK_TOP = 2.9
 UNDER_CLEAR = 1.5
 
 
 def free_under(kit, device, side, counts, nets, width, height):
-    """(width, height, y) in um of the room under an array where a cell wired on metal1 and metal2 may
-    stand, or None where the array's shield or bottom plate lies on those metals."""
+    """(x, width, height, y) in um of the room under an array where a cell wired on metal1 and metal2
+    may stand, or None where the array's shield or bottom plate lies on those metals. The room keeps
+    inside the units' extent, so that the ring check takes the cell's gates for rows under the array."""
     if {device.shield, device.bottom} & {"met1", "met2"}:
         return None
     tops = list(dict.fromkeys(t for t, _ in nets))
     grid = place.centroid_grid(counts, [tops.index(t) for t, _ in nets])
-    pitch = ARRAY_PITCH[kit.NAME]
+    pitch = array_pitch(kit, device)
+    left, right, top = pitch["inset"]
     bottom = pitch["margin_y"] / 2 + (len(grid) - 2) * (side + pitch["y"]) + TRACK_TOP + UNDER_CLEAR
-    room = height - bottom - UNDER_CLEAR
-    return (width - 2 * UNDER_CLEAR - pitch["margin_x"] / 2, room, bottom) if room > 0 else None
+    room = height - top - bottom
+    return (left, width - left - right, room, bottom) if room > 0 else None
 
 
 def boxes(kit, netlist_text):
@@ -136,7 +148,7 @@ def boxes(kit, netlist_text):
         found[name] = {"width_um": width, "height_um": height, "devices": len(sub.fets), "instances": used or 1,
                        "gate_um2": sum(f.width * f.length for f in sub.fets)}
     for name, (device, side, _, counts, nets) in caps.items():
-        width, height = predict_array(kit, side, counts, nets)
+        width, height = predict_array(kit, device, side, counts, nets)
         found[name] = {"width_um": width, "height_um": height, "devices": sum(counts), "instances": 1,
                        "mim_um2": sum(counts) * side * side, "free": free_under(kit, device, side, counts, nets,
                                                                                width, height)}
@@ -223,18 +235,20 @@ def floorplan(found, channel=CHANNEL):
 
 
 def fill_under(found, channel):
-    """Cells placed under the arrays that allow it, largest first, side by side in each array's room:
-    cell -> (array, x, y) relative to the array's lower left."""
+    """Cells placed under the arrays that allow it, largest first, side by side in each array's room, a
+    node's gate-capacitance cell under its own node's array where it fits: cell -> (array, x, y)
+    relative to the array's lower left."""
     under = {}
     rooms = {name: [values["free"], 0.0] for name, values in found.items() if values.get("free")}
     cells = sorted((n for n in found if "free" not in found[n] and n not in ("lpf2_gm", "lpf2_gms")),
                    key=lambda n: -found[n]["box_um2"])
     for name in cells:
         width, height = found[name]["width_um"], found[name]["height_um"]
-        for array in sorted(rooms):
-            (room_w, room_h, room_y), used = rooms[array]
+        own = re.sub(r"_g(\d)$", r"_c\1", name)
+        for array in sorted(rooms, key=lambda a: (a != own, a)):
+            (room_x, room_w, room_h, room_y), used = rooms[array]
             if height <= room_h and used + width <= room_w:
-                under[name] = (array, UNDER_CLEAR + used, room_y)
+                under[name] = (array, room_x + used, room_y)
                 rooms[array][1] = used + width + channel
                 break
     return under

@@ -291,8 +291,12 @@ def bias_rows(kit, nmos, pmos, chains):
     return n_rows, p_rows, (set(), set())
 
 
-# the widest gate unit of a gate-capacitance row, um: wider units are drawn as parallel parts
-GATE_PART = 22.0
+# The widest gate unit of a gate-capacitance row, um: wider units are drawn as parallel parts. Two rows
+# of 14 um parts stay under the 27 um of one ring and under the room below a node's MIM array.
+GATE_PART = 14.0
+
+# the longest row of gate-capacitance parts, um, so that a node's rows fit under its MIM array
+GATE_ROW = 90.0
 
 
 def gate_rows(kit, nmos, pmos, chains):
@@ -308,7 +312,8 @@ def gate_rows(kit, nmos, pmos, chains):
     order = []
     for k in range(len(pieces[first]) // 2):
         order += [pieces[first][2 * k], pieces[second][2 * k], pieces[second][2 * k + 1], pieces[first][2 * k + 1]]
-    per_row = 8 if len(order) % 8 == 0 else 4
+    pitch = order[0].lengths[0] + 1.2
+    per_row = max(k for k in range(4, len(order) + 1, 4) if len(order) % k == 0 and (k == 4 or k * pitch <= GATE_ROW))
     n_rows = [[run(kit, nmos, order[k:k + per_row], "vss")] for k in range(0, len(order), per_row)]
     return n_rows, [], ({first}, {second})
 
