@@ -32,7 +32,7 @@ Each call writes into the output folder, whose name is the cell's. Without `-o` 
 | NAME.lef | the LEF abstract, written by Magic |
 | NAME.json | the parameters as given and as resolved |
 
-`--W` and `--L` set the unit finger in um, from the device's least size up to 50 um wide and 20 um long. A pair defaults to 16 by 1 on sky130 and 8 by 1 on sg13g2, wide enough for the offset spread row. A mirror defaults to 2 by 2 on sky130 and to 0.15 by 2 on sg13g2, where the thin-oxide NMOS has so little output resistance that only a narrow unit, whose diode sits close to the output's vdd/2, keeps a 1:4 ratio within 2% at the ff corner. A mirror row puts the reference units among the output units so that both centroids coincide (1:4 gives B B A B B), with `--dummies` dummy units at each row end tied to the source rail (1 to 4; a primitive always has dummies). Each term of the ratio runs from 1 to 16. A pair repeats ABBA over `--fingers` units a device (an even number from 2 to 16), or draws two rows with `--pattern ABBA/BAAB`, with one dummy at each row end tied to the common source. Every cell sits in one closed guard ring, ptap around NMOS and ntap in its nwell around PMOS, contacted to metal1 along its whole length. Ports are labelled on metal in the top cell. These bounds keep every row small enough to draw in seconds, and `--help` names them too.
+`--W` and `--L` set the unit finger in um, from the device's least size up to 50 um wide and 20 um long. A pair defaults to 16 by 1 on sky130 and 8 by 1 on sg13g2, wide enough for the offset spread row. A mirror defaults to 2 by 2 on sky130 and to 0.15 by 2 on sg13g2, where the thin-oxide NMOS has so little output resistance that only a narrow unit, whose diode sits close to the output's vdd/2, keeps a 1:4 ratio within 2% at the ff corner. A mirror row puts the reference units among the output units so that both centroids coincide (1:4 gives B B A B B), with `--dummies` dummy gates at each row end tied to the source rail (1 to 4; a primitive always has dummies). A dummy gate has the device's least length and stands at the same spacing as the units, so the edge units see the same neighbours as the inner ones. Each term of the ratio runs from 1 to 16. A pair repeats ABBA over `--fingers` units a device (an even number from 2 to 16), or draws two rows with `--pattern ABBA/BAAB`, with one dummy at each row end tied to the common source. The buses run on metal2 over the gates of their own row. Every cell sits in one closed guard ring, ptap around NMOS and ntap in its nwell around PMOS, contacted to metal1 along its whole length. Ports are labelled on metal in the top cell. These bounds keep every row small enough to draw in seconds, and `--help` names them too.
 
 `--sim` runs the cell's quick bench in ngspice at tt, 1.2 V and 27 C (1 uA into a mirror's reference with its output held at vdd/2; a 2 uA tail under a pair) and prints `ratio_error_pct` for a mirror, or `offset_mv` and `gm_us` for a pair.
 
@@ -74,7 +74,9 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
     gold-tile block lpf2 --kit sky130 --fc 100
 
-sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, and `lpf2_sizing.md`, the sizing report with the predicted figures, into `build/lpf2` (or `-o FOLDER`). No layout is drawn yet, and lpf2 is not designed on sg13g2 yet, so that kit is refused. The sizing runs ngspice about ten times and takes about 45 s on one core. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, `make sensitivity` gives each device's share of the DC gain's and fc's spread over threshold mismatch at tt (about a minute), and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
+sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, and `lpf2_sizing.md`, the sizing report with the predicted figures, into `build/lpf2` (or `-o FOLDER`). The report ends with every sub-cell's box as the area model predicts it and the block box of the floorplan that packs them. The block's layout is not assembled yet, and lpf2 is not designed on sg13g2 yet, so that kit is refused. The sizing runs ngspice about ten times and takes about 45 s on one core. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, `make sensitivity` gives each device's share of the DC gain's and fc's spread over threshold mismatch at tt (about a minute), and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
+
+`make lpf2cells-sky130` draws lpf2's sub-cells from the sized netlist into `build/sky130/lpf2cells`, one folder a sub-cell with its GDS, Magic view, LEF, subcircuit and a record of its gates: both input stages, both mirror stages, both CMFB, the bias, each node's gate-capacitance rows and each node's MIM array. `make check-placement CONFIG=lpf2cells-sky130` checks that the halves of every matched group share one centre, and prints a line a sub-cell with `pass` or `FAIL` (exit status 1 on a failure, 2 where it cannot decide). The drawer, the area model, the floorplan and the three attempts at the area row are in `doc/lpf2_layout.md`.
 
 ## Monte Carlo
 
@@ -87,12 +89,15 @@ sizes lpf2 for 100 Hz into `build/mc/lpf2`, runs the linear bench at tt RUNS tim
 | configuration | kit | cells |
 |---|---|---|
 | lpf2-sky130 | sky130 | lpf2 (schematic only, `make blocks-sky130`) |
+| lpf2cells-sky130 | sky130 | lpf2's eleven sub-cells, each against its own subcircuit (`make lpf2cells-sky130`) |
 | prims-sky130 | sky130 | mir14, pair4 |
 | prims-sg13g2 | ihp-sg13g2 | mir14, pair4 |
 | cdac8-sky130 | sky130 | cdac8 (cap_mim_m3_1) |
 | cdac8-sg13g2 | ihp-sg13g2 | cdac8 (cap_cmim) |
 
 cdac8 is extracted with capacitance only, and its SAR bench (`gold_tile/checks/sar.py`) runs the extracted bit weights through a behavioural 8-bit conversion. The plan expected cdac8-sky130's stretch row dnl to go unmeasured, because it took the sky130 MIM model to carry no mismatch. In fact the `_mm` sections of sky130's combined model library, which signoff loads for mismatch samples, spread the MIM area term by 0.47% at 1 um2. The 30 samples of that row differ, so it is measured like the ihp-sg13g2 one, and both are met (figures in `doc/cdac8.md`).
+
+lpf2cells-sky130 has no limits in the specification, so its rows are our own: each sub-cell's box at most 10% over the area model's prediction for the present sizing (renew them from the sizing report's table after a sizing change), and node 2's mirror stage copying each diode's current within 1% on its extracted netlist (`benches/mirror_stage.sp`).
 
 Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml` of the specification, copied unchanged from the shared lock. `make signoff KIT=sky130` (or `KIT=sg13g2`) runs every configuration of a kit, and `make test` runs them all side by side. The benches are plain ngspice decks in `benches/`, and the committed LEF abstracts in `lef/` are compared with rebuilt ones. After a change to a cell, `make lef-update` renews them.
 
