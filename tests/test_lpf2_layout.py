@@ -215,3 +215,68 @@ def test_gate_rows_under_their_array_keep_their_rings(lpf2_cells, lpf2_netlist, 
     result = rings.check(str(path), "overlay", "sky130")
     assert result.status == 0, result.lines or result.error
     assert any("cap_mim_m3_2" in line for line in result.lines)
+
+
+def boxes_of(sizes):
+    return {name: {"width_um": w, "height_um": h, "box_um2": w * h, "instances": 1, "devices": 1, "gate_um2": 1.0}
+            for name, (w, h) in sizes.items()}
+
+
+def test_floorplan_places_every_cell_once_without_overlap():
+    found = boxes_of({"lpf2_gm": (100, 50), "lpf2_gms": (50, 30), "lpf2_bias": (150, 40), "lpf2_mirror1": (200, 10),
+                      "lpf2_cmfb1": (60, 20)})
+    plan = area.floorplan(found)
+    names = [p[0] for p in plan["places"]]
+    assert sorted(names) == sorted(["Gm1", "Gm2", "Gm3", "Gm4", "lpf2_bias", "lpf2_mirror1", "lpf2_cmfb1"])
+    boxes = []
+    for _, cell, x, y, turned in plan["places"]:
+        w, h = found[cell]["width_um"], found[cell]["height_um"]
+        w, h = (h, w) if turned else (w, h)
+        assert x >= area.CHANNEL - 1e-9 and y >= area.CHANNEL - 1e-9
+        assert x + w <= plan["width_um"] - area.CHANNEL + 1e-6 and y + h <= plan["height_um"] - area.CHANNEL + 1e-6
+        boxes.append((x, y, x + w, y + h))
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            assert a[2] + area.CHANNEL <= b[0] + 1e-6 or b[2] + area.CHANNEL <= a[0] + 1e-6 \
+                or a[3] + area.CHANNEL <= b[1] + 1e-6 or b[3] + area.CHANNEL <= a[1] + 1e-6
+    assert plan["area_um2"] >= plan["cells_um2"]
+
+
+@pytest.mark.parametrize("height, fits", [(29.9, True), (30.1, False)])
+def test_cell_under_an_array_only_where_its_room_holds_it(height, fits):
+    found = boxes_of({"lpf2_gm": (100, 50), "lpf2_c1": (120, 60), "lpf2_g1": (80, height)})
+    found["lpf2_c1"]["free"] = (5.0, 110.0, 30.0, 25.0)
+    plan = area.floorplan(found)
+    assert ("lpf2_g1" in plan["under"]) == fits
+
+
+def test_gate_rows_prefer_their_own_node_in_either_order():
+    for first, second in (("lpf2_c1", "lpf2_c2"), ("lpf2_c2", "lpf2_c1")):
+        found = boxes_of({"lpf2_gm": (100, 50), first: (120, 60), second: (120, 60), "lpf2_g2": (80, 20)})
+        for array in (first, second):
+            found[array]["free"] = (5.0, 110.0, 30.0, 25.0)
+        assert area.floorplan(found)["under"]["lpf2_g2"][0] == "lpf2_c2"
+
+
+def test_no_cell_under_an_array_that_shields_metal2():
+    kit = kits.load("sky130")
+    device = kit.CAPACITORS["cap_mim_m3_1"]
+    assert area.free_under(kit, device, 14.0, [2, 2], [("a", "b"), ("b", "a")], 120.0, 60.0) is None
+
+
+def test_array_of_an_unmeasured_device_is_refused():
+    kit = kits.load("sky130")
+    with pytest.raises(kits.UsageError, match="no array pitch of cap_mim_m3_1"):
+        area.predict_array(kit, kit.CAPACITORS["cap_mim_m3_1"], 14.0, [2, 2], [("a", "b"), ("b", "a")])
+
+
+@pytest.mark.parametrize("left_net, right_net", [("a", "b"), ("b", "a")])
+def test_link_columns_keep_crossing_tracks_apart(left_net, right_net):
+    # a left track of one net at the height of a right track of the other: the left net's column first
+    order = layout.column_order({left_net: [1000]}, {right_net: [1200]}, ["a", "b"], 500)
+    assert order == [left_net, right_net]
+
+
+def test_link_columns_that_cannot_be_ordered_are_refused():
+    with pytest.raises(layout.Crossing):
+        layout.column_order({"a": [1000], "b": [3000]}, {"b": [1000], "a": [3000]}, ["a", "b"], 500)

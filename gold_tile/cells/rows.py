@@ -298,7 +298,6 @@ def group(script, kit, device, rows, body, ring, origin=(0, 0), probes=None, fol
     ox, oy = origin
 
     # rows from the bottom up, each as tall as its pieces or its tracks need
-    tracks = {}
     pins_all = []
     gates = []
     y = oy

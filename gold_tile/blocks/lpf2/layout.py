@@ -494,19 +494,6 @@ def group_span(kit, group_rows, probes):
     return widest
 
 
-def centroid(gates, names):
-    """Gate-area weighted centre (x, y) in um of the gates whose device is in names."""
-    total = cx = cy = 0.0
-    for name, area, box in gates:
-        if name in names:
-            total += area
-            cx += area * (box.left + box.right) / 2000
-            cy += area * (box.bottom + box.top) / 2000
-    if not total:
-        raise ValueError(f"no gate of {', '.join(sorted(names))} is drawn")
-    return cx / total, cy / total
-
-
 def node_cells(kit, top):
     """The capacitors of the block's own subcircuit as sub-cells: each node's gate units as a subcircuit
     NAME_gN, and its MIM units as the entries of a caparray NAME_cN, half of them with their plates swapped."""
