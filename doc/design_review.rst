@@ -123,7 +123,7 @@ Findings of the review of the layout and the second kit
    * - L2
      - A capacitor array over a ringed MOS row fails the ring check, the row's tap band splits the MIM cluster, and the arrays' shields cover most of their box where the drawer routes.
      - The ring check judges MIM groups apart from gate groups, with a test layout of an array over a ringed row, and only single-row groups without metal3 go under cap_mim_m3_2.
-     - The ring check's part is built: ``tests/test_rings.py`` draws a 4 x 4 array over a single nmos row in its own ring on all three MIM devices, which passes, and the same with the row's ring cut, with no ring round the row and with an array dummy gone, which fail with the row's or the array's own message. Every earlier case keeps its verdict. The capacitors moved to cap_mim_m3_2, every sub-cell is wired on metal1 and metal2, and the floorplan puts each node's gate rows under its own array, above the array's metal2 tracks and inside its units' extent. A test builds that overlay from the drawn cells and the ring check passes on it, and Magic's full DRC found no error in it. Nothing goes under cap_mim_m3_1.
+     - The ring check's part is built: ``tests/test_rings.py`` draws a 4 x 4 array over a single nmos row in its own ring on all three MIM devices, which passes, and the same with the row's ring cut, with no ring round the row and with an array dummy gone, which fail with the row's or the array's own message. Every earlier case keeps its verdict. The capacitors moved to cap_mim_m3_2, every sub-cell is wired on metal1 and metal2, and the floorplan puts each node's gate rows under its own array, above the array's metal2 tracks and inside its units' extent. A test builds that overlay from the drawn cells and the ring check passes on it, and Magic's full DRC found no error in it (the kit's KLayout deck was not run on it). Nothing goes under cap_mim_m3_1.
    * - L3
      - On ihp-sg13g2 at ss, 1.08 V and 0 C the NMOS pair's common source sits at 0.091 V with body effect, under 4 UT, and the tail loses current at the -30 mV offset and the signal trough.
      - The sizing checks every tail, sink and sense pair with body effect, the offset and the swing against 4 UT at that corner, and rejects a sizing that misses.

@@ -107,13 +107,15 @@ The design notes are in `doc/`, with the project's review table in `doc/design_r
 
 `.ci/run` installs the package and runs `make test`. The specification asks CI to end within 60 minutes, and a later machine may have only two cores, so CI is budgeted at 120 core-minutes of CPU. Each step prints its wall time and the CPU time (user and system) of every process under it, and `make test` ends with their total against that budget, for example `CI cost: 13.2 core-minutes of CPU in 7 steps, within the budget of 120`. A step record that is missing or cannot be read fails `make test`.
 
-| step | budget | fresh clone on two cores, commit fdfbb1d |
-|---|---|---|
-| install and build of every cell | 5 core-minutes | install 5 s wall and 0.1 core-minutes, cells 22 s and 0.5 |
-| lpf2-sky130 (schematic today, later extracted with five faults) | 45 core-minutes | 385 s wall, 6.9 core-minutes |
-| lpf2-sg13g2 (not built yet) | 45 core-minutes | |
-| prims and cdac8, four configurations | 8 core-minutes | 39 to 57 s wall each, 3.1 core-minutes together |
-| pytest | 6 core-minutes | 173 s wall, 2.6 core-minutes |
-| whole of `make test` | 120 core-minutes | 407 s wall, 13.2 core-minutes |
+| step | budget | fresh clone on two cores, commit fdfbb1d | fresh clone on two cores, commit 815fad4 |
+|---|---|---|---|
+| install and build of every cell | 5 core-minutes | install 5 s wall and 0.1 core-minutes, cells 22 s and 0.5 | install 7 s and 0.1, cells with lpf2's sub-cells 93 s and 1.8 |
+| lpf2-sky130 (schematic today, later extracted with five faults), and lpf2cells-sky130 | 45 core-minutes | 385 s wall, 6.9 core-minutes | 686 s and 12.5, and 32 s and 0.5 |
+| lpf2-sg13g2 (not built yet) | 45 core-minutes | | |
+| prims and cdac8, four configurations | 8 core-minutes | 39 to 57 s wall each, 3.1 core-minutes together | 56 to 85 s each, 4.6 together |
+| pytest | 6 core-minutes | 173 s wall, 2.6 core-minutes | 366 s and 5.6 |
+| whole of `make test` | 120 core-minutes | 407 s wall, 13.2 core-minutes | about 800 s, 25.1 core-minutes |
 
-That run was a fresh clone of main with an empty HOME and a copy of shared/ beside it, started as `taskset -c 0,1 bash .ci/run` while the other six cores were idle, and its `.ci/run` took 412 s in all. At commit 948de02, before the transient benches and pytest were made cheaper, the plan's section on CI records 1,605 s on two cores for `make test`, 1,566 s for lpf2-sky130 and 1,336 s for pytest beside it. pytest alone on eight cores took 379 s and 8.6 core-minutes at that commit, against 107 s and 2.4 core-minutes alone on two cores at fdfbb1d. The CPU figure is taken from the operating system's accounting of the waited-for processes of each step. Once, it was held against a second reading: `signoff run signoff/prims-sky130.toml` pinned to one otherwise idle core took 52 s of CPU by the step record and 52.3 s of busy time on that core by `/proc/stat`.
+lpf2-sky130 roughly doubled between the two runs because the sizing now sizes two input stages and searches more bias divisions (about 43 s of one core instead of 14), and the run's three planted faults each size the block again (its faults took 328 s). pytest grew by the drawing of lpf2's sub-cells for the layout tests and by the same sizing, and now stands close to its 6 core-minutes. The run at 815fad4 was a fresh clone with an empty HOME and a copy of shared/ beside it, `taskset -c 0,1 bash .ci/run`, while the other six cores were idle, and `.ci/run` took 807 s in all.
+
+The run at fdfbb1d was a fresh clone of main with an empty HOME and a copy of shared/ beside it, started as `taskset -c 0,1 bash .ci/run` while the other six cores were idle, and its `.ci/run` took 412 s in all. At commit 948de02, before the transient benches and pytest were made cheaper, the plan's section on CI records 1,605 s on two cores for `make test`, 1,566 s for lpf2-sky130 and 1,336 s for pytest beside it. pytest alone on eight cores took 379 s and 8.6 core-minutes at that commit, against 107 s and 2.4 core-minutes alone on two cores at fdfbb1d. The CPU figure is taken from the operating system's accounting of the waited-for processes of each step. Once, it was held against a second reading: `signoff run signoff/prims-sky130.toml` pinned to one otherwise idle core took 52 s of CPU by the step record and 52.3 s of busy time on that core by `/proc/stat`.

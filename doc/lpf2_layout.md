@@ -13,7 +13,7 @@ Compared with the drawer of the previous primitives, four things changed.
 - All rows of one tap type share one ring, split only where a ring would be taller than 27 um inside, so that no diffusion lies 15 um or more from its tap (LU.2 and LU.3). Rings of one type share their common side and are drawn equally wide.
 - The rings of one sub-cell are joined on metal1 columns outside every ring, reached by the tracks on metal2. The NMOS rings stand either under the PMOS rings or beside them, whichever gives the smaller box. In the side-by-side case the columns sit in the channel between, ordered so that no two tracks of different nets overlap. A sub-cell is thus wired on metal1 and metal2 alone.
 
-The primitives moved to this drawer, and prims-sky130 and prims-sg13g2 pass signoff and the ring check as before (runs at commit 4dbfa6c). Their density is the gate area of the active units over the cell's box from its LEF.
+The primitives moved to this drawer, and prims-sky130 and prims-sg13g2 pass signoff and the ring check as before (a fresh clone's CI run at commit 815fad4). Their density is the gate area of the active units over the cell's box from its LEF.
 
 | cell | before (commit 2f2b53e) | after (commit 4dbfa6c) |
 |---|---|---|
@@ -65,7 +65,7 @@ The narrow PMOS composites (0.84 and 2.52 um wide) set the low densities of the 
 
 The four input stages form one group: Gm1 and Gm4 side by side, mirrored about the axis between them, with Gm2 and Gm3 outside them. The floorplan keeps that group together and packs it with every other sub-cell bottom left into the strip width that gives the least block area, each sub-cell with 6 um of room around it for the routing of the next step. A sub-cell may turn a quarter.
 
-The capacitors are on cap_mim_m3_2, which shields metal3 under its plates. A cell wired on metal1 and metal2 may therefore stand under an array, above the metal2 tracks that take the lower rows' bottom plates down to the buses and inside the units' extent. lpf2_g1 stands under lpf2_c1 and lpf2_g2 under lpf2_c2. The ring check passes on each array with its gate rows under it (a test builds that overlay), and Magic's full DRC found no error in it. No cell with metal3 goes under an array, and nothing stands under cap_mim_m3_1.
+The capacitors are on cap_mim_m3_2, which shields metal3 under its plates. A cell wired on metal1 and metal2 may therefore stand under an array, above the metal2 tracks that take the lower rows' bottom plates down to the buses and inside the units' extent. lpf2_g1 stands under lpf2_c1 and lpf2_g2 under lpf2_c2. The ring check passes on each array with its gate rows under it (a test builds that overlay), and Magic's full DRC found no error in it. The kit's KLayout deck was not run on the overlay. No cell with metal3 goes under an array, and nothing stands under cap_mim_m3_1.
 
 | instance | cell | lower left (um) | turned |
 |---|---|---|---|
