@@ -105,7 +105,7 @@ The design notes are in `doc/`, with the project's review table in `doc/design_r
 
 ## CI and its cost
 
-`.ci/run` installs the package and runs `make test`. The specification asks CI to end within 60 minutes, and a later machine may have only two cores, so CI is budgeted at 120 core-minutes of CPU. Each step prints its wall time and the CPU time (user and system) of every process under it, and `make test` ends with their total against that budget, for example `CI cost: 13.2 core-minutes of CPU in 7 steps, within the budget of 120`. A step record that is missing or cannot be read fails `make test`.
+`.ci/run` installs the package and runs `make test`. The specification asks CI to end within 60 minutes, and a later machine may have only two cores, so CI is budgeted at 120 core-minutes of CPU. Each step prints its wall time and the CPU time (user and system) of every process under it, and `make test` ends with their total against that budget, for example `CI cost: 25.1 core-minutes of CPU in 8 steps, within the budget of 120`. A step record that is missing or cannot be read fails `make test`.
 
 | step | budget | fresh clone on two cores, commit fdfbb1d | fresh clone on two cores, commit 815fad4 |
 |---|---|---|---|
