@@ -278,7 +278,7 @@ class Drawn:
 
     outer: kdb.Box
     tracks: dict       # net -> [(x0, x1, y)] of its met2 tracks
-    gates: list        # (label, box of each gate area) in nm
+    gates: list        # (name, gate area in um2, gate box in nm) of every gate
     ports: dict        # net -> box of its label on met2
 
 
