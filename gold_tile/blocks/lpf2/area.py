@@ -61,9 +61,7 @@ def predict(kit, sub):
     models = {nmos.name: UnitModel(kit, nmos), pmos.name: UnitModel(kit, pmos)}
     groups = [(nmos, "vss", c) for c in layout.chunks(kit, n_rows, "vss", models[nmos.name])]
     groups += [(pmos, "vdd", c) for c in layout.chunks(kit, p_rows, "vdd", models[pmos.name]) if p_rows]
-    nets = [{n for row in g[2] for r in row for p in r for n in p.nets + (p.gate,) if n} | {g[1]} for g in groups]
-    shared = sorted(n for n in set().union(*nets) if sum(n in found for found in nets) > 1)
-    shared = [n for n in shared if n not in ("vss", "vdd") or len(groups) > 1]
+    shared = layout.shared_nets([(g[2], g[1]) for g in groups])
     pitch = rules["bus_pitch"]
 
     def column(members):

@@ -373,6 +373,13 @@ def column_order(left, right, nets, pitch):
     return order
 
 
+def shared_nets(groups):
+    """Nets of more than one group, each group given as its rows and its body net."""
+    nets = [{n for row in rows_ for r in row for p in r for n in p.nets + (p.gate,) if n} | {body}
+            for rows_, body in groups]
+    return sorted(n for n in set().union(*nets) if sum(n in found for found in nets) > 1)
+
+
 def place_groups(kit, script, groups, probes, x0, shared, link_x):
     """Groups one over another from (x0, 0), rings of one tap type sharing a side, every ring as wide
     as the widest, so that shared sides meet only at their corners."""
@@ -404,9 +411,7 @@ def arrange(kit, sub, groups, probes, beside):
     columns right of the rings, or the NMOS groups left of the PMOS groups with the link columns in the
     channel between them. The columns are metal1 outside every ring, so a sub-cell wires on metal1 and
     metal2 alone."""
-    nets = [{n for row in g[3] for r in row for p in r for n in p.nets + (p.gate,) if n} | {g[1]} for g in groups]
-    shared = sorted(n for n in set().union(*nets) if sum(n in found for found in nets) > 1)
-    shared = [n for n in shared if n not in ("vss", "vdd") or len(groups) > 1]
+    shared = shared_nets([(g[3], g[1]) for g in groups])
     rules = kit.RULES
     pitch = rules["bus_pitch"]
     script = magic.Script(kit, sub.name)
@@ -450,7 +455,7 @@ def arrange(kit, sub, groups, probes, beside):
 
 def draw(kit, sub, folder):
     """Magic script of one sub-cell: NMOS rows in ptap rings and PMOS rows in ntap rings, stacked or
-    side by side, whichever box is smaller, their shared nets joined on metal3. Returns the script,
+    side by side, whichever box is smaller, their shared nets joined on metal1. Returns the script,
     outer box, gate places and the halves of its matched groups."""
     data = kit.LPF2
     nmos, pmos = kits.device(kit, data["nmos"]), kits.device(kit, data["pmos"])
