@@ -17,8 +17,8 @@ UNIT_PITCH = {"sky130": {"n": (290, 130, 440), "p": (290, 130, 485)}}
 # A MIM array of two top nets on cap_mim_m3_2: its grid pitch over the unit's side, and its margin outside
 # the grid (ring, shield, top-plate channels and bottom-plate buses), in um. The y terms are read off the
 # drawn C1 and C2 of lpf2 (3 and 4 rows of 14.21 um sites); x takes the 1.2 um gap and 0.2 um of plate
-# each side, and its margin is what their width leaves. inset is how far the units' extent stays inside
-# the box on the left, the right and the top.
+# each side, and its margin is what their width leaves. inset, read off the same drawings, is how far the
+# units' extent stays inside the box on the left, the right and the top.
 ARRAY_PITCH = {("sky130", "cap_mim_m3_2"): {"x": 1.6, "y": 2.66, "margin_x": 28.52, "margin_y": 11.65,
                                              "inset": (5.775, 8.575, 2.435)}}
 
