@@ -175,9 +175,9 @@ def test_planted_array_entries_side_by_side_fail(lpf2_netlist, tmp_path, monkeyp
         return rows_
 
     monkeypatch.setattr(layout.place, "centroid_grid", side_by_side)
-    layout.write(lpf2_netlist, str(tmp_path), ["lpf2_c2"])
-    cell = tmp_path / "lpf2_c2"
-    line, found = placement.check(str(cell / "lpf2_c2.gds"), str(cell / "lpf2_c2.json"))
+    layout.write(lpf2_netlist, str(tmp_path), ["lpf2_c1"])
+    cell = tmp_path / "lpf2_c1"
+    line, found = placement.check(str(cell / "lpf2_c1.gds"), str(cell / "lpf2_c1.json"))
     assert found == 1, line
 
 
