@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from gold_tile import kits
+from gold_tile import kits, place
 from gold_tile.blocks.lpf2 import area, layout
 from gold_tile.cells.rows import Piece
 from gold_tile.checks import placement, rings
@@ -174,7 +174,7 @@ def test_planted_array_entries_side_by_side_fail(lpf2_netlist, tmp_path, monkeyp
         assert counts == [counts[0], counts[0]]
         return rows_
 
-    monkeypatch.setattr(layout.place, "centroid_grid", side_by_side)
+    monkeypatch.setattr(place, "centroid_grid", side_by_side)
     layout.write(lpf2_netlist, str(tmp_path), ["lpf2_c1"])
     cell = tmp_path / "lpf2_c1"
     line, found = placement.check(str(cell / "lpf2_c1.gds"), str(cell / "lpf2_c1.json"))

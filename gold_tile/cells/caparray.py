@@ -57,6 +57,18 @@ def ports_of(nets):
     return list(dict.fromkeys(tops + [b for _, b in nets])) + ["vss"]
 
 
+def unit_grid(counts, nets):
+    """The top nets in order of first use, and the grid of entries about one centre."""
+    tops = list(dict.fromkeys(t for t, _ in nets))
+    rows = place.centroid_grid(counts, [tops.index(t) for t, _ in nets])
+
+    # spare places inside the ring stay empty, so that no top strap meets a grounded plate
+    last_row, last_col = len(rows) - 1, len(rows[0]) - 1
+    rows = [[None if u == "D" and 0 < j < last_row and 0 < i < last_col else u for i, u in enumerate(row)]
+            for j, row in enumerate(rows)]
+    return tops, rows
+
+
 def resolve(args):
     kit = kits.load(args.kit)
     device = kits.capacitor(kit, args.dev)
@@ -68,13 +80,7 @@ def resolve(args):
     length = kit.DEFAULT_SIZE["caparray"][1] if args.L is None else args.L
     check_size(device, "W", width)
     check_size(device, "L", length)
-    tops = list(dict.fromkeys(t for t, _ in nets))
-    rows = place.centroid_grid(counts, [tops.index(t) for t, _ in nets])
-
-    # spare places inside the ring stay empty, so that no top strap meets a grounded plate
-    last_row, last_col = len(rows) - 1, len(rows[0]) - 1
-    rows = [[None if u == "D" and 0 < j < last_row and 0 < i < last_col else u for i, u in enumerate(row)]
-            for j, row in enumerate(rows)]
+    tops, rows = unit_grid(counts, nets)
     return kit, device, dict(counts=counts, nets=nets, tops=tops, width=width, length=length, rows=rows,
                              ports=ports_of(nets))
 

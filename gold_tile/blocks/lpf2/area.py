@@ -5,8 +5,8 @@ import re
 
 import klayout.db as kdb
 
-from ... import kits, place
-from ...cells import rows
+from ... import kits
+from ...cells import caparray, rows
 from . import layout
 
 # A unit of the kit's generator about its diffusion in nm, read with rows.probe on sky130: the contacted
@@ -99,8 +99,7 @@ def array_pitch(kit, device):
 
 def predict_array(kit, device, side, counts, nets):
     """Predicted outer box (width, height) in um of a node's MIM array."""
-    tops = list(dict.fromkeys(t for t, _ in nets))
-    grid = place.centroid_grid(counts, [tops.index(t) for t, _ in nets])
+    _, grid = caparray.unit_grid(counts, nets)
     pitch = array_pitch(kit, device)
     return (len(grid[0]) * (side + pitch["x"]) + pitch["margin_x"],
             len(grid) * (side + pitch["y"]) + pitch["margin_y"])
@@ -120,8 +119,7 @@ def free_under(kit, device, side, counts, nets, width, height):
     inside the units' extent, so that the ring check takes the cell's gates for rows under the array."""
     if {device.shield, device.bottom} & {"met1", "met2"}:
         return None
-    tops = list(dict.fromkeys(t for t, _ in nets))
-    grid = place.centroid_grid(counts, [tops.index(t) for t, _ in nets])
+    _, grid = caparray.unit_grid(counts, nets)
     pitch = array_pitch(kit, device)
     left, right, top = pitch["inset"]
     bottom = pitch["margin_y"] / 2 + (len(grid) - 2) * (side + pitch["y"]) + TRACK_TOP + UNDER_CLEAR

@@ -12,7 +12,7 @@ import tempfile
 
 import klayout.db as kdb
 
-from ... import kits, place
+from ... import kits
 from ...cells import build as cells_build
 from ...cells import caparray
 from ...cells import rows
@@ -531,11 +531,7 @@ def node_cells(kit, top):
 
 def draw_array(kit, name, device, width, length, counts, nets, folder):
     """A caparray of the node's entries about one centre, spare places inside the dummy ring left empty."""
-    tops = list(dict.fromkeys(t for t, _ in nets))
-    grid = place.centroid_grid(counts, [tops.index(t) for t, _ in nets])
-    last_row, last_col = len(grid) - 1, len(grid[0]) - 1
-    grid = [[None if u == "D" and 0 < j < last_row and 0 < i < last_col else u for i, u in enumerate(row)]
-            for j, row in enumerate(grid)]
+    tops, grid = caparray.unit_grid(counts, nets)
     ports = caparray.ports_of(nets)
     about = f"{name}: {sum(counts)} MIM units of lpf2, entries {','.join(map(str, counts))}, plates swapped"
     text = caparray.netlist(name, about, kit, device, width, length, grid, nets, ports)
