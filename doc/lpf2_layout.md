@@ -36,7 +36,7 @@ Each sub-cell places its halves so that their centroids coincide.
 | lpf2_g1, lpf2_g2 | Each gate unit in parallel parts of at most 14 um, the two nets' parts in ABBA order, rows of up to 90 um. |
 | lpf2_c1, lpf2_c2 | caparray's centroid grid of two entries with their plates swapped. |
 
-`make check-placement CONFIG=lpf2cells-sky130` runs `gold_tile/checks/placement.py` on every sub-cell. For rows it reads the gates of the record, requires each to be drawn in the GDS (poly over diffusion over at least 98% of its box), and compares the gate-area weighted centroids of the two halves against half the pitch of the halves' shortest piece (its gate, 0.58 um of contacted ends and the 0.6 um gap). For an array it finds the units of each pair of plate nets from the layout's own connectivity and compares their centroids against half a unit. Every sub-cell passes, the worst being node 2's mirror stage at 0.61 um against 2.59 um. The tests plant a CMFB with both parts of TA on one side and TB on the other, and a C2 whose entries stand side by side, and both fail. Further tests hold the check just inside and just past its limit with either half on the left, weigh unequal halves by area, and make a record gate that the layout lacks, a missing record and a garbled one undecided.
+`make check-placement CONFIG=lpf2cells-sky130` runs `gold_tile/checks/placement.py` on every sub-cell. For rows it reads the gates of the record, requires each to be drawn in the GDS (poly over diffusion over at least 98% of its box), and compares the gate-area weighted centroids of the two halves against half the pitch of the halves' shortest piece (its gate, 0.58 um of contacted ends and the 0.6 um gap). For an array it finds the units of each pair of plate nets from the layout's own connectivity and compares their centroids against half a unit. Every sub-cell passes, the worst being node 2's mirror stage at 0.61 um against 2.59 um (the drawing of commit a1c88e5). The tests plant a CMFB with both parts of TA on one side and TB on the other, and a C2 whose entries stand side by side, and both fail. Further tests hold the check just inside and just past its limit with either half on the left, weigh unequal halves by area, and make a record gate that the layout lacks, a missing record and a garbled one undecided.
 
 ## Area model
 
