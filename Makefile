@@ -5,11 +5,11 @@ COST = $(PYTHON) -m gold_tile.cost
 KIT ?= sky130
 JOBS ?= $(shell nproc)
 CONFIGS_sky130 = lpf2-sky130 lpf2cells-sky130 prims-sky130 cdac8-sky130
-CONFIGS_sg13g2 = prims-sg13g2 cdac8-sg13g2
+CONFIGS_sg13g2 = lpf2-sg13g2 prims-sg13g2 cdac8-sg13g2
 # the longest run first
-CONFIGS = lpf2-sky130 lpf2cells-sky130 cdac8-sg13g2 cdac8-sky130 prims-sg13g2 prims-sky130
+CONFIGS = lpf2-sky130 lpf2-sg13g2 lpf2cells-sky130 cdac8-sg13g2 cdac8-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 lpf2cells-sky130 lef-update signoff check-rings check-placement capstudy sensitivity pytest test pending mc dr-check bench-check
+.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 blocks-sg13g2 lpf2cells-sky130 lef-update signoff check-rings check-placement capstudy sensitivity pytest test pending mc dr-check bench-check
 
 all: install cells blocks lpf2cells-sky130
 
@@ -21,11 +21,14 @@ cells: cells-sky130 cells-sg13g2
 cells-sky130: prims-sky130 cdac8-sky130
 cells-sg13g2: prims-sg13g2 cdac8-sg13g2
 
-blocks: blocks-sky130
+blocks: blocks-sky130 blocks-sg13g2
 
 # lpf2 sized for the specification's fc; its layout is not drawn yet
 blocks-sky130:
 	$(GOLD) block lpf2 --kit sky130 --fc 100 -o build/sky130/lpf2
+
+blocks-sg13g2:
+	$(GOLD) block lpf2 --kit sg13g2 --fc 100 -o build/sg13g2/lpf2
 
 # lpf2's sub-cells, drawn from the sized netlist, each with its own views
 lpf2cells-sky130: blocks-sky130

@@ -58,6 +58,15 @@ def one_thread(folder):
             handle.write(text + ("\n" if text and not text.endswith("\n") else "") + THREADS_LINE + "\n")
 
 
+def log_errors(log):
+    """The lines of an ngspice log that void its run. A failed gmin stepping is only a warning, since
+    source stepping follows it, but after source stepping has failed what ngspice prints is no operating
+    point."""
+    return [line for line in log.splitlines()
+            if re.search(r"(?i)^\s*error|fatal|failed", line) and not re.match(r"(?i)\s*(warning|note)\b", line)
+            or re.search(r"(?i)source stepping failed", line)]
+
+
 def run(deck, folder, name="bench", timeout=600, expect=(), kit=None):
     """Runs one deck in its own folder on one thread; returns its figures, failing on a missing one."""
     return run_text(deck, folder, name, timeout, expect, kit)[0]
@@ -112,8 +121,7 @@ def run_measured(deck, folder, name="bench", timeout=600, expect=(), kit=None):
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
     found = figures(stdout)
-    errors = [line for line in log.splitlines()
-              if re.search(r"(?i)^\s*error|fatal|failed", line) and not re.match(r"(?i)\s*(warning|note)\b", line)]
+    errors = log_errors(log)
     missing = [key for key in expect if key not in found]
     if process.returncode or errors or missing:
         why = errors[0] if errors else (f"no {', '.join(missing)}" if missing else f"exit {process.returncode}")

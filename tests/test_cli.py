@@ -390,7 +390,6 @@ BAD_BLOCK = [
     (BLOCK + ["--ibias", "nan"], "nan"),
     (BLOCK + ["--ibias", "20.5"], "20.5"),
     (["block", "lpf3"] + BLOCK[2:], "lpf3"),
-    (swap(BLOCK, "--kit", "sg13g2"), "sg13g2"),
 ]
 
 

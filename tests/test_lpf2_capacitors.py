@@ -197,7 +197,8 @@ def test_study_refuses_the_kit_nokit(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
 
 
-def test_study_refuses_a_kit_without_lpf2(tmp_path, capsys):
+def test_study_refuses_a_kit_without_lpf2(tmp_path, capsys, monkeypatch):
+    monkeypatch.delattr(kits.load("sg13g2"), "LPF2")
     assert study.main(["--kit", "sg13g2", "-o", str(tmp_path / "out")]) == 2
     assert "accepted: sky130" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
@@ -260,3 +261,94 @@ def test_cv_distortion_against_third_order_estimate(tmp_path):
     s = 1j * omega
     impedance = abs((c1 * s + GM) / (c1 * c2 * s * s + c2 * GM * s + GM * GM))
     assert thd["thd_pct"] == pytest.approx(100 * current * impedance / amplitude, rel=0.3)
+
+
+SG13G2 = kits.load("sg13g2")
+
+
+def sg13g2_models():
+    return kits.pdk_path("ihp-sg13g2", "libs.tech", "ngspice", "models")
+
+
+def test_sg13g2_header_at_tt_as_signoff_writes_it():
+    folder = sg13g2_models()
+    header = study.corner_header(SG13G2, {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27})
+    assert header.splitlines() == [
+        f".lib {folder}/cornerMOSlv.lib mos_tt",
+        f".lib {folder}/cornerMOShv.lib mos_tt",
+        f".lib {folder}/cornerRES.lib res_typ",
+        f".lib {folder}/cornerCAP.lib cap_typ",
+        f".lib {folder}/cornerHBT.lib hbt_typ",
+        f".lib {folder}/cornerDIO.lib dio_tt",
+        f".include {folder}/sg13g2_bondpad.lib",
+        ".option seed=1 noopiter",
+    ]
+
+
+def test_sg13g2_header_at_the_passive_corners():
+    folder = sg13g2_models()
+    for end in ("bcs", "wcs"):
+        corner = {"name": f"passives_{end}", "process": "tt", "vdd": 1.2, "temp": 27, "res": end, "cap": end}
+        lines = study.corner_header(SG13G2, corner).splitlines()
+        assert lines[2:4] == [f".lib {folder}/cornerRES.lib res_{end}", f".lib {folder}/cornerCAP.lib cap_{end}"]
+        assert lines[0] == f".lib {folder}/cornerMOSlv.lib mos_tt" and lines[5].endswith("dio_tt")
+    ss = study.corner_header(SG13G2, {"name": "ss", "process": "ss", "vdd": 1.08, "temp": 27}).splitlines()
+    assert ss[1].endswith("cornerMOShv.lib mos_ss") and ss[5].endswith("cornerDIO.lib dio_ss")
+
+
+def test_sg13g2_header_refuses_a_bad_corner():
+    for corner in ({"name": "passives_high", "process": "tt", "res": "high", "cap": "high"},
+                   {"name": "slow", "process": "slow"}):
+        with pytest.raises(study.StudyError, match=corner["name"]):
+            study.corner_header(SG13G2, corner)
+
+
+def test_sg13g2_mim_unit_from_the_model_by_hand():
+    # cmim at cap_typ: 1.5 fF/um2 over the area and 0.04 fF/um along the perimeter, the area term
+    # times 0.9 at cap_bcs and 1.1 at cap_wcs
+    side = 12.0
+    for corner, factor in (("nominal", 1.0), ("low", 0.9), ("high", 1.1)):
+        by_hand = (1.5 * factor * side ** 2 + 0.04 * 4 * side) * 1e-15
+        assert sizing.unit_capacitance(SG13G2, side, corner) == pytest.approx(by_hand, rel=1e-9)
+
+
+def sg13g2_design():
+    design = sizing.start(SG13G2, 100.0, 5e-9)
+    design.capacitor, design.cap_side = "mix", 12.0
+    design.c1_units, design.c2_units, design.c1_gates, design.c2_gates = 2, 4, 2, 4
+    design.c1_gate_width, design.c2_gate_width = 14.35, 14.3
+    return design
+
+
+def test_leak_deck_names_the_sg13g2_vectors(tmp_path):
+    corner = {"name": "ff", "process": "ff", "vdd": 1.32, "temp": 27}
+    deck = study.leak_deck(sg13g2_design(), SG13G2, corner, 70, str(tmp_path / "lpf2.spice"))
+    lines = {line.split("=")[0].split()[1]: line for line in deck.splitlines() if line.startswith("let ")}
+    assert lines["leak_1"].count("@n.xdut.xg1p_") == 6 and lines["leak_2"].count("@n.xdut.xg2p_") == 12
+    for field in ("igs", "igd", "igb"):
+        assert f"abs(@n.xdut.xg2p_4.nsg13_hv_nmos[{field}])" in lines["leak_2"]
+    assert lines["branch_1"] == "let branch_1 = abs(@n.xdut.xmirror1.xoah.nsg13_hv_pmos[ids])"
+    assert lines["branch_2"] == "let branch_2 = abs(@n.xdut.xmirror2.xoah.nsg13_hv_pmos[ids])"
+    assert "@m." not in deck and ".option seed=1 noopiter" in deck
+
+
+def test_cv_deck_takes_the_sg13g2_units_from_the_netlist():
+    lines = study.capacitor_lines(sg13g2_design()).splitlines()
+    assert "XC1_1 n1p n1n cap_cmim w=12u l=12u" in lines and "XC2_4 outn outp cap_cmim w=12u l=12u" in lines
+    assert "XG2N_4 vss outn vss vss sg13_hv_nmos w=14.3u l=5u ng=1" in lines
+    assert len(lines) == 2 + 4 + 2 * (2 + 4)
+
+
+def test_start_file_of_each_kit(tmp_path):
+    # the kit's own start-up file, as signoff starts ngspice on the kit, and one thread
+    for kit in (SG13G2, KIT):
+        folder = str(tmp_path / kit.NAME)
+        os.makedirs(folder)
+        study.start_files(kit, folder)
+        study.start_files(kit, folder)
+        spice.one_thread(folder)
+        with open(os.path.join(folder, ".spiceinit")) as handle:
+            lines = [line.strip() for line in handle if line.strip() and not line.startswith("*")]
+        assert lines.count(spice.THREADS_LINE) == 1
+        assert ("set ngbehavior=hsa" in lines) == (kit.NAME == "sky130")
+        assert (len([line for line in lines if line.startswith("osdi")]) == 4) == (kit.NAME == "sg13g2")

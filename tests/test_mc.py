@@ -80,7 +80,7 @@ def test_missing_or_garbled_run_output_fails(tmp_path, capsys, printed):
     assert not (out / "fc_summary.md").exists()
 
 
-@pytest.mark.parametrize("kit, accepted", [("sg13g2", "accepted: sky130"), ("nokit", "nokit")])
+@pytest.mark.parametrize("kit, accepted", [("nokit", "nokit")])
 def test_sizing_call_on_a_kit_without_lpf2_is_refused(tmp_path, capsys, kit, accepted):
     out = tmp_path / "mc"
     assert mc.main(["--kit", kit, "--runs", "2", "-o", str(out)]) == 2

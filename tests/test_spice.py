@@ -52,3 +52,19 @@ def test_sky130_header_with_a_line_it_cannot_read_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kits.UsageError, match="cannot read the line '.option garbled'"):
         kits.load("sky130").sim_header("tt")
+
+
+def test_failed_source_stepping_voids_the_run():
+    log = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nv(a) = 0.1\n"
+    assert spice.log_errors(log) == ["Warning: source stepping failed"]
+
+
+def test_failed_gmin_stepping_alone_is_a_warning():
+    assert spice.log_errors("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n") == []
+    assert spice.log_errors("Error: no such vector v(b)\n") == ["Error: no such vector v(b)"]
+
+
+def test_sg13g2_mismatch_header_draws_capacitor_mismatch_too():
+    kit = kits.load("sg13g2")
+    assert "cornerCAP.lib cap_typ_mismatch" in kit.mismatch_header("tt", 1001)
+    assert "cornerCAP.lib cap_typ\n" in kit.sim_header("tt") and "noopiter" in kit.sim_header("tt")

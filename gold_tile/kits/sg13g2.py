@@ -1,6 +1,7 @@
 """IHP ihp-sg13g2: devices, Magic layers, GDS layer numbers and the PCell fallback."""
 
 import os
+import re
 import shutil
 
 from . import BASE_MAGIC, BASE_RULES, Capacitor, Device, pdk_path
@@ -112,8 +113,17 @@ def cap_params(width, length):
     return f"w={width:g}u l={length:g}u"
 
 
+# At 0 C the thick-oxide devices at sub-nanoampere currents send ngspice's first Newton iterations of the
+# operating point somewhere that gmin and source stepping cannot leave, and the run then prints a
+# solution that is none. Without those iterations, dynamic gmin stepping converges.
+OPTIONS = ".options noopiter"
+
+
 def sim_header(corner="tt"):
-    return f".lib cornerMOSlv.lib mos_{corner}\n.lib cornerMOShv.lib mos_{corner}\n.lib cornerCAP.lib cap_typ\n"
+    """The MOS corner, and the typical capacitors with their mismatch where the MOS section draws it."""
+    cap = "cap_typ_mismatch" if corner.endswith("_mismatch") else "cap_typ"
+    return (f".lib cornerMOSlv.lib mos_{corner}\n.lib cornerMOShv.lib mos_{corner}\n.lib cornerCAP.lib {cap}\n"
+            f"{OPTIONS}\n")
 
 
 def mismatch_header(corner, seed):
@@ -144,3 +154,84 @@ FALLBACK = {
                 "why": "The DRC deck refuses Magic's npn13g2 with NBL.a, NBL.e, NBL.f, nSDB.c, nSDB.e, CntB.g "
                        "and CntB.h1."},
 }
+
+
+# ngspice's vector of an operating-point value of a kit device: the PSP models run through OSDI as N
+# devices, and name the drain current, body transconductance and drain junction capacitance their own way
+OP_FIELDS = {"id": "ids", "gmbs": "gmb", "capbd": "cjd"}
+
+
+# operating-point values that make up what a device adds to a node through its gate or its drain; PSP
+# keeps the overlap capacitances out of cgg and cdd
+NODE_CAPS = {"gate": ("cgg", "cgsol", "cgdol"), "drain": ("cdd", "capbd", "cgdol")}
+
+
+def op_vector(path, device, field):
+    return f"@n.{path}.n{device.model}[{OP_FIELDS.get(field, field)}]"
+
+
+# lpf2: every device thick-oxide, as (lower, upper) shapes for composites with the count of lower devices in
+# series. sg13_lv_nmos sits at a few millivolts at these currents and leaks through its gate. The input pair
+# and follower are wide and short, so that at ss, 1.08 V and 0 C their common source keeps the tails in
+# saturation through the -30 mV common mode and the trough of the signal. The CMFB shifts its sense inputs
+# down through followers, because a pmos pair on vcm itself would leave its tail about 20 mV.
+LPF2 = {
+    "nmos": "sg13_hv_nmos",
+    "pmos": "sg13_hv_pmos",
+    "nunit": ((2.0, 10.0), (2.0, 2.5)),
+    "punit": ((1.0, 10.0), (1.0, 2.5), 2),
+    "mirror": ((2.0, 10.0), (2.0, 5.0), 2),
+    "sense": (4.0, 1.0),
+    "cmfb": "follower",
+    "cmfb_follower": (40.0, 2.0),
+    "cap": "cap_cmim",
+    "stages": {
+        "gm": {"pair": (60.0, 3.0), "follower": (60.0, 3.0), "replica": (14.0, 10.0), "degeneration_width": 6.0,
+               "tail": ((10.0, 10.0), (10.0, 5.0), 2), "source": ((4.0, 10.0), (4.0, 5.0), 4)},
+        "gms": {"pair": (40.0, 2.0), "follower": (40.0, 2.0), "replica": (7.0, 5.0), "degeneration_width": 3.0,
+                "tail": ((5.0, 10.0), (5.0, 5.0), 2), "source": ((2.0, 10.0), (2.0, 5.0), 4)},
+    },
+}
+
+# cmim units of lpf2 and the unit sides allowed
+CAPS = {
+    "cap_cmim": {"model": "cap_cmim", "side": (5.0, 30.0)},
+}
+CAP_CORNERS = {"nominal": "cap_typ", "low": "cap_bcs", "high": "cap_wcs"}
+
+
+def cap_terms(corner):
+    """Area capacitance in F/um2 of cmim at one passive corner, and its perimeter term in F/um, which
+    the model holds fixed at every corner."""
+    folder = pdk_path(PDK_DIR, "libs.tech", "ngspice", "models")
+    with open(os.path.join(folder, "cornerCAP.lib")) as handle:
+        corners = handle.read()
+    found = re.search(rf"^\.LIB {CAP_CORNERS[corner]}\s*\n\.param cap_carea\s*=\s*([-+0-9.eE*]+)\s*$", corners,
+                      re.M | re.I)
+    with open(os.path.join(folder, "capacitors_mod.lib")) as handle:
+        model = re.search(r"^\.model cmim_core C .*\bCJSW=([-+0-9.eE]+)", handle.read(), re.M | re.I)
+    if not found or not model:
+        raise ValueError(f"{folder} gives no cap_carea of {CAP_CORNERS[corner]} or no CJSW of cmim_core")
+    area = 1.0
+    for factor in found.group(1).split("*"):
+        area *= float(factor)
+    return area, float(model.group(1))
+
+
+def mim_unit(side, corner="nominal"):
+    """Capacitance in F of a square cmim unit of lpf2 at one passive corner."""
+    area, perimeter = cap_terms(corner)
+    return area * side ** 2 + perimeter * 4 * side
+
+
+def threshold_mismatch():
+    """Threshold mismatch of each transistor model in V um, from the delvto terms of the mismatch libraries."""
+    folder = pdk_path(PDK_DIR, "libs.tech", "ngspice", "models")
+    terms = {}
+    for name in ("sg13g2_moshv_mismatch.lib", "sg13g2_moslv_mismatch.lib"):
+        with open(os.path.join(folder, name)) as handle:
+            terms.update({model.replace("sg13g2_", "sg13_"): float(value) for model, value in
+                          re.findall(r"^\.param\s+(sg13g2_\w+?)_delvto_mm\s*=\s*([-+0-9.eE]+)", handle.read(), re.M)})
+    if not terms:
+        raise ValueError(f"{folder} gives no delvto mismatch term")
+    return terms

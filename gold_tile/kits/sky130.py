@@ -111,6 +111,18 @@ def cap_params(width, length):
     return f"W={width:g} L={length:g}"
 
 
+# ngspice's vector of an operating-point value of a kit device inside an instance path
+OP_FIELDS = {}
+
+
+# operating-point values that make up what a device adds to a node through its gate or its drain
+NODE_CAPS = {"gate": ("cgg",), "drain": ("cdd", "capbd")}
+
+
+def op_vector(path, device, field):
+    return f"@m.{path}.m{device.model}[{OP_FIELDS.get(field, field)}]"
+
+
 def sim_header(corner="tt"):
     """One section of the combined library, its lines written out. ngspice reads the same includes
     about 4 s faster than a .lib call of the section, and gives the same figures."""
@@ -158,6 +170,7 @@ LPF2 = {
     "punit": ((0.84, 20.0), (0.84, 5.0), 4),
     "mirror": ((0.84, 20.0), (0.84, 10.0), 4),
     "sense": (1.0, 2.0),
+    "cmfb": "direct",
     "cap": "cap_mim_m3_2",
     "stages": {
         # Gm1 and Gm4 set the DC gain over mismatch through the threshold match of their tails, follower
@@ -176,6 +189,12 @@ CAPS = {
     "cap_mim_m3_2": {"model": "sky130_fd_pr__cap_mim_m3_2", "side": (5.0, 15.0)},
 }
 CAP_CORNERS = {"nominal": "nom", "low": "low", "high": "high"}
+
+
+def mim_unit(side, corner="nominal"):
+    """Capacitance in F of a square MIM unit of lpf2 at one passive corner."""
+    area, edge = cap_terms(corner)
+    return area * (side + edge) ** 2
 
 
 def cap_terms(corner):

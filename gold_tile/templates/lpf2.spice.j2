@@ -5,8 +5,9 @@
 {% endfor -%}
 {% with cell = cell ~ "_mirror1", units = 3, mirror = mirror1 %}{% include "lpf2_mirror.spice.j2" %}{% endwith %}
 {% with cell = cell ~ "_mirror2", units = 1, mirror = mirror2 %}{% include "lpf2_mirror.spice.j2" %}{% endwith %}
-{% with cell = cell ~ "_cmfb1", sinks = 6 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
-{% with cell = cell ~ "_cmfb2", sinks = 2 %}{% include "lpf2_cmfb.spice.j2" %}{% endwith %}
+{% set cmfb_template = "lpf2_cmfb_follower.spice.j2" if cmfb == "follower" else "lpf2_cmfb.spice.j2" -%}
+{% with cell = cell ~ "_cmfb1", sinks = 6, follower = cmfb_follower %}{% include cmfb_template %}{% endwith %}
+{% with cell = cell ~ "_cmfb2", sinks = 2, follower = cmfb_follower %}{% include cmfb_template %}{% endwith %}
 .subckt {{ cell }} vdd vss inp inn outp outn vcm ibias
 xbias {{ bias_ports }} {{ cell }}_bias
 * Gm1 drives node 1, Gm2 loads it, Gm3 integrates it onto the outputs, Gm4 feeds the outputs back.

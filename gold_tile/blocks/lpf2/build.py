@@ -1,5 +1,6 @@
 """Writes the sized lpf2 netlist and its sizing report."""
 
+import json
 import os
 import shutil
 import tempfile
@@ -26,7 +27,7 @@ def check(name, kit_name, fc, ibias_na):
     sizing.check_value("fc", fc, *sizing.FC_RANGE, "Hz")
     sizing.check_value("ibias", ibias_na * 1e-9, *sizing.IBIAS_RANGE, "nA", scale=1e-9)
     if not hasattr(kit, "LPF2"):
-        raise kits.UsageError(f"lpf2 is not designed on kit {kit_name} yet; accepted: sky130")
+        raise kits.UsageError(f"lpf2 is not designed on kit {kit_name} yet; accepted: sky130, sg13g2")
     return kit
 
 
@@ -93,7 +94,11 @@ def report(design, cell):
               f"| 1/f share of the noise power, all devices and the pmos mirrors | {p['flicker_share_pct']:.3g}% and "
               f"{p['mirror_flicker_share_pct']:.3g}% |",
               f"| supply current | {p['idd_na']:.4g} nA |",
-              f"| least diode voltage at ff, fs and sf and 70 C | {p['least_diode_ut']:.3f} UT ({design.least_diode}) |"]
+              f"| least diode voltage at ff, fs and sf and 70 C | {p['least_diode_ut']:.3f} UT ({design.least_diode}) |",
+              f"| least headroom of a current source at ss, 1.08 V and 0 C, input 30 mV under vcm, either peak of "
+              f"150 mVpp | {design.least_headroom[1] * 1e3:.1f} mV, "
+              f"{design.least_headroom[1] / sizing.thermal_voltage(sizing.HEADROOM_CORNER[2]):.2f} UT "
+              f"({design.least_headroom[0]}) |"]
     if hasattr(design.kit, "STRIP_TYPES"):
         found = area.boxes(design.kit, design.netlist(cell))
         lines += ["", "Area of each sub-cell, predicted from the row drawer's pitch, and the block box of the "
@@ -101,6 +106,14 @@ def report(design, cell):
     if design.notes:
         lines += ["", "Bias divisions tried and rejected:", ""] + [f"- {note}" for note in design.notes]
     return "\n".join(lines) + "\n"
+
+
+def parameters(design, fc, ibias_na):
+    """The call's values as given, the bias division as resolved, and what the sizing predicts."""
+    return json.dumps({"given": {"kit": design.kit.NAME, "fc_hz": fc, "ibias_na": ibias_na},
+                       "resolved": {"second_units": design.second_units, "capacitor": design.capacitor,
+                                    "least_headroom": list(design.least_headroom)},
+                       "predicted": design.predicted}, indent=1) + "\n"
 
 
 def make(args, cell, out):
@@ -111,7 +124,8 @@ def write(kit, fc, ibias_na, cell, out):
     """Sizes the block and writes its netlist and sizing report into out; returns the design and paths."""
     with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
         design = sizing.size(kit, fc, ibias_na * 1e-9, os.path.join(work, "sizing"))
-        views = {cell + ".spice": design.netlist(cell), cell + "_sizing.md": report(design, cell)}
+        views = {cell + ".spice": design.netlist(cell), cell + "_sizing.md": report(design, cell),
+                 cell + ".json": parameters(design, fc, ibias_na)}
         for name, text in views.items():
             with open(os.path.join(work, name), "w") as handle:
                 handle.write(text)

@@ -17,9 +17,10 @@ HOT = 343.15
 FC_RANGE = (20.0, 500.0)
 IBIAS_RANGE = (1e-9, 20e-9)
 
-# the noise row and the share of it that the prediction may use
+# The noise row and the share of it that the prediction may use. The dynamic-range stretch row asks
+# 52 dB, and at 1% THD near 170 mVpp that needs half the noise row.
 NOISE_LIMIT = 300e-6
-NOISE_MARGIN = 0.8
+NOISE_MARGIN = 0.5
 NOISE_BAND = (1.0, 100.0)
 
 # Degeneration conductance over half the pair's source conductance. At 1.0 the pair's gm is halved,
@@ -43,14 +44,21 @@ DEVICE_SHARE = 0.35
 DIODE_LEAST_UT = 4.0
 GATE_LEAK_SHARE = 0.01
 
+# Headroom of every current source at ss, 1.08 V and 0 C, with the input common mode 30 mV under vcm and
+# the differential input at either peak of 150 mVpp, held at 4 UT
+HEADROOM_CORNER = ("ss", 1.08, 273.15)
+HEADROOM_OFFSET = -0.03
+HEADROOM_PEAK = 0.075
+HEADROOM_LEAST_UT = 4.0
+
 # the load on each output in every bench
 LOAD = 0.2e-12
 
 # Capacitor options: floating MIM, gate capacitance from each node to vss, and gate capacitance under
 # MIM. CHOICE is the option the capacitor study picked on each kit.
 OPTIONS = ("mim", "mos", "mix")
-CHOICE = {"sky130": "mix"}
-GATE_DEVICE = {"sky130": "nfet_01v8_lvt"}
+CHOICE = {"sky130": "mix", "sg13g2": "mim"}
+GATE_DEVICE = {"sky130": "nfet_01v8_lvt", "sg13g2": "sg13_hv_nmos"}
 
 # Gate capacitor units have a fixed length and a width that sets their value, so that the probe unit
 # scales to them. Widths stay in one model bin (7 um up at L 5 um), where the probe unit lies too.
@@ -100,6 +108,23 @@ def check_gate_leakage(gates, corner="ff"):
             worst, share = name, ratio
     if worst is not None:
         raise Rejected(f"gate {worst} leaks {share * 100:.2f}% of its branch at {corner} and 70 C, over 1%")
+
+
+def check_headroom(sources, kelvin=HEADROOM_CORNER[2], corner="ss"):
+    """Every current source's drain-source voltage (V) must reach 4 UT; returns the least as (name, volts).
+    A missing or unreadable figure fails, as a source under the limit does."""
+    least = HEADROOM_LEAST_UT * thermal_voltage(kelvin)
+    if not sources:
+        raise Rejected("no headroom figure was measured")
+    unread = sorted(name for name, volts in sources.items()
+                    if not isinstance(volts, (int, float)) or not math.isfinite(volts))
+    if unread:
+        raise Rejected(f"headroom of {unread[0]} was not measured")
+    name = min(sources, key=lambda key: (sources[key], key))
+    if not sources[name] >= least:
+        raise Rejected(f"{name} has {sources[name] * 1e3:.1f} mV at {corner}, {HEADROOM_CORNER[1]:g} V and "
+                       f"{kelvin - 273.15:g} C, under 4 UT ({least * 1e3:.1f} mV)")
+    return name, sources[name]
 
 
 @dataclasses.dataclass
@@ -185,6 +210,8 @@ class Design:
     predicted: dict = dataclasses.field(default_factory=dict)
     notes: list = dataclasses.field(default_factory=list)
     least_diode: str = ""
+    headroom: dict = dataclasses.field(default_factory=dict)
+    least_headroom: tuple = ()
 
     @property
     def unit_current(self):
@@ -204,16 +231,18 @@ class Design:
         kit, data = self.kit, self.kit.LPF2
         nmos, pmos = data["nmos"], data["pmos"]
         cap = kit.CAPS[data["cap"]]
-        side = f"{self.cap_side:g}"
         stages = [self.stage_view(name, stage) for name, stage in self.stages.items()]
         nodes = " ".join(f"{view['nb']} {view['ps']}" for view in stages[1:])
+        cmfb = data.get("cmfb", "direct")
+        follower = device_view(kit, nmos, Shape(*data["cmfb_follower"])) if cmfb == "follower" else None
         return dict(
             cell=cell, fc=f"{self.fc:g}", kit=kit.NAME, first_units=FIRST_UNITS, second_units=self.second_units,
             nunit=device_view(kit, nmos, *self.nunit), punit=device_view(kit, pmos, *self.punit),
             mirror1=device_view(kit, pmos, *self.wide_mirror(3)), mirror2=device_view(kit, pmos, *self.mirror),
-            sense=device_view(kit, pmos, self.sense), stages=stages, bias_ports=f"ibias nb pb ps {nodes} vdd vss",
-            capacitor=self.capacitor, c1=self.node_view(1), c2=self.node_view(2),
-            cap={"model": cap["model"], "params": f"W={side} L={side}"})
+            sense=device_view(kit, pmos, self.sense), stages=stages,
+            bias_ports=f"ibias nb pb ps {nodes} vdd vss", cmfb=cmfb,
+            cmfb_follower=follower, capacitor=self.capacitor, c1=self.node_view(1), c2=self.node_view(2),
+            cap={"model": cap["model"], "params": kit.cap_params(self.cap_side, self.cap_side)})
 
     def node_view(self, node):
         """MIM units and gate units a side of C1 or C2."""
@@ -251,6 +280,11 @@ def start(kit, fc, ibias, second_units=3):
                   (mlower, mupper, data["mirror"][2]), Shape(*data["sense"]), stages)
 
 
+def microns(value):
+    """A size of the netlist in um: plain on sky130, with the suffix u on ihp-sg13g2."""
+    return float(value[:-1]) if value.lower().endswith("u") else float(value)
+
+
 def gate_areas(netlist, capacitors=()):
     """Each subcircuit of a netlist as its own gate area and its gate area with its subcircuits' (um2),
     and the count of its instances under the last subcircuit; instances of the capacitor models are
@@ -268,12 +302,12 @@ def gate_areas(netlist, capacitors=()):
         elif words[0].lower() == ".ends":
             cell = None
         elif cell is not None and words[0][0] in "Xx":
-            params = dict(word.split("=", 1) for word in words if "=" in word)
+            params = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
             names = [word for word in words[1:] if "=" not in word]
             if names[-1] in own:
                 calls[cell].append(names[-1])
             elif names[-1] not in capacitors:
-                own[cell] += float(params["W"]) * float(params["L"])
+                own[cell] += microns(params["w"]) * microns(params["l"])
     area = {}
     for name in order:
         area[name] = own[name] + sum(area[called] for called in calls[name])
@@ -324,17 +358,16 @@ V{chain}_on {chain}_on 0 {{vdd/2}}
 H{chain}_p {chain}_np 0 V{chain}_op 0.5
 H{chain}_n {chain}_no {chain}_np V{chain}_on -0.5"""
 
-MODELS = {"n": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8_lvt"}
-
 # the devices of a stage alone: pair, degeneration, replica, output and sink
 ALONE_DEVICES = {".xpa": "n", ".xda": "n", ".xr": "n", "_mir.xoah": "p", "_mir.xka1h": "n"}
 
-# diodes as the nodes of their gate and of the rail or source under it
+# diodes as the nodes of their gate and of the rail or source under it; the last stands only in a CMFB
+# with followers
 DIODES = {"bias": ("ibias", "0"), "pmos reference": ("vdd", "xdut.pb"), "nmos reference": ("xdut.nb", "0"),
           "replica source reference": ("vdd", "xdut.ps"), "small nmos reference": ("xdut.nbs", "0"),
           "small replica source reference": ("vdd", "xdut.pss"), "transconductor mirror": ("vdd", "xdut.i1p"),
           "replica": ("xdut.xgm1.vg", "xdut.xgm1.cs"), "small replica": ("xdut.xgm2.vg", "xdut.xgm2.cs"),
-          "sink mirror": ("xdut.cm1", "0")}
+          "sink mirror": ("xdut.cm1", "0"), "CMFB follower sink reference": ("xdut.xcmfb1.nu", "0")}
 
 # one device of every kind in the filter, for the gate leakage
 GATES = {"pair": ("xdut.xgm1.xpa", "n"), "tail": ("xdut.xgm1.xtal", "n"), "degeneration": ("xdut.xgm1.xda", "n"),
@@ -348,14 +381,23 @@ def chain(name):
     return "x" + name
 
 
-def node_devices():
-    """Devices on the positive side of node 1 and node 2, and what each adds there."""
+def diodes(kit):
+    """The diodes of the kit's circuit: the CMFB follower sinks' reference stands only with followers."""
+    return {name: nodes for name, nodes in DIODES.items()
+            if kit.LPF2.get("cmfb") == "follower" or name != "CMFB follower sink reference"}
+
+
+def node_devices(kit):
+    """Devices on the positive side of node 1 and node 2, and what each adds there. The CMFB senses a node
+    on the gate of its pmos pair, or of its follower where it has one."""
+    sense = ("xfa", "n") if kit.LPF2.get("cmfb") == "follower" else ("xpa", "p")
     node1 = [("xdut.xmirror1.xoah", "p", "drain")]
     node1 += [(f"xdut.xmirror1.xka{i}h", "n", "drain") for i in (1, 2, 3)]
     node1 += [("xdut.xgm2.xpb", "n", "gate"), ("xdut.xgm2.xfb", "n", "gate"), ("xdut.xgm3.xpa", "n", "gate"),
-              ("xdut.xgm3.xfa", "n", "gate"), ("xdut.xcmfb1.xpa", "p", "gate")]
+              ("xdut.xgm3.xfa", "n", "gate"), (f"xdut.xcmfb1.{sense[0]}", sense[1], "gate")]
     node2 = [("xdut.xmirror2.xoah", "p", "drain"), ("xdut.xmirror2.xka1h", "n", "drain"),
-             ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xgm4.xfb", "n", "gate"), ("xdut.xcmfb2.xpa", "p", "gate")]
+             ("xdut.xgm4.xpb", "n", "gate"), ("xdut.xgm4.xfb", "n", "gate"),
+             (f"xdut.xcmfb2.{sense[0]}", sense[1], "gate")]
     return node1, node2
 
 
@@ -365,17 +407,30 @@ def gate_probe(kit):
     return f"Xgate 0 vcm 0 0 {device.model} {kit.instance_params(GATE_WIDTH_PROBE, GATE_LENGTH)}"
 
 
-def probe_prints(names):
-    wanted = {("xgate", "n"): ("cgg",)}
+def op_vectors(kit, wanted):
+    """ngspice's vector of each (path, polarity, field), and the key it is read back under."""
+    devices = {"n": kits.device(kit, kit.LPF2["nmos"]), "p": kits.device(kit, kit.LPF2["pmos"])}
+    return {kit.op_vector(path, devices[pol], field).lower(): (path, field)
+            for (path, pol), fields in wanted.items() for field in fields}
+
+
+def probe_wanted(kit, names):
+    """Every device value that the probe prints, as (path, polarity) to fields."""
+    fields = kit.NODE_CAPS
+    wanted = {("xgate", "n"): fields["gate"]}
     for name in names:
         for suffix, pol in ALONE_DEVICES.items():
             wanted[(chain(name) + suffix, pol)] = ("id", "gm", "gmbs", "gds")
-    for path, pol, _ in sum(node_devices(), []):
-        wanted[(path, pol)] = ("cgg", "cdd", "capbd")
+    for path, pol, _ in sum(node_devices(kit), []):
+        wanted[(path, pol)] = tuple(dict.fromkeys(fields["gate"] + fields["drain"]))
     for path, pol in GATES.values():
         wanted[(path, pol)] = tuple(dict.fromkeys(wanted.get((path, pol), ()) + ("id", "igs", "igd", "igb")))
-    lines = [f"print @m.{path}.{MODELS[pol]}[{field}]" for (path, pol), fields in wanted.items() for field in fields]
-    for i, (high, low) in enumerate(DIODES.values()):
+    return wanted
+
+
+def probe_prints(kit, names):
+    lines = [f"print {vector}" for vector in op_vectors(kit, probe_wanted(kit, names))]
+    for i, (high, low) in enumerate(diodes(kit).values()):
         lines += [f"let diode_{i} = v({high})" + (f" - v({low})" if low != "0" else ""), f"print diode_{i}"]
     return "\n".join(lines)
 
@@ -408,12 +463,14 @@ def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2, operating_point=Fal
     deck = PROBE.format(header=design.kit.sim_header(corner).rstrip(), temp=f"{kelvin - 273.15:g}", vdd=vdd,
                         netlist=design.netlist(), ibias=f"{design.ibias:g}", room=ROOM, load=LOAD,
                         bias_ports=bias_ports, alone=alone, gate_probe=gate_probe(design.kit),
-                        prints=probe_prints(names), band_low=NOISE_BAND[0], phases=phases, noise=noise)
+                        prints=probe_prints(design.kit, names), band_low=NOISE_BAND[0], phases=phases, noise=noise)
     _, text = spice.run_text(deck, folder, "probe", kit=design.kit)
     values = {}
-    for path, field, value in re.findall(r"^@m\.(\S+)\.m\w+\[(\w+)\]\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
-        values[(path, field)] = float(value)
-    for i in range(len(DIODES)):
+    vectors = op_vectors(design.kit, probe_wanted(design.kit, names))
+    for vector, value in re.findall(r"^(@\S+\])\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        if vector.lower() in vectors:
+            values[vectors[vector.lower()]] = float(value)
+    for i in range(len(diodes(design.kit))):
         found = re.search(rf"^diode_{i}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
         if found:
             values[("diode", i)] = float(found.group(1))
@@ -434,19 +491,33 @@ def probe(design, folder, corner="tt", kelvin=ROOM, vdd=1.2, operating_point=Fal
                          re.findall(r"^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", part, re.M)]
     if any(len(spectra.get(name, ())) < 5 for name in names) or not values:
         raise spice.SimError(f"the sizing probe in {folder} printed no operating point or spectrum")
-    contributions = {name: float(value) for name, value in
-                     re.findall(r"^onoise_total\.m\.(\S+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
-    return values, spectra, contributions
+    return values, spectra, noise_contributions(text)
 
 
-def node_capacitance(values, devices):
-    total = 0.0
-    for path, _, kind in devices:
-        if kind == "gate":
-            total += abs(values[(path, "cgg")])
-        else:
-            total += abs(values[(path, "cdd")]) + abs(values[(path, "capbd")])
-    return total
+def noise_contributions(text):
+    """Each device's output noise over the band, as path.device, and its 1/f part as path.device.1overf.
+
+    Built-in models print onoise_total.m.PATH.DEVICE and .1overf. OSDI models print onoise_total_n.PATH.DEVICE
+    and each part with a suffix, the parts as squares and the 1/f part twice (once as zero), while the printed
+    total matches neither their sum nor its root. The parts are taken, summed as squares."""
+    found = {name: float(value) for name, value in
+             re.findall(r"^onoise_total\.m\.(\S+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+    parts = {}
+    for path, part, value in re.findall(r"^onoise_total_n\.(\S+?\.n[a-z0-9]+_[a-z]v_[np]mos)_([a-z]+)\s*=\s*"
+                                        r"([-+0-9.eE]+)\s*$", text, re.M):
+        device = parts.setdefault(path, {})
+        device[part] = max(device.get(part, 0.0), abs(float(value)))
+    for path, device in parts.items():
+        found[path] = math.sqrt(sum(device.values()))
+        found[path + ".1overf"] = math.sqrt(device.get("flicker", 0.0))
+    return found
+
+
+def node_capacitance(values, devices, fields=None):
+    """What the devices add to a node: the gate's capacitance of a device whose gate is on it, the drain's
+    of one whose drain is, each the sum of the kit's fields for it."""
+    fields = fields or {"gate": ("cgg",), "drain": ("cdd", "capbd")}
+    return sum(abs(values[(path, field)]) for path, _, kind in devices for field in fields[kind])
 
 
 def band_weights(frequency, fc):
@@ -500,8 +571,19 @@ def cutoff(gm, c1, c2, pole=math.inf):
 
 
 def unit_capacitance(kit, side, corner="nominal"):
-    area, edge = kit.cap_terms(corner)
-    return area * (side + edge) ** 2
+    return kit.mim_unit(side, corner)
+
+
+def mim_side(kit, capacitance):
+    """The side in um of a square MIM unit of this capacitance at nominal, by bisection over a fixed count."""
+    low, high = 0.0, 1000.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if unit_capacitance(kit, middle) < capacitance:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 @dataclasses.dataclass
@@ -563,7 +645,6 @@ def capacitors(kit, gm, fc, parasitic1, parasitic2, option="mim", gate_per_um=0.
     if option not in OPTIONS:
         raise kits.UsageError(f"bad capacitor option '{option}'; accepted: {', '.join(OPTIONS)}")
     least, most = kit.CAPS[kit.LPF2["cap"]]["side"]
-    area, edge = kit.cap_terms("nominal")
     parasitic = (parasitic1, parasitic2)
     target, side = fc, most
     for _ in range(12):
@@ -574,7 +655,7 @@ def capacitors(kit, gm, fc, parasitic1, parasitic2, option="mim", gate_per_um=0.
         if share > 0:
             count = C1_UNITS
             for _ in range(8):
-                side = grid(math.sqrt(share * totals[1] / (2 * count) / area) - edge)
+                side = grid(mim_side(kit, share * totals[1] / (2 * count)))
                 if side > most:
                     count *= 2
                 elif side < least and count > 2:
@@ -679,7 +760,7 @@ def size(kit, fc, ibias, folder, capacitor=None):
     reference = design.unit_current
     values, spectra, _ = probe(design, os.path.join(folder, "start"))
     parts = {name: noise_parts(values, spectra[name], name) for name in design.stages}
-    parasitic1 = node_capacitance(values, node_devices()[0]) / 2
+    parasitic1 = node_capacitance(values, node_devices(kit)[0], kit.NODE_CAPS) / 2
 
     # The degeneration's conductance follows its W/L, so its length sets the ratio. Gm1 and Gm4's stage
     # aims at RHO, and Gm2 and Gm3's at the ratio that gives it the same Gm with its own pair.
@@ -717,6 +798,12 @@ def size(kit, fc, ibias, folder, capacitor=None):
         return reject(design, os.path.join(folder, f"ff70_{units}"))
 
     design.second_units, hot = largest_passing(allowed, attempt, design.notes)
+
+    # Headroom only grows as the division rises, so the largest division that the diodes pass is the only
+    # one left to try.
+    sources = headroom(design, os.path.join(folder, "headroom"))
+    design.headroom = sources
+    design.least_headroom = check_headroom(sources)
     finish(design, folder)
     name = min(hot, key=lambda key: hot[key][0])
     design.predicted["least_diode_ut"] = hot[name][0] / thermal_voltage(HOT)
@@ -740,11 +827,11 @@ def finish(design, folder):
         stage.degeneration = Shape(stage.degeneration.width, grid(stage.degeneration.length * rho_small / aim))
 
     # node capacitances in differential terms, the output load included
-    node1, node2 = node_devices()
-    parasitic1 = node_capacitance(values, node1) / 2
-    parasitic2 = (node_capacitance(values, node2) + LOAD) / 2
+    node1, node2 = node_devices(kit)
+    parasitic1 = node_capacitance(values, node1, kit.NODE_CAPS) / 2
+    parasitic2 = (node_capacitance(values, node2, kit.NODE_CAPS) + LOAD) / 2
     pole = values[("pole", LARGE)]
-    gate_per_um = abs(values[("xgate", "cgg")]) / GATE_WIDTH_PROBE
+    gate_per_um = sum(abs(values[("xgate", field)]) for field in kit.NODE_CAPS["gate"]) / GATE_WIDTH_PROBE
     caps, extremes = capacitors(kit, gm, fc, parasitic1, parasitic2, design.capacitor, gate_per_um, pole)
     design.cap_side, (design.c1_units, design.c2_units) = caps.side, caps.units
     (design.c1_gates, design.c2_gates), (design.c1_gate_width, design.c2_gate_width) = caps.gates, caps.widths
@@ -760,6 +847,8 @@ def finish(design, folder):
     gm_pair, gms_pair, conductance = pair_conductances(values, LARGE)
     gm_pair_small, _, conductance_small = pair_conductances(values, SMALL)
     stages = len(design.stages)
+    # two tails a CMFB, and with followers a sink under each and their reference diode nu
+    cmfb_units = 6 if kit.LPF2.get("cmfb") == "follower" else 2
     design.predicted = {
         "unit_current_na": current * 1e9,
         "pair_gm_ns": gm_pair * 1e9,
@@ -785,7 +874,7 @@ def finish(design, folder):
         "irn_hot_uvrms": filter_noise(white * HOT / ROOM, flicker, nominal, (small[0] * HOT / ROOM, small[1])) * 1e6,
         "flicker_share_pct": 100 * (1 - filter_noise(white, 0, nominal, (small[0], 0)) ** 2 / noise ** 2),
         "mirror_flicker_share_pct": 100 * flicker_mirrors / total_noise if total_noise else 0.0,
-        "idd_na": (ibias * (1 + (1 + stages) / FIRST_UNITS) + current * (stages + 4 * 6 + 2 * 2)) * 1e9,
+        "idd_na": (ibias * (1 + (1 + stages) / FIRST_UNITS) + current * (stages + 4 * 6 + 2 * cmfb_units)) * 1e9,
         "gate_pf_per_um": gate_per_um * 1e12,
         "mim_share1": caps.share(0),
         "mim_share2": caps.share(1),
@@ -800,6 +889,91 @@ def finish(design, folder):
     return design
 
 
+# the headroom deck: two copies of the filter, the differential input at either peak
+HEADROOM_DECK = """lpf2 headroom
+{header}
+.temp {temp}
+.param vdd={vdd}
+{netlist}
+Vdd vdd 0 {{vdd}}
+Vcm vcm 0 {{vdd/2}}
+Vcmi cmi vcm {offset}
+{copies}
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+HEADROOM_COPY = """B{copy} vdd ibias_{copy} I = {ibias} * (temper + 273.15) / {room}
+Ep{copy} inp_{copy} cmi {copy}_vd 0 0.5
+En{copy} inn_{copy} cmi {copy}_vd 0 -0.5
+V{copy} {copy}_vd 0 {peak}
+X{copy} vdd 0 inp_{copy} inn_{copy} outp_{copy} outn_{copy} vcm ibias_{copy} lpf2
+Cp{copy} outp_{copy} 0 {load}
+Cn{copy} outn_{copy} 0 {load}"""
+
+HEADROOM_COPIES = (("high", 1), ("low", -1))
+
+
+def headroom_nodes(kit):
+    """Every current source of the filter as the nodes across it, the upper one first."""
+    nodes = {}
+    for stage in ("gm1", "gm2", "gm3", "gm4"):
+        nodes[f"{stage} tail a"] = (f"x{stage}.sa", "0")
+        nodes[f"{stage} tail b"] = (f"x{stage}.sb", "0")
+        nodes[f"{stage} follower sinks"] = (f"x{stage}.cs", "0")
+        nodes[f"{stage} replica source"] = ("vdd", f"x{stage}.vg")
+    for node, (positive, negative) in (("1", ("n1p", "n1n")), ("2", ("outp", "outn"))):
+        nodes[f"node {node} sinks p"] = (positive, "0")
+        nodes[f"node {node} sinks n"] = (negative, "0")
+        nodes[f"node {node} output p"] = ("vdd", positive)
+        nodes[f"node {node} output n"] = ("vdd", negative)
+    for cmfb in ("cmfb1", "cmfb2"):
+        nodes[f"{cmfb} tail a"] = ("vdd", f"x{cmfb}.sa")
+        nodes[f"{cmfb} tail b"] = ("vdd", f"x{cmfb}.sb")
+        if kit.LPF2.get("cmfb") == "follower":
+            for follower in ("fp", "fn", "fv"):
+                nodes[f"{cmfb} follower sink {follower}"] = (f"x{cmfb}.{follower}", "0")
+    return nodes
+
+
+def copy_node(copy, node):
+    """A node of the filter inside one copy of the headroom deck."""
+    if node in ("0", "vdd"):
+        return node
+    if node in ("outp", "outn"):
+        return f"{node}_{copy}"
+    return f"x{copy}.{node}"
+
+
+def headroom(design, folder):
+    """Each current source's least drain-source voltage over both peaks, from one operating point."""
+    process, vdd, kelvin = HEADROOM_CORNER
+    nodes = headroom_nodes(design.kit)
+    copies, prints = [], []
+    for copy, sign in HEADROOM_COPIES:
+        copies.append(HEADROOM_COPY.format(copy=copy, ibias=f"{design.ibias:g}", room=ROOM, peak=sign * HEADROOM_PEAK,
+                                           load=LOAD))
+        for i, (high, low) in enumerate(nodes.values()):
+            below = f" - v({copy_node(copy, low)})" if low != "0" else ""
+            prints += [f"let head_{copy}_{i} = v({copy_node(copy, high)}){below}",
+                       f"print head_{copy}_{i}"]
+    deck = HEADROOM_DECK.format(header=design.kit.sim_header(process).rstrip(), temp=f"{kelvin - 273.15:g}",
+                                vdd=vdd, netlist=design.netlist(), offset=HEADROOM_OFFSET, copies="\n".join(copies),
+                                prints="\n".join(prints))
+    _, text = spice.run_text(deck, folder, "headroom", kit=design.kit)
+    found = {}
+    for i, name in enumerate(nodes):
+        values = []
+        for copy, _ in HEADROOM_COPIES:
+            match = re.search(rf"^head_{copy}_{i}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+            values.append(float(match.group(1)) if match else math.nan)
+        found[name] = min(values) if all(math.isfinite(v) for v in values) else math.nan
+    return found
+
+
 # Corners of the rejections, all at 70 C. On sky130 pfet_01v8_lvt is fastest at fs, not ff, and its
 # diodes sat at 2.5 UT there while they passed at ff, so the fast corner of each polarity is run.
 REJECTION_CORNERS = (("ff", 1.32), ("fs", 1.2), ("sf", 1.2))
@@ -812,12 +986,12 @@ def reject(design, folder):
     for corner, vdd in REJECTION_CORNERS:
         values = probe(design, os.path.join(folder, corner), corner=corner, kelvin=HOT, vdd=vdd,
                        operating_point=True)[0]
-        diodes = {name: values.get(("diode", i), math.nan) for i, name in enumerate(DIODES)}
-        check_diodes(diodes, corner=corner)
+        found = {name: values.get(("diode", i), math.nan) for i, name in enumerate(diodes(design.kit))}
+        check_diodes(found, corner=corner)
         check_gate_leakage({name: (abs(values[(path, "igs")]) + abs(values[(path, "igd")])
                                    + abs(values[(path, "igb")]), values[(path, "id")])
                             for name, (path, _) in GATES.items()}, corner=corner)
-        for name, vgs in diodes.items():
+        for name, vgs in found.items():
             if name not in least or vgs < least[name][0]:
                 least[name] = (vgs, corner)
     return least

@@ -3,12 +3,14 @@
 import argparse
 import concurrent.futures
 import csv
+import functools
 import math
 import os
 import re
 import subprocess
 import sys
 import tomllib
+import types
 
 from ... import kits, spice
 from . import sizing
@@ -27,8 +29,18 @@ THD_POINTS = (("tt", 27), ("ss", 0), ("ff", 70))
 # sky130 model files in the order signoff includes them
 SKY130_MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 
-# Every run starts ngspice as signoff does on sky130. Without the hsa behaviour fc reads 0.1% lower.
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+# sg13g2 corner libraries in the order signoff calls them, and the spellings of their sections
+SG13G2_LIBRARIES = ("MOSlv", "MOShv", "RES", "CAP", "HBT", "DIO")
+SG13G2_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SG13G2_PASSIVES = ("typ", "bcs", "wcs")
+
+# Every run starts ngspice as signoff does on its kit, from the kit's own start-up file and these lines.
+# On sky130 fc reads 0.1% lower without the hsa behaviour. Signoff sets no behaviour on sg13g2, whose
+# start-up file loads the OSDI models.
+START = {"sky130": ("set ngbehavior=hsa",), "sg13g2": ()}
+
+# the sky130 start-up file, which the bench check writes too
+SPICEINIT = "\n".join((spice.THREADS_LINE,) + START["sky130"]) + "\n"
 
 
 class StudyError(RuntimeError):
@@ -66,9 +78,13 @@ def points(corners, temps):
 
 
 def corner_header(kit, corner):
-    """Model includes of one corner, passive corners included, as signoff writes them for sky130."""
-    if kit.NAME != "sky130":
-        raise kits.UsageError(f"the capacitor study does not run on kit {kit.NAME} yet; accepted: sky130")
+    """Model lines of one corner, passive corners included, as signoff writes them on the kit."""
+    if kit.NAME not in HEADERS:
+        raise kits.UsageError(f"the capacitor study does not run on kit {kit.NAME}; accepted: {', '.join(HEADERS)}")
+    return HEADERS[kit.NAME](kit, corner)
+
+
+def sky130_header(kit, corner):
     res = corner["res"] if corner.get("res") in ("high", "low") else "typical"
     cap = corner["cap"] if corner.get("cap") in ("high", "low") else "typical"
     nominal = {"typical": "nom"}
@@ -85,6 +101,26 @@ def corner_header(kit, corner):
               f".include {combined}/rescap/res_{res}__cap_{cap}.spice",
               f".include {combined}/rescap/res_{res}__cap_{cap}__lin.spice"]
     return "\n".join(lines)
+
+
+def sg13g2_header(kit, corner):
+    process = corner.get("process")
+    passives = {part: corner.get(part, "typ") for part in ("res", "cap", "hbt")}
+    bad = [f"{part} {value}" for part, value in passives.items() if value not in SG13G2_PASSIVES]
+    if process not in SG13G2_PROCESSES or bad:
+        raise StudyError(f"corner {corner.get('name', process)} has {', '.join(bad) or f'process {process}'}; "
+                         f"accepted on {kit.NAME}: process {', '.join(SG13G2_PROCESSES)}, and res, cap and hbt "
+                         f"{', '.join(SG13G2_PASSIVES)}")
+    sections = (f"mos_{process}", f"mos_{process}", f"res_{passives['res']}", f"cap_{passives['cap']}",
+                f"hbt_{passives['hbt']}", f"dio_{process if process in ('ss', 'ff') else 'tt'}")
+    folder = kits.pdk_path(kit.PDK_DIR, "libs.tech", "ngspice", "models")
+    lines = [f".lib {folder}/corner{library}.lib {section}"
+             for library, section in zip(SG13G2_LIBRARIES, sections)]
+    lines += [f".include {folder}/sg13g2_bondpad.lib", f".option seed=1 {' '.join(kit.OPTIONS.split()[1:])}"]
+    return "\n".join(lines)
+
+
+HEADERS = {"sky130": sky130_header, "sg13g2": sg13g2_header}
 
 
 def linear_deck(kit, corner, temp, netlist):
@@ -225,32 +261,50 @@ op
 
 
 def leak_deck(design, kit, corner, temp, netlist):
-    model = sizing.MODELS["n"]
+    gate = kits.device(kit, sizing.GATE_DEVICE[kit.NAME])
+    pmos = kits.device(kit, kit.LPF2["pmos"])
     prints = []
     for node, count in (("1p", design.c1_gates), ("2p", design.c2_gates)):
-        terms = " + ".join(f"abs(@m.xdut.xg{node}_{i + 1}.{model}[{field}])"
+        terms = " + ".join(f"abs({kit.op_vector(f'xdut.xg{node}_{i + 1}', gate, field)})"
                            for i in range(count) for field in ("igs", "igd", "igb"))
         prints += [f"let leak_{node[0]} = {terms or '0'}", f"print leak_{node[0]}"]
     for node, path in (("1", "xdut.xmirror1.xoah"), ("2", "xdut.xmirror2.xoah")):
-        prints += [f"let branch_{node} = abs(@m.{path}.{sizing.MODELS['p']}[id])", f"print branch_{node}"]
+        prints += [f"let branch_{node} = abs({kit.op_vector(path, pmos, 'id')})", f"print branch_{node}"]
     return LEAK_DECK.format(header=corner_header(kit, corner), temp=temp, vdd=corner["vdd"],
                             netlist=os.path.abspath(netlist), prints="\n".join(prints))
 
 
-def run(job):
+def start_files(kit, folder):
+    """The kit's own start-up file in a run's folder, with the lines of START after it."""
+    path = os.path.join(folder, ".spiceinit")
+    if os.path.exists(path):
+        os.remove(path)
+    kit.sim_files(folder)
+    text = ""
+    if os.path.exists(path):
+        with open(path) as handle:
+            text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text + ("\n" if text and not text.endswith("\n") else "")
+                     + "".join(line + "\n" for line in START[kit.NAME]))
+
+
+def run(job, kit=None):
+    """One deck in its own folder, with ngspice started as signoff starts it on the kit (sky130 when none
+    is given). spice.run adds the one-thread line to the start-up file."""
     deck, folder, expect = job
+    kit = kit or kits.load("sky130")
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+    start = types.SimpleNamespace(SIM_ENV=kit.SIM_ENV, sim_files=functools.partial(start_files, kit))
     try:
-        return spice.run(deck, folder, "run", expect=expect)
+        return spice.run(deck, folder, "run", expect=expect, kit=start)
     except spice.SimError as exc:
         raise StudyError(str(exc)) from exc
 
 
-def run_all(jobs):
+def run_all(jobs, kit):
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(run, jobs))
+        return list(pool.map(functools.partial(run, kit=kit), jobs))
 
 
 def point_name(corner, temp):
@@ -319,7 +373,7 @@ def study(kit, config, out, options=sizing.OPTIONS):
             keys.append((option, point_name(corner, temp)))
             jobs.append((linear_deck(kit, corner, temp, netlist),
                          os.path.join(out, option, "linear", point_name(corner, temp)), LINEAR))
-    linear = dict(zip(keys, run_all(jobs)))
+    linear = dict(zip(keys, run_all(jobs, kit)))
 
     summaries = {}
     for option in options:
@@ -349,7 +403,7 @@ def study(kit, config, out, options=sizing.OPTIONS):
                 keys.append((option, kind, point))
                 jobs.append((linear_deck(kit, c, t, short), os.path.join(out, option, "dropped", f"{name}_{point}"),
                              ("fc_hz",)))
-    dropped = dict(zip(keys, run_all(jobs)))
+    dropped = dict(zip(keys, run_all(jobs, kit)))
     for option in options:
         s = summaries[option]
         typical = s["figures"]["tt_27"]["fc_hz"]
@@ -367,12 +421,12 @@ def study(kit, config, out, options=sizing.OPTIONS):
         keys.append((option, "floor"))
         jobs.append((thd_deck(designs[option], kit, by_name["tt"], 27, linear=True),
                      os.path.join(out, option, "thd", "floor"), ("thd_pct",)))
-    thd = dict(zip(keys, run_all(jobs)))
+    thd = dict(zip(keys, run_all(jobs, kit)))
 
     # gate leakage at ff and 70 C
     jobs = [(leak_deck(designs[o], kit, by_name["ff"], 70, os.path.join(out, o, "lpf2.spice")),
              os.path.join(out, o, "leak"), ("leak_1", "leak_2", "branch_1", "branch_2")) for o in options]
-    leaks = dict(zip(options, run_all(jobs)))
+    leaks = dict(zip(options, run_all(jobs, kit)))
 
     for option in options:
         s, caps = summaries[option], designs[option].caps
@@ -458,13 +512,16 @@ def write_csv(summaries, every, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gold_tile.blocks.lpf2.study",
                                      description="lpf2 capacitor study on the schematic")
-    parser.add_argument("--kit", required=True, help="sky130 (lpf2 on sg13g2 is not designed yet)")
+    parser.add_argument("--kit", required=True, help=", ".join(HEADERS))
     parser.add_argument("--config", help="locked limits file, signoff/lpf2-KIT.limits.toml by default")
     parser.add_argument("-o", default="build/capstudy", help="output folder")
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)
-        corner_header(kit, {"process": "tt"})
+        if kit.NAME not in HEADERS or not hasattr(kit, "LPF2"):
+            accepted = [name for name in HEADERS if hasattr(kits.load(name), "LPF2")]
+            raise kits.UsageError(f"the capacitor study does not run on kit {kit.NAME}; accepted: "
+                                  f"{', '.join(accepted)}")
         config = args.config or os.path.join("signoff", f"lpf2-{args.kit}.limits.toml")
         if not os.path.isfile(config):
             raise kits.UsageError(f"bad --config {config}: no such file; accepted: a locked limits file of lpf2")
