@@ -23,7 +23,7 @@ Findings of the first review
    * - 2
      - ihp-sg13g2 cmim moves by exactly 10%, which leaves fc at tt a narrow window, and thin-oxide gate capacitance leaks.
      - The study budgets fc at the cap_bcs and cap_wcs corners at 70 C, with cmim and thick-oxide gate capacitance as the options.
-     - Not built yet (step 6, the capacitor study, then spec:fc).
+     - On ihp-sg13g2 lpf2 takes floating cap_cmim, and its fc hardly moves with temperature (94.41 to 94.13 Hz at tt from 0 to 70 C on the first sizing), so the passive corners set both ends of the row. The signoff run of lpf2-sg13g2 at commit 0a8e525 met spec:fc on the schematic from 89.92 Hz (passives_high 70 C) to 109.02 Hz (passives_low 27 C). ``make capstudy KIT=sg13g2`` runs the three options at all 21 points (doc/capacitor_study.md).
    * - 3
      - Dropping a unit of C1 barely moves fc at Q = 0.707, so a fault on C1 is caught by nothing.
      - The fault drops a unit of C2, where fc moves as 1/C2, and C2 units are large enough to cross the high-side margin.
@@ -43,7 +43,7 @@ Findings of the first review
    * - 7
      - A thin-oxide sg13_lv_nmos mirror at 1 nA gives several times its current at ff and 70 C.
      - Every ihp-sg13g2 device at a high-impedance node or in a mirror under 100 nA is thick-oxide, and the sizing rejects a diode under 4 UT or a gate leaking over 1% of its branch.
-     - On sky130 the sizing applies both rejections to every diode and gate of lpf2, at ff and also at fs and sf (all at 70 C), and ``tests/test_lpf2_sizing.py`` tests each with a case just past and just inside its limit. ihp-sg13g2 is not built yet (step 6, spec:fc and spec:supply_current).
+     - On sky130 the sizing applies both rejections to every diode and gate of lpf2, at ff and also at fs and sf (all at 70 C), and ``tests/test_lpf2_sizing.py`` tests each with a case just past and just inside its limit. On ihp-sg13g2 every device of lpf2 is sg13_hv_nmos or sg13_hv_pmos (``tests/test_lpf2_sg13g2.py`` reads the netlist of the call as typed), the least diode sits at 8.48 UT at ff and 70 C, and the signoff run of lpf2-sg13g2 at commit 0a8e525 met spec:fc and spec:supply_current on the schematic (at most 21.56 nA).
    * - 8
      - With the kit's full model library, lpf2-sky130 alone would take most of an hour of CI on two cores.
      - One small-signal deck a point, one settling period in the THD deck, a four-point fit for dynamic range, lpf2-sky130 first, and step times printed.
@@ -127,11 +127,11 @@ Findings of the review of the layout and the second kit
    * - L3
      - On ihp-sg13g2 at ss, 1.08 V and 0 C the NMOS pair's common source sits at 0.091 V with body effect, under 4 UT, and the tail loses current at the -30 mV offset and the signal trough.
      - The sizing checks every tail, sink and sense pair with body effect, the offset and the swing against 4 UT at that corner, and rejects a sizing that misses.
-     - Not built yet (step 6a). The open list holds every lpf2-sg13g2 row.
+     - The sizing runs one operating point at ss, 1.08 V and 0 C with two copies of the filter (input 30 mV under vcm, differential input at +75 and -75 mV) and rejects any tail, follower sink, replica source, sink, mirror output, CMFB tail or CMFB follower sink under 4 UT, naming it (``tests/test_lpf2_headroom.py``). The ihp-sg13g2 pair and follower are 60/3 um (40/2 um in lpf2_gms) and the least source keeps 111.5 mV, 4.74 UT. On sky130 the least keeps 173.8 mV.
    * - L4
      - The sky130 CMFB on ihp-sg13g2 leaves its PMOS tail 22 mV, so the output common mode must rise about 70 mV above vcm before the sinks get their unit, which fails startup.
      - ihp-sg13g2 gets a CMFB of its own, checked at ss, 1.08 V and 0 C like every tail.
-     - Not built yet (step 6a, spec:startup of lpf2-sg13g2).
+     - lpf2_cmfb on ihp-sg13g2 shifts outp, outn and vcm down through NMOS followers before its PMOS pairs, and its tails keep at least 4.74 UT in the headroom check. spec:startup of lpf2-sg13g2 was met on the schematic at all 21 points from vdd = 0 (worst 0.57 mV, signoff run at commit 0a8e525), with the power-up breakpoints that the thd deck needs on this kit.
    * - L5
      - On two cores an extracted lpf2-sky130 would need about 95 core-minutes and CI about 80 minutes, against the specification's 60.
      - The budget is kept in core-minutes (120 in 60 minutes on two cores). The transient benches are made cheaper where a second simulation gives the same figures, pytest stops repeating signoff's runs and sizes lpf2 once, and one extracted thd point is timed before the whole extracted run.

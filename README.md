@@ -74,21 +74,25 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
     gold-tile block lpf2 --kit sky130 --fc 100
 
-sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, and `lpf2_sizing.md`, the sizing report with the predicted figures, into `build/lpf2` (or `-o FOLDER`). The report ends with every sub-cell's box as the area model predicts it and the block box of the floorplan that packs them. The block's layout is not assembled yet, and lpf2 is not designed on sg13g2 yet, so that kit is refused. The sizing runs ngspice about ten times and takes about 45 s on one core. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, `make sensitivity` gives each device's share of the DC gain's and fc's spread over threshold mismatch at tt (about a minute), and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
+    gold-tile block lpf2 --kit sg13g2 --fc 100
+
+sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, `lpf2_sizing.md`, the sizing report with the predicted figures, and `lpf2.json`, the call's values with the bias division and the predicted figures, into `build/lpf2` (or `-o FOLDER`). On sky130 the report ends with every sub-cell's box as the area model predicts it and the block box of the floorplan that packs them. The area model has no pitch of the thick-oxide devices yet, so the ihp-sg13g2 report gives the gate and cmim areas only. The block's layout is not assembled on either kit yet. The sizing rejects a design whose diodes sit under 4 UT at the fast corners and 70 C, whose gates leak over 1% of their branch, or whose current sources keep under 4 UT of drain-source voltage at ss, 1.08 V and 0 C with the input 30 mV under vcm and at either peak of 150 mVpp. The sizing runs ngspice about ten times and takes about 45 s on one core. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design on both kits is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` (or `KIT=sg13g2`) runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, `make sensitivity` gives each device's share of the DC gain's and fc's spread over threshold mismatch at tt (about a minute), and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
 
 `make lpf2cells-sky130` draws lpf2's sub-cells from the sized netlist into `build/sky130/lpf2cells`, one folder a sub-cell with its GDS, Magic view, LEF, subcircuit and a record of its gates: both input stages, both mirror stages, both CMFB, the bias, each node's gate-capacitance rows and each node's MIM array. `make check-placement CONFIG=lpf2cells-sky130` checks that the halves of every matched group share one centre, and prints a line a sub-cell with `pass` or `FAIL` (exit status 1 on a failure, 2 where it cannot decide). The drawer, the area model, the floorplan and the three attempts at the area row are in `doc/lpf2_layout.md`.
 
 ## Monte Carlo
 
     make mc KIT=sky130 RUNS=200
+    make mc KIT=sg13g2 RUNS=200
 
-sizes lpf2 for 100 Hz into `build/mc/lpf2`, runs the linear bench at tt RUNS times with the kit's mismatch models, each run with its own fixed seed (1001 up) in one ngspice start on one thread, and prints a line every 20 runs. Two workers run side by side, each in its own folder. `build/mc` then holds `fc_summary.md` (mean, sigma, sigma over mean, least and greatest fc), `fc_histogram.png` and `fc_runs.csv` with every run's seed and fc. RUNS runs from 2 to 1000, and any other value stops the call in one line with exit status 2 before anything is written. A run that fails or prints no usable `fc_hz` stops the whole call with exit status 1 and no summary.
+sizes lpf2 for 100 Hz on the kit into `build/mc/lpf2`, runs the linear bench at tt RUNS times with the kit's mismatch models, each run with its own fixed seed (1001 up) in one ngspice start on one thread, and prints a line every 20 runs. Two workers run side by side, each in its own folder. `build/mc` then holds `fc_summary.md` (mean, sigma, sigma over mean, least and greatest fc), `fc_histogram.png` and `fc_runs.csv` with every run's seed and fc. RUNS runs from 2 to 1000, and any other value stops the call in one line with exit status 2 before anything is written. A run that fails or prints no usable `fc_hz` stops the whole call with exit status 1 and no summary.
 
 ## Sign-off
 
 | configuration | kit | cells |
 |---|---|---|
 | lpf2-sky130 | sky130 | lpf2 (schematic only, `make blocks-sky130`) |
+| lpf2-sg13g2 | ihp-sg13g2 | lpf2 (schematic only, `make blocks-sg13g2`) |
 | lpf2cells-sky130 | sky130 | lpf2's eleven sub-cells, each against its own subcircuit (`make lpf2cells-sky130`) |
 | prims-sky130 | sky130 | mir14, pair4 |
 | prims-sg13g2 | ihp-sg13g2 | mir14, pair4 |

@@ -266,3 +266,93 @@ The 30 mismatch samples give the DC gain a sigma of 0.149 dB about a mean of -0.
 - The CMFB of node 1 can cut that node's sinks well below one transconductor's current, so that Gm1 alone lifts node 1 from ground at power-up.
 - The THD transient starts from vdd = 0 with both nodes discharged, and fails unless both nodes settle at vcm before the measured periods.
 - No ideal element sits in the block, and no subcircuit of our own carries m=. Every unit is its own instance.
+
+# lpf2 on ihp-sg13g2
+
+The same netlist template, sizing code and benches build lpf2 on ihp-sg13g2. `gold-tile block lpf2 --kit sg13g2 --fc 100` sizes it and writes the netlist, the sizing report and `lpf2.json` (the call's values, the bias division and the predicted figures), and `signoff/lpf2-sg13g2.toml` holds the schematic to every row of the specification. The layout is the next step, so the area row and the layout items stay on the open list.
+
+## What differs from sky130
+
+Every device is thick-oxide (sg13_hv_nmos and sg13_hv_pmos). The thin-oxide sg13_lv_nmos sits at a few millivolts at these currents and leaks through its gate. The thick-oxide devices sit much higher instead. At 0.3 nA a 14/14 um hv NMOS diode needs 0.42 V at ss and 0 C, and a hv PMOS diode 0.55 V, and vcm is only 0.54 V there. That sets three changes.
+
+- The input pair and the follower are wide and short (60/3 um in lpf2_gm, 40/2 um in lpf2_gms), which lowers their gate-source voltage in weak inversion and lifts the common source that the tails stand on. A 14/14 um pair put it at 88 mV, under 4 UT, before the -30 mV common mode and the signal trough.
+- The CMFB shifts its three sense inputs (outp, outn and vcm) down through NMOS followers (40/2 um) before its PMOS pairs. A PMOS pair on vcm itself leaves its tail about 20 mV at ss, 1.08 V and 0 C (review finding L4). Each follower has an NMOS unit sink, fed from a diode nu inside the CMFB, so the bias keeps the same ports on both kits. With the outputs low the followers are off, their sources sit at vss, and the output side of each pair takes the whole tail, so node 1's sinks are still cut to nearly nothing at power-up.
+- The capacitors are floating cap_cmim units in plate-swapped pairs (2 units of C1 and 4 of C2, 29.86 um a side). cmim moves by exactly 10% of its area term at cap_bcs and cap_wcs, and the capacitor study of ihp-sg13g2 compares it with thick-oxide gate capacitance.
+
+The composites keep every lower device at L 10 um or less, the largest length of the kit's model fit, and stack more of them where a longer device is needed.
+
+| device | lpf2_gm, W/L (um) | lpf2_gms, W/L (um) |
+|---|---|---|
+| input pair | 60/3 | 40/2 |
+| follower | 60/3 | 40/2 |
+| replica | 14/10 | 7/5 |
+| degeneration half | 6/6.53 | 3/2.575 |
+| tail and follower sink (and nb, nbs), two lower in series and upper | 10/10, 10/5 | 5/10, 5/5 |
+| replica source (and ps, pss), four lower in series and upper | 4/10, 4/5 | 2/10, 2/5 |
+
+| device | W/L (um) |
+|---|---|
+| NMOS unit (bias, sinks, CMFB diodes and follower sinks), lower and upper | 2/10, 2/2.5 |
+| PMOS unit (bias, CMFB tails), two lower in series and upper | 1/10, 1/2.5 |
+| PMOS mirror of node 2, two lower in series and upper | 2/10, 2/5 |
+| PMOS mirror of node 1, the same three times as wide | 6/10, 6/5 |
+| CMFB follower | 40/2 |
+| CMFB sense | 4/1 |
+
+The transistors hold 9,335 um2 of gate and the capacitors 5,350 um2 of cmim.
+
+## Sizing on this kit
+
+The sizing runs the same steps as on sky130, with the kit's own facts where the kits differ. The kit module names each operating-point value as ngspice gives it for the PSP models (`@n.PATH.nsg13_hv_nmos[ids]` and so on), and the models keep the overlap capacitances out of cgg and cdd, so the node capacitance adds cgsol and cgdol. Without them fc read 4.9% under the prediction at tt. The cmim unit is the area term times the side squared plus the fixed perimeter term, both read from the kit's model files.
+
+The current is set by the noise row, not by the diodes, which sit at 8.5 UT or more at ff, fs and sf and 70 C. The sizing keeps the predicted noise at 70 C under half of the 300 uVrms row, because the dynamic-range stretch row asks 52 dB and the 1% THD point lies near 170 mVpp. A first sizing that allowed 0.8 of the row took ibias / 56 and read 48.8 dB of dynamic range at passives_high. With half the row the sizing takes ibias / 16, as on sky130 (on sky130 the diodes keep it there whatever the margin, and its netlist is unchanged).
+
+Every ngspice run of this kit carries `.options noopiter`. At 0 C the first Newton iterations of the operating point sent ngspice somewhere that gmin and source stepping could not leave, and the run then printed a solution that was none (the bias diode nb at 5 mV). The ngspice runner now fails a run whose log says that source stepping failed.
+
+| figure | sizing | ngspice at tt, 27 C (signoff run at commit 0a8e525) | difference |
+|---|---|---|---|
+| fc | 99.1 Hz | 98.6 Hz | -0.5% |
+| input-referred noise | 114.0 uVrms | 133.2 uVrms | +16.8% |
+| supply current | 18.75 nA | 18.79 nA | +0.2% |
+
+`tests/test_lpf2_sg13g2.py` runs the specification's call as typed and holds these figures and both stages' Gm (benches/gm.sp) to the same bounds as on sky130.
+
+## Headroom
+
+The sizing now checks the drain-source voltage of every current source at ss, 1.08 V and 0 C: the tails, follower sinks and replica sources of all four input stages, the sinks and mirror outputs of both nodes, the CMFB tails and, on this kit, the CMFB follower sinks. One operating point holds two copies of the filter, with the input common mode 30 mV under vcm and the differential input at +75 mV in one and -75 mV in the other (the peaks of 150 mVpp), and the least of the two is taken. A source under 4 UT (94.1 mV) rejects the sizing and names the source and its figure, as the diode and leakage rules do. Headroom grows as the bias division rises while the diodes fall, so the check runs once, at the division that the diode rule chose. `tests/test_lpf2_headroom.py` has a case just past and just inside the limit, unequal values in both orders, and missing and garbled figures.
+
+| kit | least headroom | source |
+|---|---|---|
+| ihp-sg13g2 | 111.5 mV (4.74 UT) | CMFB follower sink of outn, node 2 |
+| sky130 | 173.8 mV (7.38 UT) | CMFB tail of node 2 |
+
+On sky130 the check finds every source at 7.38 UT or more, and the sized netlist is the same as before it.
+
+## Power-up on this kit
+
+The thd deck starts from vdd = 0. While the supply ramps through a few hundred millivolts every thick-oxide device sits in deep sub-threshold, and ngspice's step control ended in "Timestep too small" at 9 of the 21 points (all at 0 or 27 C). Tolerances, integration method, KLU, shunt resistors and capacitors on the bias nodes did not help. A cap on the step did, over the ramp and the 10 ms after it. lpf2-sg13g2 therefore includes `benches/power_up_breakpoints.sp`, a 0 V source with a corner every 40 us over the first 20 ms, written by `benches/power_up_breakpoints.py`. At the 12 points that had run without it, thd and startup moved by less than 0.1%.
+
+## Every row over the 21 points
+
+The signoff run of lpf2-sg13g2 at commit 0a8e525 gave these figures on the schematic. Every row was met there, and the run ends SIGNOFF OPEN because the layout part of every row is on the open list.
+
+| row | limit | tt, 27 C | least | greatest |
+|---|---|---|---|---|
+| fc | 88 to 112 Hz | 98.6 Hz | 89.9 Hz (passives_high 70 C) | 109.0 Hz (passives_low 27 C) |
+| dc_gain | -1 to +0.5 dB | -0.009 dB | -0.0092 dB (ss 0 C) | -0.0083 dB (ff 70 C) |
+| atten_1k | at least 35 dB | 41.3 dB | 39.6 dB (passives_low 70 C) | |
+| supply_current | at most 250 nA | 18.8 nA | | 21.6 nA (ff 70 C) |
+| noise | at most 300 uVrms | 133.2 uVrms | | 146.2 uVrms (ss 70 C) |
+| thd | at most 1% | 0.369% | | 0.552% (passives_high 0 C) |
+| startup | at most 20 mV | 0.42 mV | | 0.57 mV (ss 27 C) |
+| dc_gain_cm_offset | -1 to +0.5 dB | | -0.048 dB (ss 70 C, -30 mV) | +0.028 dB (ss 70 C, +30 mV) |
+| dc_gain_mismatch | -1 to +0.5 dB, 30 samples | | -0.38 dB (sample 8) | +0.45 dB (sample 26) |
+| dynamic_range (stretch) | at least 52 dB | | 53.8 dB (passives_high) | |
+| fc_sigma (stretch) | at most 0.06 | 0.0595 | | |
+| psrr (stretch) | at least 40 dB, 30 samples | | 56.8 dB (sample 30) | |
+
+The same run caught all three spec faults on the fc row: the doubled tails at 184.1 to 225.4 Hz, the halved degeneration at 59.0 to 72.5 Hz and a dropped C2 unit at 115.3 to 139.2 Hz. One of the four C2 units moves fc by about 28%, so the dropped-unit fault leaves the window at every point.
+
+fc hardly moves with temperature on this kit (94.41 to 94.13 Hz at tt from 0 to 70 C in the first sizing), and the process corners spread it by about 2.3% either way, so the passive corners set both ends of the row.
+
+Two margins are thin. The DC gain has a sigma of 0.226 dB over the 30 samples (0.149 dB on sky130), and sample 26 reaches +0.45 dB, 0.05 dB from the upper limit. fc_sigma reads 0.0595 against 0.06. A first sizing with narrower mirrors (1/10 over 1/5 um) and a smaller lpf2_gms read 0.094. The thick-oxide NMOS has 7 mV um of threshold mismatch against 5.46 for nfet_01v8_lvt, so the NMOS current sources of Gm1 and Gm4 spread more at the same area. A new draw of samples, as the extracted netlist will bring, can miss either. The sensitivity method of `make sensitivity` has not been run on this kit.
