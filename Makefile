@@ -9,7 +9,7 @@ CONFIGS_sg13g2 = lpf2-sg13g2 prims-sg13g2 cdac8-sg13g2
 # the longest run first
 CONFIGS = lpf2-sky130 lpf2-sg13g2 lpf2cells-sky130 cdac8-sg13g2 cdac8-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 blocks-sg13g2 lpf2cells-sky130 lef-update signoff check-rings check-placement capstudy sensitivity pytest test pending mc dr-check bench-check
+.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 blocks-sg13g2 lpf2cells-sky130 lef-update units signoff check-rings check-placement capstudy sensitivity pytest test pending mc dr-check bench-check
 
 all: install cells blocks lpf2cells-sky130
 
@@ -56,6 +56,11 @@ cdac8-sg13g2:
 	$(GOLD) caparray --kit sg13g2 --dev cap_cmim --units 1,1,2,4,8,16,32,64,128 --pattern centroid -o build/sg13g2/cdac8
 	mkdir -p build/sg13g2/lef
 	cp build/sg13g2/cdac8/cdac8.lef build/sg13g2/lef/
+
+# the unit table that the drawers and the area model read: every device of both kits probed on a grid of
+# sizes (a few minutes); commit gold_tile/cells/unit_table.py after a change of a kit or a generator
+units:
+	$(PYTHON) -m gold_tile.cells.units --write --workers $(JOBS)
 
 # after a change to a cell: the freshly built LEF abstracts become the committed ones
 lef-update: cells

@@ -93,7 +93,7 @@ def parser():
     _output(sub)
     sub = subs.add_parser("block", help="a block sized from its specification: lpf2")
     sub.add_argument("name", help="the block: lpf2")
-    sub.add_argument("--kit", required=True, help="sky130 (lpf2 on sg13g2 is not designed yet)")
+    sub.add_argument("--kit", required=True, help="sky130 or sg13g2")
     low, high = sizing.FC_RANGE
     sub.add_argument("--fc", type=_number, required=True, help=f"cutoff frequency in Hz, {low:g} to {high:g}")
     low, high = (value * 1e9 for value in sizing.IBIAS_RANGE)

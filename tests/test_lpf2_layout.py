@@ -62,6 +62,23 @@ def test_strip_with_a_named_node_between_gates_leaves_room_for_its_contact():
     assert open_gap == [rows.STRIP["series_gap"]] and contacted[0] > open_gap[0]
 
 
+def test_sizes_with_the_suffix_u_read_as_plain_ones():
+    text = COMPOSITE.replace("W=8 L=10", "w=8u l=10u")
+    assert [(f.width, f.length) for f in layout.parse(text)["cell"].fets] == \
+        [(f.width, f.length) for f in layout.parse(COMPOSITE)["cell"].fets]
+
+
+def test_floorplan_does_not_depend_on_the_cell_name(lpf2_netlist):
+    """A block call with another output folder names its cell after the folder."""
+    import re
+    kit = kits.load("sky130")
+    text = open(lpf2_netlist).read()
+    renamed = re.sub(r"\blpf2(?=_|\s)", "other", text)
+    plan = area.floorplan(area.boxes(kit, renamed, "other"))
+    assert plan["area_um2"] == pytest.approx(area.floorplan(area.boxes(kit, text))["area_um2"])
+    assert set(plan["under"]) == {"other_g1", "other_g2"}
+
+
 def test_piece_needs_contacted_ends():
     with pytest.raises(ValueError, match="contacted at both ends"):
         Piece("x", 2.0, (5.0,), (None, "b"), "g")

@@ -83,3 +83,18 @@ def test_cmfb_senses_through_followers(typed):
 def test_headroom_recorded_over_four_ut(typed):
     name, volts = typed[2]["resolved"]["least_headroom"]
     assert volts >= 4 * sizing.thermal_voltage(sizing.HEADROOM_CORNER[2])
+
+
+def test_c1_entries_hold_two_units_each(typed):
+    """Each plate orientation of C1 has two units, so the array can put both entries about one centre."""
+    text = typed[3].read_text()
+    tops = [line.split()[1] for line in text.splitlines() if re.match(r"XC1_\d+ ", line)]
+    assert sorted(tops) == ["n1n", "n1n", "n1p", "n1p"]
+
+
+def test_report_prices_the_sub_cells_and_the_floorplan(typed):
+    report = (typed[1] / "lpf2_sizing.md").read_text()
+    assert re.search(r"^\| lpf2_c2 \| 1 \| 8 \| ", report, re.M)
+    assert re.search(r"^\| lpf2_cmfb1 \| 1 \| 26 \| ", report, re.M)
+    assert re.search(r"^Floorplan: [0-9.]+ x [0-9.]+ um, [0-9,]+ um2 ", report, re.M)
+    assert "not yet compared with a drawing" in report

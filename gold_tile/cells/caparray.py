@@ -10,7 +10,7 @@ import klayout.db as kdb
 
 from .. import kits, place, spice
 from ..draw import magic
-from . import build
+from . import build, units
 from .build import TEMPLATES
 
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -172,7 +172,7 @@ class Drawing:
 def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
     """Tcl for the unit grid rows (entry index, 'D' or None) with its wiring, shield and ring."""
     rules = dict(kit.RULES, **dict(device.rules))
-    unit = probe(kit, device, width, length, folder)
+    unit = units.capacitor(kit, device, width, length) or probe(kit, device, width, length, folder)
     params = unit_params(device, width, length)
     draw = Drawing(kit, cell, rules)
     script = draw.script

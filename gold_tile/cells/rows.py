@@ -6,6 +6,7 @@ import klayout.db as kdb
 
 from .. import kits
 from ..draw import magic
+from . import units
 
 SKIP = {"checkpaint", "error_p", "error_s", "error_ps", "labels", "nwell"}
 
@@ -51,6 +52,20 @@ class Piece:
 # The poly contact keeps the 0.235 um that a P diffusion needs (licon.9 with psdm.5a) on both polarities.
 STRIP = {"end": 290, "cont_in": 60, "cont": 170, "series_gap": 250, "endcap": 130, "bar_low": 100,
          "bar_high": 485, "pc_low": 235, "pc_high": 405, "pc_inset": 80, "li_over": 80, "m1_over": 30}
+
+# The terms of a strip's extent on each kit, in nm. On ihp-sg13g2 they come from the kit's design rules
+# and agree with its generator's thick-oxide unit: the contacted end 0.34 um (Cnt.c 0.07, Cnt.a 0.16 and
+# Cnt.f 0.11), a contact between gates 0.11 um from each (Cnt.f), series gates 0.18 um apart (Gat.b), the
+# endcap 0.18 um (Gat.c) and the gate contact 0.37 um above the diffusion, as on the unit. The area model
+# prices strips on that kit with them; the drawer does not draw strips there yet.
+STRIP_SIZES = {"sky130": STRIP,
+               "sg13g2": {"end": 340, "cont_in": 110, "cont": 160, "series_gap": 180, "endcap": 180,
+                          "bar_high": 370}}
+
+
+def strip_sizes(probes):
+    """The strip terms of the kit that probes measures units of."""
+    return STRIP_SIZES[probes.kit.NAME]
 
 
 def unit_params(kit, width, length):
@@ -107,7 +122,8 @@ class Probes:
     def __call__(self, width, length):
         key = (width, length)
         if key not in self.found:
-            self.found[key] = probe(self.kit, self.device, width, length, self.folder)
+            self.found[key] = (units.transistor(self.kit, self.device, width, length)
+                               or probe(self.kit, self.device, width, length, self.folder))
         return self.found[key]
 
 
@@ -115,13 +131,14 @@ def piece_length(piece, probes):
     """Drawn length of a piece along its row, in nm."""
     if len(piece.lengths) == 1:
         return probes(piece.width, piece.lengths[0]).bbox.width()
-    return 2 * STRIP["end"] + sum(nm(v) for v in piece.lengths) + sum(strip_gaps(piece))
+    sizes = strip_sizes(probes)
+    return 2 * sizes["end"] + sum(nm(v) for v in piece.lengths) + sum(strip_gaps(piece, sizes))
 
 
-def strip_gaps(piece):
+def strip_gaps(piece, sizes=STRIP):
     """Diffusion between neighbouring gates of a strip: a contacted node needs room for its contact."""
-    contacted = 2 * STRIP["cont_in"] + STRIP["cont"]
-    return [STRIP["series_gap"] if net is None else contacted for net in piece.nets[1:-1]]
+    contacted = 2 * sizes["cont_in"] + sizes["cont"]
+    return [sizes["series_gap"] if net is None else contacted for net in piece.nets[1:-1]]
 
 
 def piece_top(piece, probes):
@@ -129,7 +146,7 @@ def piece_top(piece, probes):
     if len(piece.lengths) == 1:
         unit = probes(piece.width, piece.lengths[0])
         return unit.bbox.top - unit.diff.top
-    return STRIP["bar_high"]
+    return strip_sizes(probes)["bar_high"]
 
 
 def piece_bottom(piece, probes):
@@ -137,7 +154,7 @@ def piece_bottom(piece, probes):
     if len(piece.lengths) == 1:
         unit = probes(piece.width, piece.lengths[0])
         return unit.diff.bottom - unit.bbox.bottom
-    return STRIP["endcap"]
+    return strip_sizes(probes)["endcap"]
 
 
 def gate_places(piece, probes, x, diff_bottom):
@@ -150,8 +167,9 @@ def gate_places(piece, probes, x, diff_bottom):
         half = nm(piece.lengths[0]) // 2
         return [(names[0], piece.gate_area, kdb.Box(centre - half, diff_bottom, centre + half, top))]
     places = []
-    gx = x + STRIP["end"]
-    for name, value, gap in zip(names, piece.lengths, strip_gaps(piece) + [0]):
+    sizes = strip_sizes(probes)
+    gx = x + sizes["end"]
+    for name, value, gap in zip(names, piece.lengths, strip_gaps(piece, sizes) + [0]):
         places.append((name, piece.width * value, kdb.Box(gx, diff_bottom, gx + nm(value), top)))
         gx += nm(value) + gap
     return places
@@ -195,7 +213,7 @@ def draw_strip(script, kit, device, piece, x, diff_bottom, pins):
     s = STRIP
     width = nm(piece.width)
     top = diff_bottom + width
-    length = piece_length(piece, None)
+    length = 2 * s["end"] + sum(nm(v) for v in piece.lengths) + sum(strip_gaps(piece))
     script.paint(diff, x, diff_bottom, x + length, top)
 
     # gates and the poly bar above them

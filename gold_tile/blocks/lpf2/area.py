@@ -1,42 +1,47 @@
-"""Area model of lpf2's sub-cells: each drawn box predicted from the row drawer's pitch, without Magic."""
+"""Area model of lpf2's sub-cells: each drawn box predicted from the units of the kit's unit table, without Magic."""
 
 import math
 import re
-
-import klayout.db as kdb
+import tempfile
 
 from ... import kits
-from ...cells import caparray, rows
+from ...cells import caparray, rows, units
 from . import layout
-
-# A unit of the kit's generator about its diffusion in nm, read with rows.probe on sky130: the contacted
-# end on each side, the poly endcap below and the gate contact above. Strips of series gates keep the same
-# ends and take rows.STRIP's top.
-UNIT_PITCH = {"sky130": {"n": (290, 130, 440), "p": (290, 130, 485)}}
 
 # A MIM array of two top nets on cap_mim_m3_2: its grid pitch over the unit's side, and its margin outside
 # the grid (ring, shield, top-plate channels and bottom-plate buses), in um. The y terms are read off the
 # drawn C1 and C2 of lpf2 (3 and 4 rows of 14.21 um sites); x takes the 1.2 um gap and 0.2 um of plate
 # each side, and its margin is what their width leaves. inset, read off the same drawings, is how far the
 # units' extent stays inside the box on the left, the right and the top.
+#
+# On ihp-sg13g2, cap_cmim's terms are read off caparray drawings of two plate-swapped entries at unit sides
+# of 7.46, 10.55, 14.92 and 21.1 um, in grids of 6 and 10 columns and 3 to 10 rows: every box agreed with
+# them to 0.01 um. Its bottom-plate tracks run on metal3, so the room for cells wired on metal1 and metal2
+# is the whole MIM extent, which keeps inside the box by the four insets (left, right, top, bottom).
 ARRAY_PITCH = {("sky130", "cap_mim_m3_2"): {"x": 1.6, "y": 2.66, "margin_x": 28.52, "margin_y": 11.65,
-                                             "inset": (5.775, 8.575, 2.435)}}
+                                             "inset": (5.775, 8.575, 2.435)},
+               ("sg13g2", "cap_cmim"): {"x": 4.68, "y": 3.95, "margin_x": 11.8, "margin_y": 16.6,
+                                        "inset": (7.03, 9.51, 14.73, 5.88)}}
 
 
-class UnitModel:
-    """Stands in for rows.Probes: a unit's boxes from the pitch table instead of a drawing."""
+class UnitModel(rows.Probes):
+    """Units from the kit's unit table, as the drawer takes them; a size that the table cannot give is
+    probed in a scratch folder."""
 
     def __init__(self, kit, device):
-        self.end, self.below, self.above = UNIT_PITCH[kit.NAME][device.polarity]
+        if kit.NAME not in units.load_table():
+            raise kits.UsageError(f"no unit table of kit {kit.NAME}; accepted: {', '.join(units.load_table())}")
+        super().__init__(kit, device, None)
 
     def __call__(self, width, length):
-        w, half = rows.nm(width), rows.nm(length) // 2
-        diff = kdb.Box(-half - self.end, 0, half + self.end, w)
-        box = kdb.Box(diff.left, -self.below, diff.right, w + self.above)
-        gate = kdb.Box(-half, w, half, w + self.above)
-        source = kdb.Box(diff.left, 0, -half, w)
-        drain = kdb.Box(half, 0, diff.right, w)
-        return rows.Unit(box, box, diff, gate, source, drain)
+        key = (width, length)
+        if key not in self.found:
+            unit = units.transistor(self.kit, self.device, width, length)
+            if unit is None:
+                with tempfile.TemporaryDirectory(prefix="gold-tile-") as folder:
+                    unit = rows.probe(self.kit, self.device, width, length, folder)
+            self.found[key] = unit
+        return self.found[key]
 
 
 def group_box(kit, group_rows, body, model):
@@ -121,17 +126,21 @@ def free_under(kit, device, side, counts, nets, width, height):
         return None
     _, grid = caparray.unit_grid(counts, nets)
     pitch = array_pitch(kit, device)
-    left, right, top = pitch["inset"]
-    bottom = pitch["margin_y"] / 2 + (len(grid) - 2) * (side + pitch["y"]) + TRACK_TOP + UNDER_CLEAR
+    left, right, top = pitch["inset"][:3]
+    if device.track in ("met1", "met2"):
+        bottom = pitch["margin_y"] / 2 + (len(grid) - 2) * (side + pitch["y"]) + TRACK_TOP + UNDER_CLEAR
+    else:
+        bottom = pitch["inset"][3]
     room = height - top - bottom
     return (left, width - left - right, room, bottom) if room > 0 else None
 
 
-def boxes(kit, netlist_text):
-    """Predicted box and gate or MIM area of every sub-cell of a sized lpf2 netlist, by name."""
+def boxes(kit, netlist_text, cell="lpf2"):
+    """Predicted box and gate or MIM area of every sub-cell of a sized lpf2 netlist whose own subcircuit
+    is cell, by name."""
     subs = layout.parse(netlist_text)
     found = {}
-    top = subs.get("lpf2")
+    top = subs.get(cell)
     caps = {}
     if top is not None:
         extra, caps = layout.node_cells(kit, top)
@@ -147,7 +156,8 @@ def boxes(kit, netlist_text):
         width, height = predict_array(kit, device, side, counts, nets)
         found[name] = {"width_um": width, "height_um": height, "devices": sum(counts), "instances": 1,
                        "mim_um2": sum(counts) * side * side, "free": free_under(kit, device, side, counts, nets,
-                                                                               width, height)}
+                                                                               width, height),
+                       "device": device, "nets": nets}
     for values in found.values():
         values["box_um2"] = values["width_um"] * values["height_um"]
     return found
@@ -162,14 +172,22 @@ def density(values):
 CHANNEL = 6.0
 
 
+def stages(found):
+    """The sub-cells of the large and the small input stage (the same cell where there is no small one)."""
+    large = [n for n in found if n.endswith("_gm")]
+    if len(large) != 1:
+        raise ValueError(f"expected one input stage sub-cell NAME_gm, found {len(large)}")
+    small = large[0] + "s"
+    return large[0], small if small in found else large[0]
+
+
 def gm_groups(found, channel=CHANNEL):
     """The input stages as one item each way the arrangement allows: Gm1 and Gm4 side by side, mirrored
     about the axis between them, with Gm2 and Gm3 outside them, in a row or in a column. Each is
     (width, height, [(instance, cell, x, y)])."""
-    large = found["lpf2_gm"]
-    cell_small = "lpf2_gms" if "lpf2_gms" in found else "lpf2_gm"
-    small = found[cell_small]
-    order = [("Gm2", cell_small, small), ("Gm1", "lpf2_gm", large), ("Gm4", "lpf2_gm", large),
+    cell_large, cell_small = stages(found)
+    large, small = found[cell_large], found[cell_small]
+    order = [("Gm2", cell_small, small), ("Gm1", cell_large, large), ("Gm4", cell_large, large),
              ("Gm3", cell_small, small)]
     row_h = max(box["height_um"] for _, _, box in order)
     col_w = max(box["width_um"] for _, _, box in order)
@@ -236,7 +254,7 @@ def fill_under(found, channel):
     relative to the array's lower left."""
     under = {}
     rooms = {name: [values["free"], 0.0] for name, values in found.items() if values.get("free")}
-    cells = sorted((n for n in found if "free" not in found[n] and n not in ("lpf2_gm", "lpf2_gms")),
+    cells = sorted((n for n in found if "free" not in found[n] and n not in stages(found)),
                    key=lambda n: -found[n]["box_um2"])
     for name in cells:
         width, height = found[name]["width_um"], found[name]["height_um"]
@@ -254,7 +272,7 @@ def pack(found, group, channel):
     items = [("input stages",) + group]
     under = fill_under(found, channel)
     for name in sorted(found):
-        if name in ("lpf2_gm", "lpf2_gms") or name in under:
+        if name in stages(found) or name in under:
             continue
         box = found[name]
         items.append((name, box["width_um"], box["height_um"], [(name, name, 0.0, 0.0)]))
@@ -286,6 +304,33 @@ def pack(found, group, channel):
     counted = [p[1] for p in spots if p[0] not in under]
     return {"width_um": block_w, "height_um": block_h, "area_um2": block_w * block_h, "places": spots,
             "cells_um2": sum(found[c]["box_um2"] for c in counted), "under": under}
+
+
+def unit_counts(kit, found, cell, counts=4):
+    """The floorplan with the same MIM area in C1 and C2 split into 1, 2, 4 ... times as many units as the
+    sizing drew, counts options in all: (units of C1, unit side in um, both arrays' boxes in um2, block
+    box in um2), the sized count first."""
+    arrays = {}
+    for node in ("1", "2"):
+        name = f"{cell}_c{node}"
+        if name not in found:
+            raise ValueError(f"no MIM array {name} among the sub-cells")
+        arrays[name] = found[name]
+    device = found[f"{cell}_c1"]["device"]
+    options = []
+    for k in range(counts):
+        f = dict(found)
+        for name, values in arrays.items():
+            units = values["devices"] * 2 ** k
+            side = math.sqrt(values["mim_um2"] / units)
+            split = [units // 2, units // 2]
+            width, height = predict_array(kit, device, side, split, values["nets"])
+            f[name] = dict(values, width_um=width, height_um=height, box_um2=width * height, devices=units,
+                           free=free_under(kit, device, side, split, values["nets"], width, height))
+        options.append((f[f"{cell}_c1"]["devices"], math.sqrt(arrays[f"{cell}_c1"]["mim_um2"]
+                                                               / f[f"{cell}_c1"]["devices"]),
+                        sum(f[n]["box_um2"] for n in arrays), floorplan(f)["area_um2"]))
+    return options
 
 
 def table(found, plan, drawn=None):

@@ -6,6 +6,7 @@ import shutil
 import tempfile
 
 from ... import kits
+from ...cells import units
 from . import area, sizing
 
 BLOCKS = ("lpf2",)
@@ -99,10 +100,19 @@ def report(design, cell):
               f"150 mVpp | {design.least_headroom[1] * 1e3:.1f} mV, "
               f"{design.least_headroom[1] / sizing.thermal_voltage(sizing.HEADROOM_CORNER[2]):.2f} UT "
               f"({design.least_headroom[0]}) |"]
-    if hasattr(design.kit, "STRIP_TYPES"):
-        found = area.boxes(design.kit, design.netlist(cell))
+    if design.kit.NAME in units.load_table():
+        found = area.boxes(design.kit, design.netlist(cell), cell)
+        drawn = ("" if hasattr(design.kit, "STRIP_TYPES") else " The row drawer does not draw strips of series "
+                 "gates on this kit yet, so its transistor sub-cells are priced from the strips' design rules and "
+                 "not yet compared with a drawing; its MIM arrays are drawn by caparray.")
         lines += ["", "Area of each sub-cell, predicted from the row drawer's pitch, and the block box of the "
-                      "floorplan that packs them:", ""] + area.table(found, area.floorplan(found))
+                      "floorplan that packs them." + drawn, ""] + area.table(found, area.floorplan(found))
+        if f"{cell}_c1" in found:
+            lines += ["", "The same MIM area in more and smaller units, priced by the same floorplan:", "",
+                      "| units of C1 and C2 | unit side (um) | both arrays (um2) | block box (um2) |", "|---|---|---|---|"]
+            lines += [f"| {units} and {2 * units}{' (sized)' if k == 0 else ''} | {side:.2f} | {arrays:,.0f} | "
+                      f"{block:,.0f} |" for k, (units, side, arrays, block) in
+                      enumerate(area.unit_counts(design.kit, found, cell))]
     if design.notes:
         lines += ["", "Bias divisions tried and rejected:", ""] + [f"- {note}" for note in design.notes]
     return "\n".join(lines) + "\n"

@@ -17,6 +17,7 @@ from ...cells import build as cells_build
 from ...cells import caparray
 from ...cells import rows
 from ...cells.rows import Piece
+from .sizing import microns
 from ...draw import magic
 
 # a row of pieces grows no longer than this before its composites fold, um
@@ -56,6 +57,12 @@ class Subcircuit:
     text: str
 
 
+def sizes(words):
+    """The W and L of an instance's parameters, as W= and L= on sky130 and w= and l= on ihp-sg13g2."""
+    params = dict(w.split("=", 1) for w in words if "=" in w)
+    return {k.upper(): v for k, v in params.items() if k.upper() in ("W", "L")}
+
+
 def parse(text):
     """Subcircuits of a netlist: ports, transistors and the subcircuit's own text."""
     found = {}
@@ -77,10 +84,10 @@ def parse(text):
                                                 "\n".join(current["lines"]) + "\n")
             current = None
             continue
-        params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+        params = sizes(words[6:])
         if words[0][0] in "Xx" and "W" in params and "L" in params:
             try:
-                width, length = float(params["W"]), float(params["L"])
+                width, length = microns(params["W"]), microns(params["L"])
             except (KeyError, ValueError):
                 raise ValueError(f"cannot read the size of '{line.strip()}'") from None
             current["fets"].append(Fet(words[0][1:], *words[1:6], width, length))
@@ -159,6 +166,23 @@ def run_length(pieces):
     return sum(sum(p.lengths) + 1.5 for p in pieces)
 
 
+def polarity(kit, model):
+    """'n' or 'p' of a transistor model of the kit, as the netlist spells it."""
+    found = {d.model.lower(): d.polarity for d in kit.DEVICES.values()}
+    if model.lower() not in found:
+        raise ValueError(f"transistor model {model} is not one of kit {kit.NAME}")
+    return found[model.lower()]
+
+
+def fingers(piece):
+    """A single gate wider than GATE_PART as parallel parts of equal width, each no wider; a strip or a
+    narrower gate as it is."""
+    if len(piece.lengths) > 1 or piece.width <= GATE_PART:
+        return [piece]
+    parts = math.ceil(piece.width / GATE_PART)
+    return [dataclasses.replace(piece, width=part_width(piece.width, parts)) for _ in range(parts)]
+
+
 def part_width(width, parts):
     """Width of one of parts parallel parts of a device, um. The kit's generator centres a unit's
     diffusion on its origin, so a part takes a 10 nm step, a few nm off the device's width in all,
@@ -188,11 +212,12 @@ def gm_rows(kit, nmos, pmos, chains):
     da, db = chains["da"][0], chains["db"][0]
     deg = Piece("deg", part_width(da.width, 2), (da.length, db.length), (da.d, da.s, db.s), da.g, ("da", "db"))
     tails = [pieces["ta"], flipped(pieces["tb"])]
+    wide = {label: fingers(pieces[label]) for label in ("pa", "pb", "fa", "fb")}
     n_rows = [
         [run(kit, nmos, tails, "vss")],
         [run(kit, nmos, [pieces["fkb"], flipped(pieces["fka"])], "vss")],
-        [run(kit, nmos, [pieces["pa"], pieces["fb"], replica, flipped(replica), flipped(pieces["pb"]),
-                         flipped(pieces["fa"])], "vss")],
+        [run(kit, nmos, wide["pa"] + wide["fb"] + [replica, flipped(replica)] + [flipped(p) for p in wide["pb"]]
+             + [flipped(p) for p in wide["fa"]], "vss")],
         [run(kit, nmos, [deg, flipped(deg)], "vss")],
     ]
     rs = pieces["rs"]
@@ -228,6 +253,8 @@ def mirror_rows(kit, nmos, pmos, chains):
 
 
 def cmfb_rows(kit, nmos, pmos, chains):
+    if "fv" in chains:
+        return cmfb_follower_rows(kit, nmos, pmos, chains)
     pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
     target = max(run_length([pieces["k"]]), run_length([pieces[k] for k in ("pa", "ra", "pb", "rb")]), NARROW_ROW)
     parts = max(2, parts_for(pieces["ta"], target / 2))
@@ -246,6 +273,20 @@ def cmfb_rows(kit, nmos, pmos, chains):
                        "vdd")])
     n_rows = [[run(kit, nmos, [pieces["k"]], "vss")]]
     halves = ({"ta", "pa", "ra"}, {"tb", "pb", "rb"})
+    return n_rows, p_rows, halves
+
+
+def cmfb_follower_rows(kit, nmos, pmos, chains):
+    """The CMFB that senses through followers: the followers in fingers, vcm's in the middle, over the
+    sinks and the diodes; the tails over the pairs and the pmos unit of the sinks' diode."""
+    pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
+    followers = fingers(pieces["fa"]) + fingers(pieces["fv"]) + [flipped(p) for p in fingers(pieces["fb"])]
+    n_rows = [[run(kit, nmos, [pieces["ska"], pieces["skv"], pieces["u"], pieces["k"], flipped(pieces["skb"])],
+                   "vss")],
+              [run(kit, nmos, followers, "vss")]]
+    p_rows = [[run(kit, pmos, [pieces["ta"], pieces["qu"], flipped(pieces["tb"])], "vdd")],
+              [run(kit, pmos, [pieces["pa"], pieces["rb"], flipped(pieces["pb"]), flipped(pieces["ra"])], "vdd")]]
+    halves = ({"ta", "pa", "ra", "fa", "ska"}, {"tb", "pb", "rb", "fb", "skb"})
     return n_rows, p_rows, halves
 
 
@@ -282,9 +323,9 @@ def bias_rows(kit, nmos, pmos, chains):
     pieces = {label: (piece_of(label, chain), chain) for label, chain in chains.items()}
     firsts = sorted((label for label in pieces if re.fullmatch(r"n\d+", label)), key=lambda s: int(s[1:]))
     half = len(firsts) // 2
-    nmos_order = firsts[:half] + sorted(label for label in pieces if label not in firsts and "nfet" in
-                                        chains[label][0].model) + firsts[half:]
-    pmos_order = sorted(label for label in pieces if "pfet" in chains[label][0].model)
+    nmos_order = firsts[:half] + sorted(label for label in pieces if label not in firsts and
+                                        polarity(kit, chains[label][0].model) == "n") + firsts[half:]
+    pmos_order = sorted(label for label in pieces if polarity(kit, chains[label][0].model) == "p")
     length = max(ROW_LENGTH, max(run_length([pieces[label][0]]) for label in pmos_order))
     n_rows = packed_rows(kit, nmos, "vss", [pieces[label] for label in nmos_order], length)
     p_rows = packed_rows(kit, pmos, "vdd", [pieces[label] for label in pmos_order], length)
@@ -521,11 +562,11 @@ def node_cells(kit, top):
     for node, entries in sorted(arrays.items()):
         model = entries[0][3]
         device = next(c for c in kit.CAPACITORS.values() if c.model == model)
-        params = dict(w.split("=", 1) for w in entries[0][4:])
+        params = sizes(entries[0][4:])
         pairs = [tuple(e[1:3]) for e in entries]
         nets = list(dict.fromkeys(pairs))
         counts = [pairs.count(n) for n in nets]
-        caps[f"{top.name}_c{node}"] = (device, float(params["W"]), float(params["L"]), counts, nets)
+        caps[f"{top.name}_c{node}"] = (device, microns(params["W"]), microns(params["L"]), counts, nets)
     return subs, caps
 
 

@@ -66,8 +66,10 @@ GATE_LENGTH = 5.0
 GATE_WIDTH = (7.0, 50.0)
 GATE_WIDTH_PROBE = 10.0
 
-# MIM units of C1 and gate units on each side of C1; C2 has twice as many of each
+# Gate units on each side of C1, and MIM units of C1 at the least: two of each plate orientation, so that
+# each entry of C1's array has two units about the array's centre. C2 has twice as many of each.
 C1_UNITS = 2
+C1_MIM_UNITS = 4
 MIM_SHARE_MOST = 0.6
 
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("gold_tile", "templates"),
@@ -639,9 +641,9 @@ def capacitors(kit, gm, fc, parasitic1, parasitic2, option="mim", gate_per_um=0.
     """Units of C1 and C2 for a capacitor option, fc centred between the passive extremes.
 
     gate_per_um is the gate capacitance of a gate unit per um of width at vcm, pole each Gm's mirror pole (Hz).
-    MIM units are counted in plate-swapped pairs, so every count is even. C1 has C1_UNITS of each kind and C2
-    twice as many, and a count doubles where a unit would outgrow its largest size or halves where it would fall
-    under its least."""
+    MIM units are counted in plate-swapped pairs, so every count is even. C1 has C1_MIM_UNITS MIM units and
+    C1_UNITS gate units a side, C2 twice as many, and a count doubles where a unit would outgrow its largest
+    size or halves where it would fall under its least."""
     if option not in OPTIONS:
         raise kits.UsageError(f"bad capacitor option '{option}'; accepted: {', '.join(OPTIONS)}")
     least, most = kit.CAPS[kit.LPF2["cap"]]["side"]
@@ -653,12 +655,12 @@ def capacitors(kit, gm, fc, parasitic1, parasitic2, option="mim", gate_per_um=0.
         share = mim_share(option, kit, side, gate_per_um, sum(totals), sum(parasitic))
         units, unit = (0, 0), 0.0
         if share > 0:
-            count = C1_UNITS
+            count = C1_MIM_UNITS
             for _ in range(8):
                 side = grid(mim_side(kit, share * totals[1] / (2 * count)))
                 if side > most:
                     count *= 2
-                elif side < least and count > 2:
+                elif side < least and count > C1_MIM_UNITS:
                     count //= 2
                 else:
                     break

@@ -277,7 +277,7 @@ Every device is thick-oxide (sg13_hv_nmos and sg13_hv_pmos). The thin-oxide sg13
 
 - The input pair and the follower are wide and short (60/3 um in lpf2_gm, 40/2 um in lpf2_gms), which lowers their gate-source voltage in weak inversion and lifts the common source that the tails stand on. A 14/14 um pair put it at 88 mV, under 4 UT, before the -30 mV common mode and the signal trough.
 - The CMFB shifts its three sense inputs (outp, outn and vcm) down through NMOS followers (40/2 um) before its PMOS pairs. A PMOS pair on vcm itself leaves its tail about 20 mV at ss, 1.08 V and 0 C (review finding L4). Each follower has an NMOS unit sink, fed from a diode nu inside the CMFB, so the bias keeps the same ports on both kits. With the outputs low the followers are off, their sources sit at vss, and the output side of each pair takes the whole tail, so node 1's sinks are still cut to nearly nothing at power-up.
-- The capacitors are floating cap_cmim units in plate-swapped pairs (2 units of C1 and 4 of C2, 29.86 um a side). cmim moves by exactly 10% of its area term at cap_bcs and cap_wcs, and the capacitor study of ihp-sg13g2 compares it with thick-oxide gate capacitance.
+- The capacitors are floating cap_cmim units in plate-swapped pairs (4 units of C1 and 8 of C2, 21.1 um a side). cmim moves by exactly 10% of its area term at cap_bcs and cap_wcs, and the capacitor study of ihp-sg13g2 compares it with thick-oxide gate capacitance. The first sizing drew 2 units of C1 and 4 of C2, 29.86 um a side, under the kit's 30 um bound. C1 then had one unit of each plate orientation, and caparray's centroid grid has no place for two entries of one unit each about one centre. The sizing now starts from 4 MIM units in C1 (two of each orientation) on both kits; on sky130 it had doubled to 4 already, and its netlist is unchanged.
 
 The composites keep every lower device at L 10 um or less, the largest length of the kit's model fit, and stack more of them where a longer device is needed.
 
@@ -299,7 +299,7 @@ The composites keep every lower device at L 10 um or less, the largest length of
 | CMFB follower | 40/2 |
 | CMFB sense | 4/1 |
 
-The transistors hold 9,335 um2 of gate and the capacitors 5,350 um2 of cmim.
+The transistors hold 9,335 um2 of gate and the capacitors 5,343 um2 of cmim.
 
 ## Sizing on this kit
 
@@ -309,7 +309,7 @@ The current is set by the noise row, not by the diodes, which sit at 8.5 UT or m
 
 Every ngspice run of this kit carries `.options noopiter`. At 0 C the first Newton iterations of the operating point sent ngspice somewhere that gmin and source stepping could not leave, and the run then printed a solution that was none (the bias diode nb at 5 mV). The ngspice runner now fails a run whose log says that source stepping failed.
 
-| figure | sizing | ngspice at tt, 27 C (signoff run at commit 0a8e525) | difference |
+| figure | sizing | ngspice at tt, 27 C (signoff run of the 21.1 um design, commit NEXT) | difference |
 |---|---|---|---|
 | fc | 99.1 Hz | 98.6 Hz | -0.5% |
 | input-referred noise | 114.0 uVrms | 133.2 uVrms | +16.8% |
@@ -328,17 +328,46 @@ The sizing now checks the drain-source voltage of every current source at ss, 1.
 
 On sky130 the check finds every source at 7.38 UT or more, and the sized netlist is the same as before it.
 
+## Area
+
+The sizing report prices every sub-cell with the area model of the sky130 layout work and packs them in the same floorplan, with 6 um of routing room round each. The model reads every transistor unit from the kit's unit table, which holds what the kit's generator draws. The row drawer does not draw strips of series gates on this kit yet, so the strips are priced from the kit's design rules (the contacted end 0.34 um, a contact between gates 0.38 um, series gates 0.18 um apart), which agree with the generator's thick-oxide unit at the ends, the endcap and the gate contact. Gates wider than 14 um stand as parallel fingers of equal width (the pairs and followers of 60 and 40 um in 5 and 3 fingers), as the sky130 cells draw their gate units. The transistor sub-cells are therefore a prediction not yet compared with a drawing. The cmim arrays are drawn by caparray today, and their terms agree with its drawings at unit sides of 7.46 to 21.1 um to 0.01 um. Their bottom-plate tracks run on metal3, so the whole MIM extent is room for a cell wired on metal1 and metal2.
+
+The sizing report of the specification's call at commit NEXT:
+
+| sub-cell | instances | devices | gate or MIM area (um2) | predicted box (um) | predicted (um2) | density |
+|---|---|---|---|---|---|---|
+| lpf2_bias | 1 | 60 | 1,280 | 233.3 x 18.4 | 4,293 | 30% |
+| lpf2_c1 | 1 | 4 | 1,781 | 166.5 x 91.8 | 15,275 | 12% |
+| lpf2_c2 | 1 | 8 | 3,562 | 166.5 x 116.8 | 19,445 | 18% |
+| lpf2_cmfb1 | 1 | 26 | 448 | 87.0 x 36.4 | 3,161 | 14% |
+| lpf2_cmfb2 | 1 | 26 | 448 | 87.0 x 36.4 | 3,161 | 14% |
+| lpf2_gm | 2 | 24 | 2,118 | 122.0 x 53.4 | 6,511 | 33% |
+| lpf2_gms | 2 | 24 | 960 | 67.1 x 45.4 | 3,049 | 32% |
+| lpf2_mirror1 | 1 | 24 | 750 | 63.8 x 28.2 | 1,797 | 42% |
+| lpf2_mirror2 | 1 | 16 | 250 | 86.3 x 10.0 | 865 | 29% |
+
+Floorplan: 188.2 x 417.8 um, 78,621 um2, with lpf2_cmfb1 under lpf2_c1 and lpf2_cmfb2 under lpf2_c2. That is about twice the area row's 40,000 um2, as sky130's first floorplan was (75,829 um2). The arrays take 34,720 um2 for 5,343 um2 of cmim: a ring of dummy units as large as the active ones surrounds 4 and 8 active units. The report also prices the same MIM area in more and smaller units:
+
+| units of C1 and C2 | unit side (um) | both arrays (um2) | block box (um2) |
+|---|---|---|---|
+| 4 and 8 (sized) | 21.10 | 34,719 | 78,621 |
+| 8 and 16 | 14.92 | 28,714 | 80,231 |
+| 16 and 32 | 10.55 | 27,363 | 79,891 |
+| 32 and 64 | 7.46 | 28,472 | 81,468 |
+
+Smaller units shrink the arrays by up to 21%, but the block grows, because the smaller arrays hold less under them. The sized count stays. On sky130 the same pricing gives 75,829, 75,884, 79,145 and 76,837 um2, so its count stays as well. The area row stays open on this kit until the layout of step 6b. The levers that part 3b of the sky130 layout work takes (cells that fill their rings, channels sized by their tracks, transistor cells under the arrays) apply here too.
+
 ## Power-up on this kit
 
 The thd deck starts from vdd = 0. While the supply ramps through a few hundred millivolts every thick-oxide device sits in deep sub-threshold, and ngspice's step control ended in "Timestep too small" at 9 of the 21 points (all at 0 or 27 C). Tolerances, integration method, KLU, shunt resistors and capacitors on the bias nodes did not help. A cap on the step did, over the ramp and the 10 ms after it. lpf2-sg13g2 therefore includes `benches/power_up_breakpoints.sp`, a 0 V source with a corner every 40 us over the first 20 ms, written by `benches/power_up_breakpoints.py`. At the 12 points that had run without it, thd and startup moved by less than 0.1%.
 
 ## Every row over the 21 points
 
-The signoff run of lpf2-sg13g2 at commit 0a8e525 gave these figures on the schematic. Every row was met there, and the run ends SIGNOFF OPEN because the layout part of every row is on the open list.
+The signoff run of lpf2-sg13g2 on the netlist of commit NEXT (4 and 8 cmim units of 21.1 um) gave these figures on the schematic. Every row was met there, and the run ends SIGNOFF OPEN because the layout part of every row is on the open list. The run at commit 0a8e525, with 2 and 4 units of 29.86 um, gave the same figures to three digits except the greatest fc (109.02 Hz there) and the dropped-unit fault below.
 
 | row | limit | tt, 27 C | least | greatest |
 |---|---|---|---|---|
-| fc | 88 to 112 Hz | 98.6 Hz | 89.9 Hz (passives_high 70 C) | 109.0 Hz (passives_low 27 C) |
+| fc | 88 to 112 Hz | 98.6 Hz | 89.9 Hz (passives_high 70 C) | 109.0 Hz (passives_low 27 C, 108.99) |
 | dc_gain | -1 to +0.5 dB | -0.009 dB | -0.0092 dB (ss 0 C) | -0.0083 dB (ff 70 C) |
 | atten_1k | at least 35 dB | 41.3 dB | 39.6 dB (passives_low 70 C) | |
 | supply_current | at most 250 nA | 18.8 nA | | 21.6 nA (ff 70 C) |
@@ -351,7 +380,7 @@ The signoff run of lpf2-sg13g2 at commit 0a8e525 gave these figures on the schem
 | fc_sigma (stretch) | at most 0.06 | 0.0595 | | |
 | psrr (stretch) | at least 40 dB, 30 samples | | 56.8 dB (sample 30) | |
 
-The same run caught all three spec faults on the fc row: the doubled tails at 184.1 to 225.4 Hz, the halved degeneration at 59.0 to 72.5 Hz and a dropped C2 unit at 115.3 to 139.2 Hz. One of the four C2 units moves fc by about 28%, so the dropped-unit fault leaves the window at every point.
+The same run caught all three spec faults on the fc row: the doubled tails at 184.0 to 225.3 Hz (all 21 points outside), the halved degeneration at 59.0 to 72.5 Hz (all 21) and a dropped C2 unit at 101.5 to 122.7 Hz (6 of 21 outside, the passives_low points and the highest process corners). One of the eight C2 units moves fc by about 12.7% by the sizing, more than the high-side margin of 2.7% at passives_low 27 C. At 0a8e525 one of four units moved it by about 28% and the fault left the window at every point.
 
 fc hardly moves with temperature on this kit (94.41 to 94.13 Hz at tt from 0 to 70 C in the first sizing), and the process corners spread it by about 2.3% either way, so the passive corners set both ends of the row.
 
