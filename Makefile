@@ -87,9 +87,10 @@ check-placement:
 capstudy:
 	$(PYTHON) -m gold_tile.blocks.lpf2.study --kit $(KIT) -o build/capstudy/$(KIT)
 
-# lpf2's DC gain and fc spread over threshold mismatch, device by device, at tt (about a minute)
-sensitivity: blocks-sky130
-	$(PYTHON) -m gold_tile.blocks.lpf2.sensitivity --netlist build/sky130/lpf2/lpf2.spice -o build/sensitivity
+# lpf2's DC gain and fc spread over threshold mismatch, device by device, at tt (about a minute on sky130)
+sensitivity: blocks-$(KIT)
+	$(PYTHON) -m gold_tile.blocks.lpf2.sensitivity --kit $(KIT) --netlist build/$(KIT)/lpf2/lpf2.spice \
+		-o build/sensitivity/$(KIT)
 
 pytest:
 	@$(COST) run pytest -- $(PYTHON) -m pytest -q tests

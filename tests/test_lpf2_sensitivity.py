@@ -73,3 +73,15 @@ def test_a_netlist_without_transistors_fails(tmp_path):
     netlist.write_text(".subckt lpf2 a b\nR1 a b 1k\n.ends lpf2\n")
     with pytest.raises(spice.SimError, match="no transistor"):
         sensitivity.run(kits.load("sky130"), str(netlist), str(tmp_path / "out"), workers=1)
+
+
+def test_sizes_with_the_suffix_u_are_read_in_um():
+    found = sensitivity.devices(NETLIST.replace("W=2 L=16", "w=2u l=16u"), MODELS)
+    assert (found[1].width, found[1].length) == (2.0, 16.0)
+
+
+def test_an_unknown_kit_is_refused_before_anything_runs(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert sensitivity.main(["--kit", "nokit", "--netlist", __file__, "-o", str(out)]) == 2
+    assert capsys.readouterr().err.strip() == "bad --kit nokit; accepted: sky130, sg13g2"
+    assert not out.exists()

@@ -9,6 +9,7 @@ import re
 import sys
 
 from ... import kits, spice
+from .sizing import microns
 
 # threshold step of each gate (V)
 STEP = 1e-3
@@ -100,7 +101,7 @@ def devices(netlist, models, top="xdut"):
                 walk(names[-1], inside)
             elif names[-1] in models:
                 params = {key.upper(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
-                found.append(Device(inside, names[-1], float(params["W"]), float(params["L"])))
+                found.append(Device(inside, names[-1], microns(params["W"]), microns(params["L"])))
 
     walk(last, (top,))
     return found
@@ -216,10 +217,14 @@ def write_csv(results, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gold_tile.blocks.lpf2.sensitivity",
                                      description="lpf2's DC gain and fc spread over threshold mismatch, by device")
+    parser.add_argument("--kit", default="sky130", help="the netlist's kit: sky130 or sg13g2")
     parser.add_argument("--netlist", default="build/sky130/lpf2/lpf2.spice", help="sized lpf2 netlist")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time (1 to 8)")
     parser.add_argument("-o", default="build/sensitivity", help="output folder")
     args = parser.parse_args(argv)
+    if args.kit not in kits.KITS:
+        print(f"bad --kit {args.kit}; accepted: {', '.join(kits.KITS)}", file=sys.stderr)
+        return 2
     if not os.path.isfile(args.netlist):
         print(f"bad --netlist {args.netlist}: no such file; accepted: a sized lpf2 netlist", file=sys.stderr)
         return 2
@@ -227,7 +232,7 @@ def main(argv=None):
         print(f"bad --workers {args.workers}; accepted: 1 to 8", file=sys.stderr)
         return 2
     try:
-        results = run(kits.load("sky130"), args.netlist, args.o, args.workers)
+        results = run(kits.load(args.kit), args.netlist, args.o, args.workers)
     except kits.UsageError as exc:
         print(exc, file=sys.stderr)
         return 2

@@ -178,7 +178,7 @@ Cd2 outp outn {parasitic2}
 Cp outp 0 {load}
 Cn outn 0 {load}
 {capacitors}
-.options reltol=1e-7 abstol=1e-18 vntol=1e-10 chgtol=1e-20
+.options {tolerances}
 .control
 tran {step} {stop} 0 {step}
 linearize v(outp) v(outn)
@@ -207,6 +207,12 @@ print out_vpp
 .endc
 .end
 """
+
+# The distortion deck's tolerances on each kit. On ihp-sg13g2, under sky130's set, five of the six decks
+# with thick-oxide gate units stopped at "Timestep too small" within the first 4 us (trouble at vss's
+# source); the looser set ran, and keeps the deck's floor with linear capacitors at 3.4e-11%.
+THD_TOLERANCES = {"sky130": "reltol=1e-7 abstol=1e-18 vntol=1e-10 chgtol=1e-20",
+                  "sg13g2": "reltol=1e-6 abstol=1e-16 vntol=1e-9 chgtol=1e-18"}
 
 THD_AMPLITUDE = 0.075
 THD_FREQUENCY = 10.0
@@ -237,7 +243,7 @@ def thd_deck(design, kit, corner, temp, linear=False):
         parasitic1=f"{predicted['parasitic1_pf'] * 1e-12:.6e}",
         parasitic2=f"{(predicted['parasitic2_pf'] * 1e-12 - sizing.LOAD / 2):.6e}", load=f"{sizing.LOAD:.6e}",
         capacitors=capacitor_lines(design, linear), step=f"{step:.6e}", stop=f"{3 * period:.6e}",
-        first=THD_STEPS)
+        first=THD_STEPS, tolerances=THD_TOLERANCES[kit.NAME])
 
 
 # gate leakage of every gate unit on outp and n1p, and the output branches at those nodes

@@ -34,6 +34,15 @@ Each call writes into the output folder, whose name is the cell's. Without `-o` 
 
 `--W` and `--L` set the unit finger in um, from the device's least size up to 50 um wide and 20 um long. A pair defaults to 16 by 1 on sky130 and 8 by 1 on sg13g2, wide enough for the offset spread row. A mirror defaults to 2 by 2 on sky130 and to 0.15 by 2 on sg13g2, where the thin-oxide NMOS has so little output resistance that only a narrow unit, whose diode sits close to the output's vdd/2, keeps a 1:4 ratio within 2% at the ff corner. A mirror row puts the reference units among the output units so that both centroids coincide (1:4 gives B B A B B), with `--dummies` dummy gates at each row end tied to the source rail (1 to 4; a primitive always has dummies). A dummy gate has the device's least length and stands at the same spacing as the units, so the edge units see the same neighbours as the inner ones. Each term of the ratio runs from 1 to 16. A pair repeats ABBA over `--fingers` units a device (an even number from 2 to 16), or draws two rows with `--pattern ABBA/BAAB`, with one dummy at each row end tied to the common source. The buses run on metal2 over the gates of their own row. Every cell sits in one closed guard ring, ptap around NMOS and ntap in its nwell around PMOS, contacted to metal1 along its whole length. Ports are labelled on metal in the top cell. These bounds keep every row small enough to draw in seconds, and `--help` names them too.
 
+A call starts Magic once. The geometry of one unit of each kit's generator (its contacted ends, endcap, gate contact and the like for a transistor, and the MIM, plate and bottom-plate contact for a capacitor) comes from `gold_tile/cells/unit_table.py`, which `make units` writes by probing every device of both kits on a grid of sizes (about three minutes on six cores); a size that the table cannot give (off the 10 nm grid, outside the grid, or between probed sizes that draw differently) is probed as before. The drawers and the area model read the same table. Commit the table again after a change of a kit or a generator. At commit 624ae62, on one core with nothing else on it (the other cores ran simulations), the medians of five runs were:
+
+| call | the call (s) | Magic alone on the call's Tcl (s) | ratio |
+|---|---|---|---|
+| the sky130 mirror call above | 1.12 | 0.65 | 1.72 |
+| the sky130 pair call above | 1.21 | 0.72 | 1.69 |
+| the sg13g2 pair call above | 1.12 | 0.61 | 1.83 |
+| the sg13g2 mirror call above | 1.01 | 0.55 | 1.85 |
+
 `--sim` runs the cell's quick bench in ngspice at tt, 1.2 V and 27 C (1 uA into a mirror's reference with its output held at vdd/2; a 2 uA tail under a pair) and prints `ratio_error_pct` for a mirror, or `offset_mv` and `gm_us` for a pair.
 
 A bad kit, device, ratio, pattern, count or size, a value that is not a finite number, or an output folder that cannot be made or written stops the call before anything is drawn, with one line that names the bad value and the accepted ones and nothing written. The exit status tells what happened:

@@ -309,7 +309,7 @@ The current is set by the noise row, not by the diodes, which sit at 8.5 UT or m
 
 Every ngspice run of this kit carries `.options noopiter`. At 0 C the first Newton iterations of the operating point sent ngspice somewhere that gmin and source stepping could not leave, and the run then printed a solution that was none (the bias diode nb at 5 mV). The ngspice runner now fails a run whose log says that source stepping failed.
 
-| figure | sizing | ngspice at tt, 27 C (signoff run of the 21.1 um design, commit NEXT) | difference |
+| figure | sizing | ngspice at tt, 27 C (signoff run of the 21.1 um design, commit 624ae62) | difference |
 |---|---|---|---|
 | fc | 99.1 Hz | 98.6 Hz | -0.5% |
 | input-referred noise | 114.0 uVrms | 133.2 uVrms | +16.8% |
@@ -332,7 +332,7 @@ On sky130 the check finds every source at 7.38 UT or more, and the sized netlist
 
 The sizing report prices every sub-cell with the area model of the sky130 layout work and packs them in the same floorplan, with 6 um of routing room round each. The model reads every transistor unit from the kit's unit table, which holds what the kit's generator draws. The row drawer does not draw strips of series gates on this kit yet, so the strips are priced from the kit's design rules (the contacted end 0.34 um, a contact between gates 0.38 um, series gates 0.18 um apart), which agree with the generator's thick-oxide unit at the ends, the endcap and the gate contact. Gates wider than 14 um stand as parallel fingers of equal width (the pairs and followers of 60 and 40 um in 5 and 3 fingers), as the sky130 cells draw their gate units. The transistor sub-cells are therefore a prediction not yet compared with a drawing. The cmim arrays are drawn by caparray today, and their terms agree with its drawings at unit sides of 7.46 to 21.1 um to 0.01 um. Their bottom-plate tracks run on metal3, so the whole MIM extent is room for a cell wired on metal1 and metal2.
 
-The sizing report of the specification's call at commit NEXT:
+The sizing report of the specification's call at commit 624ae62:
 
 | sub-cell | instances | devices | gate or MIM area (um2) | predicted box (um) | predicted (um2) | density |
 |---|---|---|---|---|---|---|
@@ -363,7 +363,7 @@ The thd deck starts from vdd = 0. While the supply ramps through a few hundred m
 
 ## Every row over the 21 points
 
-The signoff run of lpf2-sg13g2 on the netlist of commit NEXT (4 and 8 cmim units of 21.1 um) gave these figures on the schematic. Every row was met there, and the run ends SIGNOFF OPEN because the layout part of every row is on the open list. The run at commit 0a8e525, with 2 and 4 units of 29.86 um, gave the same figures to three digits except the greatest fc (109.02 Hz there) and the dropped-unit fault below.
+The signoff run of lpf2-sg13g2 on the netlist of commit 624ae62 (4 and 8 cmim units of 21.1 um) gave these figures on the schematic. Every row was met there, and the run ends SIGNOFF OPEN because the layout part of every row is on the open list. The run at commit 0a8e525, with 2 and 4 units of 29.86 um, gave the same figures to three digits except the greatest fc (109.02 Hz there) and the dropped-unit fault below.
 
 | row | limit | tt, 27 C | least | greatest |
 |---|---|---|---|---|

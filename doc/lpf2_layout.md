@@ -40,7 +40,7 @@ Each sub-cell places its halves so that their centroids coincide.
 
 ## Area model
 
-`gold_tile/blocks/lpf2/area.py` predicts every sub-cell's box without drawing. It runs the same arrangement as the drawer with a unit model in place of the generator's units (each gate L + 0.58 um long and W + 0.57 um high with the nfet's gate contact, W + 0.615 um with the pfet's, as measured from the generator), the drawer's track pitch, row and ring spacing, and the count of jogs and link columns. A MIM array's box comes from its grid with a pitch and margin read off the drawn C1 and C2. The sizing report (`lpf2_sizing.md`) lists every sub-cell with its instances, devices, gate or MIM area, predicted box and density, and the block box that the floorplan implies. `tests/test_lpf2_layout.py` holds every predicted box within 10% of the drawn one, and lpf2cells-sky130 fails any sub-cell whose box grows 10% past the prediction. The model runs the drawer's own arrangement and row arithmetic, so this comparison tests the unit and array constants and the count of rings, jogs and link columns, not the arrangement itself. The array constants were read off the drawn C1 and C2, so the arrays agree by construction at this sizing.
+`gold_tile/blocks/lpf2/area.py` predicts every sub-cell's box without drawing. It runs the same arrangement as the drawer with a unit model in place of the generator's units (each gate L + 0.58 um long and W + 0.57 um high with the nfet's gate contact, W + 0.615 um with the pfet's), read from the kit's unit table, which `make units` probes from the generator and which the drawer reads too, the drawer's track pitch, row and ring spacing, and the count of jogs and link columns. A MIM array's box comes from its grid with a pitch and margin read off the drawn C1 and C2. The sizing report (`lpf2_sizing.md`) lists every sub-cell with its instances, devices, gate or MIM area, predicted box and density, and the block box that the floorplan implies. `tests/test_lpf2_layout.py` holds every predicted box within 10% of the drawn one, and lpf2cells-sky130 fails any sub-cell whose box grows 10% past the prediction. The model runs the drawer's own arrangement and row arithmetic, so this comparison tests the unit and array constants and the count of rings, jogs and link columns, not the arrangement itself. The array constants were read off the drawn C1 and C2, so the arrays agree by construction at this sizing.
 
 ## Sub-cells
 
