@@ -67,11 +67,11 @@ Cases of the second review
    * - 1
      - The degeneration gate of each transconductor comes from a replica that does not follow the pair's own input common mode. In weak inversion a few millivolts of common-mode error (from CMFB mismatch, or an input off vcm) move Gm1 against Gm4 and push dc_gain out of its window, while the dc_gain row runs without mismatch and with the inputs at vcm.
      - Each transconductor's degeneration gate is derived from its own input common mode. The linear bench is also run with mismatch samples and with the input common mode offset by a stated tolerance, and dc_gain and fc must hold there.
-     - On sky130 a follower pair on each transconductor's own inputs carries the replica diode that sets its degeneration gate. In the signoff run of lpf2-sky130 at commit a00aab7 the row dc_gain_cm_offset was met on the schematic at all 42 points (-0.035 dB at ss, 0 C and -30 mV to -0.026 dB at sf, 0 C and +30 mV), and the row dc_gain_mismatch was met over its 30 samples (-0.65 to +0.19 dB). Both hold after Gm1, Gm2 and Gm4 came to share node 1's mirrors and each input stage's current sources grew. lpf2-sg13g2 is not built yet (step 6).
+     - On sky130 a follower pair on each transconductor's own inputs carries the replica diode that sets its degeneration gate. In the signoff run of lpf2-sky130 at commit a00aab7 the row dc_gain_cm_offset was met on the schematic at all 42 points (-0.035 dB at ss, 0 C and -30 mV to -0.026 dB at sf, 0 C and +30 mV), and the row dc_gain_mismatch was met over its 30 samples (-0.65 to +0.19 dB). Both hold after Gm1, Gm2 and Gm4 came to share node 1's mirrors and each input stage's current sources grew. lpf2-sg13g2 keeps the same followers and replicas in thick oxide. Its signoff run on the netlist of commit 624ae62 met dc_gain_cm_offset on the schematic at all 42 points (-0.048 dB at ss, 70 C and -30 mV to +0.028 dB at ss, 70 C and +30 mV) and dc_gain_mismatch over its 30 samples (-0.38 to +0.45 dB, 0.05 dB from the upper limit, with a sigma of 0.226 dB; the sensitivity method gives 0.253 dB, the degeneration, tails, follower sinks, replicas and replica sources of Gm1 and Gm4 nearly all of it).
    * - 2
      - Started with both nodes at 0 V, Gm2, Gm3 and Gm4 are off, and if the CMFB can only halve node 1's sinks, they still outpull Gm1's sources, so the filter can stay latched at ground. Every planned bench starts from a solved operating point and cannot see it.
      - The CMFB cuts node 1's sinks well below one transconductor's current. The THD transient starts from vdd = 0 with both nodes discharged and fails unless both nodes settle at vcm.
-     - On sky130 each CMFB senses its node with PMOS pairs against vcm and feeds only the vcm halves to the sink diode, so with the node at 0 V the sinks carry nothing. ``benches/thd.sp`` powers lpf2 up from 0 V with every node discharged, and the row startup (``thd.startup_cm_error_mv``, at most 20 mV) was met on the schematic at all 21 points in the signoff run at commit a00aab7, worst 3.21 mV at fs and 70 C. ``tests/test_startup.py`` plants a CMFB that can only halve node 1's sinks. At commit 25fc4f9 the filter then stays latched at 0 C and at 27 C, above the row's limit, and both tests pass. At 70 C (run at commit 52cfe92) the planted filter leaves the latch by itself (2.04 mV), so the row cannot see that defect there, and the 70 C case is a listed miss in the same tests. lpf2-sg13g2 is not built yet (step 6).
+     - On sky130 each CMFB senses its node with PMOS pairs against vcm and feeds only the vcm halves to the sink diode, so with the node at 0 V the sinks carry nothing. ``benches/thd.sp`` powers lpf2 up from 0 V with every node discharged, and the row startup (``thd.startup_cm_error_mv``, at most 20 mV) was met on the schematic at all 21 points in the signoff run at commit a00aab7, worst 3.21 mV at fs and 70 C. ``tests/test_startup.py`` plants a CMFB that can only halve node 1's sinks. At commit 25fc4f9 the filter then stays latched at 0 C and at 27 C, above the row's limit, and both tests pass. At 70 C (run at commit 52cfe92) the planted filter leaves the latch by itself (2.04 mV), so the row cannot see that defect there, and the 70 C case is a listed miss in the same tests. On ihp-sg13g2 the CMFB shifts its sense inputs down through NMOS followers, which are off with the node at 0 V, so the output side of each pair takes the whole tail and the sinks again carry nothing. Its signoff run on the netlist of commit 624ae62 met startup on the schematic at all 21 points from vdd = 0 (worst 0.575 mV at ss and 27 C), with the power-up breakpoints that the thd deck needs on this kit. The planted half-cut CMFB of ``tests/test_startup.py`` is built on sky130 only.
 
 Findings of the review of the next steps
 ----------------------------------------

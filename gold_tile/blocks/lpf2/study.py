@@ -156,7 +156,7 @@ THD_DECK = """lpf2 capacitor C(V) distortion, ideal transconductors
 .param vdd={vdd}
 .param gm={gm}
 Vdd vdd 0 {{vdd}}
-Vss vss 0 0
+{ground}
 Vcm vcm 0 {{vdd/2}}
 Vsig sig 0 dc 0 sin(0 {amplitude} {frequency})
 Bp inp 0 V = v(vcm) + v(sig) / 2
@@ -178,7 +178,7 @@ Cd2 outp outn {parasitic2}
 Cp outp 0 {load}
 Cn outn 0 {load}
 {capacitors}
-.options {tolerances}
+.options reltol=1e-7 abstol=1e-18 vntol=1e-10 chgtol=1e-20
 .control
 tran {step} {stop} 0 {step}
 linearize v(outp) v(outn)
@@ -208,11 +208,11 @@ print out_vpp
 .end
 """
 
-# The distortion deck's tolerances on each kit. On ihp-sg13g2, under sky130's set, five of the six decks
-# with thick-oxide gate units stopped at "Timestep too small" within the first 4 us (trouble at vss's
-# source); the looser set ran, and keeps the deck's floor with linear capacitors at 3.4e-11%.
-THD_TOLERANCES = {"sky130": "reltol=1e-7 abstol=1e-18 vntol=1e-10 chgtol=1e-20",
-                  "sg13g2": "reltol=1e-6 abstol=1e-16 vntol=1e-9 chgtol=1e-18"}
+# How the distortion deck holds vss at ground on each kit. On ihp-sg13g2, with vss held by a 0 V source,
+# five of the six decks with thick-oxide gate units stopped within the first 4 us at "Timestep too small",
+# trouble at that source's branch (the sixth was cut off), and a looser set of tolerances still stopped
+# the three of the mix; with vss tied to ground through 1 mOhm they run under these tolerances.
+THD_GROUND = {"sky130": "Vss vss 0 0", "sg13g2": "Rvss vss 0 1m"}
 
 THD_AMPLITUDE = 0.075
 THD_FREQUENCY = 10.0
@@ -243,7 +243,7 @@ def thd_deck(design, kit, corner, temp, linear=False):
         parasitic1=f"{predicted['parasitic1_pf'] * 1e-12:.6e}",
         parasitic2=f"{(predicted['parasitic2_pf'] * 1e-12 - sizing.LOAD / 2):.6e}", load=f"{sizing.LOAD:.6e}",
         capacitors=capacitor_lines(design, linear), step=f"{step:.6e}", stop=f"{3 * period:.6e}",
-        first=THD_STEPS, tolerances=THD_TOLERANCES[kit.NAME])
+        first=THD_STEPS, ground=THD_GROUND[kit.NAME])
 
 
 # gate leakage of every gate unit on outp and n1p, and the output branches at those nodes

@@ -85,7 +85,7 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
     gold-tile block lpf2 --kit sg13g2 --fc 100
 
-sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, `lpf2_sizing.md`, the sizing report with the predicted figures, and `lpf2.json`, the call's values with the bias division and the predicted figures, into `build/lpf2` (or `-o FOLDER`). The report ends with every sub-cell's box as the area model predicts it, the block box of the floorplan that packs them, and the same floorplan with the MIM area split into smaller units. On ihp-sg13g2 the row drawer does not draw strips of series gates yet, so that kit's transistor sub-cells are priced from the strips' design rules and not yet compared with a drawing. The block's layout is not assembled on either kit yet. The sizing rejects a design whose diodes sit under 4 UT at the fast corners and 70 C, whose gates leak over 1% of their branch, or whose current sources keep under 4 UT of drain-source voltage at ss, 1.08 V and 0 C with the input 30 mV under vcm and at either peak of 150 mVpp. The sizing runs ngspice about ten times and takes about 45 s on one core. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design on both kits is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` (or `KIT=sg13g2`) runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, `make sensitivity` gives each device's share of the DC gain's and fc's spread over threshold mismatch at tt (about a minute), and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
+sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, `lpf2_sizing.md`, the sizing report with the predicted figures, and `lpf2.json`, the call's values with the bias division and the predicted figures, into `build/lpf2` (or `-o FOLDER`). The report ends with every sub-cell's box as the area model predicts it, the block box of the floorplan that packs them, and the same floorplan with the MIM area split into smaller units. On ihp-sg13g2 the row drawer does not draw strips of series gates yet, so that kit's transistor sub-cells are priced from the strips' design rules and not yet compared with a drawing. The block's layout is not assembled on either kit yet. The sizing rejects a design whose diodes sit under 4 UT at the fast corners and 70 C, whose gates leak over 1% of their branch, or whose current sources keep under 4 UT of drain-source voltage at ss, 1.08 V and 0 C with the input 30 mV under vcm and at either peak of 150 mVpp. The sizing runs ngspice about ten times and takes about 45 s on one core. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design on both kits is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` (or `KIT=sg13g2`) runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, `make sensitivity` (or `KIT=sg13g2`) gives each device's share of the DC gain's and fc's spread over threshold mismatch at tt into `build/sensitivity/KIT` (about a minute on sky130 and about ten with two workers on ihp-sg13g2), and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
 
 `make lpf2cells-sky130` draws lpf2's sub-cells from the sized netlist into `build/sky130/lpf2cells`, one folder a sub-cell with its GDS, Magic view, LEF, subcircuit and a record of its gates: both input stages, both mirror stages, both CMFB, the bias, each node's gate-capacitance rows and each node's MIM array. `make check-placement CONFIG=lpf2cells-sky130` checks that the halves of every matched group share one centre, and prints a line a sub-cell with `pass` or `FAIL` (exit status 1 on a failure, 2 where it cannot decide). The drawer, the area model, the floorplan and the three attempts at the area row are in `doc/lpf2_layout.md`.
 

@@ -384,4 +384,16 @@ The same run caught all three spec faults on the fc row: the doubled tails at 18
 
 fc hardly moves with temperature on this kit (94.41 to 94.13 Hz at tt from 0 to 70 C in the first sizing), and the process corners spread it by about 2.3% either way, so the passive corners set both ends of the row.
 
-Two margins are thin. The DC gain has a sigma of 0.226 dB over the 30 samples (0.149 dB on sky130), and sample 26 reaches +0.45 dB, 0.05 dB from the upper limit. fc_sigma reads 0.0595 against 0.06. A first sizing with narrower mirrors (1/10 over 1/5 um) and a smaller lpf2_gms read 0.094. The thick-oxide NMOS has 7 mV um of threshold mismatch against 5.46 for nfet_01v8_lvt, so the NMOS current sources of Gm1 and Gm4 spread more at the same area. A new draw of samples, as the extracted netlist will bring, can miss either. The sensitivity method of `make sensitivity` has not been run on this kit.
+Two margins are thin. The DC gain has a sigma of 0.226 dB over the 30 samples (0.149 dB on sky130), and sample 26 reaches +0.45 dB, 0.05 dB from the upper limit. fc_sigma reads 0.0595 against 0.06. A first sizing with narrower mirrors (1/10 over 1/5 um) and a smaller lpf2_gms read 0.094. The thick-oxide NMOS has 7 mV um of threshold mismatch against 5.46 for nfet_01v8_lvt, so the NMOS current sources of Gm1 and Gm4 spread more at the same area. A new draw of samples, as the extracted netlist will bring, can miss either.
+
+Two runs show that fc_sigma is past its row in truth. `make mc KIT=sg13g2 RUNS=200` at commit 624ae62 read 6.99% sigma over mean (98.93 Hz mean, 79.91 to 117.36 Hz; lpf2 transient benches, dynamic range and Monte Carlo), and the sensitivity method (`python3 -m gold_tile.blocks.lpf2.sensitivity --kit sg13g2`, as `make sensitivity KIT=sg13g2` runs it, on the netlist of the specification's call at commit 624ae62) adds the thresholds' shares to 7.03% and the DC gain's to 0.253 dB. With 30 samples a sigma is known to about 13% of itself, so the signoff run's 5.95% and 0.226 dB agree with both. The fc spread has few owners:
+
+| devices | W/L (um) | share of the fc variance |
+|---|---|---|
+| the bias unit xj (upper and lower) that feeds the replica sources of lpf2_gm | 2/2.5 and 2/10 | 27.8% |
+| the degeneration halves of Gm2 and Gm3 | 3/2.575 | 23.2% |
+| the replicas of Gm2 and Gm3 | 7/5 | 10.2% |
+| the rest of the bias | | 5.1% |
+| all other devices | | 33.7% |
+
+By the same sensitivities, a fourfold gate area of xj alone (75 um2 more gate) would bring fc_sigma to 6.25%, of xj and the degeneration halves of Gm2 and Gm3 (168 um2) to 5.52%, and of those and the two replicas (378 um2, the replicas at Gm4's 14/10) to 5.17%, at the same W/L and so the same Gm. These are first-order predictions that no simulation has checked, and none is applied in this design: the row is a stretch row, the signoff run met it, and the change would move every figure of this section. It is the first lever for the layout step of this kit.

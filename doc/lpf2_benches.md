@@ -9,6 +9,7 @@ Every figure of the present design below comes from one of these runs, all on th
 | `signoff run signoff/lpf2-sky130.toml` | a00aab7 (same netlist) | thd, startup, dynamic_range, fc_sigma and noise rows, the three spec faults |
 | `make dr-check` | 25fc4f9, and f797b80 with the present dr deck | the dr fit against the bisection |
 | `make mc KIT=sky130 RUNS=200` | 25fc4f9 | the Monte Carlo summary |
+| `make mc KIT=sg13g2 RUNS=200` | 624ae62 | the Monte Carlo summary of lpf2 on ihp-sg13g2 |
 | `python3 -m pytest tests/test_startup.py` | 25fc4f9 | the startup case |
 | `make capstudy KIT=sky130` | 25fc4f9 | the step of one C2 unit and the high-side margin |
 | `make bench-check` | 52cfe92 (same netlist) | the present thd and dr decks against their reference copies, and their CPU time |
@@ -113,6 +114,17 @@ The 200 runs (seeds 1001 to 1200, tt) took 507 s and gave this.
 | least and greatest fc | 88.88 and 112.02 Hz |
 
 The 30 samples of the stretch row fc_sigma in the signoff run gave 4.22% sigma over mean, which agrees with the 200 runs. Both are under the row's 6%. The greatest run lies 0.02 Hz above the 112 Hz of the fc row. That row is judged at the 21 points without mismatch, and only fc_sigma judges the spread, so no row is broken, but mismatch alone spans nearly the whole window at tt. The summary arithmetic is tested on unequal values in both orders, and a run with three fixed seeds on a stand-in (`tests/cases/lpf2_standin.spice`) must give three different fc and repeat the first two with a single worker.
+
+`make mc KIT=sg13g2 RUNS=200` draws from the `_mismatch` sections of ihp-sg13g2's MOS libraries and from `cap_typ_mismatch`, which draw each transistor's threshold, mobility factor, W and L and each cmim unit's capacitance (a sigma of 1% over the square root of its area in um2, 0.05% for the 21.1 um unit). Its 200 runs (seeds 1001 to 1200, tt, commit 624ae62) took 704 s with two workers while other simulations shared the machine.
+
+| figure | value |
+|---|---|
+| mean fc | 98.93 Hz |
+| sigma fc | 6.91 Hz |
+| sigma over mean | 6.99% |
+| least and greatest fc | 79.91 and 117.36 Hz |
+
+This is past the 6% of the stretch row fc_sigma. The signoff run's 30 samples read 5.95% and met the row; with 30 samples a sigma is known to about 13% of itself, so the two agree, and the 200 runs are the better estimate. The spread on this kit is a weakness of the design, written in lpf2 on ihp-sg13g2, "Every row over the 21 points".
 
 ## Spec faults
 
