@@ -23,7 +23,7 @@ Findings of the first review
    * - 2
      - ihp-sg13g2 cmim moves by exactly 10%, which leaves fc at tt a narrow window, and thin-oxide gate capacitance leaks.
      - The study budgets fc at the cap_bcs and cap_wcs corners at 70 C, with cmim and thick-oxide gate capacitance as the options.
-     - On ihp-sg13g2 lpf2 takes floating cap_cmim, and its fc hardly moves with temperature (94.41 to 94.13 Hz at tt from 0 to 70 C on the first sizing), so the passive corners set both ends of the row. The signoff run of lpf2-sg13g2 at commit 0a8e525 met spec:fc on the schematic from 89.92 Hz (passives_high 70 C) to 109.02 Hz (passives_low 27 C). ``make capstudy KIT=sg13g2`` runs the three options at all 21 points (doc/capacitor_study.md).
+     - On ihp-sg13g2 lpf2 takes floating cap_cmim, and its fc hardly moves with temperature (94.41 to 94.13 Hz at tt from 0 to 70 C on the first sizing), so the passive corners set both ends of the row. The signoff run of lpf2-sg13g2 on the netlist of commit 624ae62 (4 and 8 units of 21.1 um) met spec:fc on the schematic from 89.92 Hz (passives_high 70 C) to 108.99 Hz (passives_low 27 C). ``make capstudy KIT=sg13g2`` at commit 741e014 ran the three options at all 21 points: cmim alone kept fc 2.18% and 2.76% inside the window, thick-oxide gate capacitance alone spread it from 81.25 Hz (ff 70 C) to 187.67 Hz (ss 0 C) and the mix reached 117.03 Hz at ss 0 C, so cmim alone was chosen. The thick-oxide models read 0 A of gate current (their tunnelling prefactors are zero), and the chosen design has no gate capacitor.
    * - 3
      - Dropping a unit of C1 barely moves fc at Q = 0.707, so a fault on C1 is caught by nothing.
      - The fault drops a unit of C2, where fc moves as 1/C2, and C2 units are large enough to cross the high-side margin.

@@ -98,12 +98,17 @@ def test_limits_without_rows_or_garbled_fail(tmp_path, text):
         benchcheck.rows(str(path))
 
 
-def test_unknown_point_is_refused(tmp_path, lpf2_netlist):
+# The behavioural stand-in of lpf2: on the sized netlist the four decks of one point took 97 s with two
+# workers, more than pytest's share of CI allows, so the sized netlist is compared by `make bench-check` only.
+STANDIN = os.path.join(ROOT, "tests", "cases", "lpf2_standin.spice")
+
+
+def test_unknown_point_is_refused(tmp_path):
     with pytest.raises(benchcheck.CheckError, match="no such point: tt 28 C"):
-        benchcheck.check(lpf2_netlist, LIMITS, str(tmp_path), 1, ["tt 28 C"])
+        benchcheck.check(STANDIN, LIMITS, str(tmp_path), 1, ["tt 28 C"])
 
 
-def test_decks_agree_at_tt_27c_on_the_sized_netlist(tmp_path, lpf2_netlist):
-    text, failures = benchcheck.check(lpf2_netlist, LIMITS, str(tmp_path), 2, ["tt 27 C"])
+def test_decks_agree_at_tt_27c_on_the_standin(tmp_path):
+    text, failures = benchcheck.check(STANDIN, LIMITS, str(tmp_path), 2, ["tt 27 C"])
     assert failures == [], text
     assert "| thd | 1 |" in text and "| dr | 1 |" in text

@@ -120,14 +120,16 @@ The design notes are in `doc/`, with the project's review table in `doc/design_r
 
 `.ci/run` installs the package and runs `make test`. The specification asks CI to end within 60 minutes, and a later machine may have only two cores, so CI is budgeted at 120 core-minutes of CPU. Each step prints its wall time and the CPU time (user and system) of every process under it, and `make test` ends with their total against that budget, for example `CI cost: 25.1 core-minutes of CPU in 8 steps, within the budget of 120`. A step record that is missing or cannot be read fails `make test`.
 
-| step | budget | fresh clone on two cores, commit fdfbb1d | fresh clone on two cores, commit 815fad4 |
-|---|---|---|---|
-| install and build of every cell | 5 core-minutes | install 5 s wall and 0.1 core-minutes, cells 22 s and 0.5 | install 7 s and 0.1, cells with lpf2's sub-cells 93 s and 1.8 |
-| lpf2-sky130 (schematic today, later extracted with five faults), and lpf2cells-sky130 | 45 core-minutes | 385 s wall, 6.9 core-minutes | 686 s and 12.5, and 32 s and 0.5 |
-| lpf2-sg13g2 (not built yet) | 45 core-minutes | | |
-| prims and cdac8, four configurations | 8 core-minutes | 39 to 57 s wall each, 3.1 core-minutes together | 56 to 85 s each, 4.6 together |
-| pytest | 6 core-minutes | 173 s wall, 2.6 core-minutes | 366 s and 5.6 |
-| whole of `make test` | 120 core-minutes | 407 s wall, 13.2 core-minutes | about 800 s, 25.1 core-minutes |
+| step | budget | fresh clone on two cores, commit fdfbb1d | fresh clone on two cores, commit 815fad4 | fresh clone on two cores, commit 15b35d4 |
+|---|---|---|---|---|
+| install and build of every cell | 5 core-minutes | install 5 s wall and 0.1 core-minutes, cells 22 s and 0.5 | install 7 s and 0.1, cells with lpf2's sub-cells 93 s and 1.8 | install 12 s and 0.2, cells 113 s and 3.5 |
+| lpf2-sky130 (schematic today, later extracted with five faults), and lpf2cells-sky130 | 45 core-minutes | 385 s wall, 6.9 core-minutes | 686 s and 12.5, and 32 s and 0.5 | 1,130 s and 17.3, and 40 s and 0.6 |
+| lpf2-sg13g2 (schematic, three spec faults) | 45 core-minutes | not built | not built | 2,072 s and 36.7 |
+| prims and cdac8, four configurations | 8 core-minutes | 39 to 57 s wall each, 3.1 core-minutes together | 56 to 85 s each, 4.6 together | 60 to 114 s each, 5.5 together |
+| pytest | 6 core-minutes | 173 s wall, 2.6 core-minutes | 366 s and 5.6 | 602 s and 10.3 beside lpf2-sg13g2 |
+| whole of `make test` | 120 core-minutes | 407 s wall, 13.2 core-minutes | about 800 s, 25.1 core-minutes | 2,267 s, 73.9 core-minutes |
+
+The run at 15b35d4 was a fresh clone with an empty HOME and a copy of shared/ beside it, `taskset -c 0,1 bash .ci/run`, while simulations of our own ran on cores 2 to 7, and `.ci/run` took 2,267 s (37.8 minutes) in all, within the specification's 60. lpf2-sg13g2 ran beside lpf2-sky130 and then beside pytest on the same two cores, so its 2,072 s of wall time include waiting; its spec rows took 1,335 s and its three faults 736 s. Its 36.7 core-minutes are within its 45. pytest took 10.3 core-minutes there, and alone on two otherwise idle cores at commit 741e014 416 s and 8.9, past its 6: it had grown by the ihp-sg13g2 sizing of the specification's call (67 s) and the sizing of lpf2 on sky130, which now takes about 85 s of one core. The largest single cost, the bench comparison's four decks on the sized netlist (97 s with two workers), now runs on the behavioural stand-in in about 3 s, and the sized netlist is compared by `make bench-check` only.
 
 lpf2-sky130 roughly doubled between the two runs because the sizing now sizes two input stages and searches more bias divisions (about 43 s of one core instead of 14), and the run's three planted faults each size the block again (its faults took 328 s). pytest grew by the drawing of lpf2's sub-cells for the layout tests and by the same sizing, and now stands close to its 6 core-minutes. The run at 815fad4 was a fresh clone with an empty HOME and a copy of shared/ beside it, `taskset -c 0,1 bash .ci/run`, while the other six cores were idle, and `.ci/run` took 807 s in all.
 

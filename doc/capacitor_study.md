@@ -115,3 +115,91 @@ Either step exceeds the high-side margin, but only by about one percentage point
 | every table above | `make capstudy KIT=sky130` at commit 25fc4f9 |
 | fc of the chosen design in signoff | `signoff run signoff/lpf2-sky130.toml` at commit a00aab7, same netlist, fc met on the schematic from 91.235 Hz (passives_high 0 C) to 106.49 Hz (passives_low 70 C), as in the study |
 | cap_unit_dropped in signoff | the same run, caught by spec:fc/schematic at 112.73 Hz at passives_low 70 C, 1 of 21 points outside, as the study predicts |
+
+# lpf2 capacitor study on ihp-sg13g2
+
+On ihp-sg13g2 a cmim unit moves by 10% of its area term at the passive corners (604.4 and 738.0 fF against 671.2 fF for the 21.1 um unit, -9.95% and +9.95% with the fixed perimeter term), and the thick-oxide gate capacitance that could offset it sits near threshold at vcm. We compared the same three options as on sky130 and chose cmim alone. It is the only option that keeps fc 2% inside the window at all 21 points, from 89.92 to 108.99 Hz.
+
+## The options
+
+| option | how each node is built | C1 | C2 |
+|---|---|---|---|
+| mim | floating cap_cmim between the two nets of the node, in two plate-swapped halves | 4 units of 21.1 um | 8 units of 21.1 um |
+| mos | sg13_hv_nmos gate on each net of the node, with source, drain and bulk on vss, at twice the differential value on each side | 8 units a side, W 41.82 um | 16 units a side, W 43.255 um |
+| mix | the cmim of the first option over the gate capacitors of the second | 4 cmim units of 16.875 um and 4 gate units a side of W 28.085 um | 8 cmim units of 16.875 um and 8 gate units a side of W 30.955 um |
+
+The sizing builds the units as on sky130, with the kit's own devices. The thin-oxide sg13_lv_nmos is not an option, since it leaks through its gate. The gate unit's value comes from the sizing's probe of one sg13_hv_nmos of W 10 um and L 5 um with its gate at vcm, 15.38 fF per um of width at tt and 27 C (34.21 fF on sky130's nfet_01v8_lvt). C1 starts from 4 MIM units, so that each plate orientation has two units about the array's centre. In the mix the MIM share would be larger than the sizing allows, and stops at its bound of 0.6.
+
+## Running it
+
+`make capstudy KIT=sg13g2` runs the same steps as on sky130, with the kit's models for each corner and the kit's start-up file (which loads the PSP models), and writes `build/capstudy/sg13g2/capstudy.md`. Every figure below comes from its run at commit 741e014, which took about 22 minutes with two ngspice runs at a time while other simulations shared the machine. The sized design is the netlist of lpf2-sg13g2 (4 and 8 cmim units of 21.1 um).
+
+With vss held by a 0 V source, the distortion deck of each option with gate units stopped in its first microseconds at "Timestep too small", at that source's branch, and looser tolerances did not help the mix. On this kit the deck ties vss to ground through 1 mOhm, and every deck ran under sky130's tolerances. The deck's floor with linear capacitors stayed at 3.8e-11% to 4.5e-11%.
+
+## fc at each point
+
+| point | mim (Hz) | mos (Hz) | mix (Hz) |
+|---|---|---|---|
+| tt 0 C | 98.55 | 104.96 | 100.90 |
+| tt 27 C | 98.61 | 99.20 | 98.97 |
+| tt 70 C | 98.48 | 93.13 | 96.65 |
+| ss 0 C | 96.51 | 187.67 | 117.03 |
+| ss 27 C | 96.56 | 161.12 | 112.89 |
+| ss 70 C | 96.39 | 128.16 | 105.92 |
+| ff 0 C | 100.52 | 82.33 | 93.31 |
+| ff 27 C | 100.59 | 81.96 | 93.18 |
+| ff 70 C | 100.51 | 81.25 | 92.80 |
+| sf 0 C | 98.08 | 116.72 | 104.18 |
+| sf 27 C | 98.12 | 107.43 | 101.42 |
+| sf 70 C | 97.98 | 98.26 | 98.23 |
+| fs 0 C | 99.03 | 96.02 | 98.07 |
+| fs 27 C | 99.10 | 92.63 | 96.84 |
+| fs 70 C | 98.99 | 88.74 | 95.23 |
+| passives_high 0 C | 89.99 | 104.96 | 94.98 |
+| passives_high 27 C | 90.04 | 99.20 | 93.26 |
+| passives_high 70 C | 89.92 | 93.13 | 91.22 |
+| passives_low 0 C | 108.93 | 104.96 | 107.60 |
+| passives_low 27 C | 108.99 | 99.20 | 105.42 |
+| passives_low 70 C | 108.86 | 93.13 | 102.80 |
+
+The mim column gives the spread of the transconductors alone, since cmim has no temperature term and holds its value at the process corners. Over process and temperature fc runs from 96.39 Hz (ss 70 C) to 100.59 Hz (ff 27 C), -2.3% and +2.0% about tt and 27 C, and it moves by less than 0.2% from 0 to 70 C at any corner. On sky130 the same spread was 2.7% to 5.0% from 0 to 70 C alone. With cmim's passive spread and the transconductors' share, the greatest fc over the least is 1.21, against the window's 1.27. The least point sits at 0.912 of fc at tt and 27 C and the greatest at 1.105, so fc at tt and 27 C must lie between 96.5 and 101.3 Hz for the row, and between 98.4 and 99.3 Hz for the study's 2% on both sides. The sizing puts it at 98.61 Hz.
+
+The thick-oxide gate capacitance does not help here. Its threshold is near vcm, so its capacitance falls steeply where the threshold rises: at ss and 0 C (vcm 0.54 V) the mos option reads 187.67 Hz, and at ff (vcm 0.66 V) 81.25 Hz, a ratio of 2.31. At tt its fc falls by 11% from 0 to 70 C as the threshold drops. In the mix the gates hold 40% of each node and move fc the same way, to 117.03 Hz at ss and 0 C. The gate moves against cmim at no corner of the lock, since the passive corners leave the transistors at tt.
+
+## Summary
+
+| figure | mim | mos | mix |
+|---|---|---|---|
+| least fc | 89.92 Hz, passives_high 70 C | 81.25 Hz, ff 70 C | 91.22 Hz, passives_high 70 C |
+| greatest fc | 108.99 Hz, passives_low 27 C | 187.67 Hz, ss 0 C | 117.03 Hz, ss 0 C |
+| low-side margin | 2.18% | -7.67% (outside) | 3.66% |
+| high-side margin | 2.76% | -40.32% (outside) | -4.30% (outside) |
+| rows of the linear bench missed | none | fc, atten_1k | fc |
+| MIM unit at nominal, low and high | 671.2, 604.4 and 738.0 fF | none | 429.8, 387.1 and 472.6 fF |
+| MIM share of C1 and C2 | 0.90 and 0.93 | 0 | 0.60 and 0.60 |
+| capacitor area | 5343 um2 | 10266 um2 | 3600 um2 (3417 um2 of cmim over 3600 um2 of gate) |
+| C(V) THD at tt 27 C, ss 0 C and ff 70 C | 4.2e-11%, 5.0e-11% and 5.7e-11% (the deck's floor) | 0.063%, 0.117% and 0.016% | 0.022%, 0.042% and 0.0056% |
+| gate leakage at ff and 70 C | none | 0 A (not modelled) | 0 A (not modelled) |
+| fc step of one MIM unit of C2 at tt and 27 C, simulated and by the sizing | +12.71% and +12.70% | none | +8.03% and +8.04% |
+| fc step of one gate unit of C2 at tt and 27 C, simulated and by the sizing | none | +3.06% and +3.02% | +2.16% and +2.14% |
+| fc without that unit at the point of greatest fc | 122.71 Hz | 192.99 Hz | 128.31 Hz (MIM) and 118.49 Hz (gate) |
+| meets every condition | yes | no, fc and atten_1k outside at the process corners | no, fc outside at ss 0 C and 27 C |
+
+The margins and conditions are those of the sky130 study. The gate units' C(V) distortion is about nine times sky130's (0.117% against 0.0125% for gates alone at ss 0 C), because the thick-oxide gate sits near threshold, where its capacitance bends most. It would still be far under the 1% of the THD row.
+
+## Gate leakage
+
+The thick-oxide models switch gate tunnelling on (swigate = 1) but set its prefactors to zero (iginvlw and igovw are 0 in every bin of sg13g2_moshv_parm.lib), so ngspice reads exactly 0 A. The chosen option has no gate unit, so no gate capacitor can leak.
+
+## Choice
+
+We chose cmim alone. It is the only option that meets every condition. The mix would take 3600 um2 against 5343 um2, but its gates carry the process spread of the thick-oxide threshold into fc and leave the window at ss and 0 C. Gate capacitance alone spreads fc by a factor of 2.3. The chosen option's margins are thin on both sides (2.18% low, 2.76% high), and they are set by cmim's own 10% at the passive corners, so only the sizing's centring holds them. Wiring that extraction adds to C2 lowers every fc and eats the low side, which is 1.9 Hz at passives_high 70 C, so fc will be centred again after extraction in step 6.
+
+One MIM unit of C2 moves fc by 12.7%, far past the high-side margin, so cap_unit_dropped leaves the window at 6 of the 21 points (the signoff run of lpf2-sg13g2 on the netlist of commit 624ae62, 101.5 to 122.7 Hz).
+
+## Runs
+
+| figures | run |
+|---|---|
+| every table of this part | `make capstudy KIT=sg13g2` at commit 741e014 |
+| fc of the chosen design in signoff | `signoff run signoff/lpf2-sg13g2.toml` on the netlist of commit 624ae62, fc met on the schematic from 89.92 Hz (passives_high 70 C) to 108.99 Hz (passives_low 27 C), as in the study |

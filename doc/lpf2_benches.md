@@ -67,7 +67,7 @@ The full comparison at commit 52cfe92, on the netlist of `make blocks-sky130` (s
 | thd | 21 | 1,211 s | 144 s | 0.118 |
 | dr | 7 | 234 s | 37 s | 0.158 |
 
-Every figure was within its tolerance and every verdict the same, so no point keeps the reference's step control. pytest runs the same comparison at tt and 27 C on the session's sized netlist (`tests/test_benchcheck.py`), with short tests of the comparison itself: a case just inside and just past each tolerance in both directions, the absolute floor of a small THD, a verdict that differs within the tolerance, the worst point named with unequal differences in both orders, and a missing, infinite, not-a-number or text figure, each of which must fail.
+Every figure was within its tolerance and every verdict the same, so no point keeps the reference's step control. pytest runs the same comparison at tt and 27 C on the behavioural stand-in of lpf2 (`tests/cases/lpf2_standin.spice`, in `tests/test_benchcheck.py`), about 3 s of CPU. Until commit 741e014 it ran on the session's sized netlist, where its four decks took 97 s with two workers, and pytest then took 8.9 core-minutes on two cores against its 6; the sized netlist is now compared only by `make bench-check`, outside CI. The same file has short tests of the comparison itself: a case just inside and just past each tolerance in both directions, the absolute floor of a small THD, a verdict that differs within the tolerance, the worst point named with unequal differences in both orders, and a missing, infinite, not-a-number or text figure, each of which must fail.
 
 ## Checks of the Fourier step
 
