@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import tempfile
+
 import klayout.db as kdb
 
 from .. import kits
@@ -113,7 +115,8 @@ def nm(value):
 
 
 class Probes:
-    """Generator units measured once per size."""
+    """Generator units once per size: from the kit's unit table, or measured by a probe in folder (in a
+    scratch folder when folder is None) where the table cannot give the size."""
 
     def __init__(self, kit, device, folder):
         self.kit, self.device, self.folder = kit, device, folder
@@ -122,17 +125,26 @@ class Probes:
     def __call__(self, width, length):
         key = (width, length)
         if key not in self.found:
-            self.found[key] = (units.transistor(self.kit, self.device, width, length)
-                               or probe(self.kit, self.device, width, length, self.folder))
+            unit = units.transistor(self.kit, self.device, width, length)
+            if unit is None and self.folder is None:
+                with tempfile.TemporaryDirectory(prefix="gold-tile-") as folder:
+                    unit = probe(self.kit, self.device, width, length, folder)
+            elif unit is None:
+                unit = probe(self.kit, self.device, width, length, self.folder)
+            self.found[key] = unit
         return self.found[key]
+
+
+def strip_length(piece, sizes=STRIP):
+    """Diffusion length of a strip of series gates, in nm."""
+    return 2 * sizes["end"] + sum(nm(v) for v in piece.lengths) + sum(strip_gaps(piece, sizes))
 
 
 def piece_length(piece, probes):
     """Drawn length of a piece along its row, in nm."""
     if len(piece.lengths) == 1:
         return probes(piece.width, piece.lengths[0]).bbox.width()
-    sizes = strip_sizes(probes)
-    return 2 * sizes["end"] + sum(nm(v) for v in piece.lengths) + sum(strip_gaps(piece, sizes))
+    return strip_length(piece, strip_sizes(probes))
 
 
 def strip_gaps(piece, sizes=STRIP):
@@ -213,7 +225,7 @@ def draw_strip(script, kit, device, piece, x, diff_bottom, pins):
     s = STRIP
     width = nm(piece.width)
     top = diff_bottom + width
-    length = 2 * s["end"] + sum(nm(v) for v in piece.lengths) + sum(strip_gaps(piece))
+    length = strip_length(piece)
     script.paint(diff, x, diff_bottom, x + length, top)
 
     # gates and the poly bar above them

@@ -2,7 +2,6 @@
 
 import math
 import re
-import tempfile
 
 from ... import kits
 from ...cells import caparray, rows, units
@@ -32,16 +31,6 @@ class UnitModel(rows.Probes):
         if kit.NAME not in units.load_table():
             raise kits.UsageError(f"no unit table of kit {kit.NAME}; accepted: {', '.join(units.load_table())}")
         super().__init__(kit, device, None)
-
-    def __call__(self, width, length):
-        key = (width, length)
-        if key not in self.found:
-            unit = units.transistor(self.kit, self.device, width, length)
-            if unit is None:
-                with tempfile.TemporaryDirectory(prefix="gold-tile-") as folder:
-                    unit = rows.probe(self.kit, self.device, width, length, folder)
-            self.found[key] = unit
-        return self.found[key]
 
 
 def group_box(kit, group_rows, body, model):
@@ -254,7 +243,8 @@ def fill_under(found, channel):
     relative to the array's lower left."""
     under = {}
     rooms = {name: [values["free"], 0.0] for name, values in found.items() if values.get("free")}
-    cells = sorted((n for n in found if "free" not in found[n] and n not in stages(found)),
+    inputs = stages(found)
+    cells = sorted((n for n in found if "free" not in found[n] and n not in inputs),
                    key=lambda n: -found[n]["box_um2"])
     for name in cells:
         width, height = found[name]["width_um"], found[name]["height_um"]
@@ -271,8 +261,9 @@ def fill_under(found, channel):
 def pack(found, group, channel):
     items = [("input stages",) + group]
     under = fill_under(found, channel)
+    inputs = stages(found)
     for name in sorted(found):
-        if name in stages(found) or name in under:
+        if name in inputs or name in under:
             continue
         box = found[name]
         items.append((name, box["width_um"], box["height_um"], [(name, name, 0.0, 0.0)]))
@@ -320,16 +311,16 @@ def unit_counts(kit, found, cell, counts=4):
     options = []
     for k in range(counts):
         f = dict(found)
+        sides = {}
         for name, values in arrays.items():
-            units = values["devices"] * 2 ** k
-            side = math.sqrt(values["mim_um2"] / units)
-            split = [units // 2, units // 2]
-            width, height = predict_array(kit, device, side, split, values["nets"])
-            f[name] = dict(values, width_um=width, height_um=height, box_um2=width * height, devices=units,
-                           free=free_under(kit, device, side, split, values["nets"], width, height))
-        options.append((f[f"{cell}_c1"]["devices"], math.sqrt(arrays[f"{cell}_c1"]["mim_um2"]
-                                                               / f[f"{cell}_c1"]["devices"]),
-                        sum(f[n]["box_um2"] for n in arrays), floorplan(f)["area_um2"]))
+            count = values["devices"] * 2 ** k
+            sides[name] = math.sqrt(values["mim_um2"] / count)
+            split = [count // 2, count // 2]
+            width, height = predict_array(kit, device, sides[name], split, values["nets"])
+            f[name] = dict(values, width_um=width, height_um=height, box_um2=width * height, devices=count,
+                           free=free_under(kit, device, sides[name], split, values["nets"], width, height))
+        options.append((f[f"{cell}_c1"]["devices"], sides[f"{cell}_c1"], sum(f[n]["box_um2"] for n in arrays),
+                        floorplan(f)["area_um2"]))
     return options
 
 

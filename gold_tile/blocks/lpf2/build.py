@@ -110,8 +110,8 @@ def report(design, cell):
         if f"{cell}_c1" in found:
             lines += ["", "The same MIM area in more and smaller units, priced by the same floorplan:", "",
                       "| units of C1 and C2 | unit side (um) | both arrays (um2) | block box (um2) |", "|---|---|---|---|"]
-            lines += [f"| {units} and {2 * units}{' (sized)' if k == 0 else ''} | {side:.2f} | {arrays:,.0f} | "
-                      f"{block:,.0f} |" for k, (units, side, arrays, block) in
+            lines += [f"| {count} and {2 * count}{' (sized)' if k == 0 else ''} | {side:.2f} | {arrays:,.0f} | "
+                      f"{block:,.0f} |" for k, (count, side, arrays, block) in
                       enumerate(area.unit_counts(design.kit, found, cell))]
     if design.notes:
         lines += ["", "Bias divisions tried and rejected:", ""] + [f"- {note}" for note in design.notes]

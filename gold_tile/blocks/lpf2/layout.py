@@ -17,7 +17,7 @@ from ...cells import build as cells_build
 from ...cells import caparray
 from ...cells import rows
 from ...cells.rows import Piece
-from .sizing import microns
+from .sizing import microns, size_params
 from ...draw import magic
 
 # a row of pieces grows no longer than this before its composites fold, um
@@ -57,12 +57,6 @@ class Subcircuit:
     text: str
 
 
-def sizes(words):
-    """The W and L of an instance's parameters, as W= and L= on sky130 and w= and l= on ihp-sg13g2."""
-    params = dict(w.split("=", 1) for w in words if "=" in w)
-    return {k.upper(): v for k, v in params.items() if k.upper() in ("W", "L")}
-
-
 def parse(text):
     """Subcircuits of a netlist: ports, transistors and the subcircuit's own text."""
     found = {}
@@ -84,7 +78,7 @@ def parse(text):
                                                 "\n".join(current["lines"]) + "\n")
             current = None
             continue
-        params = sizes(words[6:])
+        params = size_params(words[6:])
         if words[0][0] in "Xx" and "W" in params and "L" in params:
             try:
                 width, length = microns(params["W"]), microns(params["L"])
@@ -562,7 +556,7 @@ def node_cells(kit, top):
     for node, entries in sorted(arrays.items()):
         model = entries[0][3]
         device = next(c for c in kit.CAPACITORS.values() if c.model == model)
-        params = sizes(entries[0][4:])
+        params = size_params(entries[0][4:])
         pairs = [tuple(e[1:3]) for e in entries]
         nets = list(dict.fromkeys(pairs))
         counts = [pairs.count(n) for n in nets]

@@ -9,7 +9,7 @@ import re
 import sys
 
 from ... import kits, spice
-from .sizing import microns
+from .sizing import microns, size_params
 
 # threshold step of each gate (V)
 STEP = 1e-3
@@ -100,7 +100,7 @@ def devices(netlist, models, top="xdut"):
             if names[-1] in cells:
                 walk(names[-1], inside)
             elif names[-1] in models:
-                params = {key.upper(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+                params = size_params(words)
                 found.append(Device(inside, names[-1], microns(params["W"]), microns(params["L"])))
 
     walk(last, (top,))

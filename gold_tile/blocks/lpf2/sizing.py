@@ -287,6 +287,13 @@ def microns(value):
     return float(value[:-1]) if value.lower().endswith("u") else float(value)
 
 
+def size_params(words):
+    """The W and L among an instance line's words as written, W= and L= on sky130 and w= and l= on
+    ihp-sg13g2, under the keys W and L."""
+    params = dict(word.split("=", 1) for word in words if "=" in word)
+    return {key.upper(): value for key, value in params.items() if key.upper() in ("W", "L")}
+
+
 def gate_areas(netlist, capacitors=()):
     """Each subcircuit of a netlist as its own gate area and its gate area with its subcircuits' (um2),
     and the count of its instances under the last subcircuit; instances of the capacitor models are
@@ -304,12 +311,12 @@ def gate_areas(netlist, capacitors=()):
         elif words[0].lower() == ".ends":
             cell = None
         elif cell is not None and words[0][0] in "Xx":
-            params = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+            params = size_params(words)
             names = [word for word in words[1:] if "=" not in word]
             if names[-1] in own:
                 calls[cell].append(names[-1])
             elif names[-1] not in capacitors:
-                own[cell] += microns(params["w"]) * microns(params["l"])
+                own[cell] += microns(params["W"]) * microns(params["L"])
     area = {}
     for name in order:
         area[name] = own[name] + sum(area[called] for called in calls[name])
