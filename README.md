@@ -133,4 +133,4 @@ lpf2-sky130 roughly doubled between the runs at fdfbb1d and 815fad4 because the 
 
 The run at fdfbb1d was a fresh clone of main with an empty HOME and a copy of shared/ beside it, started as `taskset -c 0,1 bash .ci/run` while the other six cores were idle, and its `.ci/run` took 412 s in all. At commit 948de02, before the transient benches and pytest were made cheaper, the plan's section on CI records 1,605 s on two cores for `make test`, 1,566 s for lpf2-sky130 and 1,336 s for pytest beside it. pytest alone on eight cores took 379 s and 8.6 core-minutes at that commit, against 107 s and 2.4 core-minutes alone on two cores at fdfbb1d. The CPU figure is taken from the operating system's accounting of the waited-for processes of each step. Once, it was held against a second reading: `signoff run signoff/prims-sky130.toml` pinned to one otherwise idle core took 52 s of CPU by the step record and 52.3 s of busy time on that core by `/proc/stat`.
 
-The run at 00203dc was a fresh clone with an empty HOME and a copy of shared/ beside it, `taskset -c 0,1 bash .ci/run`, while the other six cores were idle, and `.ci/run` took 1,911 s (31.8 minutes) in all, within the specification's 60. lpf2-sg13g2 ran beside lpf2-sky130 and then beside the other steps on the same two cores, so its 1,804 s of wall time include waiting; its spec rows took 1,221 s and its three faults 582 s. Its 33.1 core-minutes are within its 45. An earlier fresh clone at 15b35d4 took 2,267 s and 73.9 core-minutes with our own simulations on the other six cores, and pytest took 10.3 core-minutes there; alone on two otherwise idle cores at commit 741e014 pytest took 416 s and 8.9, past its 6. It had grown by the ihp-sg13g2 sizing of the specification's call (67 s) and by the sizing of lpf2 on sky130, which now takes about 85 s of one core. Its largest single cost, the bench comparison's four decks on the sized netlist (97 s with two workers), now runs on the behavioural stand-in in about 3 s, and the sized netlist is compared by `make bench-check` only. That brought pytest to 5.3 core-minutes at 00203dc.
+The run at 00203dc was a fresh clone with an empty HOME and a copy of shared/ beside it, `taskset -c 0,1 bash .ci/run`, while the other six cores were idle, and `.ci/run` took 1,911 s (31.8 minutes) in all, within the specification's 60. lpf2-sg13g2 ran beside lpf2-sky130 and then beside the other steps on the same two cores, so its 1,804 s of wall time include waiting; its spec rows took 1,221 s and its three faults 582 s. Its 33.1 core-minutes are within its 45. An earlier fresh clone at 15b35d4 took 2,267 s and 73.9 core-minutes with our own simulations on the other six cores, and pytest took 10.3 core-minutes there; alone on two otherwise idle cores at commit 741e014 pytest took 416 s and 8.9, past its 6. It had grown by the ihp-sg13g2 sizing of the specification's call (67 s) and by the sizing of lpf2 on sky130, which now takes about 85 s of one core. Its largest single cost, the bench comparison's four decks on the sized netlist (97 s with two workers), now runs on the behavioural stand-in in about 3 s, and the sized netlist is compared by `make bench-check` only. That brought pytest to 5.3 core-minutes at 00203dc. A second fresh clone on two cores at 1170a5a, which changes no netlist or layout, took 2,272 s and 73.3 core-minutes: lpf2-sky130 19.1, lpf2-sg13g2 38.6 and pytest 5.6. The CPU of the same runs thus varies by up to a fifth from one run to the next on this machine, which leaves lpf2-sg13g2 6.4 core-minutes under its 45 and pytest 0.4 under its 6 in the slower run.
