@@ -9,7 +9,7 @@ CONFIGS_sg13g2 = lpf2-sg13g2 prims-sg13g2 cdac8-sg13g2
 # the longest run first
 CONFIGS = lpf2-sky130 lpf2-sg13g2 lpf2cells-sky130 cdac8-sg13g2 cdac8-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 blocks-sg13g2 lpf2cells-sky130 lef-update units signoff check-rings check-placement capstudy sensitivity pytest test pending mc dr-check bench-check
+.PHONY: all install lpf2cells-limits cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 blocks-sg13g2 lpf2cells-sky130 lef-update units signoff check-rings check-placement capstudy sensitivity pytest test pending mc dr-check bench-check
 
 all: install cells blocks lpf2cells-sky130
 
@@ -33,6 +33,11 @@ blocks-sg13g2:
 # lpf2's sub-cells, drawn from the sized netlist, each with its own views
 lpf2cells-sky130: blocks-sky130
 	$(PYTHON) -m gold_tile.blocks.lpf2.layout --netlist build/sky130/lpf2/lpf2.spice -o build/sky130/lpf2cells
+
+# the configuration of lpf2's drawn sub-cells with each box limit from the area model; commit it after a
+# change of the sizing, the drawer or the floorplan
+lpf2cells-limits: blocks-sky130
+	$(PYTHON) -m gold_tile.blocks.lpf2.boxlimits --netlist build/sky130/lpf2/lpf2.spice -o signoff/lpf2cells-sky130.toml
 
 # the reference calls of the primitives, and the specification's call of cdac8 on each kit
 prims-sky130:
@@ -79,9 +84,12 @@ signoff:
 check-rings:
 	$(GOLD) check-rings --config signoff/$(CONFIG).toml
 
-# the halves of every matched group of a configuration's sub-cells about one centre
+# the halves of every matched group of a configuration's sub-cells about one centre, every cell under an
+# array on the array's axis, and for lpf2 the input stages Gm1 and Gm4 alike under arrays or outside them
+FLOORPLAN_lpf2cells-sky130 = build/sky130/lpf2/lpf2.json
 check-placement:
-	$(PYTHON) -m gold_tile.checks.placement --config signoff/$(CONFIG).toml
+	$(PYTHON) -m gold_tile.checks.placement --config signoff/$(CONFIG).toml \
+		$(if $(FLOORPLAN_$(CONFIG)),--floorplan $(FLOORPLAN_$(CONFIG)))
 
 # lpf2 on the schematic with each capacitor option at every corner of the lock (a few minutes)
 capstudy:

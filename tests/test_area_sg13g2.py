@@ -3,7 +3,7 @@
 import pytest
 
 from gold_tile import kits
-from gold_tile.blocks.lpf2 import area, layout
+from gold_tile.blocks.lpf2 import area, floorplan, layout
 from gold_tile.cells import rows
 from gold_tile.cells.rows import Piece
 
@@ -80,14 +80,16 @@ def test_unit_counts_start_from_the_sized_floorplan():
         width, height = area.predict_array(kit, device, 21.1, [units // 2] * 2, nets)
         found[name] = {"width_um": width, "height_um": height, "box_um2": width * height, "devices": units,
                        "instances": 1, "mim_um2": units * 21.1 ** 2, "device": device, "nets": nets,
-                       "free": area.free_under(kit, device, 21.1, [units // 2] * 2, nets, width, height)}
-    found["x_gm"] = {"width_um": 100.0, "height_um": 50.0, "box_um2": 5000.0, "devices": 1, "instances": 2}
-    options = area.unit_counts(kit, found, "x", 2)
+                       "free": area.free_under(kit, device, 21.1, [units // 2] * 2, nets, width, height),
+                       "ports": ["a", "b", "vss"], "kit": "sg13g2"}
+    found["x_gm"] = {"width_um": 100.0, "height_um": 50.0, "box_um2": 5000.0, "devices": 1, "instances": 2,
+                     "ports": ["a"], "kit": "sg13g2"}
+    options = floorplan.unit_counts(kit, found, "x", 2)
     assert [o[0] for o in options] == [4, 8]
     assert options[0][1] == pytest.approx(21.1) and options[1][1] == pytest.approx(21.1 / 2 ** 0.5)
-    assert options[0][3] == pytest.approx(area.floorplan(found)["area_um2"])
+    assert options[0][3] == pytest.approx(floorplan.floorplan(found)["area_um2"])
 
 
 def test_unit_counts_need_both_arrays():
     with pytest.raises(ValueError, match="no MIM array x_c1"):
-        area.unit_counts(kits.load("sg13g2"), {}, "x")
+        floorplan.unit_counts(kits.load("sg13g2"), {}, "x")

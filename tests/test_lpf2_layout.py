@@ -1,14 +1,17 @@
 import json
+import os
+import tomllib
 
 import pytest
 
 from gold_tile import kits, place
-from gold_tile.blocks.lpf2 import area, layout
+from gold_tile.blocks.lpf2 import area, floorplan, layout
 from gold_tile.cells.rows import Piece
 from gold_tile.checks import placement, rings
 
-CELLS = ("lpf2_gm", "lpf2_gms", "lpf2_mirror1", "lpf2_mirror2", "lpf2_cmfb1", "lpf2_cmfb2", "lpf2_bias", "lpf2_g1", "lpf2_g2",
-         "lpf2_c1", "lpf2_c2")
+# every cell that lpf2cells-sky130 signs off, the arrays with cells under them (lpf2_oN) among them
+with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "lpf2cells-sky130.toml"), "rb") as _handle:
+    CELLS = tuple(tomllib.load(_handle)["library"]["cells"])
 
 COMPOSITE = """* a composite and a lone device
 .subckt cell d g s vss
@@ -74,9 +77,10 @@ def test_floorplan_does_not_depend_on_the_cell_name(lpf2_netlist):
     kit = kits.load("sky130")
     text = open(lpf2_netlist).read()
     renamed = re.sub(r"\blpf2(?=_|\s)", "other", text)
-    plan = area.floorplan(area.boxes(kit, renamed, "other"))
-    assert plan["area_um2"] == pytest.approx(area.floorplan(area.boxes(kit, text))["area_um2"])
-    assert set(plan["under"]) == {"other_g1", "other_g2"}
+    plan = floorplan.floorplan(area.boxes(kit, renamed, "other"))
+    sized = floorplan.floorplan(area.boxes(kit, text))
+    assert plan["area_um2"] == pytest.approx(sized["area_um2"])
+    assert {cell.replace("other", "lpf2") for cell in plan["under"]} == set(sized["under"])
 
 
 def test_piece_needs_contacted_ends():
@@ -86,7 +90,8 @@ def test_piece_needs_contacted_ends():
 
 @pytest.mark.parametrize("name", CELLS)
 def test_area_model_within_ten_percent(lpf2_cells, lpf2_netlist, name):
-    predicted = area.boxes(kits.load("sky130"), open(lpf2_netlist).read())[name]
+    # an array with cells under it has the array's box
+    predicted = area.boxes(kits.load("sky130"), open(lpf2_netlist).read())[name.replace("_o", "_c")]
     drawn = record(lpf2_cells, name)
     assert predicted["box_um2"] == pytest.approx(drawn["width_um"] * drawn["height_um"], rel=0.10)
 
@@ -208,62 +213,38 @@ def test_series_strip_refused_on_a_kit_without_strip_types(tmp_path):
         rows.draw_strip(script, kit, device, Piece("t", 2.0, (5.0, 5.0), ("a", None, "b"), "g"), 0, 0, rows.Pins())
 
 
-@pytest.mark.parametrize("node", ["1", "2"])
-def test_gate_rows_under_their_array_keep_their_rings(lpf2_cells, lpf2_netlist, tmp_path, node):
-    """Each node's gate rows where the floorplan puts them under its MIM array, as one layout."""
-    import klayout.db as db
-    found = area.boxes(kits.load("sky130"), open(lpf2_netlist).read())
-    plan = area.floorplan(found)
-    array, dx, dy = plan["under"][f"lpf2_g{node}"]
-    assert array == f"lpf2_c{node}"
-    overlay = db.Layout()
-    overlay.dbu = 0.001
-    top = overlay.create_cell("overlay")
-    for name, x, y in ((array, 0.0, 0.0), (f"lpf2_g{node}", dx, dy)):
-        part = db.Layout()
-        part.read(str(lpf2_cells / name / f"{name}.gds"))
-        cell = overlay.create_cell(name)
-        cell.copy_tree(part.top_cell())
-        # both drawings placed by their lower left corners
-        box = part.top_cell().bbox()
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(int(x * 1000) - box.left, int(y * 1000) - box.bottom)))
-    path = tmp_path / "overlay.gds"
-    overlay.write(str(path))
-    result = rings.check(str(path), "overlay", "sky130")
-    assert result.status == 0, result.lines or result.error
-    assert any("cap_mim_m3_2" in line for line in result.lines)
-
-
 def boxes_of(sizes):
-    return {name: {"width_um": w, "height_um": h, "box_um2": w * h, "instances": 1, "devices": 1, "gate_um2": 1.0}
-            for name, (w, h) in sizes.items()}
+    return {name: {"width_um": w, "height_um": h, "box_um2": w * h, "instances": 1, "devices": 1, "gate_um2": 1.0,
+                   "ports": ["a", "b", "vss"], "kit": "sky130"} for name, (w, h) in sizes.items()}
 
 
 def test_floorplan_places_every_cell_once_without_overlap():
     found = boxes_of({"lpf2_gm": (100, 50), "lpf2_gms": (50, 30), "lpf2_bias": (150, 40), "lpf2_mirror1": (200, 10),
                       "lpf2_cmfb1": (60, 20)})
-    plan = area.floorplan(found)
+    plan = floorplan.floorplan(found)
+    space = floorplan.spacing("sky130")[0]
     names = [p[0] for p in plan["places"]]
     assert sorted(names) == sorted(["Gm1", "Gm2", "Gm3", "Gm4", "lpf2_bias", "lpf2_mirror1", "lpf2_cmfb1"])
     boxes = []
     for _, cell, x, y, turned in plan["places"]:
         w, h = found[cell]["width_um"], found[cell]["height_um"]
         w, h = (h, w) if turned else (w, h)
-        assert x >= area.CHANNEL - 1e-9 and y >= area.CHANNEL - 1e-9
-        assert x + w <= plan["width_um"] - area.CHANNEL + 1e-6 and y + h <= plan["height_um"] - area.CHANNEL + 1e-6
+        assert x >= space - 1e-9 and y >= space - 1e-9
+        assert x + w <= plan["width_um"] - space + 1e-6 and y + h <= plan["height_um"] - space + 1e-6
         boxes.append((x, y, x + w, y + h))
     for i, a in enumerate(boxes):
         for b in boxes[i + 1:]:
-            assert a[2] + area.CHANNEL <= b[0] + 1e-6 or b[2] + area.CHANNEL <= a[0] + 1e-6 \
-                or a[3] + area.CHANNEL <= b[1] + 1e-6 or b[3] + area.CHANNEL <= a[1] + 1e-6
+            assert a[2] + space <= b[0] + 1e-6 or b[2] + space <= a[0] + 1e-6 \
+                or a[3] + space <= b[1] + 1e-6 or b[3] + space <= a[1] + 1e-6
     assert plan["area_um2"] >= plan["cells_um2"]
 
 
-@pytest.mark.parametrize("height, fits", [(29.9, True), (30.1, False)])
+@pytest.mark.parametrize("height, fits", [(26.5, True), (26.7, False)])
 def test_cell_under_an_array_only_where_its_room_holds_it(height, fits):
+    # a room 30 um high holds the cell over a channel of its three nets: 3 x 0.5 + 1.9 um
     found = boxes_of({"lpf2_gm": (100, 50), "lpf2_c1": (120, 60), "lpf2_g1": (80, height)})
     found["lpf2_c1"]["free"] = (5.0, 110.0, 30.0, 25.0)
-    plan = area.floorplan(found)
+    plan = floorplan.floorplan(found)
     assert ("lpf2_g1" in plan["under"]) == fits
 
 
@@ -272,7 +253,7 @@ def test_gate_rows_prefer_their_own_node_in_either_order():
         found = boxes_of({"lpf2_gm": (100, 50), first: (120, 60), second: (120, 60), "lpf2_g2": (80, 20)})
         for array in (first, second):
             found[array]["free"] = (5.0, 110.0, 30.0, 25.0)
-        assert area.floorplan(found)["under"]["lpf2_g2"][0] == "lpf2_c2"
+        assert floorplan.floorplan(found)["under"]["lpf2_g2"][0] == "lpf2_c2"
 
 
 def test_no_cell_under_an_array_that_shields_metal2():

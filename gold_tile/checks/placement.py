@@ -71,30 +71,33 @@ def gate_verdict(layers, record):
     return text, apart <= tolerance
 
 
-def array_verdict(layout, layers, kit):
-    """(line, ok) for a MIM array: the units of each pair of plate nets, read from the layout's
-    connectivity, must share one centre within half a unit pitch."""
+def entries(layout, layers, kit):
+    """The units of each plate-swapped entry of an array, read from the layout's connectivity, and the least
+    unit width in nm."""
     nets = rings.Nets(layers, layout.top_cell().name)
-    entries = {}
+    found = {}
     size = None
     for device, (mim, bottom, _, _) in rings.mims(kit).items():
         if not layers.has(mim):
             continue
-        ground = None
         for unit in layers[mim].each():
-            top_net = nets.net(mim, unit)
-            bottoms = nets.plate_nets(bottom, unit)
-            key = (top_net, tuple(sorted(set(bottoms), key=str)))
+            key = (nets.net(mim, unit), tuple(sorted(set(nets.plate_nets(bottom, unit)), key=str)))
             box = unit.bbox()
-            entries.setdefault(key, []).append((box.area(), box))
+            found.setdefault(key, []).append((box.area(), box))
             size = box.width() if size is None else min(size, box.width())
-    if not entries:
+    if not found:
         raise Unusable("the layout holds no MIM unit")
     # the dummies are the units whose top plate shares its net with the bottom plate
-    active = {k: v for k, v in entries.items() if k[0] not in k[1]}
+    active = {k: v for k, v in found.items() if k[0] not in k[1]}
     if len(active) != 2:
         raise Unusable(f"the array holds {len(active)} entries with their own plates, expected two")
-    (_, a), (_, b) = sorted(active.items(), key=lambda item: str(item[0]))
+    return [units for _, units in sorted(active.items(), key=lambda item: str(item[0]))], size
+
+
+def array_verdict(layout, layers, kit):
+    """(line, ok) for a MIM array: the units of each pair of plate nets must share one centre within half a
+    unit pitch."""
+    (a, b), size = entries(layout, layers, kit)
     if len(a) != len(b):
         return f"entries of {len(a)} and {len(b)} units", False
     (xa, ya), (xb, yb) = centroid(a), centroid(b)
@@ -102,6 +105,90 @@ def array_verdict(layout, layers, kit):
     apart = max(abs(xa - xb), abs(ya - yb))
     return (f"entries of {len(a)} units at ({xa:.3f}, {ya:.3f}) and ({xb:.3f}, {yb:.3f}) um, {apart:.3f} um "
             f"apart, at most {tolerance:.3f}"), apart <= tolerance
+
+
+# a cell under an array stands on the array's axis to within this, um
+AXIS_TOLERANCE = 0.05
+
+
+def overlay_verdict(layout, layers, kit, top, record):
+    """(line, ok) for an array with cells under it: every cell other than the array must stand centred on
+    the axis that the array's two entries share, and hold drawn gates."""
+    array = record.get("array")
+    if not isinstance(array, str):
+        raise Unusable("the record names no array")
+    (xa, _), (xb, _) = [centroid(units) for units in entries(layout, layers, kit)[0]]
+    axis = (xa + xb) / 2
+    gates = drawn_gates(layers)
+    found = []
+    for instance in top.each_inst():
+        name = instance.cell.name
+        if name == array:
+            continue
+        box = instance.bbox()
+        if (gates & db.Region(box)).is_empty():
+            raise Unusable(f"cell {name} under the array holds no drawn gate")
+        found.append((name, (box.left + box.right) / 2000))
+    if not found:
+        raise Unusable(f"no cell stands under {array}")
+    worst = max(found, key=lambda item: abs(item[1] - axis))
+    apart = abs(worst[1] - axis)
+    text = (f"entries' axis at x = {axis:.3f} um; {', '.join(f'{n} centred at {x:.3f}' for n, x in found)}; "
+            f"worst {worst[0]} {apart:.3f} um off, at most {AXIS_TOLERANCE:g}")
+    return text, apart <= AXIS_TOLERANCE + 1e-9
+
+
+def floorplan_verdict(plan):
+    """(line, ok) of a block's floorplan: Gm1 and Gm4 both under arrays or both outside them, and every
+    cell under an array centred on the axis of the array's room."""
+    try:
+        places = {p[0]: tuple(float(v) for v in p[2:6]) for p in plan["places"]}
+        rooms = {name: ([float(v) for v in room["room"]], room["axis"]) for name, room in plan["rooms"].items()}
+    except (KeyError, TypeError, ValueError, IndexError, AttributeError):
+        raise Unusable("the floorplan names no places with their boxes or no rooms") from None
+    if "Gm1" not in places or "Gm4" not in places:
+        raise Unusable("the floorplan places no Gm1 or no Gm4")
+    if any(axis not in ("vertical", "horizontal") or len(room) != 4 for room, axis in rooms.values()):
+        raise Unusable("a room of the floorplan has no box or no axis")
+
+    def under(name, room):
+        x, y, w, h = places[name]
+        return room[0] - 1e-6 <= x and x + w <= room[2] + 1e-6 and room[1] - 1e-6 <= y and y + h <= room[3] + 1e-6
+
+    covered = {gm: sorted(a for a, (room, _) in rooms.items() if under(gm, room)) for gm in ("Gm1", "Gm4")}
+    faults = []
+    if bool(covered["Gm1"]) != bool(covered["Gm4"]):
+        faults.append(f"Gm1 under {', '.join(covered['Gm1']) or 'no array'} but Gm4 under "
+                      f"{', '.join(covered['Gm4']) or 'no array'}")
+    worst = 0.0
+    for name, (x, y, w, h) in sorted(places.items()):
+        for array, (room, axis) in sorted(rooms.items()):
+            if name in rooms or not under(name, room):
+                continue
+            if axis == "vertical":
+                apart = abs(x + w / 2 - (room[0] + room[2]) / 2)
+            else:
+                apart = abs(y + h / 2 - (room[1] + room[3]) / 2)
+            worst = max(worst, apart)
+            if apart > AXIS_TOLERANCE + 1e-9:
+                faults.append(f"{name} stands {apart:.3f} um off the axis of {array}")
+    state = {2: "both under arrays", 0: "both outside the arrays", 1: "one under an array"}
+    text = (f"Gm1 and Gm4 {state[bool(covered['Gm1']) + bool(covered['Gm4'])]}; cells under arrays at most "
+            f"{worst:.3f} um off their axes")
+    return (text + ("; " + "; ".join(faults) if faults else ""), not faults)
+
+
+def check_floorplan(path):
+    """(line, status) of the floorplan in a block's record."""
+    try:
+        with open(path) as handle:
+            plan = json.load(handle).get("floorplan")
+        if not isinstance(plan, dict):
+            raise Unusable("the record holds no floorplan")
+        text, ok = floorplan_verdict(plan)
+    except (OSError, ValueError, Unusable) as e:
+        return f"{os.path.basename(path)}: cannot decide: {e}", 2
+    return f"floorplan {text} | {'pass' if ok else 'FAIL'}", 0 if ok else 1
 
 
 def check(gds, record_path):
@@ -115,6 +202,8 @@ def check(gds, record_path):
         layers = rings.Layers(layout, top, kit)
         if "gates" in record:
             text, ok = gate_verdict(layers, record)
+        elif "array" in record:
+            text, ok = overlay_verdict(layout, layers, kit, top, record)
         else:
             text, ok = array_verdict(layout, layers, kit)
     except (OSError, ValueError, Unusable, rings.Unusable, kits.UsageError) as e:
@@ -126,6 +215,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gold_tile.checks.placement",
                                      description="Check the halves of every matched group of drawn sub-cells.")
     parser.add_argument("--config", required=True, help="a signoff configuration: every cell of its [library]")
+    parser.add_argument("--floorplan", help="a block's record (NAME.json) whose floorplan is checked too")
     args = parser.parse_args(argv)
     try:
         targets = rings.config_cells(args.config)
@@ -135,6 +225,10 @@ def main(argv=None):
     status = 0
     for gds, _ in targets:
         line, code = check(gds, os.path.splitext(gds)[0] + ".json")
+        print(line)
+        status = max(status, code)
+    if args.floorplan:
+        line, code = check_floorplan(args.floorplan)
         print(line)
         status = max(status, code)
     return status

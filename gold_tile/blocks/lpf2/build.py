@@ -7,7 +7,7 @@ import tempfile
 
 from ... import kits
 from ...cells import units
-from . import area, sizing
+from . import area, floorplan, sizing
 
 BLOCKS = ("lpf2",)
 
@@ -106,24 +106,29 @@ def report(design, cell):
                  "gates on this kit yet, so its transistor sub-cells are priced from the strips' design rules and "
                  "not yet compared with a drawing; its MIM arrays are drawn by caparray.")
         lines += ["", "Area of each sub-cell, predicted from the row drawer's pitch, and the block box of the "
-                      "floorplan that packs them." + drawn, ""] + area.table(found, area.floorplan(found))
+                      "floorplan that packs them." + drawn, ""] + floorplan.table(found, floorplan.floorplan(found))
         if f"{cell}_c1" in found:
             lines += ["", "The same MIM area in more and smaller units, priced by the same floorplan:", "",
                       "| units of C1 and C2 | unit side (um) | both arrays (um2) | block box (um2) |", "|---|---|---|---|"]
             lines += [f"| {count} and {2 * count}{' (sized)' if k == 0 else ''} | {side:.2f} | {arrays:,.0f} | "
                       f"{block:,.0f} |" for k, (count, side, arrays, block) in
-                      enumerate(area.unit_counts(design.kit, found, cell))]
+                      enumerate(floorplan.unit_counts(design.kit, found, cell))]
     if design.notes:
         lines += ["", "Bias divisions tried and rejected:", ""] + [f"- {note}" for note in design.notes]
     return "\n".join(lines) + "\n"
 
 
-def parameters(design, fc, ibias_na):
-    """The call's values as given, the bias division as resolved, and what the sizing predicts."""
-    return json.dumps({"given": {"kit": design.kit.NAME, "fc_hz": fc, "ibias_na": ibias_na},
-                       "resolved": {"second_units": design.second_units, "capacitor": design.capacitor,
-                                    "least_headroom": list(design.least_headroom)},
-                       "predicted": design.predicted}, indent=1) + "\n"
+def parameters(design, fc, ibias_na, cell):
+    """The call's values as given, the bias division as resolved, what the sizing predicts, and the
+    floorplan of the area model where the kit has a unit table."""
+    data = {"given": {"kit": design.kit.NAME, "fc_hz": fc, "ibias_na": ibias_na},
+            "resolved": {"second_units": design.second_units, "capacitor": design.capacitor,
+                         "least_headroom": list(design.least_headroom)},
+            "predicted": design.predicted}
+    if design.kit.NAME in units.load_table():
+        found = area.boxes(design.kit, design.netlist(cell), cell)
+        data["floorplan"] = floorplan.record(found, floorplan.floorplan(found))
+    return json.dumps(data, indent=1) + "\n"
 
 
 def make(args, cell, out):
@@ -135,7 +140,7 @@ def write(kit, fc, ibias_na, cell, out):
     with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
         design = sizing.size(kit, fc, ibias_na * 1e-9, os.path.join(work, "sizing"))
         views = {cell + ".spice": design.netlist(cell), cell + "_sizing.md": report(design, cell),
-                 cell + ".json": parameters(design, fc, ibias_na)}
+                 cell + ".json": parameters(design, fc, ibias_na, cell)}
         for name, text in views.items():
             with open(os.path.join(work, name), "w") as handle:
                 handle.write(text)

@@ -578,7 +578,8 @@ def write(netlist_path, out, names=None):
     """Draws every sub-cell of a sized lpf2 netlist into out (NAME.gds, .mag, .lef, .spice, .json)."""
     kit = kits.load("sky130")
     with open(netlist_path) as handle:
-        subs = parse(handle.read())
+        netlist_text = handle.read()
+    subs = parse(netlist_text)
     top = subs.get("lpf2")
     caps = {}
     if top is not None:
@@ -610,6 +611,14 @@ def write(netlist_path, out, names=None):
                           for label, area, box in gates],
                 "halves": [sorted(h) for h in halves]}}
             written += cells_build.views(work, os.path.join(out, name), name, kit, sub.text, script, outer, record)
+
+    # each array with the cells that the floorplan stands under it
+    if top is not None:
+        from . import area as area_model, floorplan, overlay
+        plan = floorplan.floorplan(area_model.boxes(kit, netlist_text, top.name))
+        for array, placed in sorted(plan["stacks"].items()):
+            if placed and (not names or overlay.name_of(array) in names):
+                written += overlay.build(out, array, [(cell, channel) for cell, _, _, channel in placed])
     return written
 
 
@@ -625,7 +634,7 @@ def main(argv=None):
     except (OSError, ValueError, kits.UsageError, magic.MagicError) as e:
         print(f"lpf2 layout: {e}", file=sys.stderr)
         return 1
-    print(f"lpf2 layout: {len(written) // 6} sub-cells in {args.out}")
+    print(f"lpf2 layout: {len({os.path.dirname(p) for p in written})} sub-cells in {args.out}")
     return 0
 
 

@@ -1,0 +1,171 @@
+"""An lpf2 MIM array with the transistor sub-cells that the floorplan stands under it, as one cell of its own."""
+
+import json
+import os
+import shutil
+import tempfile
+
+import klayout.db as db
+
+# the MIM of cap_mim_m3_2 and the label and pin purposes of Magic's GDS, sky130
+MIM_LAYER = (97, 44)
+LABEL, PIN = 5, 16
+
+# Magic's grid, nm
+GRID = 5
+
+
+def name_of(array):
+    """lpf2_c1 -> lpf2_o1."""
+    stem, node = array.rsplit("_c", 1)
+    return f"{stem}_o{node}"
+
+
+def prefix(cell):
+    """The net prefix of a sub-cell under an array: lpf2_bias -> bias."""
+    return cell.split("_", 1)[1]
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(path)
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise ValueError(f"{path} holds {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+def labels(layout, cell):
+    """(net, layer, text place, pin box) of every port label in a cell's own shapes."""
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != LABEL:
+            continue
+        pin = layout.find_layer(info.layer, PIN)
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = db.Point(shape.text.x, shape.text.y)
+            boxes = [s.bbox() for s in cell.shapes(pin).each() if pin is not None and s.bbox().contains(point)] \
+                if pin is not None else []
+            box = boxes[0] if boxes else db.Box(point.x - 50, point.y - 50, point.x + 50, point.y + 50)
+            found.append((shape.text.string, info.layer, point, box))
+    return found
+
+
+def mim_extent(layout, cell):
+    index = layout.find_layer(*MIM_LAYER)
+    region = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+    if region.is_empty():
+        raise ValueError(f"{cell.name} holds no MIM on {MIM_LAYER[0]}/{MIM_LAYER[1]}")
+    return region.bbox()
+
+
+def places(array_box, extent, boxes, channels):
+    """Lower left corners in nm of cells stacked in the MIM extent, each centred on its axis over its
+    channel (um), relative to the array's lower left; ValueError where the stack does not fit."""
+    total = sum(b.height() for b in boxes) + sum(int(round(c * 1000)) for c in channels)
+    if total > extent.height() or any(b.width() > extent.width() for b in boxes):
+        raise ValueError(f"the cells under the array need {total / 1000:.2f} um of its {extent.height() / 1000:.2f} "
+                         "um of MIM extent, or are wider than it")
+    axis = (extent.left + extent.right) / 2
+    level = extent.bottom + (extent.height() - total) / 2
+    out = []
+    for box, channel in zip(boxes, channels):
+        level += channel * 1000
+        out.append((snap(axis - box.width() / 2) - array_box.left, snap(level) - array_box.bottom))
+        level += box.height()
+    return out
+
+
+def netlist(name, array, array_ports, members):
+    """The overlay's subcircuit: the array on its own nets and each cell under it on nets named after it,
+    every vss one net, since every ptap ring taps the one substrate."""
+    ports = list(array_ports)
+    lines = [f"* {name}: {array} with {', '.join(c for c, _ in members)} under it"]
+    body = [f"X{prefix(array)} {' '.join(array_ports)} {array}"]
+    for cell, cell_ports in members:
+        nets = ["vss" if p == "vss" else f"{prefix(cell)}_{p}" for p in cell_ports]
+        ports += [n for n in nets if n not in ports]
+        body.append(f"X{prefix(cell)} {' '.join(nets)} {cell}")
+    ports = [p for p in ports if p != "vss"] + ["vss"]
+    return "\n".join(lines + [f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}", ""])
+
+
+def subckt_ports(path, cell):
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+                return words[2:]
+    raise ValueError(f"{path} has no subcircuit {cell}")
+
+
+def build(cells_folder, array, stacked, out=None):
+    """Writes NAME.gds, NAME.spice and NAME.json of the overlay of array and the stacked cells
+    [(cell, channel um)] into cells_folder/NAME (or out). Returns the written paths."""
+    name = name_of(array)
+    target = db.Layout()
+    target.dbu = 0.001
+    top = target.create_cell(name)
+    parts = [(array, None)] + list(stacked)
+    read_parts = {}
+    for cell, _ in parts:
+        read_parts[cell] = read(os.path.join(cells_folder, cell, f"{cell}.gds"))
+    array_layout, array_cell = read_parts[array]
+    array_box = array_cell.bbox()
+    extent = mim_extent(array_layout, array_cell)
+    boxes = [read_parts[cell][1].bbox() for cell, _ in stacked]
+    corners = places(array_box, extent, boxes, [channel for _, channel in stacked])
+    offsets = {array: (0, 0)}
+    for (cell, _), corner in zip(stacked, corners):
+        offsets[cell] = corner
+
+    under = []
+    for cell, _ in parts:
+        part_layout, part_cell = read_parts[cell]
+        copy = target.create_cell(cell)
+        copy.copy_tree(part_cell)
+        box = part_cell.bbox()
+        dx = offsets[cell][0] - box.left if cell != array else -array_box.left
+        dy = offsets[cell][1] - box.bottom if cell != array else -array_box.bottom
+        top.insert(db.CellInstArray(copy.cell_index(), db.Trans(dx, dy)))
+        if cell != array:
+            under.append([cell, [box.left + dx, box.bottom + dy, box.right + dx, box.top + dy]])
+
+        # the part's ports again in the top cell, under the overlay's own names
+        for net, layer, point, pin in labels(part_layout, part_cell):
+            if cell != array and net == "vss":
+                continue
+            renamed = net if cell == array or net == "vss" else f"{prefix(cell)}_{net}"
+            top.shapes(target.layer(layer, LABEL)).insert(db.Text(renamed, db.Trans(point.x + dx, point.y + dy)))
+            top.shapes(target.layer(layer, PIN)).insert(pin.moved(dx, dy))
+
+    extent_moved = extent.moved(-array_box.left, -array_box.bottom)
+    folder = out or os.path.join(cells_folder, name)
+    members = [(cell, subckt_ports(os.path.join(cells_folder, cell, f"{cell}.spice"), cell)) for cell, _ in stacked]
+    text = netlist(name, array, subckt_ports(os.path.join(cells_folder, array, f"{array}.spice"), array), members)
+    record = {"given": {"cells": cells_folder}, "resolved": {
+        "kit": "sky130", "cell": name, "array": array, "mim_extent": [extent_moved.left, extent_moved.bottom,
+                                                                      extent_moved.right, extent_moved.top],
+        "under": under, "channels_um": [channel for _, channel in stacked],
+        "width_um": array_box.width() / 1000, "height_um": array_box.height() / 1000}}
+    with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
+        paths = {ext: os.path.join(work, name + ext) for ext in (".gds", ".spice", ".json")}
+        target.write(paths[".gds"])
+        with open(paths[".spice"], "w") as handle:
+            handle.write(text)
+        with open(paths[".json"], "w") as handle:
+            json.dump(record, handle, indent=2)
+            handle.write("\n")
+        os.makedirs(folder, exist_ok=True)
+        written = []
+        for ext, path in paths.items():
+            shutil.copy(path, os.path.join(folder, name + ext))
+            written.append(os.path.join(folder, name + ext))
+    return written
