@@ -189,6 +189,39 @@ def test_planted_tails_on_one_side_fail(lpf2_netlist, tmp_path, monkeypatch):
     assert found == 1, line
 
 
+def test_planted_lpf2_gms_with_both_tail_rows_of_one_half_below_fails(lpf2_netlist, tmp_path, monkeypatch):
+    def rows_apart(kit, nmos, pmos, chains):
+        n_rows, p_rows, halves = layout.gms_rows(kit, nmos, pmos, chains)
+        # TA and FKA in the lowest two rows, TB and FKB over them
+        n_rows[1], n_rows[3] = n_rows[3], n_rows[1]
+        return n_rows, p_rows, halves
+
+    monkeypatch.setattr(layout, "RECIPES", (("_gms", rows_apart),) + layout.RECIPES)
+    layout.write(lpf2_netlist, str(tmp_path), ["lpf2_gms"])
+    cell = tmp_path / "lpf2_gms"
+    line, found = placement.check(str(cell / "lpf2_gms.gds"), str(cell / "lpf2_gms.json"))
+    assert found == 1, line
+
+
+def input_group_row(found, gap=1.9):
+    """Width and height in um of Gm2, Gm1, Gm4 and Gm3 side by side, gap um apart."""
+    large, small = found["lpf2_gm"], found["lpf2_gms"]
+    return (2 * large["width_um"] + 2 * small["width_um"] + 3 * gap, max(large["height_um"], small["height_um"]))
+
+
+def test_lpf2_gms_stands_within_lpf2_gm_and_shrinks_their_group(lpf2_netlist, monkeypatch):
+    kit = kits.load("sky130")
+    text = open(lpf2_netlist).read()
+    found = area.boxes(kit, text)
+    monkeypatch.setattr(layout, "RECIPES", (("_gms", layout.gm_rows),) + layout.RECIPES)
+    unfolded = area.boxes(kit, text)
+    assert found["lpf2_gms"]["height_um"] <= found["lpf2_gm"]["height_um"]
+    assert found["lpf2_gm"]["box_um2"] == unfolded["lpf2_gm"]["box_um2"]
+    width, height = input_group_row(found)
+    width_before, height_before = input_group_row(unfolded)
+    assert width * height < width_before * height_before
+
+
 def test_planted_array_entries_side_by_side_fail(lpf2_netlist, tmp_path, monkeypatch):
     def side_by_side(counts, groups):
         # each entry's columns together on one side, where the real grid mirrors them about the centre

@@ -159,6 +159,11 @@ def floorplan(found):
     return best
 
 
+# orders in which the packer takes the items: largest box, longest side, tallest, widest first
+ORDERS = (lambda item: -item[1] * item[2], lambda item: -max(item[1], item[2]), lambda item: -item[2],
+          lambda item: -item[1])
+
+
 def pack(found, group, stacks, space, ring):
     items = [("input stages",) + group]
     under = {cell: (array, x, y) for array, placed in stacks.items() for cell, x, y, _ in placed}
@@ -168,21 +173,22 @@ def pack(found, group, stacks, space, ring):
             continue
         box = found[name]
         items.append((name, box["width_um"], box["height_um"], [(name, name, 0.0, 0.0)]))
-    items.sort(key=lambda item: (-item[1] * item[2], item[0]))
     least = max(min(item[1], item[2]) for item in items) + space
     total = sum(item[1] + space for item in items)
     best = None
-    for step in range(0, 201):
-        limit = least + (total - least) * step / 200
-        places, height = skyline(items, limit, space)
-        if places is None:
-            continue
-        width = max(x + ((item[2] if turned else item[1]) + space)
-                    for (name, x, y, turned), item in zip(places, items))
-        area_ = (width + space + 2 * ring) * (height + space + 2 * ring)
-        if best is None or area_ < best[0] - 1e-9:
-            best = (area_, width + space + 2 * ring, height + space + 2 * ring, places)
-    _, block_w, block_h, packed = best
+    for order in ORDERS:
+        items.sort(key=lambda item: (order(item), item[0]))
+        for step in range(0, 201):
+            limit = least + (total - least) * step / 200
+            places, height = skyline(items, limit, space)
+            if places is None:
+                continue
+            width = max(x + ((item[2] if turned else item[1]) + space)
+                        for (name, x, y, turned), item in zip(places, items))
+            area_ = (width + space + 2 * ring) * (height + space + 2 * ring)
+            if best is None or area_ < best[0] - 1e-9:
+                best = (area_, width + space + 2 * ring, height + space + 2 * ring, places, list(items))
+    _, block_w, block_h, packed, items = best
     edge = ring + space
     spots = []
     for (name, x, y, turned), item in zip(packed, items):

@@ -197,14 +197,26 @@ def run(kit, device, pieces, body, net=None):
 
 # recipes: the rows of each group of a sub-cell, and the halves that the placement test compares
 
+GM_HALVES = ({"pa", "ta", "fka", "da", "fa"}, {"pb", "tb", "fkb", "db", "fb"})
+
+
+def gm_pieces(chains):
+    """Strips of an input stage: each device as it is, the replica in two parallel halves, and the
+    degeneration as one strip of DA and DB at half their width."""
+    pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
+    r = chains["r"][0]
+    pieces["r"] = Piece("r", part_width(r.width, 2), (r.length,), (r.s, r.d), r.g)
+    da, db = chains["da"][0], chains["db"][0]
+    pieces["deg"] = Piece("deg", part_width(da.width, 2), (da.length, db.length), (da.d, da.s, db.s), da.g,
+                          ("da", "db"))
+    return pieces
+
+
 def gm_rows(kit, nmos, pmos, chains):
     """Tails over follower sinks, the pair and followers about the replica's two halves, then the
     degeneration's two strips; the replica source folded to the tails' length in its own ring."""
-    pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
-    r = chains["r"][0]
-    replica = Piece("r", part_width(r.width, 2), (r.length,), (r.s, r.d), r.g)
-    da, db = chains["da"][0], chains["db"][0]
-    deg = Piece("deg", part_width(da.width, 2), (da.length, db.length), (da.d, da.s, db.s), da.g, ("da", "db"))
+    pieces = gm_pieces(chains)
+    replica, deg = pieces["r"], pieces["deg"]
     tails = [pieces["ta"], flipped(pieces["tb"])]
     wide = {label: fingers(pieces[label]) for label in ("pa", "pb", "fa", "fb")}
     n_rows = [
@@ -217,8 +229,24 @@ def gm_rows(kit, nmos, pmos, chains):
     rs = pieces["rs"]
     parts = parts_for(rs, run_length(tails))
     p_rows = [[run(kit, pmos, [part], "vdd")] for part in folded(rs, chains["rs"], parts)]
-    halves = ({"pa", "ta", "fka", "da", "fa"}, {"pb", "tb", "fkb", "db", "fb"})
-    return n_rows, p_rows, halves
+    return n_rows, p_rows, GM_HALVES
+
+
+def gms_rows(kit, nmos, pmos, chains):
+    """The small input stage in rows of about half the length, so that it stands about as tall as the large
+    one: each tail and follower sink alone in a row (TA, TB, FKB, FKA from the bottom), the
+    degeneration's two strips, then PA and PB about one replica half under FB and FA about the other.
+    The replica source folds to the longest of these rows."""
+    pieces = gm_pieces(chains)
+    lines = [[pieces["ta"]], [flipped(pieces["tb"])], [pieces["fkb"]], [flipped(pieces["fka"])],
+             [pieces["deg"], flipped(pieces["deg"])],
+             [pieces["pa"], pieces["r"], flipped(pieces["pb"])],
+             [pieces["fb"], flipped(pieces["r"]), flipped(pieces["fa"])]]
+    n_rows = [[run(kit, nmos, line, "vss")] for line in lines]
+    rs = pieces["rs"]
+    parts = parts_for(rs, max(run_length(line) for line in lines))
+    p_rows = [[run(kit, pmos, [part], "vdd")] for part in folded(rs, chains["rs"], parts)]
+    return n_rows, p_rows, GM_HALVES
 
 
 def mirror_rows(kit, nmos, pmos, chains):
@@ -353,7 +381,7 @@ def gate_rows(kit, nmos, pmos, chains):
     return n_rows, [], ({first}, {second})
 
 
-RECIPES = (("_g", gate_rows), ("_gm", gm_rows), ("_gms", gm_rows), ("_mirror", mirror_rows), ("_cmfb", cmfb_rows),
+RECIPES = (("_g", gate_rows), ("_gm", gm_rows), ("_gms", gms_rows), ("_mirror", mirror_rows), ("_cmfb", cmfb_rows),
            ("_bias", bias_rows))
 
 

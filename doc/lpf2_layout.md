@@ -30,7 +30,8 @@ Each sub-cell places its halves so that their centroids coincide.
 
 | sub-cell | arrangement |
 |---|---|
-| lpf2_gm, lpf2_gms | TA and TB in one row, FKB and FKA in the row over it (a cross of equal shapes), then PA FB R R PB FA in one row with the replica in two parallel halves, then the degeneration as two strips (DA with DB, and DB with DA) of half width each. The replica source is folded into its own ntap ring. |
+| lpf2_gm | TA and TB in one row, FKB and FKA in the row over it (a cross of equal shapes), then PA FB R R PB FA in one row with the replica in two parallel halves, then the degeneration as two strips (DA with DB, and DB with DA) of half width each. The replica source is folded into its own ntap ring. |
+| lpf2_gms | The same devices in rows of about half the length. TA, TB, FKB and FKA fill a row each, in that order from the bottom, so TA and FKA take the outer two rows and TB and FKB the inner two, about one centre. The two degeneration strips share the row above them. PA and PB stand about one replica half, and FB and FA about the other in the row above. The replica source is folded to the longest of these rows in its own ntap ring. |
 | lpf2_mirror1, lpf2_mirror2 | MA with MB in one row and OB with OA in the next. The sinks alternate A and B in two rows, or stand one over the other where there is one a side. |
 | lpf2_cmfb1, lpf2_cmfb2 | Each tail is folded in two parts of unequal length, and each pair of rows holds the long parts of both tails on the left and the short ones on the right, the tails taking turns. The sense row is PA RB PB RA. |
 | lpf2_g1, lpf2_g2 | Each gate unit in parallel parts of at most 14 um, the two nets' parts in ABBA order, rows of up to 90 um. |
@@ -44,12 +45,12 @@ Each sub-cell places its halves so that their centroids coincide.
 
 ## Sub-cells
 
-These boxes are from the drawing of commit a1c88e5 (the sizing of commit a0792fc). The worst prediction differs from its drawing by 0.24%.
+These boxes are from the drawing of commit a1c88e5 (the sizing of commit a0792fc), except lpf2_gms, which was redrawn with its own recipe (below) at the same sizing. The worst prediction differs from its drawing by 0.34% (lpf2_gms).
 
 | sub-cell | instances | devices | gate or MIM area (um2) | predicted box (um) | drawn box (um) | drawn (um2) | density |
 |---|---|---|---|---|---|---|---|
 | lpf2_gm | 2 | 28 | 4,046 | 115.4 x 56.9 | 115.6 x 56.9 | 6,575 | 62% |
-| lpf2_gms | 2 | 28 | 1,003 | 65.5 x 33.2 | 65.7 x 33.2 | 2,178 | 46% |
+| lpf2_gms | 2 | 28 | 1,003 | 46.9 x 55.4 | 47.1 x 55.4 | 2,607 | 38% |
 | lpf2_mirror1 | 1 | 32 | 1,147 | 266.2 x 9.0 | 266.2 x 9.0 | 2,388 | 48% |
 | lpf2_mirror2 | 1 | 24 | 382 | 221.8 x 7.9 | 221.8 x 7.9 | 1,758 | 22% |
 | lpf2_cmfb1, lpf2_cmfb2 | 1 each | 16 | 191 | 126.8 x 13.5 | 126.8 x 13.5 | 1,706 | 11% |
@@ -60,6 +61,21 @@ These boxes are from the drawing of commit a1c88e5 (the sizing of commit a0792fc
 | lpf2_c2 | 1 | 8 MIM | 1,615 | 123.4 x 79.1 | 123.4 x 79.1 | 9,761 | 17% |
 
 The narrow PMOS composites (0.84 and 2.52 um wide) set the low densities of the mirror stages, the CMFB and the bias, because each of their rows needs room for its tracks. The arrays are mostly dummy ring, since each holds only four or eight units of 14.21 um.
+
+## The small input stage
+
+The four input stages stand together in the floorplan, Gm2 Gm1 Gm4 Gm3 in a row or in a column, 1.9 um apart. With both stages drawn from the same recipe, lpf2_gms was 65.5 x 33.2 um beside the 56.9 um of lpf2_gm, so a band of about 3,100 um2 next to Gm2 and Gm3 held nothing. lpf2_gms therefore has a recipe of its own (`gms_rows`), which puts its rows at about half their length and makes the cell about as tall as lpf2_gm. The arrangements below were priced by the area model before anything was drawn.
+
+| arrangement | lpf2_gm (um) | lpf2_gms (um) | group in a row (um2) | group in a column (um2) |
+|---|---|---|---|---|
+| both stages in the rows of lpf2_gm (before) | 115.4 x 56.9 | 65.5 x 33.2 | 20,911 | 21,444 |
+| lpf2_gms in rows of half length, one degeneration strip a row, replica source in 4 parts | 115.4 x 56.9 | 42.8 x 62.3 | 20,074 | 28,175 |
+| the same with the replica source in 3 parts | 115.4 x 56.9 | 47.3 x 59.4 | 19,675 | 27,502 |
+| the same with both degeneration strips in one row (`gms_rows`) | 115.4 x 56.9 | 46.9 x 55.4 | 18,795 | 26,571 |
+| lpf2_gms in rows of double length, replica source in one row | 115.4 x 56.9 | 115.6 x 23.6 | 26,605 | 19,262 |
+| lpf2_gm in rows of half length, lpf2_gms as before | 68.1 x 109.8 | 65.5 x 33.2 | 29,970 | 19,864 |
+
+Of the arrangements of lpf2_gm that were priced, none gave a smaller group than its present box of 115.4 x 56.9 um (62%). With `gms_rows` the group in a row is 330.3 x 56.9 um, 2,116 um2 less than before, although lpf2_gms alone grows from 2,173 to 2,598 um2 (38% gate density). The two halves' centroids of lpf2_gms coincide in the drawing (0.000 um apart in the placement check). The pairs also stand closer than before, PA and PB 19.4 um apart in x where they stood 38.7 um apart, and TA and TB one row (4.9 um) apart where they stood 26.6 um apart.
 
 ## Floorplan
 
