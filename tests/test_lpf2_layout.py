@@ -173,16 +173,15 @@ def test_missing_or_garbled_record_is_undecided(tmp_path, text):
 
 
 def test_planted_tails_on_one_side_fail(lpf2_netlist, tmp_path, monkeypatch):
-    def tails_apart(kit, nmos, pmos, chains):
-        n_rows, p_rows, halves = layout.cmfb_rows(kit, nmos, pmos, chains)
+    def tails_apart(kit, nmos, pmos, chains, shape):
+        n_rows, p_rows, halves = layout.cmfb_rows(kit, nmos, pmos, chains, ("single", 60))
         pieces = {label: layout.piece_of(label, chain) for label, chain in chains.items()}
         cut = {label: layout.folded(pieces[label], chains[label], 2) for label in ("ta", "tb")}
-        # every part of TA on the left, every part of TB on the right
-        p_rows[0] = [layout.run(kit, pmos, [cut["ta"][0], cut["tb"][0]], "vdd")]
-        p_rows[1] = [layout.run(kit, pmos, [cut["ta"][1], cut["tb"][1]], "vdd")]
-        return n_rows, p_rows, halves
+        # every part of TA on the left, every part of TB on the right, over the sense row
+        tails = [[layout.run(kit, pmos, [cut["ta"][k], cut["tb"][k]], "vdd")] for k in range(2)]
+        return n_rows, tails + p_rows[-1:], halves
 
-    monkeypatch.setattr(layout, "RECIPES", (("_cmfb", tails_apart),) + layout.RECIPES)
+    monkeypatch.setattr(layout, "RECIPES", (("_cmfb", tails_apart, layout.STRIP_SHAPES),) + layout.RECIPES)
     layout.write(lpf2_netlist, str(tmp_path), ["lpf2_cmfb1"])
     cell = tmp_path / "lpf2_cmfb1"
     line, found = placement.check(str(cell / "lpf2_cmfb1.gds"), str(cell / "lpf2_cmfb1.json"))
@@ -311,3 +310,112 @@ def test_link_columns_keep_crossing_tracks_apart(left_net, right_net):
 def test_link_columns_that_cannot_be_ordered_are_refused():
     with pytest.raises(layout.Crossing):
         layout.column_order({"a": [1000], "b": [3000]}, {"b": [1000], "a": [3000]}, ["a", "b"], 500)
+
+
+@pytest.mark.parametrize("name", ["lpf2_mirror1", "lpf2_mirror2", "lpf2_cmfb1"])
+def test_every_strip_shape_keeps_the_halves_about_one_centre(lpf2_netlist, name):
+    """Every arrangement that the area model may rank first, its gates placed without drawing. The NMOS
+    groups beside the PMOS groups move both halves' sinks alike, so the stacked groups stand for both."""
+    kit = kits.load("sky130")
+    sub = layout.parse(open(lpf2_netlist).read())[name]
+    nmos, pmos = kits.device(kit, kit.LPF2["nmos"]), kits.device(kit, kit.LPF2["pmos"])
+    models = {d.name: area.UnitModel(kit, d) for d in (nmos, pmos)}
+    seen = set()
+    for shape in layout.shapes(name):
+        found = layout.recipe_rows(kit, nmos, pmos, sub, shape)
+        if found is None or repr(found[:2]) in seen:
+            continue
+        seen.add(repr(found[:2]))
+        n_rows, p_rows, halves = found
+        groups = [(nmos, "vss", "ptap", c) for c in layout.chunks(kit, n_rows, "vss", models[nmos.name])]
+        groups += [(pmos, "vdd", "ntap", c) for c in layout.chunks(kit, p_rows, "vdd", models[pmos.name])]
+        _, drawn, _ = layout.arrange(kit, sub, groups, models, False)
+        gates = [g for done, _ in drawn for g in done.gates]
+        (xa, ya), (xb, yb) = (placement.centroid([(a, box) for label, a, box in gates if label in half])
+                              for half in halves)
+        shortest = min(box.width() for label, _, box in gates if label in halves[0] | halves[1]) / 1000
+        assert max(abs(xa - xb), abs(ya - yb)) <= placement.limit(shortest), shape
+    assert len(seen) > 2
+
+
+@pytest.mark.parametrize("width, height, fits", [(100.0, 30.0, True), (100.01, 30.0, False), (40.0, 10.0, True),
+                                                 (40.1, 10.0, False), (10.0, 40.0, True), (10.0, 40.1, False)])
+def test_option_fits_just_inside_and_just_past_its_limits(width, height, fits):
+    assert area.Option(None, False, width, height).fits == fits
+
+
+def test_least_fitting_box_ranks_first_in_either_order():
+    small = area.Option(("single", 40), False, 50.0, 20.0)
+    large = area.Option(("single", 60), False, 60.0, 20.0)
+    wide = area.Option(("single", 90), False, 120.0, 5.0)
+    for order in ([small, large, wide], [wide, large, small]):
+        assert sorted(order, key=area.rank) == [small, large, wide]
+
+
+def test_sets_of_parts_come_out_equal_in_either_order():
+    parts = [Piece("t", 1.0, (value,), ("a", "b"), "g") for value in (50.0, 40.0, 30.0, 20.0)]
+    for order in (parts, parts[::-1]):
+        sums = sorted(sum(order[j].lengths[0] for j in places) for places in layout.balanced(order, 75.0))
+        assert sums == [70.0, 70.0]
+
+
+@pytest.mark.parametrize("length, count", [(88.0, 5), (200.0, 2)])
+def test_strips_fill_the_fewest_rows_no_longer_than_their_length(length, count):
+    sub = layout.parse(open("tests/cases/lpf2_strips.spice").read())["lpf2_strips"]
+    chains = layout.composites(sub.fets)
+    pieces = [(layout.piece_of(label, chain), chain) for label, chain in chains.items()]
+    found = layout.filled_rows(pieces, length)
+    assert len(found) == count
+    assert all(layout.run_length(row) <= length for row in found)
+    gates = sorted(g for row in found for p in row for g in p.lengths)
+    assert gates == sorted(g for p, _ in pieces for g in p.lengths)
+
+
+def test_rows_longer_than_any_cut_allows_still_hold_every_gate():
+    sub = layout.parse(open("tests/cases/lpf2_strips.spice").read())["lpf2_strips"]
+    chains = layout.composites(sub.fets)
+    found = layout.filled_rows([(layout.piece_of(label, chain), chain) for label, chain in chains.items()], 15.0)
+    assert sum(len(p.lengths) for row in found for p in row) == 18
+    assert max(layout.run_length(row) for row in found) > 15.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_body_net_is_linked_only_where_another_group_uses_it(reverse):
+    def group_of(label, net, body):
+        return [[[Piece(label, 2.0, (1.0,), (net, "vss"), "g")]]], body
+
+    n_rings = [group_of("a", "x", "vss"), group_of("b", "y", "vss")]
+    n_and_p = [group_of("a", "x", "vss"), group_of("c", "x", "vdd")]
+    if reverse:
+        n_rings, n_and_p = n_rings[::-1], n_and_p[::-1]
+    assert layout.shared_nets(n_rings) == ["g"]
+    assert layout.shared_nets(n_and_p) == ["g", "vss", "x"]
+
+
+def test_linked_net_in_two_rows_takes_no_jog():
+    from gold_tile.cells import rows
+    from gold_tile.draw import magic as magic_
+    kit = kits.load("sky130")
+    device = kits.device(kit, "nfet_01v8_lvt")
+    model = area.UnitModel(kit, device)
+    group_rows = [[[Piece("a", 2.0, (1.0,), ("x", "vss"), "g")]], [[Piece("b", 2.0, (1.0,), ("x", "vss"), "g")]]]
+    widths = [rows.group(magic_.Script(kit, "t"), kit, device, group_rows, "vss", "ptap", probes=model,
+                         links=links).outer.width() for links in ((), ("x",), ("x", "g"))]
+    pitch = kit.RULES["bus_pitch"]
+    assert widths[0] - widths[1] == pitch
+    assert widths[1] - widths[2] == pitch + kit.RULES["via1"]
+
+
+def test_a_lone_pair_has_no_twin_rows(lpf2_netlist):
+    kit = kits.load("sky130")
+    sub = layout.parse(open(lpf2_netlist).read())["lpf2_cmfb1"]
+    nmos, pmos = kits.device(kit, kit.LPF2["nmos"]), kits.device(kit, kit.LPF2["pmos"])
+    assert layout.recipe_rows(kit, nmos, pmos, sub, ("twin", 60)) is None
+    assert layout.recipe_rows(kit, nmos, pmos, sub, ("single", 60)) is not None
+
+
+def test_a_recipe_with_no_arrangement_is_refused(monkeypatch):
+    sub = layout.parse(COMPOSITE.replace("cell", "x_mirror"))["x_mirror"]
+    monkeypatch.setattr(layout, "RECIPES", (("_mirror", lambda *args: None, (("single", 60),)),))
+    with pytest.raises(ValueError, match="offers no arrangement"):
+        area.options(kits.load("sky130"), sub)

@@ -320,7 +320,8 @@ def group(script, kit, device, rows, body, ring, origin=(0, 0), probes=None, fol
     Each row has its own met2 tracks over its gates, contacts and gate stubs reach them through via1, and
     the tracks of a net in several rows meet on a metal1 jog left of the rows. The tracks of nets in
     links cross the ring on metal2 and end on a via1 at x = link_x[net] outside it, where the caller
-    joins them on metal1. extent (left, right) widens the ring's inside to line up with other rings."""
+    joins them on metal1, so they need no jog. extent (left, right) widens the ring's inside to line up
+    with other rings."""
     rules = kit.RULES
     probes = probes or Probes(kit, device, folder)
     gap, pitch, bus_w = rules["unit_gap"], rules["track_pitch_over"], rules["track_width_over"]
@@ -371,11 +372,13 @@ def group(script, kit, device, rows, body, ring, origin=(0, 0), probes=None, fol
             script.via("via1", (x0 + x1) // 2, yc)
             spans.setdefault((net, yc), []).append((x0 + x1) // 2)
 
-    # metal1 jogs left of the rows join the tracks of one net, except the body net, which the ring joins
+    # metal1 jogs left of the rows join the tracks of one net, except the body net, which the ring joins,
+    # and the linked nets, whose column outside the ring joins them
     rows_of_net = {}
     for net, yc in spans:
         rows_of_net.setdefault(net, []).append(yc)
-    jogged = [net for net in sorted(rows_of_net, key=str) if len(rows_of_net[net]) > 1 and net != body]
+    jogged = [net for net in sorted(rows_of_net, key=str) if len(rows_of_net[net]) > 1 and net != body
+              and net not in links]
     jog_pitch = rules["bus_pitch"]
     jog_x = {net: ox - (i + 1) * jog_pitch for i, net in enumerate(jogged)}
     left = min([ox] + [x - via1 for x in jog_x.values()])

@@ -33,6 +33,12 @@ def centroid(places):
     return x, y
 
 
+def limit(shortest):
+    """How far apart in um two halves' centroids may lie: half the pitch of a piece with the shortest
+    gate (its gate, the two contacted ends and the gap to the next piece)."""
+    return (shortest + 0.58 + 0.6) / 2
+
+
 def gate_verdict(layers, record):
     """(line, ok) for a sub-cell of transistor rows: each recorded gate must be drawn, and the two halves'
     centroids must lie within half the pitch of the halves' shortest piece of each other."""
@@ -63,8 +69,7 @@ def gate_verdict(layers, record):
     if not found[0] or not found[1]:
         raise Unusable("a half has no gate in the record")
     (xa, ya), (xb, yb) = centroid(found[0]), centroid(found[1])
-    # a piece's pitch: its gate, the two contacted ends and the gap to the next piece
-    tolerance = (shortest + 0.58 + 0.6) / 2
+    tolerance = limit(shortest)
     apart = max(abs(xa - xb), abs(ya - yb))
     text = (f"halves {'+'.join(halves[0])} at ({xa:.3f}, {ya:.3f}) and {'+'.join(halves[1])} at "
             f"({xb:.3f}, {yb:.3f}) um, {apart:.3f} um apart, at most {tolerance:.3f}")

@@ -1,5 +1,6 @@
 """Area model of lpf2's sub-cells: each drawn box predicted from the units of the kit's unit table, without Magic."""
 
+import dataclasses
 import math
 
 from ... import kits
@@ -32,26 +33,45 @@ class UnitModel(rows.Probes):
         super().__init__(kit, device, None)
 
 
-def group_box(kit, group_rows, body, model):
-    """Jog channel left of the rows, span of the rows, and height of one group's ring, in nm."""
+def group_box(kit, group_rows, body, model, links):
+    """Jog channel left of the rows, span of the rows, and height of one group's ring, in nm; the nets
+    in links meet on their columns outside the ring and take no jog."""
     rules = kit.RULES
     places = {}
     for index, row in enumerate(group_rows):
         for net in rows.row_shape(row, model, rules, body).order:
             places.setdefault(net, set()).add(index)
-    jogs = sum(1 for net, found in places.items() if len(found) > 1 and net != body)
+    jogs = sum(1 for net, found in places.items() if len(found) > 1 and net != body and net not in links)
     left = jogs * rules["bus_pitch"] + rules["via1"] if jogs else 0
     ring = 2 * (rules["ring_clearance"] + rules["ring_width"])
     return left, layout.group_span(kit, group_rows, model), rows.rows_height(group_rows, model, rules, body) + ring
 
 
-def predict(kit, sub):
-    """Predicted outer box (width, height) in um of a sub-cell of transistor rows."""
-    data = kit.LPF2
+@dataclasses.dataclass(frozen=True)
+class Option:
+    """One arrangement of a sub-cell and its predicted outer box in um."""
+
+    shape: object
+    beside: bool
+    width: float
+    height: float
+
+    @property
+    def area(self):
+        return self.width * self.height
+
+    @property
+    def fits(self):
+        """No wider than the room under an array, and no side longer than MAX_ASPECT times the other."""
+        return (self.width <= layout.MAX_WIDTH
+                and max(self.width, self.height) <= layout.MAX_ASPECT * min(self.width, self.height))
+
+
+def arranged(kit, n_rows, p_rows, models):
+    """Predicted boxes (width, height, beside) in nm of a sub-cell's NMOS and PMOS rows: every group one
+    over another, and the NMOS groups left of the PMOS groups where it has both."""
     rules = kit.RULES
-    nmos, pmos = kits.device(kit, data["nmos"]), kits.device(kit, data["pmos"])
-    n_rows, p_rows, _ = layout.recipe(sub.name)(kit, nmos, pmos, layout.composites(sub.fets))
-    models = {nmos.name: UnitModel(kit, nmos), pmos.name: UnitModel(kit, pmos)}
+    nmos, pmos = kits.device(kit, kit.LPF2["nmos"]), kits.device(kit, kit.LPF2["pmos"])
     groups = [(nmos, "vss", c) for c in layout.chunks(kit, n_rows, "vss", models[nmos.name])]
     groups += [(pmos, "vdd", c) for c in layout.chunks(kit, p_rows, "vdd", models[pmos.name]) if p_rows]
     shared = layout.shared_nets([(g[2], g[1]) for g in groups])
@@ -59,7 +79,7 @@ def predict(kit, sub):
 
     def column(members):
         """Rings one over another, all as wide as the widest."""
-        boxes = [group_box(kit, g[2], g[1], models[g[0].name]) for g in members]
+        boxes = [group_box(kit, g[2], g[1], models[g[0].name], shared) for g in members]
         width = max(b[0] for b in boxes) + max(b[1] for b in boxes) + 2 * (rules["ring_clearance"]
                                                                            + rules["ring_width"])
         height = 0
@@ -69,18 +89,61 @@ def predict(kit, sub):
             height += box[2]
         return width, height
 
-    # one over another, or the NMOS groups left of the PMOS groups: the smaller box, as the drawer picks
     width, height = column(groups)
     if shared:
-        width += layout.LINK_SPACE + (len(shared) - 1) * pitch + rules["via1"] // 2
+        width += layout.LINK_SPACE + (len(shared) - 1) * pitch + rules["via1"]
+    found = [(width, height, False)]
     left = [g for g in groups if g[0].polarity == "n"]
     right = [g for g in groups if g[0].polarity == "p"]
     if left and right:
         (lw, lh), (rw, rh) = column(left), column(right)
         channel = 2 * layout.RING_SPACE + max(len(shared) - 1, 0) * pitch
-        if (lw + channel + rw) * max(lh, rh) < width * height:
-            width, height = lw + channel + rw, max(lh, rh)
-    return width / 1000, height / 1000
+        found.append((lw + channel + rw, max(lh, rh), True))
+    return found
+
+
+# options of each sub-cell already priced, by kit, subcircuit text and recipe
+PRICED = {}
+
+
+def options(kit, sub):
+    """Every arrangement of a sub-cell in every shape of its recipe, best first: those that fit before
+    those that do not, each by least box."""
+    key = (kit.NAME, sub.text, layout.recipe(sub.name))
+    if key not in PRICED:
+        PRICED[key] = tuple(priced(kit, sub))
+    return PRICED[key]
+
+
+def priced(kit, sub):
+    nmos, pmos = kits.device(kit, kit.LPF2["nmos"]), kits.device(kit, kit.LPF2["pmos"])
+    models = {nmos.name: UnitModel(kit, nmos), pmos.name: UnitModel(kit, pmos)}
+    found = []
+    boxes_of = {}
+    for shape in layout.shapes(sub.name):
+        rows_ = layout.recipe_rows(kit, nmos, pmos, sub, shape)
+        if rows_ is None:
+            continue
+        # many shapes give the same rows
+        key = repr(rows_[:2])
+        if key not in boxes_of:
+            boxes_of[key] = arranged(kit, rows_[0], rows_[1], models)
+        for width, height, beside in boxes_of[key]:
+            found.append(Option(shape, beside, width / 1000, height / 1000))
+    if not found:
+        raise ValueError(f"{sub.name}: its recipe offers no arrangement")
+    return sorted(found, key=rank)
+
+
+def rank(option):
+    """Sort key of an option: one that fits before one that does not, then the least box."""
+    return not option.fits, option.area, option.width, str(option.shape), option.beside
+
+
+def predict(kit, sub):
+    """Predicted outer box (width, height) in um of a sub-cell of transistor rows, as the drawer draws it."""
+    best = options(kit, sub)[0]
+    return best.width, best.height
 
 
 def array_pitch(kit, device):

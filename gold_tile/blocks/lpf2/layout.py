@@ -20,12 +20,14 @@ from ...cells.rows import Piece
 from .sizing import microns, size_params
 from ...draw import magic
 
-# a row of pieces grows no longer than this before its composites fold, um
-ROW_LENGTH = 110.0
+# Row lengths in um at which the mirror stages, the CMFB and the bias are priced by the area model;
+# the drawer draws the one it ranks first.
+ROW_LENGTHS = tuple(range(20, 201, 2))
 
-# Narrow composites fold only past this row length, um: each fold adds a contacted node with a track
-# of its own, which costs a narrow row more height than the fold saves length.
-NARROW_ROW = 180.0
+# A sub-cell fits under a MIM array no wider than this, um, and no side of it may be longer than
+# MAX_ASPECT times the other; the least box that keeps both is drawn.
+MAX_WIDTH = 100.0
+MAX_ASPECT = 4.0
 
 # vertical room between the NMOS and PMOS rings of one sub-cell, nm
 RING_SPACE = 1400
@@ -132,17 +134,22 @@ def flipped(piece):
 def folded(piece, chain, parts):
     """A strip cut into parts whose longest is as short as it can be; each cut leaves its node contacted
     on both sides."""
-    parts = min(parts, len(piece.lengths))
-    if parts <= 1:
-        return [piece]
-    count = len(piece.lengths)
-    best = None
+    ways = list(cut_ways(len(piece.lengths), parts))
+    longest = [max(sum(piece.lengths[a:b]) for a, b in zip(way, way[1:])) for way in ways]
+    least = min(longest)
+    return cut_at(piece, chain, ways[next(k for k, value in enumerate(longest) if value < least + 1e-9)])
+
+
+def cut_ways(count, parts):
+    """Bounds (0, ..., count) of every way to cut a strip of count gates into parts, or into one part
+    a gate where it has fewer."""
+    parts = max(1, min(parts, count))
     for cuts in itertools.combinations(range(1, count), parts - 1):
-        bounds = (0,) + cuts + (count,)
-        longest = max(sum(piece.lengths[a:b]) for a, b in zip(bounds, bounds[1:]))
-        if best is None or longest < best[0] - 1e-9:
-            best = (longest, bounds)
-    bounds = best[1]
+        yield (0,) + cuts + (count,)
+
+
+def cut_at(piece, chain, bounds):
+    """A strip's parts between bounds, each cut's node contacted on both parts."""
     nodes = [chain[0].d] + [f.s for f in chain]
     out = []
     for a, b in zip(bounds, bounds[1:]):
@@ -151,7 +158,7 @@ def folded(piece, chain, parts):
     return out
 
 
-def parts_for(piece, length=ROW_LENGTH):
+def parts_for(piece, length):
     return max(1, math.ceil(sum(piece.lengths) / length))
 
 
@@ -249,16 +256,13 @@ def gms_rows(kit, nmos, pmos, chains):
     return n_rows, p_rows, GM_HALVES
 
 
-def mirror_rows(kit, nmos, pmos, chains):
+def mirror_rows(kit, nmos, pmos, chains, shape):
+    """The mirror strips folded into rows as shape (kind, length in um) gives, the sinks alternating A
+    and B in two rows."""
     pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
-    sinks = [p for label, p in pieces.items() if re.fullmatch(r"k[ab]\d+", label)]
-    target = max(run_length(sinks[:max(2, len(sinks) // 2)]), NARROW_ROW)
-    parts = parts_for(pieces["ma"], target / 2)
-    cut = {label: folded(pieces[label], chains[label], parts) for label in ("ma", "mb", "oa", "ob")}
-    p_rows = []
-    for k in range(len(cut["ma"])):
-        p_rows.append([run(kit, pmos, [cut["ma"][k], flipped(cut["mb"][k])], "vdd")])
-        p_rows.append([run(kit, pmos, [cut["ob"][k], flipped(cut["oa"][k])], "vdd")])
+    p_rows = strip_rows(kit, pmos, pieces, chains, (("ma", "mb"), ("oa", "ob")), *shape)
+    if p_rows is None:
+        return None
     sinks_a = sorted((label for label in pieces if re.fullmatch(r"ka\d+", label)), key=lambda s: int(s[2:]))
     sinks_b = sorted((label for label in pieces if re.fullmatch(r"kb\d+", label)), key=lambda s: int(s[2:]))
     if len(sinks_a) == 1:
@@ -274,23 +278,88 @@ def mirror_rows(kit, nmos, pmos, chains):
     return n_rows, p_rows, halves
 
 
-def cmfb_rows(kit, nmos, pmos, chains):
+# How strips of one geometry, each matched to a twin of the other half, share their rows:
+#   single  every row holds parts of one strip, the strips of each set of parts in ABBA order upward
+#   twin    every row holds a strip's parts and its twin's mirrored about the row's centre
+#   cross   every row holds one set of parts of a strip and another set of its twin's, mirrored, and
+#           the next row the same sets with the strips swapped
+STRIP_KINDS = ("single", "twin", "cross")
+
+
+def strip_rows(kit, device, pieces, chains, pairs, kind, length):
+    """Rows of the matched strips pairs ((a, b), ...), a of one half and b its twin of the other, folded
+    so that each row comes out near length (um), at the cuts that make the longest row shortest. Each
+    kind puts both halves' gates about one centre, exactly for two pairs and within the difference of
+    a lone pair's parts. Returns None where the kind cannot balance this many pairs."""
+    first = pieces[pairs[0][0]]
+    share = length if kind == "single" else length / 2
+    best = None
+    for bounds in cut_ways(len(first.lengths), parts_for(first, share)):
+        cut = {label: cut_at(pieces[label], chains[label], bounds) for pair in pairs for label in pair}
+        found = matched_rows(cut, pairs, kind, share)
+        if found is not None:
+            # the most even parts among cuts of equal rows, so that a lone pair's rows nearly balance
+            score = (round(max(run_length(row) for row in found), 6),
+                     max(sum(part.lengths) for part in cut[pairs[0][0]]))
+            if best is None or score < best[0]:
+                best = (score, found)
+    if best is None:
+        return None
+    body = "vdd" if device.polarity == "p" else "vss"
+    return [[run(kit, device, row, body)] for row in best[1]]
+
+
+def matched_rows(cut, pairs, kind, share):
+    """Pieces of every row of the cut strips in one kind, or None where it cannot balance them."""
+    sets = balanced(cut[pairs[0][0]], share)
+    if len(pairs) == 1 and (kind == "twin" or len(sets) % 2):
+        # a lone pair has no second pair to mirror its rows, and in rows of their own its strips need
+        # an even count of sets to stand in ABBA order
+        return None
+
+    def side(label, places, flip=False):
+        return [flipped(cut[label][j]) if flip else cut[label][j] for j in (places[::-1] if flip else places)]
+
+    rows_ = []
+    if kind == "single":
+        for t, places in enumerate(sets):
+            for i, (a, b) in enumerate(pairs):
+                rows_ += [side(label, places) for label in ((a, b) if (i + t) % 2 == 0 else (b, a))]
+        return rows_
+    sets = sorted(sets, key=lambda p: -run_length([cut[pairs[0][0]][j] for j in p]))
+    t = 0
+    while sets:
+        longer = sets.pop(0)
+        shorter = sets.pop() if sets and kind == "cross" else None
+        t += 1
+        for i, (a, b) in enumerate(pairs):
+            a, b = (a, b) if (i + t) % 2 else (b, a)
+            if shorter is None:
+                rows_.append(side(a, longer) + side(b, longer, True))
+            else:
+                rows_ += [side(a, longer) + side(b, shorter, True), side(b, longer) + side(a, shorter, True)]
+    return rows_
+
+
+def balanced(parts, length):
+    """Indices of parts shared out over as few sets of length (um) as hold them, the longest part first
+    into the shortest set, so that the sets come out near equal."""
+    count = min(len(parts), max(1, math.ceil(run_length(parts) / length)))
+    places = [[] for _ in range(count)]
+    for j in sorted(range(len(parts)), key=lambda j: -sum(parts[j].lengths)):
+        min(places, key=lambda p: (run_length([parts[i] for i in p]), len(p))).append(j)
+    return [sorted(p) for p in places]
+
+
+def cmfb_rows(kit, nmos, pmos, chains, shape):
+    """The tails folded into rows as shape (kind, length in um) gives, over the sense row PA RB PB RA;
+    the diode alone."""
     if "fv" in chains:
         return cmfb_follower_rows(kit, nmos, pmos, chains)
     pieces = {label: piece_of(label, chain) for label, chain in chains.items()}
-    target = max(run_length([pieces["k"]]), run_length([pieces[k] for k in ("pa", "ra", "pb", "rb")]), NARROW_ROW)
-    parts = max(2, parts_for(pieces["ta"], target / 2))
-    if parts % 2:
-        parts += 1
-    cut = {label: folded(pieces[label], chains[label], parts) for label in ("ta", "tb")}
-    # The parts of a tail differ in length. Each pair of rows holds part j of both tails on the left and
-    # part n - 1 - j of both on the right, the tails taking turns, so both tails fill the same places.
-    p_rows = []
-    count = len(cut["ta"])
-    for k in range(count):
-        first, second = ("ta", "tb") if k % 2 == 0 else ("tb", "ta")
-        j = k // 2
-        p_rows.append([run(kit, pmos, [cut[first][j], flipped(cut[second][count - 1 - j])], "vdd")])
+    p_rows = strip_rows(kit, pmos, pieces, chains, (("ta", "tb"),), *shape)
+    if p_rows is None:
+        return None
     p_rows.append([run(kit, pmos, [pieces["pa"], pieces["rb"], flipped(pieces["pb"]), flipped(pieces["ra"])],
                        "vdd")])
     n_rows = [[run(kit, nmos, [pieces["k"]], "vss")]]
@@ -313,21 +382,15 @@ def cmfb_follower_rows(kit, nmos, pmos, chains):
 
 
 def packed_rows(kit, device, body, pieces, length):
-    """Rows no longer than length (um): the pieces of each width in order, folded where one alone is
-    longer, then a short row of one width beside a short row of another where both fit."""
+    """Rows about length (um) long: the pieces of each width cut alike, at the cuts that fill the fewest
+    rows, the parts longest first into the first row that holds them, then a short row of one width
+    beside a short row of another where both fit."""
     widths = {}
     for piece, chain in pieces:
-        for part in folded(piece, chain, parts_for(piece, length)):
-            widths.setdefault(part.width, []).append(part)
+        widths.setdefault(piece.width, []).append((piece, chain))
     rows_ = []
     for width in sorted(widths, reverse=True):
-        current = []
-        for part in widths[width]:
-            if current and run_length(current + [part]) > length:
-                rows_.append([current])
-                current = []
-            current.append(part)
-        rows_.append([current])
+        rows_ += [[row] for row in filled_rows(widths[width], length)]
     joined = []
     for row in sorted(rows_, key=lambda r: -run_length(r[0])):
         mate = next((j for j in joined if run_length(j[0]) + run_length(row[0]) <= length
@@ -339,16 +402,52 @@ def packed_rows(kit, device, body, pieces, length):
     return [[run(kit, device, r, body) for r in row] for row in joined]
 
 
-def bias_rows(kit, nmos, pmos, chains):
-    """Every reference in rows of the longest replica-source diode's length, the first diode's units
-    about the references that they feed, NMOS and PMOS apart."""
+def filled_rows(pieces, length):
+    """Pieces of one width in rows no longer than length (um) where they can be: every piece with as many
+    gates as the first cut at the same bounds, any other at its shortest parts, into as few rows as any
+    such cut fills, with the shortest longest row and then the fewest parts."""
+    first = pieces[0][0]
+    least = parts_for(first, length)
+    best = None
+    for parts in range(least, least + 3):
+        for bounds in cut_ways(len(first.lengths), parts):
+            cut = []
+            for piece, chain in pieces:
+                if len(piece.lengths) == len(first.lengths):
+                    cut += [(piece, chain, bounds, a, b) for a, b in zip(bounds, bounds[1:])]
+                else:
+                    cut += [(part, None, None, 0, len(part.lengths))
+                            for part in folded(piece, chain, parts_for(piece, length))]
+            # longest first into the first row that holds it, by the rough run length of each part
+            cut.sort(key=lambda c: -sum(c[0].lengths[c[3]:c[4]]))
+            places, spans = [], []
+            for index, (piece, _, _, a, b) in enumerate(cut):
+                span = run_length([piece]) - sum(piece.lengths) + sum(piece.lengths[a:b])
+                k = next((k for k, used in enumerate(spans) if used + span <= length), None)
+                if k is None:
+                    places.append([index])
+                    spans.append(span)
+                else:
+                    places[k].append(index)
+                    spans[k] += span
+            score = (max(spans) > length, len(places), max(spans), len(cut))
+            if best is None or score < best[0]:
+                best = (score, cut, places)
+    _, cut, places = best
+    parts = [piece if chain is None else cut_at(piece, chain, bounds)[bounds.index(a)]
+             for piece, chain, bounds, a, _ in cut]
+    return [[parts[index] for index in row] for row in places]
+
+
+def bias_rows(kit, nmos, pmos, chains, length):
+    """Every reference in rows of length (um), the first diode's units about the references that they
+    feed, NMOS and PMOS apart."""
     pieces = {label: (piece_of(label, chain), chain) for label, chain in chains.items()}
     firsts = sorted((label for label in pieces if re.fullmatch(r"n\d+", label)), key=lambda s: int(s[1:]))
     half = len(firsts) // 2
     nmos_order = firsts[:half] + sorted(label for label in pieces if label not in firsts and
                                         polarity(kit, chains[label][0].model) == "n") + firsts[half:]
     pmos_order = sorted(label for label in pieces if polarity(kit, chains[label][0].model) == "p")
-    length = max(ROW_LENGTH, max(run_length([pieces[label][0]]) for label in pmos_order))
     n_rows = packed_rows(kit, nmos, "vss", [pieces[label] for label in nmos_order], length)
     p_rows = packed_rows(kit, pmos, "vdd", [pieces[label] for label in pmos_order], length)
     return n_rows, p_rows, (set(), set())
@@ -381,19 +480,37 @@ def gate_rows(kit, nmos, pmos, chains):
     return n_rows, [], ({first}, {second})
 
 
-RECIPES = (("_g", gate_rows), ("_gm", gm_rows), ("_gms", gms_rows), ("_mirror", mirror_rows), ("_cmfb", cmfb_rows),
-           ("_bias", bias_rows))
+STRIP_SHAPES = tuple((kind, length) for kind in STRIP_KINDS for length in ROW_LENGTHS)
+
+# each recipe with the shapes it is priced at, none where it has one arrangement
+RECIPES = (("_g", gate_rows, ()), ("_gm", gm_rows, ()), ("_gms", gms_rows, ()), ("_mirror", mirror_rows, STRIP_SHAPES),
+           ("_cmfb", cmfb_rows, STRIP_SHAPES), ("_bias", bias_rows, ROW_LENGTHS))
 
 
 def has_recipe(name):
-    return any(re.search(rf"{suffix}\d*$", name) for suffix, _ in RECIPES)
+    return any(re.search(rf"{suffix}\d*$", name) for suffix, _, _ in RECIPES)
 
 
 def recipe(name):
-    for suffix, function in RECIPES:
+    """The recipe of a sub-cell and its shapes."""
+    for suffix, function, offered in RECIPES:
         if re.search(rf"{suffix}\d*$", name):
-            return function
+            return function, offered
     raise ValueError(f"no layout recipe for subcircuit {name}")
+
+
+def shapes(name):
+    return recipe(name)[1] or (None,)
+
+
+def recipe_rows(kit, nmos, pmos, sub, shape):
+    """NMOS rows, PMOS rows and halves of a sub-cell in a shape where its recipe takes one, or None
+    where the recipe does not offer that shape."""
+    function, offered = recipe(sub.name)
+    chains = composites(sub.fets)
+    if offered:
+        return function(kit, nmos, pmos, chains, shape)
+    return function(kit, nmos, pmos, chains)
 
 
 def chunks(kit, rows_, body, probes):
@@ -437,10 +554,12 @@ def column_order(left, right, nets, pitch):
 
 
 def shared_nets(groups):
-    """Nets of more than one group, each group given as its rows and its body net."""
+    """Nets of more than one group, each group given as its rows and its body net, except a net that is
+    the body of every group it is in: those rings share their sides."""
     nets = [{n for row in rows_ for r in row for p in r for n in p.nets + (p.gate,) if n} | {body}
             for rows_, body in groups]
-    return sorted(n for n in set().union(*nets) if sum(n in found for found in nets) > 1)
+    return sorted(n for n in set().union(*nets) if sum(n in found for found in nets) > 1
+                  and any(n in found and n != body for found, (_, body) in zip(nets, groups)))
 
 
 def place_groups(kit, script, groups, probes, x0, shared, link_x):
@@ -450,7 +569,8 @@ def place_groups(kit, script, groups, probes, x0, shared, link_x):
     trial = magic.Script(kit, script.cell)
     inner = []
     for device, body, ring, group_rows in groups:
-        done = rows.group(trial, kit, device, group_rows, body, ring, origin=(x0, 0), probes=probes[device.name])
+        done = rows.group(trial, kit, device, group_rows, body, ring, origin=(x0, 0), probes=probes[device.name],
+                          links=shared)
         inner.append(done.outer.enlarged(-rules["ring_width"] - rules["ring_clearance"], 0))
     extent = (min(box.left for box in inner), max(box.right for box in inner))
     drawn = []
@@ -480,14 +600,14 @@ def arrange(kit, sub, groups, probes, beside):
     script = magic.Script(kit, sub.name)
     trial = magic.Script(kit, sub.name)
     if not beside:
-        edge = max(done.outer.right for done, _ in place_groups(kit, trial, groups, probes, 0, [], {}))
+        edge = max(done.outer.right for done, _ in place_groups(kit, trial, groups, probes, 0, shared, {}))
         link_x = {net: edge + LINK_SPACE + k * pitch for k, net in enumerate(shared)}
         drawn = place_groups(kit, script, groups, probes, 0, shared, link_x)
     else:
         left = [g for g in groups if g[0].polarity == "n"]
         right = [g for g in groups if g[0].polarity == "p"]
-        probe_left = place_groups(kit, trial, left, probes, 0, [], {})
-        probe_right = place_groups(kit, trial, right, probes, 0, [], {})
+        probe_left = place_groups(kit, trial, left, probes, 0, shared, {})
+        probe_right = place_groups(kit, trial, right, probes, 0, shared, {})
         edge = max(done.outer.right for done, _ in probe_left)
         channel = 2 * RING_SPACE + max(len(shared) - 1, 0) * pitch
         x_right = edge + channel - min(done.outer.left for done, _ in probe_right)
@@ -518,26 +638,27 @@ def arrange(kit, sub, groups, probes, beside):
 
 def draw(kit, sub, folder):
     """Magic script of one sub-cell: NMOS rows in ptap rings and PMOS rows in ntap rings, stacked or
-    side by side, whichever box is smaller, their shared nets joined on metal1. Returns the script,
-    outer box, gate places and the halves of its matched groups."""
+    side by side in the shape that the area model ranks first, their shared nets joined on metal1.
+    Returns the script, outer box, gate places, the halves of its matched groups and the option drawn."""
+    # imported here because the area model imports this module
+    from . import area
+
     data = kit.LPF2
     nmos, pmos = kits.device(kit, data["nmos"]), kits.device(kit, data["pmos"])
-    chains = composites(sub.fets)
-    n_rows, p_rows, halves = recipe(sub.name)(kit, nmos, pmos, chains)
     probes = {d.name: rows.Probes(kit, d, folder) for d in (nmos, pmos)}
-    groups = [(nmos, "vss", "ptap", c) for c in chunks(kit, n_rows, "vss", probes[nmos.name])]
-    groups += [(pmos, "vdd", "ntap", c) for c in chunks(kit, p_rows, "vdd", probes[pmos.name]) if p_rows]
-    best = None
-    for beside in (False, True):
-        if beside and not p_rows:
-            continue
+    found = None
+    for option in area.options(kit, sub):
+        n_rows, p_rows, halves = recipe_rows(kit, nmos, pmos, sub, option.shape)
+        groups = [(nmos, "vss", "ptap", c) for c in chunks(kit, n_rows, "vss", probes[nmos.name])]
+        groups += [(pmos, "vdd", "ntap", c) for c in chunks(kit, p_rows, "vdd", probes[pmos.name]) if p_rows]
         try:
-            found = arrange(kit, sub, groups, probes, beside)
+            found = arrange(kit, sub, groups, probes, option.beside)
         except Crossing:
             continue
-        if best is None or found[2].area() < best[2].area():
-            best = found
-    script, drawn, outer = best
+        break
+    if found is None:
+        raise ValueError(f"{sub.name}: the link columns cross in every arrangement")
+    script, drawn, outer = found
 
     # ports in the subcircuit's order, a supply on the ring of its own tap type
     for index, net in enumerate(sub.ports, start=1):
@@ -550,7 +671,7 @@ def draw(kit, sub, folder):
         layer = kit.MAGIC["met1"] if net in ("vss", "vdd") else kit.MAGIC["met2"]
         script.port(net, layer, box.left, box.bottom, box.right, box.top, index)
     gates = [g for done, _ in drawn for g in done.gates]
-    return script, outer, gates, halves
+    return script, outer, gates, halves, option
 
 
 def group_span(kit, group_rows, probes):
@@ -631,9 +752,9 @@ def write(netlist_path, out, names=None):
         if names and name not in names or not has_recipe(name):
             continue
         with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
-            script, outer, gates, halves = draw(kit, sub, work)
+            script, outer, gates, halves, option = draw(kit, sub, work)
             record = {"given": {"netlist": netlist_path}, "resolved": {
-                "kit": kit.NAME, "cell": name,
+                "kit": kit.NAME, "cell": name, "shape": option.shape, "beside": option.beside,
                 "gate_um2": round(sum(area for _, area, _ in gates), 2),
                 "gates": [[label, round(area, 3), [box.left, box.bottom, box.right, box.top]]
                           for label, area, box in gates],

@@ -9,9 +9,9 @@ The primitives and the sub-cells share one drawer, `gold_tile/cells/rows.py`. A 
 Compared with the drawer of the previous primitives, four things changed.
 
 - Every run ends in a dummy gate of the device's least length (0.15 um for nfet_01v8_lvt, 0.35 um for pfet_01v8_lvt) at the same spacing as the gates between, tied to the run's rail.
-- The buses are metal2 tracks over the gates of their own row (0.32 um wide at 0.5 um pitch on sky130), reached by via1 from each contact strip and from a metal1 stub on each gate bar. A row with more nets than its diffusion has room for grows downward. The tracks of a net in several rows meet on a metal1 jog left of the rows.
+- The buses are metal2 tracks over the gates of their own row (0.32 um wide at 0.5 um pitch on sky130), reached by via1 from each contact strip and from a metal1 stub on each gate bar. A row with more nets than its diffusion has room for grows downward. The tracks of a net in several rows meet on a metal1 jog left of the rows, unless the net is linked to another ring, whose column outside the rings joins them anyway.
 - All rows of one tap type share one ring, split only where a ring would be taller than 27 um inside, so that no diffusion lies 15 um or more from its tap (LU.2 and LU.3). Rings of one type share their common side and are drawn equally wide.
-- The rings of one sub-cell are joined on metal1 columns outside every ring, reached by the tracks on metal2. The NMOS rings stand either under the PMOS rings or beside them, whichever gives the smaller box. In the side-by-side case the columns sit in the channel between, ordered so that no two tracks of different nets overlap. A sub-cell is thus wired on metal1 and metal2 alone.
+- The rings of one sub-cell are joined on metal1 columns outside every ring, reached by the tracks on metal2. A supply that is only the body of the rings it is in needs no column, because those rings share their sides. The NMOS rings stand either under the PMOS rings or beside them, as the area model ranks them (below). In the side-by-side case the columns sit in the channel between, ordered so that no two tracks of different nets overlap. A sub-cell is thus wired on metal1 and metal2 alone.
 
 The primitives moved to this drawer, and prims-sky130 and prims-sg13g2 pass signoff and the ring check as before (a fresh clone's CI run at commit 815fad4). Their density is the gate area of the active units over the cell's box from its LEF.
 
@@ -30,37 +30,48 @@ Each sub-cell places its halves so that their centroids coincide.
 
 | sub-cell | arrangement |
 |---|---|
-| lpf2_gm | TA and TB in one row, FKB and FKA in the row over it (a cross of equal shapes), then PA FB R R PB FA in one row with the replica in two parallel halves, then the degeneration as two strips (DA with DB, and DB with DA) of half width each. The replica source is folded into its own ntap ring. |
-| lpf2_gms | The same devices in rows of about half the length. TA, TB, FKB and FKA fill a row each, in that order from the bottom, so TA and FKA take the outer two rows and TB and FKB the inner two, about one centre. The two degeneration strips share the row above them. PA and PB stand about one replica half, and FB and FA about the other in the row above. The replica source is folded to the longest of these rows in its own ntap ring. |
-| lpf2_mirror1, lpf2_mirror2 | MA with MB in one row and OB with OA in the next. The sinks alternate A and B in two rows, or stand one over the other where there is one a side. |
-| lpf2_cmfb1, lpf2_cmfb2 | Each tail is folded in two parts of unequal length, and each pair of rows holds the long parts of both tails on the left and the short ones on the right, the tails taking turns. The sense row is PA RB PB RA. |
+| lpf2_gm, lpf2_gms | TA and TB in one row, FKB and FKA in the row over it (a cross of equal shapes), then PA FB R R PB FA in one row with the replica in two parallel halves, then the degeneration as two strips (DA with DB, and DB with DA) of half width each. The replica source is folded into its own ntap ring. |
+| lpf2_mirror1, lpf2_mirror2 | The strips MA, MB, OA and OB are folded alike and share their rows in one of the kinds below, MA paired with MB and OA with OB. The sinks alternate A and B in two rows, or stand one over the other where there is one a side. |
+| lpf2_cmfb1, lpf2_cmfb2 | The tails TA and TB are folded alike and share their rows in the single or the cross kind. The sense row is PA RB PB RA. |
 | lpf2_g1, lpf2_g2 | Each gate unit in parallel parts of at most 14 um, the two nets' parts in ABBA order, rows of up to 90 um. |
 | lpf2_c1, lpf2_c2 | caparray's centroid grid of two entries with their plates swapped. |
 
-`make check-placement CONFIG=lpf2cells-sky130` runs `gold_tile/checks/placement.py` on every sub-cell. For rows it reads the gates of the record, requires each to be drawn in the GDS (poly over diffusion over at least 98% of its box), and compares the gate-area weighted centroids of the two halves against half the pitch of the halves' shortest piece (its gate, 0.58 um of contacted ends and the 0.6 um gap). For an array it finds the units of each pair of plate nets from the layout's own connectivity and compares their centroids against half a unit. Every sub-cell passes, the worst being node 2's mirror stage at 0.61 um against 2.59 um (the drawing of commit a1c88e5). The tests plant a CMFB with both parts of TA on one side and TB on the other, and a C2 whose entries stand side by side, and both fail. Further tests hold the check just inside and just past its limit with either half on the left, weigh unequal halves by area, and make a record gate that the layout lacks, a missing record and a garbled one undecided.
+The folded strips of one geometry share their rows in one of three kinds, and the area model picks the kind and the row length.
+
+| kind | rows | example, upward (um of gate length) |
+|---|---|---|
+| single | Each row holds parts of one strip. Each set of parts stands in ABBA order upward (MA, MB, OB, OA), the next set in BAAB order. | node 2's mirror stage as drawn: MA, MB, OB, OA of 50, then MB, MA, OA, OB of 40 |
+| twin | Each row holds a strip's parts and its twin's mirrored about the row's centre, and the row over it the other pair the other way round. | MA with MB, then OB with OA |
+| cross | A long set of one strip's parts and a short set of its twin's share a row, mirrored, and the next row holds the same sets with the strips swapped. A set left over goes in twin rows, and each next set turns the order round. | node 1's mirror stage as drawn: MA 40 with MB 20, MB 40 with MA 20, OB 40 with OA 20, OA 40 with OB 20, then MB 30 with MA 30 and OA 30 with OB 30 |
+
+With two pairs every kind puts both halves about one centre exactly. A lone pair (the CMFB's tails) takes no twin rows, needs an even count of sets, and is off centre by the difference of its parts only, so each strip is cut at the bounds that make its parts most even among the cuts with the shortest longest row. A test arranges every shape that the area model prices for both mirror stages and the CMFB, without drawing, and holds each against the placement check's limit.
+
+`make check-placement CONFIG=lpf2cells-sky130` runs `gold_tile/checks/placement.py` on every sub-cell. For rows it reads the gates of the record, requires each to be drawn in the GDS (poly over diffusion over at least 98% of its box), and compares the gate-area weighted centroids of the two halves against half the pitch of the halves' shortest piece (its gate, 0.58 um of contacted ends and the 0.6 um gap). For an array it finds the units of each pair of plate nets from the layout's own connectivity and compares their centroids against half a unit. Every sub-cell passes, the worst being node 2's mirror stage at 0.50 um against 2.59 um. The tests plant a CMFB with both parts of TA on one side and TB on the other, and a C2 whose entries stand side by side, and both fail. Further tests hold the check just inside and just past its limit with either half on the left, weigh unequal halves by area, and make a record gate that the layout lacks, a missing record and a garbled one undecided.
 
 ## Area model
 
 `gold_tile/blocks/lpf2/area.py` predicts every sub-cell's box without drawing. It runs the same arrangement as the drawer with a unit model in place of the generator's units (each gate L + 0.58 um long and W + 0.57 um high with the nfet's gate contact, W + 0.615 um with the pfet's), read from the kit's unit table, which `make units` probes from the generator and which the drawer reads too, the drawer's track pitch, row and ring spacing, and the count of jogs and link columns. A MIM array's box comes from its grid with a pitch and margin read off the drawn C1 and C2. The sizing report (`lpf2_sizing.md`) lists every sub-cell with its instances, devices, gate or MIM area, predicted box and density, and the block box that the floorplan implies. `tests/test_lpf2_layout.py` holds every predicted box within 10% of the drawn one, and lpf2cells-sky130 fails any sub-cell whose box grows 10% past the prediction. The model runs the drawer's own arrangement and row arithmetic, so this comparison tests the unit and array constants and the count of rings, jogs and link columns, not the arrangement itself. The array constants were read off the drawn C1 and C2, so the arrays agree by construction at this sizing.
 
+The mirror stages, the CMFB and the bias have many arrangements, and the model picks the one that the drawer draws. Each recipe is priced at every row length from 20 to 200 um in steps of 2 um (the mirror stages and the CMFB in each kind of the table above), stacked and side by side. An arrangement fits when it is at most 100 um wide, so that it stands under a MIM array, and no side of it is more than four times the other. The model ranks those that fit before those that do not, each by least box, and the drawer draws the first one whose link columns can be ordered. The bias has no matched halves, so its pieces of each width are cut alike at the bounds that fill the fewest rows no longer than the row length, and short rows of different widths share a row where both fit.
+
 ## Sub-cells
 
-These boxes are from the drawing of commit a1c88e5 (the sizing of commit a0792fc), except lpf2_gms, which was redrawn with its own recipe (below) at the same sizing. The worst prediction differs from its drawing by 0.34% (lpf2_gms).
+These boxes are from the drawing of the sizing of commit a0792fc with the arrangements above. Every prediction of a transistor sub-cell equals its drawing to 0.01 um, and the arrays differ by 0.02%.
 
-| sub-cell | instances | devices | gate or MIM area (um2) | predicted box (um) | drawn box (um) | drawn (um2) | density |
-|---|---|---|---|---|---|---|---|
-| lpf2_gm | 2 | 28 | 4,046 | 115.4 x 56.9 | 115.6 x 56.9 | 6,575 | 62% |
-| lpf2_gms | 2 | 28 | 1,003 | 46.9 x 55.4 | 47.1 x 55.4 | 2,607 | 38% |
-| lpf2_mirror1 | 1 | 32 | 1,147 | 266.2 x 9.0 | 266.2 x 9.0 | 2,388 | 48% |
-| lpf2_mirror2 | 1 | 24 | 382 | 221.8 x 7.9 | 221.8 x 7.9 | 1,758 | 22% |
-| lpf2_cmfb1, lpf2_cmfb2 | 1 each | 16 | 191 | 126.8 x 13.5 | 126.8 x 13.5 | 1,706 | 11% |
-| lpf2_bias | 1 | 84 | 2,926 | 184.8 x 41.6 | 185.0 x 41.6 | 7,695 | 38% |
-| lpf2_g1 | 1 | 4 | 826 | 78.6 x 16.7 | 78.6 x 16.7 | 1,316 | 63% |
-| lpf2_g2 | 1 | 8 | 1,595 | 81.1 x 32.0 | 81.2 x 32.0 | 2,601 | 61% |
-| lpf2_c1 | 1 | 4 MIM | 808 | 123.4 x 62.3 | 123.4 x 62.3 | 7,680 | 11% |
-| lpf2_c2 | 1 | 8 MIM | 1,615 | 123.4 x 79.1 | 123.4 x 79.1 | 9,761 | 17% |
+| sub-cell | instances | devices | gate or MIM area (um2) | arrangement | predicted box (um) | drawn box (um) | drawn (um2) | density |
+|---|---|---|---|---|---|---|---|---|
+| lpf2_gm | 2 | 28 | 4,046 | its own, stacked | 114.0 x 56.9 | 114.0 x 56.9 | 6,484 | 62% |
+| lpf2_gms | 2 | 28 | 1,003 | its own, stacked | 64.9 x 33.2 | 64.9 x 33.2 | 2,152 | 47% |
+| lpf2_mirror1 | 1 | 32 | 1,147 | cross at 60 um, stacked | 78.9 x 34.3 | 78.9 x 34.3 | 2,705 | 42% |
+| lpf2_mirror2 | 1 | 24 | 382 | single at 46 um, stacked | 63.5 x 30.7 | 63.5 x 30.7 | 1,949 | 20% |
+| lpf2_cmfb1, lpf2_cmfb2 | 1 each | 16 | 191 | single at 44 um, stacked | 57.7 x 23.4 | 57.7 x 23.4 | 1,352 | 14% |
+| lpf2_bias | 1 | 84 | 2,926 | rows of 88 um, stacked | 100.0 x 63.8 | 100.0 x 63.8 | 6,376 | 46% |
+| lpf2_g1 | 1 | 4 | 826 | its own | 78.6 x 16.7 | 78.6 x 16.7 | 1,316 | 63% |
+| lpf2_g2 | 1 | 8 | 1,595 | its own | 80.4 x 32.0 | 80.4 x 32.0 | 2,576 | 62% |
+| lpf2_c1 | 1 | 4 MIM | 808 | caparray | 123.4 x 62.3 | 123.4 x 62.3 | 7,680 | 11% |
+| lpf2_c2 | 1 | 8 MIM | 1,615 | caparray | 123.4 x 79.1 | 123.4 x 79.1 | 9,761 | 17% |
 
-The narrow PMOS composites (0.84 and 2.52 um wide) set the low densities of the mirror stages, the CMFB and the bias, because each of their rows needs room for its tracks. The arrays are mostly dummy ring, since each holds only four or eight units of 14.21 um.
+The narrow PMOS composites (0.84 and 2.52 um wide) set the low densities of the mirror stages, the CMFB and the bias, because each of their rows needs room for its tracks. Folding adds to that, since each cut is a contacted node with a track in two rows and a jog between them. Both mirror stages are therefore larger than with their strips unfolded (2,388 and 1,758 um2 in the drawing of commit a1c88e5, 266 and 222 um long). Single rows of whole strips would take 2,537 and 1,972 um2, but at 100.8 um they are just too wide. The arrays are mostly dummy ring, since each holds only four or eight units of 14.21 um.
 
 ## The small input stage
 
