@@ -20,16 +20,22 @@ def test_room_between_cells_keeps_two_nwells_apart():
     assert floorplan.spacing("sky130") == (1.9, 0.5, 0.5)
 
 
-def test_channel_under_an_array_is_as_wide_as_its_nets():
-    # lpf2_bias has eight ports (ibias, nb, pb, ps, nbs, pss, vdd, vss): eight metal2 tracks of 0.5 um and
-    # 1.9 um between the rings beside the channel
+BIAS_PORTS = ("ibias", "nb", "pb", "ps", "nbs", "pss", "vdd", "vss")
+
+
+@pytest.mark.parametrize("width, where, tracks, wide", [(100, "left of lpf2_bias", 4, 3.9),
+                                                       (108, "beneath lpf2_bias", 8, 5.9)])
+def test_channel_under_an_array_is_as_wide_as_its_nets(width, where, tracks, wide):
+    # lpf2_bias has eight ports (ibias, nb, pb, ps, nbs, pss, vdd, vss). In a room 110 um wide a 100 um cell
+    # leaves room for four of them each side on metal1: 4 x 0.5 + 1.9 = 3.9 um a side, and 100 + 2 x 3.9
+    # fits in 110. A 108 um cell does not, so all eight run beneath it on metal2: 8 x 0.5 + 1.9 = 5.9 um.
     found = boxes_of({"lpf2_gm": (100, 50), "lpf2_c1": (120, 60)})
-    found.update(boxes_of({"lpf2_bias": (100, 30)}, ("ibias", "nb", "pb", "ps", "nbs", "pss", "vdd", "vss")))
+    found.update(boxes_of({"lpf2_bias": (width, 30)}, BIAS_PORTS))
     found["lpf2_c1"]["free"] = (5.0, 110.0, 50.0, 5.0)
     plan = floorplan.floorplan(found)
-    channel = next(c for c in plan["channels"] if "beneath lpf2_bias" in c["where"])
-    assert channel["width_um"] == pytest.approx(5.9)
-    assert len(channel["nets"]) == 8
+    channel = next(c for c in plan["channels"] if where in c["where"])
+    assert channel["width_um"] == pytest.approx(wide)
+    assert len(channel["nets"]) == tracks
 
 
 @pytest.mark.parametrize("first, second", [("lpf2_g1", "lpf2_mirror1"), ("lpf2_mirror1", "lpf2_g1")])
@@ -38,8 +44,8 @@ def test_cells_under_an_array_stand_on_its_axis(first, second):
     found["lpf2_c1"]["free"] = (6.0, 108.0, 70.0, 4.0)
     plan = floorplan.floorplan(found)
     placed = plan["stacks"]["lpf2_c1"]
-    assert {cell for cell, _, _, _ in placed} == {first, second}
-    for cell, x, _, _ in placed:
+    assert {cell for cell, _, _, _, _ in placed} == {first, second}
+    for cell, x, _, _, _ in placed:
         assert x + found[cell]["width_um"] / 2 == pytest.approx(6.0 + 108.0 / 2)
     line, ok = placement.floorplan_verdict(floorplan.record(found, plan))
     assert ok, line
@@ -138,13 +144,13 @@ def test_planted_cell_off_the_axis_of_its_array_fails(lpf2_cells, tmp_path, monk
     record = json.loads((lpf2_cells / name / f"{name}.json").read_text())["resolved"]
     original = overlay.places
 
-    def shifted(array_box, extent, boxes, channels):
+    def shifted(array_box, extent, boxes, gaps, side):
         # every cell 2 um left of where the array's axis puts it
-        return [(x - 2000, y) for x, y in original(array_box, extent, boxes, channels)]
+        return [(x - 2000, y) for x, y in original(array_box, extent, boxes, gaps, side)]
 
     monkeypatch.setattr(overlay, "places", shifted)
-    stacked = list(zip([cell for cell, _ in record["under"]], record["channels_um"]))
-    overlay.build(str(lpf2_cells), record["array"], stacked, out=str(tmp_path / name))
+    stacked = list(zip([cell for cell, _ in record["under"]], record["gaps_um"]))
+    overlay.build(str(lpf2_cells), record["array"], stacked, record["side_um"], out=str(tmp_path / name))
     line, status = placement.check(str(tmp_path / name / f"{name}.gds"), str(tmp_path / name / f"{name}.json"))
     assert status == 1, line
 

@@ -96,6 +96,19 @@ def test_area_model_within_ten_percent(lpf2_cells, lpf2_netlist, name):
     assert predicted["box_um2"] == pytest.approx(drawn["width_um"] * drawn["height_um"], rel=0.10)
 
 
+@pytest.mark.parametrize("name", ["lpf2_c1", "lpf2_c2"])
+def test_room_under_an_array_is_its_mim_extent(lpf2_cells, lpf2_netlist, name):
+    import klayout.db as db
+    x, width, height, y = area.boxes(kits.load("sky130"), open(lpf2_netlist).read())[name]["free"]
+    drawing = db.Layout()
+    drawing.read(str(lpf2_cells / name / f"{name}.gds"))
+    top = drawing.top_cell()
+    box, mim = top.bbox(), db.Region(top.begin_shapes_rec(drawing.find_layer(97, 44))).bbox()
+    # placed by the drawing's lower left corner, as the floorplan places it
+    drawn = ((mim.left - box.left) / 1000, (mim.bottom - box.bottom) / 1000, mim.width() / 1000, mim.height() / 1000)
+    assert (x, y, width, height) == pytest.approx(drawn, abs=0.01)
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_sub_cell_rings_and_dummies(lpf2_cells, name):
     result = rings.check(str(lpf2_cells / name / f"{name}.gds"), name, "sky130")
@@ -195,7 +208,7 @@ def test_planted_lpf2_gms_with_both_tail_rows_of_one_half_below_fails(lpf2_netli
         n_rows[1], n_rows[3] = n_rows[3], n_rows[1]
         return n_rows, p_rows, halves
 
-    monkeypatch.setattr(layout, "RECIPES", (("_gms", rows_apart),) + layout.RECIPES)
+    monkeypatch.setattr(layout, "RECIPES", (("_gms", rows_apart, ()),) + layout.RECIPES)
     layout.write(lpf2_netlist, str(tmp_path), ["lpf2_gms"])
     cell = tmp_path / "lpf2_gms"
     line, found = placement.check(str(cell / "lpf2_gms.gds"), str(cell / "lpf2_gms.json"))
@@ -212,7 +225,7 @@ def test_lpf2_gms_stands_within_lpf2_gm_and_shrinks_their_group(lpf2_netlist, mo
     kit = kits.load("sky130")
     text = open(lpf2_netlist).read()
     found = area.boxes(kit, text)
-    monkeypatch.setattr(layout, "RECIPES", (("_gms", layout.gm_rows),) + layout.RECIPES)
+    monkeypatch.setattr(layout, "RECIPES", (("_gms", layout.gm_rows, ()),) + layout.RECIPES)
     unfolded = area.boxes(kit, text)
     assert found["lpf2_gms"]["height_um"] <= found["lpf2_gm"]["height_um"]
     assert found["lpf2_gm"]["box_um2"] == unfolded["lpf2_gm"]["box_um2"]
@@ -271,10 +284,12 @@ def test_floorplan_places_every_cell_once_without_overlap():
     assert plan["area_um2"] >= plan["cells_um2"]
 
 
-@pytest.mark.parametrize("height, fits", [(26.5, True), (26.7, False)])
-def test_cell_under_an_array_only_where_its_room_holds_it(height, fits):
-    # a room 30 um high holds the cell over a channel of its three nets: 3 x 0.5 + 1.9 um
-    found = boxes_of({"lpf2_gm": (100, 50), "lpf2_c1": (120, 60), "lpf2_g1": (80, height)})
+@pytest.mark.parametrize("width, height, fits", [(80, 29.9, True), (80, 30.1, False), (105, 26.5, True),
+                                                 (105, 26.7, False)])
+def test_cell_under_an_array_only_where_its_room_holds_it(width, height, fits):
+    # a room 110 x 30 um: an 80 um cell leaves room for its three nets beside it (two tracks of 0.5 um and
+    # 1.9 um a side), a 105 um cell does not and stands over a channel of them, 3 x 0.5 + 1.9 um
+    found = boxes_of({"lpf2_gm": (100, 50), "lpf2_c1": (120, 60), "lpf2_g1": (width, height)})
     found["lpf2_c1"]["free"] = (5.0, 110.0, 30.0, 25.0)
     plan = floorplan.floorplan(found)
     assert ("lpf2_g1" in plan["under"]) == fits

@@ -175,6 +175,8 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
     unit = units.capacitor(kit, device, width, length) or probe(kit, device, width, length, folder)
     params = unit_params(device, width, length)
     draw = Drawing(kit, cell, rules)
+    if plates_only(device, nets):
+        return plate_layout(draw, device, unit, params, rows, nets, tops, ports)
     script = draw.script
     bottom, shield, track, top, escape = device.bottom, device.shield, device.track, device.top, device.escape
     tab, tab_via = rules["cap_tab"], rules["cap_tab_via"]
@@ -330,23 +332,13 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
                                    bus_y[net] + bus_w // 2))
 
     # ptap ring, joined to the shield on both sides
-    clear, ring_w = rules["ring_clearance"], rules["ring_width"]
     lowest_bus = min(bus_y.values()) - bus_w // 2
-    inner = kdb.Box(shield_box.left - clear, lowest_bus - clear, shield_box.right + clear, shield_box.top + clear)
-    outer = inner.enlarged(ring_w, ring_w)
-    ring(draw, inner, outer)
-    tie = rules["tie_width"] // 2
-    for x_ring, x_edge in ((inner.left - ring_w // 2, shield_box.left), (inner.right + ring_w // 2, shield_box.right)):
-        for y in range(shield_box.bottom + ring_w, shield_box.top - 4 * ring_w, max(pitch_y, 4 * ring_w)):
-            y_top = draw.stair(shield, "met1", x_ring, y)
-            draw.paint(shield, kdb.Box(min(x_ring, x_edge) - tie, y_top - tie, max(x_ring, x_edge) + tie,
-                                       y_top + tie))
+    inner, outer = grounded_ring(draw, shield, shield_box, lowest_bus, pitch_y)
 
     # ports on metal in the top cell
     for index, net in enumerate(ports, start=1):
         if net == "vss":
-            side = kdb.Box(outer.left + ring_w, outer.bottom, outer.left + 2 * ring_w, inner.bottom)
-            script.port(net, kit.MAGIC["met1"], side.left, side.bottom, side.right, side.top, index)
+            vss_port(draw, inner, outer, index)
         elif net in bus_y:
             x0 = min(bus_x[net]) - bus_w // 2
             script.port(net, kit.MAGIC[shield], x0, bus_y[net] - bus_w // 2, x0 + bus_w, bus_y[net] + bus_w // 2,
@@ -357,6 +349,122 @@ def layout(kit, device, width, length, rows, nets, tops, ports, cell, folder):
             script.port(net, kit.MAGIC[line["layer"]], line["x0"], line["y"] - half, line["x0"] + line["width"],
                         line["y"] + half, index)
     return script, outer
+
+
+def plates_only(device, nets):
+    """Whether an array is wired on its plates' own two metals. The device must ask for it, and every
+    bottom net must be a top net too, so that each column's bottom plates and each bar carry one net."""
+    tops = {t for t, _ in nets}
+    return bool(dict(device.rules).get("own_metals")) and all(b in tops for _, b in nets)
+
+
+def plate_layout(draw, device, unit, params, rows, nets, tops, ports):
+    """Tcl for an array of plate-swapped entries joined on their plates' own two metals. The bottom plates
+    leave through the generator's contact strips on the top metal, so the metal below holds an unbroken
+    shield and nothing of the array lies lower."""
+    kit, rules, script = draw.kit, draw.rules, draw.script
+    bottom, shield, top = device.bottom, device.shield, device.top
+    space, strap_w, bar_w = rules["strap_space"], rules["strap_width"], rules["escape_width"]
+    columns, height = len(rows[0]), len(rows)
+    pitch_x = unit.bbox.width() + rules["cap_gap_x"]
+    pitch_y = unit.bbox.height() + rules["cap_gap_y"]
+
+    # channels for the bars, the first top net's under the top dummy row and the second's over the bottom one
+    lift = {row: 2 * space + bar_w - rules["cap_gap_y"] for row in (1, height - 1)}
+
+    def place_of(i, j):
+        raised = sum(extra for row, extra in lift.items() if row <= j)
+        return i * pitch_x - unit.bbox.left, j * pitch_y - unit.bbox.bottom + raised
+
+    def moved(box, i, j):
+        return box.moved(*place_of(i, j))
+
+    bar_y = [moved(unit.bbox, 0, height - 2).top + space + bar_w // 2, moved(unit.bbox, 0, 0).top + space + bar_w // 2]
+
+    # units, and each dummy's plates tied together and down to the shield beside its MIM
+    for j, row in enumerate(rows):
+        for i, label in enumerate(row):
+            if label is None:
+                continue
+            x, y = place_of(i, j)
+            script.device(device.generator, params, x, y, (unit.bbox.left, unit.bbox.bottom), f"c{i}_{j}")
+            if label == "D":
+                plate, strip = moved(unit.plate, i, j), moved(unit.strip, i, j)
+                draw.paint(top, kdb.Box(plate.left, max(plate.bottom, strip.bottom), strip.right,
+                                        min(plate.top, strip.top)))
+                tie = draw.pad(shield, bottom, 0, 0).top
+                draw.via(shield, strip.center().x, moved(unit.bbox, i, j).bottom + rules["cap_tab_via"] + tie)
+
+    # The strips of units one over another stand closer than the top metal's spacing, so those of each
+    # side column of dummies are joined, like those of each column of units.
+    for i in (0, columns - 1):
+        low, high = moved(unit.strip, i, 1), moved(unit.strip, i, height - 2)
+        draw.paint(top, kdb.Box(low.left, low.bottom, low.right, high.top))
+
+    # Each column's top plates join its top net's bar, and its strips the other net's bar, which lies
+    # in the opposite channel.
+    reach = [[], []]
+    for i in range(columns):
+        active = [j for j in range(height) if isinstance(rows[j][i], int)]
+        if not active:
+            continue
+        group = tops.index(nets[rows[active[0]][i]][0])
+        cx = moved(unit.plate, i, active[0]).center().x
+        strip, high = moved(unit.strip, i, active[0]), moved(unit.strip, i, active[-1]).top
+        if group == 0:
+            plates = (moved(unit.plate, i, active[0]).bottom, bar_y[0] + bar_w // 2)
+            strips = (bar_y[1] - bar_w // 2, high)
+        else:
+            plates = (bar_y[1] - bar_w // 2, moved(unit.plate, i, active[-1]).top)
+            strips = (strip.bottom, bar_y[0] + bar_w // 2)
+        draw.paint(top, kdb.Box(cx - strap_w // 2, plates[0], cx + strap_w // 2, plates[1]))
+        draw.paint(top, kdb.Box(strip.left, strips[0], strip.right, strips[1]))
+        reach[group].append(cx)
+        reach[1 - group].append(strip.center().x)
+
+    # the bars, out at the left and at the right side of the array
+    array_right = (columns - 1) * pitch_x + unit.bbox.width()
+    bars = [(0, max(reach[0]) + bar_w // 2), (min(reach[1]) - bar_w // 2, array_right)]
+    for (x0, x1), y in zip(bars, bar_y):
+        draw.paint(top, kdb.Box(x0, y - bar_w // 2, x1, y + bar_w // 2))
+
+    # shield under the whole array, tied to the ptap ring around it
+    shield_box = kdb.Box(0, 0, array_right, moved(unit.bbox, 0, height - 1).top)
+    draw.paint(shield, shield_box)
+    inner, outer = grounded_ring(draw, shield, shield_box, shield_box.bottom, pitch_y)
+
+    # ports on metal in the top cell, each at its bar's outer end
+    for index, net in enumerate(ports, start=1):
+        if net == "vss":
+            vss_port(draw, inner, outer, index)
+            continue
+        group = tops.index(net)
+        x = 0 if group == 0 else array_right - bar_w
+        y = bar_y[group]
+        script.port(net, kit.MAGIC[top], x, y - bar_w // 2, x + bar_w, y + bar_w // 2, index)
+    return script, outer
+
+
+def grounded_ring(draw, shield, shield_box, lowest, pitch_y):
+    """The ptap ring around the shield and down to lowest, tied to the shield on its left and right sides."""
+    rules = draw.rules
+    clear, ring_w = rules["ring_clearance"], rules["ring_width"]
+    inner = kdb.Box(shield_box.left - clear, lowest - clear, shield_box.right + clear, shield_box.top + clear)
+    outer = inner.enlarged(ring_w, ring_w)
+    ring(draw, inner, outer)
+    tie = rules["tie_width"] // 2
+    for x_ring, x_edge in ((inner.left - ring_w // 2, shield_box.left), (inner.right + ring_w // 2, shield_box.right)):
+        for y in range(shield_box.bottom + ring_w, shield_box.top - 4 * ring_w, max(pitch_y, 4 * ring_w)):
+            y_top = draw.stair(shield, "met1", x_ring, y)
+            draw.paint(shield, kdb.Box(min(x_ring, x_edge) - tie, y_top - tie, max(x_ring, x_edge) + tie,
+                                       y_top + tie))
+    return inner, outer
+
+
+def vss_port(draw, inner, outer, index):
+    ring_w = draw.rules["ring_width"]
+    side = kdb.Box(outer.left + ring_w, outer.bottom, outer.left + 2 * ring_w, inner.bottom)
+    draw.script.port("vss", draw.kit.MAGIC["met1"], side.left, side.bottom, side.right, side.top, index)
 
 
 def ring(draw, inner, outer):

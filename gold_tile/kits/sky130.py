@@ -24,15 +24,17 @@ DEVICES = {
 # term: it widens W and L by sw_cap_mim_dw, 0.15 um at tt, and takes sw_cap_mim_ca, 2 fF/um2, over that.
 # The combined library gives cap_mim_m3_2 the same two terms as cap_mim_m3_1.
 # The top plates of cap_mim_m3_2 are on metal5, whose straps need 1.6 um of width and spacing (1.65 um here,
-# because Magic places the unit 5 nm below its probed box). Its metal3 shield keeps 0.4 um from the islands
-# (met3.3d), and its buses on metal3 are wide enough for met3's least area under a lone via.
+# because Magic places the unit 5 nm below its probed box). An array of plate-swapped entries is wired on
+# metal4 and metal5 alone (own_metals), so metal3 under it is one vss shield and metal1 and metal2 stay free.
+# Any other array takes its bottom plates down to metal2 tracks and metal3 buses. There the shield keeps
+# 0.4 um from the islands (met3.3d), and the buses are wide enough for met3's least area under a lone via.
 CAPACITORS = {
     "cap_mim_m3_1": Capacitor("cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1", "sky130::sky130_fd_pr__cap_mim_m3_1",
                               (), "met3", "met2", "met1", "met4", "met5", 2.0, 0.15, 0.0, 2.0, 30.0),
     "cap_mim_m3_2": Capacitor("cap_mim_m3_2", "sky130_fd_pr__cap_mim_m3_2", "sky130::sky130_fd_pr__cap_mim_m3_2",
                               (), "met4", "met3", "met2", "met5", "met5", 2.0, 0.15, 0.0, 2.0, 30.0,
-                              (("strap_width", 1600), ("strap_space", 1650), ("tie_width", 400), ("shield_clear", 400),
-                               ("bus_width", 600), ("bus_pitch", 1000))),
+                              (("own_metals", 1), ("strap_width", 1600), ("strap_space", 1650), ("tie_width", 400),
+                               ("shield_clear", 400), ("bus_width", 600), ("bus_pitch", 1000))),
 }
 
 # Unit finger W and L in um when the call gives none. The pair's offset spread over 30 samples
@@ -184,7 +186,7 @@ LPF2 = {
 }
 
 # MIM capacitors of lpf2 and the unit sides allowed; area and edge terms come from the kit's own files.
-# cap_mim_m3_2 leaves metal1 to metal3 free under its arrays for transistor rows and their buses.
+# cap_mim_m3_2 leaves metal1 and metal2 free under its arrays for transistor rows and their buses.
 CAPS = {
     "cap_mim_m3_2": {"model": "sky130_fd_pr__cap_mim_m3_2", "side": (5.0, 15.0)},
 }

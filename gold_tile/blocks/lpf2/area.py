@@ -7,18 +7,24 @@ from ... import kits
 from ...cells import caparray, rows, units
 from . import layout
 
-# A MIM array of two top nets on cap_mim_m3_2: its grid pitch over the unit's side, and its margin outside
-# the grid (ring, shield, top-plate channels and bottom-plate buses), in um. The y terms are read off the
-# drawn C1 and C2 of lpf2 (3 and 4 rows of 14.21 um sites); x takes the 1.2 um gap and 0.2 um of plate
-# each side, and its margin is what their width leaves. inset, read off the same drawings, is how far the
-# units' extent stays inside the box on the left, the right and the top.
+# A MIM array of two top nets with their plates swapped, by its grid pitch over the unit's side and its
+# margin outside the grid (ring, channels of the top-plate bars), in um. inset places the MIM extent in the
+# box as (left, right, top, bottom). Left and bottom are taken from the drawing's lower left corner, right
+# and top from the upper right corner of the box that the model predicts, so that the room under the array
+# is the extent itself where the floorplan places the drawing by its lower left corner.
+#
+# On sky130, cap_mim_m3_2's x pitch is the generator's unit (the side and 3.6 um) and the 1.2 um gap,
+# and y the unit (the side and 0.81 um) and 1.2 um. The margins and insets are read off the drawn C1 and
+# C2 of lpf2 (6 columns of 14.21 um sites, 3 and 4 rows), which both boxes meet to 0.01 um. Its plates
+# are joined on metal4 and metal5 alone, so the room for cells wired on metal1 and metal2 is the whole
+# MIM extent.
 #
 # On ihp-sg13g2, cap_cmim's terms are read off caparray drawings of two plate-swapped entries at unit sides
 # of 7.46, 10.55, 14.92 and 21.1 um, in grids of 6 and 10 columns and 3 to 10 rows: every box agreed with
 # them to 0.01 um. Its bottom-plate tracks run on metal3, so the room for cells wired on metal1 and metal2
 # is the whole MIM extent, which keeps inside the box by the four insets (left, right, top, bottom).
-ARRAY_PITCH = {("sky130", "cap_mim_m3_2"): {"x": 1.6, "y": 2.66, "margin_x": 28.52, "margin_y": 11.65,
-                                             "inset": (5.775, 8.575, 2.435)},
+ARRAY_PITCH = {("sky130", "cap_mim_m3_2"): {"x": 4.8, "y": 2.01, "margin_x": 1.2, "margin_y": 8.6,
+                                             "inset": (1.725, 4.275, 1.485, 1.725)},
                ("sg13g2", "cap_cmim"): {"x": 4.68, "y": 3.95, "margin_x": 11.8, "margin_y": 16.6,
                                         "inset": (7.03, 9.51, 14.73, 5.88)}}
 
@@ -161,27 +167,15 @@ def predict_array(kit, device, side, counts, nets):
             len(grid) * (side + pitch["y"]) + pitch["margin_y"])
 
 
-# Under cap_mim_m3_2 the array shields metal3, so cells wired on metal1 and metal2 may stand under it,
-# above the metal2 tracks that take the lower rows' bottom plates down to the buses. Those tracks end
-# 2.9 um over the bottom of the last row of entries (in the drawn C1 and C2), and a cell keeps 1.5 um
-# from them.
-TRACK_TOP = 2.9
-UNDER_CLEAR = 1.5
-
-
 def free_under(kit, device, side, counts, nets, width, height):
     """(x, width, height, y) in um of the room under an array where a cell wired on metal1 and metal2
-    may stand, or None where the array's shield or bottom plate lies on those metals. The room keeps
-    inside the units' extent, so that the ring check takes the cell's gates for rows under the array."""
+    may stand, or None where the array's shield or wiring lies on those metals. The room is the units'
+    extent, so that the ring check takes the cell's gates for rows under the array."""
     if {device.shield, device.bottom} & {"met1", "met2"}:
         return None
-    _, grid = caparray.unit_grid(counts, nets)
-    pitch = array_pitch(kit, device)
-    left, right, top = pitch["inset"][:3]
-    if device.track in ("met1", "met2"):
-        bottom = pitch["margin_y"] / 2 + (len(grid) - 2) * (side + pitch["y"]) + TRACK_TOP + UNDER_CLEAR
-    else:
-        bottom = pitch["inset"][3]
+    if device.track in ("met1", "met2") and not caparray.plates_only(device, nets):
+        return None
+    left, right, top, bottom = array_pitch(kit, device)["inset"]
     room = height - top - bottom
     return (left, width - left - right, room, bottom) if room > 0 else None
 

@@ -68,19 +68,26 @@ def channel_width(nets, pitch, space):
 
 
 def stack(found, cells, room, space, pitch):
-    """Cells one over another in an array's room (x, width, height, y), each centred on the array's axis
-    and over a channel that takes its nets out to the array's side on metal2. Returns [(cell, x, y,
-    channel)] relative to the array's lower left, or None where they do not fit."""
+    """Cells one over another in an array's room (x, width, height, y), each centred on the array's axis.
+    Their nets leave the room on metal1 in two channels beside the stack, half the nets each, with the
+    cells space apart; where the room is too narrow for those, each cell stands over a channel of its own
+    that takes its nets out on metal2. Returns [(cell, x, y, gap beneath it, side channel)] relative to
+    the array's lower left, or None where they do not fit."""
     x, width, height, y = room
-    channels = [channel_width(found[c]["ports"], pitch, space) for c in cells]
-    total = sum(found[c]["height_um"] for c in cells) + sum(channels)
-    if total > height + 1e-9 or any(found[c]["width_um"] > width + 1e-9 for c in cells):
-        return None
-    level = y + (height - total) / 2
+    heights = [found[c]["height_um"] for c in cells]
+    widest = max(found[c]["width_um"] for c in cells)
+    side = channel_width(range(math.ceil(sum(len(found[c]["ports"]) for c in cells) / 2)), pitch, space)
+    gaps = [0.0] + [space] * (len(cells) - 1)
+    if sum(heights) + sum(gaps) > height + 1e-9 or widest + 2 * side > width + 1e-9:
+        side = 0.0
+        gaps = [channel_width(found[c]["ports"], pitch, space) for c in cells]
+        if sum(heights) + sum(gaps) > height + 1e-9 or widest > width + 1e-9:
+            return None
+    level = y + (height - sum(heights) - sum(gaps)) / 2
     places = []
-    for cell, channel in zip(cells, channels):
-        level += channel
-        places.append((cell, x + (width - found[cell]["width_um"]) / 2, level, channel))
+    for cell, gap in zip(cells, gaps):
+        level += gap
+        places.append((cell, x + (width - found[cell]["width_um"]) / 2, level, gap, side))
         level += found[cell]["height_um"]
     return places
 
@@ -166,7 +173,7 @@ ORDERS = (lambda item: -item[1] * item[2], lambda item: -max(item[1], item[2]), 
 
 def pack(found, group, stacks, space, ring):
     items = [("input stages",) + group]
-    under = {cell: (array, x, y) for array, placed in stacks.items() for cell, x, y, _ in placed}
+    under = {cell: (array, x, y) for array, placed in stacks.items() for cell, x, y, _, _ in placed}
     inputs = stages(found)
     for name in sorted(found):
         if name in inputs or name in under:
@@ -207,15 +214,23 @@ def pack(found, group, stacks, space, ring):
 
 
 def channels(found, plan, space, pitch, ring):
-    """Every kind of channel of a plan with its nets and width: under an array, the channel beneath each
-    cell carries that cell's nets out on metal2; between cells on the open floor and at the block's edge
-    the nets cross over the cells on metal3 and metal4, so those channels hold no track."""
+    """Every kind of channel of a plan with its nets and width. Under an array the nets of the cells leave
+    in two channels beside the stack on metal1, or in a channel beneath each cell on metal2. Between cells
+    on the open floor and at the block's edge the nets cross over the cells on metal3 and metal4, so those
+    channels hold no track."""
     out = []
     for array, placed in sorted(plan["stacks"].items()):
-        for cell, _, _, width in placed:
-            nets = list(found[cell]["ports"])
-            out.append({"where": f"under {array}, beneath {cell}", "nets": nets, "metal": "met2",
-                        "width_um": width})
+        if placed and placed[0][4]:
+            nets = [f"{c.split('_', 1)[1]}.{n}" for c, _, _, _, _ in placed for n in found[c]["ports"]]
+            half = math.ceil(len(nets) / 2)
+            names = ", ".join(c for c, _, _, _, _ in placed)
+            for side, part in (("left", nets[:half]), ("right", nets[half:])):
+                out.append({"where": f"under {array}, {side} of {names}", "nets": part, "metal": "met1",
+                            "width_um": placed[0][4]})
+            continue
+        for cell, _, _, width, _ in placed:
+            out.append({"where": f"under {array}, beneath {cell}", "nets": list(found[cell]["ports"]),
+                        "metal": "met2", "width_um": width})
     out.append({"where": "between neighbouring sub-cells on the open floor", "nets": [], "metal": "met3 and met4 over the cells",
                 "width_um": space})
     out.append({"where": "round the block, inside its ptap ring", "nets": [], "metal": "met3 and met4 over the cells",

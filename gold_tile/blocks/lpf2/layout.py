@@ -767,7 +767,7 @@ def write(netlist_path, out, names=None):
         plan = floorplan.floorplan(area_model.boxes(kit, netlist_text, top.name))
         for array, placed in sorted(plan["stacks"].items()):
             if placed and (not names or overlay.name_of(array) in names):
-                written += overlay.build(out, array, [(cell, channel) for cell, _, _, channel in placed])
+                written += overlay.build(out, array, [(cell, gap) for cell, _, _, gap, _ in placed], placed[0][4])
     return written
 
 

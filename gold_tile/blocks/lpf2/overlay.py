@@ -66,18 +66,19 @@ def mim_extent(layout, cell):
     return region.bbox()
 
 
-def places(array_box, extent, boxes, channels):
-    """Lower left corners in nm of cells stacked in the MIM extent, each centred on its axis over its
-    channel (um), relative to the array's lower left; ValueError where the stack does not fit."""
-    total = sum(b.height() for b in boxes) + sum(int(round(c * 1000)) for c in channels)
-    if total > extent.height() or any(b.width() > extent.width() for b in boxes):
+def places(array_box, extent, boxes, gaps, side=0.0):
+    """Lower left corners in nm of cells stacked in the MIM extent, each centred on its axis over its gap
+    (um), relative to the array's lower left, with room for a side channel (um) each side; ValueError
+    where the stack does not fit."""
+    total = sum(b.height() for b in boxes) + sum(int(round(g * 1000)) for g in gaps)
+    if total > extent.height() or any(b.width() + 2 * side * 1000 > extent.width() for b in boxes):
         raise ValueError(f"the cells under the array need {total / 1000:.2f} um of its {extent.height() / 1000:.2f} "
                          "um of MIM extent, or are wider than it")
     axis = (extent.left + extent.right) / 2
     level = extent.bottom + (extent.height() - total) / 2
     out = []
-    for box, channel in zip(boxes, channels):
-        level += channel * 1000
+    for box, gap in zip(boxes, gaps):
+        level += gap * 1000
         out.append((snap(axis - box.width() / 2) - array_box.left, snap(level) - array_box.bottom))
         level += box.height()
     return out
@@ -106,9 +107,10 @@ def subckt_ports(path, cell):
     raise ValueError(f"{path} has no subcircuit {cell}")
 
 
-def build(cells_folder, array, stacked, out=None):
+def build(cells_folder, array, stacked, side=0.0, out=None):
     """Writes NAME.gds, NAME.spice and NAME.json of the overlay of array and the stacked cells
-    [(cell, channel um)] into cells_folder/NAME (or out). Returns the written paths."""
+    [(cell, gap beneath it in um)], with side channels of side um, into cells_folder/NAME (or out).
+    Returns the written paths."""
     name = name_of(array)
     target = db.Layout()
     target.dbu = 0.001
@@ -121,7 +123,7 @@ def build(cells_folder, array, stacked, out=None):
     array_box = array_cell.bbox()
     extent = mim_extent(array_layout, array_cell)
     boxes = [read_parts[cell][1].bbox() for cell, _ in stacked]
-    corners = places(array_box, extent, boxes, [channel for _, channel in stacked])
+    corners = places(array_box, extent, boxes, [gap for _, gap in stacked], side)
     offsets = {array: (0, 0)}
     for (cell, _), corner in zip(stacked, corners):
         offsets[cell] = corner
@@ -153,7 +155,7 @@ def build(cells_folder, array, stacked, out=None):
     record = {"given": {"cells": cells_folder}, "resolved": {
         "kit": "sky130", "cell": name, "array": array, "mim_extent": [extent_moved.left, extent_moved.bottom,
                                                                       extent_moved.right, extent_moved.top],
-        "under": under, "channels_um": [channel for _, channel in stacked],
+        "under": under, "gaps_um": [gap for _, gap in stacked], "side_um": side,
         "width_um": array_box.width() / 1000, "height_um": array_box.height() / 1000}}
     with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
         paths = {ext: os.path.join(work, name + ext) for ext in (".gds", ".spice", ".json")}

@@ -73,7 +73,7 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
 `--nets TOP:BOTTOM,...` gives each entry its own two plate nets instead, one pair an entry, with at most two top nets. A floating capacitor is two entries of equal count with their plates swapped, for example `--units 8,8 --nets n1p:n1n,n1n:n1p`. The ports are then the top nets in order of first use, the bottom nets in entry order, and `vss`. In the netlist a MIM's top plate comes first, and dummies are left out.
 
-`--W` and `--L` set the unit in um, 2 by 2 on sky130 and 3 by 3 on sg13g2 by default. These sizes are chosen for matching, because with each kit's area mismatch they put 3 sigma of cdac8's MSB step at 0.11 LSB on sky130 and 0.16 LSB on sg13g2, a third of the dnl row's 0.5 LSB or less. Sizes run from 2 um (2.5 um on sg13g2) to 30 um in steps of 0.01 um. A list may hold at most 16 entries and 1024 units in all, of whole numbers from 1. A zero, a word, an empty list, a size or count past these bounds, or odd entries too many to sit within half a pitch of the centre stop the call in one line, with exit status 2 and nothing written. With `--dev cap_mim_m3_2` the top plates are on metal5, the top metal, so no wire can pass over the dummy ring. The top straps then end in a channel between the grid and the top dummy row (a second top net in one above the bottom dummy row), and the bar in each channel leaves the array at its side.
+`--W` and `--L` set the unit in um, 2 by 2 on sky130 and 3 by 3 on sg13g2 by default. These sizes are chosen for matching, because with each kit's area mismatch they put 3 sigma of cdac8's MSB step at 0.11 LSB on sky130 and 0.16 LSB on sg13g2, a third of the dnl row's 0.5 LSB or less. Sizes run from 2 um (2.5 um on sg13g2) to 30 um in steps of 0.01 um. A list may hold at most 16 entries and 1024 units in all, of whole numbers from 1. A zero, a word, an empty list, a size or count past these bounds, or odd entries too many to sit within half a pitch of the centre stop the call in one line, with exit status 2 and nothing written. With `--dev cap_mim_m3_2` the top plates are on metal5, the top metal, so no wire can pass over the dummy ring. The top straps then end in a channel between the grid and the top dummy row (a second top net in one above the bottom dummy row), and the bar in each channel leaves the array at its side. When every bottom net is also a top net, as in a floating capacitor of two plate-swapped entries, the array is wired on metal4 and metal5 alone. Each unit's bottom plate is reached through the generator's metal5 strip beside its MIM, and the strips of a column are joined into one line that runs to the channel of the other net. Each bar then carries one net, the top plates of one entry and the bottom plates of the other. Metal3 under the whole array is one unbroken shield on `vss`, and nothing of the array lies on metal1 or metal2 inside its MIM extent, which leaves room there for cells wired on those metals (lpf2 places each node's gate-capacitance rows under its array). Any other choice of nets, such as the default one, takes the bottom plates down to metal2 tracks and to metal3 buses below the array, and the shield then has holes around the via stacks.
 
 `--sim` prints `unit_ff`, the capacitance of one unit at tt, and `c_TOP_BOTTOM_ff` for every pair of plate nets (for cdac8, `c_top_b7_ff` is 1183.4 fF on sky130).
 
