@@ -7,6 +7,9 @@ import tempfile
 
 import klayout.db as db
 
+from ... import kits
+from ...draw import magic
+
 # the MIM of cap_mim_m3_2 and the label and pin purposes of Magic's GDS, sky130
 MIM_LAYER = (97, 44)
 LABEL, PIN = 5, 16
@@ -56,6 +59,36 @@ def labels(layout, cell):
             box = boxes[0] if boxes else db.Box(point.x - 50, point.y - 50, point.x + 50, point.y + 50)
             found.append((shape.text.string, info.layer, point, box))
     return found
+
+
+TIE = "lpf2_vss_tie"
+
+
+def tie_cell(kit, work):
+    """A stack from a ptap ring's metal1 down through via1 and via2 to the shield on metal3, the upper via
+    one step below the lower so that the stack leaves the ring outward. Drawn by Magic, read back."""
+    rules = kit.RULES
+    step = (rules["via1"] + rules["via2"]) // 2 + rules["via_space"]
+    script = magic.Script(kit, TIE)
+    script.via("via1", 0, 0)
+    script.via("via2", 0, -step)
+    half = rules["via2"] // 2 + kit.VIA_GROW["via2"]["met2"][1]
+    grow = kit.VIA_GROW["via1"]["met2"]
+    script.paint(kit.MAGIC["met2"], -rules["via1"] // 2 - grow[0], -step - half, rules["via1"] // 2 + grow[0], 0)
+    with open(os.path.join(work, TIE + ".tcl"), "w") as handle:
+        handle.write(script.finish(lef=False))
+    magic.run(kit, TIE + ".tcl", work)
+    return read(os.path.join(work, TIE + ".gds"))
+
+
+def ptap_rings(layout, cell, kit):
+    """Boxes of the joined ptap rings of a cell (tap under psdm), in its own coordinates."""
+    tap = layout.find_layer(*kit.GDS["tap"])
+    psdm = layout.find_layer(*kit.GDS["psdm"])
+    if tap is None or psdm is None:
+        return []
+    region = db.Region(cell.begin_shapes_rec(tap)) & db.Region(cell.begin_shapes_rec(psdm))
+    return [polygon.bbox() for polygon in region.merged().each() if polygon.holes()]
 
 
 def mim_extent(layout, cell):
@@ -128,6 +161,13 @@ def build(cells_folder, array, stacked, side=0.0, out=None):
     for (cell, _), corner in zip(stacked, corners):
         offsets[cell] = corner
 
+    kit = kits.load("sky130")
+    work = tempfile.mkdtemp(prefix="gold-tile-")
+    tie_layout, tie_top = tie_cell(kit, work)
+    shutil.rmtree(work, ignore_errors=True)
+    tie = target.create_cell(TIE)
+    tie.copy_tree(tie_top)
+
     under = []
     for cell, _ in parts:
         part_layout, part_cell = read_parts[cell]
@@ -139,6 +179,12 @@ def build(cells_folder, array, stacked, side=0.0, out=None):
         top.insert(db.CellInstArray(copy.cell_index(), db.Trans(dx, dy)))
         if cell != array:
             under.append([cell, [box.left + dx, box.bottom + dy, box.right + dx, box.top + dy]])
+            # each ptap ring of a cell under the array joined to the array's shield, so that vss is one
+            # net in metal and not only through the substrate
+            for ring in ptap_rings(part_layout, part_cell, kit):
+                x = snap((ring.left + ring.right) / 2) + dx
+                y = ring.bottom + kit.RULES["ring_width"] // 2 + dy
+                top.insert(db.CellInstArray(tie.cell_index(), db.Trans(x, y)))
 
         # the part's ports again in the top cell, under the overlay's own names
         for net, layer, point, pin in labels(part_layout, part_cell):
