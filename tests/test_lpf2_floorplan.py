@@ -167,3 +167,15 @@ def test_stack_that_does_not_fit_its_array_is_refused():
     with pytest.raises(ValueError, match="cells under the array need"):
         overlay.places(db.Box(0, 0, 100000, 60000), db.Box(5000, 5000, 95000, 55000), [db.Box(0, 0, 80000, 48000)],
                        [3.4])
+
+
+@pytest.mark.parametrize("change", [{"under": None}, {"under": [["lpf2_nothing", [0, 0, 1, 1]]]}, {"under": [[]]},
+                                    {"array": None}])
+def test_overlay_record_that_names_no_cell_or_a_missing_one_is_undecided(lpf2_cells, tmp_path, change):
+    name = overlays(lpf2_cells)[0]
+    data = json.loads((lpf2_cells / name / f"{name}.json").read_text())
+    data["resolved"].update(change)
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(data))
+    line, status = placement.check(str(lpf2_cells / name / f"{name}.gds"), str(path))
+    assert status == 2, line

@@ -120,22 +120,28 @@ def overlay_verdict(layout, layers, kit, top, record):
     """(line, ok) for an array with cells under it: every cell other than the array must stand centred on
     the axis that the array's two entries share, and hold drawn gates."""
     array = record.get("array")
-    if not isinstance(array, str):
-        raise Unusable("the record names no array")
+    under = record.get("under")
+    if not isinstance(array, str) or not isinstance(under, list):
+        raise Unusable("the record names no array or no cells under it")
+    try:
+        names = {entry[0] for entry in under}
+    except (TypeError, IndexError, KeyError):
+        raise Unusable(f"cannot read the cells under the array: {under!r}") from None
     (xa, _), (xb, _) = [centroid(units) for units in entries(layout, layers, kit)[0]]
     axis = (xa + xb) / 2
     gates = drawn_gates(layers)
     found = []
     for instance in top.each_inst():
         name = instance.cell.name
-        if name == array:
+        if name not in names:
             continue
         box = instance.bbox()
         if (gates & db.Region(box)).is_empty():
             raise Unusable(f"cell {name} under the array holds no drawn gate")
         found.append((name, (box.left + box.right) / 2000))
-    if not found:
-        raise Unusable(f"no cell stands under {array}")
+    missing = names - {name for name, _ in found}
+    if missing or not found:
+        raise Unusable(f"the layout holds no {', '.join(sorted(missing)) or 'cell under the array'}")
     worst = max(found, key=lambda item: abs(item[1] - axis))
     apart = abs(worst[1] - axis)
     text = (f"entries' axis at x = {axis:.3f} um; {', '.join(f'{n} centred at {x:.3f}' for n, x in found)}; "
