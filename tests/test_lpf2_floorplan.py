@@ -179,3 +179,20 @@ def test_overlay_record_that_names_no_cell_or_a_missing_one_is_undecided(lpf2_ce
     path.write_text(json.dumps(data))
     line, status = placement.check(str(lpf2_cells / name / f"{name}.gds"), str(path))
     assert status == 2, line
+
+
+# the density that the floorplan table of "lpf2 layout on sky130" states for each transistor sub-cell, %
+STATED_DENSITY = {"lpf2_gm": 62, "lpf2_gms": 39, "lpf2_bias": 45, "lpf2_mirror1": 42, "lpf2_mirror2": 19,
+                  "lpf2_cmfb1": 14, "lpf2_cmfb2": 14, "lpf2_g1": 62, "lpf2_g2": 61}
+
+
+@pytest.mark.parametrize("name", sorted(STATED_DENSITY))
+def test_sub_cell_holds_its_stated_density(lpf2_cells, name):
+    record = json.loads((lpf2_cells / name / f"{name}.json").read_text())["resolved"]
+    assert 100 * record["gate_um2"] / (record["width_um"] * record["height_um"]) >= STATED_DENSITY[name]
+
+
+def test_every_transistor_sub_cell_has_a_stated_density(lpf2_cells):
+    drawn = {p.name for p in lpf2_cells.iterdir() if (p / f"{p.name}.json").exists()
+             and "gate_um2" in json.loads((p / f"{p.name}.json").read_text())["resolved"]}
+    assert drawn == set(STATED_DENSITY)
