@@ -36,7 +36,7 @@ def default_name(args):
     return args.name
 
 
-def report(design, cell):
+def report(design, cell, plan=None):
     """The sizing report: sizes, capacitor units and the predicted figures at tt and 27 C."""
     p = design.predicted
     lines = [f"# {cell} sizing on {design.kit.NAME}", "",
@@ -100,13 +100,13 @@ def report(design, cell):
               f"150 mVpp | {design.least_headroom[1] * 1e3:.1f} mV, "
               f"{design.least_headroom[1] / sizing.thermal_voltage(sizing.HEADROOM_CORNER[2]):.2f} UT "
               f"({design.least_headroom[0]}) |"]
-    if design.kit.NAME in units.load_table():
-        found = area.boxes(design.kit, design.netlist(cell), cell)
+    if plan:
+        found, chosen = plan
         drawn = ("" if hasattr(design.kit, "STRIP_TYPES") else " The row drawer does not draw strips of series "
                  "gates on this kit yet, so its transistor sub-cells are priced from the strips' design rules and "
                  "not yet compared with a drawing; its MIM arrays are drawn by caparray.")
         lines += ["", "Area of each sub-cell, predicted from the row drawer's pitch, and the block box of the "
-                      "floorplan that packs them." + drawn, ""] + floorplan.table(found, floorplan.floorplan(found))
+                      "floorplan that packs them." + drawn, ""] + floorplan.table(found, chosen)
         if f"{cell}_c1" in found:
             lines += ["", "The same MIM area in more and smaller units, priced by the same floorplan:", "",
                       "| units of C1 and C2 | unit side (um) | both arrays (um2) | block box (um2) |", "|---|---|---|---|"]
@@ -118,16 +118,23 @@ def report(design, cell):
     return "\n".join(lines) + "\n"
 
 
-def parameters(design, fc, ibias_na, cell):
+def layout_plan(design, cell):
+    """Every sub-cell's box by the area model and the floorplan, where the kit has a unit table."""
+    if design.kit.NAME not in units.load_table():
+        return None
+    found = area.boxes(design.kit, design.netlist(cell), cell)
+    return found, floorplan.floorplan(found)
+
+
+def parameters(design, fc, ibias_na, plan=None):
     """The call's values as given, the bias division as resolved, what the sizing predicts, and the
-    floorplan of the area model where the kit has a unit table."""
+    floorplan of the area model where there is one."""
     data = {"given": {"kit": design.kit.NAME, "fc_hz": fc, "ibias_na": ibias_na},
             "resolved": {"second_units": design.second_units, "capacitor": design.capacitor,
                          "least_headroom": list(design.least_headroom)},
             "predicted": design.predicted}
-    if design.kit.NAME in units.load_table():
-        found = area.boxes(design.kit, design.netlist(cell), cell)
-        data["floorplan"] = floorplan.record(found, floorplan.floorplan(found))
+    if plan:
+        data["floorplan"] = floorplan.record(*plan)
     return json.dumps(data, indent=1) + "\n"
 
 
@@ -139,8 +146,9 @@ def write(kit, fc, ibias_na, cell, out):
     """Sizes the block and writes its netlist and sizing report into out; returns the design and paths."""
     with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
         design = sizing.size(kit, fc, ibias_na * 1e-9, os.path.join(work, "sizing"))
-        views = {cell + ".spice": design.netlist(cell), cell + "_sizing.md": report(design, cell),
-                 cell + ".json": parameters(design, fc, ibias_na, cell)}
+        plan = layout_plan(design, cell)
+        views = {cell + ".spice": design.netlist(cell), cell + "_sizing.md": report(design, cell, plan),
+                 cell + ".json": parameters(design, fc, ibias_na, plan)}
         for name, text in views.items():
             with open(os.path.join(work, name), "w") as handle:
                 handle.write(text)

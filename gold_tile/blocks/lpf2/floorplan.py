@@ -166,9 +166,11 @@ def floorplan(found):
     return best
 
 
-# orders in which the packer takes the items: largest box, longest side, tallest, widest first
-ORDERS = (lambda item: -item[1] * item[2], lambda item: -max(item[1], item[2]), lambda item: -item[2],
-          lambda item: -item[1])
+# orders in which the packer takes the items: largest box and longest side first
+ORDERS = (lambda item: -item[1] * item[2], lambda item: -max(item[1], item[2]))
+
+# strip widths that the packer tries between the narrowest and the widest
+WIDTHS = 100
 
 
 def pack(found, group, stacks, space, ring):
@@ -185,8 +187,8 @@ def pack(found, group, stacks, space, ring):
     best = None
     for order in ORDERS:
         items.sort(key=lambda item: (order(item), item[0]))
-        for step in range(0, 201):
-            limit = least + (total - least) * step / 200
+        for step in range(WIDTHS + 1):
+            limit = least + (total - least) * step / WIDTHS
             places, height = skyline(items, limit, space)
             if places is None:
                 continue

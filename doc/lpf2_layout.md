@@ -1,6 +1,6 @@
 # lpf2 layout on sky130
 
-lpf2 is drawn as sub-cells that follow the subcircuits of its sized netlist: the input stage of Gm1 and Gm4 (lpf2_gm), the smaller one of Gm2 and Gm3 (lpf2_gms), node 1's and node 2's mirror stages, the two CMFB, the bias, and for each node a MIM array (lpf2_c1, lpf2_c2) and a cell of gate-capacitance rows (lpf2_g1, lpf2_g2). `make lpf2cells-sky130` draws all of them from `build/sky130/lpf2/lpf2.spice` into `build/sky130/lpf2cells`, each with its GDS, Magic view, LEF, subcircuit and a record of its gates. Each is DRC clean on the kit's full deck and LVS clean against its own subcircuit in the configuration lpf2cells-sky130, and passes our ring check and our placement check. The block itself is not assembled or routed yet. The floorplan below is a packing of the sub-cells' boxes, and the area row is not met.
+lpf2 is drawn as sub-cells that follow the subcircuits of its sized netlist: the input stage of Gm1 and Gm4 (lpf2_gm), the smaller one of Gm2 and Gm3 (lpf2_gms), node 1's and node 2's mirror stages, the two CMFB, the bias, and for each node a MIM array (lpf2_c1, lpf2_c2) and a cell of gate-capacitance rows (lpf2_g1, lpf2_g2). `make lpf2cells-sky130` draws all of them from `build/sky130/lpf2/lpf2.spice` into `build/sky130/lpf2cells`, each with its GDS, Magic view, LEF, subcircuit and a record of its gates. Each is DRC clean on the kit's full deck and LVS clean against its own subcircuit in the configuration lpf2cells-sky130, and passes our ring check and our placement check. Each MIM array with the transistor sub-cells that the floorplan stands under it is a cell of that configuration too (lpf2_o1 and lpf2_o2). The block itself is not assembled or routed yet. The floorplan below is a packing of the sub-cells' boxes, and the area row is not met.
 
 ## The row drawer
 
@@ -46,32 +46,34 @@ The folded strips of one geometry share their rows in one of three kinds, and th
 
 With two pairs every kind puts both halves about one centre exactly. A lone pair (the CMFB's tails) takes no twin rows, needs an even count of sets, and is off centre by the difference of its parts only, so each strip is cut at the bounds that make its parts most even among the cuts with the shortest longest row. A test arranges every shape that the area model prices for both mirror stages and the CMFB, without drawing, and holds each against the placement check's limit.
 
-`make check-placement CONFIG=lpf2cells-sky130` runs `gold_tile/checks/placement.py` on every sub-cell. For rows it reads the gates of the record, requires each to be drawn in the GDS (poly over diffusion over at least 98% of its box), and compares the gate-area weighted centroids of the two halves against half the pitch of the halves' shortest piece (its gate, 0.58 um of contacted ends and the 0.6 um gap). For an array it finds the units of each pair of plate nets from the layout's own connectivity and compares their centroids against half a unit. Every sub-cell passes, the worst being node 2's mirror stage at 0.50 um against 2.59 um. The tests plant a CMFB with both parts of TA on one side and TB on the other, and a C2 whose entries stand side by side, and both fail. Further tests hold the check just inside and just past its limit with either half on the left, weigh unequal halves by area, and make a record gate that the layout lacks, a missing record and a garbled one undecided.
+`make check-placement CONFIG=lpf2cells-sky130` runs `gold_tile/checks/placement.py` on every sub-cell. For rows it reads the gates of the record, requires each to be drawn in the GDS (poly over diffusion over at least 98% of its box), and compares the gate-area weighted centroids of the two halves against half the pitch of the halves' shortest piece (its gate, 0.58 um of contacted ends and the 0.6 um gap). For an array it finds the units of each pair of plate nets from the layout's own connectivity and compares their centroids against half a unit. For an array with cells under it, it takes the axis that the two entries' centroids share and wants every cell that the record names under the array centred on that axis within 0.05 um, so that each stands under both plate-swapped entries alike. With `--floorplan build/sky130/lpf2/lpf2.json`, which `make check-placement CONFIG=lpf2cells-sky130` passes, it also reads the block's floorplan and wants Gm1 and Gm4 both under arrays or both outside them, and every cell under an array centred on the axis of the array's room. Every sub-cell passes, the worst being node 2's mirror stage at 0.50 um against 2.59 um, and the floorplan passes with Gm1 and Gm4 both outside the arrays. The tests plant a CMFB with both parts of TA on one side and TB on the other, a C2 whose entries stand side by side, an overlay whose cells stand 2 um left of the axis, a floorplan cell at the left of its room (as the floorplan of attempt 3 put lpf2_g2), and a floorplan with one of Gm1 and Gm4 under an array, and each fails. A cell 0.04 um off the axis passes and one 0.06 um off fails, on either side and on a turned array's horizontal axis. Further tests hold the check just inside and just past its limit with either half on the left, weigh unequal halves by area, and make a record gate that the layout lacks, a missing record and a garbled one undecided.
 
 ## Area model
 
-`gold_tile/blocks/lpf2/area.py` predicts every sub-cell's box without drawing. It runs the same arrangement as the drawer with a unit model in place of the generator's units (each gate L + 0.58 um long and W + 0.57 um high with the nfet's gate contact, W + 0.615 um with the pfet's), read from the kit's unit table, which `make units` probes from the generator and which the drawer reads too, the drawer's track pitch, row and ring spacing, and the count of jogs and link columns. A MIM array's box comes from its grid with a pitch and margin read off the drawn C1 and C2. The sizing report (`lpf2_sizing.md`) lists every sub-cell with its instances, devices, gate or MIM area, predicted box and density, and the block box that the floorplan implies. `tests/test_lpf2_layout.py` holds every predicted box within 10% of the drawn one, and lpf2cells-sky130 fails any sub-cell whose box grows 10% past the prediction. The model runs the drawer's own arrangement and row arithmetic, so this comparison tests the unit and array constants and the count of rings, jogs and link columns, not the arrangement itself. The array constants were read off the drawn C1 and C2, so the arrays agree by construction at this sizing.
+`gold_tile/blocks/lpf2/area.py` predicts every sub-cell's box without drawing. It runs the same arrangement as the drawer with a unit model in place of the generator's units (each gate L + 0.58 um long and W + 0.57 um high with the nfet's gate contact, W + 0.615 um with the pfet's), read from the kit's unit table, which `make units` probes from the generator and which the drawer reads too, the drawer's track pitch, row and ring spacing, and the count of jogs and link columns. A MIM array's box comes from its grid with a pitch and margin read off the drawn C1 and C2, and its room for cells from the insets of its MIM extent in the same drawings. The sizing report (`lpf2_sizing.md`) lists every sub-cell with its instances, devices, gate or MIM area, predicted box and density, and the block box that the floorplan implies. `tests/test_lpf2_layout.py` holds every predicted box within 10% of the drawn one, and lpf2cells-sky130 fails any sub-cell whose box grows 10% past the prediction. `make lpf2cells-limits` writes `signoff/lpf2cells-sky130.toml` from the area model, every box limit the prediction and 10%, and a test holds the committed file equal to the generator's output. The model runs the drawer's own arrangement and row arithmetic, so this comparison tests the unit and array constants and the count of rings, jogs and link columns, not the arrangement itself. The array constants were read off the drawn C1 and C2, so the arrays agree by construction at this sizing.
 
 The mirror stages, the CMFB and the bias have many arrangements, and the model picks the one that the drawer draws. Each recipe is priced at every row length from 20 to 200 um in steps of 2 um (the mirror stages and the CMFB in each kind of the table above), stacked and side by side. An arrangement fits when it is at most 100 um wide, so that it stands under a MIM array, and no side of it is more than four times the other. The model ranks those that fit before those that do not, each by least box, and the drawer draws the first one whose link columns can be ordered. The bias has no matched halves, so its pieces of each width are cut alike at the bounds that fill the fewest rows no longer than the row length, and short rows of different widths share a row where both fit.
 
 ## Sub-cells
 
-These boxes are from the drawing of the sizing of commit a0792fc with the arrangements above. Every prediction of a transistor sub-cell equals its drawing to 0.01 um, and the arrays differ by 0.02%.
+The boxes before are from the drawing of commit a1c88e5, and those after from the drawing of commit 137218b, both of the sizing of commit a0792fc. Every prediction of a transistor sub-cell equals its drawing to 0.01 um, and the arrays' predictions equal their drawings. A test holds each transistor sub-cell at or above the density in the last column.
 
-| sub-cell | instances | devices | gate or MIM area (um2) | arrangement | predicted box (um) | drawn box (um) | drawn (um2) | density |
-|---|---|---|---|---|---|---|---|---|
-| lpf2_gm | 2 | 28 | 4,046 | its own, stacked | 114.0 x 56.9 | 114.0 x 56.9 | 6,484 | 62% |
-| lpf2_gms | 2 | 28 | 1,003 | its own, stacked | 64.9 x 33.2 | 64.9 x 33.2 | 2,152 | 47% |
-| lpf2_mirror1 | 1 | 32 | 1,147 | cross at 60 um, stacked | 78.9 x 34.3 | 78.9 x 34.3 | 2,705 | 42% |
-| lpf2_mirror2 | 1 | 24 | 382 | single at 46 um, stacked | 63.5 x 30.7 | 63.5 x 30.7 | 1,949 | 20% |
-| lpf2_cmfb1, lpf2_cmfb2 | 1 each | 16 | 191 | single at 44 um, stacked | 57.7 x 23.4 | 57.7 x 23.4 | 1,352 | 14% |
-| lpf2_bias | 1 | 84 | 2,926 | rows of 88 um, stacked | 100.0 x 63.8 | 100.0 x 63.8 | 6,376 | 46% |
-| lpf2_g1 | 1 | 4 | 826 | its own | 78.6 x 16.7 | 78.6 x 16.7 | 1,316 | 63% |
-| lpf2_g2 | 1 | 8 | 1,595 | its own | 80.4 x 32.0 | 80.4 x 32.0 | 2,576 | 62% |
-| lpf2_c1 | 1 | 4 MIM | 808 | caparray | 123.4 x 62.3 | 123.4 x 62.3 | 7,680 | 11% |
-| lpf2_c2 | 1 | 8 MIM | 1,615 | caparray | 123.4 x 79.1 | 123.4 x 79.1 | 9,761 | 17% |
+| sub-cell | instances | devices | gate or MIM area (um2) | box before (um) | density before | arrangement | predicted box (um) | drawn box (um) | drawn (um2) | density |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lpf2_gm | 2 | 28 | 4,046 | 115.6 x 56.9 | 62% | its own, stacked | 114.0 x 56.9 | 114.0 x 56.9 | 6,484 | 62% |
+| lpf2_gms | 2 | 28 | 1,003 | 65.7 x 33.2 | 46% | `gms_rows`, stacked | 45.5 x 55.4 | 45.5 x 55.4 | 2,519 | 39% |
+| lpf2_mirror1 | 1 | 32 | 1,147 | 266.2 x 9.0 | 48% | cross at 60 um, stacked | 78.9 x 34.3 | 78.9 x 34.3 | 2,705 | 42% |
+| lpf2_mirror2 | 1 | 24 | 382 | 221.8 x 7.9 | 22% | single at 46 um, stacked | 63.5 x 30.7 | 63.5 x 30.7 | 1,949 | 19% |
+| lpf2_cmfb1, lpf2_cmfb2 | 1 each | 16 | 191 | 126.8 x 13.5 | 11% | single at 44 um, stacked | 57.7 x 23.4 | 57.7 x 23.4 | 1,352 | 14% |
+| lpf2_bias | 1 | 84 | 2,926 | 185.0 x 41.6 | 38% | rows of 88 um, stacked | 100.0 x 63.8 | 100.0 x 63.8 | 6,376 | 45% |
+| lpf2_g1 | 1 | 4 | 826 | 78.6 x 16.7 | 63% | its own | 78.6 x 16.7 | 78.6 x 16.7 | 1,316 | 62% |
+| lpf2_g2 | 1 | 8 | 1,595 | 81.2 x 32.0 | 61% | its own | 80.4 x 32.0 | 80.4 x 32.0 | 2,576 | 61% |
+| lpf2_c1 | 1 | 4 MIM | 808 | 123.4 x 62.3 | 11% | caparray, plates on metal4 and metal5 | 115.3 x 57.3 | 115.3 x 57.3 | 6,600 | 12% |
+| lpf2_c2 | 1 | 8 MIM | 1,615 | 123.4 x 79.1 | 17% | caparray, plates on metal4 and metal5 | 115.3 x 73.5 | 115.3 x 73.5 | 8,469 | 19% |
 
-The narrow PMOS composites (0.84 and 2.52 um wide) set the low densities of the mirror stages, the CMFB and the bias, because each of their rows needs room for its tracks. Folding adds to that, since each cut is a contacted node with a track in two rows and a jog between them. Both mirror stages are therefore larger than with their strips unfolded (2,388 and 1,758 um2 in the drawing of commit a1c88e5, 266 and 222 um long). Single rows of whole strips would take 2,537 and 1,972 um2, but at 100.8 um they are just too wide. The arrays are mostly dummy ring, since each holds only four or eight units of 14.21 um.
+The narrow PMOS composites (0.84 and 2.52 um wide) set the low densities of the mirror stages, the CMFB and the bias, because each of their rows needs room for its tracks. Folding adds to that, since each cut is a contacted node with a track in two rows and a jog between them. Both mirror stages are therefore larger than with their strips unfolded (2,388 and 1,758 um2 in the drawing of commit a1c88e5, 266 and 222 um long). Single rows of whole strips would take 2,537 and 1,972 um2, but at 100.8 um they are just too wide to stand under an array. The bias is 99.98 um wide, 20 nm inside that bound, so a small change of its devices would move it to its next arrangement of 7,525 um2. The arrays are mostly dummy ring, since each holds only four or eight units of 14.21 um, and that is the room that the transistor cells take under them.
+
+The densities before and after come from the cells' records (gate area of the active devices over the box). Three cells lost density on purpose: lpf2_gms grew so that the four input stages form one rectangle (below), and the mirror stages were folded to stand under an array or beside the others at a side ratio of four or less.
 
 ## The small input stage
 
@@ -88,42 +90,77 @@ The four input stages stand together in the floorplan, Gm2 Gm1 Gm4 Gm3 in a row 
 
 Of the arrangements of lpf2_gm that were priced, none gave a smaller group than its present box of 115.4 x 56.9 um (62%). With `gms_rows` the group in a row is 330.3 x 56.9 um, 2,116 um2 less than before, although lpf2_gms alone grows from 2,173 to 2,598 um2 (38% gate density). The two halves' centroids of lpf2_gms coincide in the drawing (0.000 um apart in the placement check). The pairs also stand closer than before, PA and PB 19.4 um apart in x where they stood 38.7 um apart, and TA and TB one row (4.9 um) apart where they stood 26.6 um apart.
 
+## MIM arrays over the transistor cells
+
+On cap_mim_m3_2 the bottom plate is metal4 and the top plate metal5. C1 and C2 are each two entries with their plates swapped, so each net is the top plate of one entry and the bottom plate of the other. caparray joins each column's top plates on a metal5 strap to its net's bar in one channel of the array, and the generator's metal5 strips beside the MIMs, which contact the bottom plates, into one line to the other net's bar in the opposite channel. Both bars leave at the array's sides. Each dummy is tied to the shield through a via3 under its strip. Metal3 under the whole array is one unbroken shield on vss, joined to the ptap ring, and nothing of the array lies on metal1 or metal2 inside its MIM extent. C1 shrank from 7,680 to 6,600 um2 and C2 from 9,761 to 8,469 um2, because the metal2 tracks and metal3 buses under the lower rows are gone. cdac8 on cap_mim_m3_1 and the ihp-sg13g2 arrays keep their wiring: their GDS from `make cdac8-sky130 cdac8-sg13g2` before and after the change were the same under a KLayout XOR of every layer and label. `tests/test_caparray_metals.py` draws a small cap_mim_m3_2 array of two plate-swapped entries and wants no metal1 or metal2 inside its MIM extent and metal3 over all of it, and fails a copy with metal2 5 nm inside the extent, with metal1 there, with a hole in the shield, or with the shield cut back from the edge.
+
+A transistor cell under an array is centred on the array's axis and lies inside its MIM extent (109.3 x 54.1 um under C1 and 109.3 x 70.3 um under C2), because the ring check takes a gate group under an array only inside that extent. Each such array with its cells is a cell of lpf2cells-sky130: lpf2_o1 is C1 with node 1's gate rows and node 2's mirror stage under it, and lpf2_o2 is C2 with the bias under it. Its subcircuit holds the array and the sub-cells, each sub-cell's nets named after it (g1_n1p, bias_vdd), and vss shared, since every ptap ring taps the one substrate. Signoff's LVS wants that shared vss joined in metal, so a via stack from each ptap ring of a cell under the array reaches the shield. In the signoff run of lpf2cells-sky130 at commit 137218b both overlays were DRC clean on the kit's KLayout deck and in Magic's full rules, LVS clean, and passed our ring check (the array and every ring under it) and placement check. The KLayout deck's straddle rule capm.10 names capm, the plate of cap_mim_m3_1, and nothing stands under cap_mim_m3_1.
+
+The shield takes each plate net's coupling to the cells below. A capacitance extraction of lpf2_o1 by `signoff extract signoff/lpf2cells-sky130.toml lpf2_o1 lpf2_o2` at commit 137218b gave these figures.
+
+| net | to vss (the shield) | to the nets of the cells below | hand estimate to vss | extracted over estimate |
+|---|---|---|---|---|
+| n1p | 74.0 fF | 0.38 fF | 69.6 fF | +6% |
+| n1n | 71.6 fF | 0.38 fF | 68.7 fF | +4% |
+| outp (lpf2_o2) | 130.3 fF | 2.28 fF | 125.9 fF | +3% |
+| outn (lpf2_o2) | 126.0 fF | 2.27 fF | 124.9 fF | +1% |
+
+The hand estimate is the metal4 area of the bottom plates on that net times the kit's 84.03 aF/um2 of metal4 over metal3, with 70.52 aF/um of their edge, and the metal5 of that net's straps and bars over the shield at 19.63 aF/um2 and 54.15 aF/um (all from Magic's sky130 technology file). Without the metal5 term the estimate is 53.9 fF for each net of C1 and 107.8 fF for each net of C2, 27% and 17% under the extraction. Added from each plate net to vss in the sized netlist, these capacitors move fc at tt and 27 C from 98.20 to 97.21 Hz in the linear bench (-1.01%), and by hand, with fc as one over the square root of C1 times C2 and the added capacitance a quarter of each pair's sum on the differential node, by -1.03%. The old arrays' shields with holes gave 95.8 and 95.3 fF on C1's nets and -1.26% of fc. The extraction also reports 74.4 fF between n1p and n1n (145.4 fF on C2) as wiring, close to the hand figure for the metal5 plates over their own metal4 (72.6 fF). It looks like part of the MIM counted twice, and it would move fc to 95.05 Hz if it were real. That is not resolved, and step 5c, which reads the node capacitances back from an extraction, must settle it.
+
 ## Floorplan
 
-The four input stages form one group: Gm1 and Gm4 side by side, mirrored about the axis between them, with Gm2 and Gm3 outside them. The floorplan keeps that group together and packs it with every other sub-cell bottom left into the strip width that gives the least block area, each sub-cell with 6 um of room around it for the routing of the next step. A sub-cell may turn a quarter.
+The floorplan (`gold_tile/blocks/lpf2/floorplan.py`) prices the block from the area model's boxes without drawing. The four input stages form one group: Gm1 and Gm4 side by side, mirrored about the axis between them, with Gm2 and Gm3 outside them, in a row or a column. Transistor cells stand under the MIM arrays, one over another, each centred on its array's axis. Every way of standing the other transistor cells under C1, under C2 or on the open floor that fits the rooms (201 at this sizing) is ranked by the box area that it puts under the arrays, and the first eight are packed. The packer puts the group, the arrays and the remaining cells bottom left into the strip width of the least block area, trying four orders of the items (largest box, longest side, tallest and widest first), and a cell may turn a quarter. Gm1 and Gm4 never stand under an array, so both are outside them.
 
-The capacitors are on cap_mim_m3_2, which shields metal3 under its plates. A cell wired on metal1 and metal2 may therefore stand under an array, above the metal2 tracks that take the lower rows' bottom plates down to the buses and inside the units' extent. lpf2_g1 stands under lpf2_c1 and lpf2_g2 under lpf2_c2. The ring check passes on each array with its gate rows under it (a test builds that overlay), and Magic's full DRC found no error in it. The kit's KLayout deck was not run on the overlay. No cell with metal3 goes under an array, and nothing stands under cap_mim_m3_1.
+Channels are as wide as their tracks. On the open floor the nets run on metal3 and metal4 over the transistor cells, so the room between two cells is only what keeps them legal: two nwells 1.27 um apart (nwell.2a) with 0.3 um of nwell past each ntap ring, 1.9 um in all. Round the block the same 1.9 um and the block's own ptap ring of 0.5 um. Under an array metal3 is the shield and metal4 the bottom plates, so the nets of the cells there leave on metal1 in two channels beside the stack, half of the nets each, at the drawer's 0.5 um track pitch with 1.9 um to the rings beside them. Where a room is too narrow for those, each cell stands over a channel of its own nets on metal2 instead. A test holds both kinds to a hand count: the eight nets of lpf2_bias under a room 110 um wide need 4 x 0.5 + 1.9 = 3.9 um a side beside a cell 100 um wide, and 8 x 0.5 + 1.9 = 5.9 um beneath one 108 um wide.
 
-| instance | cell | lower left (um) | turned |
+The floorplan of the sizing of commit a0792fc with the sub-cells of commit 137218b, as `gold-tile block lpf2 --kit sky130 --fc 100` writes it in the sizing report and in `lpf2.json`:
+
+| instance | cell | lower left (um) | box (um) | stands |
+|---|---|---|---|---|
+| Gm2 | lpf2_gms | 2.4, 3.2 | 45.5 x 55.4 | in the input group |
+| Gm1 | lpf2_gm | 49.8, 2.4 | 114.0 x 56.9 | in the input group |
+| Gm4 | lpf2_gm | 165.6, 2.4 | 114.0 x 56.9 | in the input group |
+| Gm3 | lpf2_gms | 281.5, 3.2 | 45.5 x 55.4 | in the input group |
+| C2 with lpf2_bias (lpf2_o2) | lpf2_c2 | 2.4, 61.2 | 115.3 x 73.5 | on the floor |
+| C1 with lpf2_g1 and lpf2_mirror2 (lpf2_o1) | lpf2_c1 | 119.6, 61.2 | 115.3 x 57.3 | on the floor |
+| mirror1 | lpf2_mirror1 | 236.7, 61.2 | 78.9 x 34.3 | on the floor |
+| gate rows of node 2 | lpf2_g2 | 236.7, 97.4 | 80.4 x 32.0 | on the floor |
+| CMFB1 | lpf2_cmfb1 | 328.9, 2.4 | 23.4 x 57.7, turned | on the floor |
+| CMFB2 | lpf2_cmfb2 | 319.1, 62.0 | 23.4 x 57.7, turned | on the floor |
+| bias | lpf2_bias | 8.8, 66.2 | 100.0 x 63.8 | under C2, on its axis |
+| gate rows of node 1 | lpf2_g1 | 136.6, 65.3 | 78.6 x 16.7 | under C1, on its axis |
+| mirror2 | lpf2_mirror2 | 144.2, 83.9 | 63.5 x 30.7 | under C1, on its axis |
+
+| channel | nets | tracks on | width (um) |
 |---|---|---|---|
-| Gm2 | lpf2_gms | 6.0, 30.9 | yes |
-| Gm1 | lpf2_gm | 45.2, 6.0 | yes |
-| Gm4 | lpf2_gm | 108.1, 6.0 | yes |
-| Gm3 | lpf2_gms | 171.0, 30.9 | yes |
-| C2 | lpf2_c2 | 210.1, 6.0 | no |
-| C1 | lpf2_c1 | 210.1, 91.1 | no |
-| bias | lpf2_bias | 6.0, 127.4 | no |
-| mirror1 | lpf2_mirror1 | 6.0, 175.0 | no |
-| mirror2 | lpf2_mirror2 | 6.0, 190.0 | no |
-| CMFB1 | lpf2_cmfb1 | 6.0, 203.9 | no |
-| CMFB2 | lpf2_cmfb2 | 138.8, 203.9 | no |
-| gate rows of node 2 | lpf2_g2 | 215.9, 50.0 (under C2) | no |
-| gate rows of node 1 | lpf2_g1 | 215.9, 118.2 (under C1) | no |
+| under C1, left of lpf2_g1 and lpf2_mirror2 | g1.n1n, g1.n1p, g1.vss, mirror2.da, mirror2.db | metal1 | 4.40 |
+| under C1, right of them | mirror2.outp, mirror2.outn, mirror2.cm, mirror2.vdd, mirror2.vss | metal1 | 4.40 |
+| under C2, left of lpf2_bias | bias.ibias, bias.nb, bias.pb, bias.ps | metal1 | 3.90 |
+| under C2, right of lpf2_bias | bias.nbs, bias.pss, bias.vdd, bias.vss | metal1 | 3.90 |
+| between neighbouring sub-cells on the open floor | none, the nets cross over the cells | metal3 and metal4 | 1.90 |
+| round the block, inside its ptap ring | none | metal3 and metal4 | 2.40 |
 
-The block box is 339.5 x 223.4 um, 75,829 um2, for 50,169 um2 of sub-cell boxes, so 25,660 um2 are routing channels or unused. The area row allows 40,000 um2, so the floorplan misses it by 90%.
+The block box is 354.7 x 137.1 um, 48,623 um2, for 41,059 um2 of sub-cell boxes on the floor, so 7,564 um2 (16%) are channels, the block's edge and unused floor. The area row allows 40,000 um2, so the floorplan misses it by 22%.
 
-## The area row: three attempts
+The floor has a lower bound in what cannot stand under an array. The input group takes 18,795 um2 and the two arrays 15,069 um2, of which their rooms are 13,584 um2. The transistor cells other than the input stages take 17,626 um2 of boxes, so at least 4,042 um2 of them stand on the floor, and in the plan above 7,985 um2 do, because whole cells with their channels must fit a room. Those terms add up to 37,906 um2, which leaves 2,094 um2 of the row for the room between cells, the block's edge and the waste of packing whole rectangles, against 10,717 um2 in the best plan found.
 
-Each attempt below was packed by the floorplan code of commit a1c88e5. The first two carry the sizing with four equal input stages, whose rows were all met on the schematic in the signoff run of commit a00aab7, and the third carries the re-sized one, met on the schematic in the run of commit a0792fc (both in lpf2 on sky130).
+## The area row: six attempts
 
-| attempt | drawer and sizing | sub-cell boxes | block box |
+Attempts 1 to 3 were packed by the floorplan code of commit a1c88e5, with 6 um of room round every cell. The first two carry the sizing with four equal input stages, whose rows were all met on the schematic in the signoff run of commit a00aab7, and the later ones carry the re-sized one, met on the schematic in the run of commit a0792fc (both in lpf2 on sky130). Attempts 4 to 6 were priced by the floorplan of commit 137218b. No attempt changed the sizing, so every other row stands as it was met.
+
+| attempt | drawer, floorplan and sizing | sub-cell boxes on the floor | block box |
 |---|---|---|---|
 | 1, commit a20155e | tracks over the gates, least-length dummies, series strips; every ring group stacked with metal3 links; four stages of 4,046 um2 of gate; C1 and C2 on cap_mim_m3_1, nothing under them | 68,633 um2 | 90,659 um2 |
 | 2, commit ef1bed7 | metal1 links outside the rings, NMOS beside PMOS where smaller, the input stage's rows regrouped, bias rows packed by width; same sizing | 60,084 um2 | 84,200 um2 |
-| 3, commit a1c88e5 | Gm2 and Gm3 at a quarter of the gate area (lpf2_gms), the capacitors on cap_mim_m3_2 with each node's gate rows under its array | 50,169 um2 outside the arrays | 75,829 um2 |
+| 3, commit a1c88e5 | Gm2 and Gm3 at a quarter of the gate area (lpf2_gms), the capacitors on cap_mim_m3_2 with each node's gate rows under its array | 50,169 um2 | 75,829 um2 |
+| 4, commit 137218b | the arrays' plates on metal4 and metal5 over a solid shield; the bias, the mirror stages and the CMFB folded to fill their rings and fit under an array; lpf2_gms as tall as lpf2_gm; cells stacked under the arrays on their axes; channels sized by their tracks | 41,059 um2 | 48,623 um2 |
+| 5, commit 137218b | as 4, with every one of the 201 ways of standing cells under the arrays packed, each in the four orders | 41,059 um2 | 48,623 um2 (no way was smaller) |
+| 6 | as 4, with the reserve levers priced below | LEVERS_FLOOR | LEVERS_BLOCK |
 
-The best figure is 75,829 um2. The sub-cells alone, without any room for routing, take 25% more than the area row. The largest remaining terms are the two arrays (17,441 um2 for 2,423 um2 of MIM), the two large input stages (13,150 um2) and the bias (7,695 um2). The re-sizing kept every other row. The area row therefore stays on the open list as unmet with this figure, and no other row was given up for it.
+The best figure is 48,623 um2 (attempts 4 and 5). The area row therefore stays on the open list as unmet with this figure, and no other row was given up for it.
+
+LEVERS_SECTION
 
 ## What is not done
 
-The block is not assembled, routed or extracted, so lpf2-sky130 still signs off the schematic, and the area row is judged there on no layout at all. The floorplan is a packing of boxes and draws nothing. The sub-cells are checked each on its own and do not yet carry the faults of the block.
+The block is not assembled, routed or extracted, so lpf2-sky130 still signs off the schematic, and the area row is judged there on no layout at all. The floorplan is a packing of boxes and draws nothing beyond the two arrays with their cells. The sub-cells are checked each on its own and do not yet carry the faults of the block. The channels are planned from each cell's ports and not yet routed, so the next step may find that a channel needs more than its count (for instance where two cells' exits meet at the same side of an array).
