@@ -136,3 +136,35 @@ Findings of the review of the layout and the second kit
      - On two cores an extracted lpf2-sky130 would need about 95 core-minutes and CI about 80 minutes, against the specification's 60.
      - The budget is kept in core-minutes (120 in 60 minutes on two cores). The transient benches are made cheaper where a second simulation gives the same figures, pytest stops repeating signoff's runs and sizes lpf2 once, and one extracted thd point is timed before the whole extracted run.
      - ``make test`` prints each step's wall and CPU time and their total against 120 core-minutes. ``make bench-check`` at commit 52cfe92 held the present thd and dr decks to their reference copies at all 28 points, with 0.118 and 0.158 of their CPU time. A fresh clone of main at commit fdfbb1d, pinned to two cores, ran ``make test`` in 407 s and 13.2 core-minutes, lpf2-sky130 in 6.9 and pytest in 2.6 core-minutes (the README's section on CI). With the re-sized lpf2 and its sub-cells, a fresh clone at commit 815fad4 on two cores took 807 s and 25.1 core-minutes, lpf2-sky130 12.5, lpf2cells-sky130 0.5 and pytest 5.6. With lpf2-sg13g2 on the schematic, a fresh clone at commit 00203dc on two cores took 1,911 s and 61.8 core-minutes, lpf2-sky130 14.9, lpf2cells-sky130 0.6, lpf2-sg13g2 33.1 and pytest 5.3, after pytest's bench comparison moved to the behavioural stand-in (it had taken pytest to 8.9 core-minutes at commit 741e014). The extracted thd point is timed at step 5b.
+
+Findings of the review of the area plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - A1
+     - The drawn C1 and C2 brought their bottom plates down to buses on metal2 tracks across the lower rows, so a sub-cell with metal2 buses under them would short to a filter node, and the area model left only 109.0 by 32.7 um a node under them.
+     - On cap_mim_m3_2 caparray joins every plate of two plate-swapped entries on metal4 and metal5 and takes both nets out at the array's sides, over one unbroken vss shield on metal3, so metal1 and metal2 are free over the whole MIM extent. Cells that go under an array fold to fit inside that extent.
+     - Built. ``tests/test_caparray_metals.py`` wants no metal1 or metal2 inside the MIM extent of a cap_mim_m3_2 array and metal3 over all of it, and fails planted drawings with metal2 or metal1 inside, a hole in the shield or a shield cut short. cdac8's GDS on both kits were unchanged under a KLayout XOR. The room under C1 and C2 is now 109.3 by 54.1 and 70.3 um. The arrays with the cells under them, lpf2_o1 (node 1's gate rows and node 2's mirror stage under C1) and lpf2_o2 (the bias under C2), are cells of lpf2cells-sky130, DRC clean on both full decks, LVS clean and passing the ring check in its signoff run at commit 137218b. The area row is still unmet, at 48,623 um2 (``doc/lpf2_layout.md``, six attempts).
+   * - A2
+     - The reserve lever of smaller capacitors needs a lower Gm, but the currents sit at the diode rule's floor, and less degeneration costs THD.
+     - The lever is priced with the reference shapes that a lower current needs.
+     - ``make levers`` prices it: LEVER2_TEXT
+   * - A3
+     - A smaller MIM unit moves fc less when one unit is dropped, so a 10 um unit would let the fault cap_unit_dropped pass the fc row.
+     - The unit stays at 14.21 um while the floor allows it, and a smaller one would keep the fault as a listed miss with its numbers.
+     - ``make levers`` prices the MIM area in 8, 16 and 32 units: LEVER3_TEXT The unit stays at 14.21 um, and the fault is caught as before.
+   * - A4
+     - Centring the DC gain and shrinking the replica sources with the tails and follower sinks would also shrink their reference ps and take fc_sigma past 0.056.
+     - Only the tails and follower sinks shrink, the replica sources and ps keep their size, and fc_sigma is held at 0.053 or less by the sensitivity method when the lever is priced.
+     - ``make levers`` prices it: LEVER1_TEXT
+   * - A5
+     - fill_under put lpf2_g2 at the left of its room, under two units of one entry and about 5 um of the other's, and Gm1 and Gm4 could end up with different metal cover.
+     - Cells under an array are centred on its axis, and Gm1 and Gm4 stand both under arrays or both outside them.
+     - The floorplan stacks every cell under an array centred on its axis, and never puts an input stage under one. ``make check-placement CONFIG=lpf2cells-sky130`` wants every cell of lpf2_o1 and lpf2_o2 within 0.05 um of the axis of its array's two entries, read from the layout's connectivity, and the block's floorplan to hold Gm1 and Gm4 alike and every cell under an array on its axis. ``tests/test_lpf2_floorplan.py`` plants an overlay with its cells 2 um off the axis, a floorplan cell at the left of its room and a floorplan with one input stage under an array, and each fails; cells 0.04 um off pass and 0.06 um off fail on both sides.
