@@ -9,7 +9,7 @@ CONFIGS_sg13g2 = lpf2-sg13g2 prims-sg13g2 cdac8-sg13g2
 # the longest run first
 CONFIGS = lpf2-sky130 lpf2-sg13g2 lpf2cells-sky130 cdac8-sg13g2 cdac8-sky130 prims-sg13g2 prims-sky130
 
-.PHONY: all install lpf2cells-limits cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 blocks-sg13g2 lpf2cells-sky130 lef-update units signoff check-rings check-placement capstudy sensitivity pytest test pending mc dr-check bench-check
+.PHONY: all install lpf2cells-limits cells cells-sky130 cells-sg13g2 prims-sky130 prims-sg13g2 cdac8-sky130 cdac8-sg13g2 blocks blocks-sky130 blocks-sg13g2 lpf2cells-sky130 lef-update units signoff check-rings check-placement capstudy sensitivity levers pytest test pending mc dr-check bench-check
 
 all: install cells blocks lpf2cells-sky130
 
@@ -99,6 +99,11 @@ capstudy:
 sensitivity: blocks-$(KIT)
 	$(PYTHON) -m gold_tile.blocks.lpf2.sensitivity --kit $(KIT) --netlist build/$(KIT)/lpf2/lpf2.spice \
 		-o build/sensitivity/$(KIT)
+
+# lpf2's three reserve area levers on sky130, priced by the sensitivity method, the sizing's own rules and the
+# area model, and not applied (about 30 minutes on two cores)
+levers: blocks-sky130
+	$(PYTHON) -m gold_tile.blocks.lpf2.levers --netlist build/sky130/lpf2/lpf2.spice -o build/levers
 
 pytest:
 	@$(COST) run pytest -- $(PYTHON) -m pytest -q tests
