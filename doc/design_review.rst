@@ -119,7 +119,7 @@ Findings of the review of the layout and the second kit
    * - L1
      - lpf2's devices drawn with the primitives' row drawer reach 24 to 35% gate density (7 to 8% for the 0.84/20 um PMOS stacks), so lpf2 as sized would take about 78,000 to 97,000 um2 before routing, twice the area row.
      - An area model in the sizing from the drawer's measured pitch, a denser drawer (least-length end dummies, buses over the gates, series gates in one diffusion, shared rows in one ring, folded rows), and smaller Gm2 and Gm3 input stages, before any sub-cell is final.
-     - Built, and the row still misses. The drawer now takes least-length dummies, metal2 tracks over the gates, series gates in one strip, one ring a tap type (split at 27 um for latch-up) and folded composites, and the primitives moved to it (mir14 on sky130 from 10.7% to 26.5% gate density, pair4 from 20.0% to 28.5%, by active gate over the LEF box). ``gold_tile/blocks/lpf2/area.py`` predicts every sub-cell's box, and ``tests/test_lpf2_layout.py`` holds each within 10% of the drawn one (the worst differs by 0.24%). Gm2 and Gm3 have a quarter-size stage. The eleven sub-cells are DRC and LVS clean in lpf2cells-sky130. Three recorded attempts packed to 90,659, 84,200 and 75,829 um2 (lpf2 layout on sky130, section on the area row), so lpf2-sky130:spec:area stays on the open list as unmet with the best figure.
+     - Built, and the row still misses. The drawer now takes least-length dummies, metal2 tracks over the gates, series gates in one strip, one ring a tap type (split at 27 um for latch-up) and folded composites, and the primitives moved to it (mir14 on sky130 from 10.7% to 26.5% gate density, pair4 from 20.0% to 28.5%, by active gate over the LEF box). ``gold_tile/blocks/lpf2/area.py`` predicts every sub-cell's box, and ``tests/test_lpf2_layout.py`` holds each within 10% of the drawn one (the worst differs by 0.24%). Gm2 and Gm3 have a quarter-size stage. The eleven sub-cells are DRC and LVS clean in lpf2cells-sky130. Six recorded attempts packed to 90,659, 84,200, 75,829, 48,623 and 48,623 um2, the sixth pricing the reserve levers (lpf2 layout on sky130, section on the area row), so lpf2-sky130:spec:area stays on the open list as unmet with the best figure. Its sub-cells, now thirteen with the two arrays and the cells under them, are DRC and LVS clean in the signoff run of lpf2cells-sky130 at commit 137218b.
    * - L2
      - A capacitor array over a ringed MOS row fails the ring check, the row's tap band splits the MIM cluster, and the arrays' shields cover most of their box where the drawer routes.
      - The ring check judges MIM groups apart from gate groups, with a test layout of an array over a ringed row, and only single-row groups without metal3 go under cap_mim_m3_2.

@@ -355,7 +355,9 @@ Floorplan: 188.2 x 417.8 um, 78,621 um2, with lpf2_cmfb1 under lpf2_c1 and lpf2_
 | 16 and 32 | 10.55 | 27,363 | 79,891 |
 | 32 and 64 | 7.46 | 28,472 | 81,468 |
 
-Smaller units shrink the arrays by up to 21%, but the block grows, because the smaller arrays hold less under them. The sized count stays. On sky130 the same pricing gives 75,829, 75,884, 79,145 and 76,837 um2, so its count stays as well. The area row stays open on this kit until the layout of step 6b. The levers that part 3b of the sky130 layout work takes (cells that fill their rings, channels sized by their tracks, transistor cells under the arrays) apply here too.
+Smaller units shrink the arrays by up to 21%, but the block grows, because the smaller arrays hold less under them. The sized count stays. The area row stays open on this kit until the layout of step 6b.
+
+The figures above are from the floorplan of commit 624ae62, with 6 um of room round every cell. The floorplan of part 3b of the sky130 layout work (cells that fill their rings, channels sized by their tracks, transistor cells stacked under the arrays on their axes) prices this kit too, and at commit 137218b the block call gives 86,661 um2 (255.3 x 339.5 um). It is larger because lpf2_gms takes the half-length rows chosen for sky130, where they make the four input stages one rectangle, and on this kit they make it 40.6 x 132.0 um. The choice of the small stage's rows is to be made per kit when its cells are drawn in step 6b.
 
 ## Power-up on this kit
 
