@@ -221,17 +221,30 @@ def input_group_row(found, gap=1.9):
     return (2 * large["width_um"] + 2 * small["width_um"] + 3 * gap, max(large["height_um"], small["height_um"]))
 
 
-def test_lpf2_gms_stands_within_lpf2_gm_and_shrinks_their_group(lpf2_netlist, monkeypatch):
+def test_lpf2_gms_in_half_rows_stands_within_lpf2_gm_and_shrinks_their_group(lpf2_netlist, monkeypatch):
     kit = kits.load("sky130")
     text = open(lpf2_netlist).read()
-    found = area.boxes(kit, text)
+    monkeypatch.setattr(layout, "RECIPES", (("_gms", layout.gms_rows, ()),) + layout.RECIPES)
+    half = area.boxes(kit, text)
     monkeypatch.setattr(layout, "RECIPES", (("_gms", layout.gm_rows, ()),) + layout.RECIPES)
     unfolded = area.boxes(kit, text)
-    assert found["lpf2_gms"]["height_um"] <= found["lpf2_gm"]["height_um"]
-    assert found["lpf2_gm"]["box_um2"] == unfolded["lpf2_gm"]["box_um2"]
-    width, height = input_group_row(found)
+    assert half["lpf2_gms"]["height_um"] <= half["lpf2_gm"]["height_um"]
+    assert half["lpf2_gm"]["box_um2"] == unfolded["lpf2_gm"]["box_um2"]
+    width, height = input_group_row(half)
     width_before, height_before = input_group_row(unfolded)
     assert width * height < width_before * height_before
+
+
+def test_drawn_small_stage_gives_the_smaller_block(lpf2_netlist, monkeypatch):
+    """The small stage is drawn in its least box, and that arrangement also gives the smaller block."""
+    kit = kits.load("sky130")
+    text = open(lpf2_netlist).read()
+    chosen = floorplan.floorplan(area.boxes(kit, text))["area_um2"]
+    others = []
+    for function in (layout.gms_rows, layout.gm_rows):
+        monkeypatch.setattr(layout, "RECIPES", (("_gms", function, ()),) + layout.RECIPES)
+        others.append(floorplan.floorplan(area.boxes(kit, text))["area_um2"])
+    assert chosen == pytest.approx(min(others))
 
 
 def test_planted_array_entries_side_by_side_fail(lpf2_netlist, tmp_path, monkeypatch):

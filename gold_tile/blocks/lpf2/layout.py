@@ -483,7 +483,14 @@ def gate_rows(kit, nmos, pmos, chains):
 STRIP_SHAPES = tuple((kind, length) for kind in STRIP_KINDS for length in ROW_LENGTHS)
 
 # each recipe with the shapes it is priced at, none where it has one arrangement
-RECIPES = (("_g", gate_rows, ()), ("_gm", gm_rows, ()), ("_gms", gms_rows, ()), ("_mirror", mirror_rows, STRIP_SHAPES),
+def small_stage_rows(kit, nmos, pmos, chains, shape):
+    """The small input stage in the large stage's rows ("full") or in rows of half their length ("half")."""
+    return (gms_rows if shape == "half" else gm_rows)(kit, nmos, pmos, chains)
+
+
+SMALL_STAGE_SHAPES = ("full", "half")
+
+RECIPES = (("_g", gate_rows, ()), ("_gm", gm_rows, ()), ("_gms", small_stage_rows, SMALL_STAGE_SHAPES), ("_mirror", mirror_rows, STRIP_SHAPES),
            ("_cmfb", cmfb_rows, STRIP_SHAPES), ("_bias", bias_rows, ROW_LENGTHS))
 
 
