@@ -119,7 +119,7 @@ Findings of the review of the layout and the second kit
    * - L1
      - lpf2's devices drawn with the primitives' row drawer reach 24 to 35% gate density (7 to 8% for the 0.84/20 um PMOS stacks), so lpf2 as sized would take about 78,000 to 97,000 um2 before routing, twice the area row.
      - An area model in the sizing from the drawer's measured pitch, a denser drawer (least-length end dummies, buses over the gates, series gates in one diffusion, shared rows in one ring, folded rows), and smaller Gm2 and Gm3 input stages, before any sub-cell is final.
-     - Built, and the row still misses. The drawer now takes least-length dummies, metal2 tracks over the gates, series gates in one strip, one ring a tap type (split at 27 um for latch-up) and folded composites, and the primitives moved to it (mir14 on sky130 from 10.7% to 26.5% gate density, pair4 from 20.0% to 28.5%, by active gate over the LEF box). ``gold_tile/blocks/lpf2/area.py`` predicts every sub-cell's box, and ``tests/test_lpf2_layout.py`` holds each within 10% of the drawn one (the worst differs by 0.24%). Gm2 and Gm3 have a quarter-size stage. The eleven sub-cells are DRC and LVS clean in lpf2cells-sky130. Six recorded attempts packed to 90,659, 84,200, 75,829, 48,623 and 48,623 um2, the sixth pricing the reserve levers (lpf2 layout on sky130, section on the area row), so lpf2-sky130:spec:area stays on the open list as unmet with the best figure. Its sub-cells, now thirteen with the two arrays and the cells under them, are DRC and LVS clean in the signoff run of lpf2cells-sky130 at commit 137218b.
+     - Built, and the row still misses. The drawer now takes least-length dummies, metal2 tracks over the gates, series gates in one strip, one ring a tap type (split at 27 um for latch-up) and folded composites, and the primitives moved to it (mir14 on sky130 from 10.7% to 26.5% gate density, pair4 from 20.0% to 28.5%, by active gate over the LEF box). ``gold_tile/blocks/lpf2/area.py`` predicts every sub-cell's box, and ``tests/test_lpf2_layout.py`` holds each within 10% of the drawn one (the worst differs by 0.24%). Gm2 and Gm3 have a quarter-size stage. The eleven sub-cells are DRC and LVS clean in lpf2cells-sky130. Six recorded attempts packed to 90,659, 84,200, 75,829, 48,623 and 48,018 um2, the sixth pricing the reserve levers (lpf2 layout on sky130, section on the area row), so lpf2-sky130:spec:area stays on the open list as unmet with the best figure. Its sub-cells, now thirteen with the two arrays and the cells under them, are DRC and LVS clean in the signoff run of lpf2cells-sky130 at commit 2e880e8.
    * - L2
      - A capacitor array over a ringed MOS row fails the ring check, the row's tap band splits the MIM cluster, and the arrays' shields cover most of their box where the drawer routes.
      - The ring check judges MIM groups apart from gate groups, with a test layout of an array over a ringed row, and only single-row groups without metal3 go under cap_mim_m3_2.
@@ -151,7 +151,7 @@ Findings of the review of the area plan
    * - A1
      - The drawn C1 and C2 brought their bottom plates down to buses on metal2 tracks across the lower rows, so a sub-cell with metal2 buses under them would short to a filter node, and the area model left only 109.0 by 32.7 um a node under them.
      - On cap_mim_m3_2 caparray joins every plate of two plate-swapped entries on metal4 and metal5 and takes both nets out at the array's sides, over one unbroken vss shield on metal3, so metal1 and metal2 are free over the whole MIM extent. Cells that go under an array fold to fit inside that extent.
-     - Built. ``tests/test_caparray_metals.py`` wants no metal1 or metal2 inside the MIM extent of a cap_mim_m3_2 array and metal3 over all of it, and fails planted drawings with metal2 or metal1 inside, a hole in the shield or a shield cut short. cdac8's GDS on both kits were unchanged under a KLayout XOR. The room under C1 and C2 is now 109.3 by 54.1 and 70.3 um. The arrays with the cells under them, lpf2_o1 (node 1's gate rows and node 2's mirror stage under C1) and lpf2_o2 (the bias under C2), are cells of lpf2cells-sky130, DRC clean on both full decks, LVS clean and passing the ring check in its signoff run at commit 137218b. The area row is still unmet, at 48,623 um2 (``doc/lpf2_layout.md``, six attempts).
+     - Built. ``tests/test_caparray_metals.py`` wants no metal1 or metal2 inside the MIM extent of a cap_mim_m3_2 array and metal3 over all of it, and fails planted drawings with metal2 or metal1 inside, a hole in the shield or a shield cut short. cdac8's GDS on both kits were unchanged under a KLayout XOR. The room under C1 and C2 is now 109.3 by 54.1 and 70.3 um. The arrays with the cells under them, lpf2_o1 (node 1's gate rows and node 1's mirror stage under C1) and lpf2_o2 (the bias under C2), are cells of lpf2cells-sky130, DRC clean on both full decks, LVS clean and passing the ring check in its signoff run at commit 2e880e8. The area row is still unmet, at 48,018 um2 (lpf2 layout on sky130, section on the area row).
    * - A2
      - The reserve lever of smaller capacitors needs a lower Gm, but the currents sit at the diode rule's floor, and less degeneration costs THD.
      - The lever is priced with the reference shapes that a lower current needs.

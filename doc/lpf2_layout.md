@@ -56,12 +56,12 @@ The mirror stages, the CMFB and the bias have many arrangements, and the model p
 
 ## Sub-cells
 
-The boxes before are from the drawing of commit a1c88e5, and those after from the drawing of commit 137218b, both of the sizing of commit a0792fc. Every prediction of a transistor sub-cell equals its drawing to 0.01 um, and the arrays' predictions equal their drawings. A test holds each transistor sub-cell at or above the density in the last column.
+The boxes before are from the drawing of commit a1c88e5, and those after from the drawing of commit 2e880e8, both of the sizing of commit a0792fc. Every prediction of a transistor sub-cell equals its drawing to 0.01 um, and the arrays' predictions equal their drawings. A test holds each transistor sub-cell at or above the density in the last column.
 
 | sub-cell | instances | devices | gate or MIM area (um2) | box before (um) | density before | arrangement | predicted box (um) | drawn box (um) | drawn (um2) | density |
 |---|---|---|---|---|---|---|---|---|---|---|
 | lpf2_gm | 2 | 28 | 4,046 | 115.6 x 56.9 | 62% | its own, stacked | 114.0 x 56.9 | 114.0 x 56.9 | 6,484 | 62% |
-| lpf2_gms | 2 | 28 | 1,003 | 65.7 x 33.2 | 46% | `gms_rows`, stacked | 45.5 x 55.4 | 45.5 x 55.4 | 2,519 | 39% |
+| lpf2_gms | 2 | 28 | 1,003 | 65.7 x 33.2 | 46% | the rows of lpf2_gm, stacked | 64.9 x 33.2 | 64.9 x 33.2 | 2,152 | 46% |
 | lpf2_mirror1 | 1 | 32 | 1,147 | 266.2 x 9.0 | 48% | cross at 60 um, stacked | 78.9 x 34.3 | 78.9 x 34.3 | 2,705 | 42% |
 | lpf2_mirror2 | 1 | 24 | 382 | 221.8 x 7.9 | 22% | single at 46 um, stacked | 63.5 x 30.7 | 63.5 x 30.7 | 1,949 | 19% |
 | lpf2_cmfb1, lpf2_cmfb2 | 1 each | 16 | 191 | 126.8 x 13.5 | 11% | single at 44 um, stacked | 57.7 x 23.4 | 57.7 x 23.4 | 1,352 | 14% |
@@ -73,35 +73,35 @@ The boxes before are from the drawing of commit a1c88e5, and those after from th
 
 The narrow PMOS composites (0.84 and 2.52 um wide) set the low densities of the mirror stages, the CMFB and the bias, because each of their rows needs room for its tracks. Folding adds to that, since each cut is a contacted node with a track in two rows and a jog between them. Both mirror stages are therefore larger than with their strips unfolded (2,388 and 1,758 um2 in the drawing of commit a1c88e5, 266 and 222 um long). Single rows of whole strips would take 2,537 and 1,972 um2, but at 100.8 um they are just too wide to stand under an array. The bias is 99.98 um wide, 20 nm inside that bound, so a small change of its devices would move it to its next arrangement of 7,525 um2. The arrays are mostly dummy ring, since each holds only four or eight units of 14.21 um, and that is the room that the transistor cells take under them.
 
-The densities before and after come from the cells' records (gate area of the active devices over the box). Three cells lost density on purpose: lpf2_gms grew so that the four input stages form one rectangle (below), and the mirror stages were folded to stand under an array or beside the others at a side ratio of four or less.
+The densities before and after come from the cells' records (gate area of the active devices over the box). The mirror stages lost density on purpose, since they were folded to stand under an array or beside the others at a side ratio of four or less.
 
 ## The small input stage
 
-The four input stages stand together in the floorplan, Gm2 Gm1 Gm4 Gm3 in a row or in a column, 1.9 um apart. With both stages drawn from the same recipe, lpf2_gms was 65.5 x 33.2 um beside the 56.9 um of lpf2_gm, so a band of about 3,100 um2 next to Gm2 and Gm3 held nothing. lpf2_gms therefore has a recipe of its own (`gms_rows`), which puts its rows at about half their length and makes the cell about as tall as lpf2_gm. The arrangements below were priced by the area model before anything was drawn.
+With both input stages drawn from one recipe, lpf2_gms is 64.9 x 33.2 um beside the 56.9 um of lpf2_gm, so in a row of the four stages a band of about 3,100 um2 next to Gm2 and Gm3 holds nothing. lpf2_gms can therefore also be drawn in rows of about half their length (`gms_rows`), which makes it about as tall as lpf2_gm. The area model priced these arrangements before anything was drawn, with cells 1.9 um apart.
 
 | arrangement | lpf2_gm (um) | lpf2_gms (um) | group in a row (um2) | group in a column (um2) |
 |---|---|---|---|---|
-| both stages in the rows of lpf2_gm (before) | 115.4 x 56.9 | 65.5 x 33.2 | 20,911 | 21,444 |
+| both stages in the rows of lpf2_gm | 115.4 x 56.9 | 65.5 x 33.2 | 20,911 | 21,444 |
 | lpf2_gms in rows of half length, one degeneration strip a row, replica source in 4 parts | 115.4 x 56.9 | 42.8 x 62.3 | 20,074 | 28,175 |
 | the same with the replica source in 3 parts | 115.4 x 56.9 | 47.3 x 59.4 | 19,675 | 27,502 |
 | the same with both degeneration strips in one row (`gms_rows`) | 115.4 x 56.9 | 46.9 x 55.4 | 18,795 | 26,571 |
 | lpf2_gms in rows of double length, replica source in one row | 115.4 x 56.9 | 115.6 x 23.6 | 26,605 | 19,262 |
 | lpf2_gm in rows of half length, lpf2_gms as before | 68.1 x 109.8 | 65.5 x 33.2 | 29,970 | 19,864 |
 
-Of the arrangements of lpf2_gm that were priced, none gave a smaller group than its present box of 115.4 x 56.9 um (62%). With `gms_rows` the group in a row is 330.3 x 56.9 um, 2,116 um2 less than before, although lpf2_gms alone grows from 2,173 to 2,598 um2 (38% gate density). The two halves' centroids of lpf2_gms coincide in the drawing (0.000 um apart in the placement check). The pairs also stand closer than before, PA and PB 19.4 um apart in x where they stood 38.7 um apart, and TA and TB one row (4.9 um) apart where they stood 26.6 um apart.
+These boxes are of the drawer before its last changes (lpf2_gm is 114.0 um wide now). In a row the half-length rows save 2,116 um2 of the group, and the two halves' centroids of lpf2_gms coincide in their drawing. At the block the floorplan prefers the group in a column, though, where the short stages cost nothing, and with lpf2_gms in the rows of lpf2_gm the block box is 48,018 um2 against 48,623 um2 with `gms_rows` (on ihp-sg13g2 the area model gives 66,919 against 86,661 um2). The small stage therefore takes its least box, the rows of lpf2_gm, and a test holds that this choice gives the smaller block of the two. A test keeps `gms_rows` as tall as lpf2_gm at most and its group in a row smaller, and a planted lpf2_gms with both tail rows of one half under the other's fails the placement check.
 
 ## MIM arrays over the transistor cells
 
 On cap_mim_m3_2 the bottom plate is metal4 and the top plate metal5. C1 and C2 are each two entries with their plates swapped, so each net is the top plate of one entry and the bottom plate of the other. caparray joins each column's top plates on a metal5 strap to its net's bar in one channel of the array, and the generator's metal5 strips beside the MIMs, which contact the bottom plates, into one line to the other net's bar in the opposite channel. Both bars leave at the array's sides. Each dummy is tied to the shield through a via3 under its strip. Metal3 under the whole array is one unbroken shield on vss, joined to the ptap ring, and nothing of the array lies on metal1 or metal2 inside its MIM extent. C1 shrank from 7,680 to 6,600 um2 and C2 from 9,761 to 8,469 um2, because the metal2 tracks and metal3 buses under the lower rows are gone. cdac8 on cap_mim_m3_1 and the ihp-sg13g2 arrays keep their wiring: their GDS from `make cdac8-sky130 cdac8-sg13g2` before and after the change were the same under a KLayout XOR of every layer and label. `tests/test_caparray_metals.py` draws a small cap_mim_m3_2 array of two plate-swapped entries and wants no metal1 or metal2 inside its MIM extent and metal3 over all of it, and fails a copy with metal2 5 nm inside the extent, with metal1 there, with a hole in the shield, or with the shield cut back from the edge.
 
-A transistor cell under an array is centred on the array's axis and lies inside its MIM extent (109.3 x 54.1 um under C1 and 109.3 x 70.3 um under C2), because the ring check takes a gate group under an array only inside that extent. Each such array with its cells is a cell of lpf2cells-sky130: lpf2_o1 is C1 with node 1's gate rows and node 2's mirror stage under it, and lpf2_o2 is C2 with the bias under it. Its subcircuit holds the array and the sub-cells, each sub-cell's nets named after it (g1_n1p, bias_vdd), and vss shared, since every ptap ring taps the one substrate. Signoff's LVS wants that shared vss joined in metal, so a via stack from each ptap ring of a cell under the array reaches the shield. In the signoff run of lpf2cells-sky130 at commit 137218b both overlays were DRC clean on the kit's KLayout deck and in Magic's full rules, LVS clean, and passed our ring check (the array and every ring under it) and placement check. The KLayout deck's straddle rule capm.10 names capm, the plate of cap_mim_m3_1, and nothing stands under cap_mim_m3_1.
+A transistor cell under an array is centred on the array's axis and lies inside its MIM extent (109.3 x 54.1 um under C1 and 109.3 x 70.3 um under C2), because the ring check takes a gate group under an array only inside that extent. Each such array with its cells is a cell of lpf2cells-sky130: lpf2_o1 is C1 with node 1's gate rows and node 1's mirror stage under it, and lpf2_o2 is C2 with the bias under it. Its subcircuit holds the array and the sub-cells, each sub-cell's nets named after it (g1_n1p, bias_vdd), and vss shared, since every ptap ring taps the one substrate. Signoff's LVS wants that shared vss joined in metal, so a via stack from each ptap ring of a cell under the array reaches the shield. In the signoff runs of lpf2cells-sky130 at commits 137218b (node 2's mirror stage under C1) and 2e880e8 (node 1's) both overlays were DRC clean on the kit's KLayout deck and in Magic's full rules, LVS clean, and passed our ring check (the array and every ring under it) and placement check. The KLayout deck's straddle rule capm.10 names capm, the plate of cap_mim_m3_1, and nothing stands under cap_mim_m3_1.
 
-The shield takes each plate net's coupling to the cells below. A capacitance extraction of lpf2_o1 by `signoff extract signoff/lpf2cells-sky130.toml lpf2_o1 lpf2_o2` at commit 137218b gave these figures.
+The shield takes each plate net's coupling to the cells below. A capacitance extraction of both overlays by `signoff extract signoff/lpf2cells-sky130.toml lpf2_o1 lpf2_o2` at commit 2e880e8 gave these figures.
 
 | net | to vss (the shield) | to the nets of the cells below | hand estimate to vss | extracted over estimate |
 |---|---|---|---|---|
-| n1p | 74.0 fF | 0.38 fF | 69.6 fF | +6% |
-| n1n | 71.6 fF | 0.38 fF | 68.7 fF | +4% |
+| n1p | 74.1 fF | 0.78 fF | 69.6 fF | +6% |
+| n1n | 71.6 fF | 0.82 fF | 68.7 fF | +4% |
 | outp (lpf2_o2) | 130.3 fF | 2.28 fF | 125.9 fF | +3% |
 | outn (lpf2_o2) | 126.0 fF | 2.27 fF | 124.9 fF | +1% |
 
@@ -113,48 +113,48 @@ The floorplan (`gold_tile/blocks/lpf2/floorplan.py`) prices the block from the a
 
 Channels are as wide as their tracks. On the open floor the nets run on metal3 and metal4 over the transistor cells, so the room between two cells is only what keeps them legal: two nwells 1.27 um apart (nwell.2a) with 0.3 um of nwell past each ntap ring, 1.9 um in all. Round the block the same 1.9 um and the block's own ptap ring of 0.5 um. Under an array metal3 is the shield and metal4 the bottom plates, so the nets of the cells there leave on metal1 in two channels beside the stack, half of the nets each, at the drawer's 0.5 um track pitch with 1.9 um to the rings beside them. Where a room is too narrow for those, each cell stands over a channel of its own nets on metal2 instead. A test holds both kinds to a hand count: the eight nets of lpf2_bias under a room 110 um wide need 4 x 0.5 + 1.9 = 3.9 um a side beside a cell 100 um wide, and 8 x 0.5 + 1.9 = 5.9 um beneath one 108 um wide.
 
-The floorplan of the sizing of commit a0792fc with the sub-cells of commit 137218b, as `gold-tile block lpf2 --kit sky130 --fc 100` writes it in the sizing report and in `lpf2.json`:
+The floorplan of the sizing of commit a0792fc with the sub-cells of commit 2e880e8, as `gold-tile block lpf2 --kit sky130 --fc 100` writes it in the sizing report and in `lpf2.json`, puts the input group in a column, with C2 over it and C1 turned beside it:
 
 | instance | cell | lower left (um) | box (um) | stands |
 |---|---|---|---|---|
-| Gm2 | lpf2_gms | 2.4, 3.2 | 45.5 x 55.4 | in the input group |
-| Gm1 | lpf2_gm | 49.8, 2.4 | 114.0 x 56.9 | in the input group |
-| Gm4 | lpf2_gm | 165.6, 2.4 | 114.0 x 56.9 | in the input group |
-| Gm3 | lpf2_gms | 281.5, 3.2 | 45.5 x 55.4 | in the input group |
-| C2 with lpf2_bias (lpf2_o2) | lpf2_c2 | 2.4, 61.2 | 115.3 x 73.5 | on the floor |
-| C1 with lpf2_g1 and lpf2_mirror2 (lpf2_o1) | lpf2_c1 | 119.6, 61.2 | 115.3 x 57.3 | on the floor |
-| mirror1 | lpf2_mirror1 | 236.7, 61.2 | 78.9 x 34.3 | on the floor |
-| gate rows of node 2 | lpf2_g2 | 236.7, 97.4 | 80.4 x 32.0 | on the floor |
-| CMFB1 | lpf2_cmfb1 | 328.9, 2.4 | 23.4 x 57.7, turned | on the floor |
-| CMFB2 | lpf2_cmfb2 | 319.1, 62.0 | 23.4 x 57.7, turned | on the floor |
-| bias | lpf2_bias | 8.8, 66.2 | 100.0 x 63.8 | under C2, on its axis |
-| gate rows of node 1 | lpf2_g1 | 136.6, 65.3 | 78.6 x 16.7 | under C1, on its axis |
-| mirror2 | lpf2_mirror2 | 144.2, 83.9 | 63.5 x 30.7 | under C1, on its axis |
+| Gm2 | lpf2_gms | 26.9, 2.4 | 64.9 x 33.2 | in the input group |
+| Gm1 | lpf2_gm | 2.4, 37.5 | 114.0 x 56.9 | in the input group |
+| Gm4 | lpf2_gm | 2.4, 96.3 | 114.0 x 56.9 | in the input group |
+| Gm3 | lpf2_gms | 26.9, 155.1 | 64.9 x 33.2 | in the input group |
+| C2 with lpf2_bias (lpf2_o2) | lpf2_c2 | 2.4, 190.1 | 115.3 x 73.5 | on the floor |
+| C1 with lpf2_g1 and lpf2_mirror1 (lpf2_o1) | lpf2_c1 | 119.6, 2.4 | 57.3 x 115.3, turned | on the floor |
+| gate rows of node 2 | lpf2_g2 | 119.6, 119.6 | 32.0 x 80.4, turned | on the floor |
+| mirror2 | lpf2_mirror2 | 119.6, 201.9 | 30.7 x 63.5, turned | on the floor |
+| CMFB1 | lpf2_cmfb1 | 153.5, 119.6 | 23.4 x 57.7, turned | on the floor |
+| CMFB2 | lpf2_cmfb2 | 153.5, 179.1 | 23.4 x 57.7, turned | on the floor |
+| bias | lpf2_bias | 8.8, 195.1 | 100.0 x 63.8 | under C2, on its axis |
+| gate rows of node 1 | lpf2_g1 | 121.8, 19.4 | 16.7 x 78.6, turned | under C1, on its axis |
+| mirror1 | lpf2_mirror1 | 140.5, 19.3 | 34.3 x 78.9, turned | under C1, on its axis |
 
 | channel | nets | tracks on | width (um) |
 |---|---|---|---|
-| under C1, left of lpf2_g1 and lpf2_mirror2 | g1.n1n, g1.n1p, g1.vss, mirror2.da, mirror2.db | metal1 | 4.40 |
-| under C1, right of them | mirror2.outp, mirror2.outn, mirror2.cm, mirror2.vdd, mirror2.vss | metal1 | 4.40 |
+| under C1, one side of lpf2_g1 and lpf2_mirror1 | g1.n1n, g1.n1p, g1.vss, mirror1.da, mirror1.db | metal1 | 4.40 |
+| under C1, the other side | mirror1.outp, mirror1.outn, mirror1.cm, mirror1.vdd, mirror1.vss | metal1 | 4.40 |
 | under C2, left of lpf2_bias | bias.ibias, bias.nb, bias.pb, bias.ps | metal1 | 3.90 |
 | under C2, right of lpf2_bias | bias.nbs, bias.pss, bias.vdd, bias.vss | metal1 | 3.90 |
 | between neighbouring sub-cells on the open floor | none, the nets cross over the cells | metal3 and metal4 | 1.90 |
 | round the block, inside its ptap ring | none | metal3 and metal4 | 2.40 |
 
-The block box is 354.7 x 137.1 um, 48,623 um2, for 41,059 um2 of sub-cell boxes on the floor, so 7,564 um2 (16%) are channels, the block's edge and unused floor. The area row allows 40,000 um2, so the floorplan misses it by 22%.
+The block box is 179.3 x 267.8 um, 48,018 um2, for 39,569 um2 of sub-cell boxes on the floor, so 8,449 um2 (18%) are channels, the block's edge and unused floor. The area row allows 40,000 um2, so the floorplan misses it by 20%.
 
-The floor has a lower bound in what cannot stand under an array. The input group takes 18,795 um2 and the two arrays 15,069 um2, of which their rooms are 13,584 um2. The transistor cells other than the input stages take 17,626 um2 of boxes, so at least 4,042 um2 of them stand on the floor, and in the plan above 7,985 um2 do, because whole cells with their channels must fit a room. Those terms add up to 37,906 um2, which leaves 2,094 um2 of the row for the room between cells, the block's edge and the waste of packing whole rectangles, against 10,717 um2 in the best plan found.
+The floor has a lower bound in what cannot stand under an array. The four input stages take 17,272 um2 of boxes and the two arrays 15,069 um2, of which their rooms are 13,584 um2. The other transistor cells take 17,626 um2 of boxes, so at least 4,042 um2 of them stand on the floor, and in the plan above 7,229 um2 do, because whole cells with their channels must fit a room. Those terms add up to 36,383 um2, which leaves 3,617 um2 of the row for the room between cells, the block's edge and the waste of packing whole rectangles, against 11,635 um2 in the best plan found.
 
 ## The area row: six attempts
 
-Attempts 1 to 3 were packed by the floorplan code of commit a1c88e5, with 6 um of room round every cell. The first two carry the sizing with four equal input stages, whose rows were all met on the schematic in the signoff run of commit a00aab7, and the later ones carry the re-sized one, met on the schematic in the run of commit a0792fc (both in lpf2 on sky130). Attempts 4 to 6 were priced by the floorplan of commit 137218b. No attempt changed the sizing, so every other row stands as it was met.
+Attempts 1 to 3 were packed by the floorplan code of commit a1c88e5, with 6 um of room round every cell. The first two carry the sizing with four equal input stages, whose rows were all met on the schematic in the signoff run of commit a00aab7, and the later ones carry the re-sized one, met on the schematic in the run of commit a0792fc (both in lpf2 on sky130). Attempts 4 to 6 were priced by the floorplan of the commit that each names. No attempt changed the sizing, so every other row stands as it was met.
 
 | attempt | drawer, floorplan and sizing | sub-cell boxes on the floor | block box |
 |---|---|---|---|
 | 1, commit a20155e | tracks over the gates, least-length dummies, series strips; every ring group stacked with metal3 links; four stages of 4,046 um2 of gate; C1 and C2 on cap_mim_m3_1, nothing under them | 68,633 um2 | 90,659 um2 |
 | 2, commit ef1bed7 | metal1 links outside the rings, NMOS beside PMOS where smaller, the input stage's rows regrouped, bias rows packed by width; same sizing | 60,084 um2 | 84,200 um2 |
 | 3, commit a1c88e5 | Gm2 and Gm3 at a quarter of the gate area (lpf2_gms), the capacitors on cap_mim_m3_2 with each node's gate rows under its array | 50,169 um2 | 75,829 um2 |
-| 4, commit 137218b | the arrays' plates on metal4 and metal5 over a solid shield; the bias, the mirror stages and the CMFB folded to fill their rings and fit under an array; lpf2_gms as tall as lpf2_gm; cells stacked under the arrays on their axes; channels sized by their tracks | 41,059 um2 | 48,623 um2 |
-| 5, commit 137218b | as 4, with every one of the 201 ways of standing cells under the arrays packed, each in the four orders | 41,059 um2 | 48,623 um2 (no way was smaller) |
+| 4, commit 137218b | the arrays' plates on metal4 and metal5 over a solid shield; the bias, the mirror stages and the CMFB folded to fill their rings and fit under an array; lpf2_gms in half-length rows, as tall as lpf2_gm; cells stacked under the arrays on their axes; channels sized by their tracks; the first eight of the 201 ways of standing cells under the arrays packed (every one of them gave no smaller block) | 41,059 um2 | 48,623 um2 |
+| 5, commit 2e880e8 | as 4, lpf2_gms in the rows of lpf2_gm, its least box, with the input group in a column | 39,569 um2 | 48,018 um2 |
 | 6, commit ed2b7ea | as 4, with each reserve lever priced by `make levers` (below), none applied | priced, not drawn | 47,610 um2 at best (8 and 16 MIM units of 10.05 um, which lose the dropped-unit fault), 48,010 um2 with the DC gain centred and both large stages' sources shrunk (fc_sigma 0.0544, over 0.053) |
 
 The best figure of the design as it is signed off on the schematic is 48,623 um2 (attempts 4 and 5). The reserve levers price at most 1,013 um2 less, and only by giving up the check of the dropped-unit fault, so none of them was applied. The area row therefore stays on the open list as unmet with this figure, and no other row was given up for it.
