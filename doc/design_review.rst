@@ -155,15 +155,15 @@ Findings of the review of the area plan
    * - A2
      - The reserve lever of smaller capacitors needs a lower Gm, but the currents sit at the diode rule's floor, and less degeneration costs THD.
      - The lever is priced with the reference shapes that a lower current needs.
-     - ``make levers`` prices it at commit ed2b7ea (lpf2 layout on sky130, section on the reserve levers). At the bias divisions 7 x 3, 8 x 3 and 8 x 4 the references lengthened to meet the diode rule grow the bias by 3,377 to 11,099 um2, more than the arrays shrink, and the block box grows from 48,623 to 51,724, 52,780 and 57,578 um2, with 15 to 42% more noise. It yields nothing here, and it was not applied.
+     - ``make levers`` prices it at commit 2e880e8 (lpf2 layout on sky130, section on the reserve levers). At the bias divisions 7 x 3, 8 x 3 and 8 x 4 the references lengthened to meet the diode rule grow the bias by 3,377 to 11,099 um2, more than the arrays shrink, and the block box grows from 48,018 to 51,740, 53,088 and 60,714 um2, with 15 to 42% more noise. It yields nothing here, and it was not applied.
    * - A3
      - A smaller MIM unit moves fc less when one unit is dropped, so a 10 um unit would let the fault cap_unit_dropped pass the fc row.
      - The unit stays at 14.21 um while the floor allows it, and a smaller one would keep the fault as a listed miss with its numbers.
-     - ``make levers`` at commit ed2b7ea prices the same MIM area in 8 and 16, 16 and 32, and 32 and 64 units: block boxes of 47,610, 49,809 and 50,202 um2 against 48,623, with a dropped C2 unit moving fc at passives_low and 70 C to 110.5, 109.3 and 109.1 Hz, all inside the 112 Hz limit. The smallest block (47,610 um2) would still miss the row by 19% and lose the fault, so the unit stays at 14.21 um and the fault is caught as before.
+     - ``make levers`` at commit 2e880e8 prices the same MIM area in 8 and 16, 16 and 32, and 32 and 64 units: block boxes of 49,106, 50,549 and 51,156 um2 against 48,018, since smaller arrays hold fewer cells under them, with a dropped C2 unit moving fc at passives_low and 70 C to 110.5, 109.3 and 109.1 Hz, all inside the 112 Hz limit. The unit stays at 14.21 um, and the fault is caught as before.
    * - A4
      - Centring the DC gain and shrinking the replica sources with the tails and follower sinks would also shrink their reference ps and take fc_sigma past 0.056.
      - Only the tails and follower sinks shrink, the replica sources and ps keep their size, and fc_sigma is held at 0.053 or less by the sensitivity method when the lever is priced.
-     - ``make levers`` prices it at commit ed2b7ea. Gm1's own stage with degeneration halves of 17.67 um (from 16.895 um) moves the DC gain by -0.170 dB at tt and leaves fc at 98.20 Hz. Shrinking the tails and follower sinks of both large stages to 0.314 of their area keeps a 0.054 dB margin but takes fc_sigma by the sensitivity method to 0.0544, over 0.053, and held at 0.053 they may shrink only to 0.942. Shrunk in Gm1 alone (fc_sigma 0.0530) the block grows to 53,478 um2, and shrunk in both it would be 48,010 um2, 613 um2 less than 48,623. The lever was not applied.
+     - ``make levers`` prices it at commit 2e880e8. Gm1's own stage with degeneration halves of 17.67 um (from 16.895 um) moves the DC gain by -0.170 dB at tt and leaves fc at 98.20 Hz. Shrinking the tails and follower sinks of both large stages to 0.314 of their area keeps a 0.054 dB margin but takes fc_sigma by the sensitivity method to 0.0544, over 0.053, and held at 0.053 they may shrink only to 0.942. Shrunk in Gm1 alone (fc_sigma 0.0530) the block grows to 55,973 um2, and shrunk in both it would be 47,211 um2, 807 um2 less than 48,018. The lever was not applied.
    * - A5
      - fill_under put lpf2_g2 at the left of its room, under two units of one entry and about 5 um of the other's, and Gm1 and Gm4 could end up with different metal cover.
      - Cells under an array are centred on its axis, and Gm1 and Gm4 stand both under arrays or both outside them.

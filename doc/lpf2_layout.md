@@ -155,22 +155,21 @@ Attempts 1 to 3 were packed by the floorplan code of commit a1c88e5, with 6 um o
 | 3, commit a1c88e5 | Gm2 and Gm3 at a quarter of the gate area (lpf2_gms), the capacitors on cap_mim_m3_2 with each node's gate rows under its array | 50,169 um2 | 75,829 um2 |
 | 4, commit 137218b | the arrays' plates on metal4 and metal5 over a solid shield; the bias, the mirror stages and the CMFB folded to fill their rings and fit under an array; lpf2_gms in half-length rows, as tall as lpf2_gm; cells stacked under the arrays on their axes; channels sized by their tracks; the first eight of the 201 ways of standing cells under the arrays packed (every one of them gave no smaller block) | 41,059 um2 | 48,623 um2 |
 | 5, commit 2e880e8 | as 4, lpf2_gms in the rows of lpf2_gm, its least box, with the input group in a column | 39,569 um2 | 48,018 um2 |
-| 6, commit ed2b7ea | as 4, with each reserve lever priced by `make levers` (below), none applied | priced, not drawn | 47,610 um2 at best (8 and 16 MIM units of 10.05 um, which lose the dropped-unit fault), 48,010 um2 with the DC gain centred and both large stages' sources shrunk (fc_sigma 0.0544, over 0.053) |
+| 6, commit 2e880e8 | as 5, with each reserve lever priced by `make levers` (below), none applied | priced, not drawn | 47,211 um2 at best, with the DC gain centred and both large stages' sources shrunk, which takes fc_sigma to 0.0544, over 0.053; every admissible lever gives a larger block |
 
-The best figure of the design as it is signed off on the schematic is 48,623 um2 (attempts 4 and 5). The reserve levers price at most 1,013 um2 less, and only by giving up the check of the dropped-unit fault, so none of them was applied. The area row therefore stays on the open list as unmet with this figure, and no other row was given up for it.
+The best figure is 48,018 um2 (attempt 5). No reserve lever that keeps the other rows brings the block below it, so none was applied, the area row stays on the open list as unmet with this figure, and no other row was given up for it.
 
 ## Reserve levers
 
-`make levers` (`gold_tile/blocks/lpf2/levers.py`) prices the three reserve levers on the sized netlist with the sensitivity method, the sizing's own rules and probes, ngspice at tt, and the floorplan. It changes no sizing. The figures here are from its run at commit ed2b7ea (`build/levers/levers.md`, about 15 minutes on six cores), against the block box of 48,623 um2.
+`make levers` (`gold_tile/blocks/lpf2/levers.py`) prices the three reserve levers on the sized netlist with the sensitivity method, the sizing's own rules and probes, ngspice at tt, and the floorplan. It changes no sizing. It writes its tables to `build/levers/levers.md`. The figures here are from its run at commit 2e880e8 with four workers (about 20 minutes), against the block box of 48,018 um2.
 
-**The DC gain centred.** Gm1 over Gm4 has to move by -0.170 dB, from the 300 samples' mean of -0.08 dB to the window's centre of -0.25 dB. Gm1 takes a copy of the stage of its own (lpf2_gm1) whose degeneration halves are 17.67 um long instead of 16.895 um (the hand formula gave 17.595 um, which the linear bench moved by -0.154 dB, and one secant step on that gave 17.67 um, which moved it by -0.170 dB), and Gm4 keeps lpf2_gm, so fc stays at 98.20 Hz. Centred, the DC gain keeps today's 0.060 dB margin on both sides up to a sigma of 0.224 dB over 300 samples, which would let the tails and follower sinks of Gm1 and Gm4 shrink to 0.314 of their area. But they add to fc's spread too: shrunk in both stages they take fc_sigma by the sensitivity method to 0.0544, over the 0.053 that finding A4 sets, and held at 0.053 they may shrink only to 0.942 of their area. Shrinking them in Gm1 alone keeps fc_sigma at 0.0530 but reshapes lpf2_gm1 to 174.7 x 35.6 um, and the block grows to 53,478 um2. Shrunk in both stages, the block would be 48,010 um2, 613 um2 less, because those sources do not set lpf2_gm's box. The lever is not admissible and gains little.
+**The DC gain centred.** Gm1 over Gm4 has to move by -0.170 dB, from the 300 samples' mean of -0.08 dB to the window's centre of -0.25 dB. Gm1 takes a copy of the stage of its own (lpf2_gm1) whose degeneration halves are 17.67 um long instead of 16.895 um (the hand formula gave 17.595 um, which the linear bench moved by -0.154 dB, and one secant step on that gave 17.67 um, which moved it by -0.170 dB), and Gm4 keeps lpf2_gm, so fc stays at 98.20 Hz. Centred, the DC gain keeps today's 0.060 dB margin on both sides up to a sigma of 0.224 dB over 300 samples, which would let the tails and follower sinks of Gm1 and Gm4 shrink to 0.314 of their area. But they add to fc's spread too: shrunk in both stages they take fc_sigma by the sensitivity method to 0.0544, over the 0.053 that finding A4 sets, and held at 0.053 they may shrink only to 0.942 of their area. Shrinking them in Gm1 alone keeps fc_sigma at 0.0530 but reshapes lpf2_gm1 to 174.7 x 35.6 um, and the block grows to 55,973 um2. Shrunk in both stages, the block would be 47,211 um2, 807 um2 less, because those sources do not set lpf2_gm's box. The lever is not admissible and gains little.
 
-**Smaller integrating capacitors.** The currents sit at the diode rule's floor, so each smaller Gm needs longer references. At the bias divisions 7 x 3, 8 x 3 and 8 x 4 (Gm at 0.76, 0.67 and 0.50 of today's) the pricing lengthens every reference that fails the rule and sizes the capacitors again. The MIM arrays shrink by 2,850 to 6,170 um2, but the bias grows by 3,377 to 11,099 um2, and the block grows to 51,724, 52,780 and 57,578 um2. The noise would rise by 15%, 22% and 42% (the linear bench's noise at passives_high and 70 C against the sized netlist's), and the dynamic range fall to 54.2, 53.6 and 52.3 dB. The lever yields nothing on this floor.
+**Smaller integrating capacitors.** The currents sit at the diode rule's floor, so each smaller Gm needs longer references. At the bias divisions 7 x 3, 8 x 3 and 8 x 4 (Gm at 0.76, 0.67 and 0.50 of today's) the pricing lengthens every reference that fails the rule and sizes the capacitors again. The MIM arrays shrink by 2,850 to 6,170 um2, but the bias grows by 3,377 to 11,099 um2, and the block grows to 51,740, 53,088 and 60,714 um2. The noise would rise by 15%, 22% and 42% (the linear bench's noise at passives_high and 70 C against the sized netlist's), and the dynamic range fall to 54.2, 53.6 and 52.3 dB. The lever yields nothing on this floor.
 
-**MIM units of another size.** With the same MIM area in 8 and 16 units of 10.05 um the arrays take 12,440 um2 and the block 47,610 um2, in 16 and 32 units of 7.11 um 49,809 um2, and in 32 and 64 units of 5.02 um 50,202 um2. A dropped unit of C2 then moves fc at passives_low and 70 C only to 110.5, 109.3 and 109.1 Hz (the runs of the module), inside the 112 Hz limit, so the fault cap_unit_dropped would go uncaught. The unit stays at 14.21 um, whose dropped unit moves fc to 113.7 Hz.
+**MIM units of another size.** With the same MIM area in 8 and 16 units of 10.05 um the arrays take 12,440 um2 but the block 49,106 um2, in 16 and 32 units of 7.11 um 50,549 um2, and in 32 and 64 units of 5.02 um 51,156 um2, because smaller arrays hold fewer cells under them. A dropped unit of C2 would then move fc at passives_low and 70 C only to 110.5, 109.3 and 109.1 Hz (the runs of the module), inside the 112 Hz limit, so the fault cap_unit_dropped would go uncaught. The unit stays at 14.21 um, whose dropped unit moves fc to 113.7 Hz.
 
-Together the levers cannot bring the block near 40,000 um2. The lower bound of the section on the floorplan (37,906 um2 before any spacing) is set by the input stages, the arrays and the cells that no room holds, and the levers change those by a few percent at most.
-
+Together the levers cannot bring the block near 40,000 um2. The lower bound of the section on the floorplan (36,383 um2 before any spacing) is set by the input stages, the arrays and the cells that no room holds, and the levers change those by a few percent at most.
 
 ## What is not done
 
