@@ -357,7 +357,7 @@ Floorplan: 188.2 x 417.8 um, 78,621 um2, with lpf2_cmfb1 under lpf2_c1 and lpf2_
 
 Smaller units shrink the arrays by up to 21%, but the block grows, because the smaller arrays hold less under them. The sized count stays. The area row stays open on this kit until the layout of step 6b.
 
-The figures above are from the floorplan of commit 624ae62, with 6 um of room round every cell. The floorplan of part 3b of the sky130 layout work (cells that fill their rings, channels sized by their tracks, transistor cells stacked under the arrays on their axes) prices this kit too, and at commit 137218b the block call gives 86,661 um2 (255.3 x 339.5 um). It is larger because lpf2_gms takes the half-length rows chosen for sky130, where they make the four input stages one rectangle, and on this kit they make it 40.6 x 132.0 um. The choice of the small stage's rows is to be made per kit when its cells are drawn in step 6b.
+The figures above are from the floorplan of commit 624ae62, with 6 um of room round every cell. The floorplan of part 3b of the sky130 layout work (cells that fill their rings, channels sized by their tracks, transistor cells stacked under the arrays on their axes) prices this kit too. At commit 137218b, with lpf2_gms in the half-length rows first chosen for sky130 (40.6 x 132.0 um on this kit), the block call gave 86,661 um2 (255.3 x 339.5 um). Since commit 2e880e8 lpf2_gms takes the rows of lpf2_gm on both kits, and at commit bbf8a09 the block call's Floorplan line gives 66,919 um2 (176.7 x 378.8 um) for 53,396 um2 of sub-cell boxes, against the area row's 40,000. These transistor sub-cells are priced from strips not yet drawn on this kit; their arrangement is to be chosen per kit when its cells are drawn in step 6b.
 
 ## Power-up on this kit
 
