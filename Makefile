@@ -23,16 +23,22 @@ cells-sg13g2: prims-sg13g2 cdac8-sg13g2
 
 blocks: blocks-sky130 blocks-sg13g2
 
-# lpf2 sized for the specification's fc; its layout is not drawn yet
+# lpf2 sized for the specification's fc, and on sky130 drawn: the sub-cells and arrays in cells/ and the
+# routed block lpf2.gds with lpf2.mag and lpf2.lef
 blocks-sky130:
 	$(GOLD) block lpf2 --kit sky130 --fc 100 -o build/sky130/lpf2
+	mkdir -p build/sky130/lef
+	cp build/sky130/lpf2/lpf2.lef build/sky130/lef/
 
 blocks-sg13g2:
 	$(GOLD) block lpf2 --kit sg13g2 --fc 100 -o build/sg13g2/lpf2
 
-# lpf2's sub-cells, drawn from the sized netlist, each with its own views
+# lpf2's sub-cells as the block call drew them, each with its own views, and the routed block
 lpf2cells-sky130: blocks-sky130
-	$(PYTHON) -m gold_tile.blocks.lpf2.layout --netlist build/sky130/lpf2/lpf2.spice -o build/sky130/lpf2cells
+	rm -rf build/sky130/lpf2cells
+	cp -r build/sky130/lpf2/cells build/sky130/lpf2cells
+	mkdir -p build/sky130/lpf2cells/lpf2
+	cp build/sky130/lpf2/lpf2.gds build/sky130/lpf2/lpf2.spice build/sky130/lpf2cells/lpf2/
 
 # the configuration of lpf2's drawn sub-cells with each box limit from the area model; commit it after a
 # change of the sizing, the drawer or the floorplan
@@ -68,7 +74,7 @@ units:
 	$(PYTHON) -m gold_tile.cells.units --write --workers $(JOBS)
 
 # after a change to a cell: the freshly built LEF abstracts become the committed ones
-lef-update: cells
+lef-update: cells blocks-sky130
 	mkdir -p lef/sky130 lef/sg13g2
 	cp build/sky130/lef/*.lef lef/sky130/
 	cp build/sg13g2/lef/*.lef lef/sg13g2/

@@ -177,7 +177,9 @@ def written(args, module):
 
 def make_block(args):
     cell, out, (_, paths) = written(args, block)
-    print(f"{cell} written into {out} (sized netlist and sizing report; no layout is drawn yet):")
+    what = "sized netlist, sizing report and layout" if block.drawn(args.kit, cell) else \
+        "sized netlist and sizing report; no layout is drawn yet"
+    print(f"{cell} written into {out} ({what}):")
     for path in paths:
         print(path)
     if args.sim:

@@ -1,6 +1,7 @@
 import json
 import os
 import shlex
+import shutil
 import subprocess
 import sys
 
@@ -417,14 +418,22 @@ def test_block_default_name():
     assert block.default_name(parsed(BLOCK)) == "lpf2"
 
 
-def test_block_call_as_typed(tmp_path, monkeypatch, capsys, lpf2_sized):
-    # The sizing behind the call is the session's: make blocks-sky130 runs the same sizing in CI.
+def test_block_call_as_typed(tmp_path, monkeypatch, capsys, lpf2_sized, lpf2_cells):
+    # The sizing and the sub-cells behind the call are the session's: make blocks-sky130 runs the same
+    # sizing and draws the same sub-cells in CI. The block is placed, routed and written here.
+    from gold_tile.blocks.lpf2 import layout
     monkeypatch.setattr(sizing, "size", lambda *args, **kwargs: lpf2_sized[0])
+    monkeypatch.setattr(layout, "write", lambda netlist, out, names=None: shutil.copytree(lpf2_cells, out))
     monkeypatch.chdir(tmp_path)
     words = shlex.split("gold-tile block lpf2 --kit sky130 --fc 100")
     assert cli.main(words[1:]) == 0
     printed = capsys.readouterr()
-    assert "build/lpf2" in printed.out and "no layout is drawn yet" in printed.out
+    assert "build/lpf2" in printed.out and "sized netlist, sizing report and layout" in printed.out
+    for name in ("lpf2.gds", "lpf2.mag", "lpf2.lef", "lpf2_layout.json"):
+        assert (tmp_path / "build" / "lpf2" / name).stat().st_size > 0, name
+    lef = (tmp_path / "build" / "lpf2" / "lpf2.lef").read_text()
+    with open(os.path.join(os.path.dirname(__file__), "..", "lef", "sky130", "lpf2.lef")) as handle:
+        assert lef == handle.read(), "the committed LEF is not the call's: run make blocks-sky130 lef-update"
     netlist = (tmp_path / "build" / "lpf2" / "lpf2.spice").read_text()
     assert ".subckt lpf2 vdd vss inp inn outp outn vcm ibias" in netlist
     assert "fc" in (tmp_path / "build" / "lpf2" / "lpf2_sizing.md").read_text()

@@ -9,9 +9,9 @@ from gold_tile.blocks.lpf2 import area, floorplan, layout
 from gold_tile.cells.rows import Piece
 from gold_tile.checks import placement, rings
 
-# every cell that lpf2cells-sky130 signs off, the arrays with cells under them (lpf2_oN) among them
+# every sub-cell that lpf2cells-sky130 signs off, the arrays with cells under them (lpf2_oN) among them
 with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "lpf2cells-sky130.toml"), "rb") as _handle:
-    CELLS = tuple(tomllib.load(_handle)["library"]["cells"])
+    CELLS = tuple(c for c in tomllib.load(_handle)["library"]["cells"] if c.startswith("lpf2_"))
 
 COMPOSITE = """* a composite and a lone device
 .subckt cell d g s vss
@@ -447,3 +447,28 @@ def test_a_recipe_with_no_arrangement_is_refused(monkeypatch):
     monkeypatch.setattr(layout, "RECIPES", (("_mirror", lambda *args: None, (("single", 60),)),))
     with pytest.raises(ValueError, match="offers no arrangement"):
         area.options(kits.load("sky130"), sub)
+
+
+def stage_devices(netlist_text, name):
+    kit = kits.load("sky130")
+    sub = layout.parse(netlist_text)[name]
+    models = {layout.polarity(kit, f.model): f.model.lower() for f in sub.fets}
+    devices = {k: next(d for d in kit.DEVICES.values() if d.model.lower() == m) for k, m in models.items()}
+    return kit, sub, devices
+
+
+def test_recipe_places_every_device(lpf2_netlist):
+    kit, sub, devices = stage_devices(open(lpf2_netlist).read(), "lpf2_gm")
+    assert layout.recipe_rows(kit, devices["n"], devices["p"], sub, None)
+
+
+@pytest.mark.parametrize("width", [0.42, 5.0])
+def test_device_outside_the_recipe_is_refused(lpf2_netlist, width):
+    # a device that no recipe row takes, small or large, must not vanish from the drawing
+    text = open(lpf2_netlist).read()
+    start = text.index(".subckt lpf2_gm ")
+    end = text.index(".ends", start)
+    extra = f"Xq2 vss nb vss vss sky130_fd_pr__nfet_01v8_lvt W={width} L=0.5 nf=1\n"
+    kit, sub, devices = stage_devices(text[:end] + extra + text[end:], "lpf2_gm")
+    with pytest.raises(ValueError, match="nb at L 0.5 um \\(0.00 of"):
+        layout.recipe_rows(kit, devices["n"], devices["p"], sub, None)

@@ -333,3 +333,26 @@ def test_array_top_through_upper_metal(kit_arrays, device):
     result = rings.check(drawn_.folder / name, "TOP_THROUGH_UPPER")
     assert result.ok, result.lines
     assert line_at(result, drawn_.places[name]["TOP_THROUGH_UPPER"][0]).endswith("pass")
+
+
+def turned(cases, tmp_path, cell):
+    """A copy of a case's cell turned a quarter, as the block places a sub-cell on its side."""
+    import klayout.db as db
+    layout_ = db.Layout()
+    layout_.read(str(cases.folder / "rings.gds"))
+    top = layout_.create_cell(f"TURNED_{cell}")
+    top.insert(db.CellInstArray(layout_.cell(cell).cell_index(), db.Trans(1, False, 0, 0)))
+    path = tmp_path / "turned.gds"
+    layout_.write(str(path))
+    return rings.check(path, f"TURNED_{cell}", cases.kit)
+
+
+def test_turned_cell_passes(cases, tmp_path):
+    result = turned(cases, tmp_path, "GOOD")
+    assert result.status == 0 and len(result.groups) == 1, result.lines
+
+
+def test_turned_cell_without_a_dummy_fails_at_that_end(cases, tmp_path):
+    result = turned(cases, tmp_path, "NO_LEFT_DUMMY")
+    assert result.status == 1, result.lines
+    assert result.groups[0].dummies.startswith("dummy missing (row x ") and result.groups[0].dummies.endswith(": bottom)")

@@ -194,12 +194,26 @@ def inner_point(polygon):
     return parts[0].bbox().center() if parts else polygon.bbox().center()
 
 
-def rows_of(gates):
+def rows_of(gates, sd=None):
+    """The gates in rows, each from its first end to its last, and whether the rows run along y. A gate's
+    source and drain stand beside it along its row, so a cell turned a quarter, whose source and drain
+    stand over and under each gate, has its rows along y."""
+    turned = False
+    if sd is not None:
+        votes = 0
+        for p in gates.each():
+            pieces = [q.bbox().center() for q in sd.interacting(db.Region(p)).each()]
+            if len(pieces) >= 2:
+                dx = max(c.x for c in pieces) - min(c.x for c in pieces)
+                dy = max(c.y for c in pieces) - min(c.y for c in pieces)
+                votes += 1 if dy > dx else -1
+        turned = votes > 0
     rows = {}
     for p in gates.each():
         box = p.bbox()
-        rows.setdefault((box.bottom, box.top), []).append(p)
-    return [sorted(rows[k], key=lambda p: (p.bbox().left, p.bbox().right)) for k in sorted(rows)]
+        rows.setdefault((box.left, box.right) if turned else (box.bottom, box.top), []).append(p)
+    order = (lambda p: (p.bbox().bottom, p.bbox().top)) if turned else (lambda p: (p.bbox().left, p.bbox().right))
+    return [sorted(rows[k], key=order) for k in sorted(rows)], turned
 
 
 def holes_of(rings):
@@ -368,12 +382,15 @@ def ring_verdict(group, others, layers, kind_logic, dbu):
 
 def dummy_verdict(group, nets, dbu):
     faults = []
-    for row in rows_of(group["shapes"]):
+    rows, turned = rows_of(group["shapes"], nets.regions["sd"])
+    for row in rows:
         box = row[0].bbox()
-        ends = [("left", row[0]), ("right", row[-1])]
+        ends = [("bottom", row[0]), ("top", row[-1])] if turned else [("left", row[0]), ("right", row[-1])]
         missing = [side for side, gate in ends if not nets.is_dummy(gate)]
         if missing:
-            faults.append(f"row y {box.bottom * dbu:.3f}..{box.top * dbu:.3f}: {' and '.join(missing)}")
+            span = f"row x {box.left * dbu:.3f}..{box.right * dbu:.3f}" if turned else \
+                f"row y {box.bottom * dbu:.3f}..{box.top * dbu:.3f}"
+            faults.append(f"{span}: {' and '.join(missing)}")
     if faults:
         return f"{DUMMY_MISSING} ({'; '.join(faults)})"
     return OK

@@ -138,8 +138,17 @@ def parameters(design, fc, ibias_na, plan=None):
     return json.dumps(data, indent=1) + "\n"
 
 
-def make(args, cell, out):
-    return write(resolve(args), args.fc, args.ibias, cell, out)
+def make(args, cell, out, progress=print):
+    design, paths = write(resolve(args), args.fc, args.ibias, cell, out)
+    if drawn(design.kit.NAME, cell):
+        from . import block
+        paths += block.draw_block(paths[0], out, progress)
+    return design, paths
+
+
+def drawn(kit_name, cell):
+    """Whether the block call draws the layout: on sky130, for the block under its own name."""
+    return kit_name == "sky130" and cell == "lpf2"
 
 
 def write(kit, fc, ibias_na, cell, out):

@@ -515,9 +515,30 @@ def recipe_rows(kit, nmos, pmos, sub, shape):
     where the recipe does not offer that shape."""
     function, offered = recipe(sub.name)
     chains = composites(sub.fets)
-    if offered:
-        return function(kit, nmos, pmos, chains, shape)
-    return function(kit, nmos, pmos, chains)
+    found = function(kit, nmos, pmos, chains, shape) if offered else function(kit, nmos, pmos, chains)
+    if found is not None:
+        # a device that the recipe does not place would be missing from the drawing: the gate area on
+        # each gate net and length must be the subcircuit's, within the parts' rounding of width to 10 nm
+        wanted, placed = {}, {}
+        for f in sub.fets:
+            key = (f.g, round(f.length, 3))
+            wanted[key] = wanted.get(key, 0.0) + f.width * f.length
+        for group in found[:2]:
+            for row in group:
+                for line in row:
+                    for p in line:
+                        if p.label != "D":
+                            for length in p.lengths:
+                                key = (p.gate, round(length, 3))
+                                placed[key] = placed.get(key, 0.0) + p.width * length
+        short = sorted(f"{gate} at L {length:g} um ({placed.get((gate, length), 0.0):.2f} of {area:.2f} um2)"
+                       for (gate, length), area in wanted.items()
+                       if abs(placed.get((gate, length), 0.0) - area) > 0.01 * area)
+        extra = sorted(f"{gate} at L {length:g} um" for gate, length in placed if (gate, length) not in wanted)
+        if short or extra:
+            raise ValueError(f"the recipe of {sub.name} does not draw its subcircuit's gates: "
+                             + "; ".join(short + [f"{e} not in the subcircuit" for e in extra]))
+    return found
 
 
 def chunks(kit, rows_, body, probes):

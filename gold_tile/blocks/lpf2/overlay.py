@@ -9,6 +9,7 @@ import klayout.db as db
 
 from ... import kits
 from ...draw import magic
+from ...draw.magic import Script
 
 # the MIM of cap_mim_m3_2 and the label and pin purposes of Magic's GDS, sky130
 MIM_LAYER = (97, 44)
@@ -81,6 +82,20 @@ def tie_cell(kit, work):
     return read(os.path.join(work, TIE + ".gds"))
 
 
+def via_cells(kit, work, kinds):
+    """One cell a via kind (lpf2_via1 ...), each a single via with the kit's enclosures about its origin,
+    drawn by Magic in one run and read back: {kind: (layout, cell)}."""
+    lines = []
+    for kind in kinds:
+        script = Script(kit, f"lpf2_{kind}")
+        script.via(kind, 0, 0)
+        lines += script.finish(lef=False).splitlines()[:-1]
+    with open(os.path.join(work, "lpf2_vias.tcl"), "w") as handle:
+        handle.write("\n".join(lines + ["quit -noprompt"]) + "\n")
+    magic.run(kit, "lpf2_vias.tcl", work)
+    return {kind: read(os.path.join(work, f"lpf2_{kind}.gds")) for kind in kinds}
+
+
 def ptap_rings(layout, cell, kit):
     """Boxes of the joined ptap rings of a cell (tap under psdm), in its own coordinates."""
     tap = layout.find_layer(*kit.GDS["tap"])
@@ -117,6 +132,81 @@ def places(array_box, extent, boxes, gaps, side=0.0):
     return out
 
 
+# metal2 of an escape, its spacing to other metal2, and the step of the search for a free level
+ESCAPE_WIDTH, METAL2_SPACE, LEVEL_STEP = 320, 140, 50
+
+
+def escape(layout, top, kit, net, layer, point, edges, via, sides, cell_box, dogleg=True):
+    """Takes a port of a cell under the array out to the overlay's edge on metal2: a track (metal2) along
+    its own level, a ring (metal1) through a via1 on its side at the nearest level whose way out is free.
+    Returns the label's place and pin box at the edge, or None where no way is free."""
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(*kit.GDS["met2"]))).merged()
+    metal1 = db.Region(top.begin_shapes_rec(layout.layer(*kit.GDS["met1"]))).merged()
+    half = ESCAPE_WIDTH // 2
+    if layer == kit.GDS["met2"][0]:
+        own = [p for p in metal2.each() if p.inside(point) or p.bbox().contains(point)]
+        if not own:
+            raise ValueError(f"{net}: no metal2 under its label at {point}")
+        others = metal2 - db.Region(own[0])
+        for side in sides if not dogleg else []:
+            edge = edges.left if side == "left" else edges.right
+            band = db.Box(min(point.x, edge), point.y - half, max(point.x, edge), point.y + half)
+            if (others & db.Region(band).sized(METAL2_SPACE)).is_empty():
+                top.shapes(layout.layer(*kit.GDS["met2"])).insert(band)
+                return exit_label(edge, point.y, side, half)
+
+        # a dogleg down to metal1 in the side channel, to a level whose way out is free
+        for side in sides if dogleg else []:
+            edge = edges.left if side == "left" else edges.right
+            x = (cell_box.left + edge) // 2 if side == "left" else (cell_box.right + edge) // 2
+            x = snap(x)
+            first = db.Box(min(point.x, x), point.y - half, max(point.x, x), point.y + half)
+            if not (others & db.Region(first).sized(METAL2_SPACE)).is_empty():
+                continue
+            pad1 = via.bbox()
+            for shift in sorted(range(-5000, 5001, LEVEL_STEP), key=abs):
+                y = point.y + shift
+                if abs(shift) < 2 * ESCAPE_WIDTH:
+                    continue
+                second = db.Box(min(x, edge), y - half, max(x, edge), y + half)
+                jog = db.Box(x - half, min(point.y, y), x + half, max(point.y, y))
+                metal2_room = db.Region(second) + db.Region(pad1.moved(x, y))
+                metal1_room = db.Region(jog) + db.Region(pad1.moved(x, y)) + db.Region(pad1.moved(x, point.y))
+                if (others & metal2_room.sized(METAL2_SPACE)).is_empty() and \
+                        (metal1 & metal1_room.sized(METAL2_SPACE)).is_empty():
+                    for level in (point.y, y):
+                        top.insert(db.CellInstArray(via.cell_index(), db.Trans(x, level)))
+                    top.shapes(layout.layer(*kit.GDS["met2"])).insert(first)
+                    top.shapes(layout.layer(*kit.GDS["met2"])).insert(second)
+                    top.shapes(layout.layer(*kit.GDS["met1"])).insert(jog)
+                    return exit_label(edge, y, side, half)
+        return None
+    ring = [p for p in metal1.each() if p.inside(point) or p.bbox().contains(point)]
+    if not ring:
+        raise ValueError(f"{net}: no metal1 under its label at {point}")
+    box = ring[0].bbox()
+    width = kit.RULES["ring_width"]
+    pad = via.bbox()
+    for side in sides if not dogleg else []:
+        edge = edges.left if side == "left" else edges.right
+        x = box.left + width // 2 if side == "left" else box.right - width // 2
+        levels = range(box.bottom + 2 * width, box.top - 2 * width, LEVEL_STEP)
+        for y in sorted(levels, key=lambda v: abs(v - point.y)):
+            band = db.Box(min(x, edge), y - half, max(x, edge), y + half)
+            room = db.Region(band) + db.Region(pad.moved(x, y))
+            if (metal2 & room.sized(METAL2_SPACE)).is_empty() and ring[0].bbox().contains(db.Point(x, y)):
+                top.insert(db.CellInstArray(via.cell_index(), db.Trans(x, y)))
+                top.shapes(layout.layer(*kit.GDS["met2"])).insert(band)
+                return exit_label(edge, y, side, half)
+    return None
+
+
+def exit_label(edge, y, side, half):
+    inward = 1 if side == "left" else -1
+    pin = db.Box(min(edge, edge + inward * 2 * half), y - half, max(edge, edge + inward * 2 * half), y + half)
+    return db.Point(edge + inward * half, y), pin
+
+
 def netlist(name, array, array_ports, members):
     """The overlay's subcircuit: the array on its own nets and each cell under it on nets named after it,
     every vss one net, since every ptap ring taps the one substrate."""
@@ -140,10 +230,11 @@ def subckt_ports(path, cell):
     raise ValueError(f"{path} has no subcircuit {cell}")
 
 
-def build(cells_folder, array, stacked, side=0.0, out=None):
+def build(cells_folder, array, stacked, side=0.0, out=None, exit_side="right"):
     """Writes NAME.gds, NAME.spice and NAME.json of the overlay of array and the stacked cells
-    [(cell, gap beneath it in um)], with side channels of side um, into cells_folder/NAME (or out).
-    Returns the written paths."""
+    [(cell, gap beneath it in um)], with side channels of side um, into cells_folder/NAME (or out). The
+    ports of the cells under the array leave on metal2 at the overlay's exit_side ("left" or "right") where
+    their way is free, else at the other. Returns the written paths."""
     name = name_of(array)
     target = db.Layout()
     target.dbu = 0.001
@@ -164,11 +255,14 @@ def build(cells_folder, array, stacked, side=0.0, out=None):
     kit = kits.load("sky130")
     work = tempfile.mkdtemp(prefix="gold-tile-")
     tie_layout, tie_top = tie_cell(kit, work)
+    via1_layout, via1 = via_cells(kit, work, ["via1"])["via1"]
     shutil.rmtree(work, ignore_errors=True)
     tie = target.create_cell(TIE)
     tie.copy_tree(tie_top)
+    via = target.create_cell("lpf2_via1")
+    via.copy_tree(via1)
 
-    under = []
+    under, ports, boxes_of = [], [], {}
     for cell, _ in parts:
         part_layout, part_cell = read_parts[cell]
         copy = target.create_cell(cell)
@@ -185,14 +279,34 @@ def build(cells_folder, array, stacked, side=0.0, out=None):
                 x = snap((ring.left + ring.right) / 2) + dx
                 y = ring.bottom + kit.RULES["ring_width"] // 2 + dy
                 top.insert(db.CellInstArray(tie.cell_index(), db.Trans(x, y)))
-
-        # the part's ports again in the top cell, under the overlay's own names
         for net, layer, point, pin in labels(part_layout, part_cell):
             if cell != array and net == "vss":
                 continue
             renamed = net if cell == array or net == "vss" else f"{prefix(cell)}_{net}"
-            top.shapes(target.layer(layer, LABEL)).insert(db.Text(renamed, db.Trans(point.x + dx, point.y + dy)))
-            top.shapes(target.layer(layer, PIN)).insert(pin.moved(dx, dy))
+            ports.append((cell, renamed, layer, db.Point(point.x + dx, point.y + dy), pin.moved(dx, dy)))
+        boxes_of[cell] = box.moved(dx, dy)
+
+    # the ports of the array where they are, and those of the cells under it taken out to an edge
+    edges = top.bbox()
+    # straight ways out first, so that a dogleg takes no level that a straight one needs
+    taken = {}
+    other = "left" if exit_side == "right" else "right"
+    for way, attempt in ((exit_side, False), (exit_side, True), (other, False), (other, True)):
+        for k, (cell, renamed, layer, point, pin) in enumerate(ports):
+            if cell != array and k not in taken:
+                found = escape(target, top, kit, renamed, layer, point, edges, via, [way],
+                               boxes_of[cell], dogleg=attempt)
+                if found is not None:
+                    taken[k] = found
+    stuck = [renamed for k, (cell, renamed, _, _, _) in enumerate(ports) if cell != array and k not in taken]
+    if stuck:
+        raise ValueError(f"{name}: no free way out on metal2 for {', '.join(stuck)}")
+    for k, (cell, renamed, layer, point, pin) in enumerate(ports):
+        if cell != array:
+            point, pin = taken[k]
+        top.shapes(target.layer(layer if cell == array else kit.GDS["met2"][0], LABEL)).insert(
+            db.Text(renamed, db.Trans(point.x, point.y)))
+        top.shapes(target.layer(layer if cell == array else kit.GDS["met2"][0], PIN)).insert(pin)
 
     extent_moved = extent.moved(-array_box.left, -array_box.bottom)
     folder = out or os.path.join(cells_folder, name)
@@ -201,7 +315,7 @@ def build(cells_folder, array, stacked, side=0.0, out=None):
     record = {"given": {"cells": cells_folder}, "resolved": {
         "kit": "sky130", "cell": name, "array": array, "mim_extent": [extent_moved.left, extent_moved.bottom,
                                                                       extent_moved.right, extent_moved.top],
-        "under": under, "gaps_um": [gap for _, gap in stacked], "side_um": side,
+        "under": under, "gaps_um": [gap for _, gap in stacked], "side_um": side, "exit_side": exit_side,
         "width_um": array_box.width() / 1000, "height_um": array_box.height() / 1000}}
     with tempfile.TemporaryDirectory(prefix="gold-tile-") as work:
         paths = {ext: os.path.join(work, name + ext) for ext in (".gds", ".spice", ".json")}

@@ -77,7 +77,7 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
 `--sim` prints `unit_ff`, the capacitance of one unit at tt, and `c_TOP_BOTTOM_ff` for every pair of plate nets (for cdac8, `c_top_b7_ff` is 1183.4 fF on sky130).
 
-`gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails. A group of MOS gates needs its own closed ring of the matching tap and a dummy gate at both ends of every row. A capacitor array is found from the kit's MIM layer (one unit a MIM shape), and every outer position of its unit grid must hold a dummy whose top and bottom plates both connect, through the metal stack, to the closed ptap ring around the array. A failing position is named by its side, column and row (counted from the lower left), for example `left column 1 row 2 at (1.000, 6.000) um: top plate not grounded`. An array may stand over gate rows that have rings of their own. A gate group that lies under the array's extent does not count against the array's ring, an array that reaches into a gate group's ring does not count against that ring, and a tap band under an array does not split it. A gate group whose innermost ring holds a whole array has no ring of its own and fails.
+`gold-tile check-rings FILE.gds [--cell NAME]`, or `make check-rings CONFIG=prims-sky130` for every cell of a configuration, runs our ring and dummy check, which `signoff` does not make. It finds the device groups in the layout itself and prints a line a group, with `guard ring missing` or `dummy missing` where one fails. A group of MOS gates needs its own closed ring of the matching tap and a dummy gate at both ends of every row. A capacitor array is found from the kit's MIM layer (one unit a MIM shape), and every outer position of its unit grid must hold a dummy whose top and bottom plates both connect, through the metal stack, to the closed ptap ring around the array. A failing position is named by its side, column and row (counted from the lower left), for example `left column 1 row 2 at (1.000, 6.000) um: top plate not grounded`. An array may stand over gate rows that have rings of their own. A gate group that lies under the array's extent does not count against the array's ring, an array that reaches into a gate group's ring does not count against that ring, and a tap band under an array does not split it. A gate group whose innermost ring holds a whole array has no ring of its own and fails. A row's direction is taken from where the source and drain stand beside its gates, so a cell turned a quarter is judged like any other. On the routed lpf2 (26 groups) the check takes about 5 s on one core.
 
 ## Blocks
 
@@ -85,9 +85,9 @@ By default every top plate is on one net and each entry has its own bottom-plate
 
     gold-tile block lpf2 --kit sg13g2 --fc 100
 
-sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, `lpf2_sizing.md`, the sizing report with the predicted figures, and `lpf2.json`, the call's values with the bias division, the predicted figures and the floorplan, into `build/lpf2` (or `-o FOLDER`). The report ends with every sub-cell's box as the area model predicts it, the block box of the floorplan that packs them (its `Floorplan:` line) with each channel's nets and width, and the same floorplan with the MIM area split into smaller units. On ihp-sg13g2 the row drawer does not draw strips of series gates yet, so that kit's transistor sub-cells are priced from the strips' design rules and not yet compared with a drawing. The block's layout is not assembled on either kit yet. The sizing rejects a design whose diodes sit under 4 UT at the fast corners and 70 C, whose gates leak over 1% of their branch, or whose current sources keep under 4 UT of drain-source voltage at ss, 1.08 V and 0 C with the input 30 mV under vcm and at either peak of 150 mVpp. The sizing runs ngspice about ten times and takes about 45 s on one core. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design on both kits is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` (or `KIT=sg13g2`) runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, `make sensitivity` (or `KIT=sg13g2`) gives each device's share of the DC gain's and fc's spread over threshold mismatch at tt into `build/sensitivity/KIT` (about a minute on sky130 and about ten with two workers on ihp-sg13g2), and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
+sizes lpf2 for its cutoff frequency (20 to 500 Hz) from the bias current `--ibias` in nA (1 to 20, default 5), and writes `lpf2.spice`, the sized netlist, `lpf2_sizing.md`, the sizing report with the predicted figures, and `lpf2.json`, the call's values with the bias division, the predicted figures and the floorplan, into `build/lpf2` (or `-o FOLDER`). The report ends with every sub-cell's box as the area model predicts it, the block box of the floorplan that packs them (its `Floorplan:` line) with each channel's nets and width, and the same floorplan with the MIM area split into smaller units. On ihp-sg13g2 the row drawer does not draw strips of series gates yet, so that kit's transistor sub-cells are priced from the strips' design rules and not yet compared with a drawing, and the call draws no layout there. On sky130 the call then draws the layout: every sub-cell and both MIM arrays with the cells under them into `cells/` beside the netlist, and the placed and routed block as `lpf2.gds`, with `lpf2_layout.json` (places, block box and the pairs' route lengths) and, from Magic, a flat `lpf2.mag` and `lpf2.lef`. It prints a line before each long step, and the whole call takes about 85 s of one core. `python3 -m gold_tile.checks.routes lpf2.gds --width 0.5 --pair n1p,n1n --pair outp,outn` holds the routed lengths of each pair within 5% on each metal, and `python3 -m gold_tile.blocks.lpf2.picture lpf2.gds lpf2.png` draws a picture of a GDS with KLayout. The sizing rejects a design whose diodes sit under 4 UT at the fast corners and 70 C, whose gates leak over 1% of their branch, or whose current sources keep under 4 UT of drain-source voltage at ss, 1.08 V and 0 C with the input 30 mV under vcm and at either peak of 150 mVpp. The sizing runs ngspice about ten times and takes about 45 s on one core. `--sim` then runs the linear bench at tt and prints its figures. Bad values are refused as for the cells, and a sizing that no bias division can meet ends with status 1. The design on both kits is described in `doc/lpf2.md`, and its benches in `doc/lpf2_benches.md`. `make capstudy KIT=sky130` (or `KIT=sg13g2`) runs the capacitor study again (MIM alone, gate capacitance alone, and gate capacitance under MIM at every corner of the lock) into `build/capstudy`, with its figures in `doc/capacitor_study.md`, `make sensitivity` (or `KIT=sg13g2`) gives each device's share of the DC gain's and fc's spread over threshold mismatch at tt into `build/sensitivity/KIT` (about a minute on sky130 and about ten with two workers on ihp-sg13g2), and `make dr-check` compares the dr bench's fitted 1% THD point with an eight-step bisection at tt. `make bench-check` runs the thd and dr decks and their reference copies of commit 948de02 on the same netlist at every point of the lock and fails where a figure moves past its tolerance or a verdict changes (tolerances and the last full run in `doc/lpf2_benches.md`).
 
-`make lpf2cells-sky130` draws lpf2's sub-cells from the sized netlist into `build/sky130/lpf2cells`, one folder a sub-cell with its GDS, Magic view, LEF, subcircuit and a record of its gates: both input stages, both mirror stages, both CMFB, the bias, each node's gate-capacitance rows and each node's MIM array. It then writes each array with the transistor sub-cells that the floorplan stands under it as a cell of its own (`lpf2_o1`, `lpf2_o2`: GDS, subcircuit and record), so that the overlay is checked like any other cell. `make check-placement CONFIG=lpf2cells-sky130` checks that the halves of every matched group share one centre, that every cell under an array stands on the axis of the array's two entries, and that the block's floorplan in `build/sky130/lpf2/lpf2.json` holds Gm1 and Gm4 both under arrays or both outside them. It prints a line a cell and one for the floorplan, with `pass` or `FAIL` (exit status 1 on a failure, 2 where it cannot decide). `make lpf2cells-limits` writes `signoff/lpf2cells-sky130.toml` from the area model after a change of the sizing, the drawer or the floorplan. The drawer, the area model, the arrays over the transistor cells, the floorplan and the six attempts at the area row are in `doc/lpf2_layout.md`.
+`make lpf2cells-sky130` copies what the block call drew into `build/sky130/lpf2cells`: one folder a sub-cell with its GDS, Magic view, LEF, subcircuit and a record of its gates (both input stages, both mirror stages, both CMFB, the bias, each node's gate-capacitance rows and each node's MIM array), each array with the transistor sub-cells that the floorplan stands under it as a cell of its own (`lpf2_o1`, `lpf2_o2`: GDS, subcircuit and record, the cells' ports taken out to the array's edge on metal2), and the routed block `lpf2` with the sized netlist as its schematic. `make check-placement CONFIG=lpf2cells-sky130` checks that the halves of every matched group share one centre, that every cell under an array stands on the axis of the array's two entries, and that the block's floorplan in `build/sky130/lpf2/lpf2.json` holds Gm1 and Gm4 both under arrays or both outside them. It prints a line a cell and one for the floorplan, with `pass` or `FAIL` (exit status 1 on a failure, 2 where it cannot decide). `make lpf2cells-limits` writes `signoff/lpf2cells-sky130.toml` from the area model after a change of the sizing, the drawer or the floorplan. The drawer, the area model, the arrays over the transistor cells, the floorplan and the six attempts at the area row are in `doc/lpf2_layout.md`.
 
 ## Monte Carlo
 
@@ -102,7 +102,7 @@ sizes lpf2 for 100 Hz on the kit into `build/mc/lpf2`, runs the linear bench at 
 |---|---|---|
 | lpf2-sky130 | sky130 | lpf2 (schematic only, `make blocks-sky130`) |
 | lpf2-sg13g2 | ihp-sg13g2 | lpf2 (schematic only, `make blocks-sg13g2`) |
-| lpf2cells-sky130 | sky130 | lpf2's eleven sub-cells and the two arrays with the cells under them, each against its own subcircuit (`make lpf2cells-sky130`) |
+| lpf2cells-sky130 | sky130 | the routed block lpf2 against the sized netlist, and its eleven sub-cells and the two arrays with the cells under them, each against its own subcircuit (`make lpf2cells-sky130`) |
 | prims-sky130 | sky130 | mir14, pair4 |
 | prims-sg13g2 | ihp-sg13g2 | mir14, pair4 |
 | cdac8-sky130 | sky130 | cdac8 (cap_mim_m3_1) |
@@ -110,7 +110,7 @@ sizes lpf2 for 100 Hz on the kit into `build/mc/lpf2`, runs the linear bench at 
 
 cdac8 is extracted with capacitance only, and its SAR bench (`gold_tile/checks/sar.py`) runs the extracted bit weights through a behavioural 8-bit conversion. The plan expected cdac8-sky130's stretch row dnl to go unmeasured, because it took the sky130 MIM model to carry no mismatch. In fact the `_mm` sections of sky130's combined model library, which signoff loads for mismatch samples, spread the MIM area term by 0.47% at 1 um2. The 30 samples of that row differ, so it is measured like the ihp-sg13g2 one, and both are met (figures in `doc/cdac8.md`).
 
-lpf2cells-sky130 has no limits in the specification, so its rows are our own: each sub-cell's box at most 10% over the area model's prediction for the present sizing (`make lpf2cells-limits` writes them, and a test holds the committed configuration equal to its output), and node 2's mirror stage copying each diode's current within 1% on its extracted netlist (`benches/mirror_stage.sp`).
+lpf2cells-sky130 has no limits in the specification, so its rows are our own: each sub-cell's box at most 10% over the area model's prediction for the present sizing, the routed block's at most 5% over the floorplan's (`make lpf2cells-limits` writes them, and a test holds the committed configuration equal to its output), and node 2's mirror stage copying each diode's current within 1% on its extracted netlist (`benches/mirror_stage.sp`).
 
 Each `signoff/NAME.toml` includes the locked `signoff/NAME.limits.toml` of the specification, copied unchanged from the shared lock. `make signoff KIT=sky130` (or `KIT=sg13g2`) runs every configuration of a kit, and `make test` runs them all side by side. The benches are plain ngspice decks in `benches/`, and the committed LEF abstracts in `lef/` are compared with rebuilt ones. After a change to a cell, `make lef-update` renews them.
 
