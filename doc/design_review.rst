@@ -119,11 +119,11 @@ Findings of the review of the layout and the second kit
    * - L1
      - lpf2's devices drawn with the primitives' row drawer reach 24 to 35% gate density (7 to 8% for the 0.84/20 um PMOS stacks), so lpf2 as sized would take about 78,000 to 97,000 um2 before routing, twice the area row.
      - An area model in the sizing from the drawer's measured pitch, a denser drawer (least-length end dummies, buses over the gates, series gates in one diffusion, shared rows in one ring, folded rows), and smaller Gm2 and Gm3 input stages, before any sub-cell is final.
-     - Built, and the row still misses. The drawer now takes least-length dummies, metal2 tracks over the gates, series gates in one strip, one ring a tap type (split at 27 um for latch-up) and folded composites, and the primitives moved to it (mir14 on sky130 from 10.7% to 26.5% gate density, pair4 from 20.0% to 28.5%, by active gate over the LEF box). ``gold_tile/blocks/lpf2/area.py`` predicts every sub-cell's box, and ``tests/test_lpf2_layout.py`` holds each within 10% of the drawn one (the worst differs by 0.24%). Gm2 and Gm3 have a quarter-size stage. The eleven sub-cells are DRC and LVS clean in lpf2cells-sky130. Six recorded attempts packed to 90,659, 84,200, 75,829, 48,623 and 48,018 um2, the sixth pricing the reserve levers (lpf2 layout on sky130, section on the area row), so lpf2-sky130:spec:area stays on the open list as unmet with the best figure. Its sub-cells, now thirteen with the two arrays and the cells under them, are DRC and LVS clean in the signoff run of lpf2cells-sky130 at commit 2e880e8.
+     - Built, and the row still misses. The drawer now takes least-length dummies, metal2 tracks over the gates, series gates in one strip, one ring a tap type (split at 27 um for latch-up) and folded composites, and the primitives moved to it (mir14 on sky130 from 10.7% to 26.5% gate density, pair4 from 20.0% to 28.5%, by active gate over the LEF box). ``gold_tile/blocks/lpf2/area.py`` predicts every sub-cell's box, and ``tests/test_lpf2_layout.py`` holds each within 10% of the drawn one (the worst differs by 0.24%). Gm2 and Gm3 have a quarter-size stage. The eleven sub-cells are DRC and LVS clean in lpf2cells-sky130. Six recorded attempts packed to 90,659, 84,200, 75,829, 48,623 and 48,018 um2, the sixth pricing the reserve levers (lpf2 layout on sky130, section on the area row), so lpf2-sky130:spec:area stays on the open list as unmet with the best figure. Its sub-cells, now thirteen with the two arrays and the cells under them, are DRC and LVS clean in the signoff run of lpf2cells-sky130 at commit 2e880e8. At commit d8eba96 the block call places and routes the block, and the drawn block takes 49,252 um2 (attempt 7), 2.6% over its floorplan, which a test holds within 5%. It is DRC and LVS clean in lpf2cells-sky130.
    * - L2
      - A capacitor array over a ringed MOS row fails the ring check, the row's tap band splits the MIM cluster, and the arrays' shields cover most of their box where the drawer routes.
      - The ring check judges MIM groups apart from gate groups, with a test layout of an array over a ringed row, and only single-row groups without metal3 go under cap_mim_m3_2.
-     - The ring check's part is built: ``tests/test_rings.py`` draws a 4 x 4 array over a single nmos row in its own ring on all three MIM devices, which passes, and the same with the row's ring cut, with no ring round the row and with an array dummy gone, which fail with the row's or the array's own message. Every earlier case keeps its verdict. The capacitors moved to cap_mim_m3_2, every sub-cell is wired on metal1 and metal2, and the floorplan puts each node's gate rows under its own array, above the array's metal2 tracks and inside its units' extent. A test builds that overlay from the drawn cells and the ring check passes on it, and Magic's full DRC found no error in it (the kit's KLayout deck was not run on it). Nothing goes under cap_mim_m3_1.
+     - The ring check's part is built: ``tests/test_rings.py`` draws a 4 x 4 array over a single nmos row in its own ring on all three MIM devices, which passes, and the same with the row's ring cut, with no ring round the row and with an array dummy gone, which fail with the row's or the array's own message. Every earlier case keeps its verdict. The capacitors moved to cap_mim_m3_2, every sub-cell is wired on metal1 and metal2, and the floorplan puts each node's gate rows under its own array, above the array's metal2 tracks and inside its units' extent. A test builds that overlay from the drawn cells and the ring check passes on it, and Magic's full DRC found no error in it (the kit's KLayout deck was not run on it). Nothing goes under cap_mim_m3_1. At commit d8eba96 ``gold-tile check-rings`` judges all 26 groups of the routed block, the two arrays with the cells under them among them, and passes (about 5 s), and a test holds it so. Sub-cells turned a quarter in the block are judged with their rows along y.
    * - L3
      - On ihp-sg13g2 at ss, 1.08 V and 0 C the NMOS pair's common source sits at 0.091 V with body effect, under 4 UT, and the tail loses current at the -30 mV offset and the signal trough.
      - The sizing checks every tail, sink and sense pair with body effect, the offset and the swing against 4 UT at that corner, and rejects a sizing that misses.
@@ -135,7 +135,7 @@ Findings of the review of the layout and the second kit
    * - L5
      - On two cores an extracted lpf2-sky130 would need about 95 core-minutes and CI about 80 minutes, against the specification's 60.
      - The budget is kept in core-minutes (120 in 60 minutes on two cores). The transient benches are made cheaper where a second simulation gives the same figures, pytest stops repeating signoff's runs and sizes lpf2 once, and one extracted thd point is timed before the whole extracted run.
-     - ``make test`` prints each step's wall and CPU time and their total against 120 core-minutes. ``make bench-check`` at commit 52cfe92 held the present thd and dr decks to their reference copies at all 28 points, with 0.118 and 0.158 of their CPU time. A fresh clone of main at commit fdfbb1d, pinned to two cores, ran ``make test`` in 407 s and 13.2 core-minutes, lpf2-sky130 in 6.9 and pytest in 2.6 core-minutes (the README's section on CI). With the re-sized lpf2 and its sub-cells, a fresh clone at commit 815fad4 on two cores took 807 s and 25.1 core-minutes, lpf2-sky130 12.5, lpf2cells-sky130 0.5 and pytest 5.6. With lpf2-sg13g2 on the schematic, a fresh clone at commit 00203dc on two cores took 1,911 s and 61.8 core-minutes, lpf2-sky130 14.9, lpf2cells-sky130 0.6, lpf2-sg13g2 33.1 and pytest 5.3, after pytest's bench comparison moved to the behavioural stand-in (it had taken pytest to 8.9 core-minutes at commit 741e014). The extracted thd point is timed at step 5b.
+     - ``make test`` prints each step's wall and CPU time and their total against 120 core-minutes. ``make bench-check`` at commit 52cfe92 held the present thd and dr decks to their reference copies at all 28 points, with 0.118 and 0.158 of their CPU time. A fresh clone of main at commit fdfbb1d, pinned to two cores, ran ``make test`` in 407 s and 13.2 core-minutes, lpf2-sky130 in 6.9 and pytest in 2.6 core-minutes (the README's section on CI). With the re-sized lpf2 and its sub-cells, a fresh clone at commit 815fad4 on two cores took 807 s and 25.1 core-minutes, lpf2-sky130 12.5, lpf2cells-sky130 0.5 and pytest 5.6. With lpf2-sg13g2 on the schematic, a fresh clone at commit 00203dc on two cores took 1,911 s and 61.8 core-minutes, lpf2-sky130 14.9, lpf2cells-sky130 0.6, lpf2-sg13g2 33.1 and pytest 5.3, after pytest's bench comparison moved to the behavioural stand-in (it had taken pytest to 8.9 core-minutes at commit 741e014). The extracted thd point is timed at step 5b. One thd point at tt and 27 C of the routed block of commit d8eba96, rc-extracted, took 839 s of CPU with ngspice's sparse solver against 7.3 s on the schematic, and 177 s with KLU, which the thd deck now takes (``make bench-check`` holds it to its reference). The projection of lpf2-sky130 on the extraction still passes 45 core-minutes through the dr deck, which keeps the sparse solver for its noise run (lpf2 transient benches, the section on one point on the extracted block).
 
 Findings of the review of the area plan
 ---------------------------------------

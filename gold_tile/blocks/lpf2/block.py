@@ -946,6 +946,10 @@ def build(netlist_path, cells_folder, out, progress=None):
     return path, record
 
 
+LEF_HEADER = ("# Written by Magic from lpf2.gds, which `gold-tile block lpf2 --kit sky130 --fc 100` draws\n"
+              "# (gold_tile/blocks/lpf2/block.py); make blocks-sky130 lef-update renews the committed copy.\n")
+
+
 def magic_views(kit, out):
     """lpf2.mag (flat) and lpf2.lef, by Magic from the drawn lpf2.gds in out."""
     work = tempfile.mkdtemp(prefix="gold-tile-")
@@ -957,7 +961,10 @@ def magic_views(kit, out):
             handle.write("\n".join(lines) + "\n")
         magic.run(kit, "lpf2_views.tcl", work, timeout=1200)
         shutil.copy(os.path.join(work, "lpf2_flat.mag"), os.path.join(out, "lpf2.mag"))
-        shutil.copy(os.path.join(work, "lpf2.lef"), os.path.join(out, "lpf2.lef"))
+        with open(os.path.join(work, "lpf2.lef")) as handle:
+            text = handle.read()
+        with open(os.path.join(out, "lpf2.lef"), "w") as handle:
+            handle.write(LEF_HEADER + text)
     finally:
         shutil.rmtree(work, ignore_errors=True)
     return [os.path.join(out, name) for name in ("lpf2.mag", "lpf2.lef")]

@@ -69,6 +69,21 @@ The full comparison at commit 52cfe92, on the netlist of `make blocks-sky130` (s
 
 Every figure was within its tolerance and every verdict the same, so no point keeps the reference's step control. pytest runs the same comparison at tt and 27 C on the behavioural stand-in of lpf2 (`tests/cases/lpf2_standin.spice`, in `tests/test_benchcheck.py`), about 3 s of CPU. Until commit 741e014 it ran on the session's sized netlist, where its four decks took 97 s with two workers, and pytest then took 8.9 core-minutes on two cores against its 6; the sized netlist is now compared only by `make bench-check`, outside CI. The same file has short tests of the comparison itself: a case just inside and just past each tolerance in both directions, the absolute floor of a small THD, a verdict that differs within the tolerance, the worst point named with unequal differences in both orders, and a missing, infinite, not-a-number or text figure, each of which must fail.
 
+## One point on the extracted block
+
+Before lpf2-sky130 moves to the layout, one thd point of the routed block was timed on its rc extraction, with a scratch configuration that is lpf2-sky130.toml with the block's GDS as its layout and `parasitics = "rc"` (the layout of commit d8eba96). Signoff's extraction of the block holds 37,548 resistors, 3,977 capacitors and 520 devices, against about 200 nodes of the schematic. Each run was `signoff sim CONFIG thd --corner tt --at temp=27`, on one otherwise idle core.
+
+| netlist | solver | CPU of the call | thd_pct | startup_cm_error_mv |
+|---|---|---|---|---|
+| schematic | ngspice's sparse solver | 7.3 s | 0.5681% | 2.297 mV |
+| schematic | KLU | 7.4 s | 0.5681% | 2.298 mV |
+| rc-extracted block | ngspice's sparse solver | 839 s | 0.6391% | 2.467 mV |
+| rc-extracted block | KLU | 177 s | 0.6395% | 2.465 mV |
+
+The call's CPU includes the extraction, which took about 80 s: ngspice alone on the extracted deck with KLU took 99 s. The extraction raises THD at this point by 0.07 percentage points and leaves the startup figure within 0.2 mV.
+
+With the sparse solver the 21 thd runs alone would take about 21 x 760 s, some 270 core-minutes, far past lpf2-sky130's 45. The thd deck therefore takes ngspice's KLU solver (`.options klu rshunt=1e15`). KLU alone stopped at the start of the power-up ramp with a time step too small at a behavioural source, and a shunt of 1e15 ohm from every node to ground, seven orders above the filter's highest node impedance, lets it through. The dr deck keeps the sparse solver, because ngspice runs no noise analysis under KLU. The change is in the solver options of the thd deck only, and every point and row stays. `make bench-check` at commit d8eba96 (four workers) held the present decks to their reference copies at every point: the worst differences were -0.00032 percentage points of thd_pct at sf and 70 C (0.41984% against 0.42016%), +0.0023 mV of startup_cm_error_mv at passives_high and 0 C and +0.0017 dB of dr_db at ff, with every verdict the same, and the present thd deck took 104 s of CPU for its 21 runs on the schematic against 755 s for the reference. Even so, the 21 extracted thd runs would take about 21 x 99 s, 35 core-minutes. The seven dr runs took 123 s on the schematic at c21d188, and if they slow down a hundredfold on the extraction as the thd run did with the sparse solver, they would take about 200 core-minutes. The projection for lpf2-sky130 on the extracted block therefore still passes its 45 core-minutes, and the next step must cut the dr deck's cost (a noise run apart from the KLU transients, for example) and measure the linear deck's, before the whole run goes into CI.
+
 ## Checks of the Fourier step
 
 The Fourier step is checked against a stand-in whose differential output is vd + c2 vd^2 + c3 vd^3 (`tests/cases/lpf2_cubic.spice`). `tests/test_thd_dr.py` holds the bench's thd_pct within 0.1% of the hand value for c2 = 0.1 and c3 = 2 at 75 mV peak (0.4648%). The same stand-in holds node 1 and node 2 off vcm by set amounts, so the startup figure is checked with the worse node first one way and then the other.

@@ -1,6 +1,6 @@
 # lpf2 layout on sky130
 
-lpf2 is drawn as sub-cells that follow the subcircuits of its sized netlist: the input stage of Gm1 and Gm4 (lpf2_gm), the smaller one of Gm2 and Gm3 (lpf2_gms), node 1's and node 2's mirror stages, the two CMFB, the bias, and for each node a MIM array (lpf2_c1, lpf2_c2) and a cell of gate-capacitance rows (lpf2_g1, lpf2_g2). `make lpf2cells-sky130` draws all of them from `build/sky130/lpf2/lpf2.spice` into `build/sky130/lpf2cells`, each with its GDS, Magic view, LEF, subcircuit and a record of its gates. Each is DRC clean on the kit's full deck and LVS clean against its own subcircuit in the configuration lpf2cells-sky130, and passes our ring check and our placement check. Each MIM array with the transistor sub-cells that the floorplan stands under it is a cell of that configuration too (lpf2_o1 and lpf2_o2). The block itself is not assembled or routed yet. The floorplan below is a packing of the sub-cells' boxes, and the area row is not met.
+lpf2 is drawn as sub-cells that follow the subcircuits of its sized netlist: the input stage of Gm1 and Gm4 (lpf2_gm), the smaller one of Gm2 and Gm3 (lpf2_gms), node 1's and node 2's mirror stages, the two CMFB, the bias, and for each node a MIM array (lpf2_c1, lpf2_c2) and a cell of gate-capacitance rows (lpf2_g1, lpf2_g2). The block call draws all of them from the sized netlist into `build/sky130/lpf2/cells` (`make lpf2cells-sky130` copies them to `build/sky130/lpf2cells`), each with its GDS, Magic view, LEF, subcircuit and a record of its gates. Each is DRC clean on the kit's full deck and LVS clean against its own subcircuit in the configuration lpf2cells-sky130, and passes our ring check and our placement check. Each MIM array with the transistor sub-cells that the floorplan stands under it is a cell of that configuration too (lpf2_o1 and lpf2_o2). On sky130 the block call `gold-tile block lpf2 --kit sky130 --fc 100` draws all of them and then places and routes the block (the section on the routed block below), and the routed block `lpf2` is signed off as a layout in lpf2cells-sky130 as well. The area row is not met.
 
 ## The row drawer
 
@@ -144,9 +144,39 @@ The block box is 179.3 x 267.8 um, 48,018 um2, for 39,569 um2 of sub-cell boxes 
 
 The floor has a lower bound in what cannot stand under an array. The four input stages take 17,272 um2 of boxes and the two arrays 15,069 um2, of which their rooms are 13,584 um2. The other transistor cells take 17,626 um2 of boxes, so at least 4,042 um2 of them stand on the floor, and in the plan above 7,229 um2 do, because whole cells with their channels must fit a room. Those terms add up to 36,383 um2, which leaves 3,617 um2 of the row for the room between cells, the block's edge and the waste of packing whole rectangles, against 11,635 um2 in the best plan found.
 
-## The area row: six attempts
+## The routed block
 
-Attempts 1 to 3 were packed by the floorplan code of commit a1c88e5, with 6 um of room round every cell. The first two carry the sizing with four equal input stages, whose rows were all met on the schematic in the signoff run of commit a00aab7, and the later ones carry the re-sized one, met on the schematic in the run of commit a0792fc (both in lpf2 on sky130). Attempts 4 to 6 were priced by the floorplan of the commit that each names. No attempt changed the sizing, so every other row stands as it was met.
+On sky130 the block call draws every sub-cell and both arrays with the cells under them into `cells/` beside the netlist, then places and routes the block (`gold_tile/blocks/lpf2/block.py`) and writes `lpf2.gds`, a record `lpf2_layout.json`, and from Magic a flat `lpf2.mag` and `lpf2.lef`. It prints a line before each long step. The whole call takes about 85 s of one core, most of it in Magic.
+
+![lpf2 routed on sky130](lpf2_block.png)
+
+The picture is drawn from the block's GDS of commit d8eba96 by `python3 -m gold_tile.blocks.lpf2.picture build/sky130/lpf2/lpf2.gds doc/lpf2_block.png --width 600` (KLayout; the wells, diffusion, poly, metal1 to metal5 and the MIM). The input group stands in the left column (Gm2 at the bottom, Gm1, Gm4, Gm3), C2 with the bias under it at the top left, C1 with node 1's gate rows and mirror stage under it turned at the bottom right, and node 2's gate rows, mirror stage and both CMFB above it.
+
+**Placement.** The floorplan packs the boxes again as they were drawn, with each array's cells as the overlay holds them, so that a cell a little larger than its prediction cannot overlap its neighbour. The input group is a column, and Gm4 and Gm3 are mirrored about the axis between Gm1 and Gm4. An overlay is turned so that the ways out of its cells face the middle of the block. Each array's plates leave on metal5 at its two sides, and where a side faces the block's edge the block gets 1.6 um more there for the plate's via4 (on the left and at the bottom in this floorplan). The block has its own ptap ring of 0.5 um at its edge, drawn by Magic.
+
+**Ways into the cells.** A transistor sub-cell on the open floor is reached from above: a via2 onto one of the metal2 tracks of the port's net (up to six places a pin, away from the track's ends and from other metal2), onto a small metal2 pad where the net has no track, or a via1 and a via2 onto a ring's metal1 for vdd and vss. The cells under an array are covered by its shield, so the overlay takes each of their ports out to the array's edge on metal2 along the port's own track, or with a short metal1 dogleg in the side channel where the array's ring ties stand in the way (node 1's mirror output da and the bias's nb and nbs), and labels it there. The block carries that metal2 on to a via2 at least 0.6 um outside the array. The plates' metal5 bars are carried 1.6 um past the array's edge to a via4, so that the metal4 below keeps the 1.34 um of cap2m.11 from the MIM, and both plates of an array get the same metal5.
+
+**Routes.** The nets run on a 0.8 um grid over the whole block, on metal3 along x and metal4 along y, 0.5 um wide (as wide as the via pads, so that no notch is left between a pad and its wire), with via3 between. A path is found by a least-cost search. A step across a layer's direction costs twice a step along it and a via six steps. Metal3 keeps 0.4 um from the arrays' shields (m3.3cd, for metal wider than 3 um) and metal4 1.34 um from the MIM. The pairs are routed first (n1p and n1n, outp and outn, i1p and i1n, i2p and i2n, inp and inn), then the bias and common-mode nets, and vdd and vss last. Each port leaves on metal3 at the side of the block nearest its pins (inp, inn, vdd and vss on the left, outp, outn, vcm and ibias on the right) and is labelled there in the top cell. Routing takes about 15 s.
+
+**Matched pairs.** The two nets of a pair are routed one after the other, so they do not run side by side. After routing, each pair is balanced layer by layer: the shorter net gets dead ends on that layer along free grid lines from its own wires (on metal2, a stub carried on past one of its via2) until the lengths agree within 1%. `python3 -m gold_tile.checks.routes lpf2.gds --width 0.5 --pair n1p,n1n ...` reads the top cell's own routes from the GDS, joins them through their vias, names them by their labels and holds each pair within 5% on each metal, and a test does the same on the block of the session's sizing. A planted case, n1p and n1n drawn without their balancing, fails it. The lengths of the block of this commit's build, by the route check with the 0.5 um width, before and after balancing:
+
+| pair | metal3 as routed | metal4 as routed | metal2 and metal5 | each net after balancing (metal3, metal4) |
+|---|---|---|---|---|
+| n1p, n1n | 155.7, 87.7 um | 193.0, 173.4 um | 3.4 and 14.5 um each | 155.7, 193.0 um |
+| outp, outn | 211.1, 121.7 um | 209.1, 93.4 um | 1.7 and 14.5 um each | 211.1, 209.1 um |
+| i1p, i1n | 170.2, 68.3 um | 104.2, 107.9 um | 2.1 and 2.6 um, then 2.6 each | 170.2, 107.9 um |
+| i2p, i2n | 99.7, 45.2 um | 41.3, 46.1 um | 0.8 um each | 99.7, 46.1 um |
+| inp, inn | 17.8, 33.5 um | 59.7, 61.3 um | 0.4 um each | 33.5, 61.3 um |
+
+The dead ends add about 480 um of wire in all. They match each pair's wiring capacitance to the substrate, but not its coupling to the nets beside it, and a pair routed side by side as one bus would need neither. That is the first thing to improve.
+
+**Checks.** At commit d8eba96 the signoff run of lpf2cells-sky130 found the routed block DRC clean on the kit's KLayout deck and in Magic's full rules and LVS clean against the sized netlist, with its pins. lpf2-sky130's three planted sizing faults (bias_ratio, degeneration and cap_unit_dropped) build through the same call, so each draws its own block. Their blocks were DRC clean on both decks and LVS clean too, in scratch configurations that hold each block against its own netlist. Under degeneration the input group packs in a row and Gm4 and Gm3 are mirrored about a vertical axis. bias_ratio's netlist doubles every stage's tails, and its patch now also has the drawer place the extra tails in rows of their own: the drawer refuses a subcircuit whose gates it would not all draw (the gate area on each gate net and length must be the subcircuit's within 1%), and before that check the extra tails were silently left out, which LVS of the faulted block found. The router starts again with a net that found no path routed first, up to six times, and it fills a gap under a layer's spacing between two shapes of one net. `gold-tile check-rings lpf2.gds` judges all 26 groups of the block (the two arrays and 24 gate groups, each named in its line) in about 5 s on one core, and a test holds it clean. The sub-cells that the block turns a quarter have their rows along y, so the ring check now takes a row's direction from where the source and drain stand beside its gates. A test turns a passing case and a case without its left dummy a quarter, and the second fails at its bottom end.
+
+**Area.** The drawn block is 182.3 x 270.1 um, 49,252 um2 by signoff's figure of the GDS, 2.6% over the floorplan's 48,018 um2 (a test holds it within 5%), because the drawn cells are a little larger than their predictions (the floorplan of the drawn boxes gives 48,352 um2) and because of the plates' 1.6 um at two edges. It is attempt 7 below. lpf2cells-sky130 holds the block's box to the floorplan's and 5% (50,420 um2).
+
+## The area row: seven attempts
+
+Attempts 1 to 3 were packed by the floorplan code of commit a1c88e5, with 6 um of room round every cell. The first two carry the sizing with four equal input stages, whose rows were all met on the schematic in the signoff run of commit a00aab7, and the later ones carry the re-sized one, met on the schematic in the run of commit a0792fc (both in lpf2 on sky130). Attempts 4 to 6 were priced by the floorplan of the commit that each names, and attempt 7 is the routed block's GDS. No attempt changed the sizing, so every other row stands as it was met.
 
 | attempt | drawer, floorplan and sizing | sub-cell boxes on the floor | block box |
 |---|---|---|---|
@@ -156,8 +186,9 @@ Attempts 1 to 3 were packed by the floorplan code of commit a1c88e5, with 6 um o
 | 4, commit 137218b | the arrays' plates on metal4 and metal5 over a solid shield; the bias, the mirror stages and the CMFB folded to fill their rings and fit under an array; lpf2_gms in half-length rows, as tall as lpf2_gm; cells stacked under the arrays on their axes; channels sized by their tracks; the first eight of the 201 ways of standing cells under the arrays packed (every one of them gave no smaller block) | 41,059 um2 | 48,623 um2 |
 | 5, commit 2e880e8 | as 4, lpf2_gms in the rows of lpf2_gm, its least box, with the input group in a column | 39,569 um2 | 48,018 um2 |
 | 6, commit 2e880e8 | as 5, with each reserve lever priced by `make levers` (below), none applied | priced, not drawn | 47,211 um2 at best, with the DC gain centred and both large stages' sources shrunk, which takes fc_sigma to 0.0544, over 0.053; every admissible lever gives a larger block |
+| 7, commit d8eba96 | as 5, placed with the drawn boxes and routed on metal3 and metal4, with 1.6 um more at two edges for the plates' via4 | 39,569 um2 as predicted | 49,252 um2, drawn |
 
-The best figure is 48,018 um2 (attempt 5). No reserve lever that keeps the other rows brings the block below it, so none was applied, the area row stays on the open list as unmet with this figure, and no other row was given up for it.
+The best predicted figure is 48,018 um2 (attempt 5), and the drawn block takes 49,252 um2 (attempt 7). No reserve lever that keeps the other rows brings the block below it, so none was applied, the area row stays on the open list as unmet with this figure, and no other row was given up for it.
 
 ## Reserve levers
 
@@ -173,4 +204,4 @@ Together the levers cannot bring the block near 40,000 um2. The lower bound of t
 
 ## What is not done
 
-The block is not assembled, routed or extracted, so lpf2-sky130 still signs off the schematic, and the area row is judged there on no layout at all. The floorplan is a packing of boxes and draws nothing beyond the two arrays with their cells. The sub-cells are checked each on its own and do not yet carry the faults of the block. The channels are planned from each cell's ports and not yet routed, so the next step may find that a channel needs more than its count (for instance where two cells' exits meet at the same side of an array).
+The block is routed but not extracted, so lpf2-sky130 still signs off the schematic, and the area row is judged there on no layout at all. The extraction with every row after it, the block's own faults (ring_deleted and dummy_dropped on a sub-cell of the block) and the sizing faults judged on the extracted netlist are the next step. The pairs are balanced with dead ends rather than routed side by side. The channels of the floorplan were planned from each cell's ports, and the router found room in every one of them at this sizing and under each of the three sizing faults, but nothing holds a channel to its count.
