@@ -24,9 +24,6 @@ Cloadn outn 0 0.2p
 * Currents of the order of 0.1 nA need abstol well under the default. A tighter reltol or vntol
 * shrinks the time step to picoseconds while the supply is within millivolts of 0 V.
 .options abstol=1e-15
-* KLU solves an extracted netlist of some 40,000 resistors several times faster than the default
-* sparse solver; a 1e15 ohm shunt at every node lets it through the power-up ramp.
-.options klu rshunt=1e15
 
 .control
 let fin = 10

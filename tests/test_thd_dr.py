@@ -38,8 +38,7 @@ def hand_thd_pct(c2, c3, peak):
 @pytest.mark.parametrize("cm1, cm2", [(0.007, 0.003), (-0.003, -0.007)])
 def test_thd_and_startup_against_hand(tmp_path, cm1, cm2):
     found = run_bench("thd", cubic(tmp_path, c2=0.1, c3=2, cm1=cm1, cm2=cm2), tmp_path / "run")
-    # the deck's 1e15 ohm shunts move the stand-in's nodes by about a nanovolt
-    assert found["startup_cm_error_mv"] == pytest.approx(7.0, abs=1e-5)
+    assert found["startup_cm_error_mv"] == pytest.approx(7.0, abs=1e-6)
     assert found["thd_pct"] == pytest.approx(hand_thd_pct(0.1, 2, 0.075), rel=1e-3)
 
 

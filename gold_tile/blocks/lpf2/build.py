@@ -40,7 +40,9 @@ def report(design, cell, plan=None):
     """The sizing report: sizes, capacitor units and the predicted figures at tt and 27 C."""
     p = design.predicted
     lines = [f"# {cell} sizing on {design.kit.NAME}", "",
-             f"fc {design.fc:g} Hz from ibias {design.ibias * 1e9:g} nA. The block's layout is not assembled yet.", "",
+             f"fc {design.fc:g} Hz from ibias {design.ibias * 1e9:g} nA. "
+             + ("The block call draws the routed layout beside this report (lpf2.gds)." if drawn(design.kit.NAME, cell)
+                else "The block's layout is not assembled yet."), "",
              "| device | W/L (um) |", "|---|---|"]
     shapes = [("nmos unit, lower and upper", design.nunit),
               (f"pmos unit, {design.punit[2]} lower in series and upper", design.punit[:2]),

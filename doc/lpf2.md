@@ -1,6 +1,6 @@
 # lpf2 on sky130
 
-lpf2 is our second order Butterworth Gm-C low-pass filter at 100 Hz for 1.2 V, after the Transconductor II filter of the thesis on low voltage, low power continuous time filters (Sections 2.2 to 2.4). It is fully differential, runs every device in weak inversion at a third of a nanoampere a branch, and draws about 17 nA with its bias. So far it exists as a sized schematic on sky130. `gold-tile block lpf2 --kit sky130 --fc 100` sizes it and writes the netlist and a sizing report, and `signoff/lpf2-sky130.toml` holds that schematic to every row of the specification. Its sub-cells are drawn and checked each on its own (lpf2 layout on sky130), but the block is not assembled yet.
+lpf2 is our second order Butterworth Gm-C low-pass filter at 100 Hz for 1.2 V, after the Transconductor II filter of the thesis on low voltage, low power continuous time filters (Sections 2.2 to 2.4). It is fully differential, runs every device in weak inversion at a third of a nanoampere a branch, and draws about 17 nA with its bias. So far it exists as a sized schematic on sky130. `gold-tile block lpf2 --kit sky130 --fc 100` sizes it and writes the netlist and a sizing report, and `signoff/lpf2-sky130.toml` holds that schematic to every row of the specification. Its sub-cells are drawn and checked each on its own, and the block call places and routes the block on sky130, DRC and LVS clean (lpf2 layout on sky130), but the routed block is not extracted yet.
 
 ## Ports
 
@@ -256,7 +256,7 @@ The signoff run of lpf2-sky130 at commit a0792fc (seven corners at 0, 27 and 70 
 | fc_sigma (stretch) | at most 0.06 | 0.043 | | |
 | psrr (stretch) | at least 40 dB, 30 samples | | 69.6 dB (sample 29) | |
 
-The 30 mismatch samples give the DC gain a sigma of 0.149 dB about a mean of -0.078 dB. The netlist now holds more devices, so each seed draws other values than in the run at commit 5031a5a, and the samples cannot be compared one by one. thd and startup come from the thd bench, a transient from vdd = 0 with every node discharged, one settling period and four periods at 150 mVpp and 10 Hz. dynamic_range comes from the dr bench at each of the seven corners. The cold corners come nearest the THD limit. area waits for the assembled block, and the floorplan of the sub-cells misses it (lpf2 layout on sky130). The benches and the checks on them are described in lpf2 transient benches, dynamic range and Monte Carlo.
+The 30 mismatch samples give the DC gain a sigma of 0.149 dB about a mean of -0.078 dB. The netlist now holds more devices, so each seed draws other values than in the run at commit 5031a5a, and the samples cannot be compared one by one. thd and startup come from the thd bench, a transient from vdd = 0 with every node discharged, one settling period and four periods at 150 mVpp and 10 Hz. dynamic_range comes from the dr bench at each of the seven corners. The cold corners come nearest the THD limit. area waits for the extracted block in lpf2-sky130; the routed block takes 49,252 um2 against the row's 40,000 (lpf2 layout on sky130). The benches and the checks on them are described in lpf2 transient benches, dynamic range and Monte Carlo.
 
 ## Rules that the design keeps
 

@@ -76,13 +76,15 @@ Before lpf2-sky130 moves to the layout, one thd point of the routed block was ti
 | netlist | solver | CPU of the call | thd_pct | startup_cm_error_mv |
 |---|---|---|---|---|
 | schematic | ngspice's sparse solver | 7.3 s | 0.5681% | 2.297 mV |
-| schematic | KLU | 7.4 s | 0.5681% | 2.298 mV |
+| schematic | KLU (tried, not kept) | 7.4 s | 0.5681% | 2.298 mV |
 | rc-extracted block | ngspice's sparse solver | 839 s | 0.6391% | 2.467 mV |
-| rc-extracted block | KLU | 177 s | 0.6395% | 2.465 mV |
+| rc-extracted block | KLU (tried, not kept) | 177 s | 0.6395% | 2.465 mV |
 
 The call's CPU includes the extraction, which took about 80 s: ngspice alone on the extracted deck with KLU took 99 s. The extraction raises THD at this point by 0.07 percentage points and leaves the startup figure within 0.2 mV.
 
-With the sparse solver the 21 thd runs alone would take about 21 x 760 s, some 270 core-minutes, far past lpf2-sky130's 45. The thd deck therefore takes ngspice's KLU solver (`.options klu rshunt=1e15`). KLU alone stopped at the start of the power-up ramp with a time step too small at a behavioural source, and a shunt of 1e15 ohm from every node to ground, seven orders above the filter's highest node impedance, lets it through. The dr deck keeps the sparse solver, because ngspice runs no noise analysis under KLU. The change is in the solver options of the thd deck only, and every point and row stays. `make bench-check` at commit d8eba96 (four workers) held the present decks to their reference copies at every point: the worst differences were -0.00032 percentage points of thd_pct at sf and 70 C (0.41984% against 0.42016%), +0.0023 mV of startup_cm_error_mv at passives_high and 0 C and +0.0017 dB of dr_db at ff, with every verdict the same, and the present thd deck took 104 s of CPU for its 21 runs on the schematic against 755 s for the reference. Even so, the 21 extracted thd runs would take about 21 x 99 s, 35 core-minutes. The seven dr runs took 123 s on the schematic at c21d188, and if they slow down a hundredfold on the extraction as the thd run did with the sparse solver, they would take about 200 core-minutes. The projection for lpf2-sky130 on the extracted block therefore still passes its 45 core-minutes, and the next step must cut the dr deck's cost (a noise run apart from the KLU transients, for example) and measure the linear deck's, before the whole run goes into CI.
+With the sparse solver the 21 thd runs alone would take about 21 x 760 s, some 270 core-minutes, far past lpf2-sky130's 45. The seven dr runs took 123 s on the schematic at c21d188, and if they slow down a hundredfold on the extraction as the thd run did, they would take about 200 core-minutes more. The projection for lpf2-sky130 on the extracted block therefore passes its 45 core-minutes by far, and its cost has to be cut before the whole extracted run goes into CI.
+
+ngspice's KLU solver was tried as that cut in the thd deck (`.options klu rshunt=1e15`). KLU alone stopped at the start of the power-up ramp with a time step too small at a behavioural source, and a shunt of 1e15 ohm from every node to ground, seven orders above the filter's highest node impedance, let it through. On the extracted block it took the call to 177 s, 99 s of it ngspice, with the figures in the table above. On sky130's schematic `make bench-check` at commit d8eba96 held the deck with KLU to its reference copy at every point (worst differences -0.00032 percentage points of thd_pct at sf and 70 C, +0.0023 mV of startup_cm_error_mv at passives_high and 0 C, every verdict the same). But the same deck serves lpf2-sg13g2, and in the fresh clone's CI run at commit 969cf87 its thd run at ss and 27 C stopped with a time step too small at the bias node, so the deck went back to the sparse solver, and both configurations run as before. The dr deck could not take KLU in any case, because ngspice runs no noise analysis under it. Even with KLU the 21 extracted thd runs would take about 35 core-minutes, so the next step needs a cut on the dr deck too (its noise run apart from its transients, for example) and the linear deck's cost measured on the extraction.
 
 ## Checks of the Fourier step
 
