@@ -104,11 +104,11 @@ def report(design, cell, plan=None):
               f"({design.least_headroom[0]}) |"]
     if plan:
         found, chosen = plan
-        drawn = ("" if hasattr(design.kit, "STRIP_TYPES") else " The row drawer does not draw strips of series "
-                 "gates on this kit yet, so its transistor sub-cells are priced from the strips' design rules and "
-                 "not yet compared with a drawing; its MIM arrays are drawn by caparray.")
+        strips = ("" if hasattr(design.kit, "STRIP_TYPES") else " The row drawer does not draw strips of series "
+                  "gates on this kit yet, so its transistor sub-cells are priced from the strips' design rules and "
+                  "not yet compared with a drawing; its MIM arrays are drawn by caparray.")
         lines += ["", "Area of each sub-cell, predicted from the row drawer's pitch, and the block box of the "
-                      "floorplan that packs them." + drawn, ""] + floorplan.table(found, chosen)
+                      "floorplan that packs them." + strips, ""] + floorplan.table(found, chosen)
         if f"{cell}_c1" in found:
             lines += ["", "The same MIM area in more and smaller units, priced by the same floorplan:", "",
                       "| units of C1 and C2 | unit side (um) | both arrays (um2) | block box (um2) |", "|---|---|---|---|"]
