@@ -120,14 +120,14 @@ The design notes are in `doc/`, with the project's review table in `doc/design_r
 
 `.ci/run` installs the package and runs `make test`. The specification asks CI to end within 60 minutes, and a later machine may have only two cores, so CI is budgeted at 120 core-minutes of CPU. Each step prints its wall time and the CPU time (user and system) of every process under it, and `make test` ends with their total against that budget, for example `CI cost: 25.1 core-minutes of CPU in 8 steps, within the budget of 120`. A step record that is missing or cannot be read fails `make test`.
 
-| step | budget | fresh clone on two cores, commit 815fad4 | fresh clone on two cores, commit 00203dc | fresh clone on two cores, commit 4b0511d |
+| step | budget | fresh clone on two cores, commit 00203dc | fresh clone on two cores, commit 4b0511d | fresh clone on two cores, commit a476c66 |
 |---|---|---|---|---|
-| install and build of every cell | 5 core-minutes | install 7 s wall and 0.1 core-minutes, cells with lpf2's sub-cells 93 s and 1.8 | install 12 s and 0.2, cells 93 s and 2.8 | install 5 s and 0.1, cells with lpf2's sub-cells 66 s and 2.1 |
-| lpf2-sky130 (schematic today, later extracted with five faults), and lpf2cells-sky130 | 45 core-minutes | 686 s wall, 12.5 core-minutes, and 32 s and 0.5 | 990 s and 14.9, and 38 s and 0.6 | 837 s and 13.3, and 45 s and 0.7 |
-| lpf2-sg13g2 (schematic, three spec faults) | 45 core-minutes | not built | 1,804 s and 33.1 | 1,541 s and 28.2 |
-| prims and cdac8, four configurations | 8 core-minutes | 56 to 85 s wall each, 4.6 core-minutes together | 53 to 106 s each, 5.0 together | 47 to 79 s each, 3.8 together |
-| pytest | 6 core-minutes | 366 s wall, 5.6 core-minutes | 379 s and 5.3 | 312 s and 3.8 |
-| whole of `make test` | 120 core-minutes | about 800 s, 25.1 core-minutes | 1,910 s, 61.8 core-minutes | 1,613 s, 52.1 core-minutes |
+| install and build of every cell | 5 core-minutes | install 12 s wall and 0.2 core-minutes, cells 93 s and 2.8 | install 5 s and 0.1, cells with lpf2's sub-cells 66 s and 2.1 | install 5 s and 0.1, cells with lpf2's sub-cells and the routed block 76 s and 2.1 |
+| lpf2-sky130 (schematic today, later extracted with five faults), and lpf2cells-sky130 (with the routed block from a476c66) | 45 core-minutes | 990 s and 14.9, and 38 s and 0.6 | 837 s and 13.3, and 45 s and 0.7 | 809 s and 12.7, and 69 s and 1.1 |
+| lpf2-sg13g2 (schematic, three spec faults) | 45 core-minutes | 1,804 s and 33.1 | 1,541 s and 28.2 | 1,363 s and 24.6 |
+| prims and cdac8, four configurations | 8 core-minutes | 53 to 106 s each, 5.0 together | 47 to 79 s each, 3.8 together | 44 to 64 s each, 3.4 together |
+| pytest | 6 core-minutes | 379 s and 5.3 | 312 s and 3.8 | 300 s and 4.3 |
+| whole of `make test` | 120 core-minutes | 1,910 s, 61.8 core-minutes | 1,613 s, 52.1 core-minutes | 1,477 s, 48.2 core-minutes |
 
 lpf2-sky130 roughly doubled between the runs at fdfbb1d and 815fad4 because the sizing now sizes two input stages and searches more bias divisions (about 43 s of one core instead of 14), and the run's three planted faults each size the block again (its faults took 328 s). pytest grew by the drawing of lpf2's sub-cells for the layout tests and by the same sizing, and now stands close to its 6 core-minutes. The run at 815fad4 was a fresh clone with an empty HOME and a copy of shared/ beside it, `taskset -c 0,1 bash .ci/run`, while the other six cores were idle, and `.ci/run` took 807 s in all.
 
@@ -136,3 +136,5 @@ The run at fdfbb1d was a fresh clone of main with an empty HOME and a copy of sh
 The run at 00203dc was a fresh clone with an empty HOME and a copy of shared/ beside it, `taskset -c 0,1 bash .ci/run`, while the other six cores were idle, and `.ci/run` took 1,911 s (31.8 minutes) in all, within the specification's 60. lpf2-sg13g2 ran beside lpf2-sky130 and then beside the other steps on the same two cores, so its 1,804 s of wall time include waiting; its spec rows took 1,221 s and its three faults 582 s. Its 33.1 core-minutes are within its 45. An earlier fresh clone at 15b35d4 took 2,267 s and 73.9 core-minutes with our own simulations on the other six cores, and pytest took 10.3 core-minutes there; alone on two otherwise idle cores at commit 741e014 pytest took 416 s and 8.9, past its 6. It had grown by the ihp-sg13g2 sizing of the specification's call (67 s) and by the sizing of lpf2 on sky130, which now takes about 85 s of one core. Its largest single cost, the bench comparison's four decks on the sized netlist (97 s with two workers), now runs on the behavioural stand-in in about 3 s, and the sized netlist is compared by `make bench-check` only. That brought pytest to 5.3 core-minutes at 00203dc. A second fresh clone on two cores at 1170a5a, which changes no netlist or layout, took 2,272 s and 73.3 core-minutes: lpf2-sky130 19.1, lpf2-sg13g2 38.6 and pytest 5.6. The CPU of the same runs thus varies by up to a fifth from one run to the next on this machine, which leaves lpf2-sg13g2 6.4 core-minutes under its 45 and pytest 0.4 under its 6 in the slower run.
 
 The run at 4b0511d, the end of part 3b of the sky130 layout work, was a fresh clone with an empty HOME and a copy of shared/ beside it, `taskset -c 0,1 bash .ci/run`, while the other six cores were idle, and `.ci/run` took 1,613 s (26.9 minutes) in all. lpf2cells-sky130, with its thirteen cells then, took 45 s and 0.7 core-minutes, and pytest 312 s and 3.8 core-minutes of its 6. A clone of commit ed2b7ea during that work gave pytest 7.1 core-minutes, but it ran while our own simulations held the other six cores, so it does not measure the budget.
+
+The run at a476c66, with the block call drawing and routing lpf2 on sky130, was a fresh clone in the same way and took 1,477 s (24.6 minutes). The three spec faults of lpf2-sky130 now build through the same call, so each draws its own block, and lpf2-sky130 took 12.7 core-minutes with them. lpf2cells-sky130, now with the routed block, took 1.1, and pytest 4.3 of its 6, of which the block call and the routed block of the session's sizing take about 110 s.
