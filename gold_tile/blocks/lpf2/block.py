@@ -1,5 +1,5 @@
 """lpf2 assembled on sky130: the drawn sub-cells and overlays placed as the floorplan packs them, routed
-on metal2 to metal4, in a ptap ring of its own, with its ports labelled in the top cell."""
+on metal3 and metal4, in a ptap ring of its own, with its ports labelled in the top cell."""
 
 import json
 import math
@@ -13,6 +13,7 @@ from ... import kits
 from ...cells import caparray
 from ...draw import magic
 from . import area as area_model, floorplan, layout, overlay, route
+from .overlay import snap
 
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias")
 
@@ -42,8 +43,8 @@ PLATE_ROOM = 4000
 # the first node of a way out of an overlay on metal2, this far past its edge at least
 EDGE_REACH = 600
 
-# the route check's tolerance, and the part of it to which the balancing aims
-TOLERANCE, AIM = 0.05, 0.01
+# the share of the longer route to which each pair is balanced, within the route check's 5%
+AIM = 0.01
 
 
 # the metals that each via joins, and the square of metal drawn round every via2 and via3 so that no
@@ -109,21 +110,27 @@ def port_map(place, cell, maps, subs):
     return None
 
 
+def drawn_name(name, cells):
+    """The drawn cell that stands for a sub-cell of the floorplan: an array's overlay where it has one."""
+    return overlay.name_of(name) if name.startswith("lpf2_c") and overlay.name_of(name) in cells else name
+
+
 def drawn_plan(kit, text, cells):
     """The floorplan packed again with the drawn boxes, and the overlays' contents as they were drawn."""
     found = area_model.boxes(kit, text)
     space, _, ring = floorplan.spacing(kit.NAME)
-    stacks, boxes = {}, {}
+    stacks = {}
     for name in found:
-        gds = cells.get(overlay.name_of(name) if "mim_um2" in found[name] else name)
-        lay, top = overlay.read(gds)
+        item = drawn_name(name, cells)
+        _, top = overlay.read(cells[item])
         box = top.bbox()
-        boxes[name] = box
         found[name] = dict(found[name], width_um=box.width() / 1000, height_um=box.height() / 1000,
                            box_um2=box.width() * box.height() / 1e6)
         if "mim_um2" in found[name]:
-            record = os.path.join(os.path.dirname(gds), overlay.name_of(name) + ".json")
-            under = json.load(open(record))["resolved"]["under"] if os.path.exists(record) else []
+            under = []
+            if item != name:
+                with open(os.path.join(os.path.dirname(cells[item]), item + ".json")) as handle:
+                    under = json.load(handle)["resolved"]["under"]
             stacks[name] = [(cell, b[0] / 1000, b[1] / 1000, 0.0, 0.0) for cell, b in under]
     best = None
     for group in floorplan.gm_groups(found, space):
@@ -195,7 +202,7 @@ class Block:
         column = abs(at["Gm1"][2] - at["Gm4"][2]) < 1e-6
         items = []
         for instance, cell, x, y, turned in spots:
-            name = overlay.name_of(cell) if "mim_um2" in self.found[cell] else cell
+            name = drawn_name(cell, self.cells)
             _, source = self.source(name)
             box = source.bbox()
             x, y = int(round(x * 1000 / 5)) * 5, int(round(y * 1000 / 5)) * 5
@@ -423,7 +430,7 @@ class Router:
                         found.append(candidate)
         return found[:2]
 
-    def ring(self, net, point, polygon, step=660):
+    def ring(self, net, polygon, step=660):
         """Via1 onto a ring's metal1 and via2 beside it, at grid places along each side."""
         region = db.Region(polygon)
         box = polygon.bbox()
@@ -543,8 +550,6 @@ class Router:
                 found.append(Candidate(node, [("met3", (edge, y) if upright else (x, edge), (x, y))], [], []))
         return found
 
-def snap(value):
-    return int(round(value / 5)) * 5
 
 
 def spread(found, most=6):
@@ -601,12 +606,14 @@ def collect(block, router):
 
     # the pins with the fewest ways in take theirs first: the overlays' ways out, the plates and the small
     # pads, then the rings and the tracks
+    pieces_of = {}
+
     def few(entry):
         _, _, name, _, src_layout, src_cell, _, _, _, _, _, layer, point = entry
         if name.startswith("lpf2_o"):
             return 0
         if layer == 69:
-            pieces = connected(src_layout, src_cell, block.kit, point)
+            pieces = pieces_of.setdefault((name, point.x, point.y), connected(src_layout, src_cell, block.kit, point))
             return 1 if all(max(p.bbox().width(), p.bbox().height()) < 2 * PITCH for p in pieces) else 3
         return 2
 
@@ -625,7 +632,7 @@ def collect(block, router):
             found = router.exit(net, at, direction, edge) if metal == "met2" else \
                 router.plate(net, at, direction, edge)
         elif metal == "met2":
-            pieces = connected(src_layout, src_cell, block.kit, point)
+            pieces = pieces_of[(name, point.x, point.y)]
             if not pieces:
                 raise ValueError(f"{instance}: no metal2 under its port {label}")
             found = []
@@ -641,7 +648,7 @@ def collect(block, router):
             polygon = [p for p in regions[metal].each() if p.inside(at) or p.bbox().contains(at)]
             if not polygon:
                 raise ValueError(f"{instance}: no metal1 under its port {label}")
-            found = router.ring(net, at, polygon[0])
+            found = router.ring(net, polygon[0])
         else:
             raise ValueError(f"{instance}: port {label} on layer {layer}, which the router does not take")
         if not found:
@@ -686,11 +693,10 @@ def route_all(block, first=()):
 
     # the block's ring joins vss, and each port leaves at the side nearest its pins
     ring_cell, ring_trans = block.ring
-    ring_layout = block.layout
     ring_region = db.Region(ring_cell.begin_shapes_rec(block.layer("met1"))).transformed(ring_trans).merged()
     ring_pins = []
     for polygon in ring_region.each():
-        ring_pins += router.ring("vss", polygon.bbox().center(), polygon)
+        ring_pins += router.ring("vss", polygon)
     pins.setdefault("vss", []).append(("ring", ring_pins))
     for net in PORTS:
         points = [router.grid.point(c.node) for _, found in pins.get(net, []) for c in found[:1]]
@@ -721,7 +727,7 @@ def route_all(block, first=()):
 VIA_OF = {0: "via3"}
 
 
-def draw(block, router, pins, routed):
+def draw(router, routed):
     geometry = router.geometry
     for net, (paths, chosen) in routed.items():
         for index, candidate in chosen.items():
@@ -788,8 +794,7 @@ def extend_stub(router, routed, net, length):
 
 
 def balance(router, routed, rounds=3):
-    """Dead ends added to the shorter net of each pair, layer by layer, until their lengths agree to AIM.
-    Returns the lengths after balancing, {net: {layer: um}}."""
+    """Dead ends added to the shorter net of each pair, layer by layer, until their lengths agree to AIM."""
     geometry = router.geometry
     for _ in range(rounds):
         for a, b in BALANCED:
@@ -802,6 +807,10 @@ def balance(router, routed, rounds=3):
                     extend_stub(router, routed, short, snap(diff))
                 else:
                     add_spur(router, short, layer, snap(diff))
+
+
+def pair_lengths(geometry):
+    """{net: {layer: um}} of the nets of every pair."""
     return {net: {layer: geometry.length(net, layer) / 1000 for layer in ("met2", "met3", "met4", "met5")}
             for pair in PAIRS for net in pair}
 
@@ -836,22 +845,15 @@ def add_spur(router, net, layer, length):
     return True
 
 
-def magic_cells(kit, width, height, work):
-    """The block's ptap ring and one cell a via kind, drawn by Magic in one run and read back."""
-    lines = []
-    for kind in ("via1", "via2", "via3", "via4"):
-        script = magic.Script(kit, f"lpf2_{kind}")
-        script.via(kind, 0, 0)
-        lines += script.finish(lef=False).splitlines()[:-1]
+def parts(kit, width, height):
+    """The block's ptap ring and one cell a via kind, drawn by Magic: {"ring" or via kind: (layout, cell)}."""
     drawing = caparray.Drawing(kit, "lpf2_ring", kit.RULES)
     outer = db.Box(0, 0, width, height)
     ring_w = kit.RULES["ring_width"]
     caparray.ring(drawing, outer.enlarged(-ring_w, -ring_w), outer)
-    lines += drawing.script.finish(lef=False).splitlines()[:-1]
-    with open(os.path.join(work, "lpf2_parts.tcl"), "w") as handle:
-        handle.write("\n".join(lines + ["quit -noprompt"]) + "\n")
-    magic.run(kit, "lpf2_parts.tcl", work)
-    return {name: overlay.read(os.path.join(work, f"lpf2_{name}.gds")) for name in ("via1", "via2", "via3", "via4", "ring")}
+    kinds = ("via1", "via2", "via3", "via4")
+    drawn = overlay.drawn_cells(kit, [overlay.via_script(kit, kind) for kind in kinds] + [drawing.script])
+    return {name: drawn[f"lpf2_{name}"] for name in kinds + ("ring",)}
 
 
 LABEL, PIN = overlay.LABEL, overlay.PIN
@@ -898,15 +900,13 @@ def finish(block, router, routed):
         if not port:
             raise ValueError(f"port {net} was not reached")
         (_, a, b), = port[0].shapes
-        half = WIDTH // 2
-        box = db.Box(min(a[0], b[0]) - half, min(a[1], b[1]) - half, max(a[0], b[0]) + half, max(a[1], b[1]) + half)
-        box = box & db.Box(0, 0, block.width, block.height)
+        box = wire_box(a, b) & db.Box(0, 0, block.width, block.height)
         number = block.kit.GDS["met3"][0]
         block.cell.shapes(block.layout.layer(number, PIN)).insert(box)
         block.cell.shapes(block.layout.layer(number, LABEL)).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
 
 
-def build(netlist_path, cells_folder, out, progress=None):
+def build(netlist_path, cells_folder, out):
     """Draws the block from its sized netlist and its drawn sub-cells; writes lpf2.gds and its record into
     out and returns the record."""
     kit = kits.load("sky130")
@@ -918,22 +918,18 @@ def build(netlist_path, cells_folder, out, progress=None):
             cells[name] = path
     block = Block(kit, text, cells)
     block.place()
-    work = tempfile.mkdtemp(prefix="gold-tile-")
-    try:
-        parts = magic_cells(kit, block.width, block.height, work)
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
-    block.vias = {k: parts[k] for k in ("via1", "via2", "via3", "via4")}
+    drawn = parts(kit, block.width, block.height)
+    block.vias = {k: drawn[k] for k in ("via1", "via2", "via3", "via4")}
     ring = block.layout.create_cell("lpf2_ring")
-    ring.copy_tree(parts["ring"][1])
+    ring.copy_tree(drawn["ring"][1])
     block.cell.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
     block.ring = (ring, db.Trans())
 
-    router, pins, routed = route_block(block)
-    draw(block, router, pins, routed)
-    before = {net: {layer: router.geometry.length(net, layer) / 1000 for layer in ("met2", "met3", "met4", "met5")}
-              for pair in PAIRS for net in pair}
-    lengths = balance(router, routed)
+    router, _, routed = route_block(block)
+    draw(router, routed)
+    before = pair_lengths(router.geometry)
+    balance(router, routed)
+    lengths = pair_lengths(router.geometry)
     finish(block, router, routed)
     os.makedirs(out, exist_ok=True)
     path = os.path.join(out, "lpf2.gds")

@@ -9,7 +9,6 @@ import klayout.db as db
 
 from ... import kits
 from ...draw import magic
-from ...draw.magic import Script
 
 # the MIM of cap_mim_m3_2 and the label and pin purposes of Magic's GDS, sky130
 MIM_LAYER = (97, 44)
@@ -65,9 +64,9 @@ def labels(layout, cell):
 TIE = "lpf2_vss_tie"
 
 
-def tie_cell(kit, work):
+def tie_script(kit):
     """A stack from a ptap ring's metal1 down through via1 and via2 to the shield on metal3, the upper via
-    one step below the lower so that the stack leaves the ring outward. Drawn by Magic, read back."""
+    one step below the lower so that the stack leaves the ring outward."""
     rules = kit.RULES
     step = (rules["via1"] + rules["via2"]) // 2 + rules["via_space"]
     script = magic.Script(kit, TIE)
@@ -76,24 +75,29 @@ def tie_cell(kit, work):
     half = rules["via2"] // 2 + kit.VIA_GROW["via2"]["met2"][1]
     grow = kit.VIA_GROW["via1"]["met2"]
     script.paint(kit.MAGIC["met2"], -rules["via1"] // 2 - grow[0], -step - half, rules["via1"] // 2 + grow[0], 0)
-    with open(os.path.join(work, TIE + ".tcl"), "w") as handle:
-        handle.write(script.finish(lef=False))
-    magic.run(kit, TIE + ".tcl", work)
-    return read(os.path.join(work, TIE + ".gds"))
+    return script
 
 
-def via_cells(kit, work, kinds):
-    """One cell a via kind (lpf2_via1 ...), each a single via with the kit's enclosures about its origin,
-    drawn by Magic in one run and read back: {kind: (layout, cell)}."""
-    lines = []
-    for kind in kinds:
-        script = Script(kit, f"lpf2_{kind}")
-        script.via(kind, 0, 0)
-        lines += script.finish(lef=False).splitlines()[:-1]
-    with open(os.path.join(work, "lpf2_vias.tcl"), "w") as handle:
-        handle.write("\n".join(lines + ["quit -noprompt"]) + "\n")
-    magic.run(kit, "lpf2_vias.tcl", work)
-    return {kind: read(os.path.join(work, f"lpf2_{kind}.gds")) for kind in kinds}
+def via_script(kit, kind):
+    """A single via of a kind (lpf2_via1 ...) with the kit's enclosures about its origin."""
+    script = magic.Script(kit, f"lpf2_{kind}")
+    script.via(kind, 0, 0)
+    return script
+
+
+def drawn_cells(kit, scripts):
+    """Cells drawn by Magic in one run and read back: {cell: (layout, cell)}."""
+    work = tempfile.mkdtemp(prefix="gold-tile-")
+    try:
+        lines = []
+        for script in scripts:
+            lines += script.finish(lef=False).splitlines()[:-1]
+        with open(os.path.join(work, "lpf2_parts.tcl"), "w") as handle:
+            handle.write("\n".join(lines + ["quit -noprompt"]) + "\n")
+        magic.run(kit, "lpf2_parts.tcl", work)
+        return {script.cell: read(os.path.join(work, f"{script.cell}.gds")) for script in scripts}
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
 
 
 def ptap_rings(layout, cell, kit):
@@ -253,14 +257,11 @@ def build(cells_folder, array, stacked, side=0.0, out=None, exit_side="right"):
         offsets[cell] = corner
 
     kit = kits.load("sky130")
-    work = tempfile.mkdtemp(prefix="gold-tile-")
-    tie_layout, tie_top = tie_cell(kit, work)
-    via1_layout, via1 = via_cells(kit, work, ["via1"])["via1"]
-    shutil.rmtree(work, ignore_errors=True)
+    drawn = drawn_cells(kit, [tie_script(kit), via_script(kit, "via1")])
     tie = target.create_cell(TIE)
-    tie.copy_tree(tie_top)
+    tie.copy_tree(drawn[TIE][1])
     via = target.create_cell("lpf2_via1")
-    via.copy_tree(via1)
+    via.copy_tree(drawn["lpf2_via1"][1])
 
     under, ports, boxes_of = [], [], {}
     for cell, _ in parts:

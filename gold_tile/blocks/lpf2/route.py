@@ -2,7 +2,7 @@
 
 import heapq
 
-# routing layers from the lowest, and the direction each prefers (0 along x, 1 along y, None either)
+# routing layers from the lowest, and the direction each prefers (0 along x, 1 along y)
 LAYERS = ("met3", "met4")
 PREFERRED = {"met3": 0, "met4": 1}
 
@@ -27,11 +27,6 @@ class Grid:
     def point(self, node):
         layer, i, j = node
         return self.x0 + i * self.pitch, self.y0 + j * self.pitch
-
-    def nearest(self, x, y):
-        i = int(round((x - self.x0) / self.pitch))
-        j = int(round((y - self.y0) / self.pitch))
-        return i, j
 
     def inside(self, i, j):
         return 0 <= i < self.columns and 0 <= j < self.rows
@@ -65,8 +60,7 @@ class Grid:
         k, i, j = node
         layer = LAYERS[k]
         for di, dj, axis in ((1, 0, 0), (-1, 0, 0), (0, 1, 1), (0, -1, 1)):
-            preferred = PREFERRED[layer]
-            cost = STEP if preferred is None or preferred == axis else ACROSS
+            cost = STEP if PREFERRED[layer] == axis else ACROSS
             yield (k, i + di, j + dj), cost
         for dk in (1, -1):
             if 0 <= k + dk < len(LAYERS):
@@ -134,7 +128,7 @@ def route_net(grid, net, pins):
     tree = {start}
     chosen = {first: start}
     paths = [[start]]
-    rest = [p for p in order[1:]]
+    rest = list(order[1:])
 
     def distance(p):
         return min(abs(a[1] - b[1]) + abs(a[2] - b[2]) for a in pins[p] for b in list(tree)[:200])
