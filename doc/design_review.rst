@@ -136,6 +136,10 @@ Findings of the review of the layout and the second kit
      - On two cores an extracted lpf2-sky130 would need about 95 core-minutes and CI about 80 minutes, against the specification's 60.
      - The budget is kept in core-minutes (120 in 60 minutes on two cores). The transient benches are made cheaper where a second simulation gives the same figures, pytest stops repeating signoff's runs and sizes lpf2 once, and one extracted thd point is timed before the whole extracted run.
      - ``make test`` prints each step's wall and CPU time and their total against 120 core-minutes. ``make bench-check`` at commit 52cfe92 held the present thd and dr decks to their reference copies at all 28 points, with 0.118 and 0.158 of their CPU time. A fresh clone of main at commit fdfbb1d, pinned to two cores, ran ``make test`` in 407 s and 13.2 core-minutes, lpf2-sky130 in 6.9 and pytest in 2.6 core-minutes (the README's section on CI). With the re-sized lpf2 and its sub-cells, a fresh clone at commit 815fad4 on two cores took 807 s and 25.1 core-minutes, lpf2-sky130 12.5, lpf2cells-sky130 0.5 and pytest 5.6. With lpf2-sg13g2 on the schematic, a fresh clone at commit 00203dc on two cores took 1,911 s and 61.8 core-minutes, lpf2-sky130 14.9, lpf2cells-sky130 0.6, lpf2-sg13g2 33.1 and pytest 5.3, after pytest's bench comparison moved to the behavioural stand-in (it had taken pytest to 8.9 core-minutes at commit 741e014). The extracted thd point is timed at step 5b. One thd point at tt and 27 C of the routed block of commit d8eba96, rc-extracted, took 839 s of CPU with ngspice's sparse solver against 7.3 s on the schematic, and 177 s with KLU. KLU stopped one lpf2-sg13g2 thd point (ss, 27 C) in the CI run of commit 969cf87, so the shared thd deck keeps the sparse solver. The projection of lpf2-sky130 on the extraction passes its 45 core-minutes, and the cut is still to be made before step 5c's whole run (lpf2 transient benches, the section on one point on the extracted block).
+   * - L6
+     - The documents left unsaid that extracted fc misses at passives_high, psrr needs a vcm independent of vdd, and thd goes over 1% in some mismatch samples.
+     - The open list, lpf2 on sky130 and lpf2 transient benches say so.
+     - No test.
 
 Findings of the review of the area plan
 ---------------------------------------

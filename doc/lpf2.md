@@ -1,6 +1,6 @@
 # lpf2 on sky130
 
-lpf2 is our second order Butterworth Gm-C low-pass filter at 100 Hz for 1.2 V, after the Transconductor II filter of the thesis on low voltage, low power continuous time filters (Sections 2.2 to 2.4). It is fully differential, runs every device in weak inversion at a third of a nanoampere a branch, and draws about 17 nA with its bias. So far it exists as a sized schematic on sky130. `gold-tile block lpf2 --kit sky130 --fc 100` sizes it and writes the netlist and a sizing report, and `signoff/lpf2-sky130.toml` holds that schematic to every row of the specification. Its sub-cells are drawn and checked each on its own, and the block call places and routes the block on sky130, DRC and LVS clean (lpf2 layout on sky130), but the routed block is not extracted yet.
+lpf2 is our second order Butterworth Gm-C low-pass filter at 100 Hz for 1.2 V, after the Transconductor II filter of the thesis on low voltage, low power continuous time filters (Sections 2.2 to 2.4). It is fully differential, runs every device in weak inversion at a third of a nanoampere a branch, and draws about 17 nA with its bias. So far it exists as a sized schematic on sky130. `gold-tile block lpf2 --kit sky130 --fc 100` sizes it and writes the netlist and a sizing report, and `signoff/lpf2-sky130.toml` holds that schematic to every row of the specification. Its sub-cells are drawn and checked each on its own, and the block call places and routes the block on sky130, DRC and LVS clean (lpf2 layout on sky130). Extracted, the routed block misses the fc row at passives_high, under 88 Hz, because the sizing does not count the block's wiring capacitance on node 1 and node 2.
 
 ## Ports
 
@@ -9,7 +9,7 @@ lpf2 is our second order Butterworth Gm-C low-pass filter at 100 Hz for 1.2 V, a
 | vdd, vss | supply | 1.2 V, from 1.08 to 1.32 V |
 | inp, inn | input | differential input, common mode at vcm |
 | outp, outn | output | differential output (node 2), common mode held at vcm |
-| vcm | input | common-mode reference, vdd/2 in the benches |
+| vcm | input | common-mode reference near vdd/2 (the linear bench holds it at vdd/2), from a source that does not follow vdd; a vcm divided from vdd fails the psrr row in some mismatch samples |
 | ibias | input | PTAT bias current into the pin, 5 nA at 27 C |
 
 Inside, node 1 is the net pair n1p and n1n, and node 2 is the outputs, so benches can probe both (`v(xdut.n1p)`).
@@ -239,22 +239,22 @@ The simulated figures come from the signoff run of lpf2-sky130 on the schematic 
 
 ## Every row over the 21 points
 
-The signoff run of lpf2-sky130 at commit a0792fc (seven corners at 0, 27 and 70 C, 21 points) gave these figures on the schematic. Every row that the schematic can meet was met, and the layout part of every row stays on the open list because no layout exists, so the run ended SIGNOFF OPEN. It caught all three spec faults on the fc row: a dropped C2 unit at 113.7 Hz (passives_low 70 C), the halved degeneration at 57.7 to 68.7 Hz and the doubled tails at 176.6 to 207.4 Hz.
+The signoff run of lpf2-sky130 at commit a0792fc (seven corners at 0, 27 and 70 C, 21 points) gave these figures on the schematic. Every row that the schematic can meet was met, and the layout part of every row stays on the open list because lpf2-sky130 holds no layout yet, so the run ended SIGNOFF OPEN. It caught all three spec faults on the fc row: a dropped C2 unit at 113.7 Hz (passives_low 70 C), the halved degeneration at 57.7 to 68.7 Hz and the doubled tails at 176.6 to 207.4 Hz.
 
 | row | limit | tt, 27 C | least | greatest |
 |---|---|---|---|---|
-| fc | 88 to 112 Hz | 98.2 Hz | 90.7 Hz (passives_high 0 C) | 106.9 Hz (passives_low 70 C) |
+| fc, schematic (the extracted block misses under 88 Hz at passives_high) | 88 to 112 Hz | 98.2 Hz | 90.7 Hz (passives_high 0 C) | 106.9 Hz (passives_low 70 C) |
 | dc_gain | -1 to +0.5 dB | -0.030 dB | -0.032 dB (ss 0 C) | -0.029 dB (ff 70 C) |
 | atten_1k | at least 35 dB | 41.6 dB | 40.1 dB (passives_low 70 C) | |
 | supply_current | at most 250 nA | 16.7 nA | | 19.4 nA (fs 70 C) |
 | noise | at most 300 uVrms | 100.0 uVrms | | 109.1 uVrms (passives_high 70 C) |
-| thd | at most 1% | 0.57% | | 0.86% (sf 0 C) |
+| thd, without mismatch (with mismatch samples it goes over 1% in some, at tt and at passives_high 0 C) | at most 1% | 0.57% | | 0.86% (sf 0 C) |
 | startup | at most 20 mV | 2.30 mV | | 3.30 mV (fs 70 C) |
 | dc_gain_cm_offset | -1 to +0.5 dB | | -0.035 dB (ss 0 C, -30 mV) | -0.026 dB (sf 0 C, +30 mV) |
 | dc_gain_mismatch | -1 to +0.5 dB, 30 samples | | -0.35 dB (sample 3) | +0.23 dB (sample 13) |
 | dynamic_range (stretch) | at least 52 dB | 55.6 dB (tt) | 55.4 dB (passives_high) | |
 | fc_sigma (stretch) | at most 0.06 | 0.043 | | |
-| psrr (stretch) | at least 40 dB, 30 samples | | 69.6 dB (sample 29) | |
+| psrr (stretch), vcm held | at least 40 dB, 30 samples | | 69.6 dB (sample 29) | |
 
 The 30 mismatch samples give the DC gain a sigma of 0.149 dB about a mean of -0.078 dB. The netlist now holds more devices, so each seed draws other values than in the run at commit 5031a5a, and the samples cannot be compared one by one. thd and startup come from the thd bench, a transient from vdd = 0 with every node discharged, one settling period and four periods at 150 mVpp and 10 Hz. dynamic_range comes from the dr bench at each of the seven corners. The cold corners come nearest the THD limit. area waits for the extracted block in lpf2-sky130; the routed block takes 49,252 um2 against the row's 40,000 (lpf2 layout on sky130). The benches and the checks on them are described in lpf2 transient benches, dynamic range and Monte Carlo.
 

@@ -34,7 +34,7 @@ The first signal period is left out of the sums because it carries the filter's 
 
 The ramp takes a tenth of a period on purpose. When the bench was written (commit 557589d), a 1 ms ramp lifted node 1 through the output devices' capacitance faster than the sinks could hold it down, so a filter that latches at ground still passed. The first 10 ns are a step to vdd/20 (54 to 66 mV), far below every threshold, and the ramp goes on from there. A ramp from exactly 0 V spent two thirds of the run's CPU time (23.6 of 35.2 s at tt and 27 C) in steps of tens of nanoseconds while vdd was still under 10 mV, with about 25 Newton iterations a time point. The startup case below still latches with the step, and the comparison shows the same startup figure at every point.
 
-Both rows are met on the schematic at all 21 points of the signoff run.
+Both rows are met on the schematic at all 21 points of the signoff run. thd is measured without mismatch. On sky130, with mismatch samples, thd at 150 mVpp goes over 1% in some samples at tt and at passives_high 0 C.
 
 | row | limit | tt, 27 C | least | greatest |
 |---|---|---|---|---|
